@@ -1,16 +1,17 @@
-# cusp-fabric: netlists, benches and tests. Every bench target takes CORNER=tt|ss|ff (default tt).
-# Benches run through signoff's single-bench command (`signoff sim`), which supplies the corner's
-# models and the leaf netlists, exactly as the sign-off run does.
+# ----------------------------------------------------------------------------
+# Makefile   Netlists, benches, tests and sign-off
+# ----------------------------------------------------------------------------
+# Benches run through `signoff sim`, which supplies the corner's models and the leaf netlists exactly
+# as the sign-off run does.
 CORNER   ?= tt
 PDKLIB   := $(PDK_ROOT)/sky130A/libs.tech/combined
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/cusp_fabric.toml
-CELLS    := pfd pump_p pump_i lpf vco prescaler counters retime bias outbuf
 # every schematic present; signoff fails on a listed cell whose netlist is missing
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 PYTHON   ?= python3
 
-.PHONY: all netlist vco divider pump spe loop test signoff models clean
+.PHONY: all netlist vco divider pump spe vimon blocks loop model logic crossings test signoff models clean
 all: netlist
 
 # ---- leaf netlists from the xschem schematics (a failed or empty netlist stops the build)
@@ -21,7 +22,7 @@ build/netlist/%.spice: xschem/%.sch
 	  -l build/netlist/$*.xlog -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 \
 	  || (cat build/netlist/$*.log build/netlist/$*.xlog; false)
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt $*"; false)
-	@! grep -n 'symbol not found\|not found' build/netlist/$*.log
+	@! grep -n 'not found' build/netlist/$*.log
 
 # ---- models for hand-run unit decks (benches/unit/*.sp include build/models_$(CORNER).spice):
 # the corner's device parameters with its resistor and capacitor corner (ss: high, ff: low, tt: nominal),
@@ -51,8 +52,29 @@ build/models_%.spice: Makefile
 	  echo "* the deck sets its own supply and temperature: $* is vdd $(VDD_$*) V, $(TEMP_$*) C"; } > $@
 
 # ---- benches (names are the limits file's)
-vco divider pump spe loop: netlist
+vco divider spe vimon blocks loop: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# skew, charge per cycle and spur from the pump bench; static phase error from the spe bench
+pump: netlist
+	signoff sim $(CONFIG) pump spe --corner $(CORNER)
+
+# the fit of every block and the model against the settling run
+model: netlist
+	signoff sim $(CONFIG) blocks loop --corner $(CORNER)
+
+# the logic's cocotb cases and reset test (no corner)
+logic:
+	signoff sim $(CONFIG) logic
+
+# ---- crossings, outside CI: each block's shortest bench at the corners' crossings
+CROSS_CONFIG  := crossings/cusp_crossings.toml
+CROSS_BENCHES := vco divider pump vimon
+crossings: netlist
+	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner ss --at temp=-40 --out build/crossings/ss_cold
+	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner ff --at temp=125 --at vdd=1.71 --out build/crossings/ff_hot_low
+	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner tt_rc_high --out build/crossings/tt_rc_high
+	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner tt_rc_low --out build/crossings/tt_rc_low
 
 # ---- tests of the project's own measurement and model code
 test:

@@ -1,26 +1,23 @@
-* cusp_pll: the whole analog PLL above its leaf cells (hand-written; the leaves are xschem netlists).
-* 100 MHz ref in, N = 24, 2.4 GHz out. Leaves: bias pfd pump_p pump_i lpf vco prescaler counters
-* retime outbuf; the coil (spice/coil.spice) stays outside the drawn oscillator.
-* Wire loads between blocks are estimates, 10 fF per 100 um of route, on the lengths noted.
-*
-* ports: supplies; ref (CMOS, 100 MHz); band b0..b2 and pump trim t0..t3 from the logic (CMOS levels);
-* loop_en (1 closes the loop: the filter's preset switches open); cp_en (1 enables both pumps: set it
-* with the bias, before the loop closes, since the matching amplifier takes about 0.8 us); pdn (bias
-* power-down); div_rst / div_rstb (prescaler reset, counters' reset, from the logic); clk_out (to the
-* clock spine); div_out and lkw (to the logic).
-.subckt cusp_pll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn div_rst div_rstb clk_out div_out lkw
-Xbias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob vcm vgb vpre bias
-Xpfd  vdd vss ref div divb up upb dn dnb pfd
+* ----------------------------------------------------------------------------
+* cusp_pll.spice   PLL top level above the leaf cells
+* ----------------------------------------------------------------------------
+* cp_en must rise with the bias, about 1 us before loop_en: the pumps' matching amplifier needs 0.76 us.
+* Wire loads are estimates, 10 fF per 100 um of route.
+.subckt cusp_pll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb
++ clk_out div_out lkw vi_lo vi_hi
+Xbias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
+Xpfd  vdd vss ref div divb pfd_clr up upb dn dnb pfd
 Xpp   vdd vss up upb dn dnb ib_pp t0 t1 t2 t3 cp_en vp vbn vbnc vbp vbpc pump_p
 Xpi   vdd vss up upb dn dnb ib_pi cp_en vi vbn vbnc vbp vbpc pump_i
 Xlpf  vdd vss vp vi vcm vpre loop_en lpf
+Xmon  vdd vss vi ib_mon vi_lo vi_hi vimon
 Xvco  vdd vss vi vp b0 b1 b2 vgb ib_vco outp outn lp ln vco
 Xcoil lp ln coil
 Xpre  vdd vss outp outn mc div_rst ib_pre pp pn prescaler
 Xcnt  vdd vss pp pn div_rstb mc pulse counters
 Xrt   vdd vss pulse pp pn ref div divb div_out lkw retime
 Xob   vdd vss outp outn ib_ob clk_out outbuf
-* estimated wire loads
+* ---- estimated wire loads
 Cw_up   up   vss 5f   $ PFD to both pumps, 50 um
 Cw_upb  upb  vss 5f
 Cw_dn   dn   vss 5f
@@ -38,4 +35,6 @@ Cw_pu   pulse vss 3f  $ counters to retime, 30 um
 Cw_dv   div  vss 5f   $ retime to PFD, 50 um
 Cw_dvb  divb vss 5f
 Cw_ref  ref  vss 10f  $ reference input to PFD and retime, 100 um
+Cw_mon  vi_lo vss 5f  $ vimon to the logic's edge, 50 um
+Cw_moh  vi_hi vss 5f
 .ends cusp_pll

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Generator of the committed plots in docs/plots (the PNGs are its output; rerun it to remake them).
+"""Generator of the committed plots in doc/plots (the PNGs are its output; rerun it to remake them).
 
-    python3 docs/plots/make_plots.py RUN_FOLDER
+    python3 doc/plots/make_plots.py RUN_FOLDER
 RUN_FOLDER is a signoff run's spec folder (build/signoff/cusp_fabric/spec after `signoff run`), which
 holds each bench's per-corner folder: vco/CORNER/command.log (figures) and loop/tt/settle.dat.
 Writes tuning_bands.png (each band's range over the vi window, per corner; vco bench, schematic) and

@@ -98,7 +98,7 @@ transmission-gate presets while loop_en = 0.
 **vco**: complementary cross-coupled core, tail 3 mA from ib; 3-bit binary MIM bank with nfet
 switches; two AC-coupled nfet varactor pairs (unit 5/0.5 µm; integral 40 units a side, proportional 22);
 CML output buffer. 7.1 mW at tt. Start-up loop gain 2.6–3.1 at tt and 1.9–2.35 at ss, short of the
-plan's 3 (docs/notes/vco-loop-gain-ss.md); K_I spread over the window 41–49 % (R2 asks ±25 %).
+plan's 3 (doc/notes/vco-loop-gain-ss.md); K_I spread over the window 41–49 % (R2 asks ±25 %).
 
 **coil** (`spice/coil.spice`): 2.0 nH, 2.7 Ω (Q 11.2 at 2.4 GHz) with the met5 temperature coefficient,
 50 fF and 500 Ω at each end; assumed, not extracted.

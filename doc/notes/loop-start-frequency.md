@@ -5,7 +5,7 @@
   ran at 2.392 GHz (vi 1.295 V, near the window's top).
 - Cause: not isolated yet. Both runs start the tank by `.ic`; the fit counts cycles 24-40 ns into each
   level, the pre-run from 3 ns, while the varactor gates still carry the start's charge (about 100 ns
-  to drain, docs/notes/bias-vgb-replica.md); the running prescaler and the PLL's wire loads differ too.
+  to drain, doc/notes/bias-vgb-replica.md); the running prescaler and the PLL's wire loads differ too.
 - Handling: the ten-cycle runs use the corrected vi, and their correction figure is taken from the
   half-difference of the +20 ps and -20 ps runs, so a drift common to both cancels; tr_f_start_ghz is
   printed. To do: start the ten-cycle run after the gates have settled (a longer pre-run or a vgb .ic).
