@@ -1,4 +1,6 @@
-"""Tests of model/cusp_model/fit.py."""
+# ----------------------------------------------------------------------------
+# test_fit.py   Oscillator fits against known curves
+# ----------------------------------------------------------------------------
 import numpy as np
 import pytest
 

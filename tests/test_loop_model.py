@@ -1,10 +1,16 @@
-"""Tests of model/cusp_model/loop.py and timedomain.py against known answers."""
+# ----------------------------------------------------------------------------
+# test_loop_model.py   Small-signal loop against known answers
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
+from scipy import signal
 
-from cusp_model.fit import VcoFit
-from cusp_model.loop import LoopParams
-from cusp_model.timedomain import simulate
+from cusp_model.loop import LoopParams, from_params
+from cusp_model.params import load_params
+
+CASE = Path(__file__).resolve().parent / "cases" / "model_tt.json"
 
 
 def test_type2_crossover_and_margin_analytic():
@@ -30,11 +36,38 @@ def test_plan_numbers():
     assert 1.7 < p2.unity_gain_hz() / p.unity_gain_hz() < 2.1
 
 
-def test_timedomain_settles_and_sign():
-    fit = VcoFit(vmid=0.9, vcm=0.9, f0=2.37e9, k1=125e6, k2=0.0, kp=100e6, rms_err=0.0)
-    e, vi, vp = simulate(fit, 0.9, 0.0, 1e-9, 400)
-    assert abs(e[-1]) < 1e-12
-    # it pulled vi to where f = 2.4 GHz
-    assert vi[-1] == pytest.approx(0.9 + 30e6 / 125e6, abs=1e-3)
-    # div late at the start makes up pulses: f rises, so vi rises at first
-    assert vi[0] > 0.9
+def test_phase_step_without_delay_analytic():
+    # with no delay 1 / (1 + L) is rational: s^2 (1 + s tau) / (tau s^3 + s^2 + (a + b tau) s + b)
+    p = LoopParams(f_ref=1e15)
+    a = p.i_p * p.k_p * p.r_p / p.n
+    b = p.i_i * p.k_i / (p.c_i * p.n)
+    tau = p.r_p * p.c_p
+    t = np.linspace(0, 2e-6, 201)
+    _, expected = signal.step(([tau, 1, 0, 0], [tau, 1, a + b * tau, b]), T=t)
+    error = p.phase_step_error(t)
+    assert np.max(np.abs(error - expected)) < 1e-4
+    assert error[0] == 1.0 and error.min() < -0.05
+
+
+def test_phase_step_delay_holds_the_error():
+    p = LoopParams(t_loop=2e-9)
+    t = np.array([0.0, 6.9e-9, 7.1e-9, 20e-9])
+    error = p.phase_step_error(t)
+    # nothing corrects before T_d = 7 ns; the correction's sign brings the error down
+    assert error[0] == error[1] == 1.0
+    assert error[2] < 1.0 and error[3] < error[2]
+
+
+def test_from_params_operating_point():
+    params = load_params(CASE)
+    vi = params.vi_for(3, 2.4e9)
+    loop = from_params(params, 3, vi, trim=15)
+    assert loop.i_p == pytest.approx(2 * 288.9e-6)
+    assert loop.i_i == pytest.approx(24.1e-6)
+    assert loop.k_p == pytest.approx(102.6e6)
+    assert loop.k_i == pytest.approx(float(params.k_i(3, vi)))
+    assert (loop.r_p, loop.c_p, loop.c_i) == (1e4, 1.49e-12, 5.5e-12)
+    assert loop.t_loop == params.div_delay_s
+    nominal = from_params(params, 3, vi)
+    assert 1.9e6 < nominal.unity_gain_hz() < 2.2e6
+    assert 1.7 < loop.unity_gain_hz() / nominal.unity_gain_hz() < 2.1

@@ -1,8 +1,6 @@
-"""Fits of block benches, in the form the loop's behavioural oscillator and the model use.
-
-Oscillator, one band:  f(vi, vp) = f0 + k1 (vi - vmid) + k2 (vi - vmid)^2 + K_P (vp - vcm)
-  f0, k1, k2 from a least-squares fit over vi at vp = vcm; K_P from two vp points at vmid.
-"""
+# ----------------------------------------------------------------------------
+# fit.py   Oscillator fits from the block benches
+# ----------------------------------------------------------------------------
 from dataclasses import dataclass
 
 import numpy as np
@@ -12,6 +10,8 @@ class FitError(ValueError):
     """Bench data that cannot be fitted."""
 
 
+# f(vi, vp) = f0 + k1 (vi - vmid) + k2 (vi - vmid)^2 + K_P (vp - vcm)
+# f0, k1, k2 by least squares over vi at vp = vcm; K_P from two vp points or more at vmid
 @dataclass
 class VcoFit:
     vmid: float

@@ -1,0 +1,229 @@
+# ----------------------------------------------------------------------------
+# test_edges.py   Edge-by-edge model against known answers
+# ----------------------------------------------------------------------------
+import copy
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cusp_model.edges import Loop
+from cusp_model.loop import from_params
+from cusp_model.params import ParamsError, load_params, parse_params
+
+CASE = Path(__file__).resolve().parent / "cases" / "model_tt.json"
+T_REF = 10e-9
+K_I_LINEAR = 140e6
+VI_LOCK = 0.9
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return load_params(CASE)
+
+
+# Linear loop: constant pump currents over the whole supply, f linear in vi with 2.4 GHz at VI_LOCK
+def linear_params(skew_s=0.0):
+    tree = json.loads(CASE.read_text())
+    tree["vco"]["vi_v"] = [0.0, 1.8]
+    tree["vco"]["f_hz"] = [[2.4e9 - K_I_LINEAR * VI_LOCK, 2.4e9 + K_I_LINEAR * (1.8 - VI_LOCK)]] * 8
+    for pump, current in (("pump_p", 288.9e-6), ("pump_i", 24.1e-6)):
+        tree[pump]["v"] = [0.0, 1.8]
+        tree[pump]["i_up_a"] = [current, current]
+        tree[pump]["i_dn_a"] = [current, current]
+    tree["pfd"]["skew_s"] = skew_s
+    tree["vpre_v"] = VI_LOCK
+    return parse_params(tree)
+
+
+def started(params, first_error_s, band=3, f_hz=2.4e9, **controls):
+    # First divided edge at 2 T_REF + first_error_s. The PFD is held idle through the ref edge at
+    # T_REF and released before that divided edge, so it sees the edges in the intended order.
+    first_edge = 2 * T_REF + first_error_s
+    t0 = first_edge - params.div_delay_s - params.n / f_hz
+    model = Loop(params, t0=t0, band=band, pfd_clr=1, **controls)
+    model.run_until(min(1.5 * T_REF, first_edge - 0.25e-9))
+    model.set(pfd_clr=0)
+    return model
+
+
+def rising(events, name="div_out"):
+    return np.array([t for t, what, level in events if what == name and level == 1])
+
+
+# ---- open loop: counts over 128 reference cycles
+
+@pytest.mark.parametrize("band, low, high", [(0, 118, 119), (7, 139, 140)])
+def test_open_loop_counts(tt, band, low, high):
+    model = Loop(tt, band=band, loop_en=0, pfd_clr=1, div_rst=1)
+    model.run_until(3.3e-9)
+    release = model.t
+    model.set(div_rst=0)
+    edges = rising(model.run_until(140 * T_REF))
+
+    # divided edge j at release + j N / f + delay, j = 1, 2, ...
+    period = tt.n / float(tt.f_hz(band, tt.vpre))
+    assert edges[0] == pytest.approx(release + period + tt.div_delay_s, abs=1e-15)
+    for start in (2 * T_REF, 7 * T_REF):
+        end = start + 128 * T_REF
+        j_low = max(1, math.ceil((start - release - tt.div_delay_s) / period))
+        j_high = math.ceil((end - release - tt.div_delay_s) / period) - 1
+        count = int(np.sum((edges >= start) & (edges < end)))
+        assert count == j_high - j_low + 1
+        assert low <= count <= high
+
+    # 0 or 1 divided edges a period in band 0, 1 or 2 in band 7
+    per_period = np.histogram(edges, bins=np.arange(1, 140) * T_REF)[0]
+    assert set(per_period) == ({0, 1} if band == 0 else {1, 2})
+
+
+# ---- linear loop against the small-signal model
+
+def test_phase_step_matches_small_signal():
+    params = linear_params()
+    small_signal = from_params(params, 3, VI_LOCK)
+    for step in (1e-9, -0.3e-9):
+        model = started(params, step)
+        model.run_until(2.5e-6)
+        trace = model.trace
+        after = trace.t > 1.9 * T_REF
+        t, error = trace.t[after] - 2 * T_REF, trace.error_s[after] / step
+
+        # A step lands on average half a period before the edge that first sees it. What remains
+        # (up to 4.5 % early on) is the averaged-current loop's error with R_P C_P near one period.
+        expected = small_signal.phase_step_error(t + 0.5 * T_REF)
+        assert np.max(np.abs(error - expected)) < 0.05
+        assert np.max(np.abs(error - expected)[100:]) < 0.002
+        assert error.min() < -0.08
+
+        # a factor of 2 in the pump current shows
+        doubled = dataclasses.replace(small_signal, i_p=2 * small_signal.i_p, i_i=2 * small_signal.i_i)
+        assert np.max(np.abs(error - doubled.phase_step_error(t + 0.5 * T_REF))) > 0.1
+
+
+@pytest.mark.parametrize("skew_s", [5e-12, -5e-12])
+def test_skew_sets_static_error(skew_s):
+    # dn turns on skew_s after up for the same edge, so lock puts the divided edge skew_s early
+    model = started(linear_params(skew_s), 0.0)
+    model.run_until(3e-6)
+    assert model.phase_error_s == pytest.approx(-skew_s, abs=0.02e-12)
+    assert model.f_hz == pytest.approx(2.4e9, rel=1e-6)
+
+
+# ---- acquisition
+
+def test_cold_start_locks_inside_compliance(tt):
+    # 2 % low and the divided edge 9.5 ns ahead of ref: dn pulses over 9 ns at first
+    vi_start = tt.vi_for(3, 0.98 * 2.4e9)
+    params = dataclasses.replace(tt, vpre=vi_start)
+    model = started(params, -9.5e-9, f_hz=float(params.f_hz(3, vi_start)))
+    vp, vi = [], []
+    for t in np.arange(1.5 * T_REF, 3e-6, 0.5e-9):
+        model.run_until(t)
+        vp.append(model.vp)
+        vi.append(model.vi)
+    model.run_until(6e-6)
+
+    # the pumps' compliance: dn stops at 0.15 V, up at 1.65 V
+    assert 0.15 <= min(vp) < 0.3 and max(vp) <= 1.65
+    assert 0.15 <= min(vi) and max(vi) <= 1.65
+    errors = model.trace.error_s[-20:]
+    assert np.all(np.abs(errors) < 25e-12)
+    assert model.f_hz == pytest.approx(2.4e9, rel=1e-6)
+    assert model.vi == pytest.approx(tt.vi_for(3, 2.4e9), abs=1e-3)
+
+
+def test_swapped_sign_fails_to_lock():
+    tree = json.loads(CASE.read_text())
+    tree["vco"]["f_hz"] = [row[::-1] for row in tree["vco"]["f_hz"]]
+    tree["vco"]["kp_hz_per_v"] = [-k for k in tree["vco"]["kp_hz_per_v"]]
+    params = parse_params(tree)
+    model = started(params, 1e-9, f_hz=float(params.f_hz(3, params.vpre)))
+    model.run_until(4e-6)
+    errors = model.trace.error_s[-20:]
+    assert not np.all(np.abs(errors) < 25e-12)
+    assert model.vi_lo or model.vi_hi
+
+
+def test_vi_flag_at_its_crossing(tt):
+    # band 0 never reaches 2.4 GHz: up pulses drive vi through the window's top to compliance
+    model = started(tt, 1e-9, band=0, f_hz=float(tt.f_hz(0, tt.vpre)))
+    events = model.run_until(3e-6)
+    crossing = rising(events, "vi_hi")
+    assert crossing.size == 1
+    assert 1.5 < model.vi <= 1.65
+
+    again = started(tt, 1e-9, band=0, f_hz=float(tt.f_hz(0, tt.vpre)))
+    again.run_until(crossing[0] - 1e-12)
+    assert again.vi < tt.window[1]
+    again.run_until(crossing[0] + 1e-12)
+    assert again.vi > tt.window[1]
+
+
+# ---- lkw window and controls
+
+@pytest.mark.parametrize("offset_s, expected", [(0.9e-9, 1), (1.1e-9, 0), (-0.9e-9, 1),
+                                                (-1.1e-9, 0)])
+def test_lkw_window(offset_s, expected):
+    params = linear_params()
+    model = started(params, offset_s, loop_en=0)
+    model.set(pfd_clr=1)
+    events = [e for e in model.run_until(30 * T_REF) if e[1] == "lkw" and e[0] > 1.5 * T_REF]
+    assert len(events) >= 27
+    assert {level for _, _, level in events} == {expected}
+    delays = [(t + 1e-12) % T_REF for t, _, _ in events]
+    assert np.allclose(delays, 1e-9 + 1e-12, atol=1e-15)
+
+
+def test_presets_and_idle_pfd_hold(tt):
+    held = started(tt, 3e-9, loop_en=0)
+    held.run_until(1e-6)
+    assert held.vp == tt.vcm and held.vi == tt.vpre
+
+    idle = started(tt, 3e-9)
+    idle.set(pfd_clr=1)
+    idle.run_until(1e-6)
+    assert idle.vp == tt.vcm and idle.vi == tt.vpre
+
+    pumps_off = started(tt, 3e-9, cp_en=0)
+    pumps_off.run_until(1e-6)
+    assert pumps_off.vp == tt.vcm and pumps_off.vi == tt.vpre
+
+
+def test_band_and_trim_take_effect_at_once(tt):
+    model = Loop(tt, band=2, loop_en=0)
+    model.run_until(105e-9)
+    assert model.f_hz == pytest.approx(tt.f_hz(2, tt.vpre))
+    model.set(band=6, trim=12)
+    assert model.f_hz == pytest.approx(tt.f_hz(6, tt.vpre))
+    edges = rising(model.run_until(300e-9))
+    assert np.allclose(np.diff(edges)[2:], tt.n / float(tt.f_hz(6, tt.vpre)), rtol=1e-9)
+
+
+def test_bad_controls_fail(tt):
+    model = Loop(tt)
+    for controls in ({"band": 8}, {"trim": -1}, {"loop_en": 2}, {"cp_en": 0.5}, {"speed": 1}):
+        with pytest.raises(ValueError):
+            model.set(**controls)
+    model.run_until(50e-9)
+    with pytest.raises(ValueError):
+        model.run_until(40e-9)
+
+
+def test_garbled_file_builds_no_model(tmp_path):
+    tree = json.loads(CASE.read_text())
+    garbles = [("vco", "kp_hz_per_v", None), ("pump_p", "i_dn_a", [-1e-6] * 7),
+               ("vco", "vi_v", [0.45, 0.63, 0.81, 0.99, 1.35, 1.17])]
+    for section, key, value in garbles:
+        case = copy.deepcopy(tree)
+        if value is None:
+            del case[section][key]
+        else:
+            case[section][key] = value
+        path = tmp_path / f"{section}_{key}.json"
+        path.write_text(json.dumps(case))
+        with pytest.raises(ParamsError):
+            Loop(load_params(path))
