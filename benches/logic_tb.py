@@ -1,0 +1,748 @@
+# ----------------------------------------------------------------------------
+# logic_tb.py   cocotb cases of the logic around the model
+# ----------------------------------------------------------------------------
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import ReadOnly, Timer
+
+from cusp_model.params import parse_params
+from logic import lock_time, settled_from
+
+T_REF_PS = 10_000
+WINDOW = 128
+SETTLED_S = 25e-12
+
+# Register map
+A_CONTROL = 0x0
+A_OVERRIDE = 0x1
+A_STATUS = 0x2
+A_COUNT_LO = 0x3
+A_COUNT_HI = 0x4
+A_TRIM = 0x8
+
+# Sequencer states (status bits 2:0)
+S_RESET, S_BIAS, S_SEARCH, S_CLOSE, S_ACQUIRE, S_LOCKED, S_FAIL = range(7)
+STATE_NAMES = ("reset", "bias", "search", "close", "acquire", "locked", "fail")
+
+OUTPUTS = ("band", "ptrim", "pdn", "cp_en", "loop_en", "pfd_clr", "div_rst", "reg_rdata")
+DRIVEN = ("div_out", "lkw", "vi_lo", "vi_hi")
+
+clock_task = None
+
+
+# ---------------------------------------------------------------- results
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+        self.notes = {}
+        self.log = cocotb.log
+
+    def check(self, label, ok, detail=""):
+        ok = bool(ok)
+        self.checks.append({"name": label, "ok": ok, "detail": str(detail)})
+        self.log.info("%s: %s: %s %s", self.name, label, "pass" if ok else "FAIL", detail)
+        return ok
+
+    def note(self, key, value):
+        self.notes[key] = value
+        self.log.info("%s: %s = %s", self.name, key, value)
+
+    def write(self, error=None):
+        record = {"case": self.name, "checks": self.checks, "notes": self.notes,
+                  "done": error is None}
+        if error is not None:
+            record["error"] = error
+        with open(os.environ["LOGIC_RESULTS"], "a") as stream:
+            stream.write(json.dumps(record) + "\n")
+
+
+def run_case(name):
+    # Every check is printed and recorded, and the cocotb test fails only after all have run.
+    def wrap(body):
+        async def test(dut):
+            case = Case(name)
+            try:
+                await body(dut, case)
+            except Exception as error:
+                case.write(error=f"{type(error).__name__}: {error}")
+                raise
+            case.write()
+            failed = [c["name"] for c in case.checks if not c["ok"]]
+            assert not failed, f"{name}: failed {failed}"
+        test.__name__ = name
+        test.__qualname__ = name
+        return cocotb.test()(test)
+    return wrap
+
+
+# ---------------------------------------------------------------- parameter sets
+
+def base_tree():
+    return json.loads(Path(os.environ["LOGIC_PARAMS"]).read_text())
+
+
+def band_centres(params):
+    return np.array([float(params.f_hz(band, params.vpre)) for band in range(8)])
+
+
+def band_step(params):
+    # Mean ratio of neighbouring bands at vpre
+    centres = band_centres(params)
+    return float(np.exp(np.mean(np.diff(np.log(centres)))))
+
+
+def target_hz(params):
+    return params.n * params.f_ref
+
+
+def scaled(tree, factor):
+    tree = json.loads(json.dumps(tree))
+    tree["vco"]["f_hz"] = [[f * factor for f in row] for row in tree["vco"]["f_hz"]]
+    return tree
+
+
+def place_band(tree, band, f_hz):
+    # Scale the whole band table so that band runs at f_hz with vi at vpre
+    params = parse_params(tree)
+    return scaled(tree, f_hz / float(params.f_hz(band, params.vpre)))
+
+
+def pumps_off(tree):
+    # No pump current, so vi and vp stay at their presets and the oscillator at its vpre frequency
+    tree = json.loads(json.dumps(tree))
+    for pump in ("pump_p", "pump_i"):
+        for side in ("i_up_a", "i_dn_a"):
+            tree[pump][side] = [0.0] * len(tree[pump][side])
+    return tree
+
+
+def nearest_band(params):
+    return int(np.argmin(np.abs(band_centres(params) - target_hz(params))))
+
+
+# ---------------------------------------------------------------- harness
+
+# The RTL and the model, stepped together one ref edge at a time
+class Bench:
+
+    def __init__(self, dut, params):
+        self.dut = dut
+        self.params = params
+        self.model = None
+        self.t0_ps = 0
+        self.cycle = 0
+        self.forced = {}
+        self.inputs = {}
+        self.history = []
+        self.status = 0
+        self.address = A_STATUS
+        self.last = {}
+        self.before_step = None
+
+    # ---- time
+    def now_ps(self):
+        return cocotb.utils.get_sim_time("ps")
+
+    def model_ps(self, t_s):
+        return self.t0_ps + round(t_s * 1e12)
+
+    def seconds(self, cycle):
+        return cycle / self.params.f_ref
+
+    # ---- start, reset released at model time 0 (a ref edge)
+    async def start(self, hold_cycles=4):
+        global clock_task
+        dut = self.dut
+        await Timer(1, "ps")
+        if clock_task is None or clock_task.done():
+            # cocotb ends a test's tasks with the test, so each test starts its own clock
+            now = self.now_ps()
+            await Timer((now // T_REF_PS + 1) * T_REF_PS - now, "ps")
+            clock_task = Clock(dut["ref"], T_REF_PS, "ps").start()
+        dut.rst_n.value = 0
+        for name in DRIVEN:
+            dut[name].value = 0
+        dut.reg_addr.value = A_STATUS
+        dut.reg_wdata.value = 0
+        dut.reg_we.value = 0
+        await self.to_edge(hold_cycles)
+        from cusp_model.edges import Loop
+
+        self.t0_ps = self.now_ps()
+        self.model = Loop(self.params, t0=0.0)
+        self.cycle = 0
+        self.history = []
+        self.forced = {}
+        self.address = A_STATUS
+        self.sample()
+        self.inputs = {"rst_n": 1}
+
+    async def to_edge(self, cycles):
+        # Next ref rising edges from any time, ending in the read-only phase
+        now = self.now_ps()
+        edge = (now // T_REF_PS + cycles) * T_REF_PS
+        await Timer(edge - now, "ps")
+        await ReadOnly()
+
+    # ---- one ref cycle
+    def read_outputs(self):
+        values = {}
+        for name in OUTPUTS:
+            value = self.dut[name].value
+            values[name] = int(value) if value.is_resolvable else None
+        return values
+
+    def sample(self):
+        outputs = self.read_outputs()
+        if any(v is None for v in outputs.values()):
+            raise RuntimeError(f"unknown RTL output at cycle {self.cycle}: {outputs}")
+        if self.address == A_STATUS:
+            self.status = outputs["reg_rdata"]
+        self.last = outputs
+        self.history.append((self.cycle, outputs, self.status))
+
+    async def step(self):
+        if self.before_step is not None:
+            self.before_step(self)
+        outputs = self.last
+        self.model.set(band=outputs["band"], trim=outputs["ptrim"], loop_en=outputs["loop_en"],
+                       cp_en=outputs["cp_en"], pfd_clr=outputs["pfd_clr"],
+                       div_rst=outputs["div_rst"], pdn=outputs["pdn"])
+        self.cycle += 1
+        events = self.model.run_until(self.seconds(self.cycle))
+        edge_ps = self.t0_ps + self.cycle * T_REF_PS
+
+        # Bench inputs and forced pins go in 1 ps after the edge
+        if self.inputs or self.forced:
+            await Timer(1, "ps")
+            for name, value in {**self.inputs, **self.forced}.items():
+                self.dut[name].value = value
+            self.inputs = {}
+
+        for time_s, name, value in sorted(events, key=lambda event: event[0]):
+            if name in self.forced:
+                continue
+            at = min(max(self.model_ps(time_s), self.now_ps() + 1), edge_ps)
+            if at > self.now_ps():
+                await Timer(at - self.now_ps(), "ps")
+            self.dut[name].value = value
+
+        if edge_ps > self.now_ps():
+            await Timer(edge_ps - self.now_ps(), "ps")
+        await ReadOnly()
+        self.sample()
+
+    # ---- status decoded
+    @property
+    def state(self):
+        return self.status & 7
+
+    @property
+    def locked(self):
+        return bool(self.status & 0x08)
+
+    @property
+    def lost(self):
+        return bool(self.status & 0x10)
+
+    @property
+    def cal_fail(self):
+        return bool(self.status & 0x20)
+
+    # ---- register port
+    async def write(self, address, data):
+        self.inputs.update(reg_addr=address, reg_wdata=data, reg_we=1)
+        self.address = address
+        await self.step()
+        self.inputs.update(reg_we=0, reg_addr=A_STATUS)
+        self.address = A_STATUS
+
+    async def read(self, address):
+        self.inputs.update(reg_addr=address)
+        self.address = address
+        await self.step()
+        value = self.last["reg_rdata"]
+        self.inputs.update(reg_addr=A_STATUS)
+        self.address = A_STATUS
+        await self.step()
+        return value
+
+    # ---- runs
+    async def run(self, cycles, until=None):
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self):
+                return True
+        return False
+
+    def phases(self):
+        # (time in us, state entered) at each change of the status state field
+        changes, previous = [], None
+        for cycle, _, status in self.history:
+            state = status & 7
+            if state != previous:
+                changes.append((round(self.seconds(cycle) * 1e6, 3), STATE_NAMES[state]))
+                previous = state
+        return changes
+
+    def first_time(self, mask):
+        for cycle, _, status in self.history:
+            if status & mask:
+                return self.seconds(cycle)
+        return None
+
+    def held_since(self, mask):
+        # Start of the final stretch with the status bits set (s)
+        start = None
+        for cycle, _, status in reversed(self.history):
+            if not status & mask:
+                break
+            start = cycle
+        return None if start is None else self.seconds(start)
+
+    def error_trace(self):
+        trace = self.model.trace
+        return np.asarray(trace["t"], dtype=float), np.asarray(trace["error_s"], dtype=float)
+
+
+def ever(bench, mask):
+    return any(status & mask for _, _, status in bench.history)
+
+
+def lock_summary(bench):
+    times, errors = bench.error_trace()
+    lock_s = bench.held_since(0x08)
+    settle_s = settled_from(times, errors, SETTLED_S)
+    lock_us = lock_time(times, errors, lock_s, SETTLED_S)
+    lock_us = None if lock_us is None else lock_us * 1e6
+    return {"lock_flag_us": None if lock_s is None else lock_s * 1e6,
+            "settled_us": None if settle_s is None else settle_s * 1e6,
+            "lock_us": lock_us}
+
+
+# ---------------------------------------------------------------- reset test
+
+@cocotb.test()
+async def reset_test(dut):
+    # Outputs with every input known, in reset and on every register address after release
+    Clock(dut["ref"], T_REF_PS, "ps").start()
+    dut.rst_n.value = 0
+    for name in DRIVEN:
+        dut[name].value = 0
+    dut.reg_addr.value = A_STATUS
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+    unknown = set()
+
+    def sample():
+        for name in OUTPUTS:
+            text = str(dut[name].value)
+            for bit, char in enumerate(reversed(text)):
+                if char not in "01":
+                    unknown.add((name, bit))
+
+    await Timer(3 * T_REF_PS + T_REF_PS // 2, "ps")
+    await ReadOnly()
+    sample()
+    await Timer(T_REF_PS // 4, "ps")
+    dut.rst_n.value = 1
+    for address in range(16):
+        await Timer(T_REF_PS, "ps")
+        dut.reg_addr.value = address
+        await ReadOnly()
+        sample()
+        await Timer(1, "ps")
+    await Timer(2 * T_REF_PS, "ps")
+    await ReadOnly()
+    sample()
+
+    case = Case("reset")
+    case.note("reset_unknown", len(unknown))
+    case.note("unknown_bits", sorted(f"{name}[{bit}]" for name, bit in unknown))
+    case.write()
+
+
+# ---------------------------------------------------------------- checks shared by the cases
+
+LOCK_LATENCY = 5            # ref cycles from a phase error to the status read
+
+
+def false_lock_cycles(bench):
+    # Longest run of cycles read as locked while the phase error was outside lkw's window
+    times, errors = bench.error_trace()
+    index = {round(t * bench.params.f_ref): e for t, e in zip(times, errors)}
+    longest = run = 0
+    for cycle, _, status in bench.history:
+        error = index.get(cycle, math.nan)
+        outside = not math.isfinite(error) or not (
+            bench.params.lkw_early_s <= error <= bench.params.lkw_late_s)
+        run = run + 1 if (status & 0x08 and outside) else 0
+        longest = max(longest, run)
+    return longest
+
+
+def check_locked(case, bench, label=""):
+    summary = lock_summary(bench)
+    prefix = f"{label} " if label else ""
+    case.check(f"{prefix}lock claimed", bench.locked, f"band {bench.last['band']}")
+    case.check(f"{prefix}no cal_fail", not bench.cal_fail)
+    case.check(f"{prefix}phase within 25 ps to the end", summary["settled_us"] is not None,
+               f"settled at {summary['settled_us']} us")
+    lock_us = summary["lock_us"]
+    case.check(f"{prefix}lock time within 20 us", lock_us is not None and lock_us <= 20,
+               f"lock_us {lock_us if lock_us is None else round(lock_us, 3)}")
+    case.check(f"{prefix}lock only inside lkw's window", false_lock_cycles(bench) <= LOCK_LATENCY,
+               f"longest {false_lock_cycles(bench)} cycles")
+    return summary
+
+
+async def settle_after_lock(bench, cycles=300, limit=3000):
+    # Run on until locked and the error has stayed within 25 ps for `cycles` ref cycles
+    quiet = 0
+    while bench.cycle < limit:
+        await bench.step()
+        error = bench.model.phase_error_s
+        quiet = quiet + 1 if (bench.locked and error is not None and abs(error) <= SETTLED_S) else 0
+        if quiet >= cycles or (bench.cal_fail and bench.cycle > 50):
+            return
+
+
+async def cold_lock_run(dut, tree, before_step=None):
+    bench = Bench(dut, parse_params(tree))
+    await bench.start()
+    bench.before_step = before_step
+    await settle_after_lock(bench)
+    return bench
+
+
+# ---------------------------------------------------------------- cases
+
+@run_case("r1_band_table_shift")
+async def r1_band_table_shift(dut, case):
+    tree = base_tree()
+    params = parse_params(tree)
+    step, centre = band_step(params), nearest_band(params)
+    # Target from the nearest band's centre towards the next band up, a tenth of a step at a time
+    for i in range(10):
+        shift = -i / 10
+        placed = place_band(tree, centre, target_hz(params) * step ** shift)
+        bench = await cold_lock_run(dut, placed)
+        label = f"table {shift:+.1f} step:"
+        summary = check_locked(case, bench, label)
+        misses = np.abs(band_centres(bench.params) / target_hz(params) - 1) * WINDOW
+        kept = misses[bench.last["band"]]
+        case.check(f"{label} kept band nearest in count", kept <= misses.min() + 1,
+                   f"band {bench.last['band']} misses {kept:.2f}, nearest {misses.min():.2f} counts")
+        case.note(label, {"band": bench.last["band"], **summary})
+
+
+@run_case("r5_no_false_lock")
+async def r5_no_false_lock(dut, case):
+    tree = base_tree()
+    params = parse_params(tree)
+    centre = nearest_band(params)
+
+    # Oscillator held 0.1 % fast with vi in the window, so only the phase slips
+    held = pumps_off(place_band(tree, centre, target_hz(params) * 1.001))
+    bench = Bench(dut, parse_params(held))
+    await bench.start()
+    await bench.run(1500, until=lambda b: b.cal_fail and b.cycle > 50)
+    case.check("0.1 % off: lock never claimed", not ever(bench, 0x08))
+    case.check("0.1 % off: vi flags never set", not ever(bench, 0xc0))
+    case.check("0.1 % off: lock time-out raises cal_fail", bench.cal_fail)
+    count = await read_count(bench)
+    case.check("0.1 % off: lock windows count W +- 1", count is not None and abs(count - WINDOW) <= 1,
+               f"last count {count}")
+    case.note("0.1 % off phases", bench.phases())
+
+    # Oscillator held on frequency, divided edge stepped 2 ns late at loop close
+    held = pumps_off(place_band(tree, centre, target_hz(params)))
+    bench = Bench(dut, parse_params(held))
+    await bench.start()
+    await bench.run(1500, until=lambda b: b.last["loop_en"] == 1)
+    stepped = bench.cycle
+    bench.model.phase -= 2e-9 * bench.model.f_hz
+    await bench.run(1500, until=lambda b: b.cal_fail)
+    times, errors = bench.error_trace()
+    after = errors[times > bench.seconds(stepped + 1)]
+    case.check("2 ns step: lock never claimed", not ever(bench, 0x08))
+    case.check("2 ns step: vi flags never set", not ever(bench, 0xc0))
+    case.check("2 ns step: error outside lkw's window after the step",
+               after.size > 0 and np.all(np.isfinite(after)) and np.all(after > params.lkw_late_s),
+               f"{np.nanmin(after) * 1e9:.2f} to {np.nanmax(after) * 1e9:.2f} ns")
+    case.check("2 ns step: lock time-out raises cal_fail", bench.cal_fail)
+
+
+@run_case("r7_cold_lock_boundary")
+async def r7_cold_lock_boundary(dut, case):
+    tree = base_tree()
+    params = parse_params(tree)
+    centres = band_centres(params)
+    below = int(np.searchsorted(centres, target_hz(params))) - 1
+    boundary = math.sqrt(centres[below] * centres[below + 1])
+    placed = scaled(tree, target_hz(params) / boundary)
+    spoil_at = {}
+
+    # lkw forced low for 4 cycles, 100 cycles into the first lock window
+    def spoil(bench):
+        if "close" not in spoil_at and bench.last.get("loop_en") == 1:
+            spoil_at["close"] = bench.cycle
+        start = spoil_at.get("close", math.inf) + 100
+        if start <= bench.cycle < start + 4:
+            bench.forced["lkw"] = 0
+        else:
+            bench.forced.pop("lkw", None)
+
+    bench = await cold_lock_run(dut, placed, spoil)
+    summary = check_locked(case, bench)
+    lock_s = summary["lock_flag_us"]
+    earliest = bench.seconds(spoil_at.get("close", 0) + 104 + 2 * WINDOW) * 1e6
+    case.check("spoiled window not counted", lock_s is not None and lock_s >= earliest,
+               f"lock flag {lock_s} us, spoil end + 2 windows {earliest:.3f} us")
+    case.note("target between bands", [below, below + 1])
+    case.note("phases (us, state entered)", bench.phases())
+    case.note("settled us", summary["settled_us"])
+    case.note("lock us", summary["lock_us"])
+
+
+@run_case("r10_beyond_band_7")
+async def r10_beyond_band_7(dut, case):
+    tree = base_tree()
+    params = parse_params(tree)
+    top = params.band_range_hz(7)[1]
+    placed = scaled(tree, target_hz(params) / (top * band_step(params) ** 0.85))
+    bench = Bench(dut, parse_params(placed))
+    await bench.start()
+    await bench.run(3000, until=lambda b: b.cal_fail and b.cycle > 50)
+    fail_s = bench.first_time(0x20)
+    case.check("cal_fail within 30 us", fail_s is not None and fail_s <= 30e-6,
+               f"at {None if fail_s is None else round(fail_s * 1e6, 3)} us")
+    case.check("lock never claimed", not ever(bench, 0x08))
+    case.note("loop closed before cal_fail", any(h[1]["loop_en"] for h in bench.history))
+    case.note("phases (us, state entered)", bench.phases())
+
+
+@run_case("r11_dead_or_fast_divider")
+async def r11_dead_or_fast_divider(dut, case):
+    tree = base_tree()
+    for level in (0, 1):
+        bench = Bench(dut, parse_params(tree))
+        await bench.start()
+        bench.forced["div_out"] = level
+        await bench.run(1500, until=lambda b: b.cal_fail and b.cycle > 50)
+        fail_s = bench.first_time(0x20)
+        label = f"div_out stuck {'high' if level else 'low'}"
+        case.check(f"{label}: cal_fail after the first window",
+                   fail_s is not None and fail_s < 3e-6, f"at {fail_s} s")
+        case.check(f"{label}: lock never claimed", not ever(bench, 0x08))
+        count = await read_count(bench)
+        case.check(f"{label}: count registers read 0", count == 0, f"read {count}")
+
+    params = parse_params(tree)
+    placed = place_band(tree, 0, 2.60e9)
+    bench = Bench(dut, parse_params(placed))
+    await bench.start()
+    await bench.run(1500, until=lambda b: b.cal_fail and b.cycle > 50)
+    expected = 2.60e9 / params.n / params.f_ref * WINDOW
+    count = await read_count(bench)
+    case.check("2.60 GHz: cal_fail", bench.cal_fail)
+    case.check("2.60 GHz: lock never claimed", not ever(bench, 0x08))
+    case.check("2.60 GHz: count registers read the count unwrapped",
+               count is not None and abs(count - expected) <= 1,
+               f"read {count}, expected {expected:.1f}")
+
+
+@run_case("s1_slow_part")
+async def s1_slow_part(dut, case):
+    # Band 7 at 2.376 GHz, then a part two counts short (2.3625 GHz)
+    tree = base_tree()
+    for f_hz in (2.376e9, 2.3625e9):
+        bench = await cold_lock_run(dut, place_band(tree, 7, f_hz))
+        label = f"band 7 at {f_hz / 1e9:.4f} GHz:"
+        check_locked(case, bench, label)
+        case.check(f"{label} band 7 kept", bench.last["band"] == 7, f"band {bench.last['band']}")
+        case.check(f"{label} cal_fail never raised", not ever(bench, 0x20))
+
+
+@run_case("s2_vi_rail")
+async def s2_vi_rail(dut, case):
+    tree = base_tree()
+    bench = await cold_lock_run(dut, tree)
+    case.check("locked before the drift", bench.locked)
+    band = bench.last["band"]
+    params = bench.params
+
+    # Band table drifts down over 8 us until the locked band's top lies 6 MHz under the target
+    final = (target_hz(params) - 6e6) / params.band_range_hz(band)[1]
+    start_cycle, ramp = bench.cycle, 800
+    opened = None
+    while bench.cycle < start_cycle + ramp + 1500:
+        progress = (bench.cycle - start_cycle) / ramp
+        if bench.cycle % 10 == 0 and progress <= 1.0:
+            bench.model.params = parse_params(scaled(tree, final ** progress))
+            bench.params = bench.model.params
+        await bench.step()
+        if opened is None and bench.last["loop_en"] == 0:
+            opened = bench.cycle
+        if opened is not None and bench.locked and bench.cycle > opened + 10:
+            break
+    case.check("loss of lock opens the loop", opened is not None,
+               f"at {None if opened is None else round(bench.seconds(opened) * 1e6, 2)} us")
+    case.check("lost-lock sticky set", ever(bench, 0x10))
+    case.check("vi_hi read in the status", ever(bench, 0x80))
+    if opened is not None:
+        trace = bench.model.trace
+        before = (trace.t >= bench.seconds(opened - 20)) & (trace.t < bench.seconds(opened - 1))
+        worst = float(np.nanmax(np.abs(trace.error_s[before])))
+        case.check("vi above the window before the loss", trace.vi[before].max() > params.window[1],
+                   f"vi up to {trace.vi[before].max():.3f} V")
+        case.check("phase error inside lkw's window before the loss", worst < 1e-9,
+                   f"largest {worst * 1e12:.0f} ps")
+    case.check("search restarted", any(status & 7 == S_SEARCH for _, _, status in
+                                       bench.history[start_cycle:]))
+    case.check("lock claimed again", bench.locked, f"band {bench.last['band']}")
+    case.note("phases (us, state entered)", bench.phases())
+
+
+@run_case("registers")
+async def registers(dut, case):
+    bench = Bench(dut, parse_params(base_tree()))
+    await bench.start()
+    await bench.run(3)
+
+    # Reset values
+    expected = {A_CONTROL: 0x01, A_OVERRIDE: 0x04, A_COUNT_LO: 0, A_COUNT_HI: 0,
+                5: 0, 6: 0, 7: 0, **{A_TRIM + band: 5 for band in range(8)}}
+    for address, value in expected.items():
+        read = await bench.read(address)
+        case.check(f"reset value at {address:#x}", read == value, f"read {read}, expected {value}")
+    status = await bench.read(A_STATUS)
+    case.check("status after reset", status is not None and status & 0xf8 == 0
+               and status & 7 in (S_RESET, S_BIAS), f"read {status}")
+
+    # Read-write registers
+    table = [(3 * band + 1) & 15 for band in range(8)]
+    for band, code in enumerate(table):
+        await bench.write(A_TRIM + band, 0xf0 | code)
+    for band, code in enumerate(table):
+        read = await bench.read(A_TRIM + band)
+        case.check(f"trim entry {band} written and read", read == code, f"read {read}")
+    case.check("ptrim follows the table", bench.last["ptrim"] == table[bench.last["band"]],
+               f"band {bench.last['band']}, ptrim {bench.last['ptrim']}")
+    await bench.write(A_OVERRIDE, 0xfa)
+    read = await bench.read(A_OVERRIDE)
+    case.check("override band written and read", read == 0x02, f"read {read}")
+    await bench.write(A_CONTROL, 0x03)
+    read = await bench.read(A_CONTROL)
+    case.check("control written and read", read == 0x03, f"read {read}")
+    await bench.write(A_CONTROL, 0x01)
+
+    # Read-only registers ignore writes
+    before = [await bench.read(address) for address in (A_COUNT_LO, A_COUNT_HI, 5)]
+    for address in (A_COUNT_LO, A_COUNT_HI, 5):
+        await bench.write(address, 0xa5)
+    after = [await bench.read(address) for address in (A_COUNT_LO, A_COUNT_HI, 5)]
+    case.check("count and unmapped registers ignore writes", before == after,
+               f"{before} then {after}")
+
+    # Table back to its reset value, then lock, a loss and the sticky bit
+    for band in range(8):
+        await bench.write(A_TRIM + band, 5)
+    await settle_after_lock(bench, cycles=50)
+    case.check("locked", bench.locked)
+    count = await read_count(bench)
+    case.check("count registers read W +- 1 in lock", count is not None and abs(count - WINDOW) <= 1,
+               f"read {count}")
+    bench.forced["lkw"] = 0
+    await bench.run(6)
+    bench.forced.pop("lkw")
+    status = await bench.read(A_STATUS)
+    case.check("lost-lock sticky set", status is not None and status & 0x10, f"status {status}")
+    case.check("loss restarts the search", status is not None and status & 7 == S_SEARCH,
+               f"state {status and status & 7}")
+    await bench.write(A_STATUS, 0xef)
+    status = await bench.read(A_STATUS)
+    case.check("status write of 0 keeps the sticky", status is not None and status & 0x10)
+    await bench.write(A_STATUS, 0x10)
+    status = await bench.read(A_STATUS)
+    case.check("status write of 1 clears the sticky", status is not None and not status & 0x10,
+               f"status {status}")
+
+    # Restart and enable
+    mark = len(bench.history)
+    await bench.write(A_CONTROL, 0x05)
+    read = await bench.read(A_CONTROL)
+    case.check("restart reads back 0", read == 0x01, f"read {read}")
+    await bench.run(2)
+    case.check("restart enters reset", any(o["pdn"] for _, o, _ in bench.history[mark:]))
+    case.check("restart runs the bias settle", bench.state == S_BIAS, f"state {bench.state}")
+    await bench.write(A_CONTROL, 0x00)
+    await bench.run(5)
+    case.check("enable 0 holds reset", bench.state == S_RESET and bench.last["pdn"] == 1
+               and bench.last["div_rst"] == 1 and bench.last["pfd_clr"] == 1)
+    await bench.write(A_CONTROL, 0x01)
+    await bench.run(5)
+    case.check("enable 1 starts the sequence", bench.state == S_BIAS, f"state {bench.state}")
+
+
+@run_case("band_override")
+async def band_override(dut, case):
+    tree = base_tree()
+    params = parse_params(tree)
+    good = nearest_band(params)
+    far = int(np.argmax(np.abs(band_centres(params) - target_hz(params))))
+    low, high = params.band_range_hz(far)
+    case.check(f"band {far} cannot reach the target", not low <= target_hz(params) <= high)
+    for band, should_lock in ((good, True), (far, False)):
+        bench = Bench(dut, params)
+        await bench.start()
+        await bench.run(3)
+        await bench.write(A_OVERRIDE, band)
+        await bench.write(A_CONTROL, 0x07)
+        await settle_after_lock(bench, cycles=100, limit=1500)
+        searched = sum(1 for _, _, status in bench.history if status & 7 == S_SEARCH)
+        bands = {outputs["band"] for _, outputs, _ in bench.history if outputs["loop_en"]}
+        case.check(f"band {band}: search skipped", searched <= 2, f"{searched} cycles in search")
+        case.check(f"band {band}: loop closed on the override band", bands == {band},
+                   f"bands {sorted(bands)}")
+        if should_lock:
+            check_locked(case, bench, f"band {band}:")
+        else:
+            case.check(f"band {band}: lock time-out raises cal_fail", bench.cal_fail)
+            case.check(f"band {band}: lock never claimed", not ever(bench, 0x08))
+
+
+async def read_count(bench):
+    low = await bench.read(A_COUNT_LO)
+    high = await bench.read(A_COUNT_HI)
+    if low is None or high is None:
+        return None
+    return low | high << 8
+
+
+# ---------------------------------------------------------------- cold start for the blocks bench
+
+@cocotb.test()
+async def cold_lock(dut):
+    case = Case("cold_lock")
+    bench = await cold_lock_run(dut, base_tree())
+    times, errors = bench.error_trace()
+    case.notes.update({
+        "t_s": times.tolist(),
+        "error_s": [None if not math.isfinite(e) else e for e in errors.tolist()],
+        "lock_flag_s": bench.held_since(0x08),
+        "band": bench.last["band"],
+        "trim": bench.last["ptrim"],
+        "cal_fail": bench.cal_fail,
+        "events": bench.phases(),
+    })
+    case.check("finished", True)
+    case.write()

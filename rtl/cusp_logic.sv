@@ -1,0 +1,141 @@
+// ------------------------------------------------------------------------------------------------
+// cusp_logic.sv   PLL control logic on ref
+// ------------------------------------------------------------------------------------------------
+module cusp_logic (
+    // ref is a SystemVerilog keyword, so the port is an escaped identifier named ref.
+    input  logic       \ref ,
+    input  logic       rst_n,
+
+    // Analog side
+    input  logic       div_out,
+    input  logic       lkw,
+    input  logic       vi_lo,
+    input  logic       vi_hi,
+    output logic [2:0] band,
+    output logic [3:0] ptrim,
+    output logic       pdn,
+    output logic       cp_en,
+    output logic       loop_en,
+    output logic       pfd_clr,
+    output logic       div_rst,
+
+    // Register port
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata
+);
+
+    localparam int         COUNT_BITS = 10;
+    localparam logic [2:0] FIRST_BAND = 3'd4;
+
+    function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
+        gray_to_binary[COUNT_BITS-1] = gray[COUNT_BITS-1];
+        for (int i = COUNT_BITS - 2; i >= 0; i--)
+            gray_to_binary[i] = gray_to_binary[i+1] ^ gray[i];
+    endfunction
+
+    logic                  reset_n;
+    logic [COUNT_BITS-1:0] gray;
+    logic [COUNT_BITS-1:0] gray_sync;
+    logic [COUNT_BITS-1:0] divided;
+    logic                  lkw_sync;
+    logic                  vi_lo_sync;
+    logic                  vi_hi_sync;
+
+    logic                  enable;
+    logic                  override;
+    logic                  restart;
+    logic [2:0]            override_band;
+    logic [2:0]            state;
+    logic                  locked;
+    logic                  cal_fail;
+    logic                  lock_lost;
+    logic [COUNT_BITS-1:0] last_count;
+
+    // ---------------------------------------------------------------------------------------- crossings
+
+    reset_synchroniser u_reset (
+        .clock   (\ref ),
+        .rst_n   (rst_n),
+        .reset_n (reset_n)
+    );
+
+    // The counter leaves reset while div_rst holds the divider, so div_out has no edge near release.
+    gray_counter #(.BITS(COUNT_BITS)) u_counter (
+        .clock   (div_out),
+        .reset_n (reset_n),
+        .gray    (gray)
+    );
+
+    synchroniser #(.WIDTH(COUNT_BITS)) u_gray_sync (
+        .clock   (\ref ),
+        .reset_n (reset_n),
+        .d       (gray),
+        .q       (gray_sync)
+    );
+
+    synchroniser #(.WIDTH(3)) u_flag_sync (
+        .clock   (\ref ),
+        .reset_n (reset_n),
+        .d       ({lkw, vi_lo, vi_hi}),
+        .q       ({lkw_sync, vi_lo_sync, vi_hi_sync})
+    );
+
+    assign divided = gray_to_binary(gray_sync);
+
+    // ---------------------------------------------------------------------------------------- control
+
+    sequencer #(
+        .COUNT_BITS (COUNT_BITS),
+        .FIRST_BAND (FIRST_BAND)
+    ) u_sequencer (
+        .clock         (\ref ),
+        .reset_n       (reset_n),
+        .divided       (divided),
+        .lkw           (lkw_sync),
+        .vi_lo         (vi_lo_sync),
+        .vi_hi         (vi_hi_sync),
+        .enable        (enable),
+        .override      (override),
+        .override_band (override_band),
+        .restart       (restart),
+        .band          (band),
+        .pdn           (pdn),
+        .cp_en         (cp_en),
+        .loop_en       (loop_en),
+        .pfd_clr       (pfd_clr),
+        .div_rst       (div_rst),
+        .state         (state),
+        .locked        (locked),
+        .cal_fail      (cal_fail),
+        .lock_lost     (lock_lost),
+        .last_count    (last_count)
+    );
+
+    registers #(
+        .COUNT_BITS (COUNT_BITS),
+        .FIRST_BAND (FIRST_BAND)
+    ) u_registers (
+        .clock         (\ref ),
+        .reset_n       (reset_n),
+        .address       (reg_addr),
+        .write_data    (reg_wdata),
+        .write_enable  (reg_we),
+        .read_data     (reg_rdata),
+        .state         (state),
+        .locked        (locked),
+        .cal_fail      (cal_fail),
+        .lock_lost     (lock_lost),
+        .vi_lo         (vi_lo_sync),
+        .vi_hi         (vi_hi_sync),
+        .last_count    (last_count),
+        .band          (band),
+        .enable        (enable),
+        .override      (override),
+        .restart       (restart),
+        .override_band (override_band),
+        .ptrim         (ptrim)
+    );
+
+endmodule

@@ -1,0 +1,220 @@
+// ------------------------------------------------------------------------------------------------
+// sequencer.sv   Start-up, band search and lock detect
+// ------------------------------------------------------------------------------------------------
+module sequencer #(
+    parameter int         COUNT_BITS = 10,     // count and compare width
+    parameter int         WINDOW     = 128,    // count window W, ref cycles
+    parameter int         SETTLE     = 100,    // bias settle, 1 us
+    parameter int         GAP        = 6,      // band change to window start
+    parameter int         HOLD       = 4,      // kept band and trim before loop close
+    parameter int         TIMEOUT    = 4,      // lock windows before cal_fail
+    parameter logic [2:0] FIRST_BAND = 3'd4    // first trial of the search
+) (
+    input  logic                  clock,
+    input  logic                  reset_n,
+
+    // Synchronised inputs
+    input  logic [COUNT_BITS-1:0] divided,
+    input  logic                  lkw,
+    input  logic                  vi_lo,
+    input  logic                  vi_hi,
+
+    // Control
+    input  logic                  enable,
+    input  logic                  override,
+    input  logic [2:0]            override_band,
+    input  logic                  restart,
+
+    // Analog controls
+    output logic [2:0]            band,
+    output logic                  pdn,
+    output logic                  cp_en,
+    output logic                  loop_en,
+    output logic                  pfd_clr,
+    output logic                  div_rst,
+
+    // Status
+    output logic [2:0]            state,
+    output logic                  locked,
+    output logic                  cal_fail,
+    output logic                  lock_lost,
+    output logic [COUNT_BITS-1:0] last_count
+);
+
+    // ---------------------------------------------------------------------------------------- states
+
+    localparam logic [2:0] S_RESET   = 3'd0;
+    localparam logic [2:0] S_BIAS    = 3'd1;
+    localparam logic [2:0] S_SEARCH  = 3'd2;
+    localparam logic [2:0] S_CLOSE   = 3'd3;
+    localparam logic [2:0] S_ACQUIRE = 3'd4;
+    localparam logic [2:0] S_LOCKED  = 3'd5;
+    localparam logic [2:0] S_FAIL    = 3'd6;
+
+    localparam int                    TIMER_BITS = $clog2(TIMEOUT * WINDOW + 1);
+    localparam logic [COUNT_BITS-1:0] TARGET     = COUNT_BITS'(WINDOW);
+    localparam logic [COUNT_BITS-1:0] DEAD       = COUNT_BITS'(WINDOW / 2);
+
+    function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] a,
+                                                       input logic [COUNT_BITS-1:0] b);
+        distance = (a > b) ? a - b : b - a;
+    endfunction
+
+    logic [2:0]            state_next;
+    logic [TIMER_BITS-1:0] timer;
+    logic [7:0]            window_timer;
+    logic [COUNT_BITS-1:0] window_start;
+    logic [1:0]            window_index;
+    logic [2:0]            third_band;
+    logic [COUNT_BITS-1:0] third_count;
+    logic                  good;
+
+    // ---------------------------------------------------------------------------------------- count
+
+    logic [COUNT_BITS-1:0] window_count;
+    logic                  slow;
+    logic                  dead;
+    logic                  near;
+    logic                  broken;
+    logic                  search_end;
+    logic                  window_end;
+
+    assign window_count = divided - window_start;
+    assign slow         = window_count < TARGET;
+    assign dead         = window_count < DEAD;
+    assign near         = distance(window_count, TARGET) <= 1;
+    assign broken       = !lkw || vi_lo || vi_hi;
+    assign search_end   = timer == TIMER_BITS'(GAP + WINDOW);
+    assign window_end   = window_timer == 8'(WINDOW);
+
+    // ---------------------------------------------------------------------------------------- search
+
+    logic [2:0]            neighbour;
+    logic [COUNT_BITS-1:0] third_miss;
+    logic [COUNT_BITS-1:0] fourth_miss;
+    logic [COUNT_BITS-1:0] half_range;
+    logic                  keep_fourth;
+    logic [2:0]            kept_band;
+    logic                  miss_too_large;
+
+    // The fourth window takes the far side of the third trial's bracket, or band 6 when band 7 is slow.
+    assign neighbour      = (slow && band != 3'd7) ? band + 3'd1 : band - 3'd1;
+    assign third_miss     = distance(third_count, TARGET);
+    assign fourth_miss    = distance(window_count, TARGET);
+    assign half_range     = distance(third_count, window_count);
+    assign keep_fourth    = fourth_miss < third_miss;
+    assign kept_band      = keep_fourth ? band : third_band;
+    assign miss_too_large = (keep_fourth ? fourth_miss : third_miss) > half_range;
+
+    // ---------------------------------------------------------------------------------------- next state
+
+    always_comb begin
+        state_next = state;
+        if (!enable || restart) begin
+            state_next = S_RESET;
+        end else begin
+            case (state)
+                S_RESET:   state_next = S_BIAS;
+                S_BIAS:    if (timer == TIMER_BITS'(SETTLE)) state_next = S_SEARCH;
+                S_SEARCH:  if (override)
+                               state_next = S_CLOSE;
+                           else if (search_end && dead)
+                               state_next = S_FAIL;
+                           else if (search_end && window_index == 2'd3)
+                               state_next = miss_too_large ? S_FAIL : S_CLOSE;
+                S_CLOSE:   if (timer == TIMER_BITS'(HOLD)) state_next = S_ACQUIRE;
+                S_ACQUIRE: if (!broken && window_end && near && good)
+                               state_next = S_LOCKED;
+                           else if (timer == TIMER_BITS'(TIMEOUT * WINDOW))
+                               state_next = S_FAIL;
+                S_LOCKED:  if (broken || (window_end && !near)) state_next = S_SEARCH;
+                S_FAIL:    state_next = S_FAIL;
+                default:   state_next = S_RESET;
+            endcase
+        end
+    end
+
+    // ---------------------------------------------------------------------------------------- registers
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            state        <= S_RESET;
+            band         <= FIRST_BAND;
+            pdn          <= 1'b1;
+            cp_en        <= 1'b0;
+            loop_en      <= 1'b0;
+            pfd_clr      <= 1'b1;
+            div_rst      <= 1'b1;
+            locked       <= 1'b0;
+            cal_fail     <= 1'b0;
+            lock_lost    <= 1'b0;
+            last_count   <= '0;
+            timer        <= '0;
+            window_timer <= '0;
+            window_start <= '0;
+            window_index <= '0;
+            third_band   <= '0;
+            third_count  <= '0;
+            good         <= 1'b0;
+        end else begin
+            state     <= state_next;
+            pdn       <= state_next == S_RESET;
+            cp_en     <= state_next != S_RESET;
+            loop_en   <= state_next == S_ACQUIRE || state_next == S_LOCKED;
+            pfd_clr   <= !(state_next == S_ACQUIRE || state_next == S_LOCKED);
+            div_rst   <= state_next == S_RESET || state_next == S_BIAS || state_next == S_CLOSE;
+            locked    <= state_next == S_LOCKED;
+            cal_fail  <= state_next == S_FAIL;
+            lock_lost <= state == S_LOCKED && state_next == S_SEARCH;
+
+            if (state_next != state) timer <= TIMER_BITS'(1);
+            else                     timer <= timer + 1'b1;
+
+            // Band search
+            if (state_next == S_RESET || (state_next == S_SEARCH && state != S_SEARCH)) begin
+                band         <= FIRST_BAND;
+                window_index <= '0;
+            end else if (state == S_SEARCH) begin
+                if (timer == TIMER_BITS'(GAP)) window_start <= divided;
+                if (override) begin
+                    band <= override_band;
+                end else if (search_end) begin
+                    last_count   <= window_count;
+                    window_index <= window_index + 1'b1;
+                    timer        <= TIMER_BITS'(1);
+                    if (!dead) case (window_index)
+                        2'd0: band <= {slow, 2'b10};
+                        2'd1: band <= {band[2], slow, 1'b1};
+                        2'd2: begin
+                            third_band  <= band;
+                            third_count <= window_count;
+                            band        <= neighbour;
+                        end
+                        default: band <= kept_band;
+                    endcase
+                end
+            end
+
+            // Lock windows, restarted at loop close and at every break
+            if (state_next == S_ACQUIRE && state != S_ACQUIRE) begin
+                window_timer <= 8'd1;
+                window_start <= divided;
+                good         <= 1'b0;
+            end else if (state == S_ACQUIRE || state == S_LOCKED) begin
+                if (broken) begin
+                    window_timer <= 8'd1;
+                    window_start <= divided;
+                    good         <= 1'b0;
+                end else if (window_end) begin
+                    last_count   <= window_count;
+                    window_timer <= 8'd1;
+                    window_start <= divided;
+                    good         <= near;
+                end else begin
+                    window_timer <= window_timer + 1'b1;
+                end
+            end
+        end
+    end
+
+endmodule

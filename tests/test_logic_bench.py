@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------------
+# test_logic_bench.py   Result reading and lock time of the logic bench
+# ----------------------------------------------------------------------------
+import json
+import math
+
+import pytest
+
+import logic
+from logic import BenchError
+
+
+def record(case, checks=(), done=True, **notes):
+    return {"case": case, "done": done, "notes": notes,
+            "checks": [{"name": name, "ok": ok, "detail": ""} for name, ok in checks]}
+
+
+def write(path, records):
+    path.write_text("".join(json.dumps(r) + "\n" for r in records))
+    return path
+
+
+# ---- results file
+
+def test_read_results_known_records(tmp_path):
+    path = write(tmp_path / "r.jsonl", [record("a", [("x", True)]), record("b", [("y", False)])])
+    records = logic.read_results(path)
+    assert [r["case"] for r in records] == ["a", "b"]
+    assert records[1]["checks"][0]["ok"] is False
+
+
+@pytest.mark.parametrize("text", [
+    "not json\n",
+    '{"checks": []}\n',
+    '{"case": "a", "checks": [{"name": "x", "ok": "yes"}]}\n',
+    '{"case": "a", "checks": [{"ok": true}]}\n',
+    '[1, 2]\n',
+])
+def test_read_results_garbled(tmp_path, text):
+    path = tmp_path / "r.jsonl"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        logic.read_results(path)
+
+
+def test_read_results_missing(tmp_path):
+    with pytest.raises(BenchError):
+        logic.read_results(tmp_path / "none.jsonl")
+
+
+# ---- tally
+
+def test_tally_counts_failed_checks():
+    records = [record("a", [("x", True), ("y", False), ("z", False)]), record("b", [("w", True)])]
+    cases, failures, misses = logic.tally(records, ("a", "b"))
+    assert (cases, failures) == (2, 2)
+    assert misses == ["a: y; z"]
+
+
+def test_tally_missing_crashed_and_empty_cases_fail():
+    records = [record("a", [("x", True)], done=False), record("b")]
+    cases, failures, misses = logic.tally(records, ("a", "b", "c"))
+    assert (cases, failures) == (2, 3)
+    assert any(m.startswith("c: not run") for m in misses)
+    assert any(m.startswith("a: stopped") for m in misses)
+    assert any(m.startswith("b: no check") for m in misses)
+
+
+def test_tally_ignores_cases_not_asked_for():
+    records = [record("a", [("x", True)]), record("other", [("x", False)])]
+    assert logic.tally(records, ("a",))[:2] == (1, 0)
+
+
+def test_reset_unknown():
+    assert logic.reset_unknown([record("reset", reset_unknown=3)]) == 3
+    assert logic.reset_unknown([record("reset", reset_unknown=0)]) == 0
+    for bad in ([], [record("reset", done=False, reset_unknown=0)],
+                [record("reset", reset_unknown=-1)], [record("reset", reset_unknown=True)],
+                [record("reset", reset_unknown="0")]):
+        with pytest.raises(BenchError):
+            logic.reset_unknown(bad)
+
+
+# ---- lock time
+
+T = [k * 1e-8 for k in range(10)]
+
+
+def test_settled_from_known_answer():
+    errors = [2e-9, -300e-12, 80e-12, -30e-12, 20e-12, -10e-12, 5e-12, 0.0, -1e-12, 1e-12]
+    assert logic.settled_from(T, errors) == pytest.approx(4e-8)
+    # sign of the error does not matter, a factor of two does
+    assert logic.settled_from(T, [-e for e in errors]) == pytest.approx(4e-8)
+    assert logic.settled_from(T, [2 * e for e in errors]) == pytest.approx(5e-8)
+
+
+def test_settled_from_needs_the_end_inside():
+    errors = [0.0] * 9 + [26e-12]
+    assert logic.settled_from(T, errors) is None
+    errors = [0.0] * 5 + [math.nan] + [0.0] * 4
+    assert logic.settled_from(T, errors) == pytest.approx(6e-8)
+    errors = [0.0] * 5 + [None] + [0.0] * 4
+    assert logic.settled_from(T, errors) == pytest.approx(6e-8)
+
+
+def test_lock_time_is_the_later():
+    errors = [1e-9] * 3 + [0.0] * 7
+    assert logic.lock_time(T, errors, 5e-8) == pytest.approx(5e-8)
+    assert logic.lock_time(T, errors, 1e-8) == pytest.approx(3e-8)
+    assert logic.lock_time(T, errors, None) is None
+    assert logic.lock_time(T, [1e-9] * 10, 1e-8) is None
+
+
+def test_lock_time_garbled():
+    with pytest.raises(BenchError):
+        logic.lock_time([], [], 0.0)
+    with pytest.raises(BenchError):
+        logic.lock_time(T, [0.0] * 9, 0.0)
+
+
+# ---- cold start result
+
+def cold(**changes):
+    notes = {"t_s": T, "error_s": [1e-9] * 3 + [0.0] * 7, "lock_flag_s": 5e-8, "band": 3,
+             "trim": 5, "cal_fail": False, "events": [[0.0, "reset"], [0.04, "bias"]]}
+    notes.update(changes)
+    return [record("cold_lock", [("finished", True)], **notes)]
+
+
+def test_cold_lock_result_known_answer():
+    result = logic.cold_lock_result(cold())
+    assert result["lock_us"] == pytest.approx(0.05)
+    assert (result["band"], result["trim"], result["cal_fail"]) == (3, 5, False)
+    assert result["events"] == [(0.0, "reset"), (0.04, "bias")]
+    assert logic.cold_lock_result(cold(lock_flag_s=None, cal_fail=True))["lock_us"] is None
+
+
+@pytest.mark.parametrize("changes", [
+    {"t_s": None}, {"error_s": [0.0] * 9}, {"band": 8}, {"band": "3"}, {"trim": 16},
+    {"cal_fail": 0}, {"events": [[0.0]]}, {"lock_flag_s": "soon"},
+])
+def test_cold_lock_result_garbled(changes):
+    with pytest.raises(BenchError):
+        logic.cold_lock_result(cold(**changes))
+
+
+def test_cold_lock_result_missing_or_stopped():
+    with pytest.raises(BenchError):
+        logic.cold_lock_result([])
+    stopped = cold()
+    stopped[0]["done"] = False
+    with pytest.raises(BenchError):
+        logic.cold_lock_result(stopped)

@@ -1,14 +1,173 @@
-# The logic around the loop: its description (not built yet)
+# Control logic
 
-The SystemVerilog logic (sequencer, band search, lock detect, registers, bandwidth trim) follows the
-plan's "Logic" section. It is not built in this repository yet; these rules, from the second review of
-the plan (docs/review.md, S1 and S2), are part of its description and bind the logic when it is built:
+## 1. Design
 
-- Calibration failure (S1). After the four search windows, raise cal_fail only when the kept band's
-  count misses W by more than that band's measured half-range, with nothing subtracted; a window with a
-  count under W/2 ("no edges") also raises it. The lock time-out (four windows after the loop closes)
-  stays the second check, so a band that truly cannot reach the target is still caught.
-- Lock needs vi in the window (S2). Two comparators on vi (at the low and high ends of the pumps'
-  compliance window) give a flag `vi_ok`. Lock is claimed only with the count test, lkw = 1 for 64
-  cycles and vi_ok; losing vi_ok is a loss of lock. The comparators are an analog part to add to the
-  filter or bias block; their outputs go to the logic with div_out and lkw.
+The control logic (`rtl/cusp_logic.sv`) is synthesisable SystemVerilog clocked by ref at 100 MHz,
+for sky130hd. It powers the loop up, picks the oscillator band by counting divided edges, closes the
+loop, claims and watches lock, and sets the proportional pump's trim for the band in use. Every
+output is a flop. Reset (rst_n) is asserted asynchronously and released through two flops on ref.
+
+The logic holds one module a file.
+
+| file | module | contents |
+|---|---|---|
+| `rtl/cusp_logic.sv` | `cusp_logic` | top level, Gray-to-binary conversion |
+| `rtl/sequencer.sv` | `sequencer` | state machine, band search, lock detect |
+| `rtl/registers.sv` | `registers` | register port, trim table, ptrim |
+| `rtl/gray_counter.sv` | `gray_counter` | 10-bit Gray counter clocked by div_out |
+| `rtl/synchroniser.sv` | `synchroniser` | two-flop synchroniser onto ref |
+| `rtl/reset_synchroniser.sv` | `reset_synchroniser` | rst_n release on ref |
+
+## 2. Ports
+
+The ports are listed below. `ref` is a SystemVerilog keyword, so the RTL writes the port as the
+escaped identifier `\ref `, whose name in the netlist is `ref`.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| ref | in | 1 | 100 MHz reference, the logic's only clock |
+| rst_n | in | 1 | reset, low active |
+| div_out | in | 1 | divided clock from retime; clocks the Gray counter only |
+| lkw | in | 1 | retime's phase-window sample, 1 when the divided edge lies within ±1 ns of ref |
+| vi_lo, vi_hi | in | 1 each | vimon's flags, vi below or above the flagged window |
+| band | out | 3 | oscillator band code, higher code gives higher frequency |
+| ptrim | out | 4 | pump_p trim code (t0..t3) |
+| pdn | out | 1 | bias power-down |
+| cp_en | out | 1 | pump enable |
+| loop_en | out | 1 | filter presets released |
+| pfd_clr | out | 1 | PFD held idle |
+| div_rst | out | 1 | divider held in reset |
+| reg_addr | in | 4 | register address |
+| reg_wdata | in | 8 | write data, taken on the ref edge with reg_we = 1 |
+| reg_we | in | 1 | write enable |
+| reg_rdata | out | 8 | read data of reg_addr, one ref cycle after the address |
+
+lkw, vi_lo and vi_hi each pass a two-flop synchroniser. div_out clocks a 10-bit Gray counter whose
+value crosses to ref through a two-flop synchroniser, so a count is always read whole.
+
+## 3. Sequence
+
+After reset the sequencer runs through the states below by itself (control enable resets to 1).
+The outputs of each state are registered from the state being entered, so loop_en rises and pfd_clr
+falls on the same edge.
+
+| state | code | pdn | cp_en | div_rst | loop_en | pfd_clr | leaves when |
+|---|---|---|---|---|---|---|---|
+| reset | 0 | 1 | 0 | 1 | 0 | 1 | next cycle, with enable = 1 |
+| bias | 1 | 0 | 1 | 1 | 0 | 1 | after 100 cycles (1 µs) |
+| search | 2 | 0 | 1 | 0 | 0 | 1 | after four count windows, or at once with the band override |
+| close | 3 | 0 | 1 | 1 | 0 | 1 | after 4 cycles |
+| acquire | 4 | 0 | 1 | 0 | 1 | 0 | two good lock windows (locked), or 4 windows (cal_fail) |
+| locked | 5 | 0 | 1 | 0 | 1 | 0 | any lock test breaks (back to search) |
+| fail | 6 | 0 | 1 | 0 | 0 | 1 | restart, enable = 0 or reset |
+
+Writing enable = 0 returns the sequencer to reset and holds it there. A write of the restart bit
+returns it to reset for one cycle, after which the whole sequence runs again.
+
+### 3.1 Band search
+
+A count window is W = 128 ref cycles. The count is the difference of two synchronised counter values,
+so it is exact to one count at any phase of div_out. A band change is followed by 6 cycles before the
+window opens, which covers the synchroniser and the divider's first period in the new band. Each
+search window therefore takes 134 cycles, and the search 5.36 µs.
+
+The first three windows make a binary decision each, starting from band 4: a count below W sets the
+bit under test, since a higher code gives a higher frequency. The third trial is always an odd band.
+The fourth window measures its neighbour on the other side of the bracket (one band up when the third
+count was below W, one band down otherwise, and band 6 when band 7 is still below W). The band whose
+count is nearer W is kept, and the third trial wins a tie.
+
+The band's half-range is measured as the count difference between the third trial and its neighbour,
+which is one band step. A band's half-range equals its step at 50 % overlap and lies between 0.91 and
+1.11 steps for the 45 % to 55 % overlap of the bands, so a target within a tenth of a step of the
+true limit can be judged either way. A target that the search passes but the band cannot reach is
+caught by the lock time-out.
+
+The search sets cal_fail and stops in the fail state in two cases:
+- the kept band's miss |count − W| exceeds the measured half-range, with nothing subtracted;
+- any window counts below W/2 (64), which covers a divider that is stopped, stuck or missing.
+
+Counts and compares are 10 bits wide, so a count of 139 at 2.60 GHz reads 139.
+
+### 3.2 Loop close and lock detect
+
+In the close state the kept band and its trim are applied and the divider is held in reset for four
+cycles. On the edge that enters acquire the divider is released with loop_en and pfd_clr, so its
+first edge comes 24 oscillator cycles after that ref edge and the loop starts about one divider delay
+(0.6 ns in the tt parameter set) from phase alignment.
+
+Lock windows of W cycles start at loop close. A window is good when its count lies within W ± 1, lkw
+reads 1 on every cycle of it and vi_lo = vi_hi = 0 on every cycle of it. A cycle with lkw = 0 or a vi
+flag set restarts the window at once. Lock is claimed at the end of the second good window in a row.
+If lock is not claimed 4 windows (512 cycles) after loop close, cal_fail is set.
+
+In the locked state the same tests run on: lkw = 0 or a vi flag ends lock on that cycle, and a window
+count outside W ± 1 ends it at the window's end. A loss sets the lost-lock sticky bit and, with enable
+= 1, starts a new band search with the loop open.
+
+### 3.3 Trim
+
+ptrim is the trim table's entry for the current band, registered, so it follows a band change by one
+cycle. Every entry of the table resets to code 5, pump_p's nominal 300 µA, at every corner. The reset
+table is the localparam `TRIM_RESET` in `rtl/registers.sv`, and the registers may override it.
+
+## 4. Registers
+
+The register map is listed below. Unmapped addresses read 0 and ignore writes.
+
+| address | name | access | reset | contents |
+|---|---|---|---|---|
+| 0x0 | control | read/write | 0x01 | bit 0 enable, bit 1 band override enable, bit 2 restart (write 1, reads 0) |
+| 0x1 | band override | read/write | 0x04 | bits 2:0 band used instead of the search when the override is enabled |
+| 0x2 | status | read, bit 4 write 1 to clear | 0x00 | bits 2:0 state, 3 locked, 4 lost-lock sticky, 5 cal_fail, 6 vi_lo, 7 vi_hi |
+| 0x3 | count low | read | 0x00 | bits 7:0 of the last window's count |
+| 0x4 | count high | read | 0x00 | bits 1:0 count bits 9:8 |
+| 0x8 + b | trim b | read/write | 0x05 | bits 3:0 trim code for band b (0 to 7) |
+
+The override band is taken when the sequencer enters the search, which skips the four windows and
+goes straight to the close state. The last count is updated at the end of every search and lock
+window, so the two count registers can straddle an update. A reader that needs both halves of one
+count should read them twice and keep a pair that agrees. A loss of lock in the same cycle as a write
+that clears the sticky bit leaves it set.
+
+## 5. Clock domains
+
+The logic has two clocks, ref (10 ns) and div_out (about 10 ns, 8.5 ns at the top of the range), which
+are asynchronous. The only path from div_out to ref is the 10-bit Gray bus into its synchroniser, and
+it must be held under one div_out period (`set_max_delay -datapath_only`). The Gray counter leaves
+reset while div_rst holds the divider, so div_out has no edge near its reset release.
+
+## 6. Verification
+
+The bench `logic` (`benches/logic.py`) runs the reset test and the cases in Icarus through cocotb. It
+prints `reset_unknown`, `cases` and `failures`, lists every failed check on stderr, and exits non-zero
+when a case cannot run. At every ref edge the cocotb module (`benches/logic_tb.py`) reads the RTL's
+outputs, applies them to the edge model (`Loop.set`), runs the model to the next ref edge and drives
+div_out, lkw, vi_lo and vi_hi at the model's times. The parameter set is `tests/cases/model_tt.json`,
+and each case changes its own copy.
+
+The reset test drives every input to a known level, holds reset for three cycles, releases it and
+reads every register address. It counts each output bit that is ever unknown.
+
+The cases and what each requires are listed below.
+
+| case | set-up | required |
+|---|---|---|
+| r1_band_table_shift | band table shifted from the nearest band's centre towards the next band, ten steps of a tenth of a step | all lock within 20 µs, kept band the nearest in count (within one count) |
+| r5_no_false_lock | pumps off with the oscillator 0.1 % fast, and on frequency with the divided edge stepped 2 ns at loop close | lock never claimed, vi flags never set, cal_fail from the time-out |
+| r7_cold_lock_boundary | target midway between two bands, lkw forced low for 4 cycles 100 cycles after loop close | lock within 20 µs, not before the spoil's end plus two windows, phase end times printed |
+| r10_beyond_band_7 | target 0.85 step above band 7's top end | cal_fail within 30 µs, lock never claimed |
+| r11_dead_or_fast_divider | div_out stuck low, stuck high, band 0 at 2.60 GHz | cal_fail, lock never claimed, count registers read 0, 0 and 139 |
+| s1_slow_part | band 7 at 2.376 GHz at vpre, then 2.3625 GHz (two counts short) | no cal_fail, band 7 kept, lock |
+| s2_vi_rail | after lock the band table drifts down over 8 µs until the band's top is 6 MHz under the target | loss with vi_hi set and the phase error inside ±1 ns, new search, lock again |
+| registers | every register after reset, written and read back, a forced loss of lock | reset values, read-back, read-only, sticky set and cleared, restart, enable |
+| band_override | override to the nearest band, then to the band farthest from the target | search skipped, loop closed on that band, lock or cal_fail from the time-out |
+
+Every case that locks also requires the phase error to stay within 25 ps to the end of the run and
+no cycle read as locked, beyond the 5 cycles of synchroniser and read latency, with the error outside
+lkw's window.
+
+`cold_lock(params_path, folder)` in `benches/logic.py` runs one cold start with reset released at
+t = 0 and returns `lock_us` (the later of the lock flag and the start of the final stretch with the
+phase error within 25 ps, or None when either never comes), `band`, `trim`, `cal_fail` and `events`,
+the state changes as (µs, state). A missing or garbled result raises `BenchError`.
