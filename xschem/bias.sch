@@ -4,11 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bias: constant-gm core with start-up and power-down; cascoded PMOS current outputs of 50 uA at tt
-(ib_vco, ib_pre, ib_ob from the core; ib_pp, ib_pi = (vdd/2)/R_SET with R_SET res_high_po, so that
-I x R of the same resistor type holds over temperature and MOS corner); vcm = vdd/2 from a two-stage
-transistor buffer with MIM decoupling; vpre = vcm through an RC; vgb = vcm + V_th of a replica nfet.
-pdn = 1: gates clamped, divider opened; 0.6 uW left at tt.} 100 -250 0 0 0.3 0.3 {}
+T {------------------------------------------------------------------------
+bias.sch   Constant-gm core, V/R pump currents, vcm, vgb
+------------------------------------------------------------------------} 100 -250 0 0 0.3 0.3 {}
 T {power-down inverter: pdnb for the PMOS clamps and the divider switch} 100 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l1 lab=vdd}
@@ -145,6 +143,18 @@ C {lab_pin.sym} 1320 820 0 0 {name=l88 lab=o3}
 C {lab_pin.sym} 1280 850 0 0 {name=l89 lab=pc}
 C {lab_pin.sym} 1320 880 0 0 {name=l90 lab=ib_ob}
 C {lab_pin.sym} 1320 850 0 0 {name=l91 lab=vdd}
+T {ib_mon mirror mult=2: 12.5 uA for the two comparators of vimon} 1840 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 850 0 0 {name=MO4 W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 820 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 1880 850 0 0 {name=l206 lab=pg}
+C {lab_pin.sym} 1920 880 0 0 {name=l207 lab=o4}
+C {lab_pin.sym} 1920 850 0 0 {name=l208 lab=vdd}
+T {cascode mult=1, a quarter of MO1C at a quarter of the current} 1840 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1100 0 0 {name=MO4C W=5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 1070 0 0 {name=l209 lab=o4}
+C {lab_pin.sym} 1880 1100 0 0 {name=l210 lab=pc}
+C {lab_pin.sym} 1920 1130 0 0 {name=l211 lab=ib_mon}
+C {lab_pin.sym} 1920 1100 0 0 {name=l212 lab=vdd}
 T {divider vdd/2: two equal res_high_po of 61 kohm, 15 uA} 1540 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 850 0 0 {name=RD1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 820 0 0 {name=l92 lab=vdd}
@@ -330,6 +340,7 @@ C {opin.sym} 500 2400 0 0 {name=p5 lab=ib_pi}
 C {opin.sym} 600 2400 0 0 {name=p6 lab=ib_vco}
 C {opin.sym} 700 2400 0 0 {name=p7 lab=ib_pre}
 C {opin.sym} 800 2400 0 0 {name=p8 lab=ib_ob}
-C {opin.sym} 900 2400 0 0 {name=p9 lab=vcm}
-C {opin.sym} 1000 2400 0 0 {name=p10 lab=vgb}
-C {opin.sym} 1100 2400 0 0 {name=p11 lab=vpre}
+C {opin.sym} 900 2400 0 0 {name=p9 lab=ib_mon}
+C {opin.sym} 1000 2400 0 0 {name=p10 lab=vcm}
+C {opin.sym} 1100 2400 0 0 {name=p11 lab=vgb}
+C {opin.sym} 1200 2400 0 0 {name=p12 lab=vpre}

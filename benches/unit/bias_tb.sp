@@ -1,11 +1,11 @@
-* bias unit bench: start-up from 0 V (1 us supply ramp), each ib into the diode its block uses,
-* vcm / vgb / vpre, vcm's output resistance from a current step, power-down and power, and the
-* product ib_pp x R_hpo (10 kohm of the same resistor type) over the corner's temperatures.
-* Run from the repo root after `make netlist` (or `make build/netlist/bias.spice`) and
-* `make models CORNER=tt`:  ngspice -b benches/unit/bias_tb.sp
+* ----------------------------------------------------------------------------
+* bias_tb.sp   Bias cell start-up, outputs, power-down
+* ----------------------------------------------------------------------------
+* run from the project root after `make build/netlist/bias.spice` and `make models CORNER=tt`:
+*   ngspice -b benches/unit/bias_tb.sp
 * ss needs `set ng_nomodcheck` in .spiceinit (the kit's ss pfet bin of MS1, L = 20, fails the check).
-* Corner lines (the next five). tt: as written. ss: models_ss.spice, both passive lines with
-* _high, vdd=1.71, .temp 125. ff: models_ff.spice, both passive lines with _low, vdd=1.89, .temp -40.
+* corner lines (the next five) as written are tt. ss: models_ss.spice, both passive lines with _high,
+* vdd=1.71, .temp 125. ff: models_ff.spice, both passive lines with _low, vdd=1.89, .temp -40.
 .include build/models_tt.spice
 *.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
 *.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
@@ -20,7 +20,7 @@ Rsup vsup vdd 0.1
 Vpdn pdnsrc 0 PWL(0 0 12u 0 12.001u {vdd} 15u {vdd} 15.001u 0)
 Rpdn pdnsrc pdn 1k
 
-X1 vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob vcm vgb vpre bias
+X1 vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
 
 * each ib pin into the block's diode-connected nfet_01v8 (W=2 L=0.5), through a 0 V meter
 .subckt ibload a
@@ -32,6 +32,7 @@ Xlpi ib_pi ibload
 Xlvco ib_vco ibload
 Xlpre ib_pre ibload
 Xlob ib_ob ibload
+Xlmon ib_mon ibload
 
 * vcm load: a current step of +50 uA into vcm at 5 us, -50 uA at 7 us, none after 9 us (1 ns edges)
 Istep 0 vcm PWL(0 0 5u 0 5.001u 50u 7u 50u 7.001u -50u 9u -50u 9.001u 0)
@@ -58,6 +59,7 @@ meas tran ipi find i(v.xlpi.vm) at=4.9u
 meas tran ivco find i(v.xlvco.vm) at=4.9u
 meas tran ipre find i(v.xlpre.vm) at=4.9u
 meas tran iob find i(v.xlob.vm) at=4.9u
+meas tran imon find i(v.xlmon.vm) at=4.9u
 meas tran vcm_v find v(vcm) at=4.9u
 meas tran vgb_v find v(vgb) at=4.9u
 meas tran vpre_v find v(vpre) at=4.9u
@@ -92,8 +94,9 @@ let ib_pi_ua = ipi*1e6
 let ib_vco_ua = ivco*1e6
 let ib_pre_ua = ipre*1e6
 let ib_ob_ua = iob*1e6
+let ib_mon_ua = imon*1e6
 let ib_pp_restart_ua = ipp2*1e6
-print ib_pp_ua ib_pi_ua ib_vco_ua ib_pre_ua ib_ob_ua ib_pp_restart_ua
+print ib_pp_ua ib_pi_ua ib_vco_ua ib_pre_ua ib_ob_ua ib_mon_ua ib_pp_restart_ua
 print vcm_v vgb_v vpre_v
 print t_pp t_vco t_vcm t_vgb t_re
 print p_run_mw p_pdn_uw
@@ -108,19 +111,20 @@ alter @vsup[pwl] = [ 0 $&vfin 1 $&vfin ]
 alter @istep[pwl] = [ 0 0 1 0 ]
 alter @ipump[pulse] = [ 0 0 10u 20p 20p 100p 10n 100 ]
 alter @vpdn[pwl] = [ 0 0 1 0 ]
-echo "RESULT op: temp, ib_pp, R_hpo, product ib_pp x R_hpo (V), ib_vco, vgb-vcm, the unit's V_th at V_SB = 0 and the error (mV)"
+echo "RESULT op: temp, ib_pp, R_hpo, product ib_pp x R_hpo (V), ib_vco, ib_mon, vgb-vcm, the unit's V_th at V_SB = 0 and the error (mV)"
 foreach t -40 25 125
   set temp = $t
   op
   let ibpp = i(v.xlpp.vm)
   let ibvco = i(v.xlvco.vm)
+  let ibmon = i(v.xlmon.vm)
   let rhpo = 1/abs(i(vrt))
   let prod = ibpp*rhpo
   let dvgb = v(vgb)-v(vcm)
   let vth0 = @m.xmth.msky130_fd_pr__nfet_01v8[vth]
   let vgb_err_mv = (dvgb-vth0)*1e3
   echo "temp $t"
-  print ibpp rhpo prod ibvco v(vcm) v(vgb) dvgb vth0 vgb_err_mv
+  print ibpp rhpo prod ibvco ibmon v(vcm) v(vgb) dvgb vth0 vgb_err_mv
 end
 .endc
 .end
