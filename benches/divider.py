@@ -1,40 +1,8 @@
-"""Bench divider: prescaler (CML 4/5) and counters (TSPC, M = 5, S = 4) from 2.1 to 2.8 GHz, with the
-retime flop when its cell exists, released from reset at a known input phase.
-
-Each input frequency is its own deck (up to three run side by side). inp/inn: a differential sine,
-common mode vdd - 0.4 V, 0.3 V per side, through 50 ohm per side (the oscillator's output buffer).
-rst (prescaler) and rstb (counters) are released together, a quarter input period after a rising
-zero crossing of inp - inn, through 100 ohm with 40 ps edges. Loads: the counters' clock pair on the
-prescaler output, and the retime flop (clkp/clkn <- prescaler out, d <- pulse, ref from a 100 MHz
-bench source through a kit inverter) when build/netlist/retime.spice is in the netlist, else the
-estimates below. The divided edge is retime's div_out rising when retime exists, else pulse rising.
-
-Figures (units as named):
-  div_count_err     largest |input cycles per divided period - 24| over every whole divided period
-                    after the first, at every frequency of the band (2.1 to 2.8 GHz); integer
-  div_fmax_ok_ghz   highest tested frequency up to which every tested frequency counts 24 (the band
-                    and the margin points 3.0 and 3.2 GHz)
-  div_mc_loop_ns    R9 path: prescaler output edge (outp - outn rising, the counters' clock) to mc at
-                    the prescaler's retime latch (its internal node mcrb, the inverted mc, which
-                    switches the latch pair last; at vdd/2), worst over every mc transition at every
-                    frequency
-  div_mc_slack_ns   least time from mc at the latch input to the latch closing (the next outp rising
-                    edge; the latch is transparent while Q2 = outp is low), every frequency
-  divider_power_mw  prescaler (vdd and its 50 uA ib) + counters, times vdd, over whole divided
-                    periods at 2.4 GHz; prescaler_power_mw and counters_power_mw beside it
-  div_reset_edge_ns rst falling (vdd/2) to the first outp rising edge, at 2.4 GHz; div_reset_edge_cyc
-                    the same from the first rising input crossing after the release, in input periods;
-                    div_reset_div_ns rst falling to the first divided edge (pulse, or div_out)
-  div_count_first   input cycles in the first whole divided period (the loop's ten-cycle run counts
-                    from the first), worst departure from 24 over the band, signed
-  retime_source     1 when the retime cell was simulated, 0 when its estimated loads stood in
-
-A frequency at which the chain stops dividing (fewer than three divided edges, or mc never moves)
-counts as an error of 24 cycles; the other figures then come from the frequencies that divided.
-
-Run: make netlist && signoff sim signoff/cusp_fabric.toml divider --corner tt
-"""
-import re
+# ----------------------------------------------------------------------------
+# divider.py   Divider chain: counts, mc loop, lock window
+# ----------------------------------------------------------------------------
+# Run: make netlist && signoff sim signoff/cusp_fabric.toml divider --corner tt
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -42,29 +10,35 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cusp import measure, spice  # noqa: E402
+from cusp import cells, measure, spice  # noqa: E402
 from cusp.measure import MeasureError  # noqa: E402
 from cusp.spice import SimError, figure  # noqa: E402
 
-N_DIV = 24
-BAND_GHZ = (2.1, 2.4, 2.6, 2.8)     # the band, every corner
-MARGIN_GHZ = (3.0, 3.2)             # beyond the band: for div_fmax_ok_ghz only
-POWER_GHZ = 2.4
-PERIODS = 6                         # whole divided periods simulated after the first divided edge
-STEPS_PER_CYCLE = 50
-EDGE = 40e-12                       # bench source edges
-F_REF = 100e6
-AMP = 0.3                           # V per side
-R_SRC = 50.0                        # ohm per side
-IB = 50e-6
+CELLS = ["bias", "prescaler", "counters", "retime", "pfd"]
 
-# Estimated loads where the next cell is missing (commented in the deck as estimates).
-C_RETIME_CLK = 10e-15   # retime's clock input, per side
-C_RETIME_D = 3e-15      # retime's d input
-C_PFD_IN = 5e-15        # pfd's div / divb input, and the logic's div_out input
+# ---- stimulus
+N_DIV           = 24
+BAND_GHZ        = (2.1, 2.4, 2.6, 2.8)
+MARGIN_GHZ      = (3.0,)            # only for div_fmax_ok_ghz
+LOCK_GHZ        = 2.4               # power, reset and lock-window runs
+PERIODS         = 6                 # whole divided periods after the first divided edge
+STEPS_PER_CYCLE = 50
+EDGE            = 40e-12            # bench source edges
+F_REF           = 100e6
+AMP             = 0.3               # V per side
+R_SRC           = 50.0              # ohm per side
+
+# ---- lock window probes: offsets from each estimated edge, one per divided period
+PROBES     = (-80e-12, -40e-12, 0.0, 40e-12, 80e-12)
+WARM_UP    = 1                      # divided periods before the first probe
+PROBE_RUNS = 3                      # runs at most; each probes only the edges not yet bracketed
+LKW_READ   = 2.5e-9                 # lkw read this long after each ref edge
+
+# The logic is digital: its div_out and lkw inputs are a sky130hd flop's pin and wire, so a capacitor.
+C_LOGIC = 5e-15
 
 BENCH_SUBCKTS = """
-* bench driver: one kit inverter between the 100 MHz bench source and ref
+* ref driver: one inverter between the bench source and ref
 .subckt bdrv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 m=1
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 m=1
@@ -75,14 +49,10 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 m=1
 # ---------------------------------------------------------------- measurements (tests/test_divider.py)
 
 def centred_counts(fast_edges, slow_edges):
-    """Fast edges in each interval between slow edges, with every slow edge moved by one common
-    offset to the middle between fast edges.
-
-    The divided edges are synchronous to the input, a fixed delay after one of its edges; a delay
-    that happens to sit within a few ps of an input crossing would make counts_between flip between
-    n and n + 1 on picoseconds of settling. Moving all slow edges by the same offset (the median
-    phase brought to one half period) keeps every whole-cycle error and drops that artefact.
-    """
+    """Fast edges in each interval between slow edges, every slow edge moved by one common offset
+    to the middle between fast edges."""
+    # A divided edge a few ps from an input crossing would flip counts between n and n + 1 on
+    # settling alone; one common shift keeps every whole-cycle error and drops that artefact.
     fast = np.asarray(fast_edges, dtype=float)
     slow = np.asarray(slow_edges, dtype=float)
     if fast.size < 3:
@@ -161,31 +131,92 @@ def mean_over(t, v, t0, t1):
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (t1 - t0))
 
 
-# ---------------------------------------------------------------- decks
+def levels_after(t, v, edges, delay, level):
+    """Whether v is above `level` a fixed delay after each edge; an edge whose read falls outside
+    the waveform raises."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    at = np.asarray(edges, dtype=float) + delay
+    if at.size == 0:
+        raise MeasureError("no edges to read after")
+    if t.size < 2 or at.min() < t[0] or at.max() > t[-1]:
+        raise MeasureError("a read falls outside the waveform")
+    return np.interp(at, t, v) > level
 
-def cell_ports(netlist_text, cell):
-    """Port list of .subckt CELL in the netlist text, or None when the cell is not there."""
-    m = re.search(rf"^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", netlist_text, re.M | re.I)
-    if not m:
+
+def window_edge(errors, inside):
+    """The error at which a lock flag turns over, from probes on one side of the window: the
+    midpoint between the adjacent probes that read differently. Exactly one turn is required."""
+    e = np.asarray(errors, dtype=float)
+    f = np.asarray(inside, dtype=bool)
+    if e.size < 2 or e.size != f.size or not np.all(np.isfinite(e)):
+        raise MeasureError("probes and flags must pair up, two at least")
+    order = np.argsort(e)
+    e, f = e[order], f[order]
+    turns = np.nonzero(f[1:] != f[:-1])[0]
+    if turns.size != 1:
+        raise MeasureError(f"{turns.size} turns of the flag over the probes, expected exactly one")
+    k = int(turns[0])
+    return 0.5 * (e[k] + e[k + 1])
+
+
+def shifted_centre(side, centre, inside, step):
+    """Where to probe next when the probes around `centre` did not bracket the window edge: all
+    inside moves outwards (late: later, early: earlier), all outside inwards. None when they turn."""
+    f = np.asarray(inside, dtype=bool)
+    if f.size == 0 or side not in ("early", "late"):
+        raise MeasureError("no probes, or a side other than early and late")
+    if f.any() and not f.all():
         return None
-    return m.group(1).replace("\n+", " ").split()
+    outwards = 1.0 if side == "late" else -1.0
+    return centre + (outwards if f.all() else -outwards) * step
 
+
+def window_estimate(ref_edges, lck_edges, div_edges, win_rises, win_falls, span):
+    """Window edges (early, late) in div-minus-ref terms from one run's own timing: the sampling
+    clock's delay after ref, minus the window pulse's edges after div; the flop's setup and hold are
+    left to the probe runs."""
+    ref, lck = measure.pair_edges(ref_edges, lck_edges, span)
+    div, rise = measure.pair_edges(div_edges, win_rises, span)
+    _, fall = measure.pair_edges(div_edges, win_falls, 2 * span)
+    sample = float(np.median(lck - ref))
+    late = sample - float(np.median(rise - div))
+    early = sample - float(np.median(fall - div))
+    if not early < late:
+        raise MeasureError(f"window pulse ends before it starts ({early:.3g} s, {late:.3g} s)")
+    return early, late
+
+
+# ---------------------------------------------------------------- decks
 
 def release_time(f):
     """Reset release: a quarter input period after a rising crossing near 1 ns (known phase)."""
     return (np.ceil(1e-9 * f) + 0.25) / f
 
 
-def deck(env, f, with_retime, with_pfd):
+def ref_source(vdd, rises=None):
+    """The inverted input of ref's driver: periodic from 2 ns, or rising edges at `rises` (5 ns high)."""
+    if rises is None:
+        return f"Vref refs 0 pulse({vdd} 0 2n {EDGE} {EDGE} {0.5 / F_REF - EDGE} {1 / F_REF})"
+    pts = [(0.0, vdd)]
+    for r in rises:
+        pts += [(r - EDGE / 2, vdd), (r + EDGE / 2, 0.0), (r + 0.5 / F_REF - EDGE / 2, 0.0),
+                (r + 0.5 / F_REF + EDGE / 2, vdd)]
+    body = " ".join(f"{t:.6g} {v:.4g}" for t, v in pts)
+    return f"Vref refs 0 pwl({body})"
+
+
+def deck(env, f, t_stop, ref_rises=None, tag=None):
+    cells.require(env, CELLS)
     vdd = env.vdd
     t_rel = release_time(f)
-    t_stop = t_rel + 2.5e-9 + (PERIODS + 1) * N_DIV / f
     tstep = 1.0 / (STEPS_PER_CYCLE * f)
     lines = [f"* divider bench at {f / 1e9:.3f} GHz, corner {env.corner}", env.includes(), BENCH_SUBCKTS,
              f".temp {env.temp}",
-             f"Vpre vddpre 0 {vdd}", f"Vcnt vddcnt 0 {vdd}", f"Vaux vddaux 0 {vdd}",
-             "* ib: 50 uA into the prescaler's diode from the auxiliary supply (bias cell stand-in)",
-             f"Iib vddaux ib {IB}",
+             f"Vpre vddpre 0 {vdd}", f"Vcnt vddcnt 0 {vdd}", f"Vaux vddaux 0 {vdd}", f"Vbias vddbias 0 {vdd}",
+             "* bias cell; the prescaler's ib through a meter, the other current outputs into vss",
+             "xbias vddbias 0 0 0 0 0 ib_pre 0 0 vcm vgb vpre bias",
+             "Vmib ib_pre ib 0",
              "* oscillator output buffer: differential sine, CM vdd - 0.4 V, 0.3 V per side, 50 ohm per side",
              f"Vsp sp 0 sin({vdd - 0.4} {AMP} {f} 0 0 0)",
              f"Vsn sn 0 sin({vdd - 0.4} {AMP} {f} 0 0 180)",
@@ -195,52 +226,44 @@ def deck(env, f, with_retime, with_pfd):
              f"Vrstb rstbs 0 pwl(0 0 {t_rel - EDGE / 2} 0 {t_rel + EDGE / 2} {vdd})",
              "Rrst rsts rst 100", "Rrstb rstbs rstb 100",
              "xpre vddpre 0 inp inn mc rst ib outp outn prescaler",
-             "xcnt vddcnt 0 outp outn rstb mc pulse counters"]
-    if with_retime:
-        lines += ["* 100 MHz reference through a kit inverter (ref is its output: source inverted)",
-                  f"Vref refs 0 pulse({vdd} 0 2n {EDGE} {EDGE} {0.5 / F_REF - EDGE} {1 / F_REF})",
-                  "xrdrv refs ref vddaux 0 bdrv",
-                  "xret vddaux 0 pulse outp outn ref div divb div_out lkw retime",
-                  f"Cdo div_out 0 {C_PFD_IN}  $ estimate: the logic's div_out input and wire",
-                  f"Clk lkw 0 {C_PFD_IN}  $ estimate: the logic's lkw input"]
-        if with_pfd:
-            lines += ["xpfd vddaux 0 ref div divb up upb dn dnb pfd"]
-        else:
-            lines += [f"Cdv div 0 {C_PFD_IN}  $ estimate: pfd div input", f"Cdvb divb 0 {C_PFD_IN}  $ estimate: pfd divb input"]
-    else:
-        lines += [f"Crcp outp 0 {C_RETIME_CLK}  $ estimate: retime clock input, per side",
-                  f"Crcn outn 0 {C_RETIME_CLK}  $ estimate: retime clock input, per side",
-                  f"Crd pulse 0 {C_RETIME_D}  $ estimate: retime d input"]
-    vecs = ["v(inp)-v(inn)", "v(outp)-v(outn)", "v(pulse)", "v(mc)", "v(xpre.mcrb)", "v(rst)",
-            "i(vpre)", "i(vcnt)"]
-    if with_retime:
-        vecs.append("v(div_out)")
+             "xcnt vddcnt 0 outp outn rstb mc pulse counters",
+             "* ref through an inverter; retime on the prescaler, pfd on div and divb with clr held low",
+             ref_source(vdd, ref_rises),
+             "xrdrv refs ref vddaux 0 bdrv",
+             "xret vddaux 0 pulse outp outn ref div divb div_out lkw retime",
+             "xpfd vddaux 0 ref div divb 0 up upb dn dnb pfd",
+             f"Cdo div_out 0 {C_LOGIC}",
+             f"Clk lkw 0 {C_LOGIC}"]
+    vecs = ["v(inp)-v(inn)", "v(outp)-v(outn)", "v(mc)", "v(xpre.mcrb)", "v(rst)", "i(vpre)", "i(vcnt)",
+            "i(vmib)", "v(div_out)", "v(div)", "v(ref)", "v(lkw)", "v(xret.win)", "v(xret.lck)"]
+    names = ["d_in", "d_out", "mc", "mcrb", "rst", "i_pre", "i_cnt", "i_ib", "div_out", "div", "ref", "lkw",
+             "win", "lck"]
+    tag = tag or f"div_{f / 1e9:.2f}"
     lines += [f".tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}",
               ".options method=trap",
               ".control", "set wr_singlescale", "run",
-              f"wrdata div_{f / 1e9:.2f}.txt " + " ".join(vecs),
+              f"wrdata {tag}.txt " + " ".join(vecs),
               ".endc", ".end"]
-    names = ["d_in", "d_out", "pulse", "mc", "mcrb", "rst", "i_pre", "i_cnt"] + (["div_out"] if with_retime else [])
-    return "\n".join(lines) + "\n", names, t_rel
+    return "\n".join(lines) + "\n", names, tag
 
 
-def run_point(env, f, with_retime, with_pfd):
-    text, names, t_rel = deck(env, f, with_retime, with_pfd)
-    tag = f"div_{f / 1e9:.2f}"
+def run_point(env, f):
+    t_rel = release_time(f)
+    text, names, tag = deck(env, f, t_rel + 2.5e-9 + (PERIODS + 1) * N_DIV / f)
     spice.run(text, tag, env.dir)
     w = spice.read_wrdata(env.dir / f"{tag}.txt", names)
     try:
-        return analyse(w, f, env.vdd, t_rel, with_retime)
+        return analyse(w, f, env.vdd, t_rel)
     except MeasureError as exc:
         print(f"# {f / 1e9:.2f} GHz: no division: {exc}", flush=True)
         return {"f": f, "err": N_DIV, "first": N_DIV, "lost": True}
 
 
-def analyse(w, f, vdd, t_rel, with_retime):
+def analyse(w, f, vdd, t_rel):
     t = w["time"]
     fin = measure.crossings(t, w["d_in"], 0.0, "rise", after=t_rel)
     out = measure.crossings(t, w["d_out"], 0.0, "rise", after=t_rel)
-    div = measure.crossings(t, w["div_out"] if with_retime else w["pulse"], vdd / 2, "rise", after=t_rel)
+    div = measure.crossings(t, w["div_out"], vdd / 2, "rise", after=t_rel)
     if div.size < 3:
         raise MeasureError(f"{f / 1e9:.2f} GHz: {div.size} divided edges after the release, fewer than 3")
     counts = centred_counts(fin, div)
@@ -257,49 +280,106 @@ def analyse(w, f, vdd, t_rel, with_retime):
     r["reset_edge_cyc"] = float((out[0] - fin[0]) * f)
     r["reset_div"] = float(div[0] - t_fall[0])
     t0, t1 = div[1], div[-1]
-    r["p_pre"] = -vdd * mean_over(t, w["i_pre"], t0, t1) + vdd * IB
+    r["ib_pre"] = mean_over(t, w["i_ib"], t0, t1)
+    r["p_pre"] = -vdd * mean_over(t, w["i_pre"], t0, t1) + vdd * r["ib_pre"]
     r["p_cnt"] = -vdd * mean_over(t, w["i_cnt"], t0, t1)
+    div_out_fall = measure.crossings(t, w["div_out"], vdd / 2, "fall", after=div[0])
+    r["div_out_width"] = float(np.min(delays_from(div, div_out_fall[div_out_fall < div[-1]])))
+    r["wave"] = w
     return r
+
+
+def lock_window(env, main):
+    """Window edges at LOCK_GHZ: an estimate from the main run's timing, then runs whose ref edges
+    probe each edge not yet bracketed, one probe per divided period."""
+    w, vdd, f = main["wave"], env.vdd, main["f"]
+    t = w["time"]
+    after = release_time(f)
+    div = measure.crossings(t, w["div"], vdd / 2, "rise", after=after)
+    ref = measure.crossings(t, w["ref"], vdd / 2, "rise")
+    lck = measure.crossings(t, w["lck"], vdd / 2, "rise")
+    wr = measure.crossings(t, w["win"], vdd / 2, "rise", after=after)
+    wf = measure.crossings(t, w["win"], vdd / 2, "fall", after=after)
+    # ref edges near divided edges only: the first ones after the release are far from any
+    near = ref[np.min(np.abs(ref[:, None] - div[None, :]), axis=1) < 3e-9]
+    estimate = window_estimate(near, lck, div, wr, wf, 3e-9)
+
+    period = float(np.median(np.diff(div)))
+    span = PROBES[-1] - PROBES[0]
+    centre = {"early": estimate[0], "late": estimate[1]}
+    edge = {}
+    for attempt in range(PROBE_RUNS):
+        sides = [s for s in ("late", "early") if s not in edge]
+        offsets = [0.0] * WARM_UP + [centre[s] + p for s in sides for p in PROBES]
+        rises = [div[0] + k * period - e for k, e in enumerate(offsets)]
+        tag = f"lkw_window_{attempt}"
+        text, names, _ = deck(env, f, rises[-1] + LKW_READ + 1e-9, rises, tag)
+        spice.run(text, tag, env.dir)
+        p = spice.read_wrdata(env.dir / f"{tag}.txt", names)
+        tp = p["time"]
+        pdiv = measure.crossings(tp, p["div"], vdd / 2, "rise", after=after)
+        pref = measure.crossings(tp, p["ref"], vdd / 2, "rise")[WARM_UP:]
+        err = measure.phase_errors(pref, pdiv, 3e-9)
+        flag = levels_after(tp, p["lkw"], pref, LKW_READ, vdd / 2)
+        for e, g in zip(err, flag):
+            print(f"# lkw probe: div - ref {e * 1e12:8.1f} ps, lkw {int(g)}", flush=True)
+        n = len(PROBES)
+        for i, s in enumerate(sides):
+            e_s, f_s = err[i * n:(i + 1) * n], flag[i * n:(i + 1) * n]
+            moved = shifted_centre(s, centre[s], f_s, span)
+            if moved is None:
+                edge[s] = window_edge(e_s, f_s)
+            else:
+                centre[s] = moved
+        if len(edge) == 2:
+            return edge["early"], edge["late"], estimate[0], estimate[1]
+    raise MeasureError(f"lock window not bracketed after {PROBE_RUNS} probe runs (edges found: {sorted(edge)})")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def main():
     env = spice.Env()
-    text = env.netlist.read_text()
-    for cell in ("prescaler", "counters"):
-        if cell_ports(text, cell) is None:
-            raise SimError(f"no .subckt {cell} in {env.netlist}")
-    ports = cell_ports(text, "retime")
-    with_retime = ports is not None
-    if with_retime and len(ports) != 10:
-        raise SimError(f"retime has {len(ports)} ports, the bench expects 10 (vdd vss d clkp clkn ref div divb div_out lkw)")
-    pports = cell_ports(text, "pfd")
-    with_pfd = with_retime and pports is not None and len(pports) == 9
-    freqs = [g * 1e9 for g in BAND_GHZ + MARGIN_GHZ]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        res = list(pool.map(lambda f: run_point(env, f, with_retime, with_pfd), freqs))
+
+    # lock frequency first: the window probes start from its timing
+    lock = run_point(env, LOCK_GHZ * 1e9)
+    if lock.get("lost"):
+        raise SimError(f"no division at {LOCK_GHZ} GHz: no power, reset or lock-window figures")
+    others = [g * 1e9 for g in BAND_GHZ + MARGIN_GHZ if g != LOCK_GHZ]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        window = pool.submit(lock_window, env, lock)
+        res = [lock] + list(pool.map(lambda f: run_point(env, f), others))
+        lkw_early, lkw_late, est_early, est_late = window.result()
+
     band = [r for r in res if r["f"] / 1e9 in BAND_GHZ]
     ok = [r for r in res if not r.get("lost")]
-    if not ok:
-        raise SimError("the divider divided at no frequency")
-    for r in ok:
+    for r in sorted(ok, key=lambda r: r["f"]):
         print(f"# {r['f'] / 1e9:.2f} GHz: counts {list(map(int, r['counts']))}, mc loop {r['loop'] * 1e12:.0f} ps, "
               f"slack {r['slack'] * 1e12:.0f} ps, reset to edge {r['reset_edge'] * 1e12:.0f} ps, "
+              f"div_out {r['div_out_width'] * 1e9:.2f} ns wide, ib {r['ib_pre'] * 1e6:.1f} uA, "
               f"power {1e3 * (r['p_pre'] + r['p_cnt']):.2f} mW", flush=True)
+    print(f"# lock window estimate from timing: {est_early * 1e9:.3f} .. {est_late * 1e9:.3f} ns", flush=True)
+
+    # ---- figures
     figure("div_count_err", max(r["err"] for r in band), ".0f")
     figure("div_fmax_ok_ghz", fmax_ok([r["f"] / 1e9 for r in res], [r["err"] for r in res]), ".2f")
     figure("div_mc_loop_ns", max(r["loop"] for r in ok) * 1e9, ".3f")
     figure("div_mc_slack_ns", min(r["slack"] for r in ok) * 1e9, ".3f")
-    p = next((r for r in ok if abs(r["f"] / 1e9 - POWER_GHZ) < 1e-6), None)
-    if p is None:
-        raise SimError(f"no division at {POWER_GHZ} GHz: no power or reset figures")
-    figure("prescaler_power_mw", p["p_pre"] * 1e3, ".3f")
-    figure("counters_power_mw", p["p_cnt"] * 1e3, ".3f")
-    figure("divider_power_mw", (p["p_pre"] + p["p_cnt"]) * 1e3, ".3f")
-    figure("div_reset_edge_ns", p["reset_edge"] * 1e9, ".4f")
-    figure("div_reset_edge_cyc", p["reset_edge_cyc"], ".3f")
-    figure("div_reset_div_ns", p["reset_div"] * 1e9, ".4f")
+    figure("prescaler_power_mw", lock["p_pre"] * 1e3, ".3f")
+    figure("counters_power_mw", lock["p_cnt"] * 1e3, ".3f")
+    figure("divider_power_mw", (lock["p_pre"] + lock["p_cnt"]) * 1e3, ".3f")
+    figure("div_reset_edge_ns", lock["reset_edge"] * 1e9, ".4f")
+    figure("div_reset_edge_cyc", lock["reset_edge_cyc"], ".3f")
+    figure("div_reset_div_ns", lock["reset_div"] * 1e9, ".4f")
     figure("div_count_first", max((r["first"] for r in band), key=abs), ".0f")
-    figure("retime_source", 1 if with_retime else 0, ".0f")
+    figure("div_out_width_ns", min(r["div_out_width"] for r in ok) * 1e9, ".3f")
+    figure("lkw_early_ns", lkw_early * 1e9, ".3f")
+    figure("lkw_late_ns", lkw_late * 1e9, ".3f")
+    print(f"divider bench CPU {cpu_seconds():.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

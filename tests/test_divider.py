@@ -1,5 +1,6 @@
-"""Tests of the measurements in benches/divider.py: known answers, both orders where a worst or a
-limit is picked, and missing or garbled input, which must raise."""
+# ----------------------------------------------------------------------------
+# test_divider.py   Divider bench measurements
+# ----------------------------------------------------------------------------
 import numpy as np
 import pytest
 
@@ -85,12 +86,6 @@ def test_mean_over_known_average():
         d.mean_over(t, v, 6e-9, 6e-9)
 
 
-def test_cell_ports_and_missing_cell():
-    text = ".subckt prescaler vdd vss inp inn mc rst ib\n+ outp outn\nXM1 a b c d n\n.ends\n"
-    assert d.cell_ports(text, "prescaler") == ["vdd", "vss", "inp", "inn", "mc", "rst", "ib", "outp", "outn"]
-    assert d.cell_ports(text, "retime") is None
-
-
 def test_release_time_quarter_period_after_rising_crossing():
     for f in (2.1e9, 2.8e9):
         t = d.release_time(f)
@@ -99,10 +94,112 @@ def test_release_time_quarter_period_after_rising_crossing():
 
 
 def test_analyse_stopped_divider_raises():
-    # a divider whose pulse never rises: no whole divided period, a MeasureError (counted as lost)
+    # a divider whose div_out never rises: no whole divided period, a MeasureError (counted as lost)
     t = np.linspace(0, 20e-9, 20001)
+    zero = np.zeros_like(t)
     w = {"time": t, "d_in": np.sin(2 * np.pi * 2.4e9 * t), "d_out": np.sin(2 * np.pi * 0.5e9 * t),
-         "pulse": np.zeros_like(t), "mcrb": np.zeros_like(t), "rst": np.zeros_like(t),
-         "i_pre": np.zeros_like(t), "i_cnt": np.zeros_like(t)}
+         "div_out": zero, "mcrb": zero, "rst": zero, "i_pre": zero, "i_cnt": zero, "i_ib": zero}
     with pytest.raises(MeasureError):
-        d.analyse(w, 2.4e9, 1.8, 1e-9, False)
+        d.analyse(w, 2.4e9, 1.8, 1e-9)
+
+
+# ---- lock window
+
+def test_levels_after_reads_each_edge():
+    t = np.linspace(0, 40e-9, 4001)
+    v = np.where((t > 12e-9) & (t < 25e-9), 1.8, 0.0)
+    got = d.levels_after(t, v, [1e-9, 11e-9, 21e-9, 31e-9], 2.5e-9, 0.9)
+    assert list(got) == [False, True, True, False]
+    with pytest.raises(MeasureError):
+        d.levels_after(t, v, [39e-9], 2.5e-9, 0.9)
+    with pytest.raises(MeasureError):
+        d.levels_after(t, v, [], 2.5e-9, 0.9)
+
+
+def test_window_edge_late_and_early_in_any_order():
+    # late edge at +0.62 ns: inside below, outside above
+    e = np.array([0.54, 0.58, 0.62, 0.66, 0.70]) * 1e-9
+    late = d.window_edge(e, e < 0.6e-9)
+    assert late == pytest.approx(0.60e-9)
+    # early edge at -0.57 ns: outside below, inside above; probes given out of order
+    e = np.array([-0.51, -0.63, -0.55, -0.59, -0.67]) * 1e-9
+    early = d.window_edge(e, e > -0.57e-9)
+    assert early == pytest.approx(-0.57e-9)
+    assert early < 0 < late
+
+
+def test_window_edge_refuses_no_turn_two_turns_and_garble():
+    e = np.array([1, 2, 3, 4]) * 1e-10
+    with pytest.raises(MeasureError):
+        d.window_edge(e, [True, True, True, True])
+    with pytest.raises(MeasureError):
+        d.window_edge(e, [True, False, True, False])
+    with pytest.raises(MeasureError):
+        d.window_edge(e, [True, False])
+    with pytest.raises(MeasureError):
+        d.window_edge([np.nan, 1e-10], [True, False])
+
+
+def test_window_estimate_known_timing():
+    ref = np.array([10e-9, 20e-9, 30e-9])
+    div = ref + 0.1e-9                      # div 0.1 ns late
+    lck = ref + 0.56e-9                     # sampling clock 0.56 ns after ref
+    rise = div - 0.07e-9                    # window pulse opens 70 ps ahead of div
+    fall = div + 1.19e-9                    # and closes 1.19 ns after it
+    early, late = d.window_estimate(ref, lck, div, rise, fall, 3e-9)
+    assert late == pytest.approx(0.63e-9)
+    assert early == pytest.approx(-0.63e-9)
+    # the pulse's edges swapped: no window
+    with pytest.raises(MeasureError):
+        d.window_estimate(ref, lck, div, fall, rise, 3e-9)
+    with pytest.raises(MeasureError):
+        d.window_estimate(ref, [], div, rise, fall, 3e-9)
+
+
+def test_ref_source_edges_rise_in_order():
+    line = d.ref_source(1.8, [2e-9, 12.3e-9])
+    vals = [float(x) for x in line[line.index("(") + 1:-1].split()]
+    times = vals[0::2]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    # the driver inverts: its input falls (1.8 to 0) where ref rises
+    assert vals[1] == 1.8 and vals[5] == 0.0
+
+
+# ---- deck builder
+
+def _env(tmp_path, cells):
+    from cusp import cells as plan
+    from cusp.spice import Env
+    text = "".join(f".subckt {c} {plan.PORTS[c]}\n.ends\n" for c in cells)
+    (tmp_path / "cells.spice").write_text(text)
+    (tmp_path / "header.spice").write_text("* models\n")
+    return Env({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                "SIGNOFF_DIR": str(tmp_path / "run")})
+
+
+def test_deck_refuses_a_missing_cell(tmp_path):
+    from cusp.spice import SimError
+    env = _env(tmp_path, [c for c in d.CELLS if c != "pfd"])
+    with pytest.raises(SimError, match="pfd"):
+        d.deck(env, 2.4e9, 20e-9)
+
+
+def test_deck_uses_bias_and_pfd_with_clr_low(tmp_path):
+    env = _env(tmp_path, d.CELLS)
+    text, names, tag = d.deck(env, 2.4e9, 20e-9)
+    assert "xbias vddbias 0 0 0 0 0 ib_pre 0 0 vcm vgb vpre bias" in text
+    assert "xpfd vddaux 0 ref div divb 0 up upb dn dnb pfd" in text
+    assert "Iib" not in text and "estimate" not in text
+
+
+def test_shifted_centre_moves_the_right_way():
+    step = 160e-12
+    assert d.shifted_centre("late", 0.6e-9, [True] * 5, step) == pytest.approx(0.76e-9)
+    assert d.shifted_centre("late", 0.6e-9, [False] * 5, step) == pytest.approx(0.44e-9)
+    assert d.shifted_centre("early", -0.6e-9, [True] * 5, step) == pytest.approx(-0.76e-9)
+    assert d.shifted_centre("early", -0.6e-9, [False] * 5, step) == pytest.approx(-0.44e-9)
+    assert d.shifted_centre("late", 0.6e-9, [True, True, False, False, False], step) is None
+    with pytest.raises(MeasureError):
+        d.shifted_centre("late", 0.6e-9, [], step)
+    with pytest.raises(MeasureError):
+        d.shifted_centre("middle", 0.6e-9, [True], step)

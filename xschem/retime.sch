@@ -4,11 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {retime: DCVSL flip-flop clocked by the prescaler (clkp/clkn, CML: vdd-0.4 V common mode, 0.3 V a side).
-Each clock side is AC-coupled (MIM) into a self-biased inverter (res_high_po feedback) and squared by a second inverter: ck, ckb.
-d (the counters' CMOS terminal count) is sampled on ck's rise by a static DCVSL master-slave pair; the slave s drives the
-output gate, a copy of the pfd's input gate (inverter plus DCVSL pair), so div and divb come from one gate and carry no
-counter delay. div_out: s's complement through three inverters. lkw: div_out sampled by a TSPC flop on ref delayed ~1 ns.} -480 -420 0 0 0.3 0.3 {}
+T {------------------------------------------------------------------------
+retime.sch   Divided-edge retiming flop and lock window
+------------------------------------------------------------------------} -480 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=d}
@@ -35,7 +33,7 @@ C {lab_pin.sym} 20 250 0 0 {name=lMI1PNd lab=cp_o1}
 C {lab_pin.sym} -20 280 0 0 {name=lMI1PNg lab=cp_in}
 C {lab_pin.sym} 20 310 0 0 {name=lMI1PNs lab=vss}
 C {lab_pin.sym} 20 280 0 0 {name=lMI1PNb lab=vss}
-T {W=0.42/0.84: small self-biased inverter (its standing current sets most of the retime's 104 uW at tt); squares 0.3 V at 480-600 MHz in retime_tb} 60 270 0 0 0.2 0.2 {}
+T {W=0.42/0.84: small self-biased inverter (its standing current sets most of the retime's 113 uW at tt); squares 0.3 V at 480-600 MHz in retime_tb} 60 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MI1PP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=lMI1PPs lab=vdd}
 C {lab_pin.sym} -20 420 0 0 {name=lMI1PPg lab=cp_in}
@@ -216,7 +214,7 @@ C {lab_pin.sym} 2020 250 0 0 {name=lMXPZs lab=vdd}
 C {lab_pin.sym} 1980 280 0 0 {name=lMXPZg lab=divb}
 C {lab_pin.sym} 2020 310 0 0 {name=lMXPZd lab=div}
 C {lab_pin.sym} 2020 280 0 0 {name=lMXPZb lab=vdd}
-T {W=1.68/3.0 (twice the pfd's): div's edge then reaches dn within 2.8 ps (tt), 6.0 ps (ss), 1.7 ps (ff) of ref's kit-inverter edge reaching up (retime_tb)} 2060 270 0 0 0.2 0.2 {}
+T {W=1.68/3.0 (twice the pfd's): div's edge then reaches dn within 3.1 ps (tt), 6.3 ps (ss), 2.2 ps (ff) of ref's kit-inverter edge reaching up (retime_tb)} 2060 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 420 0 0 {name=MXPZB W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 390 0 0 {name=lMXPZBs lab=vdd}
 C {lab_pin.sym} 1980 420 0 0 {name=lMXPZBg lab=div}
@@ -270,24 +268,24 @@ C {lab_pin.sym} 2020 1670 0 0 {name=lMO3Ps lab=vdd}
 C {lab_pin.sym} 1980 1700 0 0 {name=lMO3Pg lab=o2}
 C {lab_pin.sym} 2020 1730 0 0 {name=lMO3Pd lab=div_out}
 C {lab_pin.sym} 2020 1700 0 0 {name=lMO3Pb lab=vdd}
-T {--- lkw: ref delayed ~1 ns (two L=1.4 um inverters, then two short ones), TSPC flop on lck samples div_out ---} 2480 -80 0 0 0.25 0.25 {}
+T {--- lkw: ref delayed by two long-channel inverters and two short ones, TSPC flop on lck samples win ---} 2480 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MDL0N W=0.42 L=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 0 {name=lMDL0Nd lab=dl0}
 C {lab_pin.sym} 2480 0 0 0 {name=lMDL0Ng lab=ref}
 C {lab_pin.sym} 2520 30 0 0 {name=lMDL0Ns lab=vss}
 C {lab_pin.sym} 2520 0 0 0 {name=lMDL0Nb lab=vss}
-T {L=1.4 (MDL0, MDL1): about 0.5 ns each at tt, so ref to lck is ~1.15 ns (R5's sampling point)} 2560 -10 0 0 0.2 0.2 {}
+T {L=1.4 (MDL0), 0.35 (MDL1): ref to lck about 0.45 ns at tt, so lck lands mid-window when div and ref align} 2560 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 140 0 0 {name=MDL0P W=0.84 L=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 110 0 0 {name=lMDL0Ps lab=vdd}
 C {lab_pin.sym} 2480 140 0 0 {name=lMDL0Pg lab=ref}
 C {lab_pin.sym} 2520 170 0 0 {name=lMDL0Pd lab=dl0}
 C {lab_pin.sym} 2520 140 0 0 {name=lMDL0Pb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 280 0 0 {name=MDL1N W=0.42 L=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 280 0 0 {name=MDL1N W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 250 0 0 {name=lMDL1Nd lab=dl1}
 C {lab_pin.sym} 2480 280 0 0 {name=lMDL1Ng lab=dl0}
 C {lab_pin.sym} 2520 310 0 0 {name=lMDL1Ns lab=vss}
 C {lab_pin.sym} 2520 280 0 0 {name=lMDL1Nb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 420 0 0 {name=MDL1P W=0.84 L=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 420 0 0 {name=MDL1P W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 390 0 0 {name=lMDL1Ps lab=vdd}
 C {lab_pin.sym} 2480 420 0 0 {name=lMDL1Pg lab=dl0}
 C {lab_pin.sym} 2520 450 0 0 {name=lMDL1Pd lab=dl1}
@@ -315,10 +313,10 @@ C {lab_pin.sym} 2520 1010 0 0 {name=lMDLYPd lab=lck}
 C {lab_pin.sym} 2520 980 0 0 {name=lMDLYPb lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MT1P1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=lMT1P1s lab=vdd}
-C {lab_pin.sym} 2980 0 0 0 {name=lMT1P1g lab=div_out}
+C {lab_pin.sym} 2980 0 0 0 {name=lMT1P1g lab=win}
 C {lab_pin.sym} 3020 30 0 0 {name=lMT1P1d lab=t_a}
 C {lab_pin.sym} 3020 0 0 0 {name=lMT1P1b lab=vdd}
-T {TSPC flop, W=0.84 (0.42 for MT1N1): minimum sizes, one 100 MHz edge; lkw = div_out at lck's rise} 3060 -10 0 0 0.2 0.2 {}
+T {TSPC flop, W=0.84 (0.42 for MT1N1): minimum sizes, one 100 MHz edge; lkw = win at lck's rise} 3060 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 140 0 0 {name=MT1P2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 110 0 0 {name=lMT1P2s lab=t_a}
 C {lab_pin.sym} 2980 140 0 0 {name=lMT1P2g lab=lck}
@@ -326,7 +324,7 @@ C {lab_pin.sym} 3020 170 0 0 {name=lMT1P2d lab=t_x}
 C {lab_pin.sym} 3020 140 0 0 {name=lMT1P2b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 280 0 0 {name=MT1N1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 250 0 0 {name=lMT1N1d lab=t_x}
-C {lab_pin.sym} 2980 280 0 0 {name=lMT1N1g lab=div_out}
+C {lab_pin.sym} 2980 280 0 0 {name=lMT1N1g lab=win}
 C {lab_pin.sym} 3020 310 0 0 {name=lMT1N1s lab=vss}
 C {lab_pin.sym} 3020 280 0 0 {name=lMT1N1b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 420 0 0 {name=MT2P1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -370,3 +368,78 @@ C {lab_pin.sym} 3020 1370 0 0 {name=lMT4Ps lab=vdd}
 C {lab_pin.sym} 2980 1400 0 0 {name=lMT4Pg lab=t_z}
 C {lab_pin.sym} 3020 1430 0 0 {name=lMT4Pd lab=lkw}
 C {lab_pin.sym} 3020 1400 0 0 {name=lMT4Pb lab=vdd}
+T {--- lock window: win = s and not s delayed, one pulse from the divided edge ---} 3480 -80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MW1N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -30 0 0 {name=lMW1Nd lab=w1}
+C {lab_pin.sym} 3480 0 0 0 {name=lMW1Ng lab=o2}
+C {lab_pin.sym} 3520 30 0 0 {name=lMW1Ns lab=vss}
+C {lab_pin.sym} 3520 0 0 0 {name=lMW1Nb lab=vss}
+T {W=0.42/0.84: light load on o2, which also drives div_out} 3560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 140 0 0 {name=MW1P W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 170 0 0 {name=lMW1Pd lab=w1}
+C {lab_pin.sym} 3480 140 0 0 {name=lMW1Pg lab=o2}
+C {lab_pin.sym} 3520 110 0 0 {name=lMW1Ps lab=vdd}
+C {lab_pin.sym} 3520 140 0 0 {name=lMW1Pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 280 0 0 {name=MW2N W=0.42 L=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 250 0 0 {name=lMW2Nd lab=w2}
+C {lab_pin.sym} 3480 280 0 0 {name=lMW2Ng lab=w1}
+C {lab_pin.sym} 3520 310 0 0 {name=lMW2Ns lab=vss}
+C {lab_pin.sym} 3520 280 0 0 {name=lMW2Nb lab=vss}
+T {L=1.4, 1.0 (MW2, MW3): the window width, long-channel like the ref delay so both track the corner} 3560 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 420 0 0 {name=MW2P W=0.84 L=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 450 0 0 {name=lMW2Pd lab=w2}
+C {lab_pin.sym} 3480 420 0 0 {name=lMW2Pg lab=w1}
+C {lab_pin.sym} 3520 390 0 0 {name=lMW2Ps lab=vdd}
+C {lab_pin.sym} 3520 420 0 0 {name=lMW2Pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 560 0 0 {name=MW3N W=0.42 L=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 530 0 0 {name=lMW3Nd lab=w3}
+C {lab_pin.sym} 3480 560 0 0 {name=lMW3Ng lab=w2}
+C {lab_pin.sym} 3520 590 0 0 {name=lMW3Ns lab=vss}
+C {lab_pin.sym} 3520 560 0 0 {name=lMW3Nb lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 700 0 0 {name=MW3P W=0.84 L=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 730 0 0 {name=lMW3Pd lab=w3}
+C {lab_pin.sym} 3480 700 0 0 {name=lMW3Pg lab=w2}
+C {lab_pin.sym} 3520 670 0 0 {name=lMW3Ps lab=vdd}
+C {lab_pin.sym} 3520 700 0 0 {name=lMW3Pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 840 0 0 {name=MW4N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 810 0 0 {name=lMW4Nd lab=w4}
+C {lab_pin.sym} 3480 840 0 0 {name=lMW4Ng lab=w3}
+C {lab_pin.sym} 3520 870 0 0 {name=lMW4Ns lab=vss}
+C {lab_pin.sym} 3520 840 0 0 {name=lMW4Nb lab=vss}
+T {W=0.42/0.84 (MW4, MW5): square the slow edge into the NOR} 3560 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 980 0 0 {name=MW4P W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1010 0 0 {name=lMW4Pd lab=w4}
+C {lab_pin.sym} 3480 980 0 0 {name=lMW4Pg lab=w3}
+C {lab_pin.sym} 3520 950 0 0 {name=lMW4Ps lab=vdd}
+C {lab_pin.sym} 3520 980 0 0 {name=lMW4Pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1120 0 0 {name=MW5N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1090 0 0 {name=lMW5Nd lab=w5}
+C {lab_pin.sym} 3480 1120 0 0 {name=lMW5Ng lab=w4}
+C {lab_pin.sym} 3520 1150 0 0 {name=lMW5Ns lab=vss}
+C {lab_pin.sym} 3520 1120 0 0 {name=lMW5Nb lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 1260 0 0 {name=MW5P W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1290 0 0 {name=lMW5Pd lab=w5}
+C {lab_pin.sym} 3480 1260 0 0 {name=lMW5Pg lab=w4}
+C {lab_pin.sym} 3520 1230 0 0 {name=lMW5Ps lab=vdd}
+C {lab_pin.sym} 3520 1260 0 0 {name=lMW5Pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1400 0 0 {name=MWN1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1370 0 0 {name=lMWN1d lab=win}
+C {lab_pin.sym} 3480 1400 0 0 {name=lMWN1g lab=o2}
+C {lab_pin.sym} 3520 1430 0 0 {name=lMWN1s lab=vss}
+C {lab_pin.sym} 3520 1400 0 0 {name=lMWN1b lab=vss}
+T {NOR(o2, w5), pfet stack W=1.26: win drives only the TSPC input} 3560 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1540 0 0 {name=MWN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1510 0 0 {name=lMWN2d lab=win}
+C {lab_pin.sym} 3480 1540 0 0 {name=lMWN2g lab=w5}
+C {lab_pin.sym} 3520 1570 0 0 {name=lMWN2s lab=vss}
+C {lab_pin.sym} 3520 1540 0 0 {name=lMWN2b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 1680 0 0 {name=MWP1 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1710 0 0 {name=lMWP1d lab=wx}
+C {lab_pin.sym} 3480 1680 0 0 {name=lMWP1g lab=w5}
+C {lab_pin.sym} 3520 1650 0 0 {name=lMWP1s lab=vdd}
+C {lab_pin.sym} 3520 1680 0 0 {name=lMWP1b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 1820 0 0 {name=MWP2 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1850 0 0 {name=lMWP2d lab=win}
+C {lab_pin.sym} 3480 1820 0 0 {name=lMWP2g lab=o2}
+C {lab_pin.sym} 3520 1790 0 0 {name=lMWP2s lab=wx}
+C {lab_pin.sym} 3520 1820 0 0 {name=lMWP2b lab=vdd}

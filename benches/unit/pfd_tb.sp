@@ -1,113 +1,203 @@
-* pfd unit bench: up/dn widths, skew, reset delay, dead zone, power.
-* Run from the repo root after `make netlist` and `make models CORNER=tt`:  ngspice -b benches/unit/pfd_tb.sp
-* Corners: ss = models_ss.spice, vdd 1.71, temp 125; ff = models_ff.spice, vdd 1.89, temp -40
-* (change the three lines marked CORNER by hand).
-* ref, div and divb come from bench pulses (40 ps edges) through a kit inverter each (sky130_fd_sc_hd__inv_4).
-* Eight ref cycles of 10 ns; div's offset to ref per cycle: 0 (warm-up), -200, -50, -5, 0, +5, +50, +200 ps
-* (negative: div early). Loads: the real pump_p and pump_i (build/netlist/pump_*.spice) on up, upb, dn, dnb,
-* biased as in benches/unit/pump_match.sp (50 uA into each ib, trim 0101, en high, vp and vi held at 0.9 V),
-* on their own supply so that the power printed is the pfd's, plus 3 fF of wire on each net (30 um estimate).
-* Before the pump netlists existed this deck used 12 fF on each net instead.
+* ----------------------------------------------------------------------------
+* pfd_tb.sp   PFD clear, pulse widths, skew and reset delay
+* ----------------------------------------------------------------------------
+* Corner lines are marked CORNER. ss: models_ss.spice, vdd 1.71, temp 125. ff: models_ff.spice, vdd 1.89, temp -40.
+* ss needs `set ng_nomodcheck` in .spiceinit, because a long pfet in the bias cell fails the kit's ss bin check.
+* The PFD starts from a supply ramp with clr high and no .ic, so its idle state comes from clr alone.
 
 .include build/models_tt.spice
 * CORNER: models file
 .include build/netlist/pfd.spice
 .include build/netlist/pump_p.spice
 .include build/netlist/pump_i.spice
+.include build/netlist/bias.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 * CORNER: supply
 .option temp=25
 * CORNER: temperature
 
-vdd vdd 0 {vdd}
-vss vss 0 0
+* ---- supplies: PFD, pumps with bias, drivers
+vdd  vdd  0 pwl(0 0 1n {vdd})
+vss  vss  0 0
+vpmp vddp 0 pwl(0 0 1n {vdd})
 vdrv vddrv 0 {vdd}
-* inverter inputs: each falls where its inverter's output (ref, div) must rise
-vr ri 0 pwl(0.000n {vdd} 1.980n {vdd} 2.020n 0 6.980n 0 7.020n {vdd} 11.980n {vdd} 12.020n 0 16.980n 0 17.020n {vdd}
-+ 21.980n {vdd} 22.020n 0 26.980n 0 27.020n {vdd} 31.980n {vdd} 32.020n 0 36.980n 0 37.020n {vdd} 41.980n {vdd}
-+ 42.020n 0 46.980n 0 47.020n {vdd} 51.980n {vdd} 52.020n 0 56.980n 0 57.020n {vdd} 61.980n {vdd} 62.020n 0
-+ 66.980n 0 67.020n {vdd} 71.980n {vdd} 72.020n 0 76.980n 0 77.020n {vdd})
-vd di 0 pwl(0.000n {vdd} 1.980n {vdd} 2.020n 0 6.980n 0 7.020n {vdd} 11.780n {vdd} 11.820n 0 16.780n 0 16.820n {vdd}
-+ 21.930n {vdd} 21.970n 0 26.930n 0 26.970n {vdd} 31.975n {vdd} 32.015n 0 36.975n 0 37.015n {vdd} 41.980n {vdd}
-+ 42.020n 0 46.980n 0 47.020n {vdd} 51.985n {vdd} 52.025n 0 56.985n 0 57.025n {vdd} 62.030n {vdd} 62.070n 0
-+ 67.030n 0 67.070n {vdd} 72.180n {vdd} 72.220n 0 77.180n 0 77.220n {vdd})
-vdb dbi 0 pwl(0.000n 0 1.980n 0 2.020n {vdd} 6.980n {vdd} 7.020n 0 11.780n 0 11.820n {vdd} 16.780n {vdd} 16.820n 0
-+ 21.930n 0 21.970n {vdd} 26.930n {vdd} 26.970n 0 31.975n 0 32.015n {vdd} 36.975n {vdd} 37.015n 0 41.980n 0
-+ 42.020n {vdd} 46.980n {vdd} 47.020n 0 51.985n 0 52.025n {vdd} 56.985n {vdd} 57.025n 0 62.030n 0 62.070n {vdd}
-+ 67.030n {vdd} 67.070n 0 72.180n 0 72.220n {vdd} 77.180n {vdd} 77.220n 0)
-xir ri 0 0 vddrv vddrv ref sky130_fd_sc_hd__inv_4
-xid di 0 0 vddrv vddrv div sky130_fd_sc_hd__inv_4
+
+* ---- clr from the logic, 1 kohm source resistance
+* high from power-up, low at 18 ns, high again at 102.5 ns over a set up state, low at 108.5 ns
+vclr clrs 0 pwl(0 0 1n {vdd} 18n {vdd} 18.1n 0 102.5n 0 102.6n {vdd} 108.5n {vdd} 108.6n 0)
+rclr clrs clr 1k
+
+* ---- ref and div: inverted inputs of kit inverters
+* ref rises 2 ns into each 10 ns cycle; div's offset per cycle in ps (positive: div late):
+* 0 and 0 under clr, +1000 first after release, -200 -50 -5 0 +5 +50 +200, none (clr over up), -1000
+vr ri 0 pwl(0.000n {vdd} 1.980n {vdd} 2.020n 0 6.980n 0 7.020n {vdd} 11.980n {vdd} 12.020n 0 16.980n 0
++ 17.020n {vdd} 21.980n {vdd} 22.020n 0 26.980n 0 27.020n {vdd} 31.980n {vdd} 32.020n 0 36.980n 0 37.020n {vdd}
++ 41.980n {vdd} 42.020n 0 46.980n 0 47.020n {vdd} 51.980n {vdd} 52.020n 0 56.980n 0 57.020n {vdd} 61.980n {vdd}
++ 62.020n 0 66.980n 0 67.020n {vdd} 71.980n {vdd} 72.020n 0 76.980n 0 77.020n {vdd} 81.980n {vdd} 82.020n 0
++ 86.980n 0 87.020n {vdd} 91.980n {vdd} 92.020n 0 96.980n 0 97.020n {vdd} 101.980n {vdd} 102.020n 0 106.980n 0
++ 107.020n {vdd} 111.980n {vdd} 112.020n 0 116.980n 0 117.020n {vdd})
+vd di 0 pwl(0.000n {vdd} 1.980n {vdd} 2.020n 0 6.980n 0 7.020n {vdd} 11.980n {vdd} 12.020n 0 16.980n 0
++ 17.020n {vdd} 22.980n {vdd} 23.020n 0 27.980n 0 28.020n {vdd} 31.780n {vdd} 31.820n 0 36.780n 0 36.820n {vdd}
++ 41.930n {vdd} 41.970n 0 46.930n 0 46.970n {vdd} 51.975n {vdd} 52.015n 0 56.975n 0 57.015n {vdd} 61.980n {vdd}
++ 62.020n 0 66.980n 0 67.020n {vdd} 71.985n {vdd} 72.025n 0 76.985n 0 77.025n {vdd} 82.030n {vdd} 82.070n 0
++ 87.030n 0 87.070n {vdd} 92.180n {vdd} 92.220n 0 97.180n 0 97.220n {vdd} 110.980n {vdd} 111.020n 0 115.980n 0
++ 116.020n {vdd})
+vdb dbi 0 pwl(0.000n 0 1.980n 0 2.020n {vdd} 6.980n {vdd} 7.020n 0 11.980n 0 12.020n {vdd} 16.980n {vdd}
++ 17.020n 0 22.980n 0 23.020n {vdd} 27.980n {vdd} 28.020n 0 31.780n 0 31.820n {vdd} 36.780n {vdd} 36.820n 0
++ 41.930n 0 41.970n {vdd} 46.930n {vdd} 46.970n 0 51.975n 0 52.015n {vdd} 56.975n {vdd} 57.015n 0 61.980n 0
++ 62.020n {vdd} 66.980n {vdd} 67.020n 0 71.985n 0 72.025n {vdd} 76.985n {vdd} 77.025n 0 82.030n 0 82.070n {vdd}
++ 87.030n {vdd} 87.070n 0 92.180n 0 92.220n {vdd} 97.180n {vdd} 97.220n 0 110.980n 0 111.020n {vdd}
++ 115.980n {vdd} 116.020n 0)
+xir ri  0 0 vddrv vddrv ref  sky130_fd_sc_hd__inv_4
+xid di  0 0 vddrv vddrv div  sky130_fd_sc_hd__inv_4
 xidb dbi 0 0 vddrv vddrv divb sky130_fd_sc_hd__inv_4
 
-xdut vdd vss ref div divb up upb dn dnb pfd
-* the pumps' steering switches on the same nets (pump_p 300 uA, pump_i 25 uA), plus wire
-vpump vddp 0 {vdd}
-ibp vddp ibp 50u
-ibi vddp ibi 50u
-ven en 0 {vdd}
-vt0 t0 0 {vdd}
+xdut vdd vss ref div divb clr up upb dn dnb pfd
+
+* ---- load: both pumps fed by the bias cell, nominal trim, outputs held at vcm
+* The bias cell's other current outputs run into vss, where they stay in compliance.
+xbias vddp 0 0 ibp ibi 0 0 0 0 vcm vgb vpre bias
+ven en 0 pwl(0 0 1n {vdd})
+vt0 t0 0 pwl(0 0 1n {vdd})
 vt1 t1 0 0
-vt2 t2 0 {vdd}
+vt2 t2 0 pwl(0 0 1n {vdd})
 vt3 t3 0 0
-vvp vp 0 0.9
-vvi vi 0 0.9
+vvp vp 0 pwl(0 0 1n {vdd/2})
+vvi vi 0 pwl(0 0 1n {vdd/2})
 xpp vddp 0 up upb dn dnb ibp t0 t1 t2 t3 en vp vbn vbnc vbp vbpc pump_p
 xpi vddp 0 up upb dn dnb ibi en vi vbn vbnc vbp vbpc pump_i
-cwu up 0 3f
+* wire, 30 um a net
+cwu  up  0 3f
 cwub upb 0 3f
-cwd dn 0 3f
+cwd  dn  0 3f
 cwdb dnb 0 3f
 
 .control
 set num_threads=1
-tran 1p 80n
-meas tran vsup avg v(vdd) from=10n to=80n
+tran 1p 120n
+let vsup = v(vdd)[length(v(vdd))-1]
 let vth = vsup/2
-* power: the DUT's supply only (the drivers have their own), over cycles 2-8
-meas tran iavg avg i(vdd) from=10n to=80n
+let bad = 0
+
+* ---- under clr: idle from power-up, through two ref and div edges
+meas tran upmax max v(up) from=1n to=18n
+meas tran dnmax max v(dn) from=1n to=18n
+meas tran uimax max v(xdut.ui) from=1n to=18n
+meas tran dimax max v(xdut.di) from=1n to=18n
+meas tran iclr avg i(vdd) from=8n to=18n
+let p_clr_uw = -iclr*vsup*1e6
+echo "under clr: up_max_V = $&upmax  dn_max_V = $&dnmax  ui_max_V = $&uimax  di_max_V = $&dimax  power_uW = $&p_clr_uw"
+if upmax > 0.2*vsup
+  let bad = bad + 1
+end
+if dnmax > 0.2*vsup
+  let bad = bad + 1
+end
+
+* ---- power over the normal cycles
+meas tran iavg avg i(vdd) from=30n to=100n
 let p_mw = -iavg*vsup*1e3
-echo "pfd power (mW, 70 ns, seven cycles) = $&p_mw"
-echo "cycle  offset_ps  up_w_ps  dn_w_ps  ref_to_up_ps  div_to_dn_ps  skew_on_ps  skew_off_ps  up_diffw_ps  upb_lag_on_ps  upb_lead_off_ps  dnb_lag_on_ps  dnb_lead_off_ps"
-let offs = vector(8)
-let offs[1] = -200
-let offs[2] = -50
-let offs[3] = -5
-let offs[4] = 0
-let offs[5] = 5
-let offs[6] = 50
-let offs[7] = 200
+echo "pfd power (mW, cycles 3 to 9) = $&p_mw"
+
+* ---- pulses per cycle (each cycle's edges searched from 0.5 ns after its start)
+echo "cycle  offset_ps  up_w_ps  dn_w_ps  ref_to_up_ps  div_to_dn_ps  skew_on_ps  skew_off_ps  upb_lag_on_ps  upb_lead_off_ps  dnb_lag_on_ps  dnb_lead_off_ps"
+let offs = vector(12)
+let offs[2] = 1000
+let offs[3] = -200
+let offs[4] = -50
+let offs[5] = -5
+let offs[6] = 0
+let offs[7] = 5
+let offs[8] = 50
+let offs[9] = 200
+let offs[11] = -1000
+let reset_ps = 0
+let skew_ps = 0
+let first_up = 0
+let first_dn = 0
+let last_up = 0
+let last_dn = 0
 let k = 2
-while k <= 8
-  * each cycle's edges are searched from 1.5 ns after its start (ref rises 2 ns into the cycle)
-  let tdl = (k-1)*10e-9 + 1.5e-9
+while k <= 11
+  if k = 10
+    let k = 11
+  end
+  let tdl = k*10e-9 + 0.5e-9
+  let tref = -1
+  let tdiv = -1
+  let tupr = -1
+  let tupf = -1
+  let tdnr = -1
+  let tdnf = -1
+  let tubf = -1
+  let tubr = -1
+  let tdbf = -1
+  let tdbr = -1
   meas tran tref when v(ref)=vth rise=1 td=$&tdl
   meas tran tdiv when v(div)=vth rise=1 td=$&tdl
   meas tran tupr when v(up)=vth rise=1 td=$&tdl
   meas tran tupf when v(up)=vth fall=1 td=$&tdl
   meas tran tdnr when v(dn)=vth rise=1 td=$&tdl
   meas tran tdnf when v(dn)=vth fall=1 td=$&tdl
-  meas tran tudr when v(up)=v(upb) rise=1 td=$&tdl
-  meas tran tudf when v(up)=v(upb) fall=1 td=$&tdl
   meas tran tubf when v(upb)=vth fall=1 td=$&tdl
   meas tran tubr when v(upb)=vth rise=1 td=$&tdl
   meas tran tdbf when v(dnb)=vth fall=1 td=$&tdl
   meas tran tdbr when v(dnb)=vth rise=1 td=$&tdl
+  if tref < 0 | tdiv < 0 | tupr < 0 | tupf < 0 | tdnr < 0 | tdnf < 0 | tubf < 0 | tubr < 0 | tdbf < 0 | tdbr < 0
+    echo "cycle $&k: an edge is missing"
+    let bad = bad + 1
+  end
   let upw = (tupf - tupr)*1e12
   let dnw = (tdnf - tdnr)*1e12
   let r2u = (tupr - tref)*1e12
   let d2d = (tdnr - tdiv)*1e12
   let son = r2u - d2d
   let soff = (tupf - tdnf)*1e12
-  let udw = (tudf - tudr)*1e12
-  * complement timing: how late upb falls after up rises, how early upb rises before up falls (same for dn)
+  * complement timing: upb's fall after up's rise, upb's rise ahead of up's fall (dn alike)
   let ulo = (tubf - tupr)*1e12
   let ulf = (tupf - tubr)*1e12
   let dlo = (tdbf - tdnr)*1e12
   let dlf = (tdnf - tdbr)*1e12
-  let o = offs[k-1]
-  echo "$&k  $&o  $&upw  $&dnw  $&r2u  $&d2d  $&son  $&soff  $&udw  $&ulo  $&ulf  $&dlo  $&dlf"
+  let o = offs[k]
+  echo "$&k  $&o  $&upw  $&dnw  $&r2u  $&d2d  $&son  $&soff  $&ulo  $&ulf  $&dlo  $&dlf"
+  if k = 2
+    let first_up = upw
+    let first_dn = dnw
+  end
+  if k = 6
+    let reset_ps = (upw + dnw)/2
+    let skew_ps = d2d - r2u
+  end
+  if k = 11
+    let last_up = upw
+    let last_dn = dnw
+  end
   let k = k + 1
 end
+
+* ---- clr over a set up state (cycle 10: ref edge at 102 ns, clr at 102.5 ns)
+let tuc = -1
+let tcl = -1
+meas tran tuc when v(up)=vth fall=1 td=102n
+meas tran tcl when v(clr)=vth rise=1 td=102n
+let clr_to_up_fall_ps = (tuc - tcl)*1e12
+meas tran dnmax10 max v(dn) from=100.5n to=110.5n
+echo "clr over a set up: clr_to_up_fall_ps = $&clr_to_up_fall_ps  dn_max_V = $&dnmax10"
+if tuc < 0 | tcl < 0 | dnmax10 > 0.2*vsup
+  let bad = bad + 1
+end
+
+* ---- summary (skew: dn's turn-on minus up's at zero offset)
+let first_net = first_up - first_dn
+let last_net = last_dn - last_up
+echo "first after release (div +1000 ps): up_w_ps = $&first_up  dn_w_ps = $&first_dn  up_minus_dn_ps = $&first_net"
+echo "after a second clear (div -1000 ps): up_w_ps = $&last_up  dn_w_ps = $&last_dn  dn_minus_up_ps = $&last_net"
+echo "reset_ps = $&reset_ps"
+echo "skew_ps = $&skew_ps"
+if first_net < 900 | first_net > 1100 | last_net < 900 | last_net > 1100
+  let bad = bad + 1
+end
+echo "failures = $&bad"
 .endc
 .end

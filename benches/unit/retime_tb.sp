@@ -1,14 +1,9 @@
-* retime unit bench: clock-to-div delay and its spread, div/divb, div_out, lkw, and the match of the
-* ref and div paths through the real pfd.
-* Run from the repo root after `make netlist` and `make models CORNER=tt`:  ngspice -b benches/unit/retime_tb.sp
-* Corners: ss = models_ss.spice, vdd 1.71, temp 125; ff = models_ff.spice, vdd 1.89, temp -40
-* (change the three lines marked CORNER by hand). Clock frequency: .param f (480 to 600 MHz).
-* Clock: the prescaler's CML output as a differential sine, common mode vdd-0.4 V, 0.3 V a side, through
-* 500 ohm each (estimate of the prescaler's load resistor). d: the counters' terminal count, one clock period
-* wide, 0.3 ns after a clock rise, once every five clock periods (24 oscillator cycles at 2.4 GHz), through a kit
-* inverter. ref: 100 MHz-like (five clock periods), placed near the divided edge, through a kit inverter.
-* Loads: div/divb into the real pfd (its outputs loaded by 12 fF each); div_out and lkw 10 fF each
-* (a logic input plus wire). The retime and the pfd have separate supplies so the power is the retime's.
+* ----------------------------------------------------------------------------
+* retime_tb.sp   Retime delays, path match and lock window
+* ----------------------------------------------------------------------------
+* Corner lines are marked CORNER. ss: models_ss.spice, vdd 1.71, temp 125. ff: models_ff.spice, vdd 1.89, temp -40.
+* The clock is the prescaler's output as a sine (common mode vdd - 0.4 V, 0.3 V a side, 500 ohm each);
+* d is the counters' pulse, one clock period wide every five.
 
 .include build/models_tt.spice
 * CORNER: models file
@@ -20,7 +15,7 @@
 .option temp=25
 * CORNER: temperature
 .param f=500e6
-* roff: ref's offset from its place by the divided edge; 2n (div 2 ns early, out of lock) must read lkw = 0
+* roff: ref's offset from its place by the divided edge (positive: ref later, div earlier)
 .param roff=0
 
 vrt vdd_rt 0 {vdd}
@@ -38,7 +33,7 @@ vr rsi 0 pulse({vdd} 0 {6/f+0.55n+roff} 40p 40p {2.5/f} {5/f})
 xir rsi 0 0 vddrv vddrv ref sky130_fd_sc_hd__inv_4
 
 xdut vdd_rt vss d clkp clkn ref div divb div_out lkw retime
-xpfd vdd_pf vss ref div divb up upb dn dnb pfd
+xpfd vdd_pf vss ref div divb vss up upb dn dnb pfd
 cup up 0 12f
 cupb upb 0 12f
 cdn dn 0 12f
@@ -59,7 +54,14 @@ let per = tc2 - tc1
 meas tran irt avg i(vrt) from=$&per to=62n
 let p_uw = -irt*v(vdd_rt)[0]*1e6
 echo "retime power (uW) = $&p_uw"
-echo "edge  clk_to_div_ps  clk_to_divb_ps  div_divb_cross_ps  clk_to_div_out_ps  ref_to_lck_ps  ref_to_up_ps  div_to_dn_ps  path_mismatch_ps  lkw_V"
+
+* ---- per divided edge
+* error: div's edge minus ref's at the pfd (positive: div late); window edges from win and lck,
+* without the TSPC flop's setup and hold (the runs below check them)
+echo "edge  clk_to_div_ps  clk_to_divb_ps  div_divb_cross_ps  clk_to_div_out_ps  div_out_w_ps  ref_to_lck_ps  path_mismatch_ps  error_ps  win_rise_ps  win_fall_ps  late_ps  early_ps  lkw_V"
+let late = 0
+let early = 0
+let err0 = 0
 let k = 2
 while k <= 5
   let tdl = tc1 + (k-1)*per + 0.2e-9
@@ -67,26 +69,90 @@ while k <= 5
   meas tran tdvb when v(divb)=vth fall=1 td=$&tdl
   meas tran tx when vdx=0 rise=1 td=$&tdl
   meas tran tdo when v(div_out)=vth rise=1 td=$&tdl
+  meas tran tdof when v(div_out)=vth fall=1 td=$&tdo
   let tw = tdv - 1.0e-9
   meas tran tck when vck=0 rise=1 td=$&tw
-  let tr0 = tdv - 1.0e-9
-  * with roff the ref edge is searched from 1 ns before the divided edge on
+  let tr0 = tdv - 1.2e-9
+  * the ref edge is searched from 1.2 ns before the divided edge on
   meas tran trf when v(ref)=vth rise=1 td=$&tr0
   meas tran tlk when v(xdut.lck)=vth rise=1 td=$&trf
   meas tran tup when v(up)=vth rise=1 td=$&trf
   meas tran tdn when v(dn)=vth rise=1 td=$&tr0
+  meas tran twr when v(xdut.win)=vth rise=1 td=$&tw
+  meas tran twf when v(xdut.win)=vth fall=1 td=$&twr
   let tsm = tlk + 0.3e-9
   meas tran vlk find v(lkw) at=$&tsm
   let c2d = (tdv - tck)*1e12
   let c2db = (tdvb - tck)*1e12
   let c2x = (tx - tck)*1e12
   let c2o = (tdo - tck)*1e12
+  let dow = (tdof - tdo)*1e12
   let r2l = (tlk - trf)*1e12
-  let r2u = (tup - trf)*1e12
-  let d2n = (tdn - tdv)*1e12
-  let mis = d2n - r2u
-  echo "$&k  $&c2d  $&c2db  $&c2x  $&c2o  $&r2l  $&r2u  $&d2n  $&mis  $&vlk"
+  let mis = (tdn - tdv)*1e12 - (tup - trf)*1e12
+  let err = (tdv - trf)*1e12
+  let wr = (twr - tdv)*1e12
+  let wf = (twf - tdv)*1e12
+  let late = r2l - wr
+  let early = r2l - wf
+  let err0 = err
+  echo "$&k  $&c2d  $&c2db  $&c2x  $&c2o  $&dow  $&r2l  $&mis  $&err  $&wr  $&wf  $&late  $&early  $&vlk"
   let k = k + 1
+end
+echo "lock window from timing: early_ps = $&early  late_ps = $&late"
+
+* ---- lkw read 40 ps inside and 120 ps outside each window edge (ref moved by roff)
+* The TSPC flop moves each edge 40 to 60 ps outwards from the timing edges, so the outside reads stay clear of it.
+let ri1 = (err0 - late + 40)*1e-12
+let ri2 = (err0 - early - 40)*1e-12
+let ro1 = (err0 - late - 120)*1e-12
+let ro2 = (err0 - early + 120)*1e-12
+set in1 = "$&ri1"
+set in2 = "$&ri2"
+set out1 = "$&ro1"
+set out2 = "$&ro2"
+set per = "$&per"
+echo "check  roff_s  error_ps  lkw_V  expected"
+foreach ro $in1 $in2
+  alterparam roff = $ro
+  reset
+  tran 1p 52n
+  let vth = 0.5*v(vdd_rt)[0]
+  let vck = v(clkp) - v(clkn)
+  meas tran tc1 when vck=0 rise=2
+  let tdl = tc1 + 3*$per + 0.2e-9
+  meas tran tdv when v(div)=vth rise=1 td=$&tdl
+  let tr0 = tdv - 1.5e-9
+  meas tran trf when v(ref)=vth rise=1 td=$&tr0
+  meas tran tlk when v(xdut.lck)=vth rise=1 td=$&trf
+  let tsm = tlk + 0.3e-9
+  meas tran vlk find v(lkw) at=$&tsm
+  let e = (tdv - trf)*1e12
+  if vlk > vth
+    echo "inside  $ro  $&e  $&vlk  1  ok"
+  else
+    echo "inside  $ro  $&e  $&vlk  1  MISMATCH"
+  end
+end
+foreach ro $out1 $out2
+  alterparam roff = $ro
+  reset
+  tran 1p 52n
+  let vth = 0.5*v(vdd_rt)[0]
+  let vck = v(clkp) - v(clkn)
+  meas tran tc1 when vck=0 rise=2
+  let tdl = tc1 + 3*$per + 0.2e-9
+  meas tran tdv when v(div)=vth rise=1 td=$&tdl
+  let tr0 = tdv - 1.5e-9
+  meas tran trf when v(ref)=vth rise=1 td=$&tr0
+  meas tran tlk when v(xdut.lck)=vth rise=1 td=$&trf
+  let tsm = tlk + 0.3e-9
+  meas tran vlk find v(lkw) at=$&tsm
+  let e = (tdv - trf)*1e12
+  if vlk < vth
+    echo "outside  $ro  $&e  $&vlk  0  ok"
+  else
+    echo "outside  $ro  $&e  $&vlk  0  MISMATCH"
+  end
 end
 .endc
 .end
