@@ -1,36 +1,8 @@
-"""vco bench: the eight bands over the integral control window, K_I and K_P, power.
-
-Signoff command bench (signoff/cusp_fabric.toml, bench "vco"). For each band code 0..7 the
-oscillator runs at six levels of vi spread evenly over the pumps' compliance window
-[0.45 V, vdd - 0.45 V] with vp at the bias cell's vcm; the first and last levels give the band's ends,
-the five steps between them give K_I at five points of the window. In the band whose middle is nearest
-2.4 GHz, vp = vcm -+ 0.1 V (vi at mid-window) give K_P at vcm.
-
-Each level is its own transient:
-- the coil (spice/coil.spice) sits between lp and ln, as in cusp_pll;
-- vgb, ib and vcm come from the real bias cell (pdn = 0 through 1 kohm), as the loop gives them: vgb
-  straight into the oscillator, ib_vco into its ib through a 0 V meter, vcm as vp's rest voltage; the
-  bias cell's other current outputs end in the diode-connected nfet_01v8 (W/L = 2/0.5) their blocks
-  use. The bias cell has its own supply source at vdd, so vco_power_mw is the oscillator's supply
-  current plus the ib it sinks (as when ib came from vdd through a bench current source);
-- the V_th of the varactor's unit (nfet_01v8 W/L = 5/0.5, the kit's BSIM V_th at V_SB = 0 at this
-  corner, from a .op in the same run) is printed beside the bias cell's vgb - vcm, for reference;
-- band bits and vi come through 1 kohm / 100 ohm; vp through 100 ohm from a source stacked on vcm;
-- the tank starts at a zero crossing with its peak current: .ic puts DELTA_IC across lp-ln, so the
-  operating point drives DELTA_IC / 2.7 ohm (~33 mA) through the coil, which at t = 0 carries on into
-  the tank capacitance (a 2.2 pF tank at 2.4 GHz with ~1.0 V differential amplitude);
-- the varactor gates settle through their bias resistors (~30 ns), and the bias cell's replica (~1.6
-  kohm on vgb at tt) takes back the charge that the tank's start rectifies onto them: over the count
-  vgb is 7-9 mV above its rest at tt and ~22 mV at ss (125 C, time constant ~100 ns); the frequency is
-  counted over whole cycles of v(lp) - v(ln) in the last MEAS_NS of the run.
-The loads on outp/outn: the real prescaler and outbuf when their netlists are present, else 25 fF a
-side (both input pairs together, estimated).
-
-Prints: fmin_ghz fmax_ghz overlap_pct f_b{k}_lo_ghz f_b{k}_hi_ghz ki_b{k}_mhz_per_v ki_spread_pct
-kp_mhz_per_v vco_power_mw, and beside them tank_amp_min_v, out_amp_min_v, out_cm_min_v,
-out_cm_max_v and f_mid_l{j}_ghz (f(vi) in the band nearest 2.4 GHz).
-"""
+# ----------------------------------------------------------------------------
+# vco.py   Oscillator bands, gains, power and start-up
+# ----------------------------------------------------------------------------
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -39,32 +11,55 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cusp import measure  # noqa: E402
-from cusp.spice import Env, SimError, figure, read_wrdata, run  # noqa: E402
+from cusp import cells, measure  # noqa: E402
+from cusp.spice import ROOT, Env, SimError, figure, read_wrdata, run  # noqa: E402
 
-VGS_TH = 0.9         # gate voltage of the V_th operating point (V)
-WIN_EDGE = 0.45      # compliance window: [WIN_EDGE, vdd - WIN_EDGE] (V)
-LEVELS = 6           # vi levels per band: 2 ends + 5 steps of K_I
-VP_STEP = 0.1        # K_P from vp = vcm -+ VP_STEP (V)
-DELTA_IC = 0.09      # lp - ln at t = 0 (V): the coil current that starts the tank at its amplitude
-RUN_NS = 120         # transient length (ns)
-MEAS_NS = 20         # counting window at the end of the run (ns)
-STEP_PS = 7          # time step: 50 a cycle at 2.8 GHz
-UNIT_W, UNIT_L = 5.0, 0.5   # varactor unit (um): the bias cell's V_th replica copies it
-LOAD_F = 25e-15      # estimated prescaler + outbuf input capacitance, each side (F)
-PARALLEL = 4
+# ---- run settings
+STEP_PS        = 7         # 50 steps a cycle at 2.8 GHz, for the count
+SETTLE_STEP_PS = 10        # settling passes
+KICK_V         = 0.08      # lp - ln at the first pass's start
+SETTLE_NS      = (6, 32)   # settling passes: gates, then tail bias, vcm and amplitude
+COUNT_NS       = 10        # counting pass, from the last settled state
+SKIP_NS        = 2         # counting pass, before the count
+LEVELS         = 6         # vi levels in the band nearest 2.4 GHz: K_I at five vi
+VP_STEP        = 0.1       # K_P from vp = vcm -+ VP_STEP (V)
+JOBS           = 2
+GATE_TOL_V     = 0.003     # gates against vgb, vgb against the replica, over the count
+DRIFT_TOL      = 100e-6    # frequency change between the count's halves
 
+# ---- start-up run
+RAMP_NS        = 20
+RISE_NS        = 200       # after the ramp
+START_STEP_PS  = 14        # 30 steps a cycle in band 0
+FINAL_NS       = 10        # final swing: the run's last FINAL_NS
+SWING_FRAC     = 0.9
+NOISE_PS       = 50        # sample interval of the tank's noise current
+SEED           = 17
+BOLTZMANN      = 1.380649e-23
+
+# ---- nets
+# The bench drives these; every other net of the vco and bias cells is state that each pass
+# hands to the next.
+DRIVEN = {"vco": {"vdd", "vss", "vi", "vp", "b0", "b1", "b2", "vgb"}, "bias": {"vdd", "vss", "pdn"}}
+TOP = {"vco": {"lp", "ln", "outp", "outn", "ib"}, "bias": set(cells.PORTS["bias"].split())}
+GATES = ("gip", "gin", "gpp", "gpn")
+# Bench nets with state of their own: vi and vp carry the varactors' ripple through their 100 ohm.
+# The coil's inner node stays out of the .ic: there the DC solution gives the coil its current.
+BENCH_STATE = ("vi", "vp", "xcoil.subp", "xcoil.subn")
+
+
+# ---------------------------------------------------------------- measurements (tests/test_vco.py)
 
 def vi_levels(vdd, n=LEVELS):
-    """The vi levels spread evenly over the compliance window."""
-    lo, hi = WIN_EDGE, vdd - WIN_EDGE
+    """n vi levels spread evenly over the flagged window, ends included."""
+    lo, hi = cells.window(vdd)
     if not hi > lo or n < 2:
-        raise SimError(f"no compliance window at vdd = {vdd}")
+        raise SimError(f"no vi window at vdd = {vdd}")
     return np.linspace(lo, hi, n)
 
 
 def k_segments(levels, freqs):
-    """Slopes of f over consecutive levels (Hz/V), one per step: K at the steps' midpoints."""
+    """Slopes of f over consecutive levels (Hz/V), one per step."""
     v = np.asarray(levels, dtype=float)
     f = np.asarray(freqs, dtype=float)
     if v.ndim != 1 or v.shape != f.shape or v.size < 2:
@@ -77,8 +72,7 @@ def k_segments(levels, freqs):
 
 
 def k_spread_pct(levels, freqs):
-    """Worst deviation of the step slopes from the mean slope over the window, in percent of the
-    mean (magnitude). The mean is the end-to-end slope; it must be positive (K > 0)."""
+    """Worst departure of the step slopes from the end-to-end slope, in percent of it."""
     ks = k_segments(levels, freqs)
     v = np.asarray(levels, dtype=float)
     f = np.asarray(freqs, dtype=float)
@@ -96,141 +90,356 @@ def nearest_band(bands, f_target):
     return int(np.argmin(np.abs(b.mean(axis=1) - f_target)))
 
 
-def mean_over(t, v, t0):
-    """Time-weighted mean of v after t0."""
+def mean_over(t, v, t0, t1=None):
+    """Time-weighted mean of v from t0 to t1 (the end when None)."""
     t, v = measure._check(t, v)
-    m = t >= t0
+    m = (t >= t0) if t1 is None else ((t >= t0) & (t <= t1))
     if np.count_nonzero(m) < 2:
         raise measure.MeasureError("no samples in the window")
     tt, vv = t[m], v[m]
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
 
 
-def vth_deck(env):
-    w, l = UNIT_W, UNIT_L
-    return f"""* V_th of the varactor unit, nfet_01v8 W/L = {w}/{l}, V_SB = 0
-{env.includes()}
-.temp {env.temp}
-Vd d 0 0.1
-Vg g 0 {VGS_TH}
-XM1 d g 0 0 sky130_fd_pr__nfet_01v8 L={l} W={w} nf=1 ad={w * 0.29} as={w * 0.29} pd={2 * (w + 0.29)} ps={2 * (w + 0.29)} nrd={0.29 / w} nrs={0.29 / w} sa=0 sb=0 sd=0 mult=1 m=1
-.control
-op
-let vth_unit = @m.xm1.msky130_fd_pr__nfet_01v8[vth]
-print vth_unit
-.endc
-.end
-"""
+def cell_nets(netlist_text, cell):
+    """Nets of a cell that the bench does not drive."""
+    m = re.search(rf"^\.subckt\s+{cell}\s.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise SimError(f"no .subckt {cell} in the netlist")
+    nets = set()
+    for line in m.group(1).replace("\n+", " ").splitlines():
+        tok = line.split()
+        if not tok or tok[0][0] in "*.":
+            continue
+        if tok[0][0] in "xX":
+            for x in tok[1:]:
+                if "=" in x or x.lower().startswith("sky130_"):
+                    break
+                nets.add(x.lower())
+        elif tok[0][0] in "cCrRlL":
+            nets.update(x.lower() for x in tok[1:3])
+    return sorted(nets - DRIVEN[cell])
 
 
-def loads(env):
-    """Loads on outp/outn: the real next stages when present, else the estimate."""
-    text = env.netlist.read_text()
-    have = {c: bool(re.search(rf"^\.subckt\s+{c}\s", text, re.M | re.I)) for c in ("prescaler", "outbuf")}
-    if all(have.values()):
-        return ("* next stages: the prescaler's and outbuf's input pairs, on their own supply\n"
-                f"Vddl vddl 0 {env.vdd}\n"
-                "Ipre vddl ibpre 50u\nIob vddl ibob 50u\n"
-                "Vmc mc 0 0\nVrst rst 0 0\n"
-                "Xpre vddl 0 outp outn mc rst ibpre pre_p pre_n prescaler\n"
-                "Xob vddl 0 outp outn ibob clk_out outbuf\n"
-                "Cspine clk_out 0 100f\n"), "prescaler+outbuf"
-    return ("* next stages not built yet: prescaler + outbuf input pairs estimated at 25 fF a side\n"
-            f"Cldp outp 0 {LOAD_F}\nCldn outn 0 {LOAD_F}\n"), "estimate"
+def state_vectors(netlist_text):
+    """Name and ngspice vector of every net that a pass hands to the next."""
+    out = {}
+    for cell, inst in (("vco", "xvco"), ("bias", "xbias")):
+        for net in cell_nets(netlist_text, cell):
+            name = net if net in TOP[cell] else f"{cell}.{net}"
+            out[name] = f"v({net})" if net in TOP[cell] else f"v({inst}.{net})"
+    missing = [g for g in GATES if f"vco.{g}" not in out]
+    if missing:
+        raise SimError(f"varactor gate nets missing from the vco cell: {', '.join(missing)}")
+    for net in BENCH_STATE:
+        out[net] = f"v({net})"
+    return out
 
 
-def level_deck(env, name, code, vi, dvp, load_text):
-    vdd = env.vdd
-    bits = [(code >> i) & 1 for i in range(3)]
-    cm = 0.6 * vdd
-    return f"""* vco band {code}, vi = {vi:.4f} V, vp = vcm {dvp:+.3f} V
-{env.includes(extra=["spice/coil.spice"])}
-.temp {env.temp}
-Vdd vdd 0 {vdd}
-* the bias cell on its own supply source; pdn = 0; unused current outputs into their blocks' diodes
-Vddb vddb 0 {vdd}
+def coil_peak_time(t, v_lp, v_mid, before):
+    """Last instant before `before` at which the coil current lp -> ln peaks (v(lp) - v(mid)
+    falls through zero): there the .ic's DC solution gives the coil its running current."""
+    tc = measure.crossings(t, np.asarray(v_lp) - np.asarray(v_mid), 0.0, "fall")
+    tc = tc[tc < before]
+    if tc.size == 0:
+        raise measure.MeasureError("no coil current peak: no oscillation")
+    return float(tc[-1])
+
+
+def settled_state(t, waves, t_snap, targets, window):
+    """Every wave's value at t_snap; each wave named in targets moved so that its mean over
+    window equals its target."""
+    ic = {}
+    for name, v in waves.items():
+        t_chk, v_chk = measure._check(t, v)
+        if not t_chk[0] <= t_snap <= t_chk[-1]:
+            raise measure.MeasureError("snapshot outside the run")
+        ic[name] = float(np.interp(t_snap, t_chk, v_chk))
+        if name in targets:
+            ic[name] += targets[name] - mean_over(t, v, *window)
+    return ic
+
+
+def gate_targets(vcm_mean, vgb_rest, vcm_rest):
+    """Steady means of vgb and the varactor gates: the gates carry no DC but their resistors' to
+    vgb, and the replica holds vgb - vcm at its value at rest."""
+    v = vcm_mean + (vgb_rest - vcm_rest)
+    return {"vgb": v, **{f"vco.{g}": v for g in GATES}}
+
+
+def steady_frequency(t, x, after):
+    """Frequency from whole cycles of x after `after`, and its relative change between the
+    first and the second half of those cycles."""
+    tc = measure.crossings(t, x, 0.0, "rise", after)
+    if tc.size < 9:
+        raise measure.MeasureError(f"{tc.size} rising edges after {after:.3g} s: no steady oscillation")
+    n = (tc.size - 1) // 2
+    f = (tc.size - 1) / (tc[-1] - tc[0])
+    f1 = n / (tc[n] - tc[0])
+    f2 = n / (tc[-1] - tc[-1 - n])
+    return float(f), float((f2 - f1) / f), (float(tc[0]), float(tc[-1]))
+
+
+def cycle_amplitudes(t, x):
+    """Half the peak-to-peak of x in each cycle between rising zero crossings: (start, amplitude)."""
+    t, x = measure._check(t, x)
+    tc = measure.crossings(t, x, 0.0, "rise")
+    if tc.size < 2:
+        raise measure.MeasureError("fewer than two rising crossings: no oscillation")
+    idx = np.searchsorted(t, tc)
+    amp = np.array([0.5 * np.ptp(x[a:b]) for a, b in zip(idx[:-1], idx[1:])])
+    return tc[:-1], amp
+
+
+def startup_time(t, x, t_ramp_end, final_s, frac=SWING_FRAC):
+    """Time from the ramp's end until the cycle amplitude first reaches frac of its final value,
+    the mean over the run's last final_s (which must agree with the window before it within 3 %)."""
+    t, x = measure._check(t, x)
+    ts, amp = cycle_amplitudes(t, x)
+    end = t[-1]
+    last = amp[ts >= end - final_s]
+    prev = amp[(ts >= end - 2 * final_s) & (ts < end - final_s)]
+    if last.size < 4 or prev.size < 4:
+        raise measure.MeasureError("no steady oscillation at the run's end")
+    final = float(np.mean(last))
+    if abs(final - np.mean(prev)) > 0.03 * final:
+        raise measure.MeasureError(f"swing still moving at the run's end ({np.mean(prev):.3f} -> {final:.3f} V)")
+    above = np.nonzero(amp >= frac * final)[0]
+    return float(ts[above[0]] - t_ramp_end), final
+
+
+def noise_sigma(temp_c, r_parallel, sample_s):
+    """RMS of a sample-and-hold current with the one-sided density 4 k T / R at low frequency."""
+    if not (r_parallel > 0 and sample_s > 0):
+        raise measure.MeasureError("noise needs a positive resistance and sample interval")
+    density = 4 * BOLTZMANN * (temp_c + 273.15) / r_parallel
+    return float(np.sqrt(density / (2 * sample_s)))
+
+
+def coil_parallel_r(coil_text, f_hz, temp_c):
+    """The coil's loss as a parallel resistance at f: (2 pi f L)^2 / R_s(T), from spice/coil.spice."""
+    ls = re.search(r"^Ls\s+\S+\s+\S+\s+([0-9.eE+-]+)n\b", coil_text, re.M)
+    rs = re.search(r"^Rs\s+\S+\s+\S+\s+([0-9.eE+-]+)\s+tc1=([0-9.eE+-]+)", coil_text, re.M)
+    if not ls or not rs:
+        raise SimError("coil.spice: Ls or Rs not found")
+    r_s = float(rs.group(1)) * (1 + float(rs.group(2)) * (temp_c - 27.0))
+    return (2 * np.pi * f_hz * float(ls.group(1)) * 1e-9) ** 2 / r_s
+
+
+# ---------------------------------------------------------------- decks
+
+def _fet(name, d, g, s, w, l, m=1):
+    return (f"X{name} {d} {g} {s} 0 sky130_fd_pr__nfet_01v8 W={w} L={l} nf=1 m={m} mult={m} "
+            f"ad={w * 0.29:.4g} as={w * 0.29:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g} "
+            f"nrd={0.29 / w:.4g} nrs={0.29 / w:.4g} sa=0 sb=0 sd=0")
+
+
+def fixture(vdd, supply):
+    """Bias cell, next stages and the coil around Xvco, every supply from `supply`."""
+    return f"""* ---- supplies
+Vdd  vdd  0 {supply}
+Vddb vddb 0 {supply}
+Vddl vddl 0 {supply}
+* ---- bias cell, pdn = 0
 Vpdn pdns 0 0
 Rpdn pdns pdn 1k
-Xbias vddb 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob vcm vgb vpre bias
+Xbias vddb 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
 Vmib ib_vco ib 0
-XMLpp ib_pp ib_pp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMLpi ib_pi ib_pi 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMLpre ib_pre ib_pre 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XMLob ib_ob ib_ob 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-Vvi vis 0 {vi}
-Rvi vis vi 100
-Vvp vps vcm {dvp}
-Rvp vps vp 100
-Vb0 b0s 0 {bits[0] * vdd}
-Rb0 b0s b0 1k
-Vb1 b1s 0 {bits[1] * vdd}
-Rb1 b1s b1 1k
-Vb2 b2s 0 {bits[2] * vdd}
-Rb2 b2s b2 1k
+* unused outputs into the diodes their blocks present
+{_fet("Dpp", "ib_pp", "ib_pp", "0", 1.2, 2)}
+{_fet("Dpi", "ib_pi", "ib_pi", "0", 1.2, 2)}
+{_fet("Dmon", "ib_mon", "ib_mon", "0", 1, 2, 5)}
+* ---- oscillator and coil
 Xvco vdd 0 vi vp b0 b1 b2 vgb ib outp outn lp ln vco
 Xcoil lp ln coil
-{load_text}
-.ic v(lp)={cm + DELTA_IC / 2} v(ln)={cm - DELTA_IC / 2}
+* ---- next stages on their own supply
+Vmc  mc  0 0
+Vrst rst 0 0
+Xpre vddl 0 outp outn mc rst ib_pre pre_p pre_n prescaler
+Xob  vddl 0 outp outn ib_ob clk_out outbuf
+Cspine clk_out 0 100f
+"""
+
+
+def controls(vdd, band, vi, dvp):
+    bits = [(band >> i) & 1 for i in range(3)]
+    return f"""* ---- controls
+Vvi vis 0 {vi}
+Rvi vis vi 100
+Vvp vps vcm {dvp:+.4f}
+Rvp vps vp 100
+Vb0 b0 0 {bits[0] * vdd}
+Vb1 b1 0 {bits[1] * vdd}
+Vb2 b2 0 {bits[2] * vdd}
+"""
+
+
+def pass_deck(env, name, band, vi, dvp, ic, run_ns, saves, step_ps):
+    icline = " ".join(f"{k}={v:.6f}" for k, v in ic.items())
+    return f"""* vco band {band}, vi = {vi:.4f} V, vp = vcm {dvp:+.3f} V
+{env.includes(extra=["spice/coil.spice"])}
+.temp {env.temp}
+{fixture(env.vdd, env.vdd)}
+{controls(env.vdd, band, f"{vi:.6f}", dvp)}
+.ic {icline}
 .options method=trap
-.tran {STEP_PS}p {RUN_NS}n {RUN_NS - MEAS_NS - 2}n {STEP_PS}p
+.tran {step_ps}p {run_ns}n 0 {step_ps}p
 .control
-set wr_singlescale
 run
-wrdata {name}.dat v(lp) v(ln) v(outp) v(outn) i(vdd) i(vmib) v(vgb) v(vcm)
+wrdata {name}.dat {' '.join(saves)}
 .endc
 .end
 """
 
 
-def measure_level(env, name, code, vi, dvp, load_text):
-    run(level_deck(env, name, code, vi, dvp, load_text), name, env.dir)
-    w = read_wrdata(env.dir / f"{name}.dat", ["lp", "ln", "outp", "outn", "idd", "iib", "vgb", "vcm"])
+def startup_deck(env, name, sigma):
+    vdd = env.vdd
+    lo, _ = cells.window(vdd)
+    ramp = f"pwl(0 0 {RAMP_NS}n {vdd})"
+    return f"""* vco start-up from a supply ramp, band 0, vi at the window's low end
+{env.includes(extra=["spice/coil.spice"])}
+.temp {env.temp}
+{fixture(vdd, ramp)}
+{controls(vdd, 0, f"pwl(0 0 {RAMP_NS}n {lo:.6f})", 0.0)}
+* the tank's thermal noise current (the coil's loss), seeded
+Inoise lp ln dc 0 trrandom(2 {NOISE_PS}p 0 {sigma:.4e})
+.options method=trap seed={SEED}
+.tran {START_STEP_PS}p {RAMP_NS + RISE_NS}n 0 {START_STEP_PS}p
+.control
+run
+wrdata {name}.dat v(lp) v(ln)
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- runs
+
+def loads_present(env):
+    cells.require(env, ["vco", "bias", "prescaler", "outbuf"])
+
+
+def measure_point(env, folder, name, band, vi, dvp):
+    """One oscillator point, settled in passes; returns f (Hz), idd (A), vgb, vcm and the checks."""
+    folder = Path(folder) / name
+    vectors = state_vectors(env.netlist.read_text())
+    state = list(vectors)
+    extra = {"mid": "v(xcoil.mid)", "idd": "i(vdd)", "iib": "i(vmib)"}
+    saves = [vectors[n] for n in state] + list(extra.values())
+    names = state + list(extra)
+    cm = 0.6 * env.vdd
+
+    # settling passes: a kicked tank, then each pass from the settled state of the one before
+    ic = {"v(lp)": cm + KICK_V / 2, "v(ln)": cm - KICK_V / 2}
+    rest = None
+    for i, run_ns in enumerate(SETTLE_NS):
+        tag = f"{name}_s{i}"
+        run(pass_deck(env, tag, band, vi, dvp, ic, run_ns, saves, SETTLE_STEP_PS), tag, folder)
+        w = read_wrdata(folder / f"{tag}.dat", names)
+        t = w["time"]
+        if rest is None:
+            rest = float(w["vgb"][0]), float(w["vcm"][0])
+        try:
+            t_snap = coil_peak_time(t, w["lp"], w["mid"], t[-1] - 0.5e-9)
+            edges = measure.crossings(t, w["lp"] - w["ln"], 0.0, "rise")
+            edges = edges[edges < t_snap]
+            if edges.size < 5:
+                raise measure.MeasureError("fewer than four cycles before the snapshot")
+            window = (edges[-5], edges[-1])
+            targets = gate_targets(mean_over(t, w["vcm"], *window), *rest)
+            snap = settled_state(t, {n: w[n] for n in state}, t_snap, targets, window)
+        except measure.MeasureError as exc:
+            raise SimError(f"{tag}: {exc}") from exc
+        ic = {vectors[n]: v for n, v in snap.items()}
+
+    # count from the settled state
+    tag = f"{name}_count"
+    run(pass_deck(env, tag, band, vi, dvp, ic, COUNT_NS, saves, STEP_PS), tag, folder)
+    w = read_wrdata(folder / f"{tag}.dat", names)
     t = w["time"]
-    t0 = (RUN_NS - MEAS_NS) * 1e-9
     try:
-        f = measure.frequency(t, w["lp"] - w["ln"], 0.0, after=t0, min_cycles=20)
-        m = t >= t0
-        amp = float(np.max(np.abs(w["lp"][m] - w["ln"][m])))
-        out_amp = 0.5 * min(np.ptp(w["outp"][m]), np.ptp(w["outn"][m]))
-        out_cm = 0.5 * (mean_over(t, w["outp"], t0) + mean_over(t, w["outn"], t0))
-        idd = -mean_over(t, w["idd"], t0) + mean_over(t, w["iib"], t0)
-        vgb = mean_over(t, w["vgb"], t0)
-        vcm = mean_over(t, w["vcm"], t0)
+        f, drift, (t0, t1) = steady_frequency(t, w["lp"] - w["ln"], SKIP_NS * 1e-9)
+        vgb = mean_over(t, w["vgb"], t0, t1)
+        vcm = mean_over(t, w["vcm"], t0, t1)
+        gate_off = max(abs(mean_over(t, w[f"vco.{g}"], t0, t1) - vgb) for g in GATES)
+        replica_off = abs(vgb - vcm - (rest[0] - rest[1]))
+        m = (t >= t0) & (t <= t1)
+        res = dict(
+            band=band, vi=vi, dvp=dvp, f=f, drift=drift, gate_off=max(gate_off, replica_off),
+            idd=-mean_over(t, w["idd"], t0, t1) + mean_over(t, w["iib"], t0, t1),
+            vgb=vgb, vcm=vcm, vgb_rest=rest[0], vcm_rest=rest[1],
+            amp=float(np.max(np.abs(w["lp"][m] - w["ln"][m]))),
+            out_amp=0.5 * min(np.ptp(w["outp"][m]), np.ptp(w["outn"][m])),
+            out_cm=0.5 * (mean_over(t, w["outp"], t0, t1) + mean_over(t, w["outn"], t0, t1)))
     except measure.MeasureError as exc:
         raise SimError(f"{name}: {exc}") from exc
-    return dict(f=f, amp=amp, out_amp=out_amp, out_cm=out_cm, idd=idd, vgb=vgb, vcm=vcm)
+    if abs(drift) > DRIFT_TOL or res["gate_off"] > GATE_TOL_V:
+        raise SimError(f"{name}: not steady over the count (drift {drift * 1e6:+.0f} ppm, gates "
+                       f"{gate_off * 1e3:.1f} mV off vgb, vgb {replica_off * 1e3:.1f} mV off the replica)")
+    return res
 
+
+def measure_points(env, points, folder, prefix, jobs=JOBS):
+    """f (Hz), idd (A), vgb, vcm and more at each (band, vi, dvp), the way the vco bench measures."""
+    loads_present(env)
+    with ThreadPoolExecutor(max(1, min(jobs, len(points)))) as ex:
+        return list(ex.map(lambda a: measure_point(env, folder, f"{prefix}{a[0]}", *a[1]),
+                           enumerate(points)))
+
+
+def measure_startup(env, folder, f_band0):
+    sigma = noise_sigma(env.temp, coil_parallel_r((ROOT / "spice/coil.spice").read_text(), f_band0,
+                                                  env.temp), NOISE_PS * 1e-12)
+    name = "vco_startup"
+    folder = Path(folder) / name
+    run(startup_deck(env, name, sigma), name, folder)
+    w = read_wrdata(folder / f"{name}.dat", ["lp", "ln"])
+    try:
+        return startup_time(w["time"], w["lp"] - w["ln"], RAMP_NS * 1e-9, FINAL_NS * 1e-9)
+    except measure.MeasureError as exc:
+        raise SimError(f"{name}: {exc}") from exc
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+# ---------------------------------------------------------------- bench
 
 def main():
-    start = time.time()
+    wall = time.time()
     env = Env()
-    out = run(vth_deck(env), "vco_vth", env.dir)
-    m = re.search(r"^\s*vth_unit\s*=\s*([-+0-9.eE]+)", out, re.M)
-    if not m:
-        raise SimError("vco_vth: no V_th printed")
-    vth = float(m.group(1))
-    load_text, load_kind = loads(env)
-    print(f"# corner {env.corner}: vdd {env.vdd} V, {env.temp} C, V_th(5/0.5) = {vth:.4f} V, "
-          f"vgb and ib from the bias cell, loads: {load_kind}", file=sys.stderr, flush=True)
+    loads_present(env)
+    folder = env.dir
+    lo, hi = cells.window(env.vdd)
 
-    levels = vi_levels(env.vdd)
-    jobs = [(f"vco_b{k}_l{j}", k, float(v), 0.0) for k in range(8) for j, v in enumerate(levels)]
-    with ThreadPoolExecutor(PARALLEL) as ex:
-        res = list(ex.map(lambda a: measure_level(env, *a, load_text), jobs))
-    r = {(k, j): res[k * LEVELS + j] for k in range(8) for j in range(LEVELS)}
-
-    bands = [(r[(k, 0)]["f"], r[(k, LEVELS - 1)]["f"]) for k in range(8)]
+    # band ends
+    ends = measure_points(env, [(k, v, 0.0) for k in range(8) for v in (lo, hi)], folder, "vco_end")
+    bands = [(ends[2 * k]["f"], ends[2 * k + 1]["f"]) for k in range(8)]
     try:
         ov = measure.overlap_pct(bands)
         kb = nearest_band(bands, 2.4e9)
-        spreads = [k_spread_pct(levels, [r[(k, j)]["f"] for j in range(LEVELS)]) for k in range(8)]
     except measure.MeasureError as exc:
         raise SimError(str(exc)) from exc
 
-    vmid = 0.5 * env.vdd
-    kp_jobs = [(f"vco_kp_{i}", kb, vmid, d) for i, d in enumerate((-VP_STEP, 0.0, VP_STEP))]
-    with ThreadPoolExecutor(PARALLEL) as ex:
-        kp = list(ex.map(lambda a: measure_level(env, *a, load_text), kp_jobs))
+    # levels and K_P in the band nearest 2.4 GHz, start-up beside them
+    levels = vi_levels(env.vdd)
+    mid = 0.5 * (lo + hi)
+    inner = [(kb, float(v), 0.0) for v in levels[1:-1]]
+    kp_points = [(kb, mid, -VP_STEP), (kb, mid, 0.0), (kb, mid, VP_STEP)]
+    with ThreadPoolExecutor(JOBS) as ex:
+        start = ex.submit(measure_startup, env, folder, bands[0][0])
+        jobs = [ex.submit(measure_point, env, folder, f"vco_mid{i}", *p)
+                for i, p in enumerate(inner + kp_points)]
+        more = [j.result() for j in jobs]
+        startup_s, swing = start.result()
+    f_levels = [bands[kb][0]] + [r["f"] for r in more[:len(inner)]] + [bands[kb][1]]
+    kp = more[len(inner):]
+    try:
+        spread = k_spread_pct(levels, f_levels)
+    except measure.MeasureError as exc:
+        raise SimError(str(exc)) from exc
 
     figure("fmin_ghz", bands[0][0] / 1e9)
     figure("fmax_ghz", bands[-1][1] / 1e9)
@@ -239,23 +448,27 @@ def main():
         figure(f"f_b{k}_lo_ghz", bands[k][0] / 1e9)
         figure(f"f_b{k}_hi_ghz", bands[k][1] / 1e9)
     for k in range(8):
-        figure(f"ki_b{k}_mhz_per_v", (bands[k][1] - bands[k][0]) / (levels[-1] - levels[0]) / 1e6)
-    figure("ki_spread_pct", max(spreads))
+        figure(f"ki_b{k}_mhz_per_v", (bands[k][1] - bands[k][0]) / (hi - lo) / 1e6)
+    figure("ki_spread_pct", spread)
     figure("kp_mhz_per_v", (kp[2]["f"] - kp[0]["f"]) / (2 * VP_STEP) / 1e6)
     figure("vco_power_mw", kp[1]["idd"] * env.vdd * 1e3)
-    allr = list(res) + kp
-    figure("tank_amp_min_v", min(x["amp"] for x in allr))
-    figure("out_amp_min_v", min(x["out_amp"] for x in allr))
-    figure("out_cm_min_v", min(x["out_cm"] for x in allr))
-    figure("out_cm_max_v", max(x["out_cm"] for x in allr))
     figure("kband_mid", kb, "d")
     for j in range(LEVELS):
-        figure(f"f_mid_l{j}_ghz", r[(kb, j)]["f"] / 1e9, ".5g")
-    mid = kp[1]
-    print(f"# bias cell: vcm = {mid['vcm']:.4f} V, vgb = {mid['vgb']:.4f} V, vgb - vcm - V_th(5/0.5) = "
-          f"{(mid['vgb'] - mid['vcm'] - vth) * 1e3:+.1f} mV", file=sys.stderr, flush=True)
-    print(f"# vi levels {', '.join(f'{v:.3f}' for v in levels)} V; f(vi = {vmid:.3f}, vp = vcm) in band "
-          f"{kb} = {mid['f'] / 1e9:.5f} GHz; bench {time.time() - start:.0f} s",
+        figure(f"f_mid_l{j}_ghz", f_levels[j] / 1e9, ".5g")
+    figure("startup_ns", startup_s * 1e9)
+    figure("startup_swing_v", swing)
+    every = ends + more
+    figure("tank_amp_min_v", min(x["amp"] for x in every))
+    figure("out_amp_min_v", min(x["out_amp"] for x in every))
+    figure("out_cm_min_v", min(x["out_cm"] for x in every))
+    figure("out_cm_max_v", max(x["out_cm"] for x in every))
+    figure("count_drift_max_ppm", max(abs(x["drift"]) for x in every) * 1e6, ".3g")
+    figure("gate_offset_max_mv", max(x["gate_off"] for x in every) * 1e3, ".3g")
+    ref = kp[1]
+    print(f"# corner {env.corner}: vdd {env.vdd} V, {env.temp} C; window {lo:.3f}-{hi:.3f} V; bias cell "
+          f"vgb {ref['vgb_rest']:.4f} V, vcm {ref['vcm_rest']:.4f} V at rest; f(vi = {mid:.3f}, vp = vcm) "
+          f"in band {kb} = {ref['f'] / 1e9:.5f} GHz", file=sys.stderr, flush=True)
+    print(f"# vco bench CPU {cpu_seconds():.0f} s (self and children), wall {time.time() - wall:.0f} s",
           file=sys.stderr, flush=True)
 
 

@@ -1,36 +1,34 @@
-"""Tests of the vco bench's own measurements (benches/vco.py)."""
-import sys
-from pathlib import Path
-
+# ----------------------------------------------------------------------------
+# test_vco.py   Tests of the vco bench's measurements
+# ----------------------------------------------------------------------------
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import vco  # noqa: E402
-from cusp.measure import MeasureError  # noqa: E402
-from cusp.spice import SimError  # noqa: E402
+import vco
+from cusp import cells
+from cusp.measure import MeasureError
+from cusp.spice import ROOT, Env, SimError
 
+# ---- window and gains
 
-def test_vi_levels_span_the_window():
+def test_vi_levels_span_the_flagged_window():
     lv = vco.vi_levels(1.8)
-    assert lv[0] == pytest.approx(0.45)
-    assert lv[-1] == pytest.approx(1.35)
+    assert lv[0] == pytest.approx(0.265 * 1.8)
+    assert lv[-1] == pytest.approx(0.735 * 1.8)
     assert len(lv) == 6
-    assert np.allclose(np.diff(lv), 0.18)
-    lv = vco.vi_levels(1.71)
-    assert lv[-1] == pytest.approx(1.26)
+    assert np.allclose(np.diff(lv), 0.47 * 1.8 / 5)
+    assert vco.vi_levels(1.71)[-1] == pytest.approx(0.735 * 1.71)
 
 
 def test_vi_levels_no_window_raises():
     with pytest.raises(SimError):
-        vco.vi_levels(0.8)
+        vco.vi_levels(0.0)
 
 
 def test_k_segments_known_slopes():
     v = [0.45, 0.63, 0.81]
     f = [2.30e9, 2.318e9, 2.354e9]        # 100 MHz/V, then 200 MHz/V
-    k = vco.k_segments(v, f)
-    assert k == pytest.approx([100e6, 200e6])
+    assert vco.k_segments(v, f) == pytest.approx([100e6, 200e6])
 
 
 def test_k_segments_bad_input_raises():
@@ -52,15 +50,11 @@ def test_k_spread_linear_is_zero():
 
 def test_k_spread_worst_step_either_side():
     v = np.array([0.0, 1.0, 2.0, 3.0])
-    # steps 100, 100, 160: mean 120 -> worst |160 - 120| / 120 = 33.3 %
-    f = np.cumsum([0.0, 100.0, 100.0, 160.0])
-    assert vco.k_spread_pct(v, f) == pytest.approx(100 * 40 / 120)
-    # same steps in the other order: the worst is found wherever it sits
-    f = np.cumsum([0.0, 160.0, 100.0, 100.0])
-    assert vco.k_spread_pct(v, f) == pytest.approx(100 * 40 / 120)
-    # a step far below the mean counts as much as one above: steps 40, 160, 160 -> mean 120
-    f = np.cumsum([0.0, 40.0, 160.0, 160.0])
-    assert vco.k_spread_pct(v, f) == pytest.approx(100 * 80 / 120)
+    # steps 100, 100, 160: mean 120, worst |160 - 120| / 120
+    assert vco.k_spread_pct(v, np.cumsum([0.0, 100.0, 100.0, 160.0])) == pytest.approx(100 * 40 / 120)
+    assert vco.k_spread_pct(v, np.cumsum([0.0, 160.0, 100.0, 100.0])) == pytest.approx(100 * 40 / 120)
+    # a step far below the mean counts as much as one above
+    assert vco.k_spread_pct(v, np.cumsum([0.0, 40.0, 160.0, 160.0])) == pytest.approx(100 * 80 / 120)
 
 
 def test_k_spread_negative_gain_raises():
@@ -81,11 +75,11 @@ def test_nearest_band():
 
 
 def test_mean_over_uneven_steps():
-    # a ramp sampled unevenly: the time-weighted mean is its midpoint, not the sample mean
     t = np.array([0.0, 1.0, 1.1, 1.2, 1.3, 4.0])
     v = 2.0 * t
     assert vco.mean_over(t, v, 0.0) == pytest.approx(4.0)
     assert vco.mean_over(t, v, 1.0) == pytest.approx(5.0)
+    assert vco.mean_over(t, v, 1.0, 1.2) == pytest.approx(2.2)
 
 
 def test_mean_over_bad_input_raises():
@@ -93,3 +87,186 @@ def test_mean_over_bad_input_raises():
         vco.mean_over([0.0, 1.0], [1.0, 2.0], 5.0)
     with pytest.raises(MeasureError):
         vco.mean_over([0.0, 1.0], [1.0], 0.0)
+
+
+# ---- nets that a pass hands on
+
+NETLIST = """.subckt vco vdd vss vi vp b0 b1 b2 vgb ib outp outn lp ln
+XM1 lp ln tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=20
++ ps=1 nrd=1
+XC1 lp gip sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=5 m=5
+XM10 vi gip vi vss sky130_fd_pr__nfet_01v8 L=0.5 W=5
+XC2 ln gin sky130_fd_pr__cap_mim_m3_1 W=26 L=26
+XR3 vgb gip vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XR4 vgb gin vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XR5 vgb gpp vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XR6 vgb gpn vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XM8 outn lp btail vss sky130_fd_pr__nfet_01v8 L=0.15 W=8
+XM6 tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16
+Cw1 lp vss 20f m=1
+.ends
+.subckt bias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre
+XMG2 vgb vgb vcm vcm sky130_fd_pr__nfet_01v8 L=0.5 W=5
+XCVG vgb vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XMV5 vcm a vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4
+XMS1 x pdn vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42
+.ends
+"""
+
+
+def test_cell_nets_leave_out_driven_nets():
+    nets = vco.cell_nets(NETLIST, "vco")
+    assert nets == sorted(["lp", "ln", "tail", "gip", "gin", "gpp", "gpn", "outn", "btail", "ib"])
+    assert vco.cell_nets(NETLIST, "bias") == ["a", "vcm", "vgb", "x"]
+    with pytest.raises(SimError):
+        vco.cell_nets(NETLIST, "outbuf")
+
+
+def test_state_vectors_name_top_and_inner_nets():
+    v = vco.state_vectors(NETLIST)
+    assert v["lp"] == "v(lp)"
+    assert v["vco.gip"] == "v(xvco.gip)"
+    assert v["vgb"] == "v(vgb)"
+    assert v["bias.a"] == "v(xbias.a)"
+    assert v["vp"] == "v(vp)" and v["xcoil.subp"] == "v(xcoil.subp)"
+    assert "xcoil.mid" not in v
+
+
+def test_state_vectors_without_a_gate_raises():
+    with pytest.raises(SimError, match="gpn"):
+        vco.state_vectors(NETLIST.replace("XR6 vgb gpn vss", "XR6 vgb gpx vss"))
+
+
+# ---- snapshot
+
+W = 2 * np.pi * 2.4e9
+
+
+def test_coil_peak_time_at_the_current_peak():
+    t = np.linspace(0, 5e-9, 20001)
+    current = np.sin(W * t)                 # lp -> ln
+    v_lp = 1.2 + 0.01 * np.cos(W * t)       # v(lp) - v(mid) = L di/dt
+    peaks = (np.arange(12) + 0.25) / 2.4e9
+    assert vco.coil_peak_time(t, v_lp, np.full_like(t, 1.2), 4e-9) == pytest.approx(
+        peaks[peaks < 4e-9][-1], abs=1e-13)
+    assert np.sin(W * vco.coil_peak_time(t, v_lp, np.full_like(t, 1.2), 4e-9)) == pytest.approx(1.0)
+    assert current.max() == pytest.approx(1.0, abs=1e-4)
+
+
+def test_coil_peak_time_without_oscillation_raises():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        vco.coil_peak_time(t, np.ones_like(t), np.ones_like(t), 1e-9)
+
+
+def test_settled_state_moves_only_the_targets():
+    t = np.linspace(0, 10e-9, 10001)
+    gate = 1.56 + 0.4 * np.sin(W * t) + 0.012           # mean 1.572
+    tank = 1.2 + 0.5 * np.sin(W * t)
+    ic = vco.settled_state(t, {"vco.gip": gate, "lp": tank}, 5e-9, {"vco.gip": 1.560}, (0.0, 10e-9))
+    assert ic["lp"] == pytest.approx(np.interp(5e-9, t, tank))
+    assert ic["vco.gip"] == pytest.approx(np.interp(5e-9, t, gate) - 0.012, abs=2e-4)
+    with pytest.raises(MeasureError):
+        vco.settled_state(t, {"lp": tank}, 11e-9, {}, (0.0, 10e-9))
+
+
+def test_gate_targets_follow_vcm_through_the_replica():
+    tg = vco.gate_targets(0.895, 1.539, 0.9035)
+    assert tg["vgb"] == pytest.approx(0.895 + 0.6355)
+    assert set(tg) == {"vgb", "vco.gip", "vco.gin", "vco.gpp", "vco.gpn"}
+    assert tg["vco.gpn"] == tg["vgb"]
+
+
+# ---- frequency and start-up
+
+def test_steady_frequency_known_answer():
+    t = np.arange(0, 12e-9, 7e-12)
+    f, drift, span = vco.steady_frequency(t, np.sin(2 * np.pi * 2.41e9 * t + 0.3), 3e-9)
+    assert f == pytest.approx(2.41e9, rel=2e-5)
+    assert abs(drift) < 2e-5
+    assert span[0] > 3e-9
+
+
+def test_steady_frequency_drift_sign():
+    t = np.arange(0, 12e-9, 2e-12)
+    rising = np.sin(2 * np.pi * (2.4e9 * t + 0.5 * 2e15 * t ** 2))     # +2e15 Hz/s
+    falling = np.sin(2 * np.pi * (2.4e9 * t - 0.5 * 2e15 * t ** 2))
+    _, up, _ = vco.steady_frequency(t, rising, 3e-9)
+    _, down, _ = vco.steady_frequency(t, falling, 3e-9)
+    # the halves' centres lie about 4.5 ns apart
+    assert up == pytest.approx(2e15 * 4.5e-9 / 2.4e9, rel=0.1)
+    assert down == pytest.approx(-up, rel=0.1)
+
+
+def test_steady_frequency_too_few_edges_raises():
+    t = np.arange(0, 3e-9, 7e-12)
+    with pytest.raises(MeasureError):
+        vco.steady_frequency(t, np.sin(W * t), 1e-9)
+
+
+def growing(t, t_mid, tau, final):
+    env = final / (1 + np.exp(-(t - t_mid) / tau))
+    return env * np.sin(2 * np.pi * 2.2e9 * t)
+
+
+def test_startup_time_known_answer():
+    t = np.arange(0, 220e-9, 10e-12)
+    x = growing(t, 80e-9, 3e-9, 1.0)
+    ts, swing = vco.startup_time(t, x, 20e-9, 10e-9)
+    assert swing == pytest.approx(1.0, rel=1e-3)
+    # 90 % of the logistic envelope at t_mid + tau ln 9, within a cycle
+    assert ts == pytest.approx(80e-9 + 3e-9 * np.log(9) - 20e-9, abs=0.6e-9)
+    later, _ = vco.startup_time(t, growing(t, 120e-9, 3e-9, 1.0), 20e-9, 10e-9)
+    assert later - ts == pytest.approx(40e-9, abs=0.6e-9)
+
+
+def test_startup_time_still_growing_or_silent_raises():
+    t = np.arange(0, 220e-9, 10e-12)
+    with pytest.raises(MeasureError):
+        vco.startup_time(t, growing(t, 205e-9, 5e-9, 1.0), 20e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        vco.startup_time(t, 1e-5 * np.ones_like(t), 20e-9, 10e-9)
+
+
+def test_noise_sigma_known_answer():
+    s = vco.noise_sigma(26.85, 1000.0, 50e-12)
+    assert s == pytest.approx(np.sqrt(4 * 1.380649e-23 * 300.0 / 1000.0 / 1e-10))
+    assert vco.noise_sigma(26.85, 250.0, 50e-12) == pytest.approx(2 * s)
+    with pytest.raises(MeasureError):
+        vco.noise_sigma(25, 0.0, 50e-12)
+
+
+def test_coil_parallel_r_from_the_coil_file():
+    text = (ROOT / "spice/coil.spice").read_text()
+    assert vco.coil_parallel_r(text, 2.4e9, 27.0) == pytest.approx((W * 2.0e-9) ** 2 / 2.7)
+    hot = vco.coil_parallel_r(text, 2.4e9, 127.0)
+    assert hot == pytest.approx((W * 2.0e-9) ** 2 / (2.7 * 1.35))
+    with pytest.raises(SimError):
+        vco.coil_parallel_r("* no coil here\n", 2.4e9, 27.0)
+
+
+# ---- missing cells
+
+def env_with(tmp_path, text):
+    (tmp_path / "models.spice").write_text("* models\n")
+    (tmp_path / "cells.spice").write_text(text)
+    return Env({"SIGNOFF_HEADER": str(tmp_path / "models.spice"),
+                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                "SIGNOFF_DIR": str(tmp_path / "run")})
+
+
+def subckts(*names):
+    return "".join(f".subckt {n} {cells.PORTS[n]}\n.ends\n" for n in names)
+
+
+def test_measure_points_refuses_a_missing_cell(tmp_path):
+    env = env_with(tmp_path, subckts("vco", "bias", "prescaler"))
+    with pytest.raises(SimError, match="outbuf"):
+        vco.measure_points(env, [(0, 0.5, 0.0)], tmp_path, "x")
+
+
+def test_measure_points_refuses_a_bias_without_ib_mon(tmp_path):
+    old = subckts("vco", "prescaler", "outbuf") + ".subckt bias " + \
+        cells.PORTS["bias"].replace(" ib_mon", "") + "\n.ends\n"
+    with pytest.raises(SimError, match="bias"):
+        vco.measure_points(env_with(tmp_path, old), [(0, 0.5, 0.0)], tmp_path, "x")

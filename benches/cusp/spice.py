@@ -9,6 +9,7 @@ raises SimError, so the bench exits non-zero (a check that can't run fails).
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -61,7 +62,12 @@ def run(deck: str, name: str, folder: Path, timeout_s: int = 1800) -> str:
     """Runs one deck in batch mode in `folder`; returns ngspice's output. Raises SimError on failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    init = folder / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        # written once and renamed into place: runs in one folder may start side by side
+        part = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        part.write_text(SPICEINIT)
+        part.replace(init)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
