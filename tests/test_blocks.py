@@ -1,0 +1,269 @@
+# ----------------------------------------------------------------------------
+# test_blocks.py   Known answers for the blocks bench's measurements
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import blocks
+from cusp.measure import MeasureError
+from cusp.spice import SimError
+
+
+# ---- filter and port fits
+
+def rc_impedance(freqs, r, c):
+    s = 2j * np.pi * np.asarray(freqs)
+    return r / (1 + s * r * c)
+
+
+def test_rc_admittance_gives_r_and_c_back():
+    f = np.logspace(5, 7.3, 24)
+    g, c = blocks.fit_admittance(f, rc_impedance(f, 10e3, 1.6e-12))
+    assert 1 / g == pytest.approx(10e3, rel=0.01)
+    assert c == pytest.approx(1.6e-12, rel=0.01)
+
+
+def test_rc_admittance_other_values():
+    f = np.logspace(5, 7.3, 24)
+    g, c = blocks.fit_admittance(f, rc_impedance(f, 4.7e3, 0.8e-12))
+    assert 1 / g == pytest.approx(4.7e3, rel=0.01)
+    assert c == pytest.approx(0.8e-12, rel=0.01)
+
+
+def test_capacitance_alone():
+    f = np.logspace(5, 6.7, 18)
+    z = 1 / (2j * np.pi * f * 4.1e-12)
+    assert blocks.fit_capacitance(f, z) == pytest.approx(4.1e-12, rel=0.01)
+
+
+def test_capacitance_with_negative_sign_raises():
+    f = np.logspace(5, 6.7, 18)
+    with pytest.raises(MeasureError):
+        blocks.fit_capacitance(f, -1 / (2j * np.pi * f * 4.1e-12))
+
+
+def test_response_that_is_no_rc_raises():
+    f = np.logspace(5, 7.3, 24)
+    series = 10e3 + 1 / (2j * np.pi * f * 1.6e-12)   # series RC: no parallel form fits it
+    with pytest.raises(MeasureError):
+        blocks.fit_admittance(f, series)
+
+
+def test_garbled_impedance_raises():
+    f = np.logspace(5, 7, 10)
+    z = rc_impedance(f, 10e3, 1.6e-12)
+    z[3] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.fit_admittance(f, z)
+    with pytest.raises(MeasureError):
+        blocks.fit_admittance(f[:2], z[:2])
+    with pytest.raises(MeasureError):
+        blocks.fit_capacitance(f, z[:-1])
+
+
+def test_ac_file_garbled_or_missing(tmp_path):
+    with pytest.raises(SimError):
+        blocks.ac_points(tmp_path / "none.dat", ["z"])
+    bad = tmp_path / "bad.dat"
+    bad.write_text("1e5 1.0\n2e5 x\n")
+    with pytest.raises(SimError):
+        blocks.ac_points(bad, ["z"])
+    short = tmp_path / "short.dat"
+    short.write_text("1e5 1 2\n2e5 1 2\n3e5 1 2\n")
+    with pytest.raises(SimError):
+        blocks.ac_points(short, ["z", "y"])
+
+
+def test_ac_file_read(tmp_path):
+    path = tmp_path / "ok.dat"
+    path.write_text("1e5 3 -4\n1e6 1 2\n1e7 5 6\n1e8 7 8\n")
+    p = blocks.ac_points(path, ["z"], top=1e7)
+    assert p["f"].tolist() == [1e5, 1e6, 1e7]
+    assert p["z"][0] == 3 - 4j
+
+
+# ---- worst of three
+
+def test_farthest_from_target_either_order():
+    assert blocks.farthest_from([1.9e6, 2.3e6, 1.8e6], 2e6) == pytest.approx(2.3e6)
+    assert blocks.farthest_from([2.3e6, 1.8e6, 1.9e6], 2e6) == pytest.approx(2.3e6)
+    assert blocks.farthest_from([2.1e6, 1.6e6, 2.2e6], 2e6) == pytest.approx(1.6e6)
+    assert blocks.farthest_from([1.6e6, 2.2e6, 2.1e6], 2e6) == pytest.approx(1.6e6)
+
+
+def test_least_either_order():
+    assert blocks.least([61.0, 57.5, 63.0]) == 57.5
+    assert blocks.least([63.0, 61.0, 57.5]) == 57.5
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(MeasureError):
+        blocks.farthest_from([], 2e6)
+    with pytest.raises(MeasureError):
+        blocks.least([60.0, np.nan])
+
+
+# ---- pump trim
+
+def test_trim_gains_known():
+    i = 150e-6 + 30e-6 * np.arange(16)
+    g = blocks.trim_gains(i)
+    assert g[5] == 1.0
+    assert g[0] == pytest.approx(0.5)
+    assert g[15] == pytest.approx(2.0)
+
+
+def test_trim_gains_reversed_or_short_raises():
+    i = 150e-6 + 30e-6 * np.arange(16)
+    with pytest.raises(MeasureError):
+        blocks.trim_gains(i[::-1])
+    with pytest.raises(MeasureError):
+        blocks.trim_gains(i[:15])
+
+
+def test_trim_for_bandwidth_picks_nearest():
+    code, bw = blocks.trim_for_bandwidth(lambda c: 1.0e6 + 0.2e6 * c)
+    assert code == 5
+    code, _ = blocks.trim_for_bandwidth(lambda c: 4.0e6 - 0.25e6 * c)
+    assert code == 8
+
+
+def test_rtl_table_read_band_0_first():
+    text = "localparam logic [31:0] TRIM_RESET = {4'd7, 4'd6, 4'd5, 4'd5, 4'd5, 4'd5, 4'd4, 4'd3};"
+    assert blocks.trim_table_from_rtl(text) == [3, 4, 5, 5, 5, 5, 6, 7]
+    with pytest.raises(SimError):
+        blocks.trim_table_from_rtl("localparam TRIM_RESET = {4'd5, 4'd5};")
+    with pytest.raises(SimError):
+        blocks.trim_table_from_rtl("no table")
+
+
+# ---- PFD timing
+
+def pulses(t, on, off, vdd=1.8):
+    v = np.zeros_like(t)
+    for a, b in zip(on, off):
+        v[(t >= a) & (t < b)] = vdd
+    return v
+
+
+def test_pfd_reset_and_skew_known():
+    t = np.arange(0, 30e-9, 1e-12)
+    ref = np.array([10e-9, 20e-9])
+    div = ref + 20e-12                        # div 20 ps late at the inputs
+    up = pulses(t, ref + 50e-12, div + 50e-12 + 130e-12)
+    dn = pulses(t, div + 58e-12, div + 58e-12 + 130e-12)
+    reset, skew = blocks.pfd_timing(t, up, dn, 0.9, ref, div, 1e-9)
+    assert reset == pytest.approx(130e-12, abs=2e-12)
+    assert skew == pytest.approx(8e-12, abs=2e-12)
+
+
+def test_pfd_skew_sign_swapped():
+    t = np.arange(0, 30e-9, 1e-12)
+    ref = np.array([10e-9, 20e-9])
+    up = pulses(t, ref + 60e-12, ref + 200e-12)
+    dn = pulses(t, ref + 50e-12, ref + 200e-12)
+    _, skew = blocks.pfd_timing(t, up, dn, 0.9, ref, ref, 1e-9)
+    assert skew == pytest.approx(-10e-12, abs=2e-12)
+
+
+def test_pfd_missing_pulse_raises():
+    t = np.arange(0, 30e-9, 1e-12)
+    ref = np.array([10e-9, 20e-9])
+    up = pulses(t, ref + 50e-12, ref + 200e-12)
+    dn = pulses(t, ref[:1] + 50e-12, ref[:1] + 200e-12)
+    with pytest.raises(MeasureError):
+        blocks.pfd_timing(t, up, dn, 0.9, ref, ref, 1e-9)
+
+
+# ---- vimon trips
+
+def test_trip_points_both_flags():
+    t = np.linspace(0, 4e-6, 4001)
+    vi = np.interp(t, [0, 1e-6, 3e-6, 4e-6], [0.9, 0.3, 1.5, 0.9])
+    lo = np.where((t > 0.6e-6) & (t < 1.5e-6), 1.8, 0.0)
+    assert blocks.trip_points(t, vi, lo, 0.9) == pytest.approx((0.54, 0.60), abs=2e-3)
+
+
+def test_trip_points_flag_never_moves_raises():
+    t = np.linspace(0, 1e-6, 100)
+    with pytest.raises(MeasureError):
+        blocks.trip_points(t, np.full_like(t, 0.9), np.zeros_like(t), 0.9)
+
+
+# ---- divider and lock window
+
+def test_divider_timing_known():
+    f = 2.4e9
+    osc = np.arange(0, 200) / f
+    pre = osc[::5] + 100e-12                  # prescaler output 100 ps after its input edge
+    div = np.array([osc[30], osc[55]]) + 100e-12 + 300e-12
+    falls = div + 2.0e-9
+    delay, width, spread = blocks.divider_timing(osc, pre, div, falls)
+    assert delay == pytest.approx(400e-12, abs=1e-12)
+    assert width == pytest.approx(2.0e-9, abs=1e-12)
+    assert spread == pytest.approx(0.0, abs=1e-12)
+
+
+def test_divider_timing_no_edge_or_no_cause_raises():
+    osc = np.arange(0, 50) / 2.4e9
+    with pytest.raises(MeasureError):
+        blocks.divider_timing(osc, osc[::5], [], [osc[40]])
+    with pytest.raises(MeasureError):
+        blocks.divider_timing(osc[10:], osc[10::5], [osc[2]], [osc[40]])
+    with pytest.raises(MeasureError):
+        blocks.divider_timing(osc, osc[::5], [osc[30]], [osc[20]])
+
+
+def test_lkw_window_from_sampling():
+    early, late = blocks.lkw_window(1.0e-9, -0.1e-9, 1.2e-9)
+    assert early == pytest.approx(-0.2e-9)
+    assert late == pytest.approx(1.1e-9)
+    with pytest.raises(MeasureError):
+        blocks.lkw_window(1.0e-9, 0.5e-9, 0.4e-9)
+
+
+# ---- oscillator grid
+
+def test_fill_row_is_the_line_between_measured_points():
+    grid = [0.4, 0.6, 0.9, 1.1, 1.4]
+    row = blocks.fill_row(grid, {0.4: 2.30e9, 0.9: 2.36e9, 1.4: 2.40e9})
+    assert row[1] == pytest.approx(2.30e9 + 0.2 / 0.5 * 0.06e9)
+    assert row[3] == pytest.approx(2.36e9 + 0.2 / 0.5 * 0.04e9)
+
+
+def test_fill_row_falling_or_short_raises():
+    with pytest.raises(SimError):
+        blocks.fill_row([0.4, 0.9, 1.4], {0.4: 2.4e9, 0.9: 2.3e9, 1.4: 2.2e9})
+    with pytest.raises(SimError):
+        blocks.fill_row([0.4, 0.9, 1.4], {0.4: 2.3e9, 1.4: 2.4e9})
+
+
+def test_near_bands_take_the_two_nearest_and_those_reaching():
+    f_mid = [2.20e9, 2.26e9, 2.32e9, 2.38e9, 2.44e9, 2.50e9, 2.56e9, 2.62e9]
+    assert blocks.near_bands(f_mid, f_mid, f_mid) == [3, 4]
+    f_lo = [f - 0.1e9 for f in f_mid]
+    f_hi = [f + 0.1e9 for f in f_mid]
+    assert blocks.near_bands(f_mid, f_lo, f_hi) == [2, 3, 4, 5]
+    f_lo = [f - 0.05e9 for f in f_mid]
+    f_hi = [f + 0.15e9 for f in f_mid]
+    assert blocks.near_bands(f_mid, f_lo, f_hi) == [1, 2, 3, 4]
+
+
+def test_vi_grid_covers_window_and_trips():
+    assert blocks.vi_grid((0.477, 1.323), 0.9, (0.453, 1.328)) == pytest.approx([0.443, 0.9, 1.338])
+    with pytest.raises(SimError):
+        blocks.vi_grid((0.477, 1.323), 1.5, (0.453, 1.328))
+
+
+# ---- a netlist without a cell
+
+def test_measure_refuses_a_missing_cell(tmp_path):
+    from cusp.spice import Env
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lpf vdd vss vp vi vcm vpre loop_en\n.ends\n")
+    env = Env({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+               "SIGNOFF_DIR": str(tmp_path / "run")})
+    with pytest.raises(SimError, match="cell missing"):
+        blocks.measure(env, tmp_path / "run")
