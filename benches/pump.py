@@ -1,62 +1,60 @@
-"""Bench pump: the PFD and both charge pumps into the loop filter and the oscillator's control ports,
-in lock (ref and div at 100 MHz with aligned edges, loop_en = 1, vi held at mid-window).
-
-Figures (units as named):
-  skew_ps        dn minus up at the pump_p switch inputs, mean over the measured cycles, the worse of
-                 the rising and the falling edges (signed; positive = dn late)
-  charge_fc      net charge per reference cycle into vp from pump_p, steady state
-  ripple_mv      peak-to-peak ripple of vp over the measured cycles (with the vco cell in the deck it
-                 includes the tank's feedthrough at 2.4 GHz; the spur uses only the 100 MHz part)
-  spur_dbc       reference spur at 100 MHz offset: narrow-band FM from the 100 MHz components A_P, A_I
-                 of the ripple on vp and vi and the gains K_P, K_I: beta = (K_P A_P + K_I A_I)/f_ref,
-                 spur = 20 log10(beta/2)
-  pump_power_mw  both pumps' supply current and their ib inputs, times vdd, averaged in lock
-  kvco_source    1 when K_P, K_I come from the vco cell simulated in this run, 0 when they are the
-                 architecture's (100 and 125 MHz/V), used until the vco cell exists
-  pfd_source     1 when up/dn come from the pfd cell, 0 when from bench pulses (PFD stand-in)
-  ip_ua, ii_ua   the pumps' source currents at vp = vi = 0.9 V, nominal trim (code 5)
-  match_p_pct, match_i_pct   worst (up/dn - 1) over 0.45 V .. vdd - 0.45 V
-  window_lo_v, window_hi_v   the range of vi where pump_i's up and dn match within 2 %
-
-Run: make netlist && signoff sim signoff/cusp_fabric.toml pump --corner tt
-"""
-import re
+# ----------------------------------------------------------------------------
+# pump.py   PFD and both pumps in lock, match window
+# ----------------------------------------------------------------------------
+# Run: make netlist && signoff sim signoff/cusp_fabric.toml pump --corner tt
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cusp import measure, spice  # noqa: E402
+from cusp import cells, measure, spice  # noqa: E402
 from cusp.spice import SimError, figure  # noqa: E402
 
-F_REF = 100e6
-T_REF = 1.0 / F_REF
-EDGE = 40e-12          # bench source edges
-T_RST = 120e-12        # PFD stand-in: up and dn both end this long after the later edge
-T_FIRST = 5e-9         # first reference edge
-T_PRE = 20e-9          # loop_en = 0 (filter preset) until here
-KP_ARCH = 100e6        # Hz/V, architecture, used until the vco cell exists
-KI_ARCH = 125e6
-VCM = 0.9              # bench stand-in for the bias cell's vcm
-TRIM = (1, 0, 1, 0)    # t0..t3: code 5, the nominal I_P = 300 uA
-VARACTOR_CP = 0.96e-12  # the vco cell's vp input capacitance (AC at rest, tt), when the cell is not in the deck
-VARACTOR_CI = 1.73e-12  # the vco cell's vi input capacitance (AC at rest, tt)
+# ---- timing
+F_REF     = 100e6
+T_REF     = 1.0 / F_REF
+EDGE      = 40e-12     # bench source edges
+T_EN      = 5e-9       # pdn falls and cp_en rises
+T_SETTLE  = 2.5e-6     # enable to loop close, filter preset and PFD cleared
+T_QUIET   = 3e-9       # before a reference edge: close, clear and cycle bounds
+T_PRESET  = 600e-9     # clear to close when a later segment presets vi again
+T_TANK    = 200e-9     # tank released this long before the first close
+T_WATCH   = 200e-9     # matching amplifier watched over this span, tank still held
+N_LEAD    = 1          # ref and div cycles before the close, PFD still cleared
 
-# Bench driver: one kit inverter between each bench source and the circuit (a logic gate's impedance).
-BENCH_SUBCKTS = """
+# ---- lock run
+N_SETTLE  = 5          # cycles after the close before the measured ones
+N_MEAS    = 10
+TRIM      = (1, 0, 1, 0)   # t0..t3, code 5: I_P 300 uA
+BAND      = (0, 0, 1)      # b0..b2, band 4
+
+# ---- DC match
+MATCH_PCT  = 2.0
+SWEEP_STEP = 0.02
+SWEEP_RAIL = 0.2       # sweep from this far inside each rail
+
+# Bias outputs whose blocks are not in a deck end in the diode that each block presents.
+DIODES = {
+    "ib_pp":  "sky130_fd_pr__nfet_01v8 L=2 W=1.2 nf=1",    # pump_p XMN0
+    "ib_pi":  "sky130_fd_pr__nfet_01v8 L=2 W=1.2 nf=1",    # pump_i XMN0
+    "ib_vco": "sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2",   # vco XM5
+    "ib_pre": "sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1",    # prescaler XMB0
+    "ib_ob":  "sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1",    # outbuf XMIB
+    "ib_mon": "sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1",      # vimon XMB0
+}
+
+# Bench driver: a kit inverter between each bench source and its net, a logic gate's impedance.
+DRIVERS = """
 .subckt bdrv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 m=1
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 m=1
 .ends
-.subckt bdrv4 a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 m=1
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 m=1
-.ends
 """
 
 
-# ---------------------------------------------------------------- measurements (tests/test_pump.py)
+# ---------------------------------------------------------------- measurements
 
 def edge_skew(t, a, b, level, after, window):
     """Mean edge time of b minus that of a, for rising and for falling edges; returns the one of larger
@@ -163,12 +161,40 @@ def match_window(v, mismatch_pct, limit_pct, centre):
     return float(v_lo), float(v_hi)
 
 
-# ---------------------------------------------------------------- decks
+def drift(t, v, end, span):
+    """Peak-to-peak of v over the `span` before `end` (a node that should have settled by then)."""
+    t, v = measure._check(t, v)
+    if end - span < t[0] or end > t[-1]:
+        raise measure.MeasureError("drift span outside the waveform")
+    m = (t >= end - span) & (t <= end)
+    if np.count_nonzero(m) < 2:
+        raise measure.MeasureError("too few points in the drift span")
+    return float(np.ptp(v[m]))
 
-def subckts(netlist):
-    """Names of the subcircuits defined in a netlist file."""
-    text = Path(netlist).read_text()
-    return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+def sweep_match(up, dn):
+    """Output voltage, up current, down current and mismatch (%) from the up and down sweeps' wrdata
+    arrays (voltage, current into the holding source). Both currents are returned positive."""
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if up.ndim != 2 or up.shape != dn.shape or up.shape[1] != 2 or up.shape[0] < 10:
+        raise measure.MeasureError("garbled DC sweep")
+    if not np.allclose(up[:, 0], dn[:, 0]):
+        raise measure.MeasureError("up and down sweeps over different voltages")
+    v, i_up, i_dn = up[:, 0], up[:, 1], -dn[:, 1]
+    if not (np.all(np.isfinite(i_up)) and np.all(np.isfinite(i_dn))):
+        raise measure.MeasureError("DC sweep holds a value that is not finite")
+    if np.any(i_up <= 0) or np.any(i_dn <= 0):
+        raise measure.MeasureError("a pump current is not positive: swapped up and down")
+    return v, i_up, i_dn, (i_up / i_dn - 1.0) * 100.0
+
+
+# ---------------------------------------------------------------- deck parts
+
+def logic(vdd, net, events, v0):
+    """A logic net from a bench source through a kit inverter (the source is the inverse of the net)."""
+    inverse = [(t, vdd - level) for t, level in events]
+    return f"vs_{net} s_{net} 0 {pwl(inverse, vdd - v0)}\nxd_{net} s_{net} {net} vdd 0 bdrv"
 
 
 def pwl(events, v0):
@@ -184,262 +210,279 @@ def pwl(events, v0):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
 
 
-def edge_times(n_cycles, offsets):
-    """Reference edges t_k, and divided edges t_k + offset_k (offsets in s, one a cycle)."""
-    tk = T_FIRST + T_REF * np.arange(n_cycles)
-    off = np.broadcast_to(np.asarray(offsets, dtype=float), tk.shape)
-    return tk, tk + off
+def bias_lines(ends, vpre="vpre"):
+    """The bias cell with the outputs in `ends` in their blocks' diodes."""
+    lines = [f"xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb {vpre} bias"]
+    for net in ends:
+        lines.append(f"xl_{net} {net} {net} 0 0 {DIODES[net]}")
+    return lines
 
 
-def stimulus(vdd, n_cycles, offsets, with_pfd):
-    """Bench sources through kit-inverter drivers: ref, div, divb (to the pfd cell), or, without the
-    pfd cell, its stand-in: up from the ref edge, dn from the div edge, both ending T_RST after the
-    later one, with complements. Each source is the inverse of the net it drives."""
-    tk, td = edge_times(n_cycles, offsets)
-    lines = []
+def next_stages(env):
+    """The oscillator's loads: the prescaler, held in reset, and the output buffer into the spine."""
+    return [f"vpre_rst pre_rst_s 0 {env.vdd}", "rpre_rst pre_rst_s pre_rst 100",
+            "vpre_mc pre_mc_s 0 0", "rpre_mc pre_mc_s pre_mc 100",
+            "xpre vdd 0 outp outn pre_mc pre_rst ib_pre pre_p pre_n prescaler",
+            "xob vdd 0 outp outn ib_ob clk_out outbuf",
+            "cspine clk_out 0 100f"]
 
-    def drive(net, rises, falls, strong=False, start_high=False):
-        ev = [(t - EDGE / 2, 0.0) for t in rises] + [(t - EDGE / 2, vdd) for t in falls]
-        lines.append(f"vs_{net} s_{net} 0 {pwl(ev, 0.0 if start_high else vdd)}")
-        lines.append(f"xd_{net} s_{net} {net} vdd 0 {'bdrv4' if strong else 'bdrv'}")
 
-    def drive_b(net, rises, falls, strong=False):
-        drive(net, falls, rises, strong, True)  # the complement: high outside the pulse
+def trim_nets(vdd):
+    return " ".join("vdd" if b else "0" for b in TRIM)
 
-    if with_pfd:
-        drive("ref", tk, tk + T_REF / 2)
-        drive("div", td, td + T_REF / 2)
-        drive_b("divb", td, td + T_REF / 2)
-    else:
-        end = np.maximum(tk, td) + T_RST
-        drive("up", tk, end, True)
-        drive_b("upb", tk, end, True)
-        drive("dn", td, end, True)
-        drive_b("dnb", td, end, True)
+
+def band_nets():
+    return " ".join("vdd" if b else "0" for b in BAND)
+
+
+class Timeline:
+    """Edges and controls of a lock run: pumps and bias enabled at T_EN, then one segment per preset
+    level; each segment clears the PFD and presets the filter, closes the loop in the quiet part of a
+    cycle and runs its cycles at the given div offsets (s, positive = div late)."""
+
+    def __init__(self, segments, vdd):
+        self.vdd = vdd
+        self.ref, self.div = [], []
+        self.clr = []
+        self.loop = []
+        self.vpre = []
+        self.closes = []
+        self.cycles = []          # per segment: reference edges after the close
+        t_close = T_EN + T_SETTLE
+        for k, (level, offsets) in enumerate(segments):
+            if k > 0:
+                self.vpre.append((t_close - T_PRESET, level))
+            first = t_close + T_QUIET - N_LEAD * T_REF
+            n = N_LEAD + len(offsets)
+            tk = first + T_REF * np.arange(n)
+            off = np.concatenate((np.zeros(N_LEAD), np.asarray(offsets, dtype=float)))
+            self.ref.append(tk)
+            self.div.append(tk + off)
+            self.clr += [(t_close, 0.0)]
+            self.loop += [(t_close, vdd)]
+            self.closes.append(t_close)
+            self.cycles.append(tk[N_LEAD:])
+            t_end = tk[-1] + T_REF - T_QUIET
+            if k < len(segments) - 1:
+                self.clr += [(t_end, vdd)]
+                self.loop += [(t_end, 0.0)]
+                t_close = t_end + T_PRESET
+        self.levels = [level for level, _ in segments]
+        self.tstop = t_end + 0.5e-9
+        self.tank = self.closes[0] - T_TANK
+
+    def bounds(self, segment):
+        """Cycle bounds of a segment, in the quiet part before each reference edge."""
+        tk = self.cycles[segment]
+        return np.append(tk, tk[-1] + T_REF) - T_QUIET
+
+    def sources(self):
+        vdd = self.vdd
+        ref = np.concatenate(self.ref)
+        div = np.concatenate(self.div)
+        lines = [
+            logic(vdd, "pdn", [(T_EN, 0.0)], vdd),
+            logic(vdd, "cp_en", [(T_EN, vdd)], 0.0),
+            logic(vdd, "clr", self.clr, vdd),
+            logic(vdd, "loop_en", self.loop, 0.0),
+            logic(vdd, "ref", [(t, vdd) for t in ref] + [(t + T_REF / 2, 0.0) for t in ref], 0.0),
+            logic(vdd, "div", [(t, vdd) for t in div] + [(t + T_REF / 2, 0.0) for t in div], 0.0),
+            logic(vdd, "divb", [(t, 0.0) for t in div] + [(t + T_REF / 2, vdd) for t in div], vdd),
+        ]
+        return "\n".join(lines)
+
+
+def core_lines(env, tl):
+    """Supplies, PFD with its clear, both pumps and the filter (vp, vi through current probes)."""
+    vdd = env.vdd
+    return [
+        f"vsup vdd 0 {vdd}", f"vsp vddp 0 {vdd}", f"vsi vddi 0 {vdd}",
+        DRIVERS,
+        tl.sources(),
+        "xpfd vdd 0 ref div divb clr up upb dn dnb pfd",
+        f"xpp vddp 0 up upb dn dnb ib_pp {trim_nets(vdd)} cp_en vpo vbn vbnc vbp vbpc pump_p",
+        "vprp vpo vp 0",
+        "xpi vddi 0 up upb dn dnb ib_pi cp_en vio vbn vbnc vbp vbpc pump_i",
+        "vpri vio vi 0",
+        "xlpf vdd 0 vp vi vcm vpre loop_en lpf",
+        # top-level wire loads
+        "cw_up up 0 5f", "cw_upb upb 0 5f", "cw_dn dn 0 5f", "cw_dnb dnb 0 5f",
+        "cw_vp vp 0 10f", "cw_vi vi 0 10f",
+    ]
+
+
+# ---------------------------------------------------------------- decks
+
+def match_deck(env):
+    """Up and down currents of both pumps against their output voltage (DC), bias cell, code 5."""
+    cells.require(env, ["bias", "pump_p", "pump_i"])
+    vdd = env.vdd
+    lo, hi = SWEEP_RAIL, vdd - SWEEP_RAIL
+    sweep = f"{lo:.3f} {hi:.3f} {SWEEP_STEP}"
+    lines = [f"* pump match at {env.corner}", env.includes(), f"vsup vdd 0 {vdd}", "vpdn pdn 0 0"]
+    lines += bias_lines(["ib_vco", "ib_pre", "ib_ob", "ib_mon"])
+    lines += [f"ven en 0 {vdd}",
+              f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+              f"xpp vdd 0 up upb dn dnb ib_pp {trim_nets(vdd)} en vp vbn vbnc vbp vbpc pump_p",
+              "xpi vdd 0 up upb dn dnb ib_pi en vi vbn vbnc vbp vbpc pump_i",
+              "vvp vp 0 0.9", "vvi vi 0 0.9",
+              ".control",
+              # vp rests at vcm in lock: hold it there while vi is swept
+              "op", "let vc = v(vcm)", "alter vvp dc = vc", "alter vvi dc = vc",
+              f"dc vvp {sweep}", "wrdata match_p_up.txt i(vvp)",
+              f"dc vvi {sweep}", "wrdata match_i_up.txt i(vvi)",
+              "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
+              f"dc vvp {sweep}", "wrdata match_p_dn.txt i(vvp)",
+              f"dc vvi {sweep}", "wrdata match_i_dn.txt i(vvi)",
+              ".endc", ".end"]
     return "\n".join(lines)
 
 
-def core_deck(env, cells, n_cycles, offsets, vpre, with_vco, probes, tmax):
-    """The lock deck: PFD (or its stand-in), pump_p, pump_i, lpf, the oscillator (or its control-side
-    load estimate), bias (or bench sources). Returns the deck text."""
-    vdd = env.vdd
-    with_pfd = "pfd" in cells
-    with_bias = "bias" in cells
-    lines = [f"* pump bench: lock at {env.corner}", env.includes(["spice/coil.spice"] if with_vco else []),
-             BENCH_SUBCKTS,
-             # reltol 1e-4 and abstol 1e-14: with the real PFD and oscillator, the default tolerances
-             # stalled at a simultaneous ref/div edge (timestep too small in pump_i's buffer)
-             ".option method=trap reltol=1e-4 abstol=1e-14",
-             f"vsup vdd 0 {vdd}", f"vsp vddp 0 {vdd}", f"vsi vddi 0 {vdd}"]
-    t_on = [T_PRE]
-    lines.append(f"vs_le s_le 0 {pwl([(T_PRE, 0.0)], vdd)}")
-    lines.append("xd_le s_le loop_en vdd 0 bdrv")
-    lines.append(stimulus(vdd, n_cycles, offsets, with_pfd))
-    if with_pfd:
-        lines.append("xpfd vdd 0 ref div divb up upb dn dnb pfd")
-    if with_bias:
-        lines.append("xbias vdd 0 0 ibpp ibpi ibv ibpre ibob vcm_b vgb vpre_b bias")
-        lines.append("vpibp ibpp ibp 0")
-        lines.append("vpibi ibpi ibi 0")
-        # the blocks not in this bench take their bias currents in kit diodes
-        lines.append("xlpre ibpre ibpre 0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 m=10")
-        lines.append("xlob ibob ibob 0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 m=10")
-        lines.append("rvcm vcm_b vcm 1")
-    else:
-        # bench bias: 50 uA into each ib from the pump's own supply, vcm through 1 kohm
-        lines.append("ibp vddp ibp 50u")
-        lines.append("ibi vddi ibi 50u")
-        lines.append(f"vcms vcms 0 {VCM}")
-        lines.append("rcm vcms vcm 1k")
-    # vpre from a bench source through 1 kohm (spe moves it to the window's ends)
-    lines.append(f"vpres vpres 0 {vpre}")
-    lines.append("rpre vpres vpre 1k")
-    t = ["vdd" if b else "0" for b in TRIM]
-    lines.append(f"xpp vddp 0 up upb dn dnb ibp {' '.join(t)} vdd vpo vbn vbnc vbp vbpc pump_p")
-    lines.append("vprp vpo vp 0")
-    lines.append("xpi vddi 0 up upb dn dnb ibi vdd vio vbn vbnc vbp vbpc pump_i")
-    lines.append("vpri vio vi 0")
-    lines.append("xlpf vdd 0 vp vi vcm vpre loop_en lpf")
-    if with_vco:
-        if not with_bias:
-            # stand-ins for the bias cell's vgb (a guess) and ib_vco; the cell's own are used when it exists
-            lines.append("vgbs vgb 0 1.35")
-            lines.append("ibv vdd ibv 50u")
-        lines.append("xvco vdd 0 vi vp 0 0 vdd vgb ibv outp outn lp ln vco   $ band code 4")
-        lines.append("xcoil lp ln coil")
-        lines.append("cop outp 0 20f $ estimate: prescaler and output buffer inputs")
-        lines.append("con outn 0 20f")
-    else:
-        lines.append(f"cvp vp 0 {VARACTOR_CP} $ estimate: proportional varactors, control side")
-        lines.append(f"cvi vi 0 {VARACTOR_CI} $ estimate: integral varactors, control side")
-    tstop = T_FIRST + T_REF * n_cycles
-    lines.append(".control")
-    lines.append(f"tran 2p {tstop:.6e} 0 {tmax}")
-    lines.append("wrdata lock.txt " + " ".join(probes))
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines), tstop
+def lock_deck(env, tl, probes, tmax):
+    """Both pumps in lock into the filter and the oscillator, band 4, the PFD cleared until the close."""
+    cells.require(env, ["pfd", "pump_p", "pump_i", "lpf", "bias", "vco", "prescaler", "outbuf"])
+    lines = [f"* pump lock at {env.corner}", env.includes(["spice/coil.spice"]),
+             # reltol 1e-4: the default stalled at simultaneous ref and div edges in pump_i's follower
+             ".option method=trap reltol=1e-4 abstol=1e-14"]
+    lines += core_lines(env, tl)
+    lines += bias_lines(["ib_mon"])
+    lines += [f"xvco vdd 0 vi vp {band_nets()} vgb ib_vco outp outn lp ln vco",
+              "xcoil lp ln coil",
+              "cw_lp lp 0 10f", "cw_ln ln 0 10f", "cw_op outp 0 5f", "cw_on outn 0 5f"]
+    lines += next_stages(env)
+    lines += [
+              # The tank is held by a switch across the coil while the bias and pumps settle, so
+              # that part runs at long time steps; released and kicked T_TANK before the close, with
+              # the filter still preset while the varactor gates settle.
+              f"vs_tank s_tank 0 {pwl([(tl.tank, 0.0)], 1.0)}",
+              "sw_tank lp ln s_tank 0 tank_hold",
+              ".model tank_hold sw vt=0.5 vh=0 ron=10 roff=1e12",
+              f"ikick lp 0 pulse(0 100u {tl.tank + EDGE:.6e} 10p 10p 100p 1)",
+              ".control",
+              f"tran 2p {tl.tstop:.6e} 0 {tmax}",
+              "wrdata lock.txt " + " ".join(probes),
+              ".endc", ".end"]
+    return "\n".join(lines)
 
 
-def dc_deck(env):
-    """I_P, I_I and up/dn match over the window (DC), nominal trim, bench bias."""
-    vdd = env.vdd
-    t = ["vdd" if b else "0" for b in TRIM]
-    return f"""* pump bench: DC currents and match at {env.corner}
-{env.includes()}
-vsup vdd 0 {vdd}
-ibp vdd ibp 50u
-ibi vdd ibi 50u
-vp vp 0 0.9
-vi vi 0 0.9
-vup up 0 {vdd}
-vupb upb 0 0
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-xpp vdd 0 up upb dn dnb ibp {' '.join(t)} vdd vp vbn vbnc vbp vbpc pump_p
-xpi vdd 0 up upb dn dnb ibi vdd vi vbn vbnc vbp vbpc pump_i
-.control
-dc vp 0.3 {vdd - 0.3:.3f} 0.025
-wrdata dc_p_up.txt i(vp)
-dc vi 0.3 {vdd - 0.3:.3f} 0.025
-wrdata dc_i_up.txt i(vi)
-alter vup dc=0
-alter vupb dc={vdd}
-alter vdn dc={vdd}
-alter vdnb dc=0
-dc vp 0.3 {vdd - 0.3:.3f} 0.025
-wrdata dc_p_dn.txt i(vp)
-dc vi 0.3 {vdd - 0.3:.3f} 0.025
-wrdata dc_i_dn.txt i(vi)
-.endc
-.end
-"""
-
-
-def vco_k_deck(env, cells, vp, vi, tstop):
-    """A short free-running oscillator run at fixed control voltages (for K_P, K_I)."""
-    with_bias = "bias" in cells
+def vco_k_deck(env, vp_offset, vi, tstop):
+    """The oscillator free-running at vp = vcm + vp_offset and a fixed vi, band 4."""
+    cells.require(env, ["bias", "vco", "prescaler", "outbuf"])
     lines = [f"* pump bench: oscillator gain at {env.corner}", env.includes(["spice/coil.spice"]),
-             ".option method=trap", f"vsup vdd 0 {env.vdd}",
-             f"vps vps 0 {vp}", "rps vps vp 1k", f"vis vis 0 {vi}", "ris vis vi 1k"]
-    if with_bias:
-        lines += ["xbias vdd 0 0 ibpp ibpi ibv ibpre ibob vcm vgb vpre bias"]
-        for n in ("ibpp", "ibpi", "ibpre", "ibob"):
-            lines.append(f"xl{n} {n} {n} 0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 m=10")
-    else:
-        lines += ["vgbs vgb 0 1.35", "ibv vdd ibv 50u"]
-    lines += ["xvco vdd 0 vi vp 0 0 vdd vgb ibv outp outn lp ln vco", "xcoil lp ln coil",
-              "cop outp 0 20f", "con outn 0 20f",
-              "* kick the tank", "ikick lp 0 pulse(0 100u 0 10p 10p 100p 1)",
-              ".control", f"tran 4p {tstop:.6e} 0 8p", "wrdata osc.txt v(outp) v(outn)", ".endc", ".end"]
+             ".option method=trap", f"vsup vdd 0 {env.vdd}", "vpdn pdn 0 0"]
+    lines += bias_lines(["ib_pp", "ib_pi", "ib_mon"])
+    lines += [f"vps vp vcm {vp_offset}", f"vis vi 0 {vi}",
+              f"xvco vdd 0 vi vp {band_nets()} vgb ib_vco outp outn lp ln vco", "xcoil lp ln coil",
+              "cw_lp lp 0 10f", "cw_ln ln 0 10f", "cw_op outp 0 5f", "cw_on outn 0 5f"]
+    lines += next_stages(env)
+    lines += [
+              # start the tank
+              "ikick lp 0 pulse(0 100u 0 10p 10p 100p 1)",
+              ".control", f"tran 4p {tstop:.6e} 0 8p", "wrdata osc.txt v(lp) v(ln)", ".endc", ".end"]
     return "\n".join(lines)
 
 
-def simulate_k(env, cells):
-    """K_P from two vp values at vi = vdd/2, K_I from two vi values at vp = vcm (Hz/V)."""
+# ---------------------------------------------------------------- runs
+
+def measure_match_window(env, folder):
+    """Range of output voltage over which both pumps' up and down currents match within 2 %, from a
+    DC sweep with the bias cell and the shared matching-amplifier nodes. Returns lo_v and hi_v, each
+    pump's own window, I_P and I_I at vcm and the worst mismatch inside the flagged window."""
+    folder = Path(folder)
+    spice.run(match_deck(env), "pump_match", folder, hsa=False)
+    res = {}
+    out = {}
+    for pump in ("p", "i"):
+        up = np.loadtxt(folder / f"match_{pump}_up.txt", ndmin=2)
+        dn = np.loadtxt(folder / f"match_{pump}_dn.txt", ndmin=2)
+        v, i_up, _, mis = sweep_match(up, dn)
+        lo, hi = match_window(v, mis, MATCH_PCT, env.vdd / 2)
+        w_lo, w_hi = cells.window(env.vdd)
+        inside = (v >= w_lo - 1e-9) & (v <= w_hi + 1e-9)
+        k = int(np.argmin(np.abs(v - env.vdd / 2)))
+        res[pump] = (lo, hi)
+        out[f"{pump}_lo_v"], out[f"{pump}_hi_v"] = lo, hi
+        out[f"i{pump}_a"] = float(i_up[k])
+        out[f"match_{pump}_pct"] = measure.worst_abs(mis[inside])
+    out["lo_v"] = max(res["p"][0], res["i"][0])
+    out["hi_v"] = min(res["p"][1], res["i"][1])
+    return out
+
+
+def lock_run(env, tl, name, tmax):
+    probes = ["v(vp)", "v(vi)", "i(vprp)", "i(vpri)", "v(up)", "v(dn)", "v(upb)", "v(dnb)",
+              "i(vsp)", "i(vsi)", "v(xpp.vr)"]
+    names = ["vp", "vi", "ip", "ii", "up", "dn", "upb", "dnb", "isp", "isi", "vr"]
+    spice.run(lock_deck(env, tl, probes, tmax), name, env.dir)
+    # i(vprp) and i(vpri) are the currents that the pumps drive into the filter
+    return spice.read_wrdata(env.dir / "lock.txt", names)
+
+
+def simulate_k(env, vi):
+    """K_P from vp = vcm +- 0.1 V at vi, K_I from vi +- 0.1 V at vp = vcm (Hz/V), band 4."""
     f = {}
-    for key, vp, vi in (("p0", VCM - 0.1, env.vdd / 2), ("p1", VCM + 0.1, env.vdd / 2),
-                        ("i0", VCM, env.vdd / 2 - 0.1), ("i1", VCM, env.vdd / 2 + 0.1)):
-        name = f"osc_{key}"
-        spice.run(vco_k_deck(env, cells, vp, vi, 40e-9), name, env.dir)
-        d = spice.read_wrdata(env.dir / "osc.txt", ["outp", "outn"])
-        f[key] = measure.frequency(d["time"], d["outp"] - d["outn"], 0.0, after=20e-9)
+    for key, dvp, v in (("p0", -0.1, vi), ("p1", 0.1, vi), ("i0", 0.0, vi - 0.1), ("i1", 0.0, vi + 0.1)):
+        spice.run(vco_k_deck(env, dvp, v, 40e-9), f"osc_{key}", env.dir)
+        d = spice.read_wrdata(env.dir / "osc.txt", ["lp", "ln"])
+        f[key] = measure.frequency(d["time"], d["lp"] - d["ln"], 0.0, after=20e-9)
     return (f["p1"] - f["p0"]) / 0.2, (f["i1"] - f["i0"]) / 0.2
 
 
-def dc_figures(env):
-    spice.run(dc_deck(env), "pump_dc", env.dir)
-    res = {}
-    for pump in ("p", "i"):
-        up = np.loadtxt(env.dir / f"dc_{pump}_up.txt", ndmin=2)
-        dn = np.loadtxt(env.dir / f"dc_{pump}_dn.txt", ndmin=2)
-        if up.shape != dn.shape or up.shape[0] < 10:
-            raise SimError(f"garbled DC sweep of pump_{pump}")
-        v, iu, idn = up[:, 0], up[:, 1], -dn[:, 1]
-        mis = (iu / idn - 1.0) * 100.0
-        k = int(np.argmin(np.abs(v - 0.9)))
-        inside = (v >= 0.45 - 1e-9) & (v <= env.vdd - 0.45 + 1e-9)
-        res[pump] = (iu[k], measure.worst_abs(mis[inside]), match_window(v, mis, 2.0, env.vdd / 2))
-    return res
-
-
-def lock_run(env, cells, n_cycles, offsets, vpre, with_vco, name):
-    probes = ["v(vp)", "v(vi)", "i(vprp)", "i(vpri)", "v(up)", "v(dn)", "v(upb)", "v(dnb)",
-              "i(vsp)", "i(vsi)"]
-    names = ["vp", "vi", "ip", "ii", "up", "dn", "upb", "dnb", "isp", "isi"]
-    if "bias" in cells:
-        probes += ["i(vpibp)", "i(vpibi)"]
-        names += ["ibp", "ibi"]
-    deck, tstop = core_deck(env, cells, n_cycles, offsets, vpre, with_vco, probes,
-                            "8p" if with_vco else "20p")
-    spice.run(deck, name, env.dir)
-    d = spice.read_wrdata(env.dir / "lock.txt", names)
-    # ngspice's i(vprobe) is the current into the probe's + node: vprp and vpri sit between the
-    # pump's output and the filter, so it is the current that the pump drives into the filter.
-    return d, tstop
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def main():
     env = spice.Env()
-    cells = subckts(env.netlist)
-    missing = {"pump_p", "pump_i", "lpf"} - cells
-    if missing:
-        raise SimError("cells missing from the netlist: " + ", ".join(sorted(missing)))
-    with_vco = "vco" in cells
-    with_pfd = "pfd" in cells
+    dc = measure_match_window(env, env.dir)
 
-    dc = dc_figures(env)
-
-    n_cycles, n_meas = 30, 10
-    d, tstop = lock_run(env, cells, n_cycles, 0.0, env.vdd / 2, with_vco, "pump_lock")
+    tl = Timeline([(None, [0.0] * (N_SETTLE + N_MEAS))], env.vdd)
+    d = lock_run(env, tl, "pump_lock", "500p")
     t = d["time"]
-    tk, _ = edge_times(n_cycles, 0.0)
-    bounds = np.append(tk[-n_meas:], tk[-1] + T_REF) - 3e-9   # cycle bounds in the quiet part
+    settle = drift(t, d["vr"], tl.tank, T_WATCH)
+    bounds = tl.bounds(0)[-N_MEAS - 1:]
     after = bounds[0]
     skew = edge_skew(t, d["up"], d["dn"], env.vdd / 2, after, 1e-9)
     q = charge_per_cycle(t, d["ip"], bounds)
     m = (t >= bounds[0]) & (t <= bounds[-1])
     ripple = float(np.ptp(d["vp"][m]))
-    ap = ripple_amplitude(t[t <= bounds[-1]], d["vp"][t <= bounds[-1]], F_REF, n_meas)
-    ai = ripple_amplitude(t[t <= bounds[-1]], d["vi"][t <= bounds[-1]], F_REF, n_meas)
-    # supply current drawn by each pump (ngspice gives a source's current as negative when it
-    # delivers), plus its ib input when the bias cell supplies it
-    isp, isi = -d["isp"], -d["isi"]
-    if "bias" in cells:
-        isp, isi = isp + d["ibp"], isi + d["ibi"]
-    power_p = env.vdd * float(np.mean(charge_per_cycle(t, isp, bounds))) / T_REF
-    power_i = env.vdd * float(np.mean(charge_per_cycle(t, isi, bounds))) / T_REF
-    power = power_p + power_i
+    keep = t <= bounds[-1]
+    ap = ripple_amplitude(t[keep], d["vp"][keep], F_REF, N_MEAS)
+    ai = ripple_amplitude(t[keep], d["vi"][keep], F_REF, N_MEAS)
+    # supply current of each pump; a source that delivers reads negative
+    power_p = env.vdd * float(np.mean(charge_per_cycle(t, -d["isp"], bounds))) / T_REF
+    power_i = env.vdd * float(np.mean(charge_per_cycle(t, -d["isi"], bounds))) / T_REF
+    vi = float(np.mean(d["vi"][m]))
 
-    if with_vco:
-        kp, ki = simulate_k(env, cells)
-        if kp <= 0 or ki <= 0:
-            raise SimError(f"oscillator gains not positive: K_P {kp:.3g}, K_I {ki:.3g} Hz/V")
-    else:
-        kp, ki = KP_ARCH, KI_ARCH
+    kp, ki = simulate_k(env, vi)
+    if kp <= 0 or ki <= 0:
+        raise SimError(f"oscillator gains not positive: K_P {kp:.3g}, K_I {ki:.3g} Hz/V")
     spur = spur_from_ripple(kp, ap, ki, ai, F_REF)
 
     figure("skew_ps", skew * 1e12)
     figure("charge_fc", float(np.mean(q)) * 1e15)
+    figure("charge_i_fc", float(np.mean(charge_per_cycle(t, d["ii"], bounds))) * 1e15)
     figure("ripple_mv", ripple * 1e3)
     figure("spur_dbc", spur)
-    figure("pump_power_mw", power * 1e3)
-    figure("power_p_mw", power_p * 1e3)
-    figure("power_i_mw", power_i * 1e3)
-    figure("kvco_source", 1 if with_vco else 0, "d")
-    figure("pfd_source", 1 if with_pfd else 0, "d")
     figure("kp_mhz_per_v", kp / 1e6)
     figure("ki_mhz_per_v", ki / 1e6)
     figure("ripple_p_uv", ap * 1e6)
     figure("ripple_i_uv", ai * 1e6)
-    figure("charge_i_fc", float(np.mean(charge_per_cycle(t, d["ii"], bounds))) * 1e15)
+    figure("pump_power_mw", (power_p + power_i) * 1e3)
+    figure("power_p_mw", power_p * 1e3)
+    figure("power_i_mw", power_i * 1e3)
     figure("vp_v", float(np.mean(d["vp"][m])))
-    figure("ip_ua", dc["p"][0] * 1e6)
-    figure("ii_ua", dc["i"][0] * 1e6)
-    figure("match_p_pct", dc["p"][1])
-    figure("match_i_pct", dc["i"][1])
-    figure("window_lo_v", dc["i"][2][0])
-    figure("window_hi_v", dc["i"][2][1])
+    figure("vi_v", vi)
+    figure("ip_ua", dc["ip_a"] * 1e6)
+    figure("ii_ua", dc["ii_a"] * 1e6)
+    figure("match_p_pct", dc["match_p_pct"])
+    figure("match_i_pct", dc["match_i_pct"])
+    figure("window_lo_v", dc["lo_v"])
+    figure("window_hi_v", dc["hi_v"])
+    figure("settle_mv", settle * 1e3)
+    print(f"pump bench CPU {cpu_seconds():.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,22 +1,7 @@
-"""Bench spe: static phase error of the loop in lock, from the integral pump (review R4).
-
-In lock the integral pump's net charge per reference cycle must be zero (vi holds still); the ref-to-div
-offset at which it is zero is the static phase error. For vi held at the control window's low end
-(0.45 V), middle (vdd/2) and high end (vdd - 0.45 V), one run presets vi (loop_en = 0), closes the loop,
-lets five cycles pass at zero offset, then steps the divided edge through OFFSETS (-6, 0, +6 ps), three cycles
-each. The net charge of the last cycle of each step is read as the step of vi across that cycle (taken
-in the quiet part, so the simulator's ringing on a current probe does not enter), and a straight line
-through (offset, step) gives the offset of zero net charge.
-
-Sign convention: offset = t(div edge) - t(ref edge); positive = the divided edge lags the reference.
-Figures: spe_lo_ps, spe_mid_ps, spe_hi_ps (signed), spe_ps = the magnitude of the largest of the three
-(the row is on the magnitude), and slope_uv_per_ps (the step of vi per ps of offset at mid: I_I/C on
-vi, about 4.4 uV/ps for 25 uA into 5.7 pF).
-
-The oscillator's control side is represented by its capacitance estimate (pump.VARACTOR_CP/CI), which
-keeps a run near twenty seconds; the pfd cell is used when the netlist has it (else pump.py's stand-in).
-Run: make netlist && signoff sim signoff/cusp_fabric.toml spe --corner tt --samples 3
-"""
+# ----------------------------------------------------------------------------
+# spe.py   Static phase error across the flagged vi window
+# ----------------------------------------------------------------------------
+# Run: make netlist && signoff sim signoff/cusp_fabric.toml spe --corner tt --samples 3
 import sys
 from pathlib import Path
 
@@ -24,15 +9,22 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pump  # noqa: E402
-from cusp import measure, spice  # noqa: E402
+from cusp import cells, measure, spice  # noqa: E402
 from cusp.spice import SimError, figure  # noqa: E402
 
-OFFSETS = (-6e-12, 0.0, 6e-12)     # divided-edge offsets stepped through, s: small, so that vp (which
-                                   # pump_p moves by +-2 mV a step) and the matching loop stay near lock
-SETTLE = 5                         # cycles after the preset at zero offset (vp and the matching loop settle)
-PER_STEP = 3                       # cycles at each offset; the last one is measured
-WINDOW_MARGIN = 0.45               # the window's ends, from the rails (R4)
+# After each close or step vp moves to where R_P carries pump_p's net charge, and the matching
+# amplifier follows it in a slow ring of about 200 ns; both offsets are measured once it has died.
+SETTLE    = 22                     # cycles at zero offset after each close
+MEAS_ZERO = 3                      # of them, the last ones measured
+STEP      = 10e-12                 # div minus ref after the settle, s
+PER_STEP  = 22                     # cycles at the step
+MEAS_STEP = 3                      # of them, the last ones measured
+SPAN      = 2e-9                   # averaging span before each cycle bound
+DRIFT_MAX = 0.05                   # V, vi off its preset while measured
+TAGS      = ("lo", "mid", "hi")
 
+
+# ---------------------------------------------------------------- measurements
 
 def zero_offset(offsets, charges):
     """Offset at which the straight line through (offset, net charge) crosses zero; the net charge
@@ -53,53 +45,131 @@ def zero_offset(offsets, charges):
 
 
 def schedule():
-    """Per-cycle offsets of one run, and the indices of the measured cycles with their offsets."""
-    n_pre = int(np.ceil((pump.T_PRE - pump.T_FIRST) / pump.T_REF))  # cycles inside the preset
-    offs = [0.0] * (n_pre + SETTLE)
-    meas = []
-    for o in OFFSETS:
-        offs += [o] * PER_STEP
-        meas.append((len(offs) - 1, o))
+    """Div offsets of one segment's cycles after the close, and the measured cycles with their offsets."""
+    offs = [0.0] * SETTLE + [STEP] * PER_STEP
+    meas = [(k, 0.0) for k in range(SETTLE - MEAS_ZERO, SETTLE)]
+    meas += [(k, STEP) for k in range(SETTLE + PER_STEP - MEAS_STEP, SETTLE + PER_STEP)]
     return offs, meas
 
 
-def spe_at(env, cells, vi, tag):
-    offs, meas = schedule()
-    n = len(offs)
-    probes = ["v(vp)", "v(vi)", "i(vprp)", "i(vpri)", "v(up)", "v(dn)", "v(upb)", "v(dnb)",
-              "i(vsp)", "i(vsi)"]
-    names = ["vp", "vi", "ip", "ii", "up", "dn", "upb", "dnb", "isp", "isi"]
-    deck, _ = pump.core_deck(env, cells, n, offs, vi, False, probes, "20p")
-    spice.run(deck, f"spe_{tag}", env.dir)
-    d = spice.read_wrdata(env.dir / "lock.txt", names)
-    tk, _ = pump.edge_times(n, 0.0)
-    bounds = np.append(tk, tk[-1] + pump.T_REF) - 3e-9
-    # the step of vi across each cycle (C_I and the varactors integrate the net charge, and leakage
-    # that the pump must make up counts too); read in the quiet part, free of numerical ringing
-    dv = pump.cycle_steps(d["time"], d["vi"], bounds, 1e-9)
-    idx = [k for k, _ in meas]
-    x = [o for _, o in meas]
-    vi_meas = float(np.mean(d["vi"][d["time"] > bounds[idx[0]]]))
-    if abs(vi_meas - vi) > 0.05:
-        raise SimError(f"vi at {vi_meas:.3f} V, not held at {vi:.3f} V")
-    return zero_offset(x, dv[idx])
+def capacitance(current, voltage, f):
+    """Capacitance from a port's complex AC current (into the port) and voltage at f."""
+    y = complex(current) / complex(voltage)
+    c = y.imag / (2 * np.pi * f)
+    if not (np.isfinite(c) and c > 0):
+        raise measure.MeasureError(f"port admittance {y:.3g} S is not capacitive")
+    return float(c)
+
+
+def worst_spe(results):
+    """Worst |static phase error| of the three window points (s, magnitude)."""
+    vals = [results[k][0] for k in TAGS]
+    return abs(measure.worst_abs(vals))
+
+
+# ---------------------------------------------------------------- decks
+
+def port_deck(env, vis):
+    """The oscillator's vp and vi ports at rest (AC at f_ref), vp at vcm, vi at each of `vis`."""
+    cells.require(env, ["bias", "vco"])
+    lines = [f"* spe: oscillator control ports at {env.corner}", env.includes(["spice/coil.spice"]),
+             f"vsup vdd 0 {env.vdd}", "vpdn pdn 0 0"]
+    lines += pump.bias_lines(["ib_pp", "ib_pi", "ib_pre", "ib_ob", "ib_mon"])
+    lines += ["vvp vp vcm dc 0 ac 0", f"vvi vi 0 dc {vis[0]} ac 0",
+              f"xvco vdd 0 vi vp {pump.band_nets()} vgb ib_vco outp outn lp ln vco", "xcoil lp ln coil",
+              "cw_lp lp 0 10f", "cw_ln ln 0 10f",
+              ".control"]
+    for k, v in enumerate(vis):
+        f = pump.F_REF
+        lines += [f"alter vvi dc = {v}",
+                  "alter @vvi[acmag] = 1", "alter @vvp[acmag] = 0", f"ac lin 1 {f} {f}",
+                  f"wrdata port_vi_{k}.txt -i(vvi) v(vi)",
+                  "alter @vvi[acmag] = 0", "alter @vvp[acmag] = 1", f"ac lin 1 {f} {f}",
+                  f"wrdata port_vp_{k}.txt -i(vvp) v(vp)-v(vcm)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def spe_deck(env, tl, c_vi, c_vp, probes, tmax):
+    """Both pumps and the filter with the oscillator's measured port capacitances, vi preset by a bench
+    source to each window point in turn (the window's points are the test's conditions)."""
+    cells.require(env, ["pfd", "pump_p", "pump_i", "lpf", "bias"])
+    vis = tl.levels
+    lines = [f"* spe at {env.corner}", env.includes(),
+             # reltol 1e-4: the default stalled at simultaneous ref and div edges in pump_i's follower
+             ".option method=trap reltol=1e-4 abstol=1e-14"]
+    lines += pump.core_lines(env, tl)
+    lines += pump.bias_lines(["ib_vco", "ib_pre", "ib_ob", "ib_mon"], vpre="vpre_b")
+    lines += [f"vs_vpre vpre 0 {pump.pwl(tl.vpre, vis[0])}",
+              # oscillator control ports, from this run's AC at each window point
+              f"cvco_vp vp 0 {c_vp:.5e}"]
+    # Each window point's capacitance is switched onto vi when its preset starts. A capacitor whose
+    # value follows v(vi) stalled ngspice's first time step in one ff sample.
+    starts = [0.0] + [t for t, _ in tl.vpre] + [tl.tstop + 1e-9]
+    for k, c in enumerate(c_vi):
+        ctl = pump.pwl([(starts[k], 1.0), (starts[k + 1], 0.0)], 1.0 if k == 0 else 0.0)
+        lines += [f"vs_port{k} s_port{k} 0 {ctl}",
+                  f"sw_port{k} vi vi_port{k} s_port{k} 0 port_switch",
+                  f"cvco_vi{k} vi_port{k} 0 {c:.5e}"]
+    lines += [".model port_switch sw vt=0.5 vh=0 ron=100 roff=1e12",
+              ".control",
+              f"tran 2p {tl.tstop:.6e} 0 {tmax}",
+              "wrdata spe.txt " + " ".join(probes),
+              ".endc", ".end"]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- runs
+
+def port_capacitances(env, vis):
+    spice.run(port_deck(env, vis), "spe_ports", env.dir)
+    c_vi, c_vp = [], []
+    for k in range(len(vis)):
+        for name, dest in (("vi", c_vi), ("vp", c_vp)):
+            row = np.loadtxt(env.dir / f"port_{name}_{k}.txt", ndmin=2)
+            if row.shape[0] != 1 or row.shape[1] < 5:
+                raise SimError(f"garbled AC output of port {name}")
+            # wrdata of complex vectors: frequency, then real and imaginary parts of each
+            dest.append(capacitance(complex(row[0, 1], row[0, 2]), complex(row[0, 3], row[0, 4]), pump.F_REF))
+    return c_vi, c_vp
 
 
 def main():
     env = spice.Env()
-    cells = pump.subckts(env.netlist)
-    missing = {"pump_p", "pump_i", "lpf"} - cells
-    if missing:
-        raise SimError("cells missing from the netlist: " + ", ".join(sorted(missing)))
+    vis = (cells.window(env.vdd)[0], env.vdd / 2, cells.window(env.vdd)[1])
+    c_vi, c_vp = port_capacitances(env, vis)
+
+    offs, meas = schedule()
+    tl = pump.Timeline([(v, offs) for v in vis], env.vdd)
+    probes = ["v(vi)", "v(vp)", "v(xpp.vr)"]
+    spice.run(spe_deck(env, tl, c_vi, c_vp[1], probes, "1n"), "spe", env.dir)
+    d = spice.read_wrdata(env.dir / "spe.txt", ["vi", "vp", "vr"])
+    t = d["time"]
+    settle = pump.drift(t, d["vr"], tl.closes[0], pump.T_WATCH)
+
     res = {}
-    for tag, vi in (("lo", WINDOW_MARGIN), ("mid", env.vdd / 2), ("hi", env.vdd - WINDOW_MARGIN)):
-        res[tag] = spe_at(env, cells, vi, tag)
-    worst = measure.worst_abs([res[k][0] for k in ("lo", "mid", "hi")])
-    figure("spe_ps", abs(worst) * 1e12)
-    for tag in ("lo", "mid", "hi"):
+    for k, tag in enumerate(TAGS):
+        bounds = tl.bounds(k)
+        # the step of vi across each cycle, read in the quiet part
+        dv = pump.cycle_steps(t, d["vi"], bounds, SPAN)
+        idx = [i for i, _ in meas]
+        x = [o for _, o in meas]
+        m = (t >= bounds[idx[0]]) & (t <= bounds[-1])
+        vi_meas = float(np.mean(d["vi"][m]))
+        if abs(vi_meas - vis[k]) > DRIFT_MAX:
+            raise SimError(f"vi at {vi_meas:.3f} V, not held at {vis[k]:.3f} V ({tag})")
+        res[tag] = zero_offset(x, dv[idx]) + (vi_meas,)
+
+    figure("spe_ps", worst_spe(res) * 1e12)
+    for tag in TAGS:
         figure(f"spe_{tag}_ps", res[tag][0] * 1e12)
+        figure(f"vi_{tag}_v", res[tag][2])
     figure("slope_uv_per_ps", res["mid"][1] * 1e6 * 1e-12)
-    figure("pfd_source", 1 if "pfd" in cells else 0, "d")
+    for k, tag in enumerate(TAGS):
+        figure(f"c_vi_{tag}_pf", c_vi[k] * 1e12)
+    figure("c_vp_pf", c_vp[1] * 1e12)
+    figure("settle_mv", settle * 1e3)
+    print(f"spe bench CPU {pump.cpu_seconds():.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

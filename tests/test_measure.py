@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from cusp import measure as m
+from cusp import spice
 
 
 def square(t, f, t0=0.0, lo=0.0, hi=1.8):
@@ -151,3 +152,11 @@ def test_harmonic_amplitude_known():
     assert m.harmonic_amplitude(t, v, 2 * f) == pytest.approx(1e-3, rel=1e-3)
     with pytest.raises(m.MeasureError):
         m.harmonic_amplitude(t[:10], v[:10], f)
+
+
+def test_ngspice_command_without_hsa_skips_spiceinit_and_keeps_the_other_lines():
+    cmd = spice.ngspice_command("deck.sp", hsa=False)
+    assert cmd[:3] == ["ngspice", "-n", "-b"] and cmd[-1] == "deck.sp"
+    assert "-Dnum_threads=1" in cmd and "-Dwr_singlescale" in cmd
+    assert not any("ngbehavior" in c for c in cmd)
+    assert spice.ngspice_command("deck.sp") == ["ngspice", "-b", "deck.sp"]

@@ -1,10 +1,14 @@
-"""Tests of the measurements in benches/pump.py: known answers, both orders where a worst is picked,
-and missing or garbled input, which must raise."""
+# ----------------------------------------------------------------------------
+# test_pump.py   Pump bench measurements, timeline and deck refusals
+# ----------------------------------------------------------------------------
 import numpy as np
 import pytest
 
 import pump as p
+import spe
+from cusp import cells, spice
 from cusp.measure import MeasureError
+from cusp.spice import SimError
 
 F = 100e6
 T = 1 / F
@@ -126,12 +130,6 @@ def test_match_window_bad_input_raises():
         p.match_window(v, np.full(13, np.nan), 2.0, 0.9)
 
 
-def test_subckts_reads_names(tmp_path):
-    f = tmp_path / "cells.spice"
-    f.write_text("* x\n.subckt pump_p a b\n.ends\n.SUBCKT Lpf a\n.ends\n")
-    assert p.subckts(f) == {"pump_p", "lpf"}
-
-
 def test_cycle_steps_known_answer_and_sign():
     # vi rises 30 uV in each 10 ns cycle (a step at each pulse), with ringing of +-20 uV in the span
     t = np.arange(0, 60e-9, 5e-12)
@@ -154,3 +152,125 @@ def test_cycle_steps_bad_input_raises():
         p.cycle_steps(t, v, [0.5e-9, 20e-9], 1e-9)         # span before the waveform starts
     with pytest.raises(MeasureError):
         p.cycle_steps(t, np.full_like(t, np.nan), [10e-9, 20e-9], 1e-9)
+
+
+def test_sweep_match_known_answer_and_sign():
+    v = np.linspace(0.3, 1.5, 13)
+    up = np.column_stack((v, np.full(13, 300e-6)))
+    dn = np.column_stack((v, np.full(13, -294e-6)))          # the sink's current leaves the source
+    vv, i_up, i_dn, mis = p.sweep_match(up, dn)
+    assert vv == pytest.approx(v)
+    assert i_up == pytest.approx(300e-6) and i_dn == pytest.approx(294e-6)
+    assert mis == pytest.approx(np.full(13, (300 / 294 - 1) * 100))
+    _, _, _, mis2 = p.sweep_match(np.column_stack((v, -dn[:, 1])), np.column_stack((v, -up[:, 1])))
+    assert mis2 == pytest.approx(np.full(13, (294 / 300 - 1) * 100))
+
+
+def test_sweep_match_bad_input_raises():
+    v = np.linspace(0.3, 1.5, 13)
+    up = np.column_stack((v, np.full(13, 300e-6)))
+    dn = np.column_stack((v, np.full(13, -300e-6)))
+    with pytest.raises(MeasureError):
+        p.sweep_match(dn, up)                                 # swapped: currents of the wrong sign
+    with pytest.raises(MeasureError):
+        p.sweep_match(up[:5], dn[:5])
+    with pytest.raises(MeasureError):
+        p.sweep_match(up, dn[:-1])
+    with pytest.raises(MeasureError):
+        p.sweep_match(up, np.column_stack((v + 0.01, dn[:, 1])))
+    bad = up.copy()
+    bad[3, 1] = np.nan
+    with pytest.raises(MeasureError):
+        p.sweep_match(bad, dn)
+
+
+# ---- timeline
+
+def test_timeline_settles_then_closes_in_the_quiet_part():
+    tl = p.Timeline([(0.5, [0.0] * 4), (0.9, [0.0, 5e-12])], 1.8)
+    assert tl.closes[0] >= p.T_EN + 1e-6
+    for k, close in enumerate(tl.closes):
+        first = tl.cycles[k][0]
+        assert first - close == pytest.approx(p.T_QUIET)
+        assert np.all(np.diff(tl.cycles[k]) == pytest.approx(p.T_REF))
+    # the second segment presets vi again, PFD cleared, before its close
+    assert (tl.closes[1] - p.T_PRESET, 1.8) in tl.clr
+    assert (tl.closes[1] - p.T_PRESET, 0.0) in tl.loop
+    assert tl.vpre == [(tl.closes[1] - p.T_PRESET, 0.9)]
+    # div follows ref by the offsets after the close, none before
+    off = tl.div[1] - tl.ref[1]
+    assert off[:p.N_LEAD] == pytest.approx(0.0)
+    assert off[p.N_LEAD:] == pytest.approx([0.0, 5e-12])
+    assert tl.tstop > tl.cycles[1][-1] + p.T_REF - p.T_QUIET
+
+
+def test_timeline_bounds_before_each_edge():
+    tl = p.Timeline([(None, [0.0] * 3)], 1.8)
+    b = tl.bounds(0)
+    assert b.size == 4
+    assert b[:3] == pytest.approx(tl.cycles[0] - p.T_QUIET)
+    assert b[3] - b[2] == pytest.approx(p.T_REF)
+
+
+# ---- deck builders refuse a netlist without one of their cells
+
+def env_with(tmp_path, present):
+    text = "".join(f".subckt {c} {cells.PORTS[c]}\n.ends\n" for c in present)
+    (tmp_path / "cells.spice").write_text(text)
+    (tmp_path / "header.spice").write_text("* models\n")
+    return spice.Env({"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                      "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                      "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.8"})
+
+
+TIMELINE = p.Timeline([(0.5, [0.0] * 3), (0.9, [0.0] * 3), (1.3, [0.0] * 3)], 1.8)
+BUILDERS = {
+    "match": (lambda env: p.match_deck(env), ["bias", "pump_p", "pump_i"]),
+    "lock": (lambda env: p.lock_deck(env, TIMELINE, ["v(vp)"], "20p"),
+             ["pfd", "pump_p", "pump_i", "lpf", "bias", "vco", "prescaler", "outbuf"]),
+    "oscillator": (lambda env: p.vco_k_deck(env, 0.1, 0.9, 40e-9), ["bias", "vco", "prescaler", "outbuf"]),
+    "ports": (lambda env: spe.port_deck(env, (0.5, 0.9, 1.3)), ["bias", "vco"]),
+    "spe": (lambda env: spe.spe_deck(env, TIMELINE, [2e-12, 1e-12, 0.5e-12], 0.6e-12, ["v(vi)"], "100p"),
+            ["pfd", "pump_p", "pump_i", "lpf", "bias"]),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BUILDERS))
+def test_deck_builder_refuses_a_missing_cell(tmp_path, name):
+    build, needed = BUILDERS[name]
+    for gone in needed:
+        folder = tmp_path / gone
+        folder.mkdir()
+        env = env_with(folder, [c for c in needed if c != gone])
+        with pytest.raises(SimError, match=gone):
+            build(env)
+
+
+@pytest.mark.parametrize("name", sorted(BUILDERS))
+def test_deck_builder_takes_the_bias_cell_and_no_initial_state(tmp_path, name):
+    build, needed = BUILDERS[name]
+    deck = build(env_with(tmp_path, needed))
+    assert "xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb" in deck
+    assert ".ic" not in deck
+    if "pfd" in needed:
+        assert "xpfd vdd 0 ref div divb clr up upb dn dnb pfd" in deck
+        assert "xd_clr s_clr clr vdd 0 bdrv" in deck
+
+
+def test_deck_builder_refuses_wrong_ports(tmp_path):
+    env = env_with(tmp_path, ["pump_p", "pump_i"])
+    with open(env.netlist, "a") as f:
+        f.write(".subckt bias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob vcm vgb vpre\n.ends\n")
+    with pytest.raises(SimError, match="bias"):
+        p.match_deck(env)
+
+
+def test_drift_known_answer_and_span():
+    t = np.linspace(0, 2e-6, 2001)
+    v = 0.9 + 5e-3 * np.exp(-t / 100e-9)
+    assert p.drift(t, v, 2e-6, 200e-9) == pytest.approx(5e-3 * (np.exp(-18) - np.exp(-20)), abs=1e-9)
+    assert p.drift(t, v, 0.3e-6, 200e-9) == pytest.approx(5e-3 * (np.exp(-1) - np.exp(-3)), rel=2e-2)
+    with pytest.raises(MeasureError):
+        p.drift(t, v, 0.1e-6, 200e-9)
+    with pytest.raises(MeasureError):
+        p.drift(t, v, 2.1e-6, 200e-9)

@@ -26,6 +26,19 @@ set wr_singlescale
 """
 
 
+def ngspice_command(deck_name, hsa=True):
+    """ngspice in batch mode; without hsa the start-up lines come as defines and .spiceinit is skipped.
+
+    HSPICE compatibility sends every point of a .dc sweep with the bias cell into gmin stepping
+    (76 s against 4 s for the pumps' match sweep, currents within 0.02 %), so DC sweeps run without it.
+    """
+    if hsa:
+        return ["ngspice", "-b", deck_name]
+    defines = [line.split(None, 1)[1] for line in SPICEINIT.splitlines()
+               if line.startswith("set ") and "ngbehavior" not in line]
+    return ["ngspice", "-n", "-b"] + [f"-D{d}" for d in defines] + [deck_name]
+
+
 class SimError(RuntimeError):
     """A simulation that could not run or gave no usable answer."""
 
@@ -58,7 +71,7 @@ class Env:
         return "\n".join(lines)
 
 
-def run(deck: str, name: str, folder: Path, timeout_s: int = 1800) -> str:
+def run(deck: str, name: str, folder: Path, timeout_s: int = 1800, hsa: bool = True) -> str:
     """Runs one deck in batch mode in `folder`; returns ngspice's output. Raises SimError on failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -71,7 +84,7 @@ def run(deck: str, name: str, folder: Path, timeout_s: int = 1800) -> str:
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
-        p = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+        p = subprocess.run(ngspice_command(path.name, hsa), cwd=folder, capture_output=True, text=True,
                            timeout=timeout_s)
     except subprocess.TimeoutExpired as exc:
         raise SimError(f"{name}: ngspice ran past {timeout_s} s") from exc

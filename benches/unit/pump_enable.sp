@@ -1,30 +1,43 @@
-* pump_enable: start-up of both pumps when en rises (the top level ties en to loop_en), tt.
-* Outputs held at 0.9 V, up on and dn on (both currents into the held outputs); en rises at 10 ns
-* with a 40 ps edge. Prints the time after which pump_p's and pump_i's up - dn stays within 2 % of
-* the final current. Run from the repository root:
+* ----------------------------------------------------------------------------
+* pump_enable.sp   Pump start-up from pdn and cp_en, tt
+* ----------------------------------------------------------------------------
+* Run from the repository root:
 *   make models CORNER=tt && make netlist && ngspice -b benches/unit/pump_enable.sp
 .include build/models_tt.spice
+.include build/netlist/bias.spice
 .include build/netlist/pump_p.spice
 .include build/netlist/pump_i.spice
+.temp 25
 vdd vdd 0 1.8
-ib1 vdd ibp 50u
-ib2 vdd ibi 50u
-ven en 0 pwl(0 0 10n 0 10.04n 1.8)
-vp vp 0 0.9
-vi vi 0 0.9
-vup up 0 1.8
+
+* ---- bias, enabled with the pumps
+vpdn pdn 0 pwl(0 1.8 10n 1.8 10.04n 0)
+xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
+xl_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2   $ vco XM5
+xl_pre ib_pre ib_pre 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1    $ prescaler XMB0
+xl_ob  ib_ob  ib_ob  0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1    $ outbuf XMIB
+xl_mon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1      $ vimon XMB0
+
+* ---- pumps, up and dn both on into outputs held at 0.9 V
+ven  en  0 pwl(0 0 10n 0 10.04n 1.8)
+vup  up  0 1.8
 vupb upb 0 0
-vdn dn 0 1.8
+vdn  dn  0 1.8
 vdnb dnb 0 0
-xp vdd 0 up upb dn dnb ibp vdd 0 vdd 0 en vp vbn vbnc vbp vbpc pump_p
-xi vdd 0 up upb dn dnb ibi en vi vbn vbnc vbp vbpc pump_i
+xp vdd 0 up upb dn dnb ib_pp vdd 0 vdd 0 en vpo vbn vbnc vbp vbpc pump_p
+xi vdd 0 up upb dn dnb ib_pi en vio vbn vbnc vbp vbpc pump_i
+vp vpo 0 0.9
+vi vio 0 0.9
+
 .control
-tran 0.1n 2u 0 1n
-* up - dn lands in the holding sources; 2 % of the pumps' currents is 5.7 uA and 0.48 uA
-meas tran t_p_settle when i(vp)=5.7u fall=last
-meas tran t_i_settle when i(vi)=0.48u fall=last
-meas tran ip_end find i(vp) at=1.9u
-meas tran ii_end find i(vi) at=1.9u
-print v(xp.vr)-v(vp)
+tran 1n 4u 0 10n
+* 2 % of 289 uA and 24.1 uA (DC at tt): up - dn lands in the holding sources
+let ep = abs(i(vp))
+let ei = abs(i(vi))
+meas tran t_p_settle when ep=5.8u cross=last
+meas tran t_i_settle when ei=0.48u cross=last
+meas tran t_vbp_settle when v(vbp)=0.60 cross=last
+meas tran ip_end find i(vp) at=3.9u
+meas tran ii_end find i(vi) at=3.9u
 .endc
 .end
