@@ -1,35 +1,14 @@
 #!/usr/bin/env python3
-"""Loop bench (signoff bench `loop`): the closed loop in ngspice at one corner.
-
-What it runs, all in its own run folder, each time (benches share no results and keep no cache):
- 1. Oscillator fit: the transistor oscillator (with the coil, the bias cell and its real loads) over
-    the eight band codes at mid-window, then, in the band nearest 2.4 GHz, at vi on the window's low
-    end, middle and high end and at two vp (each level held 40 ns for the varactor gates to settle);
-    and its control ports' capacitance by .ac. Fitted to f(vi, vp) = f0 + k1 x + k2 x^2 + K_P (vp - vcm).
- 2. Settling run: transistor PFD, pumps, filter and bias; the oscillator and dividers behavioural,
-    from the fit of step 1 (a phase integrator at f/24 with real-edged differential outputs through
-    a source resistance). Starts from the preset band code, vi at vpre, vp at vcm, with the loop open
-    for 30 ns and a 1 ns phase error, and runs 300 reference cycles.
-      settle_err_ps: largest |div - ref| edge time at the PFD inputs over the last 20 cycles.
- 3. Ten-cycle runs: every analog block as transistors (spice/cusp_pll.spice), tank started by .ic,
-    the PFD idle, divider released at a known oscillator phase. Two pre-runs with ref held low set vi
-    where the whole transistor PLL runs at 2.4 GHz (the fit's vi, then one correction by the fitted
-    K_I, since the PLL's loads and start differ a little from the fit's) and find the first divided
-    edge after reset. Then two runs from identical initial conditions place ref's first edge 20 ps
-    after that edge and 20 ps before it (a +20 ps and a -20 ps phase step) and run ten reference
-    cycles. Half the difference of the two runs' phase errors cancels drift from any error in the
-    starting frequency and the static offset (second review, case 3).
-      tr_f_start_ghz:    the oscillator's frequency before the first divided edge, last pre-run
-      tr_count_err:      largest |oscillator cycles per divided period - 24|, both runs, from the first
-      tr_first_err_ps:   half-difference at the first cycle (20 ps when the start is right, R13)
-      tr_correction_pct: share of that step removed at the tenth cycle; negative if the sign is wrong
-      power_mw:          supply power of every analog block over the +20 ps run after the first edge
-Every figure is from transistors at the corner (schematic netlists with estimated wire loads), except
-where the settling run's oscillator and dividers are the fitted behavioural ones, as named above.
-"""
+# ----------------------------------------------------------------------------
+# loop.py   Closed-loop settling and ten-cycle runs
+# ----------------------------------------------------------------------------
 import argparse
 import concurrent.futures as cf
+import json
+import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -38,210 +17,288 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 from cusp import measure, spice  # noqa: E402
+from cusp.cells import require  # noqa: E402
 from cusp.spice import SimError  # noqa: E402
-from cusp_model.fit import fit_vco, nearest_band  # noqa: E402
+from cusp_model.edges import Loop  # noqa: E402
+from cusp_model.params import ParamsError, parse_params  # noqa: E402
+import blocks  # noqa: E402
 
 F_REF = 100e6
 N_DIV = 24
 F_OUT = N_DIV * F_REF
 T_REF = 1 / F_REF
-TRIM_NOMINAL = (1, 0, 1, 0)  # t0 t1 t2 t3: pump_p's nominal (1x) code, from the pump's code map
 EDGE = 40e-12                # bench clock edges, 0-100 %
 R_SRC = 100                  # bench clock and control source impedance, ohm
 
+CELLS = ["pfd", "pump_p", "pump_i", "lpf", "vimon", "vco", "prescaler", "counters", "retime",
+         "bias", "outbuf"]
+LOOP_CELLS = ["pfd", "pump_p", "pump_i", "lpf", "vimon", "bias"]
+OSC_CELLS = ["vco", "bias", "prescaler", "outbuf"]
 
-def window(vdd):
-    """The pumps' compliance window for vi (architecture: up/down match within 2 %)."""
-    return 0.45, vdd - 0.45
+
+def bits(name, code, width, vdd):
+    return "\n".join(digital(f"{name}{k}", f"{name}{k}", (code >> k) & 1, vdd) for k in range(width))
 
 
 def digital(name, node, level, vdd):
-    """A static CMOS control input through a real source resistance."""
     return f"V{name} {node}_s 0 {vdd if level else 0}\nR{name} {node}_s {node} {R_SRC}"
 
 
-def diode_load(node, name):
-    """An unused bias output ends in the diode-connected nfet that a block would present."""
-    return (f"X{name} {node} {node} vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 "
-            "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1")
+def step_source(name, node, t_step, level_before, vdd):
+    """A control that changes once, at t_step, through the bench source resistance."""
+    a, b = (vdd, 0) if level_before else (0, vdd)
+    return (f"V{name} {node}_s 0 PWL(0 {a} {t_step:.6e} {a} {t_step + EDGE:.6e} {b})\n"
+            f"R{name} {node}_s {node} {R_SRC}")
+
+
+def ref_source(t_first, vdd):
+    """ref's rising edges cross vdd/2 at t_first + k T_REF."""
+    return (f"Vref ref_s 0 PULSE(0 {vdd} {t_first - EDGE / 2:.6e} {EDGE} {EDGE} "
+            f"{T_REF / 2 - EDGE:.6e} {T_REF})\nRref ref_s ref {R_SRC}")
+
+
+def bias_loads(env, nodes):
+    """Unused bias outputs, each into the ib diode of its own block."""
+    owners = {"ib_pp": "pump_p", "ib_pi": "pump_i", "ib_vco": "vco", "ib_pre": "prescaler",
+              "ib_ob": "outbuf", "ib_mon": "vimon"}
+    return "\n".join(blocks.input_diode(env, owners[n], n, f"load_{n}") for n in nodes)
 
 
 def common(env, vdd):
     return f"""{env.includes(extra=['spice/coil.spice'])}
 .param vdd={vdd}
-.options method=trap reltol=1e-4
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 {digital('pdn', 'pdn', 0, vdd)}
 """
 
 
-# ---------------------------------------------------------------- 1. oscillator fit
-TANK_IC = 0.09  # lp - ln at t = 0 (V): the operating point then drives about 33 mA through the coil,
-                # which carries on into the tank: it starts near its amplitude (as the vco bench does)
-SEG_BANDS = 10e-9  # each band code held 10 ns (the bank switches disturb nothing slow)
-SEG_TUNE = 40e-9   # each vi or vp level held 40 ns: the varactors' AC-coupled gates settle in ~30 ns
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
-def vco_deck(env, vdd, mode, band=0, seg=None):
-    """mode "bands": the band code steps 0..7 every SEG_BANDS at mid-window.
-    mode "tune": in `band`, vi at the window's low end, middle and high end, then vp at vcm -+ 0.1 V
-    with vi in the middle, each held for SEG_TUNE."""
-    seg = seg or (SEG_BANDS if mode == "bands" else SEG_TUNE)
-    lo, hi = window(vdd)
-    mid = vdd / 2
-    head = common(env, vdd)
-    core = f"""Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob vcm vgb vpre bias
-{diode_load('ib_pp', 'dpp')}
-{diode_load('ib_pi', 'dpi')}
+# ---------------------------------------------------------------- blocks and oscillator start
+def measure_blocks(env, folder):
+    """Every block measured as the blocks bench does it; the model's parameters and, for the
+    behavioural oscillator, the picked band's f(vi) at vcm, its K_P and the control ports."""
+    tree, extras = blocks.measure(env, folder)
+    band = int(extras["band"])
+    osc = {"band": band, "trim": int(tree["trim_table"][band]),
+           "vi_v": np.asarray(tree["vco"]["vi_v"], dtype=float),
+           "f_hz": np.asarray(tree["vco"]["f_hz"][band], dtype=float),
+           "kp_hz_per_v": float(tree["vco"]["kp_hz_per_v"][band]),
+           "vcm_v": float(tree["vcm_v"]), "vpre_v": float(tree["vpre_v"]),
+           "c_vi_f": float(extras["c_vi_f"]), "c_vp_f": float(extras["c_vp_f"])}
+    return tree, osc
+
+
+TANK_PASSES = (6e-9, 18e-9)  # kicked start, then from the first pass's state
+TANK_KICK   = 0.08           # lp - ln at the kicked start
+VCO_DRIVEN  = {"vdd", "vss", "vi", "vp", "b0", "b1", "b2", "vgb", "ib", "outp", "outn"}
+GATES       = ("gip", "gin", "gpp", "gpn")
+COIL_NETS   = ("xl.subp", "xl.subn")
+
+
+def vco_nets(netlist_text):
+    """Nets of the vco cell that carry its state: every net but those other blocks drive."""
+    m = re.search(r"^\.subckt\s+vco\s.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise SimError("no .subckt vco in the netlist")
+    nets = set()
+    for line in m.group(1).replace("\n+", " ").splitlines():
+        tok = line.split()
+        if not tok or tok[0][0] in "*.":
+            continue
+        if tok[0][0] in "xX":
+            for x in tok[1:]:
+                if "=" in x or x.lower().startswith("sky130_"):
+                    break
+                nets.add(x.lower())
+        elif tok[0][0] in "cCrRlL":
+            nets.update(x.lower() for x in tok[1:3])
+    missing = [g for g in GATES if g not in nets]
+    if missing:
+        raise SimError(f"varactor gate nets missing from the vco cell: {', '.join(missing)}")
+    return sorted(nets - VCO_DRIVEN)
+
+
+def tank_vector(net):
+    if net in ("lp", "ln") or net.startswith("xl."):
+        return f"v({net})"
+    return f"v(xv.{net})"
+
+
+def tank_deck(env, vdd, name, band, vi, ic, run_s, nets):
+    require(env, OSC_CELLS)
+    icline = " ".join(f"{tank_vector(n)}={v:.6f}" for n, v in ic.items())
+    saves = " ".join(tank_vector(n) for n in nets + list(COIL_NETS))
+    return f"""* cusp-fabric loop bench: oscillator start ({name})
+{common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
+{bias_loads(env, ['ib_pp', 'ib_pi', 'ib_mon'])}
 Xv vdd vss vi vp b0 b1 b2 vgb ib_vco outp outn lp ln vco
 Xl lp ln coil
-* the oscillator's next stages: the prescaler (held in reset) and the output buffer into the spine
+Cw_lp lp   vss 10f
+Cw_ln ln   vss 10f
+Cw_op outp vss 5f
+Cw_on outn vss 5f
 Xpre vdd vss outp outn mc rst ib_pre pop pon prescaler
 {digital('mc', 'mc', 0, vdd)}
 {digital('rst', 'rst', 1, vdd)}
 Xob vdd vss outp outn ib_ob clk_out outbuf
 Cspine clk_out vss 100f
-.ic v(lp)={mid + TANK_IC / 2} v(ln)={mid - TANK_IC / 2}
-"""
-    if mode == "bands":
-        bits = []
-        for k in range(3):
-            per = seg * 2 ** (k + 1)
-            bits.append(f"Vb{k} b{k}_s 0 PULSE(0 {vdd} {seg * 2 ** k} 50p 50p {per / 2 - 50e-12} {per})\n"
-                        f"Rb{k} b{k}_s b{k} {R_SRC}")
-        ctl = "\n".join(bits) + f"\nVvi vi 0 {mid}\nRvp vcm vp 1\n"
-        n_seg = 8
-        levels = None
-    else:
-        bits = [digital(f"b{k}", f"b{k}", (band >> k) & 1, vdd) for k in range(3)]
-        vis = [lo, mid, hi, mid, mid]
-        dvp = [0, 0, 0, -0.1, 0.1]
-        pts_vi, pts_vp = [], []
-        for i, (v, d) in enumerate(zip(vis, dvp)):
-            t0, t1 = i * seg + (50e-12 if i else 0), (i + 1) * seg
-            pts_vi += [f"{t0:.4e} {v:.4f}", f"{t1:.4e} {v:.4f}"]
-            pts_vp += [f"{t0:.4e} {d:.4f}", f"{t1:.4e} {d:.4f}"]
-        # vp = vcm + step: the step rides on the bias cell's vcm through a bench source
-        ctl = ("\n".join(bits) + f"\nVvi vi 0 PWL({' '.join(pts_vi)})\n"
-               f"Vdvp vp vcm PWL({' '.join(pts_vp)})\n")
-        n_seg = 5
-        levels = (vis, dvp)
-    tstop = n_seg * seg
-    deck = f"""* cusp-fabric loop bench: oscillator fit ({mode})
-{head}{core}{ctl}
-.tran 8p {tstop:.4e} 0 8p
+{bits('b', band, 3, vdd)}
+Vvi vi_s 0 {vi:.6f}
+Rvi vi_s vi {R_SRC}
+Rvp vcm vp {R_SRC}
+.ic {icline}
+.options method=trap
+.tran 10p {run_s:.4e} 0 10p
 .control
 run
-wrdata {mode}.dat v(lp,ln) v(vcm) v(vi) v(vp) i(Vdd)
-.endc
-.end
-"""
-    return deck, n_seg, levels
-
-
-def freq_in_segments(t, v, n_seg, seg, settle=None):
-    """Frequency in each of n_seg segments of length seg, counted after `settle` (default 0.6 seg)."""
-    settle = 0.6 * seg if settle is None else settle
-    fs = []
-    for i in range(n_seg):
-        a, b = i * seg + settle, (i + 1) * seg
-        sel = (t >= a) & (t <= b)
-        fs.append(measure.frequency(t[sel], v[sel], 0.0))
-    return np.array(fs)
-
-
-def vco_cin_deck(env, vdd, band):
-    """The control ports' small-signal capacitance at mid-window, tank at rest (.ac at 1 MHz)."""
-    mid = vdd / 2
-    bits = "\n".join(digital(f"b{k}", f"b{k}", (band >> k) & 1, vdd) for k in range(3))
-    return f"""* cusp-fabric loop bench: oscillator control-port capacitance
-{common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob vcm vgb vpre bias
-{diode_load('ib_pp', 'dpp')}
-{diode_load('ib_pi', 'dpi')}
-{diode_load('ib_pre', 'dpre')}
-{diode_load('ib_ob', 'dob')}
-Xv vdd vss vi vp b0 b1 b2 vgb ib_vco outp outn lp ln vco
-Xl lp ln coil
-Cop outp vss 25f
-Con outn vss 25f
-{bits}
-Vvi vi 0 DC {mid} AC 1
-Vvp vp 0 DC {mid} AC 0
-.control
-ac lin 1 1e6 1e6
-let cvi = abs(imag(i(Vvi)))/(2*pi*1e6)
-print cvi
-alter @Vvi[acmag] = 0
-alter @Vvp[acmag] = 1
-ac lin 1 1e6 1e6
-let cvp = abs(imag(i(Vvp)))/(2*pi*1e6)
-print cvp
+wrdata {name}.dat v(vgb) v(xl.mid) {saves}
 .endc
 .end
 """
 
 
-def fit_oscillator(env, vdd, folder):
-    deck, n_seg, _ = vco_deck(env, vdd, "bands")
-    spice.run(deck, "vco_bands", folder)
-    d = spice.read_wrdata(folder / "bands.dat", ["vd", "vcm", "vi", "vp", "idd"])
-    f_band = freq_in_segments(d["time"], d["vd"], n_seg, SEG_BANDS)
-    band = nearest_band(f_band, F_OUT)
-    deck, n_seg, (vis, dvp) = vco_deck(env, vdd, "tune", band=band)
-    spice.run(deck, "vco_tune", folder)
-    d = spice.read_wrdata(folder / "tune.dat", ["vd", "vcm", "vi", "vp", "idd"])
-    f_t = freq_in_segments(d["time"], d["vd"], n_seg, SEG_TUNE)
-    vcm = float(np.mean(d["vcm"][d["time"] > SEG_TUNE]))
-    mid = vdd / 2
-    fit = fit_vco(vis[:3], f_t[:3], mid, vcm, [vcm + dvp[3], vcm + dvp[4]], f_t[3:5])
-    # vi in the tune run is at mid for the vp points, so the vp line passes through f(mid)
-    out = spice.run(vco_cin_deck(env, vdd, band), "vco_cin", folder)
-    cvi = spice.meas(out, "cvi")
-    cvp = spice.meas(out, "cvp")
-    return band, f_band, fit, cvi, cvp
+def tank_snapshot(t, waves, mid, gate_rest):
+    """Every net at the last coil current peak (v(lp) = v(mid), falling) half a nanosecond or more
+    before the end; each varactor gate moved so that its mean over the four cycles before equals
+    its steady value, gate_rest. There the .ic's DC solution gives the coil its running current."""
+    peaks = measure.crossings(t, waves["lp"] - mid, 0.0, "fall")
+    peaks = peaks[peaks < t[-1] - 0.5e-9]
+    edges = measure.crossings(t, waves["lp"] - waves["ln"], 0.0, "rise")
+    if peaks.size == 0:
+        raise measure.MeasureError("no coil current peak: no oscillation")
+    t_snap = float(peaks[-1])
+    edges = edges[edges < t_snap]
+    if edges.size < 5:
+        raise measure.MeasureError("fewer than four cycles before the snapshot")
+    sel = (t >= edges[-5]) & (t <= edges[-1])
+    ic = {}
+    for net, v in waves.items():
+        ic[net] = float(np.interp(t_snap, t, v))
+        if net in GATES:
+            ic[net] += gate_rest - float(np.mean(v[sel]))
+    return ic
 
 
-# ---------------------------------------------------------------- 2. settling run
-def settle_deck(env, vdd, fit, cvi, cvp, n_cycles=300, t_open=30e-9, phase_err=1e-9):
-    mid = vdd / 2
-    t_ref0 = 5e-9  # ref's first rising edge (50 % point)
-    f0 = float(fit.f(mid, fit.vcm))
-    # divided phase in cycles at t = 0 so that div's first edge lags ref's by phase_err
-    ph0 = 1 - (t_ref0 + phase_err) * f0 / N_DIV
-    tstop = t_ref0 + n_cycles * T_REF
-    trim = "\n".join(digital(f"t{k}", f"t{k}", TRIM_NOMINAL[k], vdd) for k in range(4))
-    return f"""* cusp-fabric loop bench: settling run. Transistor PFD, pumps, filter and bias;
-* oscillator and dividers behavioural, fitted in this run: f(vi, vp) = {fit.f0:.6e} Hz at mid-window,
-* K_I {fit.k1 / 1e6:.1f} MHz/V, K_P {fit.kp / 1e6:.1f} MHz/V; control ports {cvi * 1e15:.0f} fF (vi), {cvp * 1e15:.0f} fF (vp).
-{common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob vcm vgb vpre bias
-{diode_load('ib_vco', 'dvco')}
-{diode_load('ib_pre', 'dpre')}
-{diode_load('ib_ob', 'dob')}
-Xpfd vdd vss ref div divb up upb dn dnb pfd
+def tank_start(env, folder, band, vi):
+    """The oscillator's state at (band, vi, vp = vcm), settled in two short passes."""
+    vdd = env.vdd
+    nets = vco_nets(env.netlist.read_text())
+    cm = 0.6 * vdd
+    ic = {"lp": cm + TANK_KICK / 2, "ln": cm - TANK_KICK / 2}
+    gate_rest = None
+    for i, run_s in enumerate(TANK_PASSES):
+        name = f"ten_tank{i}"
+        spice.run(tank_deck(env, vdd, name, band, vi, ic, run_s, nets), name, folder)
+        w = spice.read_wrdata(folder / f"{name}.dat", ["vgb", "mid"] + nets + list(COIL_NETS))
+        gate_rest = float(w["vgb"][0]) if gate_rest is None else gate_rest
+        waves = {n: w[n] for n in nets + list(COIL_NETS)}
+        try:
+            ic = tank_snapshot(w["time"], waves, w["mid"], gate_rest)
+        except measure.MeasureError as exc:
+            raise SimError(f"{name}: {exc}") from exc
+    return ic
+
+
+def pll_node(net):
+    """A net of the oscillator snapshot as seen inside cusp_pll."""
+    if net in ("lp", "ln"):
+        return f"xpll.{net}"
+    if net.startswith("xl."):
+        return "xpll.xcoil." + net[3:]
+    return f"xpll.xvco.{net}"
+
+
+def osc_f(osc, vi, vp):
+    """f(vi, vp) as the model has it: linear in vi between grid points, held at the ends."""
+    return np.interp(vi, osc["vi_v"], osc["f_hz"]) + osc["kp_hz_per_v"] * (vp - osc["vcm_v"])
+
+
+def osc_expr(osc):
+    """The same f(vi, vp) as an ngspice expression (Hz); pwl extrapolates, so vi is clamped."""
+    g, f = osc["vi_v"], osc["f_hz"]
+    vi = f"min(max(v(vi),{g[0]:.6f}),{g[-1]:.6f})"
+    pts = ", ".join(f"{a:.6f}, {b:.9e}" for a, b in zip(g, f))
+    return f"(pwl({vi}, {pts}) + {osc['kp_hz_per_v']:.9e}*(v(vp)-{osc['vcm_v']:.6f}))"
+
+
+def vi_for(osc, f_target):
+    g, f = np.asarray(osc["vi_v"]), np.asarray(osc["f_hz"])
+    if np.any(np.diff(f) <= 0) or not f[0] <= f_target <= f[-1]:
+        raise SimError(f"band {osc['band']} does not reach {f_target / 1e9:.4f} GHz over the window")
+    return float(np.interp(f_target, f, g))
+
+
+# ---------------------------------------------------------------- settling run
+SETTLE_CYCLES = 200      # reference cycles after the loop closes
+SETTLE_STEP   = 100e-12  # largest time step
+SETTLE_RELTOL = 1e-4     # the error in lock follows reltol, hardly the step
+PHASE_STEP    = 1e-9     # divided edge late at the first compared reference edge
+CLOSE_CYCLE   = 2        # the loop closes half a cycle after this reference edge
+
+
+def settle_times(n_cycles=SETTLE_CYCLES):
+    t_close = (CLOSE_CYCLE + 0.5) * T_REF
+    t_first = (CLOSE_CYCLE + 1) * T_REF
+    t_stop = t_first + (n_cycles - 1) * T_REF + T_REF / 2
+    return t_close, t_first, t_stop
+
+
+def settle_deck(env, vdd, osc, n_cycles=SETTLE_CYCLES, max_step=SETTLE_STEP, reltol=SETTLE_RELTOL,
+                step=PHASE_STEP):
+    require(env, LOOP_CELLS)
+    t_close, t_first, t_stop = settle_times(n_cycles)
+    # divided phase at t = 0 that puts div `step` after the first compared ref edge
+    f0 = float(osc_f(osc, osc["vpre_v"], osc["vcm_v"]))
+    x = f0 / N_DIV * (t_first + step)
+    ph0 = np.ceil(x) - x
+    return f"""* cusp-fabric loop bench: settling run
+{common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
+{bias_loads(env, ['ib_vco', 'ib_pre', 'ib_ob'])}
+Xpfd vdd vss ref div divb clr up upb dn dnb pfd
 Xpp vdd vss up upb dn dnb ib_pp t0 t1 t2 t3 cp_en vp vbn vbnc vbp vbpc pump_p
 Xpi vdd vss up upb dn dnb ib_pi cp_en vi vbn vbnc vbp vbpc pump_i
 Xf vdd vss vp vi vcm vpre loop_en lpf
-{trim}
+Xmon vdd vss vi ib_mon vi_lo vi_hi vimon
+Cw_up  up   vss 5f
+Cw_upb upb  vss 5f
+Cw_dn  dn   vss 5f
+Cw_dnb dnb  vss 5f
+Cw_vp  vp   vss 10f
+Cw_vi  vi   vss 10f
+Cw_dv  div  vss 5f
+Cw_dvb divb vss 5f
+Cw_ref ref  vss 10f
+Cw_mon vi_lo vss 5f
+Cw_moh vi_hi vss 5f
+{blocks.hd_cell(blocks.HD_FLOP)}
+{blocks.logic_input('vi_lo', 'ref', 'sync_lo')}
+{blocks.logic_input('vi_hi', 'ref', 'sync_hi')}
+{bits('t', osc['trim'], 4, vdd)}
 {digital('cpen', 'cp_en', 1, vdd)}
-Vle le_s 0 PWL(0 0 {t_open:.4e} 0 {t_open + EDGE:.4e} {vdd})
-Rle le_s loop_en {R_SRC}
-Vref ref_s 0 PULSE(0 {vdd} {t_ref0 - EDGE / 2:.4e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.4e} {T_REF})
-Rref ref_s ref {R_SRC}
-* behavioural oscillator and dividers: the divided phase (cycles) integrates f(vi, vp)/24
-Cosc_vi vi vss {cvi:.4e}
-Cosc_vp vp vss {cvp:.4e}
+* clr falls and loop_en rises together half a cycle before the first compared edges, so a step of
+* either sign up to 5 ns reaches the PFD in its own order.
+{step_source('clr', 'clr', t_close, 1, vdd)}
+{step_source('le', 'loop_en', t_close, 0, vdd)}
+{ref_source(T_REF, vdd)}
+* ---- oscillator and dividers, behavioural
+* The divided phase ph (cycles) integrates f(vi, vp) / 24; div and divb switch at its whole cycles.
+Cosc_vi vi vss {osc['c_vi_f']:.4e}
+Cosc_vp vp vss {osc['c_vp_f']:.4e}
 Cph ph 0 1
-Bph 0 ph I = {fit.spice_expr('v(vi)', 'v(vp)')}/{N_DIV}
+Bph 0 ph I = {osc_expr(osc)}/{N_DIV}
 Bdv dv_s 0 V = {vdd / 2}*(1+tanh(60*sin(2*pi*v(ph))))
 Bdvb dvb_s 0 V = {vdd / 2}*(1-tanh(60*sin(2*pi*v(ph))))
 Rdv dv_s div {R_SRC}
 Rdvb dvb_s divb {R_SRC}
-.ic v(ph)={ph0:.9f} v(vi)={mid} v(vp)={fit.vcm:.4f}
-* the PFD starts idle: its up and dn state latches (ui, di) cleared, as after a reset; left to the
-* operating point it may start with dn set, and then reads the first late div edge as one 9 ns early
-.ic v(xpfd.ui)=0 v(xpfd.uib)={vdd} v(xpfd.di)=0 v(xpfd.dib)={vdd}
-.tran 5p {tstop:.4e} 0 25p
+.ic v(ph)={ph0:.9f}
+.options method=trap reltol={reltol:g}
+.tran 5p {t_stop:.6e} 0 {max_step:.3e}
 .control
 run
 wrdata settle.dat v(ref) v(div,divb) v(vi) v(vp) v(ph)
@@ -250,47 +307,143 @@ wrdata settle.dat v(ref) v(div,divb) v(vi) v(vp) v(ph)
 """
 
 
-def settling_run(env, vdd, fit, cvi, cvp, folder, n_cycles=300):
-    spice.run(settle_deck(env, vdd, fit, cvi, cvp, n_cycles), "settle", folder)
+def edge_errors(ref_edges, div_edges):
+    """div - ref for each reference edge, pairing the nearest divided edge within half a period."""
+    return measure.phase_errors(ref_edges, div_edges, window=T_REF / 2)
+
+
+def settled_after(errors, band=5e-12, tail=20):
+    """Cycles until the error comes within +-band of its mean over the last `tail` cycles and
+    stays there; all of them when it still leaves that band inside the last `tail`."""
+    e = np.asarray(errors, dtype=float)
+    if e.size <= tail or not np.all(np.isfinite(e)):
+        raise measure.MeasureError(f"need more than {tail} finite phase errors")
+    out = np.nonzero(np.abs(e - np.mean(e[-tail:])) > band)[0]
+    if out.size and out[-1] >= e.size - tail:
+        return int(e.size)
+    return int(out[-1] + 1) if out.size else 0
+
+
+def tail_drift(errors, tail=20):
+    """Mean error over the last half of the last `tail` cycles less that over the first half."""
+    e = np.asarray(errors, dtype=float)
+    if e.size < tail or tail < 2 or not np.all(np.isfinite(e[-tail:])):
+        raise measure.MeasureError(f"need {tail} finite phase errors or more")
+    half = tail // 2
+    return float(np.mean(e[-half:]) - np.mean(e[-tail:-half]))
+
+
+def slips(errors):
+    """Reference cycles in which the error jumps by more than half a period: a slipped cycle."""
+    e = np.asarray(errors, dtype=float)
+    if e.size < 2 or not np.all(np.isfinite(e)):
+        raise measure.MeasureError("need two finite phase errors or more")
+    return int(np.count_nonzero(np.abs(np.diff(e)) > T_REF / 2))
+
+
+def settling_run(env, vdd, osc, folder, name="settle", **kw):
+    spice.run(settle_deck(env, vdd, osc, **kw), name, folder)
     d = spice.read_wrdata(folder / "settle.dat", ["ref", "div", "vi", "vp", "ph"])
-    ref = measure.crossings(d["time"], d["ref"], vdd / 2, "rise")
+    t_close = settle_times()[0]
+    ref = measure.crossings(d["time"], d["ref"], vdd / 2, "rise", after=t_close)
     div = measure.crossings(d["time"], d["div"], 0.0, "rise")
-    last = ref[-21:-1]  # the last 20 whole cycles
-    e = measure.phase_errors(last, div, window=T_REF / 2)
-    return e, d
+    return ref, div, edge_errors(ref, div), d
 
 
-# ---------------------------------------------------------------- 3. ten-cycle runs
-def ten_deck(env, vdd, band, vi0, vp0, t_rel, t_ref0, n_cycles, name, t_stop=None):
-    """Every analog block as transistors. t_ref0: ref's first 50 % crossing, or None to hold ref low."""
-    mid = vdd / 2
-    bits = "\n".join(digital(f"b{k}", f"b{k}", (band >> k) & 1, vdd) for k in range(3))
-    trim = "\n".join(digital(f"t{k}", f"t{k}", TRIM_NOMINAL[k], vdd) for k in range(4))
+# ---------------------------------------------------------------- model agreement
+def model_run(params, band, trim, div_open, t_close, t_stop):
+    """The model from the settling run's start: its band, vi at vpre, vp at vcm, the PFD cleared
+    until t_close, and its divided edges placed on the run's edges before the loop closes.
+    Returns the model's trace and the largest gap between those open-loop edges (s)."""
+    div_open = np.asarray(div_open, dtype=float)
+    if div_open.size == 0 or not np.all(np.isfinite(div_open)) or np.any(div_open >= t_close):
+        raise measure.MeasureError("need the run's divided edges before the loop closes")
+    f0 = float(params.f_hz(band, params.vpre, params.vcm))
+    t_div = params.n / f0
+    t0 = float(np.min(div_open)) - params.div_delay_s - t_div
+    controls = dict(band=band, trim=trim, loop_en=0, cp_en=1, pfd_clr=1, div_rst=0, pdn=0)
+    m = Loop(params, t0=t0, **controls)
+    events = m.run_until(t_close)
+    div_model = np.array([t for t, name, level in events if name == "div_out" and level == 1])
+    if div_model.size == 0:
+        raise measure.MeasureError("the model gave no divided edge before the loop closed")
+    near = div_model[np.argmin(np.abs(div_model[None, :] - div_open[:, None]), axis=1)]
+    start_gap = float(np.max(np.abs(near - div_open)))
+    m.set(loop_en=1, pfd_clr=0)
+    m.run_until(t_stop)
+    return m.trace, start_gap
+
+
+def agreement_pct(run_t, run_err, model_t, model_err, step):
+    """Largest |model - run| error over the run's reference edges, in percent of the step. Each run
+    edge takes the model edge at the same time (within a quarter period); a missing one, or one
+    without an error, fails."""
+    rt = np.asarray(run_t, dtype=float)
+    re_ = np.asarray(run_err, dtype=float)
+    mt = np.asarray(model_t, dtype=float)
+    me = np.asarray(model_err, dtype=float)
+    if rt.ndim != 1 or rt.size == 0 or rt.shape != re_.shape or mt.ndim != 1 or mt.shape != me.shape:
+        raise measure.MeasureError("edge times and errors must be equal-length, non-empty lists")
+    if mt.size == 0:
+        raise measure.MeasureError("the model gave no reference edge")
+    if not (np.all(np.isfinite(rt)) and np.all(np.isfinite(re_)) and np.all(np.isfinite(mt))):
+        raise measure.MeasureError("edge times and the run's errors must be finite")
+    if not np.isfinite(step) or step == 0:
+        raise measure.MeasureError("the step must be finite and nonzero")
+    j = np.argmin(np.abs(mt[None, :] - rt[:, None]), axis=1)
+    if np.any(np.abs(mt[j] - rt) > T_REF / 4):
+        k = int(np.argmax(np.abs(mt[j] - rt) > T_REF / 4))
+        raise measure.MeasureError(f"no model edge at the run's reference edge {rt[k]:.4g} s")
+    if not np.all(np.isfinite(me[j])):
+        k = int(np.argmax(~np.isfinite(me[j])))
+        raise measure.MeasureError(f"the model has no error at the run's reference edge {rt[k]:.4g} s")
+    return float(np.max(np.abs(me[j] - re_)) / abs(step) * 100.0)
+
+
+# ---------------------------------------------------------------- ten-cycle runs
+TEN_CYCLES    = 10
+TEN_STEP      = 20e-12
+T_DIV_RELEASE = 8e-9   # divider released after the tank has run this long from its .ic
+CLR_LEAD      = 2e-9   # pfd_clr falls this long before the first divided edge
+
+
+def ten_deck(env, vdd, osc, tank, vi0, t_ref0, name, t_div1=None, t_stop=None):
+    """Every analog block as transistors, started from the tank snapshot. t_ref0: ref's first
+    rising edge, or None to hold ref low (then pfd_clr stays high)."""
+    require(env, CELLS)
+    band = osc["band"]
+    ic = " ".join(f"v({pll_node(n)})={v:.6f}" for n, v in tank.items())
     if t_ref0 is None:
-        ref = "Vref ref_s 0 0"
-        t_stop = t_stop or t_rel + 30e-9
+        ref = f"Vref ref_s 0 0\nRref ref_s ref {R_SRC}"
+        clr = digital("clr", "pfd_clr", 1, vdd)
     else:
-        ref = (f"Vref ref_s 0 PULSE(0 {vdd} {t_ref0 - EDGE / 2:.6e} {EDGE} {EDGE} "
-               f"{T_REF / 2 - EDGE:.4e} {T_REF})")
-        t_stop = t_ref0 + n_cycles * T_REF + 2e-9
-    return f"""* cusp-fabric loop bench: ten-cycle run ({name}); every analog block as transistors
+        ref = ref_source(t_ref0, vdd)
+        clr = step_source("clr", "pfd_clr", t_div1 - CLR_LEAD, 1, vdd)
+        t_stop = t_ref0 + TEN_CYCLES * T_REF + 2e-9
+    return f"""* cusp-fabric loop bench: ten-cycle run ({name})
 {common(env, vdd)}.include {spice.ROOT / 'spice/cusp_pll.spice'}
-Xpll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn div_rst div_rstb clk_out div_out lkw cusp_pll
-{bits}
-{trim}
+Xpll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb clk_out div_out
++ lkw vi_lo vi_hi cusp_pll
+{bits('b', band, 3, vdd)}
+{bits('t', osc['trim'], 4, vdd)}
 {digital('le', 'loop_en', 1, vdd)}
 {digital('cpen', 'cp_en', 1, vdd)}
-Vrst rst_s 0 PWL(0 {vdd} {t_rel:.4e} {vdd} {t_rel + EDGE:.4e} 0)
-Rrst rst_s div_rst {R_SRC}
-Vrstb rstb_s 0 PWL(0 0 {t_rel:.4e} 0 {t_rel + EDGE:.4e} {vdd})
-Rrstb rstb_s div_rstb {R_SRC}
+{clr}
+{step_source('rst', 'div_rst', T_DIV_RELEASE, 1, vdd)}
+{step_source('rstb', 'div_rstb', T_DIV_RELEASE, 0, vdd)}
 {ref}
-Rref ref_s ref {R_SRC}
-Cdo div_out vss 10f
-Clk lkw vss 10f
-* started in lock: tank by its coil current, controls at their lock values, the PFD idle (state latches clear)
-.ic v(xpll.lp)={mid + TANK_IC / 2} v(xpll.ln)={mid - TANK_IC / 2} v(xpll.vi)={vi0:.5f} v(xpll.vp)={vp0:.5f}
-.ic v(xpll.xpfd.ui)=0 v(xpll.xpfd.uib)={vdd} v(xpll.xpfd.di)=0 v(xpll.xpfd.dib)={vdd}
+* ---- the logic's inputs
+{blocks.hd_cell(blocks.HD_FLOP)}
+{blocks.logic_clock('div_out', 'cnt')}
+{blocks.logic_input('lkw', 'ref', 'sync_lkw')}
+{blocks.logic_input('vi_lo', 'ref', 'sync_lo')}
+{blocks.logic_input('vi_hi', 'ref', 'sync_hi')}
+* ---- started in lock
+* The oscillator from its settled snapshot, vi where the oscillator measurement gives 2.4 GHz,
+* vp at vcm.
+.ic {ic}
+.ic v(xpll.vi)={vi0:.6f} v(xpll.vp)={osc['vcm_v']:.6f}
+.options method=trap
 .tran 8p {t_stop:.6e} 0 8p
 .control
 run
@@ -304,46 +457,30 @@ def read_ten(folder, name):
     return spice.read_wrdata(folder / f"{name}.dat", ["ref", "div", "osc", "idd"])
 
 
-def pre_run(env, vdd, band, vi0, vp0, t_rel, folder, name):
-    """Ref held low: the oscillator's frequency before the first divided edge, and that edge's time."""
-    spice.run(ten_deck(env, vdd, band, vi0, vp0, t_rel, None, 0, name), name, folder)
+def first_edge_run(env, vdd, osc, tank, vi0, folder):
+    """Ref held low: the first divided edge after the divider's release, and the oscillator's
+    frequency before it. The run lasts a divided period and a half, since div can rest high in
+    reset (tt, ss) and rise first a whole period after the release."""
+    name = "ten_first"
+    t_stop = T_DIV_RELEASE + 1.5 * T_REF
+    spice.run(ten_deck(env, vdd, osc, tank, vi0, None, name, t_stop=t_stop), name, folder)
     d = read_ten(folder, name)
-    first = measure.crossings(d["time"], d["div"], 0.0, "rise", after=t_rel)
+    first = measure.crossings(d["time"], d["div"], 0.0, "rise", after=T_DIV_RELEASE)
     if first.size == 0:
-        raise SimError(f"{name}: no divided edge after reset release")
+        raise SimError(f"{name}: no divided edge within {t_stop * 1e9:.0f} ns")
     t_div1 = float(first[0])
-    sel = (d["time"] > 3e-9) & (d["time"] < t_div1)
-    f = measure.frequency(d["time"][sel], d["osc"][sel], 0.0)
-    return t_div1, f
+    sel = (d["time"] > 2e-9) & (d["time"] < t_div1)
+    return t_div1, measure.frequency(d["time"][sel], d["osc"][sel], 0.0)
 
 
-def ten_cycle_runs(env, vdd, band, fit, folder, n_cycles=10, step=20e-12):
-    """The pre-runs set vi where the whole transistor PLL runs at 2.4 GHz (the fit's vi, then one
-    correction by the fitted K_I, since the PLL's loads differ a little from the fit's), and find
-    the first divided edge; then the +step and -step runs."""
-    vp0 = fit.vcm
-    t_rel = 12e-9  # divider released after the tank has run 12 ns from its .ic
-    vi0 = fit.vi_for(F_OUT)
-    _, f0 = pre_run(env, vdd, band, vi0, vp0, t_rel, folder, "ten_pre0")
-    vi1 = float(vi0 + (F_OUT - f0) / fit.ki(vi0))
-    t_div1, f1 = pre_run(env, vdd, band, vi1, vp0, t_rel, folder, "ten_pre")
-    names = {"ten_plus": +step, "ten_minus": -step}
-    with cf.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {n: pool.submit(spice.run, ten_deck(env, vdd, band, vi1, vp0, t_rel, t_div1 + s,
-                                                   n_cycles, n), n, folder)
-                for n, s in names.items()}
-        for j in jobs.values():
-            j.result()
-    res = {}
-    for n in names:
-        d = read_ten(folder, n)
-        ref = measure.crossings(d["time"], d["ref"], vdd / 2, "rise")[: n_cycles + 1]
-        div = measure.crossings(d["time"], d["div"], 0.0, "rise", after=t_rel)
-        e = measure.phase_errors(ref, div, window=T_REF / 2)
-        osc = measure.crossings(d["time"], d["osc"], 0.0, "rise")
-        counts = measure.counts_between(osc, div[div <= ref[-1] + T_REF / 2])
-        res[n] = (e, counts, d)
-    return t_div1, vi1, f1, res
+def ten_results(folder, name, vdd):
+    d = read_ten(folder, name)
+    ref = measure.crossings(d["time"], d["ref"], vdd / 2, "rise")[: TEN_CYCLES + 1]
+    div = measure.crossings(d["time"], d["div"], 0.0, "rise", after=T_DIV_RELEASE)
+    e = edge_errors(ref, div)
+    osc = measure.crossings(d["time"], d["osc"], 0.0, "rise")
+    counts = measure.counts_between(osc, div[div <= ref[-1] + T_REF / 2])
+    return e, counts, d
 
 
 def correction(e_plus, e_minus):
@@ -368,33 +505,69 @@ def power_mw(d, vdd, t_from):
     return float(-np.trapezoid(i, t) / (t[-1] - t[0]) * vdd * 1e3)
 
 
+# ---------------------------------------------------------------- bench
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="cusp-fabric loop bench")
     ap.add_argument("--runs", default="settle,ten", help="which runs (designer's use): settle,ten")
     args = ap.parse_args(argv)
+    runs = args.runs.split(",")
+    wall = time.time()
     env = spice.Env()
+    require(env, CELLS)
     vdd = env.vdd
     folder = env.dir
-    band, f_band, fit, cvi, cvp = fit_oscillator(env, vdd, folder)
-    for k, f in enumerate(f_band):
-        spice.figure(f"fit_f_b{k}_mid_ghz", f / 1e9)
-    spice.figure("fit_band", band)
-    spice.figure("fit_f0_ghz", fit.f0 / 1e9, ".6g")
-    spice.figure("fit_ki_mhz_per_v", fit.k1 / 1e6)
-    spice.figure("fit_kp_mhz_per_v", fit.kp / 1e6)
-    spice.figure("fit_rms_err_mhz", fit.rms_err / 1e6)
-    spice.figure("fit_cvi_ff", cvi * 1e15)
-    spice.figure("fit_cvp_ff", cvp * 1e15)
-    runs = args.runs.split(",")
-    if "settle" in runs:
-        e, _ = settling_run(env, vdd, fit, cvi, cvp, folder)
-        spice.figure("settle_err_ps", float(np.max(np.abs(e))) * 1e12)
-        spice.figure("settle_mean_ps", float(np.mean(e)) * 1e12)
+
+    tree, osc = measure_blocks(env, folder)
+    (folder / "params.json").write_text(json.dumps(tree, indent=1) + "\n")
+    try:
+        params = parse_params(tree)
+    except ParamsError as exc:
+        raise SimError(f"parameter file refused by the model: {exc}") from exc
+    spice.figure("band", osc["band"], "d")
+    spice.figure("f_vpre_ghz", float(osc_f(osc, osc["vpre_v"], osc["vcm_v"])) / 1e9, ".6g")
+    spice.figure("kp_mhz_per_v", osc["kp_hz_per_v"] / 1e6)
+    spice.figure("blocks_cpu_s", cpu_seconds(), ".0f")
+
+    vi0 = vi_for(osc, F_OUT)
+
+    def ten_start():
+        tank = tank_start(env, folder, osc["band"], vi0)
+        return (tank,) + first_edge_run(env, vdd, osc, tank, vi0, folder)
+
+    # at most two ngspice runs at once
+    with cf.ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(settling_run, env, vdd, osc, folder) if "settle" in runs else None
+        start_job = pool.submit(ten_start) if "ten" in runs else None
+        if start_job:
+            tank, t_div1, f_start = start_job.result()
+            steps = {"ten_plus": +TEN_STEP, "ten_minus": -TEN_STEP}
+            ten_jobs = [pool.submit(spice.run, ten_deck(env, vdd, osc, tank, vi0, t_div1 + s, n, t_div1),
+                                    n, folder) for n, s in steps.items()]
+        if settle_job:
+            ref, div, e, _ = settle_job.result()
+            spice.figure("settle_err_ps", float(np.max(np.abs(e[-20:]))) * 1e12)
+            spice.figure("settle_mean_ps", float(np.mean(e[-20:])) * 1e12)
+            spice.figure("settle_first_ps", float(e[0]) * 1e12)
+            spice.figure("settle_slips", slips(e), "d")
+            spice.figure("settle_in_5ps_cycles", settled_after(e), "d")
+            spice.figure("settle_drift_ps", tail_drift(e) * 1e12)
+            t_close, _, t_stop = settle_times()
+            trace, start_gap = model_run(params, osc["band"], osc["trim"], div[div < t_close],
+                                         t_close, t_stop)
+            spice.figure("agree_start_ps", start_gap * 1e12)
+            spice.figure("agree_pct", agreement_pct(ref, e, trace.t, trace.error_s, e[0]))
+            model_e = np.interp(ref, trace.t, trace.error_s)
+            np.savetxt(folder / "agree.dat", np.column_stack([ref, e, model_e]),
+                       header="ref edge (s), run div - ref (s), model div - ref (s)")
+        if start_job:
+            for j in ten_jobs:
+                j.result()
+
     if "ten" in runs:
-        t_div1, vi0, f_start, res = ten_cycle_runs(env, vdd, band, fit, folder)
+        res = {n: ten_results(folder, n, vdd) for n in ("ten_plus", "ten_minus")}
         spice.figure("tr_vi_start_v", vi0)
         spice.figure("tr_f_start_ghz", f_start / 1e9, ".6g")
-        spice.figure("tr_reset_to_edge_ns", (t_div1 - 12e-9) * 1e9)
+        spice.figure("tr_reset_to_edge_ns", (t_div1 - T_DIV_RELEASE) * 1e9)
         counts = np.concatenate([res[n][1] for n in res])
         spice.figure("tr_count_err", float(np.max(np.abs(counts - N_DIV))), "g")
         half, first, corr = correction(res["ten_plus"][0], res["ten_minus"][0])
@@ -402,12 +575,17 @@ def main(argv=None):
         spice.figure("tr_last_err_ps", half[-1] * 1e12)
         spice.figure("tr_correction_pct", corr)
         spice.figure("power_mw", power_mw(res["ten_plus"][2], vdd, t_div1))
+
+    print(f"# loop bench CPU {cpu_seconds():.0f} s (self and children), wall {time.time() - wall:.0f} s",
+          file=sys.stderr, flush=True)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except (SimError, measure.MeasureError, ValueError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+        print(f"# loop bench CPU {cpu_seconds():.0f} s (self and children)", file=sys.stderr)
+        status = 1
+    sys.exit(status)

@@ -1,9 +1,18 @@
-"""Tests of the loop bench's own measurements (benches/loop.py)."""
+# ----------------------------------------------------------------------------
+# test_loop_bench.py   Loop bench measurements and deck checks
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import loop as lb
+from cusp import cells, spice
 from cusp.measure import MeasureError
+from cusp_model.params import load_params
+
+T = lb.T_REF
+CASE = Path(__file__).resolve().parent / "cases" / "model_tt.json"
 
 
 def runs(decay, drift_ps=0.0, offset_ps=0.0, n=11, step=20e-12):
@@ -13,6 +22,8 @@ def runs(decay, drift_ps=0.0, offset_ps=0.0, n=11, step=20e-12):
     return -step * decay ** k + common, +step * decay ** k + common
 
 
+# ---- correction from the +20 and -20 ps runs
+
 def test_correction_known_answer():
     ep, em = runs(0.88)
     half, first, corr = lb.correction(ep, em)
@@ -21,10 +32,10 @@ def test_correction_known_answer():
 
 
 def test_correction_cancels_drift_and_offset():
-    # a dead loop (no decay) with a drift that would fake 10 % in one run: the half-difference shows 0
+    # a dead loop with a drift that would fake 10 % in one run reads 0
     ep, em = runs(1.0, drift_ps=0.2, offset_ps=5.0)
     assert lb.correction(ep, em)[2] == pytest.approx(0.0, abs=1e-9)
-    # an inverted loop grows the step: negative correction, whatever the drift
+    # an inverted loop grows the step: negative, whatever the drift
     ep, em = runs(1.13, drift_ps=-2.6)
     assert lb.correction(ep, em)[2] < -100
 
@@ -47,9 +58,200 @@ def test_correction_garbled():
         lb.correction([np.nan, 1e-12], [1e-12, 2e-12])
 
 
+# ---- model against the settling run
+
+def step_response(n, step, decay):
+    t = (np.arange(n) + 3) * T
+    return t, step * decay ** np.arange(n)
+
+
+def test_agreement_known_answer():
+    t, e = step_response(50, 1e-9, 0.9)
+    # the model 0.1 ns late on one edge: 10 % of a 1 ns step
+    em = e.copy()
+    em[7] += 0.1e-9
+    assert lb.agreement_pct(t, e, t, em, 1e-9) == pytest.approx(10.0)
+    # a model that settles twice as fast misses by far more than 20 %
+    assert lb.agreement_pct(t, e, *step_response(50, 1e-9, 0.81), 1e-9) > 20
+
+
+def test_agreement_both_orders_and_sign():
+    t, e = step_response(40, 1e-9, 0.9)
+    em = e.copy()
+    em[3] -= 0.05e-9
+    em[20] += 0.15e-9
+    a = lb.agreement_pct(t, e, t, em, 1e-9)
+    assert a == pytest.approx(15.0)
+    assert lb.agreement_pct(t, em, t, e, 1e-9) == pytest.approx(a)
+    assert lb.agreement_pct(t, e, t, em, -1e-9) == pytest.approx(a)
+
+
+def test_agreement_pairs_edges_by_time():
+    t, e = step_response(30, 1e-9, 0.9)
+    # the model's trace holds earlier edges too, and its times sit a few ps off
+    tm = np.concatenate([[T, 2 * T], t + 3e-12])
+    em = np.concatenate([[0.0, 0.0], e])
+    assert lb.agreement_pct(t, e, tm, em, 1e-9) == pytest.approx(0.0)
+
+
+def test_agreement_ignores_model_rows_outside_the_run():
+    t, e = step_response(20, 1e-9, 0.9)
+    tm = np.concatenate([[0.0, T], t])
+    em = np.concatenate([[np.nan, np.nan], e])       # PFD cleared: no error before the run's edges
+    assert lb.agreement_pct(t, e, tm, em, 1e-9) == pytest.approx(0.0)
+
+
+def test_agreement_garbled():
+    t, e = step_response(10, 1e-9, 0.9)
+    with pytest.raises(MeasureError):
+        lb.agreement_pct(t, e, t[:5], e[:5], 1e-9)          # model stops early
+    with pytest.raises(MeasureError):
+        lb.agreement_pct(t, e[:9], t, e, 1e-9)              # ragged run
+    with pytest.raises(MeasureError):
+        lb.agreement_pct(t, e, t, np.where(t > 5 * T, np.nan, e), 1e-9)
+    with pytest.raises(MeasureError):
+        lb.agreement_pct(t, e, t, e, 0.0)
+    with pytest.raises(MeasureError):
+        lb.agreement_pct([], [], t, e, 1e-9)
+
+
+# ---- the model started on the settling run's edges
+
+def open_edges(params, band, first_error):
+    t_close, t_first, t_stop = lb.settle_times(40)
+    t_div = params.n / float(params.f_hz(band, params.vpre, params.vcm))
+    first = t_first + first_error
+    return first - t_div * np.arange(1, 3)[::-1], t_close, t_first, t_stop
+
+
+@pytest.mark.parametrize("first_error", [1e-9, -0.6e-9])
+def test_model_run_starts_on_the_run_edges(first_error):
+    params = load_params(CASE)
+    div_open, t_close, t_first, t_stop = open_edges(params, 3, first_error)
+    trace, gap = lb.model_run(params, 3, 5, div_open, t_close, t_stop)
+    assert gap < 1e-13
+    k = int(np.argmin(np.abs(trace.t - t_first)))
+    assert trace.error_s[k] == pytest.approx(first_error, abs=1e-12)
+    # the loop pulls the step in within 40 cycles
+    assert abs(trace.error_s[-1]) < 0.25 * abs(first_error)
+
+
+def test_model_run_refuses_missing_edges():
+    params = load_params(CASE)
+    div_open, t_close, t_first, t_stop = open_edges(params, 3, 1e-9)
+    with pytest.raises(MeasureError):
+        lb.model_run(params, 3, 5, [], t_close, t_stop)
+    with pytest.raises(MeasureError):
+        lb.model_run(params, 3, 5, np.append(div_open, t_close + 1e-9), t_close, t_stop)
+
+
+# ---- slips, settling and errors
+
+def test_slips():
+    e = np.array([1e-9, 0.6e-9, 0.2e-9, 0.0])
+    assert lb.slips(e) == 0
+    # the error runs past half a period and the pairing wraps: one slip
+    wrapped = np.array([3e-9, 4.5e-9, -4.2e-9, -2e-9])
+    assert lb.slips(wrapped) == 1
+    assert lb.slips(wrapped[::-1]) == 1
+    with pytest.raises(MeasureError):
+        lb.slips([1e-9])
+
+
+def test_settled_after():
+    # settles at cycle 4 onto a static error of -14 ps
+    e = (np.array([500, 120, -30, -25] + [-14] * 22) + np.tile([0.5, -0.5], 13)) * 1e-12
+    assert lb.settled_after(e) == 4
+    assert lb.settled_after(e[4:]) == 0
+    # a step back in the last 20 cycles: not settled within the run
+    late = e.copy()
+    late[-5] = -30e-12
+    assert lb.settled_after(late) == e.size
+    with pytest.raises(MeasureError):
+        lb.settled_after(e[:20])
+    with pytest.raises(MeasureError):
+        lb.settled_after(np.where(np.arange(e.size) == 3, np.nan, e))
+
+
+def test_tail_drift():
+    e = np.concatenate([np.full(30, 5e-12), np.linspace(10e-12, 14e-12, 20)])
+    # the last ten average 13.05 ps, the ten before 10.95 ps
+    assert lb.tail_drift(e) == pytest.approx(4e-12 * 10 / 19)
+    assert lb.tail_drift(e[::-1][-20:]) == pytest.approx(0.0)
+    assert lb.tail_drift(-e) == pytest.approx(-4e-12 * 10 / 19)
+    with pytest.raises(MeasureError):
+        lb.tail_drift(e[:10])
+    with pytest.raises(MeasureError):
+        lb.tail_drift(np.append(e, np.nan))
+
+
+def test_edge_errors_sign():
+    ref = np.arange(1, 6) * T
+    assert np.allclose(lb.edge_errors(ref, ref + 20e-12), 20e-12)
+    assert np.allclose(lb.edge_errors(ref, ref - 20e-12), -20e-12)
+    with pytest.raises(MeasureError):
+        lb.edge_errors(ref, ref[:2])
+
+
+# ---- oscillator
+
+OSC = {"band": 3, "trim": 5, "vi_v": np.array([0.477, 0.9, 1.323]),
+       "f_hz": np.array([2.35e9, 2.40e9, 2.44e9]), "kp_hz_per_v": 100e6, "vcm_v": 0.9}
+
+
+def test_osc_f_held_at_ends():
+    assert lb.osc_f(OSC, 0.9, 0.9) == pytest.approx(2.40e9)
+    assert lb.osc_f(OSC, 0.9, 1.0) == pytest.approx(2.41e9)
+    assert lb.osc_f(OSC, 0.2, 0.9) == pytest.approx(2.35e9)
+    assert lb.osc_f(OSC, 1.7, 0.9) == pytest.approx(2.44e9)
+
+
+def test_vi_for():
+    assert lb.vi_for(OSC, 2.40e9) == pytest.approx(0.9)
+    assert lb.vi_for(OSC, 2.375e9) == pytest.approx((0.477 + 0.9) / 2)
+    with pytest.raises(spice.SimError):
+        lb.vi_for(OSC, 2.5e9)
+    with pytest.raises(spice.SimError):
+        lb.vi_for(dict(OSC, f_hz=OSC["f_hz"][::-1]), 2.40e9)
+
+
+def test_tank_snapshot_at_coil_peak_with_gates_at_rest():
+    f = 2.4e9
+    t = np.linspace(0, 5e-9, 50001)
+    lp = 1.1 + 0.5 * np.sin(2 * np.pi * f * t)
+    ln = 1.1 - 0.5 * np.sin(2 * np.pi * f * t)
+    mid = 1.1 + 0.5 * np.sin(2 * np.pi * f * t - 0.3)   # lp - mid falls through zero at the peaks
+    gate = 1.45 + 0.3 * np.sin(2 * np.pi * f * t)       # mean 1.45, 25 mV above its rest
+    ic = lb.tank_snapshot(t, {"lp": lp, "ln": ln, "gip": gate}, mid, 1.425)
+    # the peak: 2 pi f t - 0.15 = pi / 2 (mod 2 pi), the last one 0.5 ns or more before the end
+    k = np.floor((t[-1] - 0.5e-9) * f - 0.25 - 0.15 / (2 * np.pi))
+    t_snap = (k + 0.25 + 0.15 / (2 * np.pi)) / f
+    assert ic["lp"] == pytest.approx(1.1 + 0.5 * np.sin(2 * np.pi * f * t_snap), abs=1e-4)
+    assert ic["gip"] == pytest.approx(1.425 + 0.3 * np.sin(2 * np.pi * f * t_snap), abs=2e-3)
+
+
+def test_tank_snapshot_needs_oscillation():
+    t = np.linspace(0, 5e-9, 5001)
+    flat = np.full_like(t, 1.1)
+    with pytest.raises(MeasureError):
+        lb.tank_snapshot(t, {"lp": flat, "ln": flat}, flat - 0.01, 1.4)
+
+
+def test_vco_nets():
+    mim = "sky130_fd_pr__cap_mim_m3_1 W=26 L=26"
+    text = (".subckt vco vdd vss vi vp b0 b1 b2 vgb ib outp outn lp ln\n"
+            f"XC1 lp gip {mim}\nXC2 ln gin {mim}\nXC3 lp gpp {mim}\nXC4 ln gpn {mim}\n"
+            "XM6 tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16\n.ends vco\n")
+    assert lb.vco_nets(text) == ["gin", "gip", "gpn", "gpp", "ln", "lp", "tail"]
+    with pytest.raises(spice.SimError):
+        lb.vco_nets(text.replace("gpn", "gx"))
+    with pytest.raises(spice.SimError):
+        lb.vco_nets("* nothing here\n")
+
+
 def test_power_known():
     t = np.linspace(0, 10e-9, 101)
-    d = {"time": t, "idd": -np.full_like(t, 10e-3)}  # 10 mA drawn from the supply
+    d = {"time": t, "idd": -np.full_like(t, 10e-3)}
     assert lb.power_mw(d, 1.8, 0.0) == pytest.approx(18.0)
     d2 = {"time": t, "idd": -np.where(t < 5e-9, 0.0, 20e-3)}
     assert lb.power_mw(d2, 1.8, 5e-9) == pytest.approx(36.0, rel=1e-3)
@@ -57,12 +259,34 @@ def test_power_known():
         lb.power_mw(d, 1.8, 20e-9)
 
 
-def test_freq_in_segments():
-    seg = 8e-9
-    t = np.linspace(0, 2 * seg, 20001)
-    f = np.where(t < seg, 2.3e9, 2.5e9)
-    ph = np.cumsum(f) * (t[1] - t[0])
-    v = np.sin(2 * np.pi * ph)
-    fs = lb.freq_in_segments(t, v, 2, seg)
-    assert fs[0] == pytest.approx(2.3e9, rel=2e-3)
-    assert fs[1] == pytest.approx(2.5e9, rel=2e-3)
+# ---- deck builders refuse a missing cell
+
+class FakeEnv:
+    def __init__(self, netlist):
+        self.netlist = netlist
+
+
+def netlist_without(tmp_path, missing):
+    text = "".join(f".subckt {c} {cells.PORTS[c]}\n.ends {c}\n" for c in cells.PORTS if c != missing)
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return FakeEnv(path)
+
+
+@pytest.mark.parametrize("missing", ["pfd", "vimon", "bias"])
+def test_settle_deck_refuses_missing_cell(tmp_path, missing):
+    osc = dict(OSC, vpre_v=0.9, c_vi_f=1.5e-12, c_vp_f=0.9e-12)
+    with pytest.raises(spice.SimError, match=missing):
+        lb.settle_deck(netlist_without(tmp_path, missing), 1.8, osc)
+
+
+@pytest.mark.parametrize("missing", ["prescaler", "retime", "outbuf"])
+def test_ten_deck_refuses_missing_cell(tmp_path, missing):
+    with pytest.raises(spice.SimError, match=missing):
+        lb.ten_deck(netlist_without(tmp_path, missing), 1.8, OSC, {}, 0.9, None, "ten_first", t_stop=1e-8)
+
+
+@pytest.mark.parametrize("missing", ["vco", "prescaler"])
+def test_tank_deck_refuses_missing_cell(tmp_path, missing):
+    with pytest.raises(spice.SimError, match=missing):
+        lb.tank_deck(netlist_without(tmp_path, missing), 1.8, "ten_tank0", 3, 0.9, {}, 6e-9, ["lp", "ln"])

@@ -1,11 +1,20 @@
-# loop: the whole transistor PLL started 2.5 % below the fit's frequency
+# loop: the ten-cycle run started off 2.4 GHz and drifted
 
-- Seen: at tt, with vi at the value where the oscillator fit gives 2.4 GHz (0.90 V), the ten-cycle
-  pre-run ran at 2.341 GHz over its first 25 ns; the second pre-run, at vi moved by the fitted K_I,
-  ran at 2.392 GHz (vi 1.295 V, near the window's top).
-- Cause: not isolated yet. Both runs start the tank by `.ic`; the fit counts cycles 24-40 ns into each
-  level, the pre-run from 3 ns, while the varactor gates still carry the start's charge (about 100 ns
-  to drain, doc/notes/bias-vgb-replica.md); the running prescaler and the PLL's wire loads differ too.
-- Handling: the ten-cycle runs use the corrected vi, and their correction figure is taken from the
-  half-difference of the +20 ps and -20 ps runs, so a drift common to both cancels; tr_f_start_ghz is
-  printed. To do: start the ten-cycle run after the gates have settled (a longer pre-run or a vgb .ic).
+- Seen: at tt the ten-cycle pre-run ran at 2.341 GHz over its first 25 ns with vi where the
+  oscillator fit gave 2.4 GHz. A second pre-run at a vi corrected by the fitted K_I ran at 2.392 GHz
+  (vi 1.295 V, near the window's top), and the runs drifted on through their ten cycles.
+- Cause: the tank was started by `.ic` at lp = ln = vdd/2, while its common mode runs near 1.19 V at
+  tt. The jump of the common mode after t = 0 lifted the AC-coupled varactor gates (1.58 to 1.71 V
+  in the fit run, against 1.54 to 1.56 V for vgb), and their bias resistors drain that over tens of
+  nanoseconds, so the frequency moved all run.
+- Fix: the bench settles the oscillator alone at the start vi in two short passes (6 ns from a
+  kicked tank, then 18 ns from the first pass's state) and starts the PLL from the second pass's
+  state at a coil current peak, with each varactor gate moved so that its mean equals vgb at rest
+  (the gates carry no DC current but their resistors'). The pre-runs are gone. At tt the start then
+  holds 2.3940 GHz from 2 ns to the first divided edge (2.39394 over 2-8 ns, 2.39388 over 14-21 ns).
+- Left: with a three-point oscillator fit that start was 0.25 % low. The vco bench's count at the
+  same vi gave 2.3970 GHz, so half of it was the fit's linear interpolation over 0.42 V. With the
+  blocks bench's five-point table the start is 0.10 to 0.15 % low at every corner (2.39681 GHz at
+  tt, 2.39644 GHz at ss, 2.39763 GHz at ff). That rest lies between the vco bench's fixture and the
+  PLL. It was not isolated, but the fixture leaves out cusp_pll's wire loads on the tank (10 fF on
+  lp and ln, 5 fF on outp and outn), which alone would lower f by about 0.1 %.
