@@ -4,7 +4,6 @@
 import json
 import os
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +19,7 @@ for path in (ROOT / "benches", ROOT / "model"):
 from cusp import measure as waves  # noqa: E402
 from cusp.cells import require, window  # noqa: E402
 from cusp.spice import Env, SimError, figure, meas, read_wrdata, run  # noqa: E402
+from cusp.spice import cpu_seconds  # noqa: E402
 
 F_REF      = 100e6
 N_DIV      = 24
@@ -814,11 +814,6 @@ def loop_rows(params, band, trim, from_params):
                          f3db=loop.closed_loop_3db_hz(), vi=vi)
     return rows
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def main():

@@ -2,7 +2,6 @@
 # divider.py   Divider chain: counts, mc loop, lock window
 # ----------------------------------------------------------------------------
 # Run: make netlist && signoff sim signoff/cusp_fabric.toml divider --corner tt
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cusp import cells, measure, spice  # noqa: E402
 from cusp.measure import MeasureError  # noqa: E402
 from cusp.spice import SimError, figure  # noqa: E402
+from cusp.spice import cpu_seconds  # noqa: E402
 
 CELLS = ["bias", "prescaler", "counters", "retime", "pfd"]
 
@@ -335,11 +335,6 @@ def lock_window(env, main):
             return edge["early"], edge["late"], estimate[0], estimate[1]
     raise MeasureError(f"lock window not bracketed after {PROBE_RUNS} probe runs (edges found: {sorted(edge)})")
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def main():

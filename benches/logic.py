@@ -5,7 +5,6 @@
 import json
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -13,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 for path in (ROOT / "benches", ROOT / "model"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
+
+from cusp.spice import cpu_seconds  # noqa: E402
 
 TOP = "cusp_logic"
 PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
@@ -161,11 +162,6 @@ def cold_lock(params_path, folder):
     runner = runner_for(folder)
     return cold_lock_result(run_tests(runner, folder, "cold_lock", {"LOGIC_PARAMS": str(params_path)}))
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

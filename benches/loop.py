@@ -6,7 +6,6 @@ import argparse
 import concurrent.futures as cf
 import json
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -21,6 +20,7 @@ from cusp.cells import require  # noqa: E402
 from cusp.spice import SimError  # noqa: E402
 from cusp_model.edges import Loop  # noqa: E402
 from cusp_model.params import ParamsError, parse_params  # noqa: E402
+from cusp.spice import cpu_seconds  # noqa: E402
 import blocks  # noqa: E402
 
 F_REF = 100e6
@@ -72,11 +72,6 @@ Vss vss 0 0
 {digital('pdn', 'pdn', 0, vdd)}
 """
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 # ---------------------------------------------------------------- blocks and oscillator start

@@ -2,7 +2,6 @@
 # pump.py   PFD and both pumps in lock, match window
 # ----------------------------------------------------------------------------
 # Run: make netlist && signoff sim signoff/cusp_fabric.toml pump --corner tt
-import resource
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cusp import cells, measure, spice  # noqa: E402
 from cusp.spice import SimError, figure  # noqa: E402
+from cusp.spice import cpu_seconds  # noqa: E402
 
 # ---- timing
 F_REF     = 100e6
@@ -427,11 +427,6 @@ def simulate_k(env, vi):
         f[key] = measure.frequency(d["time"], d["lp"] - d["ln"], 0.0, after=20e-9)
     return (f["p1"] - f["p0"]) / 0.2, (f["i1"] - f["i0"]) / 0.2
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def main():

@@ -2,7 +2,6 @@
 # vco.py   Oscillator bands, gains, power and start-up
 # ----------------------------------------------------------------------------
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cusp import cells, measure  # noqa: E402
 from cusp.spice import ROOT, Env, SimError, figure, read_wrdata, run  # noqa: E402
+from cusp.spice import cpu_seconds  # noqa: E402
 
 # ---- run settings
 STEP_PS        = 7         # 50 steps a cycle at 2.8 GHz, for the count
@@ -398,11 +398,6 @@ def measure_startup(env, folder, f_band0):
     except measure.MeasureError as exc:
         raise SimError(f"{name}: {exc}") from exc
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 # ---------------------------------------------------------------- bench

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 # Run: make build/netlist/vimon.spice && signoff sim signoff/cusp_fabric.toml vimon --corner tt
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ import pump  # noqa: E402
 from cusp import cells, measure, spice  # noqa: E402
 from cusp.measure import MeasureError  # noqa: E402
 from cusp.spice import SimError, figure  # noqa: E402
+from cusp.spice import cpu_seconds  # noqa: E402
 
 # ---- ramp run
 T_SUPPLY   = 1e-6      # supply ramp
@@ -198,11 +198,6 @@ def echoed(out, name):
         raise SimError(f"{name} missing from the load deck's output")
     return float(m.group(1))
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 # ---------------------------------------------------------------- run

@@ -8,6 +8,7 @@ raises SimError, so the bench exits non-zero (a check that can't run fails).
 """
 import os
 import re
+import resource
 import subprocess
 import threading
 from pathlib import Path
@@ -132,3 +133,10 @@ def figure(name: str, value: float, fmt: str = ".4g"):
     if value is None or not np.isfinite(value):
         raise SimError(f"figure {name} is not a number: {value}")
     print(f"{name} = {value:{fmt}}", flush=True)
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of its children that have ended (ngspice runs)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime

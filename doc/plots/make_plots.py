@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-"""Generator of the committed plots in doc/plots (the PNGs are its output; rerun it to remake them).
-
-    python3 doc/plots/make_plots.py RUN_FOLDER
-RUN_FOLDER is a signoff run's spec folder (build/signoff/cusp_fabric/spec after `signoff run`), which
-holds each bench's per-corner folder: vco/CORNER/command.log (figures) and loop/tt/settle.dat.
-Writes tuning_bands.png (each band's range over the vi window, per corner; vco bench, schematic) and
-lock_transient.png (settling run at tt: phase error, vi and vp; loop bench, transistor PFD, pumps,
-filter and bias with the fitted behavioural oscillator and dividers).
-"""
+# ----------------------------------------------------------------------------
+# make_plots.py   Committed plots from a CI run's folder
+# ----------------------------------------------------------------------------
+# Usage: python3 doc/plots/make_plots.py build/signoff/cusp_fabric/spec
+# The PNGs beside this script are its output.
 import re
 import sys
 from pathlib import Path
@@ -56,7 +52,13 @@ def lock(run: Path, out: Path):
     e = [measure.phase_errors([r], div, 5e-9)[0] for r in ref if div.size and np.min(np.abs(div - r)) < 5e-9]
     tr = [r for r in ref if div.size and np.min(np.abs(div - r)) < 5e-9]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
-    a1.plot(np.array(tr) * 1e6, np.array(e) * 1e12, ".", ms=2)
+    a1.plot(np.array(tr) * 1e6, np.array(e) * 1e12, ".", ms=2, label="settling run")
+    agree = run / "loop" / "tt" / "agree.dat"
+    if not agree.is_file():
+        raise SystemExit(f"missing {agree}")
+    m = np.loadtxt(agree, ndmin=2)
+    a1.plot(m[:, 0] * 1e6, m[:, 2] * 1e12, lw=0.8, color="tab:orange", label="model, same start")
+    a1.legend(fontsize=8)
     a1.axhline(25, color="0.5", lw=0.8)
     a1.axhline(-25, color="0.5", lw=0.8)
     a1.set_ylabel("div - ref (ps)")
@@ -73,7 +75,7 @@ def lock(run: Path, out: Path):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: make_plots.py RUN_SPEC_FOLDER")
     run = Path(sys.argv[1])
     tuning(run, HERE)
     lock(run, HERE)
