@@ -12,8 +12,8 @@ cusp-fabric: design review
 Three readings of the plan (R1 to R13), a second reading of the revised plan (S1 to S3) and a review of
 the first loop in ngspice (V1 to V14) found the cases below. Severity is *high* where the case breaks
 lock, a binding row or the check itself, *medium* where it costs margin on a row or hides a fault, and
-*low* where it concerns the record. The state names the run that shows it, from the CI run given in
-section 2.
+*low* where it concerns the record. The state names the run that shows it, from the CI run named in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -30,106 +30,106 @@ section 2.
      - high
      - A fourth count window on the neighbour band; the band whose count is nearer W is kept.
      - ``logic`` bench, case R1: band table shifted through one band step in 10 steps, all lock.
-     - STATE_R1
+     - met: case r1, ten placements all lock (logic bench)
    * - R2
      - Varactor C-V step near vi = 0.25 V, outside the window: K near zero over half of it.
      - high
      - Varactor gates AC-coupled to the tank and biased at vcm + V_th from a replica; control on
        source and drain.
      - ``vco`` bench: K_I at five vi across the window, ``ki_spread_pct``.
-     - STATE_R2
+     - open: K_I varies 39 to 44 % over the window (vco bench); V5 takes the bandwidth and phase margin over it
    * - R3
      - Bandwidth read as the closed-loop -3 dB point lands near 3 MHz.
      - high
      - The row is the open-loop unity-gain frequency; the -3 dB point is printed beside it.
      - ``blocks`` bench: ``bw_mhz`` and ``f3db_mhz``; ``tests/test_loop_model.py`` on an analytic
        type-II loop.
-     - STATE_R3
+     - met: ``bw_mhz`` within 1.5 to 2.5 MHz at tt, ss, ff, ``f3db_mhz`` beside it (blocks bench)
    * - R4
      - Integral pump mismatch near a window end: 35 to 43 ps static phase error at ss.
      - high
      - Window defined by up/down match within 2 %; replica matching amplifier; integral mirrors for
        sigma within 1 %.
      - ``spe`` bench: worst of the window's low end, middle and high end over 10 mismatch samples.
-     - STATE_R4
+     - open: 6 of 30 samples over 25 ps (pending, ``doc/notes/spe-attempts.md``)
    * - R5
      - A 2 ns wide div_out sampled at ref's fall reads steady from -5 to +3 ns: lock claimed while
        slipping.
      - high
      - Phase window on lkw with the count test; see V11.
      - ``logic`` bench, case R5: oscillator 0.1 % off and a 2 ns step, neither claims lock.
-     - STATE_R5
+     - met: case r5 (logic bench); lock window rows (V11)
    * - R6
      - MIM spread of +-11.5 % leaves 10 % band overlap at ss.
      - high
      - Bands at least 4.7 % wide on a 2.35 % step.
      - ``vco`` bench rows osc_low, osc_high, band_overlap at tt, ss, ff; crossings by ``make
        crossings``.
-     - STATE_R6
+     - met: osc_low, osc_high, band_overlap at tt, ss, ff and at the four crossings
    * - R7
      - Cold lock with 256-cycle windows takes 17 to 20 us.
      - medium
      - 128-cycle windows; lock windows restarted at loop close.
      - ``logic`` case R7 (boundary target, first lock window spoiled); ``blocks.lock_us`` at tt, ss, ff.
-     - STATE_R7
+     - met: case r7 (logic bench); ``lock_us`` about 9 us at tt, ss, ff (blocks bench)
    * - R8
      - The published spur relation leaves out the proportional pump's net charge.
      - medium
      - A net-charge term; pump_i a scaled replica of pump_p on the same matching amplifier.
      - ``pump`` bench spur from the ripple with K from the oscillator in the same run; the model's
        spectrum check is not built yet.
-     - STATE_R8
+     - open: pump bench spur met; the relation and the model's spectrum are not built (pending ``spur-relation``)
    * - R9
      - The modulus-control loop takes 1.45 ns against 0.65 ns at ss: some periods divide by 25.
      - high
      - Terminal counts decoded a cycle early, mc retimed in a CML latch.
      - ``divider`` bench: 24 cycles in every period from 2.1 to 2.8 GHz, ``div_mc_loop_ns``.
-     - STATE_R9
+     - met: divider_count and divider_mc_loop at tt, ss, ff and at the crossings
    * - R10
      - A calibration that misses by under one step closes the loop, rails vi and waits for ever.
      - high
      - Lock time-out of four windows sets cal_fail.
      - ``logic`` case R10: target 0.85 step beyond band 7, cal_fail within 30 us, no lock.
-     - STATE_R10
+     - met: case r10 (logic bench)
    * - R11
      - An 8-bit count path wraps: 258 reads 2, a stopped divider reads a perfect count.
      - high
      - Count and compare at least 10 bits; a count under W/2 sets cal_fail.
      - ``logic`` case R11: div_out stuck low, stuck high, and at 2.60 GHz.
-     - STATE_R11
+     - met: case r11 (logic bench)
    * - R12
      - ref and div_out timed as related clocks: setup and hold fail at ss.
      - medium
      - Asynchronous clock groups; max delay on the Gray bus; two-flop synchronisers.
      - The OpenROAD flow's report (not built yet).
-     - STATE_R12
+     - open: the flow is not built (pending ``logic-flow``)
    * - R13
      - The ten-cycle run starts the first divided edge anywhere within +-5 ns.
      - high
      - Prescaler with reset, self-starting counters; the bench places ref's first edge from the
        measured reset-to-edge delay.
      - ``loop`` bench: ``tr_first_err_ps`` (20 +- 2 ps) and 24 cycles from the first edge.
-     - STATE_R13
+     - met: loop_first_step (20.0 ps) and lock_count at tt, ss, ff
    * - S1
      - A cal_fail threshold of the half-range less 2 counts fails good parts (0.7 counts left at ss).
      - high
      - cal_fail only beyond the kept band's measured half-range, nothing subtracted; the lock
        time-out stays.
      - ``logic`` case S1: nearest band mid-window at 2.376 GHz, no cal_fail.
-     - STATE_S1
+     - met: case s1 (logic bench); rule in ``doc/logic.md``, 3.1
    * - S2
      - A band 12 MHz short with vi at its rail keeps lock flagged with a 0.4 ns standing error.
      - high
      - vimon flags vi_lo and vi_hi; lock needs both low, and their loss is a loss of lock.
      - ``logic`` case S2; ``vimon`` bench rows.
-     - STATE_S2
+     - met: case s2 (logic bench); vimon rows at tt, ss, ff
    * - S3
      - One +20 ps run cannot tell a correcting loop from drift, nor an inverted loop.
      - medium
      - +20 ps and -20 ps runs from identical starts; the correction from half their difference.
      - ``loop`` bench ``tr_correction_pct``; ``tests/test_loop_bench.py`` (dead loop reads 0 %,
        inverted negative).
-     - STATE_S3
+     - met: lock_correct at tt, ss, ff; ``tests/test_loop_bench.py``
    * - V1
      - Benches fell back to stand-ins (bench PFD pulses, plan K, 50 uA sources, guessed vgb,
        capacitor estimates) when a cell was absent.
@@ -137,85 +137,85 @@ section 2.
      - Every bias from the bias cell and every load its real next stage; a missing cell stops the
        bench with its name (``benches/cusp/cells.py``).
      - Deck-builder refusal tests in ``tests/``; pump, spe, vco, divider at ss with the bias cell.
-     - STATE_V1
+     - fixed: deck-builder refusal tests in ``tests/test_pump.py``, ``test_spe.py``, ``test_vco.py``, ``test_divider.py``, ``test_blocks.py``, ``test_loop_bench.py``; every bench on the bias cell at tt, ss, ff
    * - V2
      - The spe bench refused 12 of 30 samples: the PFD powered up set, and the pumps were measured
        70 ns after enable.
      - high
      - PFD cleared by clr; pumps enabled with the bias at least 1 us before the measurement.
      - ``spe`` bench at tt, ss, ff, 10 samples, none refused.
-     - STATE_V2
+     - fixed in the bench: 30 of 30 samples measured; the row stays open under R4
    * - V3
      - Every loop bench started the PFD idle by ``.ic``; the product could not clear it.
      - high
      - pfd gets clr (equal devices on both sides), driven by the sequencer's pfd_clr.
      - ``loop`` settling run with no ``.ic`` on the PFD, clr released with loop_en.
-     - STATE_V3
+     - met: loop_no_slip (0 slips) and lock_settle at tt, ss, ff with clr; ``benches/unit/pfd_tb.sp``
    * - V4
      - The ten-cycle run started 2.5 % off 2.4 GHz while the varactor gates settled.
      - medium
      - Gates started settled.
      - ``loop.tr_f_start_ghz`` within +-0.2 % of 2.4 GHz (project row).
-     - STATE_V4
+     - met: loop_start_frequency at tt, ss, ff
    * - V5
      - K_I varies 41 to 49 % over the window.
      - medium
      - Varactor kept; bandwidth and phase margin taken at the window's ends and middle.
      - ``blocks`` bench: ``bw_mhz`` and ``pm_deg`` as the worst of three vi.
-     - STATE_V5
+     - met: ``bw_mhz`` and ``pm_deg`` as the worst of three vi (blocks bench)
    * - V6
      - The PFD's reset pulse is 180 to 184 ps at ss, over the 100 to 150 ps planned.
      - medium
      - Kept until the jitter estimate names the pumps' share at ss.
      - The jitter estimate (not built yet).
-     - STATE_V6
+     - open: reset 174 to 183 ps at ss; the jitter estimate is not built (pending ``jitter``)
    * - V7
      - Nothing showed the oscillator starting from power-up.
      - high
      - Start-up run from a supply ramp with no ``.ic``.
      - ``vco.startup_ns`` at most 200 ns at every corner (project row).
-     - STATE_V7
+     - met: vco_startup at tt, ss, ff and at the crossings
    * - V8
      - CI ran past the vco bench's time-out and took 93 minutes.
      - high
      - Work cut: gates started settled, fewer and shorter runs, no pre-runs.
      - ``.ci/run`` prints nproc and CPU time; the README gives each bench's share.
-     - STATE_V8
+     - met: the CI run's wall and CPU time in the README
    * - V9
      - The review table lacked severity and fix and sat elsewhere.
      - low
      - This table.
      - Read at review.
-     - STATE_V9
+     - fixed: this table
    * - V10
      - A model stepping once a reference period cannot show band search or acquisition.
      - high
      - Edge-by-edge model on every reference and divided edge, PFD state kept, compliance limits.
      - ``tests/test_edges.py``: open-loop counts in the lowest and highest band; cold start from
        -9.5 ns and 2 % off.
-     - STATE_V10
+     - met: ``tests/test_edges.py`` (counts in bands 0 and 7, cold start from -9.5 ns and 2 % off)
    * - V11
      - lkw accepted -2.9 to +1.15 ns, so R5's cases would claim lock.
      - high
      - Lock window at most +-1 ns; lkw required through both count windows.
      - ``divider`` bench ``lkw_early_ns`` and ``lkw_late_ns``; ``logic`` case R5.
-     - STATE_V11
+     - met: lock_window_early and lock_window_late at tt, ss, ff and at the crossings; case r5
    * - V12
      - The CI budget could not hold what it listed (about 510 core-minutes).
      - high
      - Every bench budgeted in core-minutes against 240.
      - ``.ci/run`` CPU time.
-     - STATE_V12
+     - met: ``.ci/run`` prints the CPU time; each bench's share in the README
    * - V13
      - A trim table reset to the tt code of each band has no entry for the bands picked at ss and ff.
      - medium
      - All eight entries reset to the code found at tt in the band picked there.
      - ``blocks`` bench at ss and ff with that table.
-     - STATE_V13
+     - met: every trim entry is code 5, the code for 2 MHz at tt (``trim_2mhz``); rows met at ss and ff with it
    * - V14
      - Thresholds at 0.25 and 0.75 of vdd fall outside the matched window at ss.
      - high
      - Taps at 0.265 and 0.735 of vdd; the flagged window is used by the vco rows, cal_fail and the
        spe bench.
      - ``vimon`` bench: both trip points inside the match window at tt, ss, ff.
-     - STATE_V14
+     - met: vimon rows at tt, ss, ff and at the crossings

@@ -1,125 +1,172 @@
 # cusp-fabric datasheet
 
-Integer-N charge-pump PLL, 100 MHz in, 2.4 GHz out (N = 24), SKY130, 1.8 V ±5 %, −40 to 125 °C.
-Every figure names the run that made it and whether it is **schematic** (transistors from the xschem
-netlists with estimated wire loads), **extracted** (none yet: nothing is drawn), or **model**.
-Figures not yet measured say so.
+## 1. Description
 
-## Pins (cusp_pll)
+cusp-fabric is an integer-N charge-pump PLL for a switch ASIC. It makes the 2.4 GHz fabric and
+network-on-chip clock from a 100 MHz reference (N = 24) in SKY130 at 1.8 V ±5 % from −40 to 125 °C.
+A differential PFD of DCVSL gates hands the current-steering proportional and integral pumps true and
+complementary controls from the same gate, so no inverter skews up against down and the reference
+spur stays low. The dual-path filter is on chip, the oscillator is a complementary LC core with eight
+bands, and a synthesisable controller powers the loop up, picks the band, closes the loop, watches
+lock and trims the proportional current.
 
-| pin | type | direction | description | allowed voltage |
+Every figure below names the run that made it and whether it is **schematic** (transistors from the
+xschem netlists with estimated wire loads), **model** (the edge-by-edge loop model fitted to the block
+benches at that corner) or **extracted** (none yet: nothing is drawn). Corners: tt (1.8 V, 25 °C),
+ss (1.71 V, 125 °C, resistors and capacitors high), ff (1.89 V, −40 °C, resistors and capacitors low).
+
+## 2. Pins
+
+The top level is `cusp_pll` (`spice/cusp_pll.spice`); the controller is `cusp_logic` (`rtl/`). The
+analog pins are listed below.
+
+| pin | description | type | direction | allowed voltage |
 |---|---|---|---|---|
-| vdd, vss | supply | – | 1.8 V ±5 % | 1.71–1.89 V |
-| ref | digital | in | 100 MHz CMOS reference | 0–vdd |
-| b0, b1, b2 | digital | in | band code (higher code, higher frequency) | 0–vdd |
-| t0..t3 | digital | in | proportional pump trim: I_P = 5 µA × (30 + 6·code), code = t3 t2 t1 t0; 0.5× to 2×, nominal code 5 | 0–vdd |
-| loop_en | digital | in | 1 closes the loop; 0 holds vi at vpre and vp at vcm | 0–vdd |
-| cp_en | digital | in | 1 enables both pumps; set with the bias, before loop_en (the matching amplifier settles in about 0.8 µs) | 0–vdd |
-| pdn | digital | in | 1 powers the bias down | 0–vdd |
-| div_rst, div_rstb | digital | in | prescaler reset (high) and counters' reset (low) | 0–vdd |
-| clk_out | clock | out | 2.4 GHz CMOS into the spine's input (100 fF estimated) | 0–vdd |
-| div_out | digital | out | divided clock (CMOS) for the logic | 0–vdd |
-| lkw | digital | out | div_out sampled about 1 ns after ref's rising edge | 0–vdd |
+| vdd, vss | supply and ground | supply | – | 1.71 to 1.89 V |
+| ref | 100 MHz reference | CMOS | in | 0 to vdd |
+| b0, b1, b2 | band code, a higher code gives a higher frequency | CMOS | in | 0 to vdd |
+| t0..t3 | proportional pump trim, I_P = 150 µA + 30 µA × code, nominal code 5 (300 µA) | CMOS | in | 0 to vdd |
+| loop_en | 1 closes the loop, 0 holds vi at vpre and vp at vcm | CMOS | in | 0 to vdd |
+| cp_en | 1 enables both pumps | CMOS | in | 0 to vdd |
+| pdn | 1 powers the bias down | CMOS | in | 0 to vdd |
+| pfd_clr | 1 holds the PFD idle, both state latches cleared | CMOS | in | 0 to vdd |
+| div_rst, div_rstb | divider reset, prescaler (high) and counters (low) | CMOS | in | 0 to vdd |
+| clk_out | 2.4 GHz clock into the spine (100 fF estimated) | CMOS | out | 0 to vdd |
+| div_out | divided clock, one pulse a reference period | CMOS | out | 0 to vdd |
+| lkw | 1 when the divided edge lies within the lock window around ref | CMOS | out | 0 to vdd |
+| vi_lo, vi_hi | vi below 0.265 vdd or above 0.735 vdd | CMOS | out | 0 to vdd |
 
-## Parameters
+The controller's ports, register map and sequence are in `doc/logic.md`, sections 2 to 4.
 
-All from the CI run of 2026-12-20 (`signoff run`, clean clone), schematic, corners tt (1.8 V, 25 °C),
-ss (1.71 V, 125 °C, R/C high), ff (1.89 V, −40 °C, R/C low), except where a unit deck is named.
+## 3. Start-up
 
-| parameter | limit | min / typ / max over tt, ss, ff | conditions | bench |
+The controller runs the sequence below after reset, clocked by ref. The times are those of the cold
+start in the model at tt (blocks bench of the CI run named in section 4).
+
+| step | outputs | duration |
+|---|---|---|
+| reset | pdn = 1, pfd_clr = 1, div_rst = 1 | 2 ref cycles |
+| bias settle | pdn = 0, cp_en = 1 | 1 µs by count |
+| band search | loop_en = 0, four windows of 128 cycles | 5.36 µs |
+| close | band and trim applied, divider held 4 cycles | 40 ns |
+| acquire | loop_en = 1 and pfd_clr = 0 on the same edge | until two good lock windows |
+| locked | lock flagged | «lock_us tt» µs after reset |
+
+Note that the pumps' matching amplifier takes 1.3 to 1.8 µs after cp_en to settle (pump bench
+timeline, `doc/notes/pump-enable-settling.md`), longer than the 1 µs bias step, and vgb comes within
+1 mV of rest 1.0 µs (tt) and 1.4 µs (ss) after power-up (`doc/notes/vco-vgb-power-up.md`). Both are
+finished well before the search ends, so the first window counts at the settled frequency.
+
+## 4. Performance
+
+The rows of the specification are listed below, from the CI run «CI run» (`bash .ci/run` on a clean
+clone, `signoff run signoff/cusp_fabric.toml`).
+
+| parameter | limit | tt | ss | ff | source | bench |
+|---|---|---|---|---|---|---|
+«spec rows»
+
+The project's own rows, kept from the design reviews, are listed below from the same run.
+
+| parameter | limit | tt | ss | ff | source | bench |
+|---|---|---|---|---|---|---|
+«project rows»
+
+## 5. Crossings
+
+Each block's shortest bench was run once outside CI at the crossings of the corners (`make
+crossings`, `crossings/cusp_crossings.toml`, runs of 2026-12-20, schematic): slow and cold (ss,
+−40 °C), fast and hot at low supply (ff, 125 °C, 1.71 V), and typical transistors with resistors and
+capacitors high and low. The results are listed below.
+
+| row | ss, −40 °C | ff, 125 °C, 1.71 V | tt, R/C high | tt, R/C low |
 |---|---|---|---|---|
-| lowest frequency, band 0 | ≤ 2.34 GHz | 2.062 (ss) / 2.156 (tt) / 2.229 (ff) | vi over 0.45 V … vdd − 0.45 V, vp at vcm, bias cell | vco |
-| highest frequency, band 7 | ≥ 2.46 GHz | 2.592 (ss) / 2.680 (tt) / 2.747 (ff) | as above | vco |
-| band overlap, least | ≥ 30 % | 45.1 (ss) / 55.2 (tt) / 60.4 (ff) | share of the narrower band | vco |
-| K_P at vcm | plan 100 MHz/V | 93.4 (ff) / 102.6 (tt) / 102.3 (ss) | band nearest 2.4 GHz | vco |
-| reference spur | ≤ −40 dBc | −67.4 (ss) / −56.9 (tt) / −55.0 (ff) | PFD, pumps, filter and oscillator in lock; K from the same run | pump |
-| up/dn skew at the pump switches | plan ≤ 5 ps | 1.2 (ff) / 1.7 (tt) / 2.9 (ss) | in lock | pump |
-| static phase error | ≤ 25 ps | 3.5–18.3 ps where measured; 12 of 30 runs refused | 10 mismatch samples, vi at the window's ends and middle | spe (open) |
-| settling-run error, last 20 cycles | ≤ 25 ps | 4.1 (tt) / 6.6 (ss) / 12.4 (ff) | from vpre, vcm and a 1 ns error; 300 cycles | loop |
-| ten-cycle count error | 0 | 0 / 0 / 0 | all transistors | loop |
-| ten-cycle correction of a 20 ps step | ≥ 10 % | 73.8 (ss) / 85.3 (tt) / 77.5 (ff) | ±20 ps runs, half-difference | loop |
-| supply power, analog | ≤ 36 mW at tt | 18.3 (ss) / 18.7 (tt) / 20.0 (ff) | in lock, ten-cycle run | loop |
-| divider count, 2.1–3.2 GHz | project: 0 | 0 / 0 / 0 | prescaler, counters, retime | divider |
-| mc loop delay | project: ≤ 0.65 ns | 0.335 (ff) / 0.433 (tt) / 0.560 (ss) | top of the tested range | divider |
-| loop bandwidth, phase margin, cold lock, jitter | spec | not built | model rows | – |
+«crossings»
 
+## 6. Blocks
 
-## What changed from the SiGe BiCMOS original, and why
+Each block is one xschem schematic in `xschem/`, with the reason for each size beside the device.
+Figures are schematic, from the CI run of section 4 where a bench is named, else from the unit deck
+named, run by hand at tt, ss and ff.
 
-The starting point is the integer-N synthesizer in 0.35 µm SiGe BiCMOS (see the references: "Integer-N
-frequency synthesizer in 0.35 um SiGe BiCMOS", journal paper), which runs from 2.39 to 2.72 GHz from 3 V
-with an off-chip loop filter and a bond-wire tank.
+**pfd** (DCVSL). ref and div enter through identical DCVSL input gates, with arm and state latches on
+each side, a reset by a NOR, a res_high_po RC and two inverters, and matched true and complement
+output stages. clr and the reset share one NOR into the single reset net, so clr clears both sides
+through the same devices. Unit deck `benches/unit/pfd_tb.sp` into the real pumps, from a supply ramp
+with no initial condition: reset delay 136 ps (tt), 183 ps (ss, over the plan's 100 to 150 ps), 107 ps
+(ff); skew (dn − up) +0.4, −1.2 and +0.8 ps; idle under clr and the right first pulse after its
+release at every corner. Timed where the true and complement outputs cross, as the pumps steer, the
+blocks bench reads −9.5, −11.5 and −6.8 ps (CI run), and near the lock point the complements do not
+follow the true outputs (`doc/notes/pump-pfd-complement.md`).
 
-- **Off-chip passive filter → on-chip dual path.** A switch-ASIC clock has no pins to spare for a filter
-  and must not pick up board noise. An on-chip single-path filter at a 2 MHz bandwidth would need a
-  large integrating capacitor; splitting the proportional path (R_P ∥ C_P into its own varactor pair)
-  from the integral path (C_I into another pair) sets the zero with 4 pF of MIM instead of hundreds.
-- **Bond-wire tank → on-chip coil.** A bond wire's inductance moves with assembly; the clock must
-  land in the same bands on every die. The coil is a pi model with Q = 11 (spice/coil.spice), kept
-  outside the drawn oscillator.
-- **BJT core → CMOS.** SKY130's bipolars are slow vertical parasitics; the core is a complementary
-  cross-coupled pair, which doubles the swing per unit current against an NMOS-only core at 1.8 V.
-- **3 V → 1.8 V.** The ASIC's core supply; headroom is the cost: the pumps' compliance window shrinks
-  to about 0.45 V–(vdd − 0.45 V), which sets the varactor gains and the band plan (eight bands).
-- **2 MHz reference, N 128–255 → 100 MHz, N 24.** A 100 MHz reference lets the loop run at a 2 MHz
-  bandwidth with a small N, which lowers the in-band noise that the pumps and PFD contribute (20 log N:
-  about 14–20 dB less than at N 128–255) and moves the reference spur to 100 MHz, far outside the loop,
-  where the filter pole and the low-skew DCVSL PFD keep it down.
+**pump_p, pump_i** (current steering, cascoded source and sink, a shared replica matching
+amplifier; pump_i a 1:12 replica). From the bias cell: I_P 288.9 / 237.5 / 351.2 µA and I_I 24.1 /
+19.8 / 29.3 µA at tt / ss / ff; up and down match within 2 % from 0.32 to 1.51 V at tt, 0.36 to
+1.41 V at ss and 0.29 to 1.61 V at ff (pump bench, CI run).
+
+**lpf**: R_P 10 kΩ of res_high_po to vcm, C_P 0.64 pF and C_I 4 pF of MIM, transmission-gate presets
+while loop_en = 0. With the oscillator's ports, the pumps' outputs and the wires: R_P 10.2 / 12.2 /
+8.5 kΩ, C_P 1.38 / 1.51 / 1.24 pF, C_I 5.5 / 6.3 / 5.0 pF (blocks bench, .ac on the cells).
+
+**vimon**: two comparators on vi, a pfet pair for the low flag and an nfet pair for the high one, with
+thresholds from one ladder of 41.5 identical res_high_po units (taps 0.2651 and 0.7349 of vdd) and
+22 mV of hysteresis turned inward. 10 fF and no DC current on vi, 0.065 mW (vimon bench, CI run).
+
+**vco**: complementary cross-coupled core, tail 3 mA from ib; 3-bit binary MIM bank; two AC-coupled
+nfet varactor pairs biased at vgb; CML output buffer. Start-up loop gain 2.6 (tt), 1.97 (ss) and 3.4
+(ff) from `benches/unit/vco_startup.sp`; K_I varies 39 to 44 % over the window (R2 asks ±25 %,
+`doc/notes/vco-ki-spread.md`).
+
+**coil** (`spice/coil.spice`): 2.0 nH, 2.7 Ω (Q 11.2 at 2.4 GHz) with the met5 temperature
+coefficient, 50 fF and 500 Ω at each end; assumed, not extracted.
+
+**prescaler and counters**: CML 4/5 with the gates folded into the master latches, reset, and mc
+retimed in a CML latch; TSPC counters (M = 5, S = 4), self-starting from all 8 states, mc a cycle
+early. 24 cycles in every divided period from 2.1 to 3.0 GHz (divider bench, CI run).
+
+**retime** (DCVSL flop clocked by the prescaler): lkw samples a pulse one prescaler cycle wide around
+the divided edge with ref delayed, so the lock window is −0.48 to +0.59 ns at tt (divider bench). At
+ss the first divided edge after reset comes one prescaler cycle early, because the AC-coupled clock
+converters start at their trip point (`doc/notes/retime-first-edge.md`).
+
+**bias** (constant-gm, start-up and power-down): ib_pp and ib_pi = (vdd/2)/R of res_high_po, so
+I_P R_P holds over temperature; vcm buffer; vgb = vcm + V_th of a varactor-unit replica; ib_mon
+12.5 µA for vimon (`benches/unit/bias_tb.sp`).
+
+**outbuf** (CML stage, self-biased inverters, matched drivers) into 100 fF: duty 49.3 to 51.9 % at
+2.4 and 2.68 GHz (`benches/unit/outbuf_tb.sp`).
+
+## 7. Changes from the SiGe BiCMOS original
+
+The starting point is the integer-N synthesizer of "Integer-N frequency synthesizer in 0.35 um SiGe
+BiCMOS" (journal paper), which runs from 2.39 to 2.72 GHz from 3 V with an off-chip loop filter and a
+bond-wire tank. Five things changed, for the reasons below.
+
+- The off-chip passive filter became an on-chip dual path. A switch ASIC has no pins to spare for a
+  filter and must not pick up board noise, and splitting the proportional path (R_P with C_P into its
+  own varactor pair) from the integral path (C_I into another pair) sets the zero with 4 pF of MIM.
+- The bond-wire tank became an on-chip coil, because a bond wire's inductance moves with assembly and
+  the bands must land in the same place on every die.
+- The BJT core became CMOS. SKY130's bipolars are slow vertical parasitics, and a complementary
+  cross-coupled pair doubles the swing for its current at 1.8 V.
+- The supply went from 3 V to 1.8 V, the ASIC's core supply. The pumps' compliance window shrinks
+  with it, which sets the varactor gains and the eight-band plan.
+- A 2 MHz reference with ratios of 128 to 255 became 100 MHz with N of 24. The loop can then run at a
+  2 MHz bandwidth with a small N, which lowers the pumps' and PFD's in-band noise by 14 to 20 dB and
+  puts the reference spur at 100 MHz, far outside the loop.
 
 A fractional mode can follow later (the fractional-N sigma-delta synthesizer in the references).
 
-## Area
+## 8. Area
 
-Nothing is drawn yet; the PFD and both pumps are the first blocks to be drawn (spur lives in their
-skew). Area is reported from the drawn cells once they exist.
+Nothing is drawn yet. The PFD and both pumps are drawn first, and area is reported from the drawn
+cells and, for the rest, from device areas and the coil, labelled as estimates.
 
-## Blocks
+## 9. Plots
 
-Each block is one xschem schematic in `xschem/` (sizes explained beside the devices). Every figure
-here is schematic (netlists with estimated wire loads), from the CI run of 2026-12-20 where a bench is
-named, else from the unit deck named, run by hand at tt, ss and ff during design.
+The plots are made by `doc/plots/make_plots.py` from the CI run's folder: tuning bands over the
+flagged window at three corners (vco bench, schematic) and the settling run at tt (loop bench,
+transistor PFD, pumps, filter and bias with the fitted behavioural oscillator and dividers).
 
-**pfd** (DCVSL, 116 devices). ref and div enter through identical DCVSL input gates; arm and state
-latches per side; reset by a NOR, a res_high_po RC and two inverters; matched true/complement output
-stages. Unit deck `benches/unit/pfd_tb.sp` into the real pumps: reset delay 135 ps (tt), 180–184 ps
-(ss, over the plan's 100–150 ps), 107 ps (ff); turn-on skew −0.8 / 1.1 / −1.2 ps; no dead zone at 0
-and ±5 ps; 0.17 mW at tt.
-
-**pump_p, pump_i** (current steering, cascoded source and sink, shared replica matching amplifier;
-pump_i a 1:12 replica). I_P 288.9 µA and I_I 24.1 µA at nominal trim; up/down match within 0.33 %
-(pump_p) and 0.69 % (pump_i) over 0.45 V to vdd − 0.45 V at tt (pump bench in the CI run, schematic;
-ib from a 50 µA bench source, not the bias cell). Power
-1.0 mW at tt.
-
-**lpf**: R_P 10 kΩ res_high_po to vcm; C_P 0.64 pF of MIM plus the oscillator's vp port (about 0.7–1.0
-pF measured by .ac in the loop bench); C_I 4 pF of MIM plus the vi port (about 1.3–1.7 pF);
-transmission-gate presets while loop_en = 0.
-
-**vco**: complementary cross-coupled core, tail 3 mA from ib; 3-bit binary MIM bank with nfet
-switches; two AC-coupled nfet varactor pairs (unit 5/0.5 µm; integral 40 units a side, proportional 22);
-CML output buffer. 7.1 mW at tt. Start-up loop gain 2.6–3.1 at tt and 1.9–2.35 at ss, short of the
-plan's 3 (doc/notes/vco-loop-gain-ss.md); K_I spread over the window 41–49 % (R2 asks ±25 %).
-
-**coil** (`spice/coil.spice`): 2.0 nH, 2.7 Ω (Q 11.2 at 2.4 GHz) with the met5 temperature coefficient,
-50 fF and 500 Ω at each end; assumed, not extracted.
-
-**prescaler** (CML 4/5, three flip-flops, the gates folded into the master latches, reset; mc retimed
-in a CML latch) and **counters** (CML-to-CMOS, TSPC mod-5 program counter with the swallow decoded from
-it, mc registered a cycle early, self-starting from all 8 states): 24 cycles in every divided period
-from 2.1 to 3.2 GHz at tt, ss, ff (divider bench in the CI run) and at the crossings ss −40 °C and ff
-125 °C at 1.71 V (`signoff sim` runs outside CI, before the real retime joined the bench); mc loop 0.43 ns (tt), 0.56 ns
-(ss) against 0.65 ns; 7.0 mW at tt.
-
-**retime** (DCVSL flop clocked by the prescaler): clock edge to div 519 ps (tt), 693 (ss), 373 (ff);
-ref and div paths through the PFD matched within 2.8 ps (tt), 6.0 ps (ss), 1.7 ps (ff); lkw samples
-div_out 1.15 ns after ref's edge at tt (unit deck `benches/unit/retime_tb.sp`).
-
-**bias** (constant-gm with start-up and power-down): ib_pp and ib_pi = (vdd/2)/R of res_high_po, so
-I_P·R_P holds within 0.12 % over temperature at each corner (the ±5 % between corners is the supply);
-other outputs from the constant-gm core (38.7–67.3 µA over −40 to 125 °C at tt); vcm 0.90 V with
-10 Ω output resistance; vgb = vcm + V_th of a varactor-unit replica within ±14 mV at DC at every
-corner and temperature crossing run (`benches/unit/bias_tb.sp`); 1.04 mW at tt.
-
-**outbuf** (CML stage, self-biased inverters, matched drivers) into 100 fF: duty 49.3–51.9 % at 2.4
-and 2.68 GHz over tt, ss, ff; 3.3 mW at tt (`benches/unit/outbuf_tb.sp`).
-
+![bands](plots/tuning_bands.png)
+![lock](plots/lock_transient.png)
