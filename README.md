@@ -30,7 +30,45 @@ edge-by-edge model fitted at that corner by the blocks bench), at tt (1.8 V, 25 
 125 °C, R/C high) and ff (1.89 V, −40 °C, R/C low). Verdict: «verdict»; every unmet or unbuilt item is
 in `signoff/pending`.
 
-«results table»
+| row | limit | tt | ss | ff | source, bench | state |
+|---|---|---|---|---|---|---|
+| lowest band's lowest frequency (GHz) | ≤ 2.34 | 2.160 | 2.066 | 2.233 | schematic, vco | met |
+| highest band's highest frequency (GHz) | ≥ 2.46 | 2.680 | 2.596 | 2.743 | schematic, vco | met |
+| least band overlap (%) | ≥ 30 | 53.3 | 44.3 | 57.4 | schematic, vco | met |
+| reference spur (dBc) | ≤ −40 (stretch −45) | −56.2 | −62.9 | −55.2 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
+| static phase error, 10 mismatch samples (ps) | ≤ 25 | 8.2 to 36.9 | 5.0 to 32.7 | 10.9 to 33.8 | schematic, spe | open: 6 of 30 samples over (pending) |
+| loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 1.935 | 1.936 | 1.878 | model, blocks | met |
+| phase margin, least of three vi (°) | ≥ 55 | 65.8 | 65.5 | 64.8 | model, blocks | met |
+| cold lock, band search included (µs) | ≤ 20 | 9.32 | 9.03 | 9.03 | model with the RTL in Icarus, blocks | met |
+| jitter, 10 kHz to 50 MHz (ps) | ≤ 1.5 at ss | – | – | – | model estimate, blocks | not built (pending) |
+| settling run: largest error, last 20 cycles (ps) | ≤ 25 | 13.7 | 3.2 | 1.8 | transistor PFD, pumps, filter, bias with the fitted oscillator and dividers, loop | met |
+| ten-cycle runs: cycles per divided period − 24 | 0 | 0 | 0 | 0 | all transistors, loop | met |
+| ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 75.7 | 99.2 | 63.1 | all transistors, loop | met |
+| model against the settling run (% of the step) | ≤ 20 | 18.2 | 23.3 | 18.7 | model against schematic, loop | open at ss (pending) |
+| power, every analog block in lock (mW) | ≤ 36 at tt | 18.71 | (18.31) | (20.02) | schematic, loop | met |
+| logic: cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 9, 0, 0 | – | – | RTL in Icarus around the model, logic | met |
+| logic flow: violations and slack | 0, ≥ 0 | – | – | – | OpenROAD flow | not built (pending) |
+
+The project's own rows, kept from the reviews, from the same run (schematic):
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| divider: departure from 24 cycles, 2.1 to 3.0 GHz (R9) | 0 | 0 | 0 | 0 | divider |
+| divider: modulus-control loop (ns, R9) | ≤ 0.65 | 0.433 | 0.559 | 0.334 | divider |
+| lock window, early and late edge (ns, V11) | ≥ −1, ≤ 1 | −0.478, 0.590 | −0.755, 0.811 | −0.353, 0.417 | divider |
+| oscillator start-up from a supply ramp (ns, V7) | ≤ 200 | 78.7 | 109.8 | 57.4 | vco |
+| vimon: trip points inside the match window (mV, V14) | ≥ 0 | 160.7, 191.9 | 91.2, 153.2 | 206.2, 220.3 | vimon |
+| vimon: trip points against 0.265 and 0.735 vdd (mV) | ±3 | −0.42, 0.65 | −0.01, 0.48 | −0.78, 0.40 | vimon |
+| vimon: capacitance and DC current on vi (fF, nA, S2) | ≤ 20, ≤ 1 | 9.8, 0 | 10.3, 0 | 9.2, 0 | vimon |
+| settling run: cycle slips (V3) | 0 | 0 | 0 | 0 | loop |
+| ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.39681 | 2.39644 | 2.39763 | loop |
+| ten-cycle runs: first cycle's step (ps, R13) | 18 to 22 | 20.00 | 19.99 | 19.99 | loop |
+
+Beside the rows (same run): up/dn skew at the pump switches 1.4 / 2.7 / 1.1 ps and pump_p's net
+charge −14.6 / −7.4 / −17.6 fC a cycle (pump bench); the PFD's reset 130 / 174 / 105 ps and its skew
+where the true and complement outputs cross −9.5 / −11.5 / −6.8 ps (blocks bench); K_I's spread over
+the window 42.5 / 39.3 / 43.5 % (vco bench; R2 asks ±25 %); the closed-loop −3 dB point 2.78 / 2.93 /
+2.61 MHz (blocks bench, model).
 
 The crossings (slow and cold, fast and hot at 1.71 V, passives high and low against typical
 transistors) are in the datasheet, section 5.

@@ -50,7 +50,7 @@ start in the model at tt (blocks bench of the CI run named in section 4).
 | band search | loop_en = 0, four windows of 128 cycles | 5.36 µs |
 | close | band and trim applied, divider held 4 cycles | 40 ns |
 | acquire | loop_en = 1 and pfd_clr = 0 on the same edge | until two good lock windows |
-| locked | lock flagged | «lock_us tt» µs after reset |
+| locked | lock flagged | 9.3 µs after reset |
 
 Note that the pumps' matching amplifier takes 1.3 to 1.8 µs after cp_en to settle (pump bench
 timeline, `doc/notes/pump-enable-settling.md`), longer than the 1 µs bias step, and vgb comes within
@@ -64,13 +64,41 @@ clone, `signoff run signoff/cusp_fabric.toml`).
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
-«spec rows»
+| oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.160 | 2.066 | 2.233 | schematic | vco |
+| oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.680 | 2.596 | 2.743 | schematic | vco |
+| least overlap of adjacent bands | ≥ 30 % | 53.3 | 44.3 | 57.4 | schematic | vco |
+| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −56.2 | −62.9 | −55.2 | schematic | pump |
+| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 8.2 to 36.9 | 5.0 to 32.7 | 10.9 to 33.8 | schematic | spe (open) |
+| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.935 | 1.936 | 1.878 | model | blocks |
+| phase margin, least of three vi | ≥ 55° | 65.8 | 65.5 | 64.8 | model | blocks |
+| cold lock, band search included | ≤ 20 µs | 9.32 | 9.03 | 9.03 | model and RTL | blocks |
+| random jitter, 10 kHz to 50 MHz | ≤ 1.5 ps at ss | – | not built | – | model estimate | blocks (open) |
+| power, every analog block in lock | ≤ 36 mW at tt | 18.71 | 18.31 | 20.02 | schematic | loop |
+| settling run, largest error over the last 20 cycles | ≤ 25 ps | 13.7 | 3.2 | 1.8 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
+| ten-cycle runs, departure from 24 cycles | 0 | 0 | 0 | 0 | schematic | loop |
+| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 75.7 | 99.2 | 63.1 | schematic | loop |
+| model against the settling run | ≤ 20 % of the step | 18.2 | 23.3 | 18.7 | model against schematic | loop (open at ss) |
+| logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 9, 0, 0 | – | – | RTL in Icarus | logic |
+| logic flow, violations and slack | 0, ≥ 0 ns | – | – | – | OpenROAD | not built |
 
 The project's own rows, kept from the design reviews, are listed below from the same run.
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
-«project rows»
+| divider, departure from 24 cycles, 2.1 to 3.0 GHz | 0 | 0 | 0 | 0 | schematic | divider |
+| modulus-control loop | ≤ 0.65 ns | 0.433 | 0.559 | 0.334 | schematic | divider |
+| lock window, early edge | ≥ −1 ns | −0.478 | −0.755 | −0.353 | schematic | divider |
+| lock window, late edge | ≤ 1 ns | 0.590 | 0.811 | 0.417 | schematic | divider |
+| oscillator start-up from a supply ramp | ≤ 200 ns | 78.7 | 109.8 | 57.4 | schematic | vco |
+| vi_lo trip above the match window's low end | ≥ 0 mV | 160.7 | 91.2 | 206.2 | schematic | vimon |
+| vi_hi trip below the match window's high end | ≥ 0 mV | 191.9 | 153.2 | 220.3 | schematic | vimon |
+| vi_lo trip against 0.265 vdd | ±3 mV | −0.42 | −0.01 | −0.78 | schematic | vimon |
+| vi_hi trip against 0.735 vdd | ±3 mV | 0.65 | 0.48 | 0.40 | schematic | vimon |
+| vimon's capacitance on vi | ≤ 20 fF | 9.8 | 10.3 | 9.2 | schematic | vimon |
+| vimon's DC current from vi | ≤ 1 nA | 0 | 0 | 0 | schematic | vimon |
+| settling run, cycle slips (PFD cleared by clr) | 0 | 0 | 0 | 0 | schematic | loop |
+| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.39681 | 2.39644 | 2.39763 | schematic | loop |
+| ten-cycle runs, first cycle's step | 18 to 22 ps | 20.00 | 19.99 | 19.99 | schematic | loop |
 
 ## 5. Crossings
 
@@ -81,7 +109,20 @@ capacitors high and low. The results are listed below.
 
 | row | ss, −40 °C | ff, 125 °C, 1.71 V | tt, R/C high | tt, R/C low |
 |---|---|---|---|---|
-«crossings»
+| osc_low (GHz, ≤ 2.34) | 2.080 | 2.191 | 2.075 | 2.220 |
+| osc_high (GHz, ≥ 2.46) | 2.675 | 2.639 | 2.645 | 2.690 |
+| band_overlap (%, ≥ 30) | 48.3 | 52.6 | 48.0 | 55.2 |
+| vco_startup (ns, ≤ 200) | 110.5 | 83.6 | 81.4 | 76.1 |
+| divider_count (cycles, 0) | 0 | 0 | 0 | 0 |
+| divider_mc_loop (ns, ≤ 0.65) | 0.541 | 0.416 | 0.445 | 0.419 |
+| lock window (ns, ±1) | −0.602, 0.655 | −0.569, 0.593 | −0.470, 0.560 | −0.486, 0.580 |
+| vimon margins (mV, ≥ 0) | 192.0, 201.6 | 78.1, 127.4 | 175.0, 201.4 | 141.0, 171.4 |
+| vimon taps (mV, ±3) | −0.75, 0.89 | 1.48, 0.21 | −0.40, 0.76 | −0.35, 0.27 |
+| ref_spur (dBc, ≤ −40) | −81.6 | −71.3 | −58.0 | −55.9 |
+
+Every row holds at every crossing. At ss and −40 °C the first divided edge after reset comes one
+prescaler cycle early (`div_count_first` = 6), as at ss (section 6, retime), and the pump bench's
+up/dn skew reads −9.4 ps there against 1.4 to 2.7 ps at the corners; neither is a row.
 
 ## 6. Blocks
 
