@@ -62,7 +62,6 @@ def lock(run: Path, out: Path):
     a1.axhline(25, color="0.5", lw=0.8)
     a1.axhline(-25, color="0.5", lw=0.8)
     a1.set_ylabel("div - ref (ps)")
-    a1.set_ylim(-600, 1100)
     a1.set_title("Settling run at tt (loop bench; transistor PFD, pumps, filter, bias)", fontsize=9)
     a2.plot(t * 1e6, d["vi"], label="vi")
     a2.plot(t * 1e6, d["vp"], label="vp", lw=0.5)

@@ -24,10 +24,11 @@ bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactor gate 
 
 ## Results
 
-Figures from the CI run «CI run». The analog rows are **schematic** (xschem netlists with estimated
+Figures from the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of this change with a copy
+of the shared folder beside it, an empty HOME and CI=true: 2508 s on 8 cores). The analog rows are **schematic** (xschem netlists with estimated
 wire loads; nothing is drawn or extracted yet) and the loop-dynamics rows are **model** (the
 edge-by-edge model fitted at that corner by the blocks bench), at tt (1.8 V, 25 °C), ss (1.71 V,
-125 °C, R/C high) and ff (1.89 V, −40 °C, R/C low). Verdict: «verdict»; every unmet or unbuilt item is
+125 °C, R/C high) and ff (1.89 V, −40 °C, R/C low). Verdict: SIGNOFF OPEN, with the three faults caught; every unmet or unbuilt item is
 in `signoff/pending`.
 
 | row | limit | tt | ss | ff | source, bench | state |
@@ -98,7 +99,26 @@ machine's ngspice, xschem, Icarus Verilog, signoff and the sky130A kit under `PD
 
 ## CI time
 
-«ci time»
+The CI run above took 2508 s of wall time on 8 cores and 247.8 core-minutes of CPU, over the
+240 core-minute budget by 3 %. Each bench's share, from the CPU time that each bench prints (all
+corners and samples), is listed below.
+
+| part | core-minutes | budget |
+|---|---|---|
+| build, tests | about 1 | 2 |
+| vco | 18.6 | 25 |
+| pump | 27.1 | 25 |
+| spe (10 samples at each corner) | 47.0 | 35 |
+| divider | 18.6 | 15 |
+| vimon, logic | 1.7 | 15 (with the flow) |
+| blocks | 31.1 | 25 |
+| loop | 72.2 | 75 |
+| faults (blocks, vimon and logic, each at its corners) | about 30 | 23 |
+
+Each bench stays under half its time-out: the longest single run was a loop bench of 1107 s
+(time-out 60 minutes); the others ran under 700 s (time-out 30 minutes). Run alone, the benches take
+20 to 40 % less CPU than in CI, where signoff runs them side by side; a run with half the cores given
+to signoff used the same CPU per bench (`doc/notes/ci-cpu-budget.md`).
 
 ## Sign-off
 

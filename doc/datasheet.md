@@ -59,8 +59,8 @@ finished well before the search ends, so the first window counts at the settled 
 
 ## 4. Performance
 
-The rows of the specification are listed below, from the CI run «CI run» (`bash .ci/run` on a clean
-clone, `signoff run signoff/cusp_fabric.toml`).
+The rows of the specification are listed below, from the CI run of 2026-12-20 (`bash .ci/run` on a clean
+clone, `signoff run signoff/cusp_fabric.toml`, 2508 s on 8 cores).
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
