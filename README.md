@@ -116,7 +116,8 @@ corners and samples), is listed below.
 | faults (blocks, vimon and logic, each at its corners) | about 30 | 23 |
 
 Each bench stays under half its time-out: the longest single run was a loop bench of 1107 s
-(time-out 60 minutes); the others ran under 700 s (time-out 30 minutes). Run alone, the benches take
+(time-out 60 minutes), and the longest of the others a pump bench of about 734 s at ff (time-out 30
+minutes), read from the run folders' file times. Run alone, the benches take
 20 to 40 % less CPU than in CI, where signoff runs them side by side; a run with half the cores given
 to signoff used the same CPU per bench (`doc/notes/ci-cpu-budget.md`).
 
