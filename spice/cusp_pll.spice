@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * cusp_pll.spice   PLL top level above the leaf cells
 * ----------------------------------------------------------------------------
-* cp_en must rise with the bias, about 1 us before loop_en: the pumps' matching amplifier needs 0.76 us.
+* cp_en must rise with the bias, 2 us or more before loop_en: the pumps' matching amplifier needs 1.3 to 1.8 us.
 * Wire loads are estimates, 10 fF per 100 um of route.
 .subckt cusp_pll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb
 + clk_out div_out lkw vi_lo vi_hi
