@@ -102,10 +102,12 @@ The project's own rows, kept from the design reviews, are listed below from the 
 
 ## 5. Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the corners (`make
-crossings`, `crossings/cusp_crossings.toml`, runs of 2026-12-20, schematic): slow and cold (ss,
-−40 °C), fast and hot at low supply (ff, 125 °C, 1.71 V), and typical transistors with resistors and
-capacitors high and low. The results are listed below.
+Each block's shortest bench was run once outside CI at the crossings of the corners, by the
+`signoff sim` commands of `make crossings` (`crossings/cusp_crossings.toml`; the vco, divider and
+vimon benches in one command a crossing and the pump bench in another, runs of 2026-12-20,
+schematic): slow and cold (ss, −40 °C), fast and hot at low supply (ff, 125 °C, 1.71 V), and typical
+transistors with resistors and capacitors high and low. The results are listed below. The blocks
+and loop benches, which hold every block, were not run at the crossings.
 
 | row | ss, −40 °C | ff, 125 °C, 1.71 V | tt, R/C high | tt, R/C low |
 |---|---|---|---|---|
