@@ -24,12 +24,13 @@ bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactor gate 
 
 ## Results
 
-Figures from the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of this change with a copy
-of the shared folder beside it, an empty HOME and CI=true: 2508 s on 8 cores). The analog rows are **schematic** (xschem netlists with estimated
-wire loads; nothing is drawn or extracted yet) and the loop-dynamics rows are **model** (the
-edge-by-edge model fitted at that corner by the blocks bench), at tt (1.8 V, 25 °C), ss (1.71 V,
-125 °C, R/C high) and ff (1.89 V, −40 °C, R/C low). Verdict: SIGNOFF OPEN, with the three faults caught; every unmet or unbuilt item is
-in `signoff/pending`.
+Figures from the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of commit 7fc314c with a
+copy of the shared folder beside it, an empty HOME and CI=true, 2508 s on 8 cores; the commits after
+it changed documents, plots, notes and one comment line). The analog rows are **schematic** (xschem
+netlists with estimated wire loads; nothing is drawn or extracted yet) and the loop-dynamics rows
+are **model** (the edge-by-edge model fitted at that corner by the blocks bench), at tt (1.8 V,
+25 °C), ss (1.71 V, 125 °C, R/C high) and ff (1.89 V, −40 °C, R/C low). Verdict: SIGNOFF OPEN, with
+the three faults caught; every unmet or unbuilt item is in `signoff/pending`.
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
