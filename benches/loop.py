@@ -22,6 +22,7 @@ from cusp_model.edges import Loop  # noqa: E402
 from cusp_model.params import ParamsError, parse_params  # noqa: E402
 from cusp.spice import cpu_seconds  # noqa: E402
 import blocks  # noqa: E402
+import vco  # noqa: E402
 
 F_REF = 100e6
 N_DIV = 24
@@ -98,21 +99,7 @@ COIL_NETS   = ("xl.subp", "xl.subn")
 
 def vco_nets(netlist_text):
     """Nets of the vco cell that carry its state: every net but those other blocks drive."""
-    m = re.search(r"^\.subckt\s+vco\s.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
-    if not m:
-        raise SimError("no .subckt vco in the netlist")
-    nets = set()
-    for line in m.group(1).replace("\n+", " ").splitlines():
-        tok = line.split()
-        if not tok or tok[0][0] in "*.":
-            continue
-        if tok[0][0] in "xX":
-            for x in tok[1:]:
-                if "=" in x or x.lower().startswith("sky130_"):
-                    break
-                nets.add(x.lower())
-        elif tok[0][0] in "cCrRlL":
-            nets.update(x.lower() for x in tok[1:3])
+    nets = vco.subckt_nets(netlist_text, "vco")
     missing = [g for g in GATES if g not in nets]
     if missing:
         raise SimError(f"varactor gate nets missing from the vco cell: {', '.join(missing)}")

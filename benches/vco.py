@@ -100,8 +100,8 @@ def mean_over(t, v, t0, t1=None):
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
 
 
-def cell_nets(netlist_text, cell):
-    """Nets of a cell that the bench does not drive."""
+def subckt_nets(netlist_text, cell):
+    """Every net named inside .subckt CELL (instance terminals, and the nodes of C, R and L)."""
     m = re.search(rf"^\.subckt\s+{cell}\s.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
     if not m:
         raise SimError(f"no .subckt {cell} in the netlist")
@@ -117,7 +117,12 @@ def cell_nets(netlist_text, cell):
                 nets.add(x.lower())
         elif tok[0][0] in "cCrRlL":
             nets.update(x.lower() for x in tok[1:3])
-    return sorted(nets - DRIVEN[cell])
+    return nets
+
+
+def cell_nets(netlist_text, cell):
+    """Nets of a cell that the bench does not drive."""
+    return sorted(subckt_nets(netlist_text, cell) - DRIVEN[cell])
 
 
 def state_vectors(netlist_text):
