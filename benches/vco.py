@@ -18,8 +18,8 @@ from cusp.spice import cpu_seconds  # noqa: E402
 STEP_PS        = 7         # 50 steps a cycle at 2.8 GHz, for the count
 SETTLE_STEP_PS = 10        # settling passes
 KICK_V         = 0.08      # lp - ln at the first pass's start
-SETTLE_NS      = (6, 32)   # settling passes: gates, then tail bias, vcm and amplitude
-COUNT_NS       = 10        # counting pass, from the last settled state
+SETTLE_NS      = (6, 28)   # settling passes: gates, then tail bias, vcm and amplitude
+COUNT_NS       = 7         # counting pass, from the last settled state
 SKIP_NS        = 2         # counting pass, before the count
 LEVELS         = 6         # vi levels in the band nearest 2.4 GHz: K_I at five vi
 VP_STEP        = 0.1       # K_P from vp = vcm -+ VP_STEP (V)
