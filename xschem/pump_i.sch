@@ -119,13 +119,13 @@ C {lab_pin.sym} 3200 370 0 0 {name=l65 lab=vi}
 C {lab_pin.sym} 3200 430 0 0 {name=l66 lab=vss}
 T {wire estimate: 50 um from the switches to the vi pin} 3240 340 0 0 0.2 0.2 {}
 T {---- dummy follower, nmos half: vx = vi for vi above ~0.6 V} 0 680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MB1 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MB1 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l67 lab=b1}
 C {lab_pin.sym} -20 800 0 0 {name=l68 lab=vi}
 C {lab_pin.sym} 20 830 0 0 {name=l69 lab=bt}
 C {lab_pin.sym} 20 800 0 0 {name=l70 lab=vss}
-T {lvt W=40/L=4 (gain ~100): vx - vi within +-5 mV over 0.45-1.35 V; each mV of vx - vi costs ~1 ps of SPE} 40 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MB2 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt W=10/L=2: small gate on vi, because bt moves with vx and couples into vi through it; L=2 holds vx - vi within +7/-5 mV over 0.45-1.35 V (each mV costs ~1 ps of SPE)} 40 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MB2 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l71 lab=vx}
 C {lab_pin.sym} 380 800 0 0 {name=l72 lab=vx}
 C {lab_pin.sym} 420 830 0 0 {name=l73 lab=bt}
@@ -147,14 +147,18 @@ C {lab_pin.sym} 1580 800 0 0 {name=l84 lab=ib}
 C {lab_pin.sym} 1620 830 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1620 800 0 0 {name=l86 lab=vss}
 T {tail 10 uA} 1640 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=CX model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 2000 770 0 0 {name=l107 lab=vx}
+C {lab_pin.sym} 2000 830 0 0 {name=l108 lab=vss}
+T {3.6 pF on vx (two 30 um squares): takes the unpaired 25 uA of a 1 ns pulse with about 10 mV of droop, so the followers do not slew} 2040 740 0 0 0.2 0.2 {}
 T {---- dummy follower, pmos half: vx = vi for vi below ~1.1 V; outputs add at vx} 0 1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MC1 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MC1 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l87 lab=ct}
 C {lab_pin.sym} -20 1200 0 0 {name=l88 lab=vi}
 C {lab_pin.sym} 20 1230 0 0 {name=l89 lab=c1}
 C {lab_pin.sym} 20 1200 0 0 {name=l90 lab=ct}
-T {lvt W=40/L=4, well on its source: lowest |Vth|, so it works to vi 1.1 V} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MC2 W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt W=10/L=2 as MB1, well on its source: lowest |Vth|, so it works to vi 1.1 V} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MC2 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l91 lab=ct}
 C {lab_pin.sym} 380 1200 0 0 {name=l92 lab=vx}
 C {lab_pin.sym} 420 1230 0 0 {name=l93 lab=vx}

@@ -4,10 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {pump_p: proportional charge pump, current steering. I_P = 5 uA x (30 + 6*code) units: code 0..15 gives 0.5x..2x of 300 uA, nominal code 5 (t0=1, t2=1).
-Sources always on; up/dn steer them between vp and the dummy node vx, which a 5T buffer holds at vp.
-A replica branch (1:12, the same devices as pump_i) and the matching amplifier hold the sink equal to the source at vp:
-the amplifier adds current into the sink reference diode (vbn). vbn, vbnc, vbp, vbpc are exported to pump_i (same loop, tracking mismatch).} -560 -420 0 0 0.3 0.3 {}
+T {------------------------------------------------------------------------
+pump_p.sch   Proportional charge pump and shared matching amplifier
+------------------------------------------------------------------------} -560 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 80 0 0 {name=p3 lab=up}
@@ -25,7 +24,7 @@ C {opin.sym} -600 520 0 0 {name=p14 lab=vbn}
 C {opin.sym} -600 560 0 0 {name=p15 lab=vbnc}
 C {opin.sym} -600 600 0 0 {name=p16 lab=vbp}
 C {opin.sym} -600 640 0 0 {name=p17 lab=vbpc}
-T {---- bias: ib (50 uA in) -> pmos reference vbp -> sink reference vbn; cascode gates vbnc, vbpc} 0 -120 0 0 0.3 0.3 {}
+T {---- bias: ib (50 uA in) -> pmos reference vbp -> sink reference vbn; cascode gates vbnc, vbpc; all four exported to pump_i} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 W=1.2 L=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -44,18 +43,18 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=vbp}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
 T {pmos reference diode: unit W=8/L=2 gives 5 uA at Vsg 1.21 V (Vov 0.2 V: the source mirrors fit in 0.28 V)} 840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPD W=8 L=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPD W=8 L=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=vbp}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vbn}
+C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=pd}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-T {50 uA into the sink diode: 1/gm of vbn puts the matching loop's second pole near 35 MHz} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MND W=1.2 L=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=vbn}
+T {100 uA into the sink diode: 1/gm on 2.3 pF of sink gates puts vbn's pole at 30 (ss) to 47 MHz (ff)} 1240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MND W=1.2 L=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=nd}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vss}
-T {sink reference diode; the matching amplifier's output current lands here} 1640 -60 0 0 0.2 0.2 {}
+T {sink reference diode, 20 units; drain at the sinks' Vds through MNDC} 1640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPC W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbp}
@@ -80,6 +79,18 @@ C {lab_pin.sym} 3180 0 0 0 {name=l34 lab=vbpc}
 C {lab_pin.sym} 3220 30 0 0 {name=l35 lab=vbpc}
 C {lab_pin.sym} 3220 0 0 0 {name=l36 lab=vdd}
 T {W/L 0.8: vbpc 0.39 V, source mirrors at Vsd 0.28 V, source cascode saturated to vp 1.4 V} 3240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MPDC W=6 L=0.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 0 {name=l400 lab=pd}
+C {lab_pin.sym} 3580 0 0 0 {name=l401 lab=vbpc}
+C {lab_pin.sym} 3620 30 0 0 {name=l402 lab=vbn}
+C {lab_pin.sym} 3620 0 0 0 {name=l403 lab=vdd}
+T {cascode as the sources': MPD at their Vsd, so the diode carries 20 source units} 3640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MNDC W=2 L=0.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 0 {name=l404 lab=vbn}
+C {lab_pin.sym} 3980 0 0 0 {name=l405 lab=vbnc}
+C {lab_pin.sym} 4020 30 0 0 {name=l406 lab=nd}
+C {lab_pin.sym} 4020 0 0 0 {name=l407 lab=vss}
+T {cascode as the sinks': MND at their Vds, so the amplifier's pair rests balanced} 4040 -60 0 0 0.2 0.2 {}
 T {---- enable: en = 0 pulls ib and vbn to vss and vbp to vdd (every branch off)} 0 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MEI W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l37 lab=enb}
@@ -145,18 +156,23 @@ C {lab_pin.sym} 1980 800 0 0 {name=l78 lab=vbn}
 C {lab_pin.sym} 2020 830 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2020 800 0 0 {name=l80 lab=vss}
 T {5 units, 12 um2: as pump_i's sink} 2040 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=CR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 770 0 0 {name=l81 lab=vr}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=CR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 770 0 0 {name=l81 lab=vrz}
 C {lab_pin.sym} 2400 830 0 0 {name=l82 lab=vss}
-T {1 pF: the replica node is the loop's dominant pole (unity gain ~8 MHz, below vbn's pole)} 2440 740 0 0 0.2 0.2 {}
+T {0.2 pF: dominant pole, unity gain 9 MHz (ss, vp low) to 42 MHz (ff)} 2440 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2800 800 0 0 {name=RZ L=9.5 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 770 0 0 {name=l408 lab=vr}
+C {lab_pin.sym} 2800 830 0 0 {name=l409 lab=vrz}
+C {lab_pin.sym} 2780 800 0 0 {name=l410 lab=vss}
+T {30 kOhm: zero at 25 MHz with CR, the phase margin against vbn's pole} 2840 740 0 0 0.2 0.2 {}
 T {---- matching amplifier: vr above vp (source above sink) -> more current into the vbn diode} 0 1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MA1 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MA1 W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l83 lab=a1}
 C {lab_pin.sym} -20 1200 0 0 {name=l84 lab=vr}
 C {lab_pin.sym} 20 1230 0 0 {name=l85 lab=at}
 C {lab_pin.sym} 20 1200 0 0 {name=l86 lab=vss}
-T {lvt pair: works at vp = vcm 0.9 V with the tail above 0.3 V} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MA2 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair, W=20: weak inversion, the lowest Vgs for the window's low end} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MA2 W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l87 lab=vbn}
 C {lab_pin.sym} 380 1200 0 0 {name=l88 lab=vp}
 C {lab_pin.sym} 420 1230 0 0 {name=l89 lab=at}
@@ -172,12 +188,24 @@ C {lab_pin.sym} 1220 1170 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l96 lab=a1}
 C {lab_pin.sym} 1220 1230 0 0 {name=l97 lab=vbn}
 C {lab_pin.sym} 1220 1200 0 0 {name=l98 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MAT W=1.2 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MAT W=24 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l99 lab=at}
-C {lab_pin.sym} 1580 1200 0 0 {name=l100 lab=ib}
+C {lab_pin.sym} 1580 1200 0 0 {name=l100 lab=tg}
 C {lab_pin.sym} 1620 1230 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1620 1200 0 0 {name=l102 lab=vss}
-T {tail 10 uA: +-10 uA of correction (+-20 % of the replica); gm/gm(vbn) 0.3 for the loop's phase margin} 1640 1140 0 0 0.2 0.2 {}
+T {tail 20 uA at Vdsat 0.1-0.14 V: still 7 uA at vp 0.45 V, where it leaves saturation} 1640 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MTD W=24 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 0 {name=l411 lab=tg}
+C {lab_pin.sym} 1980 1200 0 0 {name=l412 lab=tg}
+C {lab_pin.sym} 2020 1230 0 0 {name=l413 lab=vss}
+C {lab_pin.sym} 2020 1200 0 0 {name=l414 lab=vss}
+T {tail diode W=24/L=2 at 20 uA: a fifth of the unit's current density} 2040 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MPT W=8 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l415 lab=vdd}
+C {lab_pin.sym} 2380 1200 0 0 {name=l416 lab=vbp}
+C {lab_pin.sym} 2420 1230 0 0 {name=l417 lab=tg}
+C {lab_pin.sym} 2420 1200 0 0 {name=l418 lab=vdd}
+T {4 source units, 20 uA} 2440 1140 0 0 0.2 0.2 {}
 T {---- dummy buffer: 5T unity-gain follower, vx = vp} 0 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MB1 W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l103 lab=b1}
@@ -200,12 +228,16 @@ C {lab_pin.sym} 1220 1570 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 1180 1600 0 0 {name=l116 lab=b1}
 C {lab_pin.sym} 1220 1630 0 0 {name=l117 lab=vx}
 C {lab_pin.sym} 1220 1600 0 0 {name=l118 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MBT W=1.2 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MBT W=1.2 L=2 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1570 0 0 {name=l119 lab=bt}
 C {lab_pin.sym} 1580 1600 0 0 {name=l120 lab=ib}
 C {lab_pin.sym} 1620 1630 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 1620 1600 0 0 {name=l122 lab=vss}
-T {tail 20 uA: in lock vx carries only the up/dn mismatch} 1640 1540 0 0 0.2 0.2 {}
+T {tail 60 uA: restores vx within about 5 ns after a 1 ns pulse} 1640 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1600 0 0 {name=CXP model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 2000 1570 0 0 {name=l419 lab=vx}
+C {lab_pin.sym} 2000 1630 0 0 {name=l420 lab=vss}
+T {3.6 pF on vx: in a long up or dn pulse vx takes the whole 300 uA; held here it moves about 0.1 V instead of 0.8 V, and the switch nodes no longer take charge from vp when the other switch closes} 2040 1540 0 0 0.2 0.2 {}
 T {---- main source and sink, fixed part: 30 units (150 uA); steering switches} 0 1880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MP0 W=8 L=2 nf=1 mult=30 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 0 {name=l123 lab=vdd}

@@ -93,11 +93,30 @@ def run(deck: str, name: str, folder: Path, timeout_s: int = 1800, hsa: bool = T
     (folder / f"{name}.log").write_text(out)
     if p.returncode != 0:
         raise SimError(f"{name}: ngspice exited {p.returncode}; see {folder / (name + '.log')}")
-    bad = [ln for ln in out.splitlines()
-           if re.search(r"^\s*error|error:|timestep too small|singular matrix|simulation\(s\) aborted", ln, re.I)]
+    bad = failures(out)
     if bad:
-        raise SimError(f"{name}: " + bad[0].strip())
+        raise SimError(f"{name}: " + bad[0])
     return out
+
+
+FATAL    = re.compile(r"^\s*error|error:|timestep too small|simulation\(s\) aborted", re.I)
+SINGULAR = re.compile(r"singular matrix", re.I)
+OP_FOUND = re.compile(r"op finished successfully|stepping completed", re.I)
+
+
+def failures(out: str):
+    """Lines of ngspice's output that make a run fail."""
+    # A singular matrix inside one operating-point method (gmin or source stepping) is followed by
+    # the next method; it fails the run only if no later method reports the operating point found.
+    bad, singular = [], []
+    for ln in out.splitlines():
+        if FATAL.search(ln):
+            bad.append(ln.strip())
+        elif SINGULAR.search(ln):
+            singular.append(ln.strip())
+        elif OP_FOUND.search(ln):
+            singular = []
+    return bad + singular
 
 
 def read_wrdata(path: Path, names):

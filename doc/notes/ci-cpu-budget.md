@@ -8,5 +8,14 @@
   three corners. A second run with `signoff run -j 4`, so that no more processes ran than cores,
   gave the same CPU per bench (vco 388 / 329 / 343 s, spe 3167 s for 30 samples) and a longer run, so
   it was stopped and the default kept.
-- Fix: not made yet. The spe bench's 44 cycles at each window point and the oscillator points of the
-  blocks bench (32 a corner at 12 to 16 s) are where the time goes.
+- Where the time went: the blocks bench's measurement runs nine times in CI (blocks and the model-row
+  fault at three corners each, and inside the loop bench at three corners), and 32 oscillator points
+  of 12 to 16 s make up about 420 of its 600 CPU s a corner. The spe bench spends most of its 90 s a
+  sample on 44 cycles at each window point, which the matching amplifier's slow ring needed.
+- Fix: the oscillator's second settling pass is 28 ns instead of 32 and its count 7 ns instead of
+  10. At 24 ns and 7 ns the vco bench gave the same band ends at tt, ss and ff (within 0.1 %), count
+  drift at most 20.8 ppm and gate offset at most 2.46 mV against the 100 ppm and 3 mV checks, and 16
+  ns failed the drift check at ss, so 28 ns keeps a margin. The blocks bench at ff then took 446 CPU s
+  (598 s in the CI run's fault run) with bandwidth and phase margin within 0.4 %. Once pump_p's
+  matching loop settled within about 70 ns (pump_p-matching-ring.md), the spe bench's segments went
+  from 22 to 13 cycles each: at ss a sample then took 72 CPU s against 89 s.

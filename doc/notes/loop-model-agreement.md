@@ -14,3 +14,14 @@
 - Fix: not in the loop bench. pump_i's output must stay quiet between pulses, or the model must carry
   the charge that follows a pulse, measured by the blocks bench. The node inside pump_i that holds
   this charge was not identified. In lock (3.2 ps over the last 20 cycles at ss) the pulses are short.
+
+Fixed, in two steps, both in the circuit:
+- pump_i: the dummy follower's input gates carried the after-pulse charge; 3.6 pF on its dummy node
+  and smaller input pairs cut it to at most 1.24 fC after a 1 ns pulse (pump_i-dummy-follower.md).
+  The ss run then gave 15.8 %, but tt and ff, with pump_p's faster matching loop, missed by more.
+- pump_p: in a long pulse its own dummy node fell by 0.8 V and the sink's switch node took about
+  150 fC from vp at the reset, so pump_p delivered half its charge; the old, slow matching loop hid
+  part of it while it lagged (pump_p-matching-ring.md, section 6). 3.6 pF on that node and a 60 uA
+  follower tail restored the charge.
+- Result (loop bench, `signoff sim`, one run a corner, 2026-12-20): 7.97 % at tt, 4.49 % at ss,
+  5.72 % at ff.
