@@ -51,7 +51,8 @@ README.
      - Window defined by up/down match within 2 %; replica matching amplifier; integral mirrors for
        sigma within 1 %.
      - ``spe`` bench: worst of the window's low end, middle and high end over 10 mismatch samples.
-     - open: 6 of 30 samples over 25 ps (pending, ``doc/notes/spe-attempts.md``)
+     - open: 1 of 30 samples over 25 ps, at ss, after three recorded attempts (pending,
+       ``doc/notes/spe-attempts.md``)
    * - R5
      - A 2 ns wide div_out sampled at ref's fall reads steady from -5 to +3 ns: lock claimed while
        slipping.
@@ -168,7 +169,8 @@ README.
      - medium
      - Kept until the jitter estimate names the pumps' share at ss.
      - The jitter estimate (not built yet).
-     - open: reset 174 to 183 ps at ss; the jitter estimate is not built (pending ``jitter``)
+     - open: reset 206 ps at ss with the new output stage (hand-run deck, ``doc/notes/pfd-output-pair.md``);
+       the jitter estimate is not built (pending ``jitter``)
    * - V7
      - Nothing showed the oscillator starting from power-up.
      - high
@@ -180,7 +182,8 @@ README.
      - high
      - Work cut: gates started settled, fewer and shorter runs, no pre-runs.
      - ``.ci/run`` prints nproc and CPU time; the README gives each bench's share.
-     - met: the CI run's wall and CPU time in the README
+     - open: no bench ran past its time-out, but the pump bench at ff took 1054 s of its 30 minutes,
+       over the half that the budget allows (README)
    * - V9
      - The review table lacked severity and fix and sat elsewhere.
      - low
@@ -205,7 +208,8 @@ README.
      - high
      - Every bench budgeted in core-minutes against 240.
      - ``.ci/run`` CPU time.
-     - met: ``.ci/run`` prints the CPU time; each bench's share in the README
+     - open: ``.ci/run`` prints the CPU time, 252.6 core-minutes in the CI run against 240; each
+       bench's share in the README
    * - V13
      - A trim table reset to the tt code of each band has no entry for the bands picked at ss and ff.
      - medium

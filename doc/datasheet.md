@@ -60,24 +60,24 @@ finished well before the search ends, so the first window counts at the settled 
 ## 4. Performance
 
 The rows of the specification are listed below, from the CI run of 2026-12-20 (`bash .ci/run` on a clean
-clone, `signoff run signoff/cusp_fabric.toml`, 2508 s on 8 cores).
+clone of commit 1addbec, `signoff run signoff/cusp_fabric.toml`, 2574 s on 8 cores).
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
-| oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.160 | 2.066 | 2.233 | schematic | vco |
+| oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.160 | 2.066 | 2.232 | schematic | vco |
 | oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.680 | 2.596 | 2.743 | schematic | vco |
 | least overlap of adjacent bands | ≥ 30 % | 53.3 | 44.3 | 57.4 | schematic | vco |
-| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −56.2 | −62.9 | −55.2 | schematic | pump |
-| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 8.2 to 36.9 | 5.0 to 32.7 | 10.9 to 33.8 | schematic | spe (open) |
-| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.935 | 1.936 | 1.878 | model | blocks |
-| phase margin, least of three vi | ≥ 55° | 65.8 | 65.5 | 64.8 | model | blocks |
-| cold lock, band search included | ≤ 20 µs | 9.32 | 9.03 | 9.03 | model and RTL | blocks |
+| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −63.6 | −70.1 | −61.6 | schematic | pump |
+| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 7.5 to 19.7 | 1.8 to 26.1 | 6.9 to 14.1 | schematic | spe (open at ss) |
+| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.939 | 1.932 | 1.873 | model | blocks |
+| phase margin, least of three vi | ≥ 55° | 65.3 | 64.7 | 64.0 | model | blocks |
+| cold lock, band search included | ≤ 20 µs | 9.31 | 9.03 | 9.03 | model and RTL | blocks |
 | random jitter, 10 kHz to 50 MHz | ≤ 1.5 ps at ss | – | not built | – | model estimate | blocks (open) |
-| power, every analog block in lock | ≤ 36 mW at tt | 18.71 | 18.31 | 20.02 | schematic | loop |
-| settling run, largest error over the last 20 cycles | ≤ 25 ps | 13.7 | 3.2 | 1.8 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
+| power, every analog block in lock | ≤ 36 mW at tt | 18.98 | 18.54 | 20.33 | schematic | loop |
+| settling run, largest error over the last 20 cycles | ≤ 25 ps | 13.4 | 6.8 | 2.4 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
 | ten-cycle runs, departure from 24 cycles | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 75.7 | 99.2 | 63.1 | schematic | loop |
-| model against the settling run | ≤ 20 % of the step | 18.2 | 23.3 | 18.7 | model against schematic | loop (open at ss) |
+| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 77.1 | 76.4 | 76.2 | schematic | loop |
+| model against the settling run | ≤ 20 % of the step | 8.0 | 4.5 | 5.7 | model against schematic | loop |
 | logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 9, 0, 0 | – | – | RTL in Icarus | logic |
 | logic flow, violations and slack | 0, ≥ 0 ns | – | – | – | OpenROAD | not built |
 
@@ -90,14 +90,14 @@ The project's own rows, kept from the design reviews, are listed below from the 
 | lock window, early edge | ≥ −1 ns | −0.478 | −0.755 | −0.353 | schematic | divider |
 | lock window, late edge | ≤ 1 ns | 0.590 | 0.811 | 0.417 | schematic | divider |
 | oscillator start-up from a supply ramp | ≤ 200 ns | 78.7 | 109.8 | 57.4 | schematic | vco |
-| vi_lo trip above the match window's low end | ≥ 0 mV | 160.7 | 91.2 | 206.2 | schematic | vimon |
-| vi_hi trip below the match window's high end | ≥ 0 mV | 191.9 | 153.2 | 220.3 | schematic | vimon |
-| vi_lo trip against 0.265 vdd | ±3 mV | −0.42 | −0.01 | −0.78 | schematic | vimon |
-| vi_hi trip against 0.735 vdd | ±3 mV | 0.65 | 0.48 | 0.40 | schematic | vimon |
+| vi_lo trip above the match window's low end | ≥ 0 mV | 161.4 | 92.2 | 208.4 | schematic | vimon |
+| vi_hi trip below the match window's high end | ≥ 0 mV | 190.6 | 152.1 | 218.7 | schematic | vimon |
+| vi_lo trip against 0.265 vdd | ±3 mV | −0.56 | −0.03 | −0.68 | schematic | vimon |
+| vi_hi trip against 0.735 vdd | ±3 mV | 0.72 | 0.53 | 0.44 | schematic | vimon |
 | vimon's capacitance on vi | ≤ 20 fF | 9.8 | 10.3 | 9.2 | schematic | vimon |
 | vimon's DC current from vi | ≤ 1 nA | 0 | 0 | 0 | schematic | vimon |
 | settling run, cycle slips (PFD cleared by clr) | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.39681 | 2.39644 | 2.39763 | schematic | loop |
+| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.397 | 2.39664 | 2.39804 | schematic | loop |
 | ten-cycle runs, first cycle's step | 18 to 22 ps | 20.00 | 19.99 | 19.99 | schematic | loop |
 
 ## 5. Crossings
@@ -122,9 +122,11 @@ and loop benches, which hold every block, were not run at the crossings.
 | vimon taps (mV, ±3) | −0.75, 0.89 | 1.48, 0.21 | −0.40, 0.76 | −0.35, 0.27 |
 | ref_spur (dBc, ≤ −40) | −81.6 | −71.3 | −58.0 | −55.9 |
 
-Every row holds at every crossing. At ss and −40 °C the first divided edge after reset comes one
+Every row holds at every crossing. The crossings were run before the PFD's output stage and both
+pumps' dummy nodes were changed (commit 1addbec), so the pump row there is of the earlier cells. At
+ss and −40 °C the first divided edge after reset comes one
 prescaler cycle early (`div_count_first` = 6), as at ss (section 6, retime), and the pump bench's
-up/dn skew reads −9.4 ps there against 1.4 to 2.7 ps at the corners; neither is a row.
+up/dn skew reads −9.4 ps there against 1.4 to 2.7 ps at the corners with those cells; neither is a row.
 
 ## 6. Blocks
 
@@ -133,23 +135,30 @@ Figures are schematic, from the CI run of section 4 where a bench is named, else
 named, run by hand at tt, ss and ff.
 
 **pfd** (DCVSL). ref and div enter through identical DCVSL input gates, with arm and state latches on
-each side, a reset by a NOR, a res_high_po RC and two inverters, and matched true and complement
-output stages. clr and the reset share one NOR into the single reset net, so clr clears both sides
-through the same devices. Unit deck `benches/unit/pfd_tb.sp` into the real pumps, from a supply ramp
-with no initial condition: reset delay 136 ps (tt), 183 ps (ss, over the plan's 100 to 150 ps), 107 ps
-(ff); skew (dn − up) +0.4, −1.2 and +0.8 ps; idle under clr and the right first pulse after its
-release at every corner. Timed where the true and complement outputs cross, as the pumps steer, the
-blocks bench reads −9.5, −11.5 and −6.8 ps (CI run), and near the lock point the complements do not
-follow the true outputs (`doc/notes/pump-pfd-complement.md`).
+each side, a reset by a NOR, a res_high_po RC and two inverters. clr and the reset share one NOR into
+the single reset net, so clr clears both sides through the same devices. Each state pair drives a
+cross-coupled buffer pair, a pulse trimmer, a NAND and a NOR and two cross-coupled inverter stages onto
+up and upb (dn and dnb), so each complement crosses its true output within 4.1 ps at every pulse
+width from −30 to +30 ps of offset, and its low time follows the true output's high time within
+0.71 ps per 10 ps of offset (hand-run deck into the pumps, no mismatch, `doc/notes/pfd-output-pair.md`).
+The reset pulse is 142 ps at tt, 206 ps at ss and 100 ps at ff on the same deck (V6 in the review
+table).
 
-**pump_p, pump_i** (current steering, cascoded source and sink, a shared replica matching
-amplifier; pump_i a 1:12 replica). From the bias cell: I_P 288.9 / 237.5 / 351.2 µA and I_I 24.1 /
-19.8 / 29.3 µA at tt / ss / ff; up and down match within 2 % from 0.32 to 1.51 V at tt, 0.36 to
-1.41 V at ss and 0.29 to 1.61 V at ff (pump bench, CI run).
+**pump_p, pump_i** (current steering, cascoded source and sink, a shared replica matching amplifier;
+pump_i a 1:12 replica). The matching amplifier's loop is compensated by a 30 kΩ resistor in series
+with 0.2 pF on the replica node and settles within 71 ns of an 80 mV step of vp at every corner
+(`doc/notes/pump_p-matching-ring.md`). Each pump's dummy node, held at its output by a follower,
+carries 3.6 pF of MIM, so a long pulse leaves the output's charge where it belongs: pump_p delivers
+289 to 308 fC a cycle with div held 1 ns late at ff, against 142 fC without it, and pump_i passes at
+most 1.24 fC after a 1 ns pulse (`doc/notes/pump_i-dummy-follower.md`). From the bias cell: I_P
+288.9 / 237.5 / 351.2 µA and I_I 24.1 / 19.8 / 29.3 µA at tt / ss / ff; up and down match within 2 %
+from 0.32 to 1.51 V at tt, 0.36 to 1.41 V at ss and 0.29 to 1.61 V at ff; the two pumps take 1.02 /
+0.80 / 1.31 mW in lock (pump bench, CI run of section 4).
 
 **lpf**: R_P 10 kΩ of res_high_po to vcm, C_P 0.64 pF and C_I 4 pF of MIM, transmission-gate presets
-while loop_en = 0. With the oscillator's ports, the pumps' outputs and the wires: R_P 10.2 / 12.2 /
-8.5 kΩ, C_P 1.38 / 1.51 / 1.24 pF, C_I 5.5 / 6.3 / 5.0 pF (blocks bench, .ac on the cells).
+while loop_en = 0. With the oscillator's ports, the pumps' outputs and the wires: R_P 10.1 / 12.2 /
+8.5 kΩ, C_P 1.40 / 1.55 / 1.26 pF, C_I 5.31 / 5.92 / 4.76 pF at tt / ss / ff (blocks bench, .ac on
+the cells, CI run of section 4).
 
 **vimon**: two comparators on vi, a pfet pair for the low flag and an nfet pair for the high one, with
 thresholds from one ladder of 41.5 identical res_high_po units (taps 0.2651 and 0.7349 of vdd) and

@@ -19,3 +19,12 @@
   (598 s in the CI run's fault run) with bandwidth and phase margin within 0.4 %. Once pump_p's
   matching loop settled within about 70 ns (pump_p-matching-ring.md), the spe bench's segments went
   from 22 to 13 cycles each: at ss a sample then took 72 CPU s against 89 s.
+- Result: the CI run of commit 1addbec took 252.6 core-minutes, more than before, because the new
+  PFD output stage and pump_p's faster matching loop made the pump bench's lock run with the
+  transistor oscillator about a quarter longer (pump 34.7 core-minutes against 27.1; 1054 s at ff,
+  over half its 30-minute time-out), while vco (19.8), blocks (28.8) and spe (43.6) moved little in
+  CI. Still open. The blocks bench's measurement runs nine times (blocks, the model-row fault and
+  the loop bench, three corners each), about 85 core-minutes in all, and the pump bench's lock run
+  is taken with reltol 1e-4 throughout; those are the next places to cut.
+- Tried and dropped: settling passes at 14 ps steps instead of 10 gave the same band figures, but no
+  lower CPU (vco bench 342 / 317 / 414 s at tt / ss / ff, three corners side by side).
