@@ -147,10 +147,10 @@ table).
 **pump_p, pump_i** (current steering, cascoded source and sink, a shared replica matching amplifier;
 pump_i a 1:12 replica). The matching amplifier's loop is compensated by a 30 kΩ resistor in series
 with 0.2 pF on the replica node and settles within 71 ns of an 80 mV step of vp at every corner
-(`doc/notes/pump_p-matching-ring.md`). Each pump's dummy node, held at its output by a follower,
+(hand-run decks, schematic, `doc/notes/pump_p-matching-ring.md`). Each pump's dummy node, held at its output by a follower,
 carries 3.6 pF of MIM, so a long pulse leaves the output's charge where it belongs: pump_p delivers
 289 to 308 fC a cycle with div held 1 ns late at ff, against 142 fC without it, and pump_i passes at
-most 1.24 fC after a 1 ns pulse (`doc/notes/pump_i-dummy-follower.md`). From the bias cell: I_P
+most 1.24 fC after a 1 ns pulse (hand-run decks, schematic) (`doc/notes/pump_i-dummy-follower.md`). From the bias cell: I_P
 288.9 / 237.5 / 351.2 µA and I_I 24.1 / 19.8 / 29.3 µA at tt / ss / ff; up and down match within 2 %
 from 0.32 to 1.51 V at tt, 0.36 to 1.41 V at ss and 0.29 to 1.61 V at ff; the two pumps take 1.02 /
 0.80 / 1.31 mW in lock (pump bench, CI run of section 4).
