@@ -708,8 +708,11 @@ def measure_oscillator(env, folder, grid):
     import vco
 
     lo, mid, hi = grid
-    first = [(k, v, 0.0) for k in range(8) for v in grid]
-    res = vco.measure_points(env, first, folder, "blocks_vco_")
+    # each band settled from a kicked tank at vpre; its other points start from that state
+    centre = vco.measure_points(env, [(k, mid, 0.0) for k in range(8)], folder, "blocks_vco_")
+    ends = [(k, v, 0.0) for k in range(8) for v in (lo, hi)]
+    res = centre + vco.measure_points(env, ends, folder, "blocks_vco1_",
+                                      starts=[centre[k]["state"] for k, _, _ in ends])
     pts = {(r["band"], round(r["vi"], 6), round(r["dvp"], 6)): r for r in res}
     f_at = lambda k, v, d=0.0: pts[(k, round(v, 6), round(d, 6))]["f"]  # noqa: E731
     near = near_bands([f_at(k, mid) for k in range(8)], [f_at(k, lo) for k in range(8)],
@@ -720,7 +723,8 @@ def measure_oscillator(env, folder, grid):
     quarter = [0.5 * (lo + mid), 0.5 * (mid + hi)]
     second = [(k, v, 0.0) for k in pair for v in quarter]
     second += [(k, mid, d) for k in near for d in (-VP_STEP, VP_STEP)]
-    for r in vco.measure_points(env, second, folder, "blocks_vco2_"):
+    for r in vco.measure_points(env, second, folder, "blocks_vco2_",
+                                starts=[centre[k]["state"] for k, _, _ in second]):
         pts[(r["band"], round(r["vi"], 6), round(r["dvp"], 6))] = r
     res += [pts[(k, round(v, 6), round(d, 6))] for k, v, d in second]
 

@@ -20,13 +20,14 @@ T_EN      = 5e-9       # pdn falls and cp_en rises
 T_SETTLE  = 2.5e-6     # enable to loop close, filter preset and PFD cleared
 T_QUIET   = 3e-9       # before a reference edge: close, clear and cycle bounds
 T_PRESET  = 600e-9     # clear to close when a later segment presets vi again
-T_TANK    = 200e-9     # tank released this long before the first close
+T_TANK    = 100e-9     # tank released this long before the first close: vi 21 mV over its preset
+                       # at the close (ff), 8 mV at 200 ns (the varactors lift it at the start)
 T_WATCH   = 200e-9     # matching amplifier watched over this span, tank still held
 N_LEAD    = 1          # ref and div cycles before the close, PFD still cleared
 
 # ---- lock run
-N_SETTLE  = 5          # cycles after the close before the measured ones
-N_MEAS    = 10
+N_SETTLE  = 2          # cycles after the close before the measured ones
+N_MEAS    = 9          # the charge a cycle beats with the running oscillator, near three cycles
 TRIM      = (1, 0, 1, 0)   # t0..t3, code 5: I_P 300 uA
 BAND      = (0, 0, 1)      # b0..b2, band 4
 

@@ -19,6 +19,7 @@ STEP_PS        = 7         # 50 steps a cycle at 2.8 GHz, for the count
 SETTLE_STEP_PS = 10        # settling passes
 KICK_V         = 0.08      # lp - ln at the first pass's start
 SETTLE_NS      = (6, 28)   # settling passes: gates, then tail bias, vcm and amplitude
+CHAIN_NS       = 12        # settling pass of a point started from a settled point of its band
 COUNT_NS       = 7         # counting pass, from the last settled state
 SKIP_NS        = 2         # counting pass, before the count
 LEVELS         = 6         # vi levels in the band nearest 2.4 GHz: K_I at five vi
@@ -323,8 +324,22 @@ def loads_present(env):
     cells.require(env, ["vco", "bias", "prescaler", "outbuf"])
 
 
-def measure_point(env, folder, name, band, vi, dvp):
-    """One oscillator point, settled in passes; returns f (Hz), idd (A), vgb, vcm and the checks."""
+def chained_start(start, vi, dvp):
+    """A settled point's state (its "state" entry) moved to this point's vi and vp: the bench's
+    control nets jump, the varactor gates stay at their steady value (vgb), the tank keeps running."""
+    ic, rest, (vi0, dvp0) = start
+    if not ("v(vi)" in ic and "v(vp)" in ic):
+        raise SimError("a start state without vi and vp")
+    ic = dict(ic)
+    ic["v(vi)"] = ic["v(vi)"] + (vi - vi0)
+    ic["v(vp)"] = ic["v(vp)"] + (dvp - dvp0)
+    return ic, rest
+
+
+def measure_point(env, folder, name, band, vi, dvp, start=None):
+    """One oscillator point, settled in passes; returns f (Hz), idd (A), vgb, vcm, the checks and
+    the settled state the count started from. start: that state of a point in the same band, from
+    which one pass of CHAIN_NS settles this one (a kicked tank needs SETTLE_NS)."""
     folder = Path(folder) / name
     vectors = state_vectors(env.netlist.read_text())
     state = list(vectors)
@@ -333,10 +348,15 @@ def measure_point(env, folder, name, band, vi, dvp):
     names = state + list(extra)
     cm = 0.6 * env.vdd
 
-    # settling passes: a kicked tank, then each pass from the settled state of the one before
-    ic = {"v(lp)": cm + KICK_V / 2, "v(ln)": cm - KICK_V / 2}
-    rest = None
-    for i, run_ns in enumerate(SETTLE_NS):
+    # settling passes: a kicked tank (or a settled point's state), then each pass from the settled
+    # state of the one before
+    if start is None:
+        ic = {"v(lp)": cm + KICK_V / 2, "v(ln)": cm - KICK_V / 2}
+        rest, passes = None, SETTLE_NS
+    else:
+        ic, rest = chained_start(start, vi, dvp)
+        passes = (CHAIN_NS,)
+    for i, run_ns in enumerate(passes):
         tag = f"{name}_s{i}"
         run(pass_deck(env, tag, band, vi, dvp, ic, run_ns, saves, SETTLE_STEP_PS), tag, folder)
         w = read_wrdata(folder / f"{tag}.dat", names)
@@ -380,15 +400,20 @@ def measure_point(env, folder, name, band, vi, dvp):
     if abs(drift) > DRIFT_TOL or res["gate_off"] > GATE_TOL_V:
         raise SimError(f"{name}: not steady over the count (drift {drift * 1e6:+.0f} ppm, gates "
                        f"{gate_off * 1e3:.1f} mV off vgb, vgb {replica_off * 1e3:.1f} mV off the replica)")
+    res["state"] = (ic, rest, (vi, dvp))
     return res
 
 
-def measure_points(env, points, folder, prefix, jobs=JOBS):
-    """f (Hz), idd (A), vgb, vcm and more at each (band, vi, dvp), the way the vco bench measures."""
+def measure_points(env, points, folder, prefix, jobs=JOBS, starts=None):
+    """f (Hz), idd (A), vgb, vcm and more at each (band, vi, dvp), the way the vco bench measures;
+    starts: for each point, None or the "state" of a settled point in its band."""
     loads_present(env)
+    starts = [None] * len(points) if starts is None else list(starts)
+    if len(starts) != len(points):
+        raise SimError(f"{len(starts)} start states for {len(points)} points")
     with ThreadPoolExecutor(max(1, min(jobs, len(points)))) as ex:
-        return list(ex.map(lambda a: measure_point(env, folder, f"{prefix}{a[0]}", *a[1]),
-                           enumerate(points)))
+        return list(ex.map(lambda a: measure_point(env, folder, f"{prefix}{a[0]}", *a[1][0], start=a[1][1]),
+                           enumerate(zip(points, starts))))
 
 
 def measure_startup(env, folder, f_band0):

@@ -270,3 +270,35 @@ def test_measure_points_refuses_a_bias_without_ib_mon(tmp_path):
         cells.PORTS["bias"].replace(" ib_mon", "") + "\n.ends\n"
     with pytest.raises(SimError, match="bias"):
         vco.measure_points(env_with(tmp_path, old), [(0, 0.5, 0.0)], tmp_path, "x")
+
+
+# ---- a point started from a settled point of its band
+
+def test_chained_start_moves_vi_and_vp_alone():
+    ic = {"v(vi)": 0.9012, "v(vp)": 0.8507, "v(xvco.gip)": 1.21, "v(lp)": 1.3}
+    start = (ic, (1.2, 0.85), (0.9, 0.0))
+    moved, rest = vco.chained_start(start, 0.5, -0.1)
+    assert moved["v(vi)"] == pytest.approx(0.5012)
+    assert moved["v(vp)"] == pytest.approx(0.7507)
+    assert moved["v(xvco.gip)"] == 1.21 and moved["v(lp)"] == 1.3
+    assert rest == (1.2, 0.85)
+    assert ic["v(vi)"] == 0.9012          # the start state itself is left as it was
+
+
+def test_chained_start_up_and_down_differ_in_sign():
+    ic = {"v(vi)": 0.9, "v(vp)": 0.85}
+    up, _ = vco.chained_start((ic, (1.2, 0.85), (0.9, 0.0)), 1.3, 0.1)
+    dn, _ = vco.chained_start((ic, (1.2, 0.85), (0.9, 0.0)), 0.5, -0.1)
+    assert up["v(vi)"] == pytest.approx(1.3) and dn["v(vi)"] == pytest.approx(0.5)
+    assert up["v(vp)"] == pytest.approx(0.95) and dn["v(vp)"] == pytest.approx(0.75)
+
+
+def test_chained_start_without_the_controls_raises():
+    with pytest.raises(SimError):
+        vco.chained_start(({"v(vi)": 0.9}, (1.2, 0.85), (0.9, 0.0)), 0.5, 0.0)
+
+
+def test_measure_points_refuses_unmatched_starts(tmp_path):
+    env = env_with(tmp_path, subckts("vco", "bias", "prescaler", "outbuf"))
+    with pytest.raises(SimError, match="start states"):
+        vco.measure_points(env, [(0, 0.5, 0.0), (0, 0.6, 0.0)], tmp_path, "x", starts=[None])
