@@ -182,8 +182,8 @@ README.
      - high
      - Work cut: gates started settled, fewer and shorter runs, no pre-runs.
      - ``.ci/run`` prints nproc and CPU time; the README gives each bench's share.
-     - open: no bench ran past its time-out, but the pump bench at ff took 1054 s of its 30 minutes,
-       over the half that the budget allows (README)
+     - met: every bench within half its time-out in the CI run of b45d205 (loop at most 850 s of 60
+       minutes, pump at most 561 s of 30; README)
    * - V9
      - The review table lacked severity and fix and sat elsewhere.
      - low
@@ -208,8 +208,8 @@ README.
      - high
      - Every bench budgeted in core-minutes against 240.
      - ``.ci/run`` CPU time.
-     - open: ``.ci/run`` prints the CPU time, 252.6 core-minutes in the CI run against 240; each
-       bench's share in the README
+     - met: ``.ci/run`` prints the CPU time, 190.3 core-minutes in the CI run of b45d205 against
+       240; each bench's share in the README
    * - V13
      - A trim table reset to the tt code of each band has no entry for the bands picked at ss and ff.
      - medium

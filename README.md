@@ -24,32 +24,32 @@ bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactor gate 
 
 ## Results
 
-Figures from the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of commit 1addbec with a
-copy of the shared folder beside it, an empty HOME and CI=true, 2574 s on 8 cores; the commits after
+Figures from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone of commit b45d205 with a
+copy of the shared folder beside it, an empty HOME and CI=true, 1866 s on 8 cores; the commits after
 it changed documents and plots). The analog rows are **schematic** (xschem netlists with estimated
 wire loads; nothing is drawn or extracted yet) and the loop-dynamics rows are **model** (the
 edge-by-edge model fitted at that corner by the blocks bench), at tt (1.8 V, 25 °C), ss (1.71 V,
 125 °C, R/C high) and ff (1.89 V, −40 °C, R/C low). Verdict: SIGNOFF OPEN, with the three faults
 caught; every unmet or unbuilt item is in `signoff/pending`. A second run on a clean clone of the same
-commit with nothing beside it gave the same figures and verdict (the lock comparison N/A), in 2644 s
-and 255.6 core-minutes.
+commit with nothing beside it gave the same figures and verdict (the lock comparison N/A), in 1778 s
+and 178.1 core-minutes.
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
 | lowest band's lowest frequency (GHz) | ≤ 2.34 | 2.160 | 2.066 | 2.232 | schematic, vco | met |
 | highest band's highest frequency (GHz) | ≥ 2.46 | 2.680 | 2.596 | 2.743 | schematic, vco | met |
 | least band overlap (%) | ≥ 30 | 53.3 | 44.3 | 57.4 | schematic, vco | met |
-| reference spur (dBc) | ≤ −40 (stretch −45) | −63.6 | −70.1 | −61.6 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
+| reference spur (dBc) | ≤ −40 (stretch −45) | −63.4 | −69.9 | −62.3 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
 | static phase error, 10 mismatch samples (ps) | ≤ 25 | 7.5 to 19.7 | 1.8 to 26.1 | 6.9 to 14.1 | schematic, spe | open: 1 of 30 samples over, at ss (pending) |
-| loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 1.939 | 1.932 | 1.873 | model, blocks | met |
-| phase margin, least of three vi (°) | ≥ 55 | 65.3 | 64.7 | 64.0 | model, blocks | met |
+| loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 1.933 | 1.934 | 1.881 | model, blocks | met |
+| phase margin, least of three vi (°) | ≥ 55 | 65.1 | 64.6 | 63.8 | model, blocks | met |
 | cold lock, band search included (µs) | ≤ 20 | 9.31 | 9.03 | 9.03 | model with the RTL in Icarus, blocks | met |
 | jitter, 10 kHz to 50 MHz (ps) | ≤ 1.5 at ss | – | – | – | model estimate, blocks | not built (pending) |
-| settling run: largest error, last 20 cycles (ps) | ≤ 25 | 13.4 | 6.8 | 2.4 | transistor PFD, pumps, filter, bias with the fitted oscillator and dividers, loop | met |
+| settling run: largest error, last 20 cycles (ps) | ≤ 25 | 13.1 | 7.0 | 2.4 | transistor PFD, pumps, filter, bias with the fitted oscillator and dividers, loop | met |
 | ten-cycle runs: cycles per divided period − 24 | 0 | 0 | 0 | 0 | all transistors, loop | met |
-| ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 77.1 | 76.4 | 76.2 | all transistors, loop | met |
+| ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 77.7 | 76.6 | 75.6 | all transistors, loop | met |
 | model against the settling run (% of the step) | ≤ 20 | 8.0 | 4.5 | 5.7 | model against schematic, loop | met |
-| power, every analog block in lock (mW) | ≤ 36 at tt | 18.98 | (18.54) | (20.33) | schematic, loop | met |
+| power, every analog block in lock (mW) | ≤ 36 at tt | 18.97 | (18.54) | (20.33) | schematic, loop | met |
 | logic: cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 9, 0, 0 | – | – | RTL in Icarus around the model, logic | met |
 | logic flow: violations and slack | 0, ≥ 0 | – | – | – | OpenROAD flow | not built (pending) |
 
@@ -65,14 +65,14 @@ The project's own rows, kept from the reviews, from the same run (schematic):
 | vimon: trip points against 0.265 and 0.735 vdd (mV) | ±3 | −0.56, 0.72 | −0.03, 0.53 | −0.68, 0.44 | vimon |
 | vimon: capacitance and DC current on vi (fF, nA, S2) | ≤ 20, ≤ 1 | 9.8, 0 | 10.3, 0 | 9.2, 0 | vimon |
 | settling run: cycle slips (V3) | 0 | 0 | 0 | 0 | loop |
-| ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.397 | 2.39664 | 2.39804 | loop |
+| ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.39637 | 2.39656 | 2.39764 | loop |
 | ten-cycle runs: first cycle's step (ps, R13) | 18 to 22 | 20.00 | 19.99 | 19.99 | loop |
 
 Beside the rows (same run): up/dn skew at the pump switches 1.7 / 2.9 / 1.0 ps and pump_p's net
-charge −6.4 / −3.1 / −6.3 fC a cycle (pump bench); the PFD's reset 143 / 204 / 102 ps and its skew
+charge −6.9 / −2.4 / −6.7 fC a cycle (pump bench); the PFD's reset 143 / 204 / 102 ps and its skew
 where the true and complement outputs cross −6.3 / −8.3 / −5.9 ps (blocks bench); K_I's spread over
-the window 42.3 / 39.1 / 43.3 % (vco bench; R2 asks ±25 %); the closed-loop −3 dB point 2.81 / 2.95 /
-2.62 MHz (blocks bench, model).
+the window 42.3 / 39.1 / 43.3 % (vco bench; R2 asks ±25 %); the closed-loop −3 dB point 2.79 / 2.95 /
+2.63 MHz (blocks bench, model).
 
 The crossings (slow and cold, fast and hot at 1.71 V, passives high and low against typical
 transistors) are in the datasheet, section 5.
@@ -102,29 +102,29 @@ machine's ngspice, xschem, Icarus Verilog, signoff and the sky130A kit under `PD
 
 ## CI time
 
-The CI run above took 2574 s of wall time on 8 cores and 252.6 core-minutes of CPU, over the 240
-core-minute budget by 5 %. Each bench's share, from the CPU time that each bench prints (all
-corners and samples), is listed below.
+The CI run above took 1866 s of wall time on 8 cores and 190.3 core-minutes of CPU, within the 240
+core-minute budget. Each bench's share, from the CPU time that each bench prints (all corners and
+samples), is listed below.
 
 | part | core-minutes | budget |
 |---|---|---|
-| build, tests | about 1 | 2 |
-| vco | 19.8 | 25 |
-| pump | 34.7 | 25 |
-| spe (10 samples at each corner) | 43.6 | 35 |
-| divider | 17.9 | 15 |
-| vimon, logic | 2.2 | 15 (with the flow) |
-| blocks | 28.8 | 25 |
-| loop | 73.1 | 75 |
-| faults (blocks, vimon and logic, each at its corners) | 31.6 | 23 |
+| build, tests, logic (the rest of the total) | about 1 | 2 |
+| vco | 17.6 | 25 |
+| pump | 21.8 | 25 |
+| spe (10 samples at each corner) | 40.2 | 35 |
+| divider | 17.4 | 15 |
+| vimon | 1.9 | 15 (with the flow) |
+| blocks | 18.6 | 25 |
+| loop | 56.5 | 75 |
+| faults (blocks, vimon and logic, each at its corners) | 15.4 | 23 |
 
-The longest single runs were the loop bench's, 1062 to 1083 s (time-out 60 minutes), and the pump
-bench at ff took 1054 s, over half of its 30-minute time-out, read from the run folders' file times
-(1040 s in the second run).
-Its lock run with the transistor oscillator grew by about a quarter with the new PFD output stage and
-pump_p's matching loop (697 s at tt against 562 s before). The oscillator points of the vco and
-blocks benches are shorter than before (`doc/notes/ci-cpu-budget.md`), but side by side in CI the
-benches take 10 to 40 % more CPU than alone, so the saving does not show in this run.
+Every bench took less than half its time-out, read from the run folders' file times: the loop
+bench 808 to 850 s (60 minutes), the pump bench 444 to 561 s, the blocks bench 331 to 365 s and
+each spe sample at most 146 s (30 minutes each). The spe and divider benches stay over their own
+shares of the budget, inside the total. The blocks bench's oscillator points start from a settled
+point of their band and the pump bench's lock run runs its oscillator 210 ns instead of 350
+(`doc/notes/ci-cpu-budget.md`); the blocks measurement also runs inside the loop bench and the
+model-row fault.
 
 ## Sign-off
 

@@ -59,24 +59,24 @@ finished well before the search ends, so the first window counts at the settled 
 
 ## 4. Performance
 
-The rows of the specification are listed below, from the CI run of 2026-12-20 (`bash .ci/run` on a clean
-clone of commit 1addbec, `signoff run signoff/cusp_fabric.toml`, 2574 s on 8 cores).
+The rows of the specification are listed below, from the CI run of 2026-12-21 (`bash .ci/run` on a clean
+clone of commit b45d205, `signoff run signoff/cusp_fabric.toml`, 1866 s on 8 cores).
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
 | oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.160 | 2.066 | 2.232 | schematic | vco |
 | oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.680 | 2.596 | 2.743 | schematic | vco |
 | least overlap of adjacent bands | ≥ 30 % | 53.3 | 44.3 | 57.4 | schematic | vco |
-| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −63.6 | −70.1 | −61.6 | schematic | pump |
+| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −63.4 | −69.9 | −62.3 | schematic | pump |
 | static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 7.5 to 19.7 | 1.8 to 26.1 | 6.9 to 14.1 | schematic | spe (open at ss) |
-| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.939 | 1.932 | 1.873 | model | blocks |
-| phase margin, least of three vi | ≥ 55° | 65.3 | 64.7 | 64.0 | model | blocks |
+| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.933 | 1.934 | 1.881 | model | blocks |
+| phase margin, least of three vi | ≥ 55° | 65.1 | 64.6 | 63.8 | model | blocks |
 | cold lock, band search included | ≤ 20 µs | 9.31 | 9.03 | 9.03 | model and RTL | blocks |
 | random jitter, 10 kHz to 50 MHz | ≤ 1.5 ps at ss | – | not built | – | model estimate | blocks (open) |
-| power, every analog block in lock | ≤ 36 mW at tt | 18.98 | 18.54 | 20.33 | schematic | loop |
-| settling run, largest error over the last 20 cycles | ≤ 25 ps | 13.4 | 6.8 | 2.4 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
+| power, every analog block in lock | ≤ 36 mW at tt | 18.97 | 18.54 | 20.33 | schematic | loop |
+| settling run, largest error over the last 20 cycles | ≤ 25 ps | 13.1 | 7.0 | 2.4 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
 | ten-cycle runs, departure from 24 cycles | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 77.1 | 76.4 | 76.2 | schematic | loop |
+| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 77.7 | 76.6 | 75.6 | schematic | loop |
 | model against the settling run | ≤ 20 % of the step | 8.0 | 4.5 | 5.7 | model against schematic | loop |
 | logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 9, 0, 0 | – | – | RTL in Icarus | logic |
 | logic flow, violations and slack | 0, ≥ 0 ns | – | – | – | OpenROAD | not built |
@@ -97,36 +97,35 @@ The project's own rows, kept from the design reviews, are listed below from the 
 | vimon's capacitance on vi | ≤ 20 fF | 9.8 | 10.3 | 9.2 | schematic | vimon |
 | vimon's DC current from vi | ≤ 1 nA | 0 | 0 | 0 | schematic | vimon |
 | settling run, cycle slips (PFD cleared by clr) | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.397 | 2.39664 | 2.39804 | schematic | loop |
+| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.39637 | 2.39656 | 2.39764 | schematic | loop |
 | ten-cycle runs, first cycle's step | 18 to 22 ps | 20.00 | 19.99 | 19.99 | schematic | loop |
 
 ## 5. Crossings
 
 Each block's shortest bench was run once outside CI at the crossings of the corners, by the
 `signoff sim` commands of `make crossings` (`crossings/cusp_crossings.toml`; the vco, divider and
-vimon benches in one command a crossing and the pump bench in another, runs of 2026-12-20,
-schematic): slow and cold (ss, −40 °C), fast and hot at low supply (ff, 125 °C, 1.71 V), and typical
-transistors with resistors and capacitors high and low. The results are listed below. The blocks
-and loop benches, which hold every block, were not run at the crossings.
+vimon benches in one command a crossing and the pump bench in another, runs of 2026-12-20 on the
+tree of commit b45d205, schematic): slow and cold (ss, −40 °C), fast and hot at low supply (ff, 125 °C,
+1.71 V), and typical transistors with resistors and capacitors high and low. The results are listed
+below. The blocks and loop benches, which hold every block, were not run at the crossings.
 
 | row | ss, −40 °C | ff, 125 °C, 1.71 V | tt, R/C high | tt, R/C low |
 |---|---|---|---|---|
 | osc_low (GHz, ≤ 2.34) | 2.080 | 2.191 | 2.075 | 2.220 |
-| osc_high (GHz, ≥ 2.46) | 2.675 | 2.639 | 2.645 | 2.690 |
-| band_overlap (%, ≥ 30) | 48.3 | 52.6 | 48.0 | 55.2 |
+| osc_high (GHz, ≥ 2.46) | 2.674 | 2.639 | 2.645 | 2.690 |
+| band_overlap (%, ≥ 30) | 48.3 | 52.6 | 48.0 | 55.1 |
 | vco_startup (ns, ≤ 200) | 110.5 | 83.6 | 81.4 | 76.1 |
 | divider_count (cycles, 0) | 0 | 0 | 0 | 0 |
 | divider_mc_loop (ns, ≤ 0.65) | 0.541 | 0.416 | 0.445 | 0.419 |
 | lock window (ns, ±1) | −0.602, 0.655 | −0.569, 0.593 | −0.470, 0.560 | −0.486, 0.580 |
-| vimon margins (mV, ≥ 0) | 192.0, 201.6 | 78.1, 127.4 | 175.0, 201.4 | 141.0, 171.4 |
-| vimon taps (mV, ±3) | −0.75, 0.89 | 1.48, 0.21 | −0.40, 0.76 | −0.35, 0.27 |
-| ref_spur (dBc, ≤ −40) | −81.6 | −71.3 | −58.0 | −55.9 |
+| vimon margins (mV, ≥ 0) | 193.2, 201.6 | 79.4, 126.5 | 176.5, 202.3 | 141.8, 173.5 |
+| vimon taps (mV, ±3) | −0.85, 0.30 | 1.64, 0.23 | −0.53, 0.44 | −0.21, 0.47 |
+| ref_spur (dBc, ≤ −40) | −66.9 | −69.7 | −62.6 | −61.6 |
 
-Every row holds at every crossing. The crossings were run before the PFD's output stage and both
-pumps' dummy nodes were changed (commit 1addbec), so the pump row there is of the earlier cells. At
-ss and −40 °C the first divided edge after reset comes one
-prescaler cycle early (`div_count_first` = 6), as at ss (section 6, retime), and the pump bench's
-up/dn skew reads −9.4 ps there against 1.4 to 2.7 ps at the corners with those cells; neither is a row.
+Every row holds at every crossing. The pump bench reads an up/dn skew of 1.7 / 2.2 / 1.7 / 1.7 ps
+there and pump_p's net charge 3.2 / −2.6 / −6.3 / −7.2 fC a cycle (the order of the table). At ss
+and −40 °C the first divided edge after reset comes one prescaler cycle early (`div_count_first` =
+6), as at ss (section 6, retime); it is not a row.
 
 ## 6. Blocks
 
