@@ -33,14 +33,16 @@
   quarter points and its K_P points start from that state, with vi and vp moved to the point and the
   varactor gates at vgb, and settle for 12 ns before the 7 ns count. Against a 6 + 100 ns reference
   (band 7 at the window's high end, band 2 at its lower quarter, band 0 at its low end; ss and ff,
-  run xchain of 2026-12-20, schematic) the chained points read 0.05 to 0.71 MHz high and the kicked
+  a hand-run script calling `vco.measure_point` both ways, not committed, 2026-12-20, schematic)
+  the chained points read 0.05 to 0.71 MHz high and the kicked
   6 + 28 ns points 0.02 to 0.67 MHz low; 24 ns instead of 12 did not bring the chained points nearer.
-  The blocks bench alone then took 366 CPU s at ss and 428 s at ff (against 535 and 632 in CI), with
+  The blocks bench (`signoff sim ... blocks`, by hand, beside other runs) then took 366 CPU s at ss
+  and 428 s at ff (against 535 and 632 in CI), with
   bandwidth within 0.5 % and phase margin within 0.25 degrees of the CI run of 1addbec and the same
   band, trim and lock time. The same measurement runs inside the loop bench and the model-row fault.
 - The pump bench's lock run now releases the tank 100 ns before the close instead of 200 ns and
   measures 9 cycles after 2 instead of 10 after 5: 210 ns of running oscillator against 350 ns. At ff
-  the bench took 507 CPU s (the lock run 446 s wall) against 828 s in CI; the figures moved within the
+  the bench (`signoff sim ... pump`, by hand, beside other runs) took 507 CPU s (the lock run 446 s wall) against 828 s in CI; the figures moved within the
   beat of the running oscillator with ref, which makes pump_p's charge a cycle swing by 12 to 22 fC
   with a period near three cycles at every corner (lock runs of the CI run of 1addbec): charge
   -6.9 / -2.4 / -6.7 fC a cycle against -6.4 / -3.1 / -6.3, spur -63.4 / -69.9 / -62.3 dBc against
@@ -48,3 +50,6 @@
   later, vi is 21 mV over its preset at the close at ff (8 mV at 200 ns), since the running tank lifts
   vi through the varactors and the preset pulls it back with about 60 ns; the lock run keeps vi where
   the close leaves it (0.961 V against 0.951 V at ff).
+- Result: the CI run of commit b45d205 took 190.3 core-minutes (1866 s on 8 cores) with a copy of
+  shared beside it and 178.1 (1778 s) with nothing beside it, with the same figures; the longest
+  runs were the loop bench's (at most 850 s of 60 minutes) and the pump bench at ff (561 s of 30).
