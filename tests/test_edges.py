@@ -18,6 +18,7 @@ CASE = Path(__file__).resolve().parent / "cases" / "model_tt.json"
 T_REF = 10e-9
 K_I_LINEAR = 140e6
 VI_LOCK = 0.9
+DN_OUT_S = 50e-12
 
 
 @pytest.fixture(scope="module")
@@ -52,6 +53,19 @@ def started(params, first_error_s, band=3, f_hz=2.4e9, **controls):
 
 def rising(events, name="div_out"):
     return np.array([t for t, what, level in events if what == name and level == 1])
+
+
+def falling(events, name):
+    return np.array([t for t, what, level in events if what == name and level == 0])
+
+
+def locked(params, t_end=5.005e-6):
+    # Locked from 0.2 ns in band 3, and run to half a period after a ref edge (between pulses)
+    model = started(params, 0.2e-9, f_hz=float(params.f_hz(3, params.vpre)))
+    model.run_until(t_end)
+    assert np.all(np.abs(model.trace.error_s[-20:]) < 25e-12)
+    assert not model.up and not model.dn
+    return model
 
 
 # ---- open loop: counts over 128 reference cycles
@@ -227,3 +241,115 @@ def test_garbled_file_builds_no_model(tmp_path):
         path.write_text(json.dumps(case))
         with pytest.raises(ParamsError):
             Loop(load_params(path))
+
+
+# ---- reference as an input
+
+def test_gap_with_pfd_held_clear(tt):
+    model = locked(tt)
+    vi, vp, rows = model.vi, model.vp, len(model.trace_rows)
+    model.set(pfd_clr=1)
+    model.stop_reference()
+    events = model.run_until(model.t + 1e-6)
+
+    assert model.vi == vi
+    assert model.vp == pytest.approx(vp, abs=1e-6)
+    assert len(model.trace_rows) == rows
+    assert not [e for e in events if e[1] in ("dn", "lkw")]
+
+    # divided edges run on at N / f
+    edges = rising(events)
+    assert np.allclose(np.diff(edges), tt.n / model.f_hz, rtol=1e-9)
+    assert edges.size in (99, 100)
+
+
+def test_gap_without_watch_runs_vi_to_compliance(tt):
+    model = locked(tt)
+    vi_start = model.vi
+    model.stop_reference()
+    events = model.run_until(model.t + 3e-6)
+
+    # one divided edge sets dn and nothing resets it
+    dn = [(t, level) for t, name, level in events if name == "dn"]
+    assert len(dn) == 1 and dn[0][1] == 1
+    assert dn[0][0] - DN_OUT_S == pytest.approx(rising(events)[0], abs=1e-15)
+    assert model.dn and not model.up
+
+    # the flat part of pump_i's sink, down to the window's low end
+    sink_on = dn[0][0] - DN_OUT_S + max(0.0, tt.skew_s)
+    current = float(tt.pump_i.dn(tt.window[0]))
+    crossing = rising(events, "vi_lo")
+    assert crossing.size == 1
+    expected = tt.c_i * (vi_start - tt.window[0]) / current
+    assert crossing[0] - sink_on == pytest.approx(expected, rel=0.1)
+
+    # compliance: the highest vi at which the sink's table is zero
+    table = tt.pump_i
+    floor = float(table.v[np.flatnonzero(table.i_dn > 0)[0] - 1])
+    assert floor == pytest.approx(0.15)
+    assert model.vi == pytest.approx(floor, abs=3e-3)
+
+
+def test_return_at_a_phase(tt):
+    model = locked(tt)
+    model.set(pfd_clr=1)
+    model.stop_reference()
+    model.run_until(5.5e-6)
+    t_first = 5.6e-6 + 3.7e-9
+    model.start_reference(t_first)
+    assert model.reference_running and model.next_reference_s == t_first
+    model.run_until(t_first - 1e-9)
+    model.set(pfd_clr=0)
+    model.run_until(t_first + 6e-6)
+
+    trace = model.trace
+    assert not np.any((trace.t > 5.006e-6) & (trace.t < t_first))
+    after = trace.t[trace.t >= t_first]
+    k = np.arange(after.size)
+    assert after.size > 590
+    assert np.array_equal(after, t_first + k / tt.f_ref)
+
+    # the divided edges move 3.7 ns to the new grid
+    assert abs(trace.error_s[trace.t >= t_first][0]) > 3e-9
+    assert np.all(np.abs(trace.error_s[-20:]) < 25e-12)
+    assert model.f_hz == pytest.approx(2.4e9, rel=1e-6)
+
+
+def test_dn_events(tt):
+    assert (0.0, "dn", 0) in Loop(tt).run_until(0.0)
+
+    # in lock: set DN_OUT_S after the divided edge, cleared DN_OUT_S after the reset pulse
+    model = locked(tt)
+    events = model.run_until(model.t + 200e-9)
+    edges, sets, clears = rising(events), rising(events, "dn"), falling(events, "dn")
+    assert edges.size == sets.size == clears.size == 20
+    assert np.allclose(sets - edges, DN_OUT_S, rtol=0, atol=1e-15)
+    refs = np.round(edges * tt.f_ref) / tt.f_ref
+    assert np.allclose(clears, np.maximum(edges, refs) + tt.reset_s + DN_OUT_S, rtol=0, atol=1e-15)
+    assert np.all(sets < clears) and np.all(clears[:-1] < sets[1:])
+
+    # ref stopped: set once, never cleared
+    model.stop_reference()
+    events = model.run_until(model.t + 300e-9)
+    dn = [(t, level) for t, name, level in events if name == "dn"]
+    assert dn == [(rising(events)[0] + DN_OUT_S, 1)]
+
+
+def test_reference_misuse_fails(tt):
+    model = Loop(tt, t0=3.3e-9)
+    assert model.reference_running and model.next_reference_s == 10e-9
+    model.run_until(20e-9)
+    with pytest.raises(ValueError):
+        model.start_reference(30e-9)
+    model.stop_reference()
+    assert not model.reference_running and model.next_reference_s == math.inf
+    with pytest.raises(ValueError):
+        model.stop_reference()
+    for t_first in (19.9e-9, math.nan):
+        with pytest.raises(ValueError):
+            model.start_reference(t_first)
+    model.start_reference(20e-9)
+    assert model.next_reference_s == 20e-9
+    assert model.trace.t[-1] == 10e-9
+    model.run_until(20e-9)
+    assert model.next_reference_s == 20e-9 + 1 / tt.f_ref

@@ -12,8 +12,9 @@ from .params import BANDS, TRIM_CODES, TRIM_NOMINAL
 
 # Inside a pump pulse the currents follow vp and vi, so the pulse is cut into steps that move
 # either by at most DV_STEP; vp and vi then stop where the pump tables fall to zero.
-DV_STEP    = 2e-3   # V
-LKW_OUT_S  = 1e-9   # s after ref, or at the window's late end if that is later
+DV_STEP    = 2e-3     # V
+LKW_OUT_S  = 1e-9     # s after ref, or at the window's late end if that is later
+PFD_OUT_S  = 50e-12   # s from a dn latch change to the dn output
 
 # ---- stop reasons of an analog step
 END     = 0
@@ -140,7 +141,8 @@ CONTROLS = {"band": BANDS, "trim": TRIM_CODES, "loop_en": 2, "cp_en": 2, "pfd_cl
 
 class Loop:
     # Controls not given start closed and running (band 0, trim 5, pumps on, PFD and divider
-    # released, bias up), so that a bare Loop(params) tracks.
+    # released, bias up), so that a bare Loop(params) tracks. The reference starts running on the
+    # grid of whole periods from time 0.
     def __init__(self, params, t0=0.0, **controls):
         self.params = params
 
@@ -165,17 +167,21 @@ class Loop:
         self.dn_on_at = math.inf
         self.reset_at = math.inf
 
-        # scheduled edges
+        # reference edge k at ref_origin + k / f_ref, ref_index the next k; no origin while stopped
+        self.ref_origin = 0.0
         self.ref_index = math.floor(self.t * params.f_ref) + 1
+
+        # scheduled edges and outputs
         self.div_arrivals = deque()
         self.div_falls = deque()
+        self.dn_outputs = deque()
         self.lkw_samples = deque()
         self.errors_due = deque()
         self.div_edges = deque(maxlen=8)
 
         self.trace_rows = []
         self.vi_lo, self.vi_hi = self.flags()
-        self.outbox = [(self.t, "div_out", 0), (self.t, "lkw", 0),
+        self.outbox = [(self.t, "div_out", 0), (self.t, "lkw", 0), (self.t, "dn", 0),
                        (self.t, "vi_lo", self.vi_lo), (self.t, "vi_hi", self.vi_hi)]
         self.set(**controls)
 
@@ -190,7 +196,7 @@ class Loop:
             setattr(self, name, int(value))
 
         if self.pfd_clr:
-            self.clear_pfd()
+            self.clear_pfd(self.t)
         if self.div_rst or self.pdn:
             self.phase = 0.0
             self.div_arrivals.clear()
@@ -199,9 +205,38 @@ class Loop:
             self.vi = self.params.vpre
             self.update_flags(self.t)
 
-    def clear_pfd(self):
+    def clear_pfd(self, time):
+        if self.dn:
+            self.dn_outputs.append((time + PFD_OUT_S, 0))
         self.up = self.dn = False
         self.up_on_at = self.dn_on_at = self.reset_at = math.inf
+
+    # ---- reference input
+    @property
+    def reference_running(self):
+        return self.ref_origin is not None
+
+    @property
+    def next_reference_s(self):
+        if self.ref_origin is None:
+            return math.inf
+        return self.ref_origin + self.ref_index / self.params.f_ref
+
+    # Every edge up to self.t has been taken by run_until, so stopping drops only later ones.
+    def stop_reference(self):
+        if self.ref_origin is None:
+            raise ValueError("stop_reference: the reference is already stopped")
+        self.ref_origin = None
+        self.ref_index = None
+
+    def start_reference(self, t_first):
+        if self.ref_origin is not None:
+            raise ValueError("start_reference: the reference is already running")
+        t_first = float(t_first)
+        if not math.isfinite(t_first) or t_first < self.t:
+            raise ValueError(f"start_reference({t_first}) is before the model's time {self.t}")
+        self.ref_origin = t_first
+        self.ref_index = 0
 
     # ---- state
     @property
@@ -235,16 +270,16 @@ class Loop:
 
     # ---- event scheduling
     def next_event(self):
-        p = self.params
         candidates = [
             (self.up_on_at if self.up_on_at > self.t else math.inf, 0, self.pump_turn_on),
             (self.dn_on_at if self.dn_on_at > self.t else math.inf, 0, self.pump_turn_on),
             (self.reset_at, 1, self.pfd_reset),
             (self.div_arrivals[0] if self.div_arrivals else math.inf, 2, self.divided_edge),
-            (self.ref_index / p.f_ref, 3, self.reference_edge),
+            (self.next_reference_s, 3, self.reference_edge),
             (self.div_falls[0] if self.div_falls else math.inf, 4, self.divided_fall),
-            (self.lkw_samples[0][0] if self.lkw_samples else math.inf, 5, self.lkw_sample),
-            (self.errors_due[0][0] if self.errors_due else math.inf, 6, self.resolve_error),
+            (self.dn_outputs[0][0] if self.dn_outputs else math.inf, 5, self.dn_output),
+            (self.lkw_samples[0][0] if self.lkw_samples else math.inf, 6, self.lkw_sample),
+            (self.errors_due[0][0] if self.errors_due else math.inf, 7, self.resolve_error),
         ]
         time, _, action = min(candidates, key=lambda c: (c[0], c[1]))
         return time, action
@@ -292,16 +327,21 @@ class Loop:
             return
         self.dn = True
         self.dn_on_at = time + max(0.0, p.skew_s)
+        self.dn_outputs.append((time + PFD_OUT_S, 1))
         if self.up:
             self.reset_at = time + p.reset_s
 
     def pfd_reset(self, time):
-        self.clear_pfd()
+        self.clear_pfd(time)
 
     # ---- outputs
     def divided_fall(self, time):
         self.div_falls.popleft()
         self.outbox.append((time, "div_out", 0))
+
+    def dn_output(self, time):
+        _, level = self.dn_outputs.popleft()
+        self.outbox.append((time, "dn", level))
 
     def lkw_sample(self, time):
         p = self.params
