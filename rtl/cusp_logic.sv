@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------------------------
-// cusp_logic.sv   PLL control logic on ref
+// cusp_logic.sv   PLL control logic and reference watch
 // ------------------------------------------------------------------------------------------------
 module cusp_logic (
     // ref is a SystemVerilog keyword, so the port is an escaped identifier named ref.
@@ -8,6 +8,7 @@ module cusp_logic (
 
     // Analog side
     input  logic       div_out,
+    input  logic       dn,
     input  logic       lkw,
     input  logic       vi_lo,
     input  logic       vi_hi,
@@ -18,6 +19,9 @@ module cusp_logic (
     output logic       loop_en,
     output logic       pfd_clr,
     output logic       div_rst,
+
+    // Lock pin, read by the ASIC's reset and clock control
+    output logic       lock,
 
     // Register port
     input  logic [3:0] reg_addr,
@@ -42,15 +46,20 @@ module cusp_logic (
     logic                  lkw_sync;
     logic                  vi_lo_sync;
     logic                  vi_hi_sync;
+    logic                  ref_lost;
+    logic                  ref_lost_sync;
 
     logic                  enable;
     logic                  override;
     logic                  restart;
     logic [2:0]            override_band;
+    logic [3:0]            retry_limit;
     logic [2:0]            state;
     logic                  locked;
-    logic                  cal_fail;
+    logic                  clear;
+    logic                  fail_entered;
     logic                  lock_lost;
+    logic [3:0]            retries_used;
     logic [COUNT_BITS-1:0] last_count;
 
     // ---------------------------------------------------------------------------------------- crossings
@@ -84,6 +93,28 @@ module cusp_logic (
 
     assign divided = gray_to_binary(gray_sync);
 
+    // ---------------------------------------------------------------------------------------- reference watch
+
+    reference_watch u_watch (
+        .ref_clock (\ref ),
+        .div_out   (div_out),
+        .reset_n   (reset_n),
+        .dn        (dn),
+        .locked    (locked),
+        .ref_lost  (ref_lost)
+    );
+
+    synchroniser u_ref_lost_sync (
+        .clock   (\ref ),
+        .reset_n (reset_n),
+        .d       (ref_lost),
+        .q       (ref_lost_sync)
+    );
+
+    // Both act with no ref edge, so each is one gate on flops of the two domains.
+    assign pfd_clr = clear || ref_lost;
+    assign lock    = locked && !ref_lost;
+
     // ---------------------------------------------------------------------------------------- control
 
     sequencer #(
@@ -96,20 +127,23 @@ module cusp_logic (
         .lkw           (lkw_sync),
         .vi_lo         (vi_lo_sync),
         .vi_hi         (vi_hi_sync),
+        .ref_lost      (ref_lost_sync),
         .enable        (enable),
         .override      (override),
         .override_band (override_band),
         .restart       (restart),
+        .retry_limit   (retry_limit),
         .band          (band),
         .pdn           (pdn),
         .cp_en         (cp_en),
         .loop_en       (loop_en),
-        .pfd_clr       (pfd_clr),
+        .pfd_clr       (clear),
         .div_rst       (div_rst),
         .state         (state),
         .locked        (locked),
-        .cal_fail      (cal_fail),
+        .fail_entered  (fail_entered),
         .lock_lost     (lock_lost),
+        .retries_used  (retries_used),
         .last_count    (last_count)
     );
 
@@ -125,8 +159,10 @@ module cusp_logic (
         .read_data     (reg_rdata),
         .state         (state),
         .locked        (locked),
-        .cal_fail      (cal_fail),
+        .fail_entered  (fail_entered),
         .lock_lost     (lock_lost),
+        .retries_used  (retries_used),
+        .ref_lost      (ref_lost_sync),
         .vi_lo         (vi_lo_sync),
         .vi_hi         (vi_hi_sync),
         .last_count    (last_count),
@@ -135,6 +171,7 @@ module cusp_logic (
         .override      (override),
         .restart       (restart),
         .override_band (override_band),
+        .retry_limit   (retry_limit),
         .ptrim         (ptrim)
     );
 

@@ -17,8 +17,10 @@ module registers #(
     // Status from the sequencer
     input  logic [2:0]            state,
     input  logic                  locked,
-    input  logic                  cal_fail,
+    input  logic                  fail_entered,
     input  logic                  lock_lost,
+    input  logic [3:0]            retries_used,
+    input  logic                  ref_lost,
     input  logic                  vi_lo,
     input  logic                  vi_hi,
     input  logic [COUNT_BITS-1:0] last_count,
@@ -29,27 +31,35 @@ module registers #(
     output logic                  override,
     output logic                  restart,
     output logic [2:0]            override_band,
+    output logic [3:0]            retry_limit,
     output logic [3:0]            ptrim
 );
 
     // ---------------------------------------------------------------------------------------- map
 
-    localparam logic [3:0] A_CONTROL  = 4'h0;
-    localparam logic [3:0] A_OVERRIDE = 4'h1;
-    localparam logic [3:0] A_STATUS   = 4'h2;
-    localparam logic [3:0] A_COUNT_LO = 4'h3;
-    localparam logic [3:0] A_COUNT_HI = 4'h4;
+    localparam logic [3:0] A_CONTROL   = 4'h0;
+    localparam logic [3:0] A_OVERRIDE  = 4'h1;
+    localparam logic [3:0] A_STATUS    = 4'h2;
+    localparam logic [3:0] A_COUNT_LO  = 4'h3;
+    localparam logic [3:0] A_COUNT_HI  = 4'h4;
+    localparam logic [3:0] A_LIMIT     = 4'h5;
+    localparam logic [3:0] A_RETRIES   = 4'h6;
+    localparam logic [3:0] A_REFERENCE = 4'h7;
 
     // Trim table reset, band 7 down to band 0, pump_p code 5 (300 uA) at every corner
     localparam logic [31:0] TRIM_RESET = {4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5};
 
     logic [31:0] trim_table;
     logic        lost;
+    logic        cal_fail;
+    logic        ref_lost_seen;
     logic        write_control;
     logic        write_status;
+    logic        write_reference;
 
-    assign write_control = write_enable && address == A_CONTROL;
-    assign write_status  = write_enable && address == A_STATUS;
+    assign write_control   = write_enable && address == A_CONTROL;
+    assign write_status    = write_enable && address == A_STATUS;
+    assign write_reference = write_enable && address == A_REFERENCE;
 
     // ---------------------------------------------------------------------------------------- writes
 
@@ -59,8 +69,11 @@ module registers #(
             override      <= 1'b0;
             restart       <= 1'b0;
             override_band <= FIRST_BAND;
+            retry_limit   <= 4'd3;
             trim_table    <= TRIM_RESET;
             lost          <= 1'b0;
+            cal_fail      <= 1'b0;
+            ref_lost_seen <= 1'b0;
         end else begin
             restart <= write_control && write_data[2];
             if (write_control) begin
@@ -68,11 +81,16 @@ module registers #(
                 override <= write_data[1];
             end
             if (write_enable && address == A_OVERRIDE) override_band <= write_data[2:0];
-            if (write_enable && address[3])           trim_table[4 * address[2:0] +: 4] <= write_data[3:0];
+            if (write_enable && address == A_LIMIT)    retry_limit   <= write_data[3:0];
+            if (write_enable && address[3])            trim_table[4 * address[2:0] +: 4] <= write_data[3:0];
 
-            // Lost-lock sticky, cleared by writing 1. A loss in the clearing cycle wins, so none goes unseen.
-            if (lock_lost)                          lost <= 1'b1;
-            else if (write_status && write_data[4]) lost <= 1'b0;
+            // Sticky bits, cleared by writing 1. A set in the clearing cycle wins, so none goes unseen.
+            if (lock_lost)                             lost          <= 1'b1;
+            else if (write_status && write_data[4])    lost          <= 1'b0;
+            if (fail_entered)                          cal_fail      <= 1'b1;
+            else if (write_status && write_data[5])    cal_fail      <= 1'b0;
+            if (ref_lost)                              ref_lost_seen <= 1'b1;
+            else if (write_reference && write_data[0]) ref_lost_seen <= 1'b0;
         end
     end
 
@@ -90,12 +108,15 @@ module registers #(
             read_data <= '0;
         end else begin
             case (address)
-                A_CONTROL:  read_data <= {6'd0, override, enable};
-                A_OVERRIDE: read_data <= {5'd0, override_band};
-                A_STATUS:   read_data <= {vi_hi, vi_lo, cal_fail, lost, locked, state};
-                A_COUNT_LO: read_data <= last_count[7:0];
-                A_COUNT_HI: read_data <= 8'(last_count >> 8);
-                default:    read_data <= address[3] ? {4'd0, trim_table[4 * address[2:0] +: 4]} : 8'd0;
+                A_CONTROL:   read_data <= {6'd0, override, enable};
+                A_OVERRIDE:  read_data <= {5'd0, override_band};
+                A_STATUS:    read_data <= {vi_hi, vi_lo, cal_fail, lost, locked, state};
+                A_COUNT_LO:  read_data <= last_count[7:0];
+                A_COUNT_HI:  read_data <= 8'(last_count >> 8);
+                A_LIMIT:     read_data <= {4'd0, retry_limit};
+                A_RETRIES:   read_data <= {4'd0, retries_used};
+                A_REFERENCE: read_data <= {6'd0, ref_lost, ref_lost_seen};
+                default:     read_data <= address[3] ? {4'd0, trim_table[4 * address[2:0] +: 4]} : 8'd0;
             endcase
         end
     end

@@ -1,13 +1,14 @@
 // ------------------------------------------------------------------------------------------------
-// sequencer.sv   Start-up, band search and lock detect
+// sequencer.sv   Start-up, band search, lock detect, holdover and retry
 // ------------------------------------------------------------------------------------------------
 module sequencer #(
     parameter int         COUNT_BITS = 10,     // count and compare width
     parameter int         WINDOW     = 128,    // count window W, ref cycles
     parameter int         SETTLE     = 100,    // bias settle, 1 us
     parameter int         GAP        = 6,      // band change to window start
-    parameter int         HOLD       = 4,      // kept band and trim before loop close
+    parameter int         CLOSE_WAIT = 4,      // kept band and trim before loop close
     parameter int         TIMEOUT    = 4,      // lock windows before cal_fail
+    parameter int         RETRY_WAIT = 1000,   // fail to retry, 10 us
     parameter logic [2:0] FIRST_BAND = 3'd4    // first trial of the search
 ) (
     input  logic                  clock,
@@ -18,12 +19,14 @@ module sequencer #(
     input  logic                  lkw,
     input  logic                  vi_lo,
     input  logic                  vi_hi,
+    input  logic                  ref_lost,
 
     // Control
     input  logic                  enable,
     input  logic                  override,
     input  logic [2:0]            override_band,
     input  logic                  restart,
+    input  logic [3:0]            retry_limit,
 
     // Analog controls
     output logic [2:0]            band,
@@ -36,8 +39,9 @@ module sequencer #(
     // Status
     output logic [2:0]            state,
     output logic                  locked,
-    output logic                  cal_fail,
+    output logic                  fail_entered,
     output logic                  lock_lost,
+    output logic [3:0]            retries_used,
     output logic [COUNT_BITS-1:0] last_count
 );
 
@@ -50,8 +54,10 @@ module sequencer #(
     localparam logic [2:0] S_ACQUIRE = 3'd4;
     localparam logic [2:0] S_LOCKED  = 3'd5;
     localparam logic [2:0] S_FAIL    = 3'd6;
+    localparam logic [2:0] S_HOLD    = 3'd7;
 
-    localparam int                    TIMER_BITS = $clog2(TIMEOUT * WINDOW + 1);
+    localparam int                    LONGEST    = TIMEOUT * WINDOW > RETRY_WAIT ? TIMEOUT * WINDOW : RETRY_WAIT;
+    localparam int                    TIMER_BITS = $clog2(LONGEST + 1);
     localparam logic [COUNT_BITS-1:0] TARGET     = COUNT_BITS'(WINDOW);
     localparam logic [COUNT_BITS-1:0] DEAD       = COUNT_BITS'(WINDOW / 2);
 
@@ -68,6 +74,7 @@ module sequencer #(
     logic [2:0]            third_band;
     logic [COUNT_BITS-1:0] third_count;
     logic                  good;
+    logic                  retry;
 
     // ---------------------------------------------------------------------------------------- count
 
@@ -86,6 +93,7 @@ module sequencer #(
     assign broken       = !lkw || vi_lo || vi_hi;
     assign search_end   = timer == TIMER_BITS'(GAP + WINDOW);
     assign window_end   = window_timer == 8'(WINDOW);
+    assign retry        = timer == TIMER_BITS'(RETRY_WAIT) && retries_used < retry_limit;
 
     // ---------------------------------------------------------------------------------------- search
 
@@ -108,6 +116,7 @@ module sequencer #(
 
     // ---------------------------------------------------------------------------------------- next state
 
+    // ref_lost is read by level. A gap in search or in the retry wait holds that state at its start.
     always_comb begin
         state_next = state;
         if (!enable || restart) begin
@@ -116,20 +125,27 @@ module sequencer #(
             case (state)
                 S_RESET:   state_next = S_BIAS;
                 S_BIAS:    if (timer == TIMER_BITS'(SETTLE)) state_next = S_SEARCH;
-                S_SEARCH:  if (override)
+                S_SEARCH:  if (ref_lost)
+                               state_next = S_SEARCH;
+                           else if (override)
                                state_next = S_CLOSE;
                            else if (search_end && dead)
                                state_next = S_FAIL;
                            else if (search_end && window_index == 2'd3)
                                state_next = miss_too_large ? S_FAIL : S_CLOSE;
-                S_CLOSE:   if (timer == TIMER_BITS'(HOLD)) state_next = S_ACQUIRE;
-                S_ACQUIRE: if (!broken && window_end && near && good)
+                S_CLOSE:   if (timer == TIMER_BITS'(CLOSE_WAIT)) state_next = S_ACQUIRE;
+                S_ACQUIRE: if (ref_lost)
+                               state_next = S_HOLD;
+                           else if (!broken && window_end && near && good)
                                state_next = S_LOCKED;
                            else if (timer == TIMER_BITS'(TIMEOUT * WINDOW))
                                state_next = S_FAIL;
-                S_LOCKED:  if (broken || (window_end && !near)) state_next = S_SEARCH;
-                S_FAIL:    state_next = S_FAIL;
-                default:   state_next = S_RESET;
+                S_LOCKED:  if (ref_lost)
+                               state_next = S_HOLD;
+                           else if (broken || (window_end && !near))
+                               state_next = S_SEARCH;
+                S_FAIL:    if (!ref_lost && retry) state_next = S_BIAS;
+                S_HOLD:    if (!ref_lost) state_next = (vi_lo || vi_hi) ? S_SEARCH : S_ACQUIRE;
             endcase
         end
     end
@@ -146,8 +162,9 @@ module sequencer #(
             pfd_clr      <= 1'b1;
             div_rst      <= 1'b1;
             locked       <= 1'b0;
-            cal_fail     <= 1'b0;
+            fail_entered <= 1'b0;
             lock_lost    <= 1'b0;
+            retries_used <= '0;
             last_count   <= '0;
             timer        <= '0;
             window_timer <= '0;
@@ -157,21 +174,33 @@ module sequencer #(
             third_count  <= '0;
             good         <= 1'b0;
         end else begin
-            state     <= state_next;
-            pdn       <= state_next == S_RESET;
-            cp_en     <= state_next != S_RESET;
-            loop_en   <= state_next == S_ACQUIRE || state_next == S_LOCKED;
-            pfd_clr   <= !(state_next == S_ACQUIRE || state_next == S_LOCKED);
-            div_rst   <= state_next == S_RESET || state_next == S_BIAS || state_next == S_CLOSE;
-            locked    <= state_next == S_LOCKED;
-            cal_fail  <= state_next == S_FAIL;
-            lock_lost <= state == S_LOCKED && state_next == S_SEARCH;
+            state        <= state_next;
+            pdn          <= state_next == S_RESET;
+            cp_en        <= state_next != S_RESET;
+            loop_en      <= state_next == S_ACQUIRE || state_next == S_LOCKED || state_next == S_HOLD;
+            pfd_clr      <= !(state_next == S_ACQUIRE || state_next == S_LOCKED);
+            div_rst      <= state_next == S_RESET || state_next == S_BIAS || state_next == S_CLOSE;
+            locked       <= state_next == S_LOCKED;
+            fail_entered <= state_next == S_FAIL && state != S_FAIL;
+            lock_lost    <= state == S_LOCKED && (state_next == S_SEARCH || state_next == S_HOLD);
 
-            if (state_next != state) timer <= TIMER_BITS'(1);
-            else                     timer <= timer + 1'b1;
+            // The timer stops at the end of the retry wait, so a part without retries stays in fail.
+            if (state_next != state)
+                timer <= TIMER_BITS'(1);
+            else if ((state == S_SEARCH || state == S_FAIL) && ref_lost)
+                timer <= '0;
+            else if (state != S_FAIL || timer != TIMER_BITS'(RETRY_WAIT))
+                timer <= timer + 1'b1;
+
+            // Retries
+            if (state_next == S_RESET || (state == S_ACQUIRE && state_next == S_LOCKED))
+                retries_used <= '0;
+            else if (state == S_FAIL && state_next == S_BIAS)
+                retries_used <= retries_used + 1'b1;
 
             // Band search
-            if (state_next == S_RESET || (state_next == S_SEARCH && state != S_SEARCH)) begin
+            if (state_next == S_RESET || (state_next == S_SEARCH && state != S_SEARCH)
+                    || (state == S_SEARCH && ref_lost)) begin
                 band         <= FIRST_BAND;
                 window_index <= '0;
             end else if (state == S_SEARCH) begin
@@ -195,12 +224,13 @@ module sequencer #(
                 end
             end
 
-            // Lock windows, restarted at loop close and at every break
+            // Lock windows, restarted at loop close and at every break. The count read with the
+            // first ref_lost spans the gap, so it is dropped.
             if (state_next == S_ACQUIRE && state != S_ACQUIRE) begin
                 window_timer <= 8'd1;
                 window_start <= divided;
                 good         <= 1'b0;
-            end else if (state == S_ACQUIRE || state == S_LOCKED) begin
+            end else if ((state == S_ACQUIRE || state == S_LOCKED) && state_next != S_HOLD) begin
                 if (broken) begin
                     window_timer <= 8'd1;
                     window_start <= divided;

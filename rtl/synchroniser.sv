@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------------------------
-// synchroniser.sv   Two-flop synchroniser onto ref
+// synchroniser.sv   Two-flop synchroniser
 // ------------------------------------------------------------------------------------------------
 module synchroniser #(
     parameter int WIDTH = 1

@@ -2,20 +2,25 @@
 
 ## 1. Design
 
-The control logic (`rtl/cusp_logic.sv`) is synthesisable SystemVerilog clocked by ref at 100 MHz,
-for sky130hd. It powers the loop up, picks the oscillator band by counting divided edges, closes the
-loop, claims and watches lock, and sets the proportional pump's trim for the band in use. Every
-output is a flop. Reset (rst_n) is asserted asynchronously and released through two flops on ref.
+The control logic (`rtl/cusp_logic.sv`) is synthesisable SystemVerilog for sky130hd. The sequencer,
+the registers and the trim run on ref at 100 MHz. They power the loop up, pick the oscillator band by
+counting divided edges, close the loop, claim and watch lock, retry a failed start, and set the
+proportional pump's trim for the band in use. The reference watch runs on div_out, which the
+oscillator keeps running when ref stops. It finds a missing reference, holds the PFD clear so that vi
+and vp stay on the filter (holdover), and drops the lock pin with no ref edge. Reset (rst_n) is
+asserted asynchronously and released through two flops on ref. Every flop of both domains takes that
+reset.
 
-The logic holds one module a file.
+The logic holds one module a file, as listed below.
 
 | file | module | contents |
 |---|---|---|
-| `rtl/cusp_logic.sv` | `cusp_logic` | top level, Gray-to-binary conversion |
-| `rtl/sequencer.sv` | `sequencer` | state machine, band search, lock detect |
-| `rtl/registers.sv` | `registers` | register port, trim table, ptrim |
+| `rtl/cusp_logic.sv` | `cusp_logic` | top level, Gray-to-binary conversion, pfd_clr and lock gates |
+| `rtl/sequencer.sv` | `sequencer` | state machine, band search, lock detect, holdover, retry |
+| `rtl/reference_watch.sv` | `reference_watch` | ref toggle, loss and release rules on div_out |
+| `rtl/registers.sv` | `registers` | register port, sticky status, trim table, ptrim |
 | `rtl/gray_counter.sv` | `gray_counter` | 10-bit Gray counter clocked by div_out |
-| `rtl/synchroniser.sv` | `synchroniser` | two-flop synchroniser onto ref |
+| `rtl/synchroniser.sv` | `synchroniser` | two-flop synchroniser |
 | `rtl/reset_synchroniser.sv` | `reset_synchroniser` | rst_n release on ref |
 
 ## 2. Ports
@@ -25,9 +30,10 @@ escaped identifier `\ref `, whose name in the netlist is `ref`.
 
 | port | direction | width | meaning |
 |---|---|---|---|
-| ref | in | 1 | 100 MHz reference, the logic's only clock |
+| ref | in | 1 | 100 MHz reference, clock of the sequencer and registers |
 | rst_n | in | 1 | reset, low active |
-| div_out | in | 1 | divided clock from retime; clocks the Gray counter only |
+| div_out | in | 1 | divided clock from retime, clocks the Gray counter and the reference watch |
+| dn | in | 1 | the PFD's dn output through a CMOS buffer (up carries an equal dummy load) |
 | lkw | in | 1 | retime's phase-window sample, 1 when the divided edge lies within ±1 ns of ref |
 | vi_lo, vi_hi | in | 1 each | vimon's flags, vi below or above the flagged window |
 | band | out | 3 | oscillator band code, higher code gives higher frequency |
@@ -35,21 +41,22 @@ escaped identifier `\ref `, whose name in the netlist is `ref`.
 | pdn | out | 1 | bias power-down |
 | cp_en | out | 1 | pump enable |
 | loop_en | out | 1 | filter presets released |
-| pfd_clr | out | 1 | PFD held idle |
+| pfd_clr | out | 1 | PFD held idle, the sequencer's clear or ref_lost |
 | div_rst | out | 1 | divider held in reset |
+| lock | out | 1 | locked and not ref_lost, read by the ASIC's reset and clock control |
 | reg_addr | in | 4 | register address |
 | reg_wdata | in | 8 | write data, taken on the ref edge with reg_we = 1 |
 | reg_we | in | 1 | write enable |
 | reg_rdata | out | 8 | read data of reg_addr, one ref cycle after the address |
 
-lkw, vi_lo and vi_hi each pass a two-flop synchroniser. div_out clocks a 10-bit Gray counter whose
-value crosses to ref through a two-flop synchroniser, so a count is always read whole.
+Every output except pfd_clr and lock is a flop on ref. Those two are one gate on a ref flop and on
+ref_lost, the watch's flop on div_out, so both act with no ref edge.
 
 ## 3. Sequence
 
 After reset the sequencer runs through the states below by itself (control enable resets to 1).
 The outputs of each state are registered from the state being entered, so loop_en rises and pfd_clr
-falls on the same edge.
+falls on the same edge. The pfd_clr column gives the sequencer's clear, to which ref_lost is added.
 
 | state | code | pdn | cp_en | div_rst | loop_en | pfd_clr | leaves when |
 |---|---|---|---|---|---|---|---|
@@ -57,12 +64,14 @@ falls on the same edge.
 | bias | 1 | 0 | 1 | 1 | 0 | 1 | after 100 cycles (1 µs) |
 | search | 2 | 0 | 1 | 0 | 0 | 1 | after four count windows, or at once with the band override |
 | close | 3 | 0 | 1 | 1 | 0 | 1 | after 4 cycles |
-| acquire | 4 | 0 | 1 | 0 | 1 | 0 | two good lock windows (locked), or 4 windows (cal_fail) |
-| locked | 5 | 0 | 1 | 0 | 1 | 0 | any lock test breaks (back to search) |
-| fail | 6 | 0 | 1 | 0 | 0 | 1 | restart, enable = 0 or reset |
+| acquire | 4 | 0 | 1 | 0 | 1 | 0 | two good lock windows (locked), 4 windows (fail), or ref_lost (hold) |
+| locked | 5 | 0 | 1 | 0 | 1 | 0 | any lock test breaks (search), or ref_lost (hold) |
+| fail | 6 | 0 | 1 | 0 | 0 | 1 | after 1000 cycles (10 µs) to bias while retries remain |
+| hold | 7 | 0 | 1 | 0 | 1 | 1 | ref_lost_sync reads 0 (acquire, or search with a vi flag set) |
 
 Writing enable = 0 returns the sequencer to reset and holds it there. A write of the restart bit
-returns it to reset for one cycle, after which the whole sequence runs again.
+returns it to reset for one cycle, after which the whole sequence runs again. Both act from every
+state.
 
 ### 3.1 Band search
 
@@ -83,7 +92,7 @@ which is one band step. A band's half-range equals its step at 50 % overlap and 
 true limit can be judged either way. A target that the search passes but the band cannot reach is
 caught by the lock time-out.
 
-The search sets cal_fail and stops in the fail state in two cases:
+The search enters the fail state in two cases:
 - the kept band's miss |count − W| exceeds the measured half-range, with nothing subtracted;
 - any window counts below W/2 (64), which covers a divider that is stopped, stuck or missing.
 
@@ -99,11 +108,11 @@ first edge comes 24 oscillator cycles after that ref edge and the loop starts ab
 Lock windows of W cycles start at loop close. A window is good when its count lies within W ± 1, lkw
 reads 1 on every cycle of it and vi_lo = vi_hi = 0 on every cycle of it. A cycle with lkw = 0 or a vi
 flag set restarts the window at once. Lock is claimed at the end of the second good window in a row.
-If lock is not claimed 4 windows (512 cycles) after loop close, cal_fail is set.
+If lock is not claimed 4 windows (512 cycles) after loop close, the sequencer enters the fail state.
 
 In the locked state the same tests run on: lkw = 0 or a vi flag ends lock on that cycle, and a window
-count outside W ± 1 ends it at the window's end. A loss sets the lost-lock sticky bit and, with enable
-= 1, starts a new band search with the loop open.
+count outside W ± 1 ends it at the window's end. A loss starts a new band search with the loop open.
+Leaving locked for the search or for hold sets the lost-lock sticky bit.
 
 ### 3.3 Trim
 
@@ -111,31 +120,121 @@ ptrim is the trim table's entry for the current band, registered, so it follows 
 cycle. Every entry of the table resets to code 5, pump_p's nominal 300 µA, at every corner. The reset
 table is the localparam `TRIM_RESET` in `rtl/registers.sv`, and the registers may override it.
 
+### 3.4 Reference loss and holdover
+
+A flop toggles on every falling edge of ref. The watch reads it through two flops on the rising edge
+of div_out and sets ref_lost by either of two rules:
+- rule T, in every state: the synchronised toggle is unchanged for 4 divided edges in a row;
+- rule D, in lock: at a falling edge of div_out, the div_out copy of locked (two flops) reads 1 and
+  dn reads 1.
+
+ref_lost is a flop on the falling edge of div_out. The falling edge comes one prescaler cycle (about
+2 ns) after the divided edge. In lock dn has ended about 0.15 ns after ref by then, so a dn still set
+means that ref's edge has not come. Rule D therefore clears the PFD and drops the lock pin about 2 ns
+after the first divided edge without a reference, and the pumps run for at most that time. Rule T acts
+after the two synchroniser edges and the 4 quiet edges, 6 to 7 divided periods after the last ref
+edge. Outside lock it is the only rule, because a cycle slip in acquire also leaves dn set at the
+falling edge. On a live ref an unchanged sample comes singly, from the frequency difference of the
+two clocks, or from a metastable sample as the divided edge passes the toggle's change. The toggle
+runs on ref's falling edge so that in lock the divided edge samples it 5 ns from its change, and the
+loop cannot hold the sample at a metastable point.
+
+ref_lost falls at a falling edge of div_out once three conditions hold:
+- the synchronised toggle has changed again;
+- 4 divided edges have passed since that change with no new quiet spell of 4;
+- the div_out copy of locked reads 0.
+
+The last condition makes the lock pin safe on return. A toggle change that was still in the
+synchroniser when rule D fired would otherwise start the count of live edges and release ref_lost
+while ref is still stopped.
+
+The ref side reads ref_lost through two flops (ref_lost_sync) and acts on its level:
+
+| state | with ref_lost_sync = 1 |
+|---|---|
+| acquire, locked | hold: locked = 0, loop on, PFD clear, lkw and lock windows ignored, no time-out |
+| search | band 4, window 0 and timer 0, held there while ref_lost_sync = 1 |
+| fail | the retry wait's timer held at 0, so the full wait runs after the return |
+| reset, bias, close | nothing, the divider is held |
+
+When ref returns, ref_lost_sync and the counts that span the gap reach the sequencer on the same
+edge, because both pass two flops on ref. The sequencer takes ref_lost_sync first and drops the
+window count that spans the gap. The hold state, with locked = 0, is entered on the third ref edge
+after the return, while ref_lost can fall only after locked's copy on div_out reads 0. The lock pin
+therefore stays low from the loss to the next claim of lock.
+
+The hold state ends on the ref edge at which ref_lost_sync reads 0. With vi_lo = vi_hi = 0 it enters
+acquire, which releases the PFD on that edge and starts two fresh lock windows and a fresh time-out.
+With either flag set it starts a band search from its first window.
+
+The watch sees no divided edge while div_rst holds the divider, so ref_lost keeps its value through
+reset, bias and close. A loss still set there is released in the next search, which is held at its
+start until then.
+
+### 3.5 Retry
+
+Entering the fail state sets the cal_fail sticky bit and opens the loop. After 1000 ref cycles
+(10 µs) in fail, the sequencer counts a retry and goes to bias when the retries used are fewer than
+the retry limit. The bias settle (100 cycles) and a full band search follow. The limit resets to 3,
+and a limit of 0 never retries. A part that has used its retries stays in fail with the loop open
+until a restart, enable = 0 or reset. The wait's timer stops at its end there, so a limit raised
+later starts the next retry at once. The retries used are cleared at reset, at a restart, by
+enable = 0 and when lock is claimed.
+
 ## 4. Registers
 
-The register map is listed below. Unmapped addresses read 0 and ignore writes.
+The register map is listed below. Every address of the 4-bit space is mapped.
 
 | address | name | access | reset | contents |
 |---|---|---|---|---|
 | 0x0 | control | read/write | 0x01 | bit 0 enable, bit 1 band override enable, bit 2 restart (write 1, reads 0) |
 | 0x1 | band override | read/write | 0x04 | bits 2:0 band used instead of the search when the override is enabled |
-| 0x2 | status | read, bit 4 write 1 to clear | 0x00 | bits 2:0 state, 3 locked, 4 lost-lock sticky, 5 cal_fail, 6 vi_lo, 7 vi_hi |
+| 0x2 | status | read, bits 4 and 5 write 1 to clear | 0x00 | bits 2:0 state, 3 locked, 4 lost-lock sticky, 5 cal_fail sticky, 6 vi_lo, 7 vi_hi |
 | 0x3 | count low | read | 0x00 | bits 7:0 of the last window's count |
 | 0x4 | count high | read | 0x00 | bits 1:0 count bits 9:8 |
+| 0x5 | retry limit | read/write | 0x03 | bits 3:0 retries allowed after a fail, 0 never retries |
+| 0x6 | retries used | read | 0x00 | bits 3:0 retries since reset, restart, enable = 0 or the last lock claim |
+| 0x7 | reference status | read, bit 0 write 1 to clear | 0x00 | bit 0 ref-lost sticky, bit 1 ref_lost_sync (live) |
 | 0x8 + b | trim b | read/write | 0x05 | bits 3:0 trim code for band b (0 to 7) |
 
 The override band is taken when the sequencer enters the search, which skips the four windows and
 goes straight to the close state. The last count is updated at the end of every search and lock
 window, so the two count registers can straddle an update. A reader that needs both halves of one
-count should read them twice and keep a pair that agrees. A loss of lock in the same cycle as a write
-that clears the sticky bit leaves it set.
+count should read them twice and keep a pair that agrees.
+
+The three sticky bits are set by leaving locked for search or hold (lost-lock), by entering fail
+(cal_fail) and by ref_lost_sync = 1 (ref-lost). A set in the same cycle as a write that clears the bit
+leaves it set. Status bit 3 is the sequencer's locked, without ref_lost, and reads through ref, so
+the lock pin is the flag to use while ref may be missing.
 
 ## 5. Clock domains
 
-The logic has two clocks, ref (10 ns) and div_out (about 10 ns, 8.5 ns at the top of the range), which
-are asynchronous. The only path from div_out to ref is the 10-bit Gray bus into its synchroniser, and
-it must be held under one div_out period (`set_max_delay -datapath_only`). The Gray counter leaves
-reset while div_rst holds the divider, so div_out has no edge near its reset release.
+The logic has two clocks, which are asynchronous. ref has a 10 ns period. div_out has a period of
+about 10 ns (8.5 ns at the top of the range) and is high for one prescaler cycle, about 2 ns. The
+crossings are listed below.
+
+| signal | from | into | crossing |
+|---|---|---|---|
+| Gray count, 10 bits | div_out | ref | two flops, bus held under one div_out period |
+| ref_lost | div_out, falling edge | ref | two flops (ref_lost_sync) |
+| ref toggle | ref, falling edge | div_out, rising edge | two flops, held under one div_out period |
+| locked | ref | div_out, rising edge | two flops |
+| lkw, vi_lo, vi_hi | analog side | ref | two flops each |
+| dn | PFD | div_out, falling edge | sampled directly by ref_lost |
+
+The Gray bus and the toggle must each be held under one div_out period (`set_max_delay
+-datapath_only`). pfd_clr and lock are gates on flops of both domains and carry no timed path.
+
+dn is sampled with no synchroniser, so that rule D acts on the edge that finds it. Within lkw's window
+ref comes no later than 1 ns after the divided edge, so dn has ended about 0.8 ns before the falling
+edge in lock. A sample near dn's end needs ref about 2 ns late, far outside lkw's window.
+
+Within div_out, ref_lost's data (the quiet count, the release condition and the copy of locked) comes
+from rising-edge flops and must settle in the high time. The flow must therefore give div_out its
+waveform with the 2 ns high time, so that these half-cycle paths are timed.
+
+The Gray counter and the watch leave reset while div_rst holds the divider, so div_out has no edge
+near their reset release.
 
 ## 6. Verification
 
