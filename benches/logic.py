@@ -19,7 +19,9 @@ TOP = "cusp_logic"
 PARAMS = ROOT / "tests" / "cases" / "model_tt.json"
 TESTBENCH = "logic_tb"
 CASES = ("r1_band_table_shift", "r5_no_false_lock", "r7_cold_lock_boundary", "r10_beyond_band_7",
-         "r11_dead_or_fast_divider", "s1_slow_part", "s2_vi_rail", "registers", "band_override")
+         "r11_dead_or_fast_divider", "s1_slow_part", "s2_vi_rail", "registers", "band_override",
+         "w1_gap_in_lock_1us", "w1_gap_in_lock_20us", "w6_gap_in_search", "w6_gap_in_retry_wait",
+         "w3_retry_after_disturbance")
 
 
 class BenchError(RuntimeError):
@@ -101,6 +103,49 @@ def lock_time(times, errors, lock_flag_s, tolerance=25e-12):
     if lock_flag_s is None or settled is None:
         return None
     return max(settled, lock_flag_s)
+
+
+def longest_false_lock(slot_times, claimed, ref_times, errors, early_s, late_s):
+    # Longest run of slots claimed as locked while the phase error of the slot's reference edge was
+    # outside [early_s, late_s]. A slot without a reference edge (a gap) counts as outside.
+    if len(slot_times) != len(claimed) or len(ref_times) != len(errors):
+        raise BenchError("lock record or phase error trace is ragged")
+    if not early_s < late_s:
+        raise BenchError(f"lock window {early_s} to {late_s} s is empty")
+    by_edge = {round(t * 1e12): e for t, e in zip(ref_times, errors)}
+    longest = run = 0
+    for time, lock in zip(slot_times, claimed):
+        if lock not in (0, 1, False, True):
+            raise BenchError(f"lock level {lock!r} at {time} s")
+        error = by_edge.get(round(time * 1e12))
+        outside = error is None or not math.isfinite(error) or not early_s <= error <= late_s
+        run = run + 1 if lock and outside else 0
+        longest = max(longest, run)
+    return longest
+
+
+def first_change(changes, level, after_s):
+    # Time of the first change to `level` strictly after after_s in a list of (time, level)
+    previous = -math.inf
+    for time, value in changes:
+        if not time >= previous:
+            raise BenchError(f"pin changes out of order at {time} s")
+        previous = time
+        if time > after_s and value == level:
+            return time
+    return None
+
+
+def stretches(flags):
+    # (first index, length) of every run of true flags
+    runs, start = [], None
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((start, index - start))
+            start = None
+    return runs
 
 
 # ---------------------------------------------------------------- simulation

@@ -12,11 +12,15 @@ from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, Timer
 
 from cusp_model.params import parse_params
-from logic import lock_time, settled_from
+from logic import first_change, lock_time, longest_false_lock, settled_from, stretches
 
 T_REF_PS = 10_000
 WINDOW = 128
+SEARCH_WINDOW = 134         # band change to window end, ref cycles
+RETRY_WAIT = 1000           # ref cycles in fail before a retry
 SETTLED_S = 25e-12
+FINE_PS = 100               # model sub-step while a gap may still be clearing the PFD
+FINE_SLOTS = 10
 
 # Register map
 A_CONTROL = 0x0
@@ -24,16 +28,17 @@ A_OVERRIDE = 0x1
 A_STATUS = 0x2
 A_COUNT_LO = 0x3
 A_COUNT_HI = 0x4
+A_RETRY_LIMIT = 0x5
+A_RETRIES = 0x6
+A_REFERENCE = 0x7
 A_TRIM = 0x8
 
 # Sequencer states (status bits 2:0)
-S_RESET, S_BIAS, S_SEARCH, S_CLOSE, S_ACQUIRE, S_LOCKED, S_FAIL = range(7)
-STATE_NAMES = ("reset", "bias", "search", "close", "acquire", "locked", "fail")
+S_RESET, S_BIAS, S_SEARCH, S_CLOSE, S_ACQUIRE, S_LOCKED, S_FAIL, S_HOLD = range(8)
+STATE_NAMES = ("reset", "bias", "search", "close", "acquire", "locked", "fail", "hold")
 
-OUTPUTS = ("band", "ptrim", "pdn", "cp_en", "loop_en", "pfd_clr", "div_rst", "reg_rdata")
-DRIVEN = ("div_out", "lkw", "vi_lo", "vi_hi")
-
-clock_task = None
+OUTPUTS = ("band", "ptrim", "pdn", "cp_en", "loop_en", "pfd_clr", "div_rst", "lock", "reg_rdata")
+DRIVEN = ("div_out", "dn", "lkw", "vi_lo", "vi_hi")
 
 
 # ---------------------------------------------------------------- results
@@ -83,6 +88,63 @@ def run_case(name):
     return wrap
 
 
+# ---------------------------------------------------------------- reference and lock pin
+
+# cocotb's Clock cannot pause, so ref comes from a coroutine of the bench's own: rising on the grid
+# origin_ps + k T, falling half a period later, held low while stopped. The grid and the flag live
+# here because every bench of a test shares one ref.
+class Reference:
+
+    def __init__(self):
+        self.origin_ps = 0
+        self.running = True
+        self.task = None
+
+    def next_rise(self, after_ps):
+        return self.origin_ps + ((after_ps - self.origin_ps) // T_REF_PS + 1) * T_REF_PS
+
+    async def drive(self, signal):
+        while True:
+            now = cocotb.utils.get_sim_time("ps")
+            await Timer(self.next_rise(now) - now, "ps")
+            now = cocotb.utils.get_sim_time("ps")
+            if self.running and (now - self.origin_ps) % T_REF_PS == 0:
+                signal.value = 1
+                await Timer(T_REF_PS // 2, "ps")
+                signal.value = 0
+
+    def start(self, dut):
+        # cocotb ends a test's tasks with the test, so each test starts its own
+        self.running = True
+        if self.task is None or self.task.done():
+            dut["ref"].value = 0
+            self.task = cocotb.start_soon(self.drive(dut["ref"]))
+
+
+class PinWatch:
+    # Every change of the lock pin, (sim time in ps, level), for the bench in use
+
+    def __init__(self):
+        self.changes = []
+        self.task = None
+
+    async def watch(self, signal):
+        while True:
+            await signal.value_change
+            value = signal.value
+            level = int(value) if value.is_resolvable else None
+            self.changes.append((cocotb.utils.get_sim_time("ps"), level))
+
+    def start(self, dut):
+        self.changes = []
+        if self.task is None or self.task.done():
+            self.task = cocotb.start_soon(self.watch(dut["lock"]))
+
+
+reference = Reference()
+lock_pin = PinWatch()
+
+
 # ---------------------------------------------------------------- parameter sets
 
 def base_tree():
@@ -130,7 +192,8 @@ def nearest_band(params):
 
 # ---------------------------------------------------------------- harness
 
-# The RTL and the model, stepped together one ref edge at a time
+# The RTL and the model, stepped together one ref slot at a time. Slots follow the reference grid,
+# keep the old grid through a gap and follow the new one after the return.
 class Bench:
 
     def __init__(self, dut, params):
@@ -138,6 +201,7 @@ class Bench:
         self.params = params
         self.model = None
         self.t0_ps = 0
+        self.slot_ps = 0
         self.cycle = 0
         self.forced = {}
         self.inputs = {}
@@ -146,6 +210,10 @@ class Bench:
         self.address = A_STATUS
         self.last = {}
         self.before_step = None
+        self.extra_pulses = set()
+        self.pulses = 0
+        self.div_level = 0
+        self.gap_cycle = None
 
     # ---- time
     def now_ps(self):
@@ -155,18 +223,17 @@ class Bench:
         return self.t0_ps + round(t_s * 1e12)
 
     def seconds(self, cycle):
+        # Slot time on the first grid, which holds until the first gap
         return cycle / self.params.f_ref
+
+    def time_of(self, cycle):
+        return self.history[cycle][3]
 
     # ---- start, reset released at model time 0 (a ref edge)
     async def start(self, hold_cycles=4):
-        global clock_task
         dut = self.dut
         await Timer(1, "ps")
-        if clock_task is None or clock_task.done():
-            # cocotb ends a test's tasks with the test, so each test starts its own clock
-            now = self.now_ps()
-            await Timer((now // T_REF_PS + 1) * T_REF_PS - now, "ps")
-            clock_task = Clock(dut["ref"], T_REF_PS, "ps").start()
+        reference.start(dut)
         dut.rst_n.value = 0
         for name in DRIVEN:
             dut[name].value = 0
@@ -176,19 +243,21 @@ class Bench:
         await self.to_edge(hold_cycles)
         from cusp_model.edges import Loop
 
-        self.t0_ps = self.now_ps()
+        self.t0_ps = self.slot_ps = self.now_ps()
         self.model = Loop(self.params, t0=0.0)
         self.cycle = 0
         self.history = []
         self.forced = {}
         self.address = A_STATUS
+        self.div_level = 0
         self.sample()
         self.inputs = {"rst_n": 1}
+        lock_pin.start(dut)
 
     async def to_edge(self, cycles):
         # Next ref rising edges from any time, ending in the read-only phase
         now = self.now_ps()
-        edge = (now // T_REF_PS + cycles) * T_REF_PS
+        edge = reference.next_rise(now) + (cycles - 1) * T_REF_PS
         await Timer(edge - now, "ps")
         await ReadOnly()
 
@@ -207,7 +276,7 @@ class Bench:
         if self.address == A_STATUS:
             self.status = outputs["reg_rdata"]
         self.last = outputs
-        self.history.append((self.cycle, outputs, self.status))
+        self.history.append((self.cycle, outputs, self.status, (self.slot_ps - self.t0_ps) * 1e-12))
 
     async def step(self):
         if self.before_step is not None:
@@ -217,8 +286,12 @@ class Bench:
                        cp_en=outputs["cp_en"], pfd_clr=outputs["pfd_clr"],
                        div_rst=outputs["div_rst"], pdn=outputs["pdn"])
         self.cycle += 1
-        events = self.model.run_until(self.seconds(self.cycle))
-        edge_ps = self.t0_ps + self.cycle * T_REF_PS
+        if self.model.reference_running:
+            t_slot = self.model.next_reference_s
+            slot_ps = self.model_ps(t_slot)
+        else:
+            slot_ps = self.slot_ps + T_REF_PS
+            t_slot = (slot_ps - self.t0_ps) * 1e-12
 
         # Bench inputs and forced pins go in 1 ps after the edge
         if self.inputs or self.forced:
@@ -227,18 +300,85 @@ class Bench:
                 self.dut[name].value = value
             self.inputs = {}
 
+        # pfd_clr rises with no ref edge, so the first slots of a gap run the model in sub-steps
+        # and hand it the RTL's pfd_clr as soon as it rises.
+        fine = (not self.model.reference_running and outputs["pfd_clr"] == 0
+                and self.cycle - self.gap_cycle <= FINE_SLOTS)
+        if fine:
+            await self.fine_steps(t_slot, slot_ps)
+        else:
+            start_s = (self.slot_ps - self.t0_ps) * 1e-12
+            events = self.model.run_until(t_slot)
+            if self.cycle in self.extra_pulses:
+                events += self.extra_pulse(events, start_s, t_slot)
+            await self.drive(events, slot_ps)
+
+        if slot_ps > self.now_ps():
+            await Timer(slot_ps - self.now_ps(), "ps")
+        await ReadOnly()
+        self.slot_ps = slot_ps
+        self.sample()
+
+    async def drive(self, events, end_ps):
         for time_s, name, value in sorted(events, key=lambda event: event[0]):
             if name in self.forced:
                 continue
-            at = min(max(self.model_ps(time_s), self.now_ps() + 1), edge_ps)
+            at = min(max(self.model_ps(time_s), self.now_ps() + 1), end_ps)
             if at > self.now_ps():
                 await Timer(at - self.now_ps(), "ps")
             self.dut[name].value = value
+            if name == "div_out":
+                self.div_level = value
 
-        if edge_ps > self.now_ps():
-            await Timer(edge_ps - self.now_ps(), "ps")
-        await ReadOnly()
-        self.sample()
+    async def fine_steps(self, t_slot, slot_ps):
+        sub_ps = self.slot_ps
+        while True:
+            sub_ps = min(sub_ps + FINE_PS, slot_ps)
+            t_sub = t_slot if sub_ps == slot_ps else (sub_ps - self.t0_ps) * 1e-12
+            await self.drive(self.model.run_until(t_sub), sub_ps)
+            if sub_ps == slot_ps:
+                return
+            if sub_ps > self.now_ps():
+                await Timer(sub_ps - self.now_ps(), "ps")
+            await ReadOnly()
+            clear = self.dut.pfd_clr.value
+            if clear.is_resolvable and int(clear) == 1 and self.model.pfd_clr == 0:
+                self.model.set(pfd_clr=1)
+
+    def extra_pulse(self, events, start_s, end_s):
+        # A 1 ns pulse in the middle of the slot's longest stretch with div_out low, at least 3 ns
+        level, since, best = self.div_level, start_s, (0.0, start_s)
+        for time_s, name, value in sorted(events, key=lambda event: event[0]):
+            if name != "div_out":
+                continue
+            if level == 0 and value == 1:
+                best = max(best, (time_s - since, since))
+            elif level == 1 and value == 0:
+                since = time_s
+            level = value
+        if level == 0:
+            best = max(best, (end_s - since, since))
+        length, begin = best
+        if length < 3e-9:
+            return []
+        self.pulses += 1
+        middle = begin + 0.5 * length
+        return [(middle - 0.5e-9, "div_out", 1), (middle + 0.5e-9, "div_out", 0)]
+
+    # ---- reference gap, called between steps: the next slot's edge is the first one missing
+    def stop_reference(self):
+        self.model.stop_reference()
+        reference.running = False
+        self.gap_cycle = self.cycle
+
+    def start_reference(self, offset_ps):
+        # First returning edge offset_ps after the next slot of the old grid, 0 <= offset_ps < T
+        if not 0 <= offset_ps < T_REF_PS:
+            raise ValueError(f"return offset {offset_ps} ps is outside one period")
+        first_ps = self.slot_ps + T_REF_PS + offset_ps
+        self.model.start_reference((first_ps - self.t0_ps) * 1e-12)
+        reference.origin_ps = first_ps
+        reference.running = True
 
     # ---- status decoded
     @property
@@ -283,38 +423,56 @@ class Bench:
                 return True
         return False
 
-    def phases(self):
+    def phases(self, since=0):
         # (time in us, state entered) at each change of the status state field
         changes, previous = [], None
-        for cycle, _, status in self.history:
+        for _, _, status, time in self.history[since:]:
             state = status & 7
             if state != previous:
-                changes.append((round(self.seconds(cycle) * 1e6, 3), STATE_NAMES[state]))
+                changes.append((round(time * 1e6, 3), STATE_NAMES[state]))
                 previous = state
         return changes
 
     def first_time(self, mask):
-        for cycle, _, status in self.history:
+        for _, _, status, time in self.history:
             if status & mask:
-                return self.seconds(cycle)
+                return time
         return None
 
     def held_since(self, mask):
         # Start of the final stretch with the status bits set (s)
         start = None
-        for cycle, _, status in reversed(self.history):
+        for _, _, status, time in reversed(self.history):
             if not status & mask:
                 break
-            start = cycle
-        return None if start is None else self.seconds(start)
+            start = time
+        return start
+
+    def pin_since(self):
+        # Start of the final stretch with the lock pin high (s)
+        start = None
+        for _, outputs, _, time in reversed(self.history):
+            if not outputs["lock"]:
+                break
+            start = time
+        return start
+
+    def pin_changes(self):
+        # Lock pin changes as (model time in s, level)
+        return [((ps - self.t0_ps) * 1e-12, level) for ps, level in lock_pin.changes
+                if ps >= self.t0_ps]
 
     def error_trace(self):
         trace = self.model.trace
         return np.asarray(trace["t"], dtype=float), np.asarray(trace["error_s"], dtype=float)
 
 
-def ever(bench, mask):
-    return any(status & mask for _, _, status in bench.history)
+def ever(bench, mask, since=0):
+    return any(status & mask for _, _, status, _ in bench.history[since:])
+
+
+def states_in(bench, since=0):
+    return {status & 7 for _, _, status, _ in bench.history[since:]}
 
 
 def lock_summary(bench):
@@ -375,18 +533,17 @@ async def reset_test(dut):
 LOCK_LATENCY = 5            # ref cycles from a phase error to the status read
 
 
-def false_lock_cycles(bench):
-    # Longest run of cycles read as locked while the phase error was outside lkw's window
+def false_lock_cycles(bench, pin=False):
+    # Longest run of slots read as locked (status bit, or the lock pin) while the phase error was
+    # outside lkw's window
     times, errors = bench.error_trace()
-    index = {round(t * bench.params.f_ref): e for t, e in zip(times, errors)}
-    longest = run = 0
-    for cycle, _, status in bench.history:
-        error = index.get(cycle, math.nan)
-        outside = not math.isfinite(error) or not (
-            bench.params.lkw_early_s <= error <= bench.params.lkw_late_s)
-        run = run + 1 if (status & 0x08 and outside) else 0
-        longest = max(longest, run)
-    return longest
+    slots = [time for _, _, _, time in bench.history]
+    if pin:
+        claimed = [outputs["lock"] for _, outputs, _, _ in bench.history]
+    else:
+        claimed = [int(bool(status & 0x08)) for _, _, status, _ in bench.history]
+    return longest_false_lock(slots, claimed, times, errors, bench.params.lkw_early_s,
+                              bench.params.lkw_late_s)
 
 
 def check_locked(case, bench, label=""):
@@ -404,15 +561,43 @@ def check_locked(case, bench, label=""):
     return summary
 
 
-async def settle_after_lock(bench, cycles=300, limit=3000):
+def first_cal_fail(bench):
+    return bench.cal_fail and bench.cycle > 50
+
+
+async def settle_after_lock(bench, cycles=300, limit=3000, give_up=first_cal_fail):
     # Run on until locked and the error has stayed within 25 ps for `cycles` ref cycles
     quiet = 0
     while bench.cycle < limit:
         await bench.step()
         error = bench.model.phase_error_s
         quiet = quiet + 1 if (bench.locked and error is not None and abs(error) <= SETTLED_S) else 0
-        if quiet >= cycles or (bench.cal_fail and bench.cycle > 50):
+        if quiet >= cycles or (give_up is not None and give_up(bench)):
             return
+
+
+async def reference_gap(bench, cycles, offset_ps):
+    # ref stopped after the present slot for `cycles` slots, back offset_ps after the old grid's
+    # next slot. Returns the cycle of the first returning edge.
+    bench.stop_reference()
+    await bench.run(cycles)
+    bench.start_reference(offset_ps)
+    await bench.step()
+    return bench.cycle
+
+
+def relock_s(bench, since_s):
+    # Later of the final lock pin stretch and the settled phase, from since_s (s), or None
+    times, errors = bench.error_trace()
+    after = times >= since_s
+    if not after.any():
+        return None
+    locked = lock_time(times[after], errors[after], bench.pin_since())
+    return None if locked is None else locked - since_s
+
+
+def fmt_us(value_s):
+    return None if value_s is None else round(value_s * 1e6, 3)
 
 
 async def cold_lock_run(dut, tree, before_step=None):
@@ -606,8 +791,7 @@ async def s2_vi_rail(dut, case):
                    f"vi up to {trace.vi[before].max():.3f} V")
         case.check("phase error inside lkw's window before the loss", worst < 1e-9,
                    f"largest {worst * 1e12:.0f} ps")
-    case.check("search restarted", any(status & 7 == S_SEARCH for _, _, status in
-                                       bench.history[start_cycle:]))
+    case.check("search restarted", S_SEARCH in states_in(bench, start_cycle))
     case.check("lock claimed again", bench.locked, f"band {bench.last['band']}")
     case.note("phases (us, state entered)", bench.phases())
 
@@ -620,7 +804,8 @@ async def registers(dut, case):
 
     # Reset values
     expected = {A_CONTROL: 0x01, A_OVERRIDE: 0x04, A_COUNT_LO: 0, A_COUNT_HI: 0,
-                5: 0, 6: 0, 7: 0, **{A_TRIM + band: 5 for band in range(8)}}
+                A_RETRY_LIMIT: 0x03, A_RETRIES: 0, A_REFERENCE: 0,
+                **{A_TRIM + band: 5 for band in range(8)}}
     for address, value in expected.items():
         read = await bench.read(address)
         case.check(f"reset value at {address:#x}", read == value, f"read {read}, expected {value}")
@@ -644,13 +829,18 @@ async def registers(dut, case):
     read = await bench.read(A_CONTROL)
     case.check("control written and read", read == 0x03, f"read {read}")
     await bench.write(A_CONTROL, 0x01)
+    await bench.write(A_RETRY_LIMIT, 0xfa)
+    read = await bench.read(A_RETRY_LIMIT)
+    case.check("retry limit written and read", read == 0x0a, f"read {read}")
+    await bench.write(A_RETRY_LIMIT, 0x03)
 
-    # Read-only registers ignore writes
-    before = [await bench.read(address) for address in (A_COUNT_LO, A_COUNT_HI, 5)]
-    for address in (A_COUNT_LO, A_COUNT_HI, 5):
+    # Read-only registers ignore writes (0x7 holds 0, so its write-1-to-clear bit changes nothing)
+    read_only = (A_COUNT_LO, A_COUNT_HI, A_RETRIES, A_REFERENCE)
+    before = [await bench.read(address) for address in read_only]
+    for address in read_only:
         await bench.write(address, 0xa5)
-    after = [await bench.read(address) for address in (A_COUNT_LO, A_COUNT_HI, 5)]
-    case.check("count and unmapped registers ignore writes", before == after,
+    after = [await bench.read(address) for address in read_only]
+    case.check("count, retries used and reference status ignore writes", before == after,
                f"{before} then {after}")
 
     # Table back to its reset value, then lock, a loss and the sticky bit
@@ -682,7 +872,7 @@ async def registers(dut, case):
     read = await bench.read(A_CONTROL)
     case.check("restart reads back 0", read == 0x01, f"read {read}")
     await bench.run(2)
-    case.check("restart enters reset", any(o["pdn"] for _, o, _ in bench.history[mark:]))
+    case.check("restart enters reset", any(o["pdn"] for _, o, _, _ in bench.history[mark:]))
     case.check("restart runs the bias settle", bench.state == S_BIAS, f"state {bench.state}")
     await bench.write(A_CONTROL, 0x00)
     await bench.run(5)
@@ -691,6 +881,61 @@ async def registers(dut, case):
     await bench.write(A_CONTROL, 0x01)
     await bench.run(5)
     case.check("enable 1 starts the sequence", bench.state == S_BIAS, f"state {bench.state}")
+
+    # A gap in lock read on the reference status register
+    await settle_after_lock(bench, cycles=50, limit=bench.cycle + 3000)
+    case.check("locked before the first gap", bench.locked)
+    bench.inputs.update(reg_addr=A_REFERENCE)
+    bench.address = A_REFERENCE
+    await bench.run(2)
+    case.check("reference status reads 0 in lock", bench.last["reg_rdata"] == 0,
+               f"read {bench.last['reg_rdata']}")
+    returned = await reference_gap(bench, 100, 0)
+    await bench.run(20)
+    reads = [outputs["reg_rdata"] for _, outputs, _, _ in bench.history[returned:]]
+    case.check("reference status: ref_lost read live after the gap, then clear",
+               any(r & 2 for r in reads) and not reads[-1] & 2, f"reads {reads}")
+    case.check("reference status: sticky set by the gap", reads[-1] & 1, f"reads {reads}")
+    bench.inputs.update(reg_addr=A_STATUS)
+    bench.address = A_STATUS
+    await bench.write(A_REFERENCE, 0x00)
+    read = await bench.read(A_REFERENCE)
+    case.check("reference status: write of 0 keeps the sticky", read is not None and read & 1,
+               f"read {read}")
+    await bench.write(A_REFERENCE, 0x01)
+    read = await bench.read(A_REFERENCE)
+    case.check("reference status: write of 1 clears the sticky", read == 0, f"read {read}")
+
+    # A gap in lock read on the status register
+    await settle_after_lock(bench, cycles=50, limit=bench.cycle + 3000)
+    case.check("locked before the second gap", bench.locked)
+    returned = await reference_gap(bench, 100, 0)
+    await bench.run(20)
+    case.check("state 7 read in hold", S_HOLD in states_in(bench, returned),
+               f"states {sorted(states_in(bench, returned))}")
+
+    # Retry limit 0: the far band's lock time-out ends in fail with no retry
+    params = bench.params
+    far = int(np.argmax(np.abs(band_centres(params) - target_hz(params))))
+    await bench.write(A_RETRY_LIMIT, 0x00)
+    await bench.write(A_OVERRIDE, far)
+    await bench.write(A_CONTROL, 0x07)
+    await bench.run(2000, until=lambda b: b.state == S_FAIL)
+    mark = bench.cycle
+    await bench.run(RETRY_WAIT + 100)
+    case.check("retry limit 0: fail kept past the retry wait", states_in(bench, mark) == {S_FAIL},
+               f"states {sorted(states_in(bench, mark))}")
+    read = await bench.read(A_RETRIES)
+    case.check("retry limit 0: retries used reads 0", read == 0, f"read {read}")
+    case.check("cal_fail sticky set", bench.cal_fail, f"status {bench.status}")
+    await bench.write(A_STATUS, 0xdf)
+    status = await bench.read(A_STATUS)
+    case.check("status write of 0 to bit 5 keeps cal_fail", status is not None and status & 0x20,
+               f"status {status}")
+    await bench.write(A_STATUS, 0x20)
+    status = await bench.read(A_STATUS)
+    case.check("status write of 1 to bit 5 clears cal_fail", status is not None
+               and not status & 0x20 and status & 7 == S_FAIL, f"status {status}")
 
 
 @run_case("band_override")
@@ -707,17 +952,235 @@ async def band_override(dut, case):
         await bench.run(3)
         await bench.write(A_OVERRIDE, band)
         await bench.write(A_CONTROL, 0x07)
-        await settle_after_lock(bench, cycles=100, limit=1500)
-        searched = sum(1 for _, _, status in bench.history if status & 7 == S_SEARCH)
-        bands = {outputs["band"] for _, outputs, _ in bench.history if outputs["loop_en"]}
-        case.check(f"band {band}: search skipped", searched <= 2, f"{searched} cycles in search")
+        if should_lock:
+            await settle_after_lock(bench, cycles=100, limit=1500)
+        else:
+            # The first try and three retries, each 10 us after the fail before it, then 15 us more
+            await bench.run(7000)
+            retries = await bench.read(A_RETRIES)
+        searches = stretches(status & 7 == S_SEARCH for _, _, status, _ in bench.history)
+        searched = max((length for _, length in searches), default=0)
+        bands = {outputs["band"] for _, outputs, _, _ in bench.history if outputs["loop_en"]}
+        case.check(f"band {band}: search skipped", searched <= 2,
+                   f"longest {searched} cycles in search, {len(searches)} passes")
         case.check(f"band {band}: loop closed on the override band", bands == {band},
                    f"bands {sorted(bands)}")
         if should_lock:
             check_locked(case, bench, f"band {band}:")
-        else:
-            case.check(f"band {band}: lock time-out raises cal_fail", bench.cal_fail)
-            case.check(f"band {band}: lock never claimed", not ever(bench, 0x08))
+            continue
+        fails = stretches(status & 7 == S_FAIL for _, _, status, _ in bench.history)
+        case.check(f"band {band}: lock time-out raises cal_fail", bench.cal_fail)
+        case.check(f"band {band}: lock never claimed", not ever(bench, 0x08))
+        case.check(f"band {band}: lock pin never high",
+                   not any(outputs["lock"] for _, outputs, _, _ in bench.history))
+        case.check(f"band {band}: fail entered four times (three retries)", len(fails) == 4,
+                   f"{len(fails)} times, at {[round(bench.time_of(i) * 1e6, 2) for i, _ in fails]} us")
+        final = fails[-1] if fails else (0, 0)
+        case.check(f"band {band}: fail kept after the last retry",
+                   final[0] + final[1] == len(bench.history) and final[1] > RETRY_WAIT + 100,
+                   f"last fail stretch {final[1]} cycles to the end")
+        case.check(f"band {band}: retries used reads 3", retries == 3, f"read {retries}")
+        case.note(f"band {band} phases (us, state entered)", bench.phases())
+
+
+# ---------------------------------------------------------------- reference loss, holdover, retry
+
+PHASES = 20
+RELOCK_LIMIT = 2100         # slots after a return, past the 20 us allowed
+QUIET = 50                  # slots locked within 25 ps that end a relock wait
+
+
+def one_period_step(params):
+    # vi moved by pump_i's larger current over one reference period
+    current = max(float(params.pump_i.i_up.max()), float(params.pump_i.i_dn.max()))
+    return current / params.f_ref / params.c_i
+
+
+async def relock(bench, returned, limit=RELOCK_LIMIT, quiet_slots=QUIET):
+    quiet = 0
+    while bench.cycle < returned + limit and quiet < quiet_slots:
+        await bench.step()
+        error = bench.model.phase_error_s
+        inside = error is not None and abs(error) <= SETTLED_S
+        quiet = quiet + 1 if bench.last["lock"] and inside else 0
+
+
+async def gaps_in_lock(dut, case, gap_cycles):
+    params = parse_params(base_tree())
+    bench = Bench(dut, params)
+    await bench.start()
+    await settle_after_lock(bench)
+    case.check("locked before the first gap", bench.locked and bench.last["lock"] == 1)
+    limit_v = one_period_step(params)
+    period = 1 / params.f_ref
+    two_windows = 2 * WINDOW * period
+
+    for j in range(PHASES):
+        offset_ps = j * T_REF_PS // PHASES
+        label = f"return {j}/{PHASES} T:"
+
+        # Gap
+        last_edge = bench.time_of(bench.cycle)
+        vi_before = bench.model.vi
+        bench.stop_reference()
+        gap_start = bench.cycle
+        await bench.run(gap_cycles)
+        first_missing = last_edge + period
+        fall = first_change(bench.pin_changes(), 0, last_edge)
+        held_low = not any(outputs["lock"] for _, outputs, _, _ in bench.history[gap_start + 2:])
+        case.check(f"{label} lock pin low within one period of the first missing edge",
+                   fall is not None and fall <= first_missing + period and held_low,
+                   f"fell {None if fall is None else round((fall - first_missing) * 1e9, 2)} ns "
+                   f"after it, low through the gap {held_low}")
+        step_v = bench.model.vi - vi_before
+        case.check(f"{label} vi step within one period of I_I on C_I", abs(step_v) <= limit_v,
+                   f"{step_v * 1e3:+.2f} mV, limit {limit_v * 1e3:.1f} mV")
+        holdover_ppm = (bench.model.f_hz / target_hz(params) - 1) * 1e6
+        flags_clear = not (bench.model.vi_lo or bench.model.vi_hi)
+
+        # Return and relock
+        bench.start_reference(offset_ps)
+        await bench.step()
+        returned = bench.cycle
+        return_s = bench.time_of(returned)
+        await relock(bench, returned)
+        relock_time = relock_s(bench, return_s)
+        case.check(f"{label} locked again within 20 us", relock_time is not None
+                   and relock_time <= 20e-6, f"relock {fmt_us(relock_time)} us")
+        states = states_in(bench, returned)
+        if flags_clear:
+            case.check(f"{label} re-closed without a search", S_SEARCH not in states,
+                       f"states {sorted(STATE_NAMES[s] for s in states)}")
+        rise = first_change(bench.pin_changes(), 1, return_s - period)
+        case.check(f"{label} lock pin low for two windows after the return",
+                   rise is None or rise >= return_s + two_windows,
+                   f"first rise {fmt_us(None if rise is None else rise - return_s)} us after it")
+        case.check(f"{label} no cal_fail", not ever(bench, 0x20))
+        case.note(f"{label} gap", {"vi_step_mV": round(step_v * 1e3, 2),
+                                    "holdover_ppm": round(holdover_ppm, 1),
+                                    "vi_flags_clear": flags_clear,
+                                    "relock_us": fmt_us(relock_time),
+                                    "phases": bench.phases(gap_start)})
+
+    case.check("lock pin only inside lkw's window (whole run)",
+               false_lock_cycles(bench, pin=True) <= LOCK_LATENCY,
+               f"longest {false_lock_cycles(bench, pin=True)} cycles")
+
+
+@run_case("w1_gap_in_lock_1us")
+async def w1_gap_in_lock_1us(dut, case):
+    await gaps_in_lock(dut, case, 100)
+
+
+@run_case("w1_gap_in_lock_20us")
+async def w1_gap_in_lock_20us(dut, case):
+    await gaps_in_lock(dut, case, 2000)
+
+
+@run_case("w6_gap_in_search")
+async def w6_gap_in_search(dut, case):
+    params = parse_params(base_tree())
+    bench = Bench(dut, params)
+    await bench.start()
+    await bench.run(3000, until=lambda b: b.state == S_SEARCH)
+
+    # Middle of the second window: one search window, the band change and half a window
+    await bench.run(SEARCH_WINDOW + 6 + WINDOW // 2)
+    case.check("gap starts in search", bench.state == S_SEARCH, f"state {bench.state}")
+    returned = await reference_gap(bench, 20, 3 * T_REF_PS // 10)
+    return_s = bench.time_of(returned)
+    case.note("ref returned (us)", fmt_us(return_s))
+    await settle_after_lock(bench, limit=returned + RELOCK_LIMIT, give_up=None)
+
+    searched = sum(1 for _, _, status, _ in bench.history[returned:] if status & 7 == S_SEARCH)
+    first_band = any(outputs["band"] == 4 for _, outputs, _, _ in bench.history[returned:returned + 20])
+    case.check("search restarted from its first window", first_band
+               and searched >= 4 * SEARCH_WINDOW - 4,
+               f"band 4 after the return {first_band}, {searched} cycles in search")
+    relock_time = relock_s(bench, return_s)
+    case.check("lock within 20 us of the return", bench.locked and relock_time is not None
+               and relock_time <= 20e-6, f"lock {fmt_us(relock_time)} us after the return")
+    case.check("no cal_fail", not ever(bench, 0x20))
+    case.check("lock pin only inside lkw's window", false_lock_cycles(bench, pin=True) <= LOCK_LATENCY,
+               f"longest {false_lock_cycles(bench, pin=True)} cycles")
+    case.note("band kept", bench.last["band"])
+    case.note("phases (us, state entered)", bench.phases())
+
+
+@run_case("w6_gap_in_retry_wait")
+async def w6_gap_in_retry_wait(dut, case):
+    tree = base_tree()
+    params = parse_params(tree)
+
+    # Band table out of reach (as in r10) until the part has failed, then put back
+    top = params.band_range_hz(7)[1]
+    unreachable = scaled(tree, target_hz(params) / (top * band_step(params) ** 0.85))
+    bench = Bench(dut, parse_params(unreachable))
+    await bench.start()
+    await bench.run(3000, until=lambda b: b.state == S_FAIL)
+    failed = bench.cycle
+    await bench.run(2)
+    case.check("part fails on the unreachable table", bench.state == S_FAIL and bench.cal_fail,
+               f"status {bench.status} at {fmt_us(bench.time_of(failed))} us")
+    bench.model.params = bench.params = params
+
+    # Gap in the middle of the retry wait
+    await bench.run(RETRY_WAIT // 2)
+    returned = await reference_gap(bench, 20, 6 * T_REF_PS // 10)
+    case.note("ref returned (us)", fmt_us(bench.time_of(returned)))
+    await bench.run(2 * RETRY_WAIT, until=lambda b: b.state == S_BIAS)
+    retry = bench.cycle
+    case.check("retry 10 us after the return (wait restarted)",
+               bench.state == S_BIAS and RETRY_WAIT <= retry - returned <= RETRY_WAIT + 20,
+               f"{retry - returned} cycles after the return, {retry - failed} after the fail")
+    retries = await bench.read(A_RETRIES)
+    case.check("retries used reads 1 in the retry", retries == 1, f"read {retries}")
+
+    await settle_after_lock(bench, limit=bench.cycle + RELOCK_LIMIT, give_up=None)
+    retry_s = bench.time_of(retry)
+    relock_time = relock_s(bench, retry_s)
+    case.check("lock within 20 us of the retry", bench.locked and relock_time is not None
+               and relock_time <= 20e-6, f"lock {fmt_us(relock_time)} us after the retry")
+    case.check("no fail after the retry", S_FAIL not in states_in(bench, retry))
+    case.check("lock pin only inside lkw's window", false_lock_cycles(bench, pin=True) <= LOCK_LATENCY,
+               f"longest {false_lock_cycles(bench, pin=True)} cycles")
+    case.note("phases (us, state entered)", bench.phases())
+
+
+@run_case("w3_retry_after_disturbance")
+async def w3_retry_after_disturbance(dut, case):
+    bench = await cold_lock_run(dut, base_tree())
+    case.check("locked before the disturbance", bench.locked)
+
+    # Three extra div_out pulses a window for six windows, then clean edges for up to 41 us
+    start = bench.cycle
+    end = start + 6 * WINDOW
+    bench.extra_pulses = {start + WINDOW * w + k for w in range(6) for k in (32, 64, 96)}
+    retries_at_retry, previous, quiet = None, bench.state, 0
+    while bench.cycle < end + 4100 and quiet < 300:
+        await bench.step()
+        if bench.state == S_BIAS and previous == S_FAIL and retries_at_retry is None:
+            retries_at_retry = await bench.read(A_RETRIES)
+        previous = bench.state
+        error = bench.model.phase_error_s
+        inside = error is not None and abs(error) <= SETTLED_S
+        quiet = quiet + 1 if bench.cycle > end and bench.locked and inside else 0
+
+    end_s = bench.time_of(end)
+    case.note("disturbance (us)", [fmt_us(bench.time_of(start)), fmt_us(end_s)])
+    relock_time = relock_s(bench, end_s)
+    retries_after = await bench.read(A_RETRIES)
+    case.check("18 extra pulses placed", bench.pulses == 18, f"{bench.pulses} placed")
+    case.check("disturbance ends in cal_fail (retry exercised)", ever(bench, 0x20, start))
+    case.check("retries used reads 1 in the first retry", retries_at_retry == 1,
+               f"read {retries_at_retry}")
+    case.check("locked again within 40 us of the disturbance's end", bench.locked
+               and relock_time is not None and relock_time <= 40e-6,
+               f"lock {fmt_us(relock_time)} us after it")
+    case.check("retries used reads 0 after lock", retries_after == 0, f"read {retries_after}")
+    case.check("lock pin only inside lkw's window", false_lock_cycles(bench, pin=True) <= LOCK_LATENCY,
+               f"longest {false_lock_cycles(bench, pin=True)} cycles")
+    case.note("phases (us, state entered)", bench.phases(start))
 
 
 async def read_count(bench):

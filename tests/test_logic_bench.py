@@ -151,3 +151,69 @@ def test_cold_lock_result_missing_or_stopped():
     stopped[0]["done"] = False
     with pytest.raises(BenchError):
         logic.cold_lock_result(stopped)
+
+
+# ---- lock claimed outside lkw's window
+
+SLOTS = [k * 1e-8 for k in range(10)]
+
+
+def test_longest_false_lock_known_answer():
+    errors = [0.0, 0.0, 2e-9, 2e-9, 2e-9, 0.0, math.nan, 0.0, -2e-9, 0.0]
+    claimed = [1] * 10
+    assert logic.longest_false_lock(SLOTS, claimed, SLOTS, errors, -1e-9, 1e-9) == 3
+    assert logic.longest_false_lock(SLOTS, [0] * 10, SLOTS, errors, -1e-9, 1e-9) == 0
+    # half the error lies inside, twice the window takes every slot in
+    assert logic.longest_false_lock(SLOTS, claimed, SLOTS, [e / 2 for e in errors],
+                                    -1e-9, 1e-9) == 1
+    assert logic.longest_false_lock(SLOTS, claimed, SLOTS, errors, -2e-9, 2e-9) == 1
+
+
+def test_longest_false_lock_gap_and_sign():
+    # slot 5 has no reference edge, so it counts as outside and joins the runs on either side
+    errors = [0.0, 0.0, 2e-9, 2e-9, 2e-9, 0.0, 0.0, 0.0, 0.0, 0.0]
+    edges = SLOTS[:5] + SLOTS[6:]
+    assert logic.longest_false_lock(SLOTS, [1] * 10, edges, errors[:5] + errors[6:],
+                                    -1e-9, 1e-9) == 4
+    # an early window edge that is not the late one's mirror
+    late = [0.0] * 4 + [0.8e-9] + [0.0] * 5
+    assert logic.longest_false_lock(SLOTS, [1] * 10, SLOTS, late, -1e-9, 0.5e-9) == 1
+    assert logic.longest_false_lock(SLOTS, [1] * 10, SLOTS, [-e for e in late],
+                                    -1e-9, 0.5e-9) == 0
+
+
+@pytest.mark.parametrize("slots, claimed, edges, errors, early, late", [
+    (SLOTS, [1] * 9, SLOTS, [0.0] * 10, -1e-9, 1e-9),
+    (SLOTS, [1] * 10, SLOTS, [0.0] * 9, -1e-9, 1e-9),
+    (SLOTS, [2] * 10, SLOTS, [0.0] * 10, -1e-9, 1e-9),
+    (SLOTS, [None] * 10, SLOTS, [0.0] * 10, -1e-9, 1e-9),
+    (SLOTS, [1] * 10, SLOTS, [0.0] * 10, 1e-9, -1e-9),
+])
+def test_longest_false_lock_garbled(slots, claimed, edges, errors, early, late):
+    with pytest.raises(BenchError):
+        logic.longest_false_lock(slots, claimed, edges, errors, early, late)
+
+
+# ---- lock pin changes and state stretches
+
+def test_first_change_known_answer():
+    changes = [(1e-6, 1), (2e-6, 0), (3e-6, 1), (4e-6, 0)]
+    assert logic.first_change(changes, 0, 0.0) == 2e-6
+    assert logic.first_change(changes, 0, 2e-6) == 4e-6
+    assert logic.first_change(changes, 1, 2.5e-6) == 3e-6
+    assert logic.first_change(changes, 1, 3e-6) is None
+    assert logic.first_change([], 0, 0.0) is None
+
+
+def test_first_change_out_of_order():
+    with pytest.raises(BenchError):
+        logic.first_change([(2e-6, 1), (1e-6, 0)], 0, 0.0)
+    with pytest.raises(BenchError):
+        logic.first_change([(1e-6, 1), (math.nan, 0)], 0, 0.0)
+
+
+def test_stretches():
+    assert logic.stretches([False, True, True, False, True]) == [(1, 2), (4, 1)]
+    assert logic.stretches(iter([True, True])) == [(0, 2)]
+    assert logic.stretches([False, False]) == []
+    assert logic.stretches([]) == []

@@ -240,10 +240,19 @@ near their reset release.
 
 The bench `logic` (`benches/logic.py`) runs the reset test and the cases in Icarus through cocotb. It
 prints `reset_unknown`, `cases` and `failures`, lists every failed check on stderr, and exits non-zero
-when a case cannot run. At every ref edge the cocotb module (`benches/logic_tb.py`) reads the RTL's
-outputs, applies them to the edge model (`Loop.set`), runs the model to the next ref edge and drives
-div_out, lkw, vi_lo and vi_hi at the model's times. The parameter set is `tests/cases/model_tt.json`,
-and each case changes its own copy.
+when a case cannot run. At every ref slot the cocotb module (`benches/logic_tb.py`) reads the RTL's
+outputs, applies them to the edge model (`Loop.set`), runs the model to the next slot and drives
+div_out, dn, lkw, vi_lo and vi_hi at the model's times. The parameter set is
+`tests/cases/model_tt.json`, and each case changes its own copy.
+
+ref comes from a coroutine of the module's own, because cocotb's clock cannot pause. A gap holds ref
+low and stops the model's reference (`Loop.stop_reference`), and the return starts both on a new
+grid at the chosen phase (`Loop.start_reference`). Slots keep the old grid through a gap and follow
+the new one after the return. pfd_clr and the lock pin change with no ref edge, so in the first 10
+slots of a gap, while pfd_clr is still low, the model runs in 100 ps steps and takes the RTL's
+pfd_clr as soon as it rises. Without this the pumps would run to the end of the slot, and vi's step
+at a gap would read 44 mV instead of 9 mV in the tt parameter set. The lock pin is read at every
+slot, and each of its changes is recorded with its time.
 
 The reset test drives every input to a known level, holds reset for three cycles, releases it and
 reads every register address. It counts each output bit that is ever unknown.
@@ -259,12 +268,19 @@ The cases and what each requires are listed below.
 | r11_dead_or_fast_divider | div_out stuck low, stuck high, band 0 at 2.60 GHz | cal_fail, lock never claimed, count registers read 0, 0 and 139 |
 | s1_slow_part | band 7 at 2.376 GHz at vpre, then 2.3625 GHz (two counts short) | no cal_fail, band 7 kept, lock |
 | s2_vi_rail | after lock the band table drifts down over 8 µs until the band's top is 6 MHz under the target | loss with vi_hi set and the phase error inside ±1 ns, new search, lock again |
-| registers | every register after reset, written and read back, a forced loss of lock | reset values, read-back, read-only, sticky set and cleared, restart, enable |
-| band_override | override to the nearest band, then to the band farthest from the target | search skipped, loop closed on that band, lock or cal_fail from the time-out |
+| registers | every register after reset, written and read back, a forced loss of lock, a 1 µs gap in lock read on the reference status and another on the status, retry limit 0 with the override on the farthest band | reset values, read-back, count, retries used and reference status ignore writes, the three sticky bits set and cleared by writing 1, ref_lost_sync read live after the gap, state 7 read in hold, no retry with limit 0, restart, enable |
+| band_override | override to the nearest band, then for 70 µs to the band farthest from the target | search skipped in every pass, loop closed on that band, lock on the nearest band; on the farthest, cal_fail, fail entered four times (three retries) and kept to the end, retries used read 3, lock flag and pin never high |
+| w1_gap_in_lock_1us | after lock, ref stopped for 1 µs (100 edges) 20 times, returning 0, T/20, ... 19T/20 after the old grid's next edge, the next gap after relock | at every gap: lock pin low within one period of the first missing edge and through the gap, vi's step at most one period of I_I on C_I, locked again within 20 µs of the return, no search when the vi flags are clear at the return, lock pin low for two windows after the return, no cal_fail; vi's step and the holdover frequency error (ppm of 2.4 GHz at the gap's end) printed |
+| w1_gap_in_lock_20us | as w1_gap_in_lock_1us, with 20 µs gaps (2000 edges) | as w1_gap_in_lock_1us |
+| w6_gap_in_search | 200 ns gap in the middle of the second search window, return 0.3 T after the old grid | search restarted from band 4 with four full windows, lock within 20 µs of the return, no cal_fail; band kept and state changes printed |
+| w6_gap_in_retry_wait | band table 0.85 step above band 7's top until the fail, then put back; 200 ns gap 5 µs into the retry wait, return 0.6 T after the old grid | retry (bias) 1000 to 1020 cycles after the return, retries used read 1 in the retry, lock within 20 µs of the retry, no second fail |
+| w3_retry_after_disturbance | after lock, three extra 1 ns pulses on div_out every 128 cycles for six windows, placed between the model's divided edges, then clean edges | cal_fail and a retry with retries used read 1, locked again within 40 µs of the disturbance's end, retries used read 0 after lock |
 
 Every case that locks also requires the phase error to stay within 25 ps to the end of the run and
 no cycle read as locked, beyond the 5 cycles of synchroniser and read latency, with the error outside
-lkw's window.
+lkw's window. The w1, w3 and w6 cases apply this test to the lock pin over the whole run, and a slot
+without a ref edge counts as outside. In those cases a lock time is the later of the lock pin's final
+rise and the start of the final stretch with the phase error within 25 ps.
 
 `cold_lock(params_path, folder)` in `benches/logic.py` runs one cold start with reset released at
 t = 0 and returns `lock_us` (the later of the lock flag and the start of the final stretch with the
