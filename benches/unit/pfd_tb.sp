@@ -53,7 +53,11 @@ xir ri  0 0 vddrv vddrv ref  sky130_fd_sc_hd__inv_4
 xid di  0 0 vddrv vddrv div  sky130_fd_sc_hd__inv_4
 xidb dbi 0 0 vddrv vddrv divb sky130_fd_sc_hd__inv_4
 
-xdut vdd vss ref div divb clr up upb dn dnb pfd
+xdut vdd vss ref div divb clr up upb dn dnb dns pfd
+
+* ---- dns into the logic's reference watch: 100 um of wire and a sky130hd flop's D, clock held
+cwds dns 0 10f
+xwatch 0 dns vddrv 0 0 vddrv vddrv watch_q sky130_fd_sc_hd__dfrtp_1
 
 * ---- load: both pumps fed by the bias cell, nominal trim, outputs held at vcm
 * The bias cell's other current outputs run into vss, where they stay in compliance.
@@ -85,13 +89,17 @@ meas tran upmax max v(up) from=1n to=18n
 meas tran dnmax max v(dn) from=1n to=18n
 meas tran uimax max v(xdut.ui) from=1n to=18n
 meas tran dimax max v(xdut.di) from=1n to=18n
+meas tran dsmax max v(dns) from=1n to=18n
 meas tran iclr avg i(vdd) from=8n to=18n
 let p_clr_uw = -iclr*vsup*1e6
-echo "under clr: up_max_V = $&upmax  dn_max_V = $&dnmax  ui_max_V = $&uimax  di_max_V = $&dimax  power_uW = $&p_clr_uw"
+echo "under clr: up_max_V = $&upmax  dn_max_V = $&dnmax  ui_max_V = $&uimax  di_max_V = $&dimax  dns_max_V = $&dsmax  power_uW = $&p_clr_uw"
 if upmax > 0.2*vsup
   let bad = bad + 1
 end
 if dnmax > 0.2*vsup
+  let bad = bad + 1
+end
+if dsmax > 0.2*vsup
   let bad = bad + 1
 end
 
@@ -101,7 +109,7 @@ let p_mw = -iavg*vsup*1e3
 echo "pfd power (mW, cycles 3 to 9) = $&p_mw"
 
 * ---- pulses per cycle (each cycle's edges searched from 0.5 ns after its start)
-echo "cycle  offset_ps  up_w_ps  dn_w_ps  ref_to_up_ps  div_to_dn_ps  skew_on_ps  skew_off_ps  upb_lag_on_ps  upb_lead_off_ps  dnb_lag_on_ps  dnb_lead_off_ps"
+echo "cycle  offset_ps  up_w_ps  dn_w_ps  ref_to_up_ps  div_to_dn_ps  skew_on_ps  skew_off_ps  upb_lag_on_ps  upb_lead_off_ps  dnb_lag_on_ps  dnb_lead_off_ps  dns_on_ps  dns_off_ps"
 let offs = vector(12)
 let offs[2] = 1000
 let offs[3] = -200
@@ -134,6 +142,8 @@ while k <= 11
   let tubr = -1
   let tdbf = -1
   let tdbr = -1
+  let tdsr = -1
+  let tdsf = -1
   meas tran tref when v(ref)=vth rise=1 td=$&tdl
   meas tran tdiv when v(div)=vth rise=1 td=$&tdl
   meas tran tupr when v(up)=vth rise=1 td=$&tdl
@@ -144,7 +154,9 @@ while k <= 11
   meas tran tubr when v(upb)=vth rise=1 td=$&tdl
   meas tran tdbf when v(dnb)=vth fall=1 td=$&tdl
   meas tran tdbr when v(dnb)=vth rise=1 td=$&tdl
-  if tref < 0 | tdiv < 0 | tupr < 0 | tupf < 0 | tdnr < 0 | tdnf < 0 | tubf < 0 | tubr < 0 | tdbf < 0 | tdbr < 0
+  meas tran tdsr when v(dns)=vth rise=1 td=$&tdl
+  meas tran tdsf when v(dns)=vth fall=1 td=$&tdl
+  if tref < 0 | tdiv < 0 | tupr < 0 | tupf < 0 | tdnr < 0 | tdnf < 0 | tubf < 0 | tubr < 0 | tdbf < 0 | tdbr < 0 | tdsr < 0 | tdsf < 0
     echo "cycle $&k: an edge is missing"
     let bad = bad + 1
   end
@@ -159,8 +171,10 @@ while k <= 11
   let ulf = (tupf - tubr)*1e12
   let dlo = (tdbf - tdnr)*1e12
   let dlf = (tdnf - tdbr)*1e12
+  let dson = (tdsr - tdnr)*1e12
+  let dsoff = (tdsf - tdnf)*1e12
   let o = offs[k]
-  echo "$&k  $&o  $&upw  $&dnw  $&r2u  $&d2d  $&son  $&soff  $&ulo  $&ulf  $&dlo  $&dlf"
+  echo "$&k  $&o  $&upw  $&dnw  $&r2u  $&d2d  $&son  $&soff  $&ulo  $&ulf  $&dlo  $&dlf  $&dson  $&dsoff"
   if k = 2
     let first_up = upw
     let first_dn = dnw
