@@ -430,12 +430,15 @@ def pfd_deck(env, name):
 {source("div", True)}
 {source("divb", False)}
 Vclr clr 0 0
-Xpfd vdd 0 ref div divb clr up upb dn dnb pfd
+Xpfd vdd 0 ref div divb clr up upb dn dnb dns pfd
 Xpp vdd 0 up upb dn dnb ib_pp vdd 0 vdd 0 vdd vp vbn vbnc vbp vbpc pump_p
 Xpi vdd 0 up upb dn dnb ib_pi vdd vi vbn vbnc vbp vbpc pump_i
 Vvp vp vcm 0
 Vvi vi vpre 0
-{wire_loads(["up", "upb", "dn", "dnb", "ref", "div", "divb"])}
+{wire_loads(["up", "upb", "dn", "dnb", "ref", "div", "divb", "dns"])}
+* the reference watch's flop on dns, clock held: its D is the load
+{hd_cell(HD_FLOP)}
+{logic_input("dns", "0", "watch_dn")}
 .options method=trap
 .tran {PFD_STEP} {PFD_EDGES[-1] + 5e-9:.4e} 0 {PFD_STEP}
 .control
@@ -619,13 +622,15 @@ Vdrb div_rstb 0 pwl(0 0 {DIV_RELEASE - EDGE / 2:.4e} 0 {DIV_RELEASE + EDGE / 2:.
 * ref from a bench source through one kit inverter (the source is inverted)
 Vs_ref s_ref 0 pulse({vdd} 0 {REF_FIRST - EDGE / 2:.4e} {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})
 Xd_ref s_ref ref vdd 0 bdrv
-Xpll vdd 0 ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb clk_out div_out lkw vi_lo vi_hi cusp_pll
+Xpll vdd 0 ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb clk_out div_out lkw vi_lo vi_hi dns
++ cusp_pll
 * the spine and the logic's inputs
 Cspine clk_out 0 100f
 {logic_clock("div_out", "gray_div")}
 {logic_input("lkw", "ref", "sync_lkw")}
 {logic_input("vi_lo", "ref", "sync_lo")}
 {logic_input("vi_hi", "ref", "sync_hi")}
+{logic_input("dns", "div_out", "watch_dn")}
 .ic v(xpll.lp)={cm + TANK_KICK / 2:.4f} v(xpll.ln)={cm - TANK_KICK / 2:.4f}
 .options method=trap
 .tran {DIV_STEP} {run_s:.4e} 0 {DIV_STEP}

@@ -231,7 +231,7 @@ def deck(env, f, t_stop, ref_rises=None, tag=None):
              ref_source(vdd, ref_rises),
              "xrdrv refs ref vddaux 0 bdrv",
              "xret vddaux 0 pulse outp outn ref div divb div_out lkw retime",
-             "xpfd vddaux 0 ref div divb 0 up upb dn dnb pfd",
+             "xpfd vddaux 0 ref div divb 0 up upb dn dnb dns pfd",
              f"Cdo div_out 0 {C_LOGIC}",
              f"Clk lkw 0 {C_LOGIC}"]
     vecs = ["v(inp)-v(inn)", "v(outp)-v(outn)", "v(mc)", "v(xpre.mcrb)", "v(rst)", "i(vpre)", "i(vcnt)",

@@ -242,7 +242,7 @@ def settle_deck(env, vdd, osc, n_cycles=SETTLE_CYCLES, max_step=SETTLE_STEP, rel
     return f"""* cusp-fabric loop bench: settling run
 {common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
 {bias_loads(env, ['ib_vco', 'ib_pre', 'ib_ob'])}
-Xpfd vdd vss ref div divb clr up upb dn dnb pfd
+Xpfd vdd vss ref div divb clr up upb dn dnb dns pfd
 Xpp vdd vss up upb dn dnb ib_pp t0 t1 t2 t3 cp_en vp vbn vbnc vbp vbpc pump_p
 Xpi vdd vss up upb dn dnb ib_pi cp_en vi vbn vbnc vbp vbpc pump_i
 Xf vdd vss vp vi vcm vpre loop_en lpf
@@ -258,9 +258,11 @@ Cw_dvb divb vss 5f
 Cw_ref ref  vss 10f
 Cw_mon vi_lo vss 5f
 Cw_moh vi_hi vss 5f
+Cw_dns dns  vss 10f
 {blocks.hd_cell(blocks.HD_FLOP)}
 {blocks.logic_input('vi_lo', 'ref', 'sync_lo')}
 {blocks.logic_input('vi_hi', 'ref', 'sync_hi')}
+{blocks.logic_input('dns', '0', 'watch_dn')}
 {bits('t', osc['trim'], 4, vdd)}
 {digital('cpen', 'cp_en', 1, vdd)}
 * clr falls and loop_en rises together half a cycle before the first compared edges, so a step of
@@ -405,7 +407,7 @@ def ten_deck(env, vdd, osc, tank, vi0, t_ref0, name, t_div1=None, t_stop=None):
     return f"""* cusp-fabric loop bench: ten-cycle run ({name})
 {common(env, vdd)}.include {spice.ROOT / 'spice/cusp_pll.spice'}
 Xpll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb clk_out div_out
-+ lkw vi_lo vi_hi cusp_pll
++ lkw vi_lo vi_hi dns cusp_pll
 {bits('b', band, 3, vdd)}
 {bits('t', osc['trim'], 4, vdd)}
 {digital('le', 'loop_en', 1, vdd)}
@@ -420,6 +422,7 @@ Xpll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb
 {blocks.logic_input('lkw', 'ref', 'sync_lkw')}
 {blocks.logic_input('vi_lo', 'ref', 'sync_lo')}
 {blocks.logic_input('vi_hi', 'ref', 'sync_hi')}
+{blocks.logic_input('dns', 'div_out', 'watch_dn')}
 * ---- started in lock
 * The oscillator from its settled snapshot, vi where the oscillator measurement gives 2.4 GHz,
 * vp at vcm.

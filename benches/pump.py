@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cusp import cells, measure, spice  # noqa: E402
 from cusp.spice import SimError, figure  # noqa: E402
 from cusp.spice import cpu_seconds  # noqa: E402
+import blocks  # noqa: E402
 
 # ---- timing
 F_REF     = 100e6
@@ -300,7 +301,7 @@ def core_lines(env, tl):
         f"vsup vdd 0 {vdd}", f"vsp vddp 0 {vdd}", f"vsi vddi 0 {vdd}",
         DRIVERS,
         tl.sources(),
-        "xpfd vdd 0 ref div divb clr up upb dn dnb pfd",
+        "xpfd vdd 0 ref div divb clr up upb dn dnb dns pfd",
         f"xpp vddp 0 up upb dn dnb ib_pp {trim_nets(vdd)} cp_en vpo vbn vbnc vbp vbpc pump_p",
         "vprp vpo vp 0",
         "xpi vddi 0 up upb dn dnb ib_pi cp_en vio vbn vbnc vbp vbpc pump_i",
@@ -308,7 +309,10 @@ def core_lines(env, tl):
         "xlpf vdd 0 vp vi vcm vpre loop_en lpf",
         # top-level wire loads
         "cw_up up 0 5f", "cw_upb upb 0 5f", "cw_dn dn 0 5f", "cw_dnb dnb 0 5f",
-        "cw_vp vp 0 10f", "cw_vi vi 0 10f",
+        "cw_vp vp 0 10f", "cw_vi vi 0 10f", "cw_dns dns 0 10f",
+        # the reference watch's flop on dns, clock held: its D is the load
+        blocks.hd_cell(blocks.HD_FLOP),
+        blocks.logic_input("dns", "0", "watch_dn"),
     ]
 
 

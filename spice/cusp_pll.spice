@@ -4,9 +4,9 @@
 * cp_en must rise with the bias, 2 us or more before loop_en: the pumps' matching amplifier needs 1.3 to 1.8 us.
 * Wire loads are estimates, 10 fF per 100 um of route.
 .subckt cusp_pll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb
-+ clk_out div_out lkw vi_lo vi_hi
++ clk_out div_out lkw vi_lo vi_hi dns
 Xbias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
-Xpfd  vdd vss ref div divb pfd_clr up upb dn dnb pfd
+Xpfd  vdd vss ref div divb pfd_clr up upb dn dnb dns pfd
 Xpp   vdd vss up upb dn dnb ib_pp t0 t1 t2 t3 cp_en vp vbn vbnc vbp vbpc pump_p
 Xpi   vdd vss up upb dn dnb ib_pi cp_en vi vbn vbnc vbp vbpc pump_i
 Xlpf  vdd vss vp vi vcm vpre loop_en lpf
@@ -37,4 +37,5 @@ Cw_dvb  divb vss 5f
 Cw_ref  ref  vss 10f  $ reference input to PFD and retime, 100 um
 Cw_mon  vi_lo vss 5f  $ vimon to the logic's edge, 50 um
 Cw_moh  vi_hi vss 5f
+Cw_dns  dns  vss 10f  $ PFD to the logic's reference watch, 100 um
 .ends cusp_pll

@@ -290,3 +290,52 @@ def test_ten_deck_refuses_missing_cell(tmp_path, missing):
 def test_tank_deck_refuses_missing_cell(tmp_path, missing):
     with pytest.raises(spice.SimError, match=missing):
         lb.tank_deck(netlist_without(tmp_path, missing), 1.8, "ten_tank0", 3, 0.9, {}, 6e-9, ["lp", "ln"])
+
+
+# ---- cusp_pll's ports and its instances
+
+def instance_nodes(deck, name):
+    """Nodes of instance `name` in a deck (continuation lines joined), its subcircuit last."""
+    lines = deck.splitlines()
+    for k, line in enumerate(lines):
+        if line.split() and line.split()[0].lower() == name.lower():
+            words = line.split()[1:]
+            for more in lines[k + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            return [w.lower() for w in words]
+    raise AssertionError(f"no instance {name}")
+
+
+def full_env(tmp_path):
+    text = "".join(f".subckt {c} {cells.PORTS[c]}\n.ends {c}\n" for c in cells.PORTS)
+    (tmp_path / "cells.spice").write_text(text)
+    (tmp_path / "header.spice").write_text("* models\n")
+    return spice.Env({"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                      "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                      "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.8"})
+
+
+def test_cusp_pll_passes_dns_out_with_its_wire():
+    text = (spice.ROOT / "spice" / "cusp_pll.spice").read_text()
+    ports = cells.ports_in(text, "cusp_pll").split()
+    assert ports[-1] == "dns"
+    pfd = instance_nodes(text, "Xpfd")
+    assert pfd[-1] == "pfd" and pfd[:-1][-1] == "dns"
+    assert len(pfd) - 1 == len(cells.PORTS["pfd"].split())
+    assert "Cw_dns  dns  vss 10f" in text
+
+
+def test_decks_name_every_cusp_pll_port(tmp_path):
+    import blocks
+    ports = cells.ports_in((spice.ROOT / "spice" / "cusp_pll.spice").read_text(), "cusp_pll").split()
+    env = full_env(tmp_path)
+    decks = {"ten": lb.ten_deck(env, 1.8, OSC, {}, 0.9, None, "ten_first", t_stop=1e-8),
+             "divider": blocks.divider_deck(env, "div", 3, 1e-8)}
+    for name, deck in decks.items():
+        nodes = instance_nodes(deck, "Xpll")
+        assert nodes[-1] == "cusp_pll", name
+        assert len(nodes) - 1 == len(ports), name
+        assert nodes[-2] == "dns", name
+        assert instance_nodes(deck, "Xwatch_dn")[:2] == ["div_out", "dns"], name

@@ -253,7 +253,7 @@ def test_deck_builder_takes_the_bias_cell_and_no_initial_state(tmp_path, name):
     assert "xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb" in deck
     assert ".ic" not in deck
     if "pfd" in needed:
-        assert "xpfd vdd 0 ref div divb clr up upb dn dnb pfd" in deck
+        assert "xpfd vdd 0 ref div divb clr up upb dn dnb dns pfd" in deck
         assert "xd_clr s_clr clr vdd 0 bdrv" in deck
 
 

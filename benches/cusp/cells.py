@@ -7,7 +7,7 @@ from .spice import SimError
 
 # ---- leaf ports, subcircuit order
 PORTS = {
-    "pfd":       "vdd vss ref div divb clr up upb dn dnb",
+    "pfd":       "vdd vss ref div divb clr up upb dn dnb dns",
     "pump_p":    "vdd vss up upb dn dnb ib t0 t1 t2 t3 en vp vbn vbnc vbp vbpc",
     "pump_i":    "vdd vss up upb dn dnb ib en vi vbn vbnc vbp vbpc",
     "lpf":       "vdd vss vp vi vcm vpre loop_en",
