@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import pump  # noqa: E402
 import vco  # noqa: E402
 from cusp import cells, measure, spice  # noqa: E402
@@ -162,6 +163,8 @@ def hold_deck(env, band, v_start, probes, tl, out="hold.txt"):
              pump.logic(vdd, "div", tl.div_events(vdd), 0.0),
              pump.logic(vdd, "divb", tl.div_events(vdd, inverse=True), vdd),
              instance("xpfd", "pfd", {"vss": "0"}),
+             # the reference watch's flop on dns, clock held: its D is the load
+             "cw_dns dns 0 10f", blocks.hd_cell(blocks.HD_FLOP), blocks.logic_input("dns", "0", "watch_dn"),
              instance("xpp", "pump_p", {"vdd": "vddp", "vss": "0", "ib": "ib_pp", "en": "cp_en", **trim}),
              instance("xpi", "pump_i", {"vdd": "vddi", "vss": "0", "ib": "ib_pi", "en": "cp_en", "vi": "vi_pi"}),
              instance("xlpf", "lpf", {"vss": "0", "vi": "vi_lpf", "vpre": "vpre_f"}),

@@ -152,15 +152,16 @@ def test_timeline_spans_lie_in_order():
 
 def test_instance_follows_the_port_list(monkeypatch):
     line = h.instance("xpfd", "pfd", {"vss": "0"})
-    assert line == "xpfd vdd 0 ref div divb clr up upb dn dnb pfd"
-    monkeypatch.setitem(cells.PORTS, "pfd", cells.PORTS["pfd"] + " dns")
-    assert h.instance("xpfd", "pfd", {"vss": "0"}).endswith("dn dnb dns pfd")
+    assert line == "xpfd vdd 0 ref div divb clr up upb dn dnb dns pfd"
+    monkeypatch.setitem(cells.PORTS, "pfd", cells.PORTS["pfd"] + " spare")
+    assert h.instance("xpfd", "pfd", {"vss": "0"}).endswith("dn dnb dns spare pfd")
 
 
 def test_hold_deck_holds_the_pfd_clear_and_takes_vpre_from_the_bias_cell(tmp_path):
     deck = h.hold_deck(env_with(tmp_path, ALL), 5, 0.855, ["v(vi)"], h.Timeline())
     lines = deck.splitlines()
-    assert "xpfd vdd 0 ref div divb clr up upb dn dnb pfd" in lines
+    assert "xpfd vdd 0 ref div divb clr up upb dn dnb dns pfd" in lines
+    assert "cw_dns dns 0 10f" in lines
     assert any(x.startswith("xvco vdd 0 vi_vco vp vdd 0 vdd vgb ib_vco") for x in lines)
     assert "vs_clr s_clr 0 pwl(0.000000e+00 0)" in lines           # clr held high throughout
     assert "vs_ref s_ref 0 pwl(0.000000e+00 1.8)" in lines         # ref held low
