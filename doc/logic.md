@@ -128,10 +128,13 @@ of div_out and sets ref_lost by either of two rules:
 - rule D, in lock: at a falling edge of div_out, the div_out copy of locked (two flops) reads 1 and
   dn reads 1.
 
-ref_lost is a flop on the falling edge of div_out. The falling edge comes one prescaler cycle (about
-2 ns) after the divided edge. In lock dn has ended about 0.15 ns after ref by then, so a dn still set
-means that ref's edge has not come. Rule D therefore clears the PFD and drops the lock pin about 2 ns
-after the first divided edge without a reference, and the pumps run for at most that time. Rule T acts
+ref_lost is a flop on the falling edge of div_out. The falling edge comes one div_out pulse after
+the divided edge, 4.3 ns on the schematic at tt (blocks bench, `div_width_ns`) and 2.08 ns in the tt
+parameter set of the logic bench. In lock dn has ended about 0.15 ns after ref by then, so a dn still
+set means that ref's edge has not come. Rule D therefore clears the PFD and drops the lock pin one
+div_out pulse after the first divided edge without a reference, and the pumps run for at most that
+time. A dn set at the falling edge in lock would need the divided edge to lead ref by nearly the whole
+pulse, far outside lkw's ±1 ns window. Rule T acts
 after the two synchroniser edges and the 4 quiet edges, 6 to 7 divided periods after the last ref
 edge. Outside lock it is the only rule, because a cycle slip in acquire also leaves dn set at the
 falling edge. On a live ref an unchanged sample comes singly, from the frequency difference of the
@@ -210,8 +213,8 @@ the lock pin is the flag to use while ref may be missing.
 ## 5. Clock domains
 
 The logic has two clocks, which are asynchronous. ref has a 10 ns period. div_out has a period of
-about 10 ns (8.5 ns at the top of the range) and is high for one prescaler cycle, about 2 ns. The
-crossings are listed below.
+about 10 ns (8.5 ns at the top of the range) and is high for about 4.3 ns (blocks bench at tt,
+schematic). The crossings are listed below.
 
 | signal | from | into | crossing |
 |---|---|---|---|
@@ -226,12 +229,12 @@ The Gray bus and the toggle must each be held under one div_out period (`set_max
 -datapath_only`). pfd_clr and lock are gates on flops of both domains and carry no timed path.
 
 dn is sampled with no synchroniser, so that rule D acts on the edge that finds it. Within lkw's window
-ref comes no later than 1 ns after the divided edge, so dn has ended about 0.8 ns before the falling
-edge in lock. A sample near dn's end needs ref about 2 ns late, far outside lkw's window.
+ref comes no later than 1 ns after the divided edge, so dn has ended about 3 ns before the falling
+edge in lock. A sample near dn's end needs ref about 4 ns late, far outside lkw's window.
 
 Within div_out, ref_lost's data (the quiet count, the release condition and the copy of locked) comes
 from rising-edge flops and must settle in the high time. The flow must therefore give div_out its
-waveform with the 2 ns high time, so that these half-cycle paths are timed.
+waveform with its high time, so that these half-cycle paths are timed.
 
 The Gray counter and the watch leave reset while div_rst holds the divider, so div_out has no edge
 near their reset release.
