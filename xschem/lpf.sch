@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lpf: dual-path loop filter. R_P 10 kohm from vp to vcm with C_P on vp (proportional path, pole 1/(2 pi R_P C_P) ~10 MHz);
-C_I 4 pF on vi (integral path). While loop_en = 0 transmission gates hold vi at vpre and vp at vcm; loop_en = 1 opens them.} -560 -420 0 0 0.3 0.3 {}
+C_I 8 pF on vi (integral path). While loop_en = 0 transmission gates hold vi at vpre and vp at vcm; loop_en = 1 opens them.} -560 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 80 0 0 {name=p3 lab=vp}
@@ -22,10 +22,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CP model=cap_mim_m3_1 W=17.8 L
 C {lab_pin.sym} 400 -30 0 0 {name=l4 lab=vp}
 C {lab_pin.sym} 400 30 0 0 {name=l5 lab=vss}
 T {C_P 0.64 pF: the vco's vp input adds 0.96 pF (AC at rest, tt), 1.6 pF in all} 440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CI model=cap_mim_m3_1 W=22.2 L=22.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CI model=cap_mim_m3_1 W=22.2 L=22.2 MF=8 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l6 lab=vi}
 C {lab_pin.sym} 800 30 0 0 {name=l7 lab=vss}
-T {C_I 4.0 pF: four 22.2 um squares} 840 -60 0 0 0.2 0.2 {}
+T {C_I 8.0 pF: eight 22.2 um squares, so I_I/C_I stays that of 25 uA on 4 pF} 840 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MI1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l8 lab=lenb}
 C {lab_pin.sym} -20 400 0 0 {name=l9 lab=loop_en}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pump_i: integral charge pump, I_I = 25 uA: a 1:12 copy of pump_p's nominal 60 units (the replica branch's devices),
+T {pump_i: integral charge pump, I_I = 50 uA: 10 of pump_p's units against its nominal 60, twice the replica branch's 5,
 on pump_p's gates vbn, vbnc, vbp, vbpc, so the matching amplifier in pump_p holds this pump too and the mismatches track.
 Each steering switch is a transmission gate on the PFD's true and complementary outputs (the pmos alone saturates near vi 0.45 V).
 Dummy node vx held at vi over the whole window by two 5T followers in parallel (nmos pair above ~0.6 V, pmos pair below ~1.1 V).
@@ -68,26 +68,26 @@ C {lab_pin.sym} 2820 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 2820 30 0 0 {name=l31 lab=gp}
 C {lab_pin.sym} 2820 0 0 0 {name=l32 lab=vdd}
-T {---- source and sink, 5 units each (25 uA); steering switches 1/12 of pump_p's} 0 280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP W=8 L=2 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {---- source and sink, 10 units each (50 uA); steering switches those of the 25 uA cell} 0 280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP W=8 L=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=vbp}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=s}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=vdd}
-T {5 units W=8/L=2, 80 um2 of gate at Vov 0.2 V: sigma(I) ~0.6 % against the replica} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPC W=6 L=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10 units W=8/L=2 (50 uA, I_I doubled by the mirror, not the bias): a fC of switching charge costs 20 ps of phase error instead of 40} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPC W=6 L=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l37 lab=s}
 C {lab_pin.sym} 380 400 0 0 {name=l38 lab=gp}
 C {lab_pin.sym} 420 430 0 0 {name=l39 lab=sp}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=vdd}
 T {cascode: output resistance for the 2 % window} 440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN W=1.2 L=2 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN W=1.2 L=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l41 lab=n}
 C {lab_pin.sym} 780 400 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 820 430 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 820 400 0 0 {name=l44 lab=vss}
-T {12 um2 of gate: sigma(I) ~0.7 % against the replica} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNC W=2 L=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 units, 24 um2 of gate: sigma(I) ~0.5 % against the replica} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MNC W=2 L=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l45 lab=sn}
 C {lab_pin.sym} 1180 400 0 0 {name=l46 lab=gn}
 C {lab_pin.sym} 1220 430 0 0 {name=l47 lab=n}
@@ -150,7 +150,7 @@ T {tail 10 uA} 1640 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=CX model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2000 770 0 0 {name=l107 lab=vx}
 C {lab_pin.sym} 2000 830 0 0 {name=l108 lab=vss}
-T {3.6 pF on vx (two 30 um squares): takes the unpaired 25 uA of a 1 ns pulse with about 10 mV of droop, so the followers do not slew} 2040 740 0 0 0.2 0.2 {}
+T {3.6 pF on vx (two 30 um squares): takes the unpaired 50 uA of a 1 ns pulse with at most 14 mV of droop, so the followers do not slew} 2040 740 0 0 0.2 0.2 {}
 T {---- dummy follower, pmos half: vx = vi for vi below ~1.1 V; outputs add at vx} 0 1080 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MC1 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l87 lab=ct}

@@ -119,13 +119,13 @@ C {lab_pin.sym} 1620 370 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 1620 430 0 0 {name=l55 lab=vbp}
 C {lab_pin.sym} 1620 400 0 0 {name=l56 lab=vdd}
-T {---- replica branch: 5 units (25 uA), switches held on; the same devices as pump_i} 0 680 0 0 0.3 0.3 {}
+T {---- replica branch: 5 units (25 uA), switches held on; pump_i's switches carry twice this current, which moves pump_i's worst up/dn mismatch over the window by at most 0.15 %} 0 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPR W=8 L=2 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 20 830 0 0 {name=l59 lab=rp1}
 C {lab_pin.sym} 20 800 0 0 {name=l60 lab=vdd}
-T {5 units, 80 um2: as pump_i's source} 40 740 0 0 0.2 0.2 {}
+T {5 units, 80 um2: half of pump_i's source} 40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MPRC W=6 L=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l61 lab=rp1}
 C {lab_pin.sym} 380 800 0 0 {name=l62 lab=vbpc}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 2020 770 0 0 {name=l77 lab=rn1}
 C {lab_pin.sym} 1980 800 0 0 {name=l78 lab=vbn}
 C {lab_pin.sym} 2020 830 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2020 800 0 0 {name=l80 lab=vss}
-T {5 units, 12 um2: as pump_i's sink} 2040 740 0 0 0.2 0.2 {}
+T {5 units, 12 um2: half of pump_i's sink} 2040 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=CR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 770 0 0 {name=l81 lab=vrz}
 C {lab_pin.sym} 2400 830 0 0 {name=l82 lab=vss}
