@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {ib diode, 10 units (5 uA each): tail of the nmos follower} 40 -60 0 0 0.2 0.2 {}
+T {ib diode, 10 units (5 uA each): 8 units of tail for the nmos follower} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MEI W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=enb}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=en}
@@ -119,67 +119,67 @@ C {lab_pin.sym} 3200 370 0 0 {name=l65 lab=vi}
 C {lab_pin.sym} 3200 430 0 0 {name=l66 lab=vss}
 T {wire estimate: 50 um from the switches to the vi pin} 3240 340 0 0 0.2 0.2 {}
 T {---- dummy follower, nmos half: vx = vi for vi above ~0.6 V} 0 680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MB1 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MB1 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l67 lab=b1}
 C {lab_pin.sym} -20 800 0 0 {name=l68 lab=vi}
 C {lab_pin.sym} 20 830 0 0 {name=l69 lab=bt}
 C {lab_pin.sym} 20 800 0 0 {name=l70 lab=vss}
-T {lvt W=10/L=2: small gate on vi, because bt moves with vx and couples into vi through it; L=2 holds vx - vi within +7/-5 mV over 0.45-1.35 V (each mV costs ~1 ps of SPE)} 40 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MB2 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt W=20/L=2 at 20 uA: in the idle time pump_i's up/dn mismatch flows into vx, and the followers' output conductance turns it into vx - vi, which the switch nodes carry into vi at each pulse (at 10 uA tails, 7 ps a % at the window's low end, ss); CX keeps bt still, so the larger gate returns little charge to vi} 40 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MB2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l71 lab=vx}
 C {lab_pin.sym} 380 800 0 0 {name=l72 lab=vx}
 C {lab_pin.sym} 420 830 0 0 {name=l73 lab=bt}
 C {lab_pin.sym} 420 800 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MB3 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MB3 W=16 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=l76 lab=b1}
 C {lab_pin.sym} 820 830 0 0 {name=l77 lab=b1}
 C {lab_pin.sym} 820 800 0 0 {name=l78 lab=vdd}
-T {lvt load L=4: the pair stays saturated to vi 1.35 V} 840 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MB4 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt load L=4, 4 in parallel at the 40 uA tail: the pair stays saturated to vi 1.35 V} 840 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MB4 W=16 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 1180 800 0 0 {name=l80 lab=b1}
 C {lab_pin.sym} 1220 830 0 0 {name=l81 lab=vx}
 C {lab_pin.sym} 1220 800 0 0 {name=l82 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MBT W=1.2 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MBT W=1.2 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l83 lab=bt}
 C {lab_pin.sym} 1580 800 0 0 {name=l84 lab=ib}
 C {lab_pin.sym} 1620 830 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1620 800 0 0 {name=l86 lab=vss}
-T {tail 10 uA} 1640 740 0 0 0.2 0.2 {}
+T {tail 40 uA} 1640 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=CX model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2000 770 0 0 {name=l107 lab=vx}
 C {lab_pin.sym} 2000 830 0 0 {name=l108 lab=vss}
 T {3.6 pF on vx (two 30 um squares): takes the unpaired 50 uA of a 1 ns pulse with at most 14 mV of droop, so the followers do not slew} 2040 740 0 0 0.2 0.2 {}
 T {---- dummy follower, pmos half: vx = vi for vi below ~1.1 V; outputs add at vx} 0 1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MC1 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MC1 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l87 lab=ct}
 C {lab_pin.sym} -20 1200 0 0 {name=l88 lab=vi}
 C {lab_pin.sym} 20 1230 0 0 {name=l89 lab=c1}
 C {lab_pin.sym} 20 1200 0 0 {name=l90 lab=ct}
-T {lvt W=10/L=2 as MB1, well on its source: lowest |Vth|, so it works to vi 1.1 V} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MC2 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt W=20/L=2 as MB1, well on its source: lowest |Vth|, so it works to vi 1.1 V} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MC2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l91 lab=ct}
 C {lab_pin.sym} 380 1200 0 0 {name=l92 lab=vx}
 C {lab_pin.sym} 420 1230 0 0 {name=l93 lab=vx}
 C {lab_pin.sym} 420 1200 0 0 {name=l94 lab=ct}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=MC3 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=MC3 W=4 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l95 lab=c1}
 C {lab_pin.sym} 780 1200 0 0 {name=l96 lab=c1}
 C {lab_pin.sym} 820 1230 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 820 1200 0 0 {name=l98 lab=vss}
-T {lvt mirror load L=4: c1 sits near vx at the window's low end (small systematic offset)} 840 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MC4 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt mirror load L=4, 4 in parallel at the 40 uA tail: c1 sits near vx at the window's low end (small systematic offset)} 840 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MC4 W=4 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l99 lab=vx}
 C {lab_pin.sym} 1180 1200 0 0 {name=l100 lab=c1}
 C {lab_pin.sym} 1220 1230 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1220 1200 0 0 {name=l102 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MCT W=8 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MCT W=8 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 1580 1200 0 0 {name=l104 lab=vbp}
 C {lab_pin.sym} 1620 1230 0 0 {name=l105 lab=ct}
 C {lab_pin.sym} 1620 1200 0 0 {name=l106 lab=vdd}
-T {tail 10 uA from pump_p's pmos reference} 1640 1140 0 0 0.2 0.2 {}
+T {tail 40 uA from pump_p's pmos reference} 1640 1140 0 0 0.2 0.2 {}
 T {---- complementary halves of the steering switches: each switch is a transmission gate on the PFD's true and complementary outputs, so the switch node stays low-impedance over the whole window (the pmos alone runs saturated near vi 0.45 V, the nmos alone near 1.35 V)} 0 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MSUN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=lt1_0 lab=vi}

@@ -119,14 +119,14 @@ C {lab_pin.sym} 1620 370 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 1620 430 0 0 {name=l55 lab=vbp}
 C {lab_pin.sym} 1620 400 0 0 {name=l56 lab=vdd}
-T {---- replica branch: 5 units (25 uA), switches held on; pump_i's switches carry twice this current, which moves pump_i's worst up/dn mismatch over the window by at most 0.15 %} 0 680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPR W=8 L=2 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {---- replica branch: 10 units (50 uA), switches held on; the same devices as pump_i} 0 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPR W=8 L=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 20 830 0 0 {name=l59 lab=rp1}
 C {lab_pin.sym} 20 800 0 0 {name=l60 lab=vdd}
-T {5 units, 80 um2: half of pump_i's source} 40 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MPRC W=6 L=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10 units, 160 um2: as pump_i's source} 40 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MPRC W=6 L=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l61 lab=rp1}
 C {lab_pin.sym} 380 800 0 0 {name=l62 lab=vbpc}
 C {lab_pin.sym} 420 830 0 0 {name=l63 lab=rp2}
@@ -144,27 +144,27 @@ C {lab_pin.sym} 1180 800 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 1220 830 0 0 {name=l71 lab=rn2}
 C {lab_pin.sym} 1220 800 0 0 {name=l72 lab=vss}
 T {on: copy of pump_i's dn switch (W=2)} 1240 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MNRC W=2 L=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MNRC W=2 L=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l73 lab=rn2}
 C {lab_pin.sym} 1580 800 0 0 {name=l74 lab=vbnc}
 C {lab_pin.sym} 1620 830 0 0 {name=l75 lab=rn1}
 C {lab_pin.sym} 1620 800 0 0 {name=l76 lab=vss}
 T {cascode W=2/L=0.5 a unit} 1640 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MNR W=1.2 L=2 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MNR W=1.2 L=2 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 0 {name=l77 lab=rn1}
 C {lab_pin.sym} 1980 800 0 0 {name=l78 lab=vbn}
 C {lab_pin.sym} 2020 830 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2020 800 0 0 {name=l80 lab=vss}
-T {5 units, 12 um2: half of pump_i's sink} 2040 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=CR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {10 units, 24 um2: as pump_i's sink; its mismatch sets pump_i's up/dn balance through vbn} 2040 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=CR model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 770 0 0 {name=l81 lab=vrz}
 C {lab_pin.sym} 2400 830 0 0 {name=l82 lab=vss}
-T {0.2 pF: dominant pole, unity gain 9 MHz (ss, vp low) to 42 MHz (ff)} 2440 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2800 800 0 0 {name=RZ L=9.5 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+T {0.4 pF: dominant pole; twice the 5-unit replica's 0.2 pF, because its output resistance halved, so the pole and unity gain stay put} 2440 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2800 800 0 0 {name=RZ L=4.75 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 770 0 0 {name=l408 lab=vr}
 C {lab_pin.sym} 2800 830 0 0 {name=l409 lab=vrz}
 C {lab_pin.sym} 2780 800 0 0 {name=l410 lab=vss}
-T {30 kOhm: zero at 25 MHz with CR, the phase margin against vbn's pole} 2840 740 0 0 0.2 0.2 {}
+T {15 kOhm (L=4.75): zero at 25 MHz with CR, the phase margin against vbn's pole} 2840 740 0 0 0.2 0.2 {}
 T {---- matching amplifier: vr above vp (source above sink) -> more current into the vbn diode} 0 1080 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MA1 W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l83 lab=a1}
