@@ -203,3 +203,9 @@ C {lab_pin.sym} 1220 1570 0 0 {name=lt4_0 lab=sn}
 C {lab_pin.sym} 1180 1600 0 0 {name=lt4_1 lab=dn}
 C {lab_pin.sym} 1220 1630 0 0 {name=lt4_2 lab=vx}
 C {lab_pin.sym} 1220 1600 0 0 {name=lt4_3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MPK W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 0 {name=l109 lab=vx}
+C {lab_pin.sym} 3180 0 0 0 {name=l110 lab=enb}
+C {lab_pin.sym} 3220 30 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 3220 0 0 0 {name=l112 lab=vss}
+T {parks vx at vss while en = 0: vx, sp and sn otherwise float with the pump off, and the transient of one tt mismatch sample failed at its first step} 3240 -60 0 0 0.2 0.2 {}
