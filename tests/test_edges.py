@@ -30,7 +30,7 @@ def linear_params(skew_s=0.0):
     tree = json.loads(CASE.read_text())
     tree["vco"]["vi_v"] = [0.0, 1.8]
     tree["vco"]["f_hz"] = [[2.4e9 - K_I_LINEAR * VI_LOCK, 2.4e9 + K_I_LINEAR * (1.8 - VI_LOCK)]] * 8
-    for pump, current in (("pump_p", 288.9e-6), ("pump_i", 24.1e-6)):
+    for pump, current in (("pump_p", 288.9e-6), ("pump_i", 48.2e-6)):
         tree[pump]["v"] = [0.0, 1.8]
         tree[pump]["i_up_a"] = [current, current]
         tree[pump]["i_dn_a"] = [current, current]

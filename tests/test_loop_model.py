@@ -63,10 +63,10 @@ def test_from_params_operating_point():
     vi = params.vi_for(3, 2.4e9)
     loop = from_params(params, 3, vi, trim=15)
     assert loop.i_p == pytest.approx(2 * 288.9e-6)
-    assert loop.i_i == pytest.approx(24.1e-6)
+    assert loop.i_i == pytest.approx(48.2e-6)
     assert loop.k_p == pytest.approx(102.6e6)
     assert loop.k_i == pytest.approx(float(params.k_i(3, vi)))
-    assert (loop.r_p, loop.c_p, loop.c_i) == (1e4, 1.49e-12, 5.5e-12)
+    assert (loop.r_p, loop.c_p, loop.c_i) == (1e4, 1.49e-12, 9.34e-12)
     assert loop.t_loop == params.div_delay_s
     nominal = from_params(params, 3, vi)
     assert 1.9e6 < nominal.unity_gain_hz() < 2.2e6

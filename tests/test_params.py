@@ -70,7 +70,7 @@ def test_pump_currents_and_trim():
     assert p.i_up("pump_p", 0.9) == pytest.approx(288.9e-6)
     assert p.i_up("pump_p", 0.9, trim=15) == pytest.approx(2 * 288.9e-6)
     assert p.i_dn("pump_p", 0.9, trim=0) == pytest.approx(0.5 * 288.9e-6)
-    assert p.i_up("pump_i", 0.9, trim=15) == pytest.approx(24.1e-6)
+    assert p.i_up("pump_i", 0.9, trim=15) == pytest.approx(48.2e-6)
     # compliance: up falls to zero near vdd, dn near vss, each one only
     assert p.i_up("pump_p", 1.7) == 0.0 and p.i_dn("pump_p", 1.7) > 0
     assert p.i_dn("pump_i", 0.1) == 0.0 and p.i_up("pump_i", 0.1) > 0
@@ -93,7 +93,7 @@ def test_pump_currents_and_trim():
     ("vco.vi_v", [0.60, 0.70, 0.81, 0.99, 1.17, 1.35]),
     ("pump_i.v", [0.0, 0.15, 0.45, 0.90, 0.90, 1.65, 1.80]),
     ("pump_p.i_up_a", [288.9e-6] * 6 + [-1e-6]),
-    ("pump_i.i_dn_a", [24.1e-6] * 6),
+    ("pump_i.i_dn_a", [48.2e-6] * 6),
     ("pump_p.trim_gain", [0.5 + 0.1 * c for c in range(15)] + [float("nan")]),
     ("pump_p.trim_gain", [1.0 + 0.1 * c for c in range(16)]),
     ("pfd.reset_s", float("inf")),
