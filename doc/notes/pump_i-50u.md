@@ -74,7 +74,33 @@ Two ss samples stay over the plan's 20 ps (sample 2, -21.2 ps at the high end, a
 20.9 ps at the middle), inside the row's 25 ps. The PFD's output pair carries most of sample 2.
 Without MPK the ss run gave 8.0 to 21.4 ps (spe_ss_a2).
 
+The following table gives the blocks bench with the fixed cell (`signoff sim ... blocks`, one run
+a corner, build/h_pump_i/blocks_{tt,ss,ff}_a3) against the CI run of b45d205. C_I is the filter's
+with its ports.
+
+| figure | CI run of b45d205, tt / ss / ff | attempt 5, tt / ss / ff |
+|---|---|---|
+| bandwidth (MHz) | 1.933 / 1.934 / 1.881 | 1.940 / 1.940 / 1.891 |
+| phase margin (deg) | 65.1 / 64.6 / 63.8 | 63.65 / 63.57 / 61.87 |
+| C_I (pF) | 5.31 / 5.92 / 4.76 | 9.34 / 10.51 / 8.32 |
+| I_I (uA) | 24.1 / 19.8 / 29.3 | 48.16 / 39.58 / 58.55 |
+| cold lock (us) | 9.31 / 9.03 / 9.03 | 9.29 / 9.03 / 9.03 |
+
+I_I/C_I rose by 13.6 % at tt, so f_z moved up as planned.
+The pump bench at tt gave a spur of -64.06 dBc, skew 1.74 ps, pump_p's net charge -6.08 fC a
+cycle, pump_i's -0.54 fC, pump_i 0.22 mW and its up/dn match within 0.58 % over the flagged window
+(build/h_pump_i/pump_tt_a3).
+
+The loop bench (one run a corner, `-j 1`, three corners side by side, build/h_pump_i/loop_{tt,ss,ff}_a3)
+gave a settle error of 12.95 / 4.49 / 2.93 ps, model agreement 7.50 / 4.59 / 5.86 % and power
+19.16 mW at tt, against 13.1 / 7.0 / 2.4 ps, 8.0 / 4.5 / 5.7 % and 18.97 mW in the CI run of
+b45d205. The project's start-frequency row (V4) missed at tt and ff: the ten-cycle runs started at
+2.39462 / 2.39522 / 2.39505 GHz against 2.39637 / 2.39656 / 2.39764 GHz before and a limit of
+2.3952 GHz.
+
 ## Open
 
 The PFD's output pair is the next place to look. Its devices are near minimum size, and in sample 2
 it alone moved the error by about 15 ps at the low end.
+The ten-cycle runs now start 1.3 to 2.6 MHz lower than before, which misses the start-frequency
+row at tt and ff by up to 0.6 MHz. The cause was not looked for.
