@@ -18,3 +18,22 @@
   tt, 2.39644 GHz at ss, 2.39763 GHz at ff). That rest lies between the vco bench's fixture and the
   PLL. It was not isolated, but the fixture leaves out cusp_pll's wire loads on the tank (10 fF on
   lp and ln, 5 fF on outp and outn), which alone would lower f by about 0.1 %.
+
+## With pump_i at 50 uA and C_I 8 pF
+
+- Failed: the ten-cycle runs' start frequency read 2.39462 GHz at tt and 2.39505 GHz at ff against
+  2.3952 (ss 2.39522), loop bench in the pump_i worktree, `build/h_pump_i/loop_*_a3`, schematic.
+  The CI run of b45d205 read 2.39637 / 2.39656 / 2.39764 with the same band (4 at tt), the same
+  oscillator fit and the same start vi.
+- Seen: the deck of the tt run, rerun by hand with vi, vp and pump_i's dummy node written out,
+  shows vi rising from its `.ic` of 0.7573 V to 0.761 to 0.768 V over the span that the start
+  frequency is counted on, while the tank's settling pass at the same vi, with vi held by a source,
+  runs at 2.389 GHz (6 to 18 ns), 11 MHz under the fit's 2.400 GHz. The tank's start lifts vi
+  through the varactors, and with C_I doubled that lift halved, so it no longer covers the gap
+  between the settling pass and the fit.
+- Cause, as far as found: the fitted f(vi) reads about 0.45 % above the settling pass's oscillator at
+  the start vi, which is larger than the fit's interpolation error (about 1.5 MHz there) and was
+  not isolated.
+- Left open: the row stands in signoff/pending. The next step is to take the start vi from the
+  settling pass's own frequency (a secant step on the fitted K_I) rather than the fit, and to start
+  the tank with vi's lift already on C_I.
