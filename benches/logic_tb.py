@@ -186,6 +186,12 @@ def pumps_off(tree):
     return tree
 
 
+def beyond_band_7(tree, params):
+    # Target 0.85 band step above band 7's top end
+    top = params.band_range_hz(7)[1]
+    return scaled(tree, target_hz(params) / (top * band_step(params) ** 0.85))
+
+
 def nearest_band(params):
     return int(np.argmin(np.abs(band_centres(params) - target_hz(params))))
 
@@ -702,8 +708,7 @@ async def r7_cold_lock_boundary(dut, case):
 async def r10_beyond_band_7(dut, case):
     tree = base_tree()
     params = parse_params(tree)
-    top = params.band_range_hz(7)[1]
-    placed = scaled(tree, target_hz(params) / (top * band_step(params) ** 0.85))
+    placed = beyond_band_7(tree, params)
     bench = Bench(dut, parse_params(placed))
     await bench.start()
     await bench.run(3000, until=lambda b: b.cal_fail and b.cycle > 50)
@@ -1113,8 +1118,7 @@ async def w6_gap_in_retry_wait(dut, case):
     params = parse_params(tree)
 
     # Band table out of reach (as in r10) until the part has failed, then put back
-    top = params.band_range_hz(7)[1]
-    unreachable = scaled(tree, target_hz(params) / (top * band_step(params) ** 0.85))
+    unreachable = beyond_band_7(tree, params)
     bench = Bench(dut, parse_params(unreachable))
     await bench.start()
     await bench.run(3000, until=lambda b: b.state == S_FAIL)

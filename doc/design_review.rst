@@ -9,8 +9,9 @@ cusp-fabric: design review
 1. Findings
 ===========
 
-Three readings of the plan (R1 to R13), a second reading of the revised plan (S1 to S3) and a review of
-the first loop in ngspice (V1 to V14) found the cases below. Severity is *high* where the case breaks
+Three readings of the plan (R1 to R13), a second reading of the revised plan (S1 to S3), a review of
+the first loop in ngspice (V1 to V14) and a review of the calibrated loop (W1 to W7) found the cases
+below. Severity is *high* where the case breaks
 lock, a binding row or the check itself, *medium* where it costs margin on a row or hides a fault, and
 *low* where it concerns the record. The state names the run that shows it, from the CI run named in the
 README.
@@ -223,3 +224,64 @@ README.
        spe bench.
      - ``vimon`` bench: both trip points inside the match window at tt, ss, ff.
      - met: vimon rows at tt, ss, ff and at the crossings
+   * - W1
+     - ref stops for 1 us in lock: lock stays flagged for all 100 missing cycles and the PFD, set by
+       every divided edge, pumps vi to 0.15 V.
+     - high
+     - Reference watch on div_out (``rtl/reference_watch.sv``): ref_lost holds the PFD clear and
+       drops the new ``lock`` pin with no ref edge; the PFD gives the watch a buffered dn (``dns``)
+       with an equal dummy load on up.
+     - ``logic`` cases w1_gap_in_lock_1us and w1_gap_in_lock_20us (20 return phases each);
+       ``holdover`` bench for the drift on transistors; ``tests/test_edges.py`` gap cases.
+     - met in the logic bench (model): lock pin low 4.27 ns after the first missing edge at every
+       phase, relock without search. Holdover drift open at ss (``holdover_drift``, pending)
+   * - W2
+     - Static phase error 26.1 ps at ss on 1 of 30 samples, no margin for extraction.
+     - high
+     - pump_i at 50 uA (10 units, switches unchanged) with C_I 8 pF; its dummy followers at 40 uA
+       tails with W=20 pairs and pump_p's replica at pump_i's 10 units, since the worst samples came
+       from the PFD's output pair and the replica's sink through the dummy node
+       (``doc/notes/pump_i-50u.md``).
+     - ``spe`` bench at tt, ss, ff, 10 samples; ``blocks`` bandwidth and phase margin.
+     - met against 25 ps at every corner; the 20 ps aim missed at ss on 2 of 10 samples (21.2 and
+       20.9 ps) after the attempts in ``doc/notes/spe-attempts.md``
+   * - W3
+     - A disturbed search ends in cal_fail and the loop stays open until a register write.
+     - high
+     - Retry: cal_fail sticky, a new start 10 us after a fail, retry limit register (reset 3, 0 =
+       never) and retries used.
+     - ``logic`` cases w3_retry_after_disturbance, band_override (far band) and registers.
+     - met in the logic bench: relock 22.7 us after the disturbance ends; the far band ends in
+       cal_fail after three retries with lock never claimed
+   * - W4
+     - The 4-edge toggle rule alone leaves about 45 ns of full dn: vi moves 0.17 to 0.32 V.
+     - high
+     - In lock, dn still set at the falling edge of div_out sets ref_lost at once; the toggle rule
+       covers the other states.
+     - ``logic`` w1 cases: vi's step at the gap against one period of I_I on C_I, holdover error
+       printed.
+     - met in the logic bench: vi steps 22.2 mV (one div_out pulse of I_I on C_I), against 51.6 mV;
+       the model's holdover error after the step is about 1700 ppm
+   * - W5
+     - On ref's return the stale synchronisers break lock and throw the holdover away, or pulse the
+       lock pin for 20 to 30 ns.
+     - high
+     - ref_lost through two ref flops acted on by level: acquire and locked enter HOLD, which ends
+       on a ref edge with two fresh windows; ref_lost falls only once locked's div_out copy reads 0.
+     - ``logic`` w1 cases over 20 return phases.
+     - met in the logic bench: no search and no early lock pin at any phase
+   * - W6
+     - A gap outside lock closes the loop on the wrong band or spoils a search window's count.
+     - high
+     - Re-close from HOLD only from acquire or locked; a gap restarts the search from its first
+       window and the retry wait from zero.
+     - ``logic`` cases w6_gap_in_search and w6_gap_in_retry_wait.
+     - met in the logic bench: lock 8.1 us after the return; the retry 1009 cycles after the return
+   * - W7
+     - CI took 3733 s and 386.8 core-minutes on a slower machine of the same kind, the pump bench
+       at 67 % of its time-out.
+     - high
+     - Every bench under 40 % of its time-out in the developers' own CI run; ``.ci/run`` prints each
+       run's wall time against its time-out (``benches/ci_times.py``).
+     - ``.ci/run`` output; the README's CI time section.
+     - see the README's CI time section for the CI run named there

@@ -4,7 +4,9 @@ An integer-N charge-pump PLL IP for a switch ASIC: 100 MHz reference in, 2.4 GHz
 network-on-chip clock out (N = 24), in SKY130 at 1.8 V ±5 % from −40 to 125 °C. Its edge is low
 reference spur: a differential PFD of DCVSL gates hands the current-steering charge pumps true and
 complementary controls from the same gate, so no inverter skews up against down. A synthesisable
-controller powers the loop up, searches the band, closes the loop and watches lock.
+controller powers the loop up, searches the band, closes the loop and watches lock. When the
+reference stops it holds the PFD clear and drops its lock pin with no reference edge, and it retries a
+start that failed.
 
 ```
 ref_in ─►┌─────┐ up,upb ┌────────┐ vp ┌─────────────────────┐ vp ┌──────────────────────────┐
@@ -18,7 +20,8 @@ ref_in ─►┌─────┐ up,upb ┌────────┐ vp ┌�
        │ DCVSL flop │  │ S=4 swallow, mc ─────┼──►│ 4/5, AND in   │
        └──┬─────┬───┘  └──────────────────────┘   │ the latch     │
           │     └► lkw (±1 ns window)             └───────────────┘
-          └► div_out ─► logic (rtl/: sequencer, band search, lock detect, registers, trim)
+          └► div_out ─► logic (rtl/: sequencer, band search, lock detect, reference watch and
+                        holdover on div_out and the PFD's dns, retry, registers, trim) ─► lock
 bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactor gate bias vgb and vpre
 ```
 

@@ -35,8 +35,14 @@ analog pins are listed below.
 | div_out | divided clock, one pulse a reference period | CMOS | out | 0 to vdd |
 | lkw | 1 when the divided edge lies within the lock window around ref | CMOS | out | 0 to vdd |
 | vi_lo, vi_hi | vi below 0.265 vdd or above 0.735 vdd | CMOS | out | 0 to vdd |
+| dns | the PFD's dn through two inverters, for the controller's reference watch (up carries an equal dummy buffer) | CMOS | out | 0 to vdd |
 
-The controller's ports, register map and sequence are in `doc/logic.md`, sections 2 to 4.
+The controller's ports, register map and sequence are in `doc/logic.md`, sections 2 to 4. The
+controller pin that the ASIC reads is listed below.
+
+| pin | description | type | direction | allowed voltage |
+|---|---|---|---|---|
+| lock | 1 while lock is claimed and the reference is present. It falls with no ref edge, one div_out pulse after the first divided edge that finds no reference, and rises again only after two good lock windows. | CMOS (sky130hd) | out | 0 to vdd |
 
 ## 3. Start-up
 
@@ -51,11 +57,30 @@ start in the model at tt (blocks bench of the CI run named in section 4).
 | close | band and trim applied, divider held 4 cycles | 40 ns |
 | acquire | loop_en = 1 and pfd_clr = 0 on the same edge | until two good lock windows |
 | locked | lock flagged | 9.3 µs after reset |
+| hold | reference lost: loop on, PFD held clear, lock = 0 | while ref is missing |
+| fail | cal_fail set, loop open | 10 µs, then a retry from the bias settle (3 retries after reset) |
 
 Note that the pumps' matching amplifier takes 1.3 to 1.8 µs after cp_en to settle (pump bench
 timeline, `doc/notes/pump-enable-settling.md`), longer than the 1 µs bias step, and vgb comes within
 1 mV of rest 1.0 µs (tt) and 1.4 µs (ss) after power-up (`doc/notes/vco-vgb-power-up.md`). Both are
 finished well before the search ends, so the first window counts at the settled frequency.
+
+### 3.1 Reference loss and holdover
+
+The reference watch in the controller runs on div_out, which the oscillator keeps running when ref
+stops. In lock a dn still set at the end of the divided pulse means that ref's edge has not come, so
+the PFD is held clear and the lock pin falls about 4.3 ns after the first divided edge without a
+reference (the div_out pulse at tt). vi takes one div_out pulse of I_I on C_I at the loss, 22 mV in
+the tt parameter set, which puts the held frequency about 0.17 % under its locked value (logic bench,
+model). vi and vp then stay on the filter. Their drift over 10 µs is set by the leakage of the
+integral varactors' junctions on vi: 656 ppm at ss against the project's 100 ppm, and under 1 ppm at
+tt and ff (holdover bench, schematic, tank held at its DC point; section 4 and `signoff/pending`).
+
+When ref returns, the controller re-closes the loop from hold without a band search when the vi
+flags are clear, and claims lock after two good windows: 2.7 to 3.4 µs after the return at every one
+of 20 return phases, for gaps of 1 µs and 20 µs (logic bench, model, tt parameter set). A gap in the
+band search restarts the search from its first window, and a gap in the retry wait restarts the
+wait.
 
 ## 4. Performance
 
@@ -144,7 +169,10 @@ The reset pulse is 142 ps at tt, 206 ps at ss and 100 ps at ff on the same deck 
 table).
 
 **pump_p, pump_i** (current steering, cascoded source and sink, a shared replica matching amplifier;
-pump_i a 1:12 replica). The matching amplifier's loop is compensated by a 30 kΩ resistor in series
+pump_i has 10 source and sink units, 50 µA against pump_p's 300 µA at trim code 5, and the replica branch is built at pump_i's
+10 units). pump_i's dummy followers run at 40 µA tails with W = 20 µm input pairs, so the followers
+hold the dummy node within a few mV of vi and a 1 % up/down mismatch moves the static phase error by
+1.8 to 3.3 ps (`doc/notes/pump_i-50u.md`). The matching amplifier's loop is compensated by a 30 kΩ resistor in series
 with 0.2 pF on the replica node and settles within 71 ns of an 80 mV step of vp at every corner
 (hand-run decks, schematic, `doc/notes/pump_p-matching-ring.md`). Each pump's dummy node, held at its output by a follower,
 carries 3.6 pF of MIM, so a long pulse leaves the output's charge where it belongs: pump_p delivers
