@@ -187,6 +187,23 @@ def tank_start(env, folder, band, vi):
     return ic
 
 
+def start_vi(osc, vi, f_measured, f_target):
+    """One secant step on the fitted K_I from a frequency measured at vi. The step stays inside
+    the fitted grid."""
+    g, f = np.asarray(osc["vi_v"], dtype=float), np.asarray(osc["f_hz"], dtype=float)
+    if not (np.isfinite(vi) and np.isfinite(f_measured) and f_measured > 0):
+        raise SimError(f"no oscillator frequency at vi {vi!r}: {f_measured!r}")
+    segment = int(np.clip(np.searchsorted(g, vi) - 1, 0, g.size - 2))
+    k = (f[segment + 1] - f[segment]) / (g[segment + 1] - g[segment])
+    if not k > 0:
+        raise SimError(f"band {osc['band']}: the fitted K_I at {vi:.3f} V is not positive")
+    moved = vi + (f_target - f_measured) / k
+    if not g[0] <= moved <= g[-1]:
+        raise SimError(f"band {osc['band']}: {f_target / 1e9:.4f} GHz needs vi {moved:.3f} V, "
+                       f"outside the fitted {g[0]:.3f} to {g[-1]:.3f} V")
+    return float(moved)
+
+
 def pll_node(net):
     """A net of the oscillator snapshot as seen inside cusp_pll."""
     if net in ("lp", "ln"):
@@ -442,11 +459,10 @@ def read_ten(folder, name):
     return spice.read_wrdata(folder / f"{name}.dat", ["ref", "div", "osc", "idd"])
 
 
-def first_edge_run(env, vdd, osc, tank, vi0, folder):
+def first_edge_run(env, vdd, osc, tank, vi0, folder, name="ten_first"):
     """Ref held low: the first divided edge after the divider's release, and the oscillator's
     frequency before it. The run lasts a divided period and a half, since div can rest high in
     reset (tt, ss) and rise first a whole period after the release."""
-    name = "ten_first"
     t_stop = T_DIV_RELEASE + 1.5 * T_REF
     spice.run(ten_deck(env, vdd, osc, tank, vi0, None, name, t_stop=t_stop), name, folder)
     d = read_ten(folder, name)
@@ -513,18 +529,22 @@ def main(argv=None):
     spice.figure("kp_mhz_per_v", osc["kp_hz_per_v"] / 1e6)
     spice.figure("blocks_cpu_s", cpu_seconds(), ".0f")
 
-    vi0 = vi_for(osc, F_OUT)
+    vi_fit = vi_for(osc, F_OUT)
 
+    # The fit's vi starts the whole deck up to 0.25 % off 2.4 GHz (doc/notes/loop-start-frequency.md),
+    # so the start vi takes one secant step on the deck's own frequency there.
     def ten_start():
-        tank = tank_start(env, folder, osc["band"], vi0)
-        return (tank,) + first_edge_run(env, vdd, osc, tank, vi0, folder)
+        tank = tank_start(env, folder, osc["band"], vi_fit)
+        _, f_fit = first_edge_run(env, vdd, osc, tank, vi_fit, folder, "ten_first_fit")
+        vi0 = start_vi(osc, vi_fit, f_fit, F_OUT)
+        return (tank, vi0, f_fit) + first_edge_run(env, vdd, osc, tank, vi0, folder)
 
     # at most two ngspice runs at once
     with cf.ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling_run, env, vdd, osc, folder) if "settle" in runs else None
         start_job = pool.submit(ten_start) if "ten" in runs else None
         if start_job:
-            tank, t_div1, f_start = start_job.result()
+            tank, vi0, f_fit, t_div1, f_start = start_job.result()
             steps = {"ten_plus": +TEN_STEP, "ten_minus": -TEN_STEP}
             ten_jobs = [pool.submit(spice.run, ten_deck(env, vdd, osc, tank, vi0, t_div1 + s, n, t_div1),
                                     n, folder) for n, s in steps.items()]
@@ -550,6 +570,8 @@ def main(argv=None):
 
     if "ten" in runs:
         res = {n: ten_results(folder, n, vdd) for n in ("ten_plus", "ten_minus")}
+        spice.figure("tr_vi_fit_v", vi_fit)
+        spice.figure("tr_f_fit_vi_ghz", f_fit / 1e9, ".6g")
         spice.figure("tr_vi_start_v", vi0)
         spice.figure("tr_f_start_ghz", f_start / 1e9, ".6g")
         spice.figure("tr_reset_to_edge_ns", (t_div1 - T_DIV_RELEASE) * 1e9)

@@ -215,6 +215,24 @@ def test_vi_for():
         lb.vi_for(dict(OSC, f_hz=OSC["f_hz"][::-1]), 2.40e9)
 
 
+def test_start_vi_secant_on_the_fitted_slope():
+    # fitted slope between 0.477 and 0.9 V: 50 MHz / 0.423 V
+    k = 50e6 / (0.9 - 0.477)
+    assert lb.start_vi(OSC, 0.7, 2.389e9, 2.40e9) == pytest.approx(0.7 + 11e6 / k)
+    # an oscillator above the target moves vi down, by the same step
+    assert lb.start_vi(OSC, 0.7, 2.411e9, 2.40e9) == pytest.approx(0.7 - 11e6 / k)
+    assert lb.start_vi(OSC, 0.7, 2.40e9, 2.40e9) == pytest.approx(0.7)
+
+
+def test_start_vi_refuses():
+    with pytest.raises(spice.SimError):
+        lb.start_vi(OSC, 0.5, 2.30e9, 2.40e9)          # needs vi below the fitted grid
+    with pytest.raises(spice.SimError):
+        lb.start_vi(OSC, 0.7, float("nan"), 2.40e9)
+    with pytest.raises(spice.SimError):
+        lb.start_vi(dict(OSC, f_hz=OSC["f_hz"][::-1]), 0.7, 2.39e9, 2.40e9)
+
+
 def test_tank_snapshot_at_coil_peak_with_gates_at_rest():
     f = 2.4e9
     t = np.linspace(0, 5e-9, 50001)

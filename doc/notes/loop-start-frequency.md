@@ -34,6 +34,13 @@
 - Cause, as far as found: the fitted f(vi) reads about 0.45 % above the settling pass's oscillator at
   the start vi, which is larger than the fit's interpolation error (about 1.5 MHz there) and was
   not isolated.
-- Left open: the row stands in signoff/pending. The next step is to take the start vi from the
-  settling pass's own frequency (a secant step on the fitted K_I) rather than the fit, and to start
-  the tank with vi's lift already on C_I.
+- Tried: a secant step on the tank's settling pass (vi held by a source) put the pass on 2.400 GHz,
+  but the whole deck then started 5.5 MHz high at tt (2.40546 GHz, 2.40534 at ss, 2.40364 at ff),
+  because the lift of vi comes only with C_I on vi.
+- Fix: the bench runs the ten-cycle deck's first-edge run at the fit's vi, takes one secant step on
+  the fitted K_I from the frequency it measures there, and starts the ten-cycle runs from the
+  first-edge run at the new vi (`loop.start_vi`). The fit's vi and the frequency there are printed
+  beside the start (`tr_vi_fit_v`, `tr_f_fit_vi_ghz`). Loop bench by hand (`signoff sim ... loop
+  --corner tt,ss,ff`, schematic, 2026-12-21, with dns and pump_i at 50 uA): 2.39462 / 2.39522 /
+  2.39501 GHz at the fit's vi and 2.39999 / 2.40003 / 2.39954 GHz at the start vi, 30, 26 and
+  32 mV higher (tt / ss / ff).
