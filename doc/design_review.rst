@@ -52,8 +52,7 @@ README.
      - Window defined by up/down match within 2 %; replica matching amplifier; integral mirrors for
        sigma within 1 %.
      - ``spe`` bench: worst of the window's low end, middle and high end over 10 mismatch samples.
-     - open: 1 of 30 samples over 25 ps, at ss, after three recorded attempts (pending,
-       ``doc/notes/spe-attempts.md``)
+     - met: every sample within 25 ps at tt, ss, ff (spe bench, CI run of be9b21e); see W2
    * - R5
      - A 2 ns wide div_out sampled at ref's fall reads steady from -5 to +3 ns: lock claimed while
        slipping.
@@ -156,9 +155,11 @@ README.
    * - V4
      - The ten-cycle run started 2.5 % off 2.4 GHz while the varactor gates settled.
      - medium
-     - Gates started settled.
+     - Gates started settled; the start vi by one secant step on the whole deck's frequency at the
+       fit's vi, since the fit's vi started it 0.2 % low once C_I doubled
+       (``doc/notes/loop-start-frequency.md``).
      - ``loop.tr_f_start_ghz`` within +-0.2 % of 2.4 GHz (project row).
-     - met: loop_start_frequency at tt, ss, ff
+     - met: loop_start_frequency at tt, ss, ff (hand run of the loop bench on be9b21e)
    * - V5
      - K_I varies 41 to 49 % over the window.
      - medium
@@ -243,8 +244,9 @@ README.
        from the PFD's output pair and the replica's sink through the dummy node
        (``doc/notes/pump_i-50u.md``).
      - ``spe`` bench at tt, ss, ff, 10 samples; ``blocks`` bandwidth and phase margin.
-     - met against 25 ps at every corner; the 20 ps aim missed at ss on 2 of 10 samples (21.2 and
-       20.9 ps) after the attempts in ``doc/notes/spe-attempts.md``
+     - met against 25 ps at every corner (CI run of be9b21e: 10.2 to 19.6, 5.4 to 24.4 and 7.1 to
+       13.0 ps at tt, ss, ff); the 20 ps aim missed at ss on 2 of 10 samples (22.9 and 24.4 ps) after
+       attempts 4 and 5 of ``doc/notes/spe-attempts.md``; open
    * - W3
      - A disturbed search ends in cal_fail and the loop stays open until a register write.
      - high
@@ -284,4 +286,5 @@ README.
      - Every bench under 40 % of its time-out in the developers' own CI run; ``.ci/run`` prints each
        run's wall time against its time-out (``benches/ci_times.py``).
      - ``.ci/run`` output; the README's CI time section.
-     - see the README's CI time section for the CI run named there
+     - open: on this session's machine the pump bench took up to 90 % of its time-out and the CPU
+       total stays over 240 core-minutes (README, CI time; ``doc/notes/ci-cpu-budget.md``)

@@ -27,55 +27,65 @@ bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactor gate 
 
 ## Results
 
-Figures from the CI run of 2026-12-21 (`bash .ci/run` on a clean clone of commit b45d205 with a
-copy of the shared folder beside it, an empty HOME and CI=true, 1866 s on 8 cores; the commits after
-it changed documents and plots). The analog rows are **schematic** (xschem netlists with estimated
-wire loads; nothing is drawn or extracted yet) and the loop-dynamics rows are **model** (the
-edge-by-edge model fitted at that corner by the blocks bench), at tt (1.8 V, 25 °C), ss (1.71 V,
-125 °C, R/C high) and ff (1.89 V, −40 °C, R/C low). Verdict: SIGNOFF OPEN, with the three faults
-caught; every unmet or unbuilt item is in `signoff/pending`. A second run on a clean clone of the same
-commit with nothing beside it gave the same figures and verdict (the lock comparison N/A), in 1778 s
-and 178.1 core-minutes.
+Figures of commit be9b21e (pump_i at 50 µA with C_I 8 pF, the PFD's dns output, the reference
+watch). The vco, pump, spe and logic rows and the blocks rows at tt come from its CI run (`bash
+.ci/run` on a clean clone with a copy of the shared folder beside it, an empty HOME and CI=true,
+started 2026-12-21 06:13; that run had not ended when these documents were written, so its verdict
+and times are not given here). The loop rows come from a hand run of the loop bench on the same tree
+(`signoff sim signoff/cusp_fabric.toml loop --corner tt,ss,ff`, 2026-12-21), the blocks rows at ss
+and ff from hand runs of the blocks bench with the same pump_i before the dns output was added, and
+the divider and vimon rows from the CI run of b45d205, before both changes (neither bench was rerun).
+The analog rows are **schematic** (xschem netlists with estimated wire loads; nothing is drawn or
+extracted yet) and the loop-dynamics rows are **model** (the edge-by-edge model fitted at that corner
+by the blocks bench), at tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, R/C high) and ff (1.89 V, −40 °C,
+R/C low). Every unmet or unbuilt item is in `signoff/pending`.
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
 | lowest band's lowest frequency (GHz) | ≤ 2.34 | 2.160 | 2.066 | 2.232 | schematic, vco | met |
 | highest band's highest frequency (GHz) | ≥ 2.46 | 2.680 | 2.596 | 2.743 | schematic, vco | met |
 | least band overlap (%) | ≥ 30 | 53.3 | 44.3 | 57.4 | schematic, vco | met |
-| reference spur (dBc) | ≤ −40 (stretch −45) | −63.4 | −69.9 | −62.3 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
-| static phase error, 10 mismatch samples (ps) | ≤ 25 | 7.5 to 19.7 | 1.8 to 26.1 | 6.9 to 14.1 | schematic, spe | open: 1 of 30 samples over, at ss (pending) |
-| loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 1.933 | 1.934 | 1.881 | model, blocks | met |
-| phase margin, least of three vi (°) | ≥ 55 | 65.1 | 64.6 | 63.8 | model, blocks | met |
-| cold lock, band search included (µs) | ≤ 20 | 9.31 | 9.03 | 9.03 | model with the RTL in Icarus, blocks | met |
+| reference spur (dBc) | ≤ −40 (stretch −45) | −64.5 | −71.0 | −62.3 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
+| static phase error, 10 mismatch samples (ps) | ≤ 25 | 10.2 to 19.6 | 5.4 to 24.4 | 7.1 to 13.0 | schematic, spe | met (0.6 ps of margin at ss) |
+| loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 1.940 | 1.940 | 1.891 | model, blocks | met |
+| phase margin, least of three vi (°) | ≥ 55 | 63.6 | 63.6 | 61.9 | model, blocks | met |
+| cold lock, band search included (µs) | ≤ 20 | 9.28 | 9.03 | 9.03 | model with the RTL in Icarus, blocks | met |
 | jitter, 10 kHz to 50 MHz (ps) | ≤ 1.5 at ss | – | – | – | model estimate, blocks | not built (pending) |
-| settling run: largest error, last 20 cycles (ps) | ≤ 25 | 13.1 | 7.0 | 2.4 | transistor PFD, pumps, filter, bias with the fitted oscillator and dividers, loop | met |
+| settling run: largest error, last 20 cycles (ps) | ≤ 25 | 13.4 | 4.7 | 3.3 | transistor PFD, pumps, filter, bias with the fitted oscillator and dividers, loop | met |
 | ten-cycle runs: cycles per divided period − 24 | 0 | 0 | 0 | 0 | all transistors, loop | met |
-| ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 77.7 | 76.6 | 75.6 | all transistors, loop | met |
-| model against the settling run (% of the step) | ≤ 20 | 8.0 | 4.5 | 5.7 | model against schematic, loop | met |
-| power, every analog block in lock (mW) | ≤ 36 at tt | 18.97 | (18.54) | (20.33) | schematic, loop | met |
-| logic: cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 9, 0, 0 | – | – | RTL in Icarus around the model, logic | met |
+| ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 87.7 | 83.2 | 83.0 | all transistors, loop | met |
+| model against the settling run (% of the step) | ≤ 20 | 7.4 | 4.5 | 6.1 | model against schematic, loop | met |
+| power, every analog block in lock (mW) | ≤ 36 at tt | 19.17 | (18.69) | (20.56) | schematic, loop | met |
+| logic: cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 14, 0, 0 | – | – | RTL in Icarus around the model, logic | met |
 | logic flow: violations and slack | 0, ≥ 0 | – | – | – | OpenROAD flow | not built (pending) |
 
-The project's own rows, kept from the reviews, from the same run (schematic):
+The project's own rows, kept from the reviews (schematic; sources as above):
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| divider: departure from 24 cycles, 2.1 to 3.0 GHz (R9) | 0 | 0 | 0 | 0 | divider |
-| divider: modulus-control loop (ns, R9) | ≤ 0.65 | 0.433 | 0.559 | 0.334 | divider |
-| lock window, early and late edge (ns, V11) | ≥ −1, ≤ 1 | −0.478, 0.590 | −0.755, 0.811 | −0.353, 0.417 | divider |
+| divider: departure from 24 cycles, 2.1 to 3.0 GHz (R9) | 0 | 0 | 0 | 0 | divider (b45d205) |
+| divider: modulus-control loop (ns, R9) | ≤ 0.65 | 0.433 | 0.559 | 0.334 | divider (b45d205) |
+| lock window, early and late edge (ns, V11) | ≥ −1, ≤ 1 | −0.478, 0.590 | −0.755, 0.811 | −0.353, 0.417 | divider (b45d205) |
 | oscillator start-up from a supply ramp (ns, V7) | ≤ 200 | 78.7 | 109.8 | 57.4 | vco |
-| vimon: trip points inside the match window (mV, V14) | ≥ 0 | 161.4, 190.6 | 92.2, 152.1 | 208.4, 218.7 | vimon |
-| vimon: trip points against 0.265 and 0.735 vdd (mV) | ±3 | −0.56, 0.72 | −0.03, 0.53 | −0.68, 0.44 | vimon |
-| vimon: capacitance and DC current on vi (fF, nA, S2) | ≤ 20, ≤ 1 | 9.8, 0 | 10.3, 0 | 9.2, 0 | vimon |
+| vimon: trip points inside the match window (mV, V14) | ≥ 0 | 161.4, 190.6 | 92.2, 152.1 | 208.4, 218.7 | vimon (b45d205) |
+| vimon: trip points against 0.265 and 0.735 vdd (mV) | ±3 | −0.56, 0.72 | −0.03, 0.53 | −0.68, 0.44 | vimon (b45d205) |
+| vimon: capacitance and DC current on vi (fF, nA, S2) | ≤ 20, ≤ 1 | 9.8, 0 | 10.3, 0 | 9.2, 0 | vimon (b45d205) |
 | settling run: cycle slips (V3) | 0 | 0 | 0 | 0 | loop |
-| ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.39637 | 2.39656 | 2.39764 | loop |
+| ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.40000 | 2.40003 | 2.39954 | loop |
 | ten-cycle runs: first cycle's step (ps, R13) | 18 to 22 | 20.00 | 19.99 | 19.99 | loop |
+| holdover: drift over 10 µs, PFD held clear (ppm, W1, W4) | ≤ 100 | 0.35 | 656 | 0.31 | holdover: open at ss (pending) |
 
-Beside the rows (same run): up/dn skew at the pump switches 1.7 / 2.9 / 1.0 ps and pump_p's net
-charge −6.9 / −2.4 / −6.7 fC a cycle (pump bench); the PFD's reset 143 / 204 / 102 ps and its skew
-where the true and complement outputs cross −6.3 / −8.3 / −5.9 ps (blocks bench); K_I's spread over
-the window 42.3 / 39.1 / 43.3 % (vco bench; R2 asks ±25 %); the closed-loop −3 dB point 2.79 / 2.95 /
-2.63 MHz (blocks bench, model).
+The holdover row is a hand run of the holdover bench at ss on the tree of this commit's cells; its tt
+and ff figures are hand runs before C_I went to 8 pF. The tank is held at its DC point there (the
+kit's nfet has no gate leakage or GIDL, so the varactor ports' leakage is their junctions').
+
+Beside the rows: up/dn skew at the pump switches 1.7 / 2.9 / 1.0 ps and pump_p's net charge −5.7 /
+−3.0 / −6.2 fC a cycle (pump bench, CI run of be9b21e); the PFD's reset 143 / 204 / 102 ps and its
+skew where the true and complement outputs cross −6.3 / −8.3 / −6.1 ps (blocks bench); K_I's spread
+over the window 42.3 / 39.1 / 43.3 % (vco bench; R2 asks ±25 %); the closed-loop −3 dB point 2.83 /
+2.97 / 2.68 MHz (blocks bench, model). In the logic bench (tt parameter set, model) the lock pin falls
+4.27 ns after the first missing reference edge, vi steps 22.2 mV at the loss, and lock returns
+2.65 to 3.34 µs after the reference, at each of 20 return phases, for gaps of 1 µs and 20 µs.
 
 The crossings (slow and cold, fast and hot at 1.71 V, passives high and low against typical
 transistors) are in the datasheet, section 5.
@@ -105,9 +115,20 @@ machine's ngspice, xschem, Icarus Verilog, signoff and the sky130A kit under `PD
 
 ## CI time
 
-The CI run above took 1866 s of wall time on 8 cores and 190.3 core-minutes of CPU, within the 240
-core-minute budget. Each bench's share, from the CPU time that each bench prints (all corners and
-samples), is listed below.
+`.ci/run` prints each bench run's wall time against its time-out (`benches/ci_times.py`), `nproc` and
+the CPU total. The CI run of be9b21e had not ended when this was written. From its run folders: the
+pump bench took 1393 / 1192 / 1618 s of its 30-minute time-out at tt / ss / ff (77, 66 and 90 %,
+against the 40 % that the review asks), the vco bench 546 / 541 / 621 s (30 to 35 %) and each spe
+sample 276 to 407 s (at most 23 %). The vco bench's cells did not change, yet it took 771 to 907 CPU
+seconds a corner against about 350 in the CI run of b45d205, so this machine runs the benches about
+2.3 times slower, as the review's rerun found (W7). The spe samples took 262 to 321 CPU s (about 146
+before, on the faster machine). CI's CPU stays over 240 core-minutes on this machine and the pump
+bench over 40 % of its time-out: the work is not cut yet, and `doc/notes/ci-cpu-budget.md` names the
+places.
+
+The CI run of b45d205 took 1866 s of wall time on 8 cores and 190.3 core-minutes on the faster
+machine. Its shares of the budget, from the CPU time that each bench prints (all corners and
+samples), are listed below.
 
 | part | core-minutes | budget |
 |---|---|---|
@@ -120,14 +141,6 @@ samples), is listed below.
 | blocks | 18.6 | 25 |
 | loop | 56.5 | 75 |
 | faults (blocks, vimon and logic, each at its corners) | 15.4 | 23 |
-
-Every bench took less than half its time-out, read from the run folders' file times: the loop
-bench 808 to 850 s (60 minutes), the pump bench 444 to 561 s, the blocks bench 331 to 365 s and
-each spe sample at most 146 s (30 minutes each). The spe and divider benches stay over their own
-shares of the budget, inside the total. The blocks bench's oscillator points start from a settled
-point of their band and the pump bench's lock run runs its oscillator 210 ns instead of 350
-(`doc/notes/ci-cpu-budget.md`); the blocks measurement also runs inside the loop bench and the
-model-row fault.
 
 ## Sign-off
 

@@ -77,33 +77,36 @@ integral varactors' junctions on vi: 656 ppm at ss against the project's 100 ppm
 tt and ff (holdover bench, schematic, tank held at its DC point; section 4 and `signoff/pending`).
 
 When ref returns, the controller re-closes the loop from hold without a band search when the vi
-flags are clear, and claims lock after two good windows: 2.7 to 3.4 µs after the return at every one
+flags are clear, and claims lock after two good windows: 2.65 to 3.34 µs after the return at every one
 of 20 return phases, for gaps of 1 µs and 20 µs (logic bench, model, tt parameter set). A gap in the
 band search restarts the search from its first window, and a gap in the retry wait restarts the
 wait.
 
 ## 4. Performance
 
-The rows of the specification are listed below, from the CI run of 2026-12-21 (`bash .ci/run` on a clean
-clone of commit b45d205, `signoff run signoff/cusp_fabric.toml`, 1866 s on 8 cores).
+The rows of the specification are listed below for commit be9b21e, from the runs named in the
+README's Results section: the vco, pump, spe and logic rows and the blocks rows at tt from its CI run
+of 2026-12-21, the loop rows from a hand run of the loop bench on the same tree, the blocks rows at ss
+and ff from hand runs with the same pump_i before the PFD's dns output was added, and the divider and
+vimon rows from the CI run of b45d205 (`bash .ci/run` on a clean clone, 1866 s on 8 cores).
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
 | oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.160 | 2.066 | 2.232 | schematic | vco |
 | oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.680 | 2.596 | 2.743 | schematic | vco |
 | least overlap of adjacent bands | ≥ 30 % | 53.3 | 44.3 | 57.4 | schematic | vco |
-| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −63.4 | −69.9 | −62.3 | schematic | pump |
-| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 7.5 to 19.7 | 1.8 to 26.1 | 6.9 to 14.1 | schematic | spe (open at ss) |
-| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.933 | 1.934 | 1.881 | model | blocks |
-| phase margin, least of three vi | ≥ 55° | 65.1 | 64.6 | 63.8 | model | blocks |
-| cold lock, band search included | ≤ 20 µs | 9.31 | 9.03 | 9.03 | model and RTL | blocks |
+| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −64.5 | −71.0 | −62.3 | schematic | pump |
+| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 10.2 to 19.6 | 5.4 to 24.4 | 7.1 to 13.0 | schematic | spe |
+| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.940 | 1.940 | 1.891 | model | blocks |
+| phase margin, least of three vi | ≥ 55° | 63.6 | 63.6 | 61.9 | model | blocks |
+| cold lock, band search included | ≤ 20 µs | 9.28 | 9.03 | 9.03 | model and RTL | blocks |
 | random jitter, 10 kHz to 50 MHz | ≤ 1.5 ps at ss | – | not built | – | model estimate | blocks (open) |
-| power, every analog block in lock | ≤ 36 mW at tt | 18.97 | 18.54 | 20.33 | schematic | loop |
-| settling run, largest error over the last 20 cycles | ≤ 25 ps | 13.1 | 7.0 | 2.4 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
+| power, every analog block in lock | ≤ 36 mW at tt | 19.17 | 18.69 | 20.56 | schematic | loop |
+| settling run, largest error over the last 20 cycles | ≤ 25 ps | 13.4 | 4.7 | 3.3 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
 | ten-cycle runs, departure from 24 cycles | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 77.7 | 76.6 | 75.6 | schematic | loop |
-| model against the settling run | ≤ 20 % of the step | 8.0 | 4.5 | 5.7 | model against schematic | loop |
-| logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 9, 0, 0 | – | – | RTL in Icarus | logic |
+| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 87.7 | 83.2 | 83.0 | schematic | loop |
+| model against the settling run | ≤ 20 % of the step | 7.4 | 4.5 | 6.1 | model against schematic | loop |
+| logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 14, 0, 0 | – | – | RTL in Icarus | logic |
 | logic flow, violations and slack | 0, ≥ 0 ns | – | – | – | OpenROAD | not built |
 
 The project's own rows, kept from the design reviews, are listed below from the same run.
@@ -122,7 +125,8 @@ The project's own rows, kept from the design reviews, are listed below from the 
 | vimon's capacitance on vi | ≤ 20 fF | 9.8 | 10.3 | 9.2 | schematic | vimon |
 | vimon's DC current from vi | ≤ 1 nA | 0 | 0 | 0 | schematic | vimon |
 | settling run, cycle slips (PFD cleared by clr) | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.39637 | 2.39656 | 2.39764 | schematic | loop |
+| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.40000 | 2.40003 | 2.39954 | schematic | loop |
+| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.35 | 656 | 0.31 | schematic, tank at its DC point | holdover (open at ss) |
 | ten-cycle runs, first cycle's step | 18 to 22 ps | 20.00 | 19.99 | 19.99 | schematic | loop |
 
 ## 5. Crossings
@@ -178,14 +182,14 @@ with 0.2 pF on the replica node and settles within 71 ns of an 80 mV step of vp 
 carries 3.6 pF of MIM, so a long pulse leaves the output's charge where it belongs: pump_p delivers
 289 to 308 fC a cycle with div held 1 ns late at ff, against 142 fC without it, and pump_i passes at
 most 1.24 fC after a 1 ns pulse (hand-run decks, schematic) (`doc/notes/pump_i-dummy-follower.md`). From the bias cell: I_P
-288.9 / 237.5 / 351.2 µA and I_I 24.1 / 19.8 / 29.3 µA at tt / ss / ff; up and down match within 2 %
+288.9 / 237.5 / 351.2 µA (CI run of b45d205) and I_I 48.2 / 39.6 / 58.6 µA (blocks bench with the 50 µA pump_i, hand runs) at tt / ss / ff; up and down match within 2 %
 from 0.32 to 1.51 V at tt, 0.36 to 1.41 V at ss and 0.29 to 1.61 V at ff; the two pumps take 1.02 /
 0.80 / 1.31 mW in lock (pump bench, CI run of section 4).
 
-**lpf**: R_P 10 kΩ of res_high_po to vcm, C_P 0.64 pF and C_I 4 pF of MIM, transmission-gate presets
+**lpf**: R_P 10 kΩ of res_high_po to vcm, C_P 0.64 pF and C_I 8 pF of MIM, transmission-gate presets
 while loop_en = 0. With the oscillator's ports, the pumps' outputs and the wires: R_P 10.1 / 12.2 /
-8.5 kΩ, C_P 1.40 / 1.55 / 1.26 pF, C_I 5.31 / 5.92 / 4.76 pF at tt / ss / ff (blocks bench, .ac on
-the cells, CI run of section 4).
+8.5 kΩ, C_P 1.40 / 1.55 / 1.26 pF, C_I 9.34 / 10.51 / 8.32 pF at tt / ss / ff (blocks bench, .ac on
+the cells; tt from the CI run of be9b21e, ss and ff from hand runs with the same pump_i).
 
 **vimon**: two comparators on vi, a pfet pair for the low flag and an nfet pair for the high one, with
 thresholds from one ladder of 41.5 identical res_high_po units (taps 0.2651 and 0.7349 of vdd) and
@@ -223,7 +227,7 @@ bond-wire tank. Five things changed, for the reasons below.
 
 - The off-chip passive filter became an on-chip dual path. A switch ASIC has no pins to spare for a
   filter and must not pick up board noise, and splitting the proportional path (R_P with C_P into its
-  own varactor pair) from the integral path (C_I into another pair) sets the zero with 4 pF of MIM.
+  own varactor pair) from the integral path (C_I into another pair) sets the zero with 8 pF of MIM.
 - The bond-wire tank became an on-chip coil, because a bond wire's inductance moves with assembly and
   the bands must land in the same place on every die.
 - The BJT core became CMOS. SKY130's bipolars are slow vertical parasitics, and a complementary

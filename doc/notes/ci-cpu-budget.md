@@ -53,3 +53,19 @@
 - Result: the CI run of commit b45d205 took 190.3 core-minutes (1866 s on 8 cores) with a copy of
   shared beside it and 178.1 (1778 s) with nothing beside it, with the same figures; the longest
   runs were the loop bench's (at most 850 s of 60 minutes) and the pump bench at ff (561 s of 30).
+
+## On the slower machine, with the review's repairs
+
+- Failed: the CI run of be9b21e (pump_i at 50 uA, the PFD's dns, the holdover bench, the new logic
+  cases), on a clean clone on this session's machine, 8 cores: the pump bench took 1393 / 1192 /
+  1618 s of its 30-minute time-out at tt / ss / ff, against the 40 % that review W7 asks, and the
+  benches' CPU put the total well over 240 core-minutes.
+- Cause: this machine runs the same benches about 2.3 times slower. The vco bench, whose cells did
+  not change, took 771 / 802 / 907 CPU s at tt / ss / ff against about 350 s a corner in the CI run of
+  b45d205; the spe samples 262 to 321 CPU s against about 146. The loop bench's settling and
+  ten-cycle runs also grew with the new pump_i: a hand run of the three corners side by side took
+  130 core-minutes and 1658 s of wall time (475 to 525 CPU s of it the blocks measurement).
+- Left open: the cuts W7 asks for. The places, largest first: the loop bench's settling run with
+  the new pump_i (find which node sets its time step), the pump bench's lock run (210 ns of running
+  oscillator at reltol 1e-4), the spe bench's segments, and the blocks measurement that runs nine
+  times (blocks, the model-row fault and the loop bench at three corners each).
