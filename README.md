@@ -105,12 +105,13 @@ settling run (transistor PFD, pumps, filter and bias; oscillator and dividers be
 the same run) and the ten-cycle runs with every analog block as transistors, started in lock, at +20
 and −20 ps, with the model's agreement with the settling run. Other targets, each with CORNER:
 `make vco`, `make divider`, `make pump` (skew, charge per cycle, spur, and static phase error from the
-spe bench), `make spe`, `make vimon`, `make blocks`, `make model` (fit and comparison); `make logic`
+spe bench), `make spe`, `make vimon`, `make holdover`, `make blocks`, `make model` (fit and comparison); `make logic`
 (no corner); `make crossings` (outside CI).
 
 Set-up and the whole check, as CI runs it: `bash .ci/run`. It installs the Debian and Python packages
 it uses, builds the netlists, runs `make test`, then `signoff run` on each configuration in
-`signoff/`, prints `signoff/pending`, and ends with the wall time, `nproc` and the CPU time. The
+`signoff/`, prints `signoff/pending`, each bench run's wall time against its time-out, and ends with
+the wall time, `nproc` and the CPU time. The
 machine's ngspice, xschem, Icarus Verilog, signoff and the sky130A kit under `PDK_ROOT` are needed.
 
 ## CI time
