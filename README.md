@@ -28,13 +28,11 @@ bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactor gate 
 ## Results
 
 Figures of commit be9b21e (pump_i at 50 µA with C_I 8 pF, the PFD's dns output, the reference
-watch). The vco, pump, spe and logic rows and the blocks rows at tt come from its CI run (`bash
-.ci/run` on a clean clone with a copy of the shared folder beside it, an empty HOME and CI=true,
-started 2026-12-21 06:13; that run had not ended when these documents were written, so its verdict
-and times are not given here). The loop rows come from a hand run of the loop bench on the same tree
-(`signoff sim signoff/cusp_fabric.toml loop --corner tt,ss,ff`, 2026-12-21), the blocks rows at ss
-and ff from hand runs of the blocks bench with the same pump_i before the dns output was added, and
-the divider and vimon rows from the CI run of b45d205, before both changes (neither bench was rerun).
+watch). Every row except the loop rows comes from its CI run (`bash .ci/run` on a clean clone with a
+copy of the shared folder beside it, an empty HOME and CI=true, started 2026-12-21 06:13; that run had
+not ended when these documents were written, so its verdict, its faults and its times are not given
+here). The loop rows come from a hand run of the loop bench on the same tree (`signoff sim
+signoff/cusp_fabric.toml loop --corner tt,ss,ff`, 2026-12-21).
 The analog rows are **schematic** (xschem netlists with estimated wire loads; nothing is drawn or
 extracted yet) and the loop-dynamics rows are **model** (the edge-by-edge model fitted at that corner
 by the blocks bench), at tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, R/C high) and ff (1.89 V, −40 °C,
@@ -48,7 +46,7 @@ R/C low). Every unmet or unbuilt item is in `signoff/pending`.
 | reference spur (dBc) | ≤ −40 (stretch −45) | −64.5 | −71.0 | −62.3 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
 | static phase error, 10 mismatch samples (ps) | ≤ 25 | 10.2 to 19.6 | 5.4 to 24.4 | 7.1 to 13.0 | schematic, spe | met (0.6 ps of margin at ss) |
 | loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 1.940 | 1.940 | 1.891 | model, blocks | met |
-| phase margin, least of three vi (°) | ≥ 55 | 63.6 | 63.6 | 61.9 | model, blocks | met |
+| phase margin, least of three vi (°) | ≥ 55 | 63.6 | 63.5 | 61.9 | model, blocks | met |
 | cold lock, band search included (µs) | ≤ 20 | 9.28 | 9.03 | 9.03 | model with the RTL in Icarus, blocks | met |
 | jitter, 10 kHz to 50 MHz (ps) | ≤ 1.5 at ss | – | – | – | model estimate, blocks | not built (pending) |
 | settling run: largest error, last 20 cycles (ps) | ≤ 25 | 13.4 | 4.7 | 3.3 | transistor PFD, pumps, filter, bias with the fitted oscillator and dividers, loop | met |
@@ -59,25 +57,25 @@ R/C low). Every unmet or unbuilt item is in `signoff/pending`.
 | logic: cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 14, 0, 0 | – | – | RTL in Icarus around the model, logic | met |
 | logic flow: violations and slack | 0, ≥ 0 | – | – | – | OpenROAD flow | not built (pending) |
 
-The project's own rows, kept from the reviews (schematic; sources as above):
+The project's own rows, kept from the reviews (schematic; the same runs):
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| divider: departure from 24 cycles, 2.1 to 3.0 GHz (R9) | 0 | 0 | 0 | 0 | divider (b45d205) |
-| divider: modulus-control loop (ns, R9) | ≤ 0.65 | 0.433 | 0.559 | 0.334 | divider (b45d205) |
-| lock window, early and late edge (ns, V11) | ≥ −1, ≤ 1 | −0.478, 0.590 | −0.755, 0.811 | −0.353, 0.417 | divider (b45d205) |
+| divider: departure from 24 cycles, 2.1 to 3.0 GHz (R9) | 0 | 0 | 0 | 0 | divider |
+| divider: modulus-control loop (ns, R9) | ≤ 0.65 | 0.433 | 0.559 | 0.334 | divider |
+| lock window, early and late edge (ns, V11) | ≥ −1, ≤ 1 | −0.478, 0.590 | −0.755, 0.811 | −0.353, 0.417 | divider |
 | oscillator start-up from a supply ramp (ns, V7) | ≤ 200 | 78.7 | 109.8 | 57.4 | vco |
-| vimon: trip points inside the match window (mV, V14) | ≥ 0 | 161.4, 190.6 | 92.2, 152.1 | 208.4, 218.7 | vimon (b45d205) |
-| vimon: trip points against 0.265 and 0.735 vdd (mV) | ±3 | −0.56, 0.72 | −0.03, 0.53 | −0.68, 0.44 | vimon (b45d205) |
-| vimon: capacitance and DC current on vi (fF, nA, S2) | ≤ 20, ≤ 1 | 9.8, 0 | 10.3, 0 | 9.2, 0 | vimon (b45d205) |
+| vimon: trip points inside the match window (mV, V14) | ≥ 0 | 148.8, 161.9 | 74.4, 124.6 | 199.9, 190.9 | vimon |
+| vimon: trip points against 0.265 and 0.735 vdd (mV) | ±3 | −0.42, 0.69 | −0.07, 0.47 | −0.48, 0.75 | vimon |
+| vimon: capacitance and DC current on vi (fF, nA, S2) | ≤ 20, ≤ 1 | 9.8, 0 | 10.3, 0 | 9.2, 0 | vimon |
 | settling run: cycle slips (V3) | 0 | 0 | 0 | 0 | loop |
 | ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.40000 | 2.40003 | 2.39954 | loop |
 | ten-cycle runs: first cycle's step (ps, R13) | 18 to 22 | 20.00 | 19.99 | 19.99 | loop |
-| holdover: drift over 10 µs, PFD held clear (ppm, W1, W4) | ≤ 100 | 0.35 | 656 | 0.31 | holdover: open at ss (pending) |
+| holdover: drift over 10 µs, PFD held clear (ppm, W1, W4) | ≤ 100 | 0.18 | 656 | – | holdover: open at ss (pending) |
 
-The holdover row is a hand run of the holdover bench at ss on the tree of this commit's cells; its tt
-and ff figures are hand runs before C_I went to 8 pF. The tank is held at its DC point there (the
-kit's nfet has no gate leakage or GIDL, so the varactor ports' leakage is their junctions').
+The holdover bench at ff had not ended when this was written (0.31 ppm in a hand run before C_I went
+to 8 pF). The tank is held at its DC point there (the kit's nfet has no gate leakage or GIDL, so the
+varactor ports' leakage is their junctions').
 
 Beside the rows: up/dn skew at the pump switches 1.7 / 2.9 / 1.0 ps and pump_p's net charge −5.7 /
 −3.0 / −6.2 fC a cycle (pump bench, CI run of be9b21e); the PFD's reset 143 / 204 / 102 ps and its
