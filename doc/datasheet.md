@@ -85,10 +85,8 @@ wait.
 ## 4. Performance
 
 The rows of the specification are listed below for commit be9b21e, from the runs named in the
-README's Results section: the vco, pump, spe and logic rows and the blocks rows at tt from its CI run
-of 2026-12-21, the loop rows from a hand run of the loop bench on the same tree, the blocks rows at ss
-and ff from hand runs with the same pump_i before the PFD's dns output was added, and the divider and
-vimon rows from the CI run of b45d205 (`bash .ci/run` on a clean clone, 1866 s on 8 cores).
+README's Results section: every row from its CI run of 2026-12-21 except the loop rows, which come
+from a hand run of the loop bench on the same tree.
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
@@ -98,7 +96,7 @@ vimon rows from the CI run of b45d205 (`bash .ci/run` on a clean clone, 1866 s o
 | reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −64.5 | −71.0 | −62.3 | schematic | pump |
 | static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 10.2 to 19.6 | 5.4 to 24.4 | 7.1 to 13.0 | schematic | spe |
 | loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.940 | 1.940 | 1.891 | model | blocks |
-| phase margin, least of three vi | ≥ 55° | 63.6 | 63.6 | 61.9 | model | blocks |
+| phase margin, least of three vi | ≥ 55° | 63.6 | 63.5 | 61.9 | model | blocks |
 | cold lock, band search included | ≤ 20 µs | 9.28 | 9.03 | 9.03 | model and RTL | blocks |
 | random jitter, 10 kHz to 50 MHz | ≤ 1.5 ps at ss | – | not built | – | model estimate | blocks (open) |
 | power, every analog block in lock | ≤ 36 mW at tt | 19.17 | 18.69 | 20.56 | schematic | loop |
@@ -118,15 +116,15 @@ The project's own rows, kept from the design reviews, are listed below from the 
 | lock window, early edge | ≥ −1 ns | −0.478 | −0.755 | −0.353 | schematic | divider |
 | lock window, late edge | ≤ 1 ns | 0.590 | 0.811 | 0.417 | schematic | divider |
 | oscillator start-up from a supply ramp | ≤ 200 ns | 78.7 | 109.8 | 57.4 | schematic | vco |
-| vi_lo trip above the match window's low end | ≥ 0 mV | 161.4 | 92.2 | 208.4 | schematic | vimon |
-| vi_hi trip below the match window's high end | ≥ 0 mV | 190.6 | 152.1 | 218.7 | schematic | vimon |
-| vi_lo trip against 0.265 vdd | ±3 mV | −0.56 | −0.03 | −0.68 | schematic | vimon |
-| vi_hi trip against 0.735 vdd | ±3 mV | 0.72 | 0.53 | 0.44 | schematic | vimon |
+| vi_lo trip above the match window's low end | ≥ 0 mV | 148.8 | 74.4 | 199.9 | schematic | vimon |
+| vi_hi trip below the match window's high end | ≥ 0 mV | 161.9 | 124.6 | 190.9 | schematic | vimon |
+| vi_lo trip against 0.265 vdd | ±3 mV | −0.42 | −0.07 | −0.48 | schematic | vimon |
+| vi_hi trip against 0.735 vdd | ±3 mV | 0.69 | 0.47 | 0.75 | schematic | vimon |
 | vimon's capacitance on vi | ≤ 20 fF | 9.8 | 10.3 | 9.2 | schematic | vimon |
 | vimon's DC current from vi | ≤ 1 nA | 0 | 0 | 0 | schematic | vimon |
 | settling run, cycle slips (PFD cleared by clr) | 0 | 0 | 0 | 0 | schematic | loop |
 | ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.40000 | 2.40003 | 2.39954 | schematic | loop |
-| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.35 | 656 | 0.31 | schematic, tank at its DC point | holdover (open at ss) |
+| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.18 | 656 | – (not ended when written) | schematic, tank at its DC point | holdover (open at ss) |
 | ten-cycle runs, first cycle's step | 18 to 22 ps | 20.00 | 19.99 | 19.99 | schematic | loop |
 
 ## 5. Crossings
@@ -189,7 +187,7 @@ from 0.32 to 1.51 V at tt, 0.36 to 1.41 V at ss and 0.29 to 1.61 V at ff; the tw
 **lpf**: R_P 10 kΩ of res_high_po to vcm, C_P 0.64 pF and C_I 8 pF of MIM, transmission-gate presets
 while loop_en = 0. With the oscillator's ports, the pumps' outputs and the wires: R_P 10.1 / 12.2 /
 8.5 kΩ, C_P 1.40 / 1.55 / 1.26 pF, C_I 9.34 / 10.51 / 8.32 pF at tt / ss / ff (blocks bench, .ac on
-the cells; tt from the CI run of be9b21e, ss and ff from hand runs with the same pump_i).
+the cells, CI run of be9b21e).
 
 **vimon**: two comparators on vi, a pfet pair for the low flag and an nfet pair for the high one, with
 thresholds from one ladder of 41.5 identical res_high_po units (taps 0.2651 and 0.7349 of vdd) and
