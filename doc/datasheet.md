@@ -73,8 +73,9 @@ the PFD is held clear and the lock pin falls about 4.3 ns after the first divide
 reference (the div_out pulse at tt). vi takes one div_out pulse of I_I on C_I at the loss, 22 mV in
 the tt parameter set, which puts the held frequency about 0.17 % under its locked value (logic bench,
 model). vi and vp then stay on the filter. Their drift over 10 µs is set by the leakage of the
-integral varactors' junctions on vi: 656 ppm at ss against the project's 100 ppm, and under 1 ppm at
-tt and ff (holdover bench, schematic, tank held at its DC point; section 4 and `signoff/pending`).
+integral varactors' junctions on vi: 656 ppm at ss against the project's 100 ppm, 0.18 ppm at tt, and
+0.31 ppm at ff before C_I went to 8 pF (holdover bench, schematic, tank held at its DC point; section 4
+and `signoff/pending`).
 
 When ref returns, the controller re-closes the loop from hold without a band search when the vi
 flags are clear, and claims lock after two good windows: 2.65 to 3.34 µs after the return at every one
