@@ -30,8 +30,8 @@ bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactor gate 
 Figures of commit be9b21e (pump_i at 50 µA with C_I 8 pF, the PFD's dns output, the reference
 watch). Every row except the loop rows comes from its CI run (`bash .ci/run` on a clean clone with a
 copy of the shared folder beside it, an empty HOME and CI=true, started 2026-12-21 06:13; that run had
-not ended when these documents were written, so its verdict, its faults and its times are not given
-here). The loop rows come from a hand run of the loop bench on the same tree (`signoff sim
+not ended when these documents were written: signoff's spec group read OPEN, 33 of 40 items passed,
+every failure in `signoff/pending`, with the faults still running). The loop rows come from a hand run of the loop bench on the same tree (`signoff sim
 signoff/cusp_fabric.toml loop --corner tt,ss,ff`, 2026-12-21).
 The analog rows are **schematic** (xschem netlists with estimated wire loads; nothing is drawn or
 extracted yet) and the loop-dynamics rows are **model** (the edge-by-edge model fitted at that corner
@@ -118,8 +118,7 @@ machine's ngspice, xschem, Icarus Verilog, signoff and the sky130A kit under `PD
 the CPU total. The CI run of be9b21e had not ended when this was written. From its run folders: the
 pump bench took 1393 / 1192 / 1618 s of its 30-minute time-out at tt / ss / ff (77, 66 and 90 %,
 against the 40 % that the review asks), the blocks bench 997 / 963 / 1066 s (53 to 59 %), the divider
-bench up to 1019 s (57 %), the loop bench more than 2125 to 2303 s of its 60 minutes (59 to 64 %, still
-running when written), the vco bench 546 / 541 / 621 s (30 to 35 %), the holdover bench 262 to
+bench up to 1019 s (57 %), the loop bench 2622 / 2551 / 2711 s of its 60 minutes (73, 71 and 75 %), the vco bench 546 / 541 / 621 s (30 to 35 %), the holdover bench 262 to
 285 s (16 %) and each spe sample 276 to 407 s (at most 23 %). The vco bench's cells did not change, yet it took 771 to 907 CPU
 seconds a corner against about 350 in the CI run of b45d205, so this machine runs the benches about
 2.3 times slower, as the review's rerun found (W7). The spe samples took 262 to 321 CPU s (about 146
