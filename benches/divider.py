@@ -2,6 +2,7 @@
 # divider.py   Divider chain: counts, mc loop, lock window
 # ----------------------------------------------------------------------------
 # Run: make netlist && signoff sim signoff/cusp_fabric.toml divider --corner tt
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,7 +23,9 @@ BAND_GHZ        = (2.1, 2.4, 2.6, 2.8)
 MARGIN_GHZ      = (3.0,)            # only for div_fmax_ok_ghz
 LOCK_GHZ        = 2.4               # power, reset and lock-window runs
 PERIODS         = 6                 # whole divided periods after the first divided edge
-STEPS_PER_CYCLE = 50
+# The input is an ideal sine, so 25 steps a cycle are enough. Against 50 they move the mc latch's edge
+# by up to 4 ps (1.2 %) and the lock window's probes by 2 ps.
+STEPS_PER_CYCLE = 25
 EDGE            = 40e-12            # bench source edges
 F_REF           = 100e6
 AMP             = 0.3               # V per side
@@ -194,6 +197,12 @@ def release_time(f):
     return (np.ceil(1e-9 * f) + 0.25) / f
 
 
+def stop_time(f):
+    """End of a frequency point's run: half a period past the last counted divided edge, which comes up
+    to 3.6 ns after the release plus PERIODS periods."""
+    return release_time(f) + 2.5e-9 + (PERIODS + 0.5) * N_DIV / f
+
+
 def ref_source(vdd, rises=None):
     """The inverted input of ref's driver: periodic from 2 ns, or rising edges at `rises` (5 ns high)."""
     if rises is None:
@@ -239,8 +248,10 @@ def deck(env, f, t_stop, ref_rises=None, tag=None):
     names = ["d_in", "d_out", "mc", "mcrb", "rst", "i_pre", "i_cnt", "i_ib", "div_out", "div", "ref", "lkw",
              "win", "lck"]
     tag = tag or f"div_{f / 1e9:.2f}"
+    saved = sorted({x for v in vecs for x in re.findall(r"[vi]\([^)]+\)", v)})
     lines += [f".tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}",
               ".options method=trap",
+              ".save " + " ".join(saved),
               ".control", "set wr_singlescale", "run",
               f"wrdata {tag}.txt " + " ".join(vecs),
               ".endc", ".end"]
@@ -249,7 +260,7 @@ def deck(env, f, t_stop, ref_rises=None, tag=None):
 
 def run_point(env, f):
     t_rel = release_time(f)
-    text, names, tag = deck(env, f, t_rel + 2.5e-9 + (PERIODS + 1) * N_DIV / f)
+    text, names, tag = deck(env, f, stop_time(f))
     spice.run(text, tag, env.dir)
     w = spice.read_wrdata(env.dir / f"{tag}.txt", names)
     try:
@@ -337,18 +348,29 @@ def lock_window(env, main):
 
 
 
-def main():
-    env = spice.Env()
-
-    # lock frequency first: the window probes start from its timing
+def lock_point(env):
+    """The lock frequency's run, then the window probes that start from its timing."""
     lock = run_point(env, LOCK_GHZ * 1e9)
     if lock.get("lost"):
         raise SimError(f"no division at {LOCK_GHZ} GHz: no power, reset or lock-window figures")
+    return lock, lock_window(env, lock)
+
+
+def main():
+    env = spice.Env()
+
+    # two runs at once: the lock point and its window probes on one, the other points on the other
     others = [g * 1e9 for g in BAND_GHZ + MARGIN_GHZ if g != LOCK_GHZ]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        window = pool.submit(lock_window, env, lock)
-        res = [lock] + list(pool.map(lambda f: run_point(env, f), others))
-        lkw_early, lkw_late, est_early, est_late = window.result()
+        chain = pool.submit(lock_point, env)
+        points = [pool.submit(run_point, env, f) for f in others]
+        try:
+            lock, (lkw_early, lkw_late, est_early, est_late) = chain.result()
+        except BaseException:
+            for p in points:
+                p.cancel()
+            raise
+        res = [lock] + [p.result() for p in points]
 
     band = [r for r in res if r["f"] / 1e9 in BAND_GHZ]
     ok = [r for r in res if not r.get("lost")]

@@ -156,6 +156,14 @@ def test_window_estimate_known_timing():
         d.window_estimate(ref, [], div, rise, fall, 3e-9)
 
 
+def test_stop_time_after_the_last_counted_edge():
+    for f in (2.1e9, 3.0e9):
+        period = d.N_DIV / f
+        last = d.release_time(f) + 3.6e-9 + d.PERIODS * period
+        assert d.stop_time(f) - last >= 2e-9
+        assert d.stop_time(f) < d.release_time(f) + (d.PERIODS + 1) * period
+
+
 def test_ref_source_edges_rise_in_order():
     line = d.ref_source(1.8, [2e-9, 12.3e-9])
     vals = [float(x) for x in line[line.index("(") + 1:-1].split()]
@@ -190,6 +198,17 @@ def test_deck_uses_bias_and_pfd_with_clr_low(tmp_path):
     assert "xbias vddbias 0 0 0 0 0 ib_pre 0 0 vcm vgb vpre bias" in text
     assert "xpfd vddaux 0 ref div divb 0 up upb dn dnb dns pfd" in text
     assert "Iib" not in text and "estimate" not in text
+
+
+def test_deck_saves_every_vector_it_writes(tmp_path):
+    import re
+    env = _env(tmp_path, d.CELLS)
+    text, names, tag = d.deck(env, 2.4e9, 20e-9)
+    saved = set(re.search(r"^\.save (.*)$", text, re.M).group(1).split())
+    written = re.search(r"^wrdata \S+ (.*)$", text, re.M).group(1)
+    assert len(written.split()) == len(names)
+    assert set(re.findall(r"[vi]\([^)]+\)", written)) == saved
+    assert {"v(inp)", "v(inn)", "i(vpre)", "v(xpre.mcrb)"} <= saved
 
 
 def test_shifted_centre_moves_the_right_way():

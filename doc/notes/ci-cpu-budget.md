@@ -69,3 +69,35 @@
   the new pump_i (find which node sets its time step), the pump bench's lock run (210 ns of running
   oscillator at reltol 1e-4), the spe bench's segments, and the blocks measurement that runs nine
   times (blocks, the model-row fault and the loop bench at three corners each).
+- The divider bench's runs take 25 steps an input cycle instead of 50, stop half a divided period
+  after the last counted edge instead of a whole one, and save only the vectors they write. The lock
+  run and its window probes go on one ngspice and the other four points on the second from the
+  start, so no point waits for the lock run. The six runs of a corner wrote 27833 / 28460 / 28023
+  rows at tt / ss / ff against 58081 / 59333 / 58047 in the CI run of be9b21e. By hand, the CI run's
+  2.4 GHz deck at tt took 18032 Newton iterations at 25 steps against 30679 at 50, and at 12.5 steps
+  the mc latch's edge moved by 11.5 ps, so that was dropped.
+- The bench (`signoff sim signoff/cusp_fabric.toml divider --corner C -j 1 --out
+  build/h_divider/new_C`, schematic, beside other helpers' runs at a load of 20 to 29 on 8 vCPUs)
+  took 563 / 549 / 724 CPU s and 550 / 593 / 613 s wall at tt / ss / ff, against 1001 / 981 / 1079
+  CPU s and 1019 / 967 / 900 s in CI. The committed script, started with the tt run under the same
+  load, took 939 CPU s and 992 s wall.
+
+  The divider figures of those runs are given here against the CI run's (schematic, units as
+  printed). The largest move is the mc loop's, up 1.2 % at ff.
+
+  | figure             | tt, CI | tt     | ss, CI | ss     | ff, CI | ff     |
+  |--------------------|--------|--------|--------|--------|--------|--------|
+  | div_count_err      | 0      | 0      | 0      | 0      | 0      | 0      |
+  | div_fmax_ok_ghz    | 3.00   | 3.00   | 3.00   | 3.00   | 3.00   | 3.00   |
+  | div_mc_loop_ns     | 0.433  | 0.437  | 0.559  | 0.562  | 0.334  | 0.338  |
+  | div_mc_slack_ns    | 0.992  | 0.991  | 0.883  | 0.883  | 1.073  | 1.072  |
+  | prescaler_power_mw | 6.434  | 6.433  | 6.301  | 6.301  | 6.680  | 6.680  |
+  | counters_power_mw  | 0.556  | 0.556  | 0.446  | 0.446  | 0.742  | 0.743  |
+  | divider_power_mw   | 6.990  | 6.990  | 6.747  | 6.747  | 7.422  | 7.422  |
+  | div_reset_edge_ns  | 0.7999 | 0.8007 | 0.8148 | 0.8155 | 0.7862 | 0.7871 |
+  | div_reset_edge_cyc | 1.165  | 1.167  | 1.201  | 1.203  | 1.132  | 1.134  |
+  | div_reset_div_ns   | 3.1492 | 3.1510 | 1.0812 | 1.0819 | 3.0726 | 3.0751 |
+  | div_count_first    | 0      | 0      | 5      | 5      | 0      | 0      |
+  | div_out_width_ns   | 3.444  | 3.444  | 3.476  | 3.475  | 3.422  | 3.421  |
+  | lkw_early_ns       | -0.478 | -0.476 | -0.755 | -0.754 | -0.353 | -0.352 |
+  | lkw_late_ns        | 0.590  | 0.591  | 0.811  | 0.812  | 0.417  | 0.417  |
