@@ -79,8 +79,11 @@
 - The bench (`signoff sim signoff/cusp_fabric.toml divider --corner C -j 1 --out
   build/h_divider/new_C`, schematic, beside other helpers' runs at a load of 20 to 29 on 8 vCPUs)
   took 563 / 549 / 724 CPU s and 550 / 593 / 613 s wall at tt / ss / ff, against 1001 / 981 / 1079
-  CPU s and 1019 / 967 / 900 s in CI. The committed script, started with the tt run under the same
-  load, took 939 CPU s and 992 s wall.
+  CPU s and 1019 / 967 / 900 s in CI. Started side by side with the new bench under the same load,
+  the committed script took 939 against 563 CPU s and 992 against 550 s wall at tt, and 1108 against
+  681 CPU s and 1577 against 1026 s wall at ff (run folder build/h_divider/pair_ff, at a load near
+  30, same figures as new_ff). So the CPU fell by about 40 % in each pair, while the rows written
+  fell by 52 % and the Newton iterations by about 45 %. Wall time at a load of 30 is no guide to CI.
 
   The divider figures of those runs are given here against the CI run's (schematic, units as
   printed). The largest move is the mc loop's, up 1.2 % at ff.
