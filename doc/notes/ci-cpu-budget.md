@@ -83,7 +83,8 @@
   the committed script took 939 against 563 CPU s and 992 against 550 s wall at tt, and 1108 against
   681 CPU s and 1577 against 1026 s wall at ff (run folder build/h_divider/pair_ff, at a load near
   30, same figures as new_ff). So the CPU fell by about 40 % in each pair, while the rows written
-  fell by 52 % and the Newton iterations by about 45 %. Wall time at a load of 30 is no guide to CI.
+  fell by 52 % and the Newton iterations by an estimated 45 % (the hand run above, with the
+  shorter tail). Wall time at a load of 30 is no guide to CI.
 
   The divider figures of those runs are given here against the CI run's (schematic, units as
   printed). The largest move is the mc loop's, up 1.2 % at ff.
