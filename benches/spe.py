@@ -13,11 +13,11 @@ from cusp import cells, measure, spice  # noqa: E402
 from cusp.spice import SimError, figure  # noqa: E402
 
 # After each close or step vp moves to where R_P carries pump_p's net charge, and the matching
-# amplifier follows it within about 70 ns; both offsets are measured well after that.
-SETTLE    = 13                     # cycles at zero offset after each close
+# amplifier follows it within about 70 ns; both offsets are read over the 30 ns after that.
+SETTLE    = 10                     # cycles at zero offset after each close
 MEAS_ZERO = 3                      # of them, the last ones measured
 STEP      = 10e-12                 # div minus ref after the settle, s
-PER_STEP  = 13                     # cycles at the step
+PER_STEP  = 10                     # cycles at the step
 MEAS_STEP = 3                      # of them, the last ones measured
 SPAN      = 2e-9                   # averaging span before each cycle bound
 DRIFT_MAX = 0.05                   # V, vi off its preset while measured

@@ -69,3 +69,34 @@
   the new pump_i (find which node sets its time step), the pump bench's lock run (210 ns of running
   oscillator at reltol 1e-4), the spe bench's segments, and the blocks measurement that runs nine
   times (blocks, the model-row fault and the loop bench at three corners each).
+- spe bench (review W7): each window point now runs 10 cycles at zero offset and 10 at the 10 ps
+  step instead of 13 and 13, which puts both readings 70 to 100 ns after the close or the step,
+  after pump_p's matching loop (71 ns at worst). Read at those cycles, the CI run's own waveforms
+  of be9b21e (30 samples) moved the worst window point by at most 0.62 ps (8 and 8 cycles: 0.85
+  ps). The bench (`benches/spe.py` by hand on the CI run's header and cells of each sample,
+  build/h_pump/spe_ss_s2, spe_ss_s6, spe_tt_s1 to s3, schematic, beside other helpers' runs) then
+  gave, at ss, sample 2 -10.88 / -15.13 / -22.98 ps and sample 6 18.66 / 19.98 / 9.89 ps (low end,
+  middle, high end) against -10.77 / -15.18 / -22.87 and 18.71 / 20.00 / 9.87 in CI, and at tt
+  13.29 / 15.85 / -3.28, -6.21 / -7.74 / -19.40 and 3.36 / 8.25 / -9.52 ps (samples 1 to 3) against
+  13.23 / 15.90 / -3.27, -6.22 / -7.85 / -19.60 and 3.36 / 8.27 / -10.22. The transient took 17 %
+  fewer rows (13084 to 13379 at tt against 15767 to 16145, 12613 and 12772 at ss against 15160 and
+  15370). The CPU, 244 to 272 s a sample at tt and 242 and 260 s at ss against 262 to 292 s in CI,
+  was read at a load near 28 on the 8 vCPUs and is not a fair comparison. The 40 % that W7 asks
+  of this bench is not reached.
+- The pump bench is unchanged. Read on the CI run's lock waveforms, six measured cycles (two beat
+  periods) instead of nine gave spur -64.39 / -71.86 / -62.13 dBc against -64.53 / -71.04 / -62.33
+  (tt / ss / ff), the same skew, and 12.6 % fewer rows (36997 against 42354 at ff). A 2 ns step
+  limit while the tank is held would take about 3600 of the 4936 rows before the tank starts. Both
+  were run with `signoff sim ... pump` at the three corners (build/h_pump/pump_{tt,ss,ff}), and
+  every run passed its 30-minute time-out at a load near 27 with about 5 CPU minutes done, so
+  neither is in.
+- Tried and dropped, each on a CI run's own deck by hand (spe tt sample 1 unless named). With
+  reltol 1e-3 the deck ran without a stall in pump_i's follower and took 9914 accepted steps
+  against 16145, but read 17.5 / 55.1 / 2.7 ps against 13.2 / 15.9 / -3.3. abstol 1e-12 (72535
+  iterations against 73418) and itl4 = 40 (the same 73418) saved nothing, so the 3515 rejected
+  steps are truncation-error rejections. A `.save` of only the vectors read took the same CPU (301
+  against 297 s), and 398 MB against 466 MB resident in the pump lock deck at ff. ngspice does not
+  take a reltol changed at a `stop` and `resume`. T_PRESET cannot shrink, because vi is still 16 to
+  29 mV from its preset after 600 ns (ss sample 2). The pump bench's oscillator gain runs (33 CPU s
+  each at ff) read K_P and K_I 0.5 and 1 % lower over 20 to 30 ns than over 20 to 40 ns, as the
+  tank still drifts by 0.1 MHz a ns, and were kept.
