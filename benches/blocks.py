@@ -313,7 +313,7 @@ def measure_vimon(env, folder):
 
 # ---------------------------------------------------------------- pumps, DC
 
-PUMP_STEP = 0.1    # V; each DC point with the bias cell and pumps needs a gmin stepping (0.25 s)
+PUMP_STEP = 0.1    # V
 
 
 def pump_state(vdd, up, dn):
@@ -345,6 +345,10 @@ Xpi vdd 0 up upb dn dnb ib_pi vdd vi vbn vbnc vbp vbpc pump_i
 Vvp vp 0 {vdd / 2}
 Vvi vi 0 {vdd / 2}
 .control
+* Without HSPICE compatibility a DC point needs no gmin stepping, but the start-up lines come as
+* defines, which ngspice takes as strings: set the numbers here, before the first analysis.
+set num_threads=1
+set numdgt=10
 * each output swept with the other held at its preset
 op
 let vcm0 = v(vcm)
@@ -379,7 +383,7 @@ def read_sweep(path):
 
 def measure_pumps(env, folder):
     name = "blocks_pump"
-    out = run(pump_dc_deck(env, name), name, folder)
+    out = run(pump_dc_deck(env, name), name, folder, hsa=False)
     tables = {}
     for pump, key in (("pump_p", "p"), ("pump_i", "i")):
         v, i_up = read_sweep(folder / f"{name}_{key}u.dat")
@@ -409,7 +413,8 @@ def measure_pumps(env, folder):
 
 # ---------------------------------------------------------------- PFD into the pumps
 
-PFD_EDGES = (5e-9, 15e-9, 25e-9)   # ref and div rise together; the first edge is not timed
+PFD_EDGES = (2e-9, 12e-9, 22e-9)   # ref and div rise together; the first edge is not timed
+PFD_AFTER = 2e-9                    # run on past the last edge: up and dn end within 0.5 ns
 PFD_STEP  = "5p"
 
 
@@ -440,7 +445,7 @@ Vvi vi vpre 0
 {hd_cell(HD_FLOP)}
 {logic_input("dns", "0", "watch_dn")}
 .options method=trap
-.tran {PFD_STEP} {PFD_EDGES[-1] + 5e-9:.4e} 0 {PFD_STEP}
+.tran {PFD_STEP} {PFD_EDGES[-1] + PFD_AFTER:.4e} 0 {PFD_STEP}
 .control
 run
 wrdata {name}.dat v(ref) v(div) v(up) v(dn) v(upb) v(dnb)
@@ -590,7 +595,7 @@ def measure_ports(env, folder, band, offsets):
 # ---------------------------------------------------------------- divider and lock window
 
 DIV_RELEASE = 2e-9      # s, div_rst falls; the tank starts at its amplitude by .ic
-DIV_CYCLES  = 40        # oscillator cycles after the release: the first divided edge comes near 31
+DIV_CYCLES  = 34        # oscillator cycles after the release: the first divided edge comes near 31
 DIV_WIDTH   = 5e-9      # s, run on for the first div_out pulse to end
 DIV_STEP    = "7p"      # 50 steps a cycle at 2.8 GHz
 TANK_KICK   = 0.09      # V, lp - ln at t = 0

@@ -16,10 +16,10 @@ from cusp.spice import cpu_seconds  # noqa: E402
 
 # ---- run settings
 STEP_PS        = 7         # 50 steps a cycle at 2.8 GHz, for the count
-SETTLE_STEP_PS = 10        # settling passes
+SETTLE_STEP_PS = 20        # settling passes: only the state at their end is kept
 KICK_V         = 0.08      # lp - ln at the first pass's start
 SETTLE_NS      = (6, 28)   # settling passes: gates, then tail bias, vcm and amplitude
-CHAIN_NS       = 12        # settling pass of a point started from a settled point of its band
+CHAIN_NS       = 8         # settling pass of a point started from a settled point of its band
 COUNT_NS       = 7         # counting pass, from the last settled state
 SKIP_NS        = 2         # counting pass, before the count
 LEVELS         = 6         # vi levels in the band nearest 2.4 GHz: K_I at five vi
@@ -439,7 +439,7 @@ def main():
     folder = env.dir
     lo, hi = cells.window(env.vdd)
 
-    # band ends
+    # band ends, each from a kicked tank: a whole window's step in vi does not settle in a chain pass
     ends = measure_points(env, [(k, v, 0.0) for k in range(8) for v in (lo, hi)], folder, "vco_end")
     bands = [(ends[2 * k]["f"], ends[2 * k + 1]["f"]) for k in range(8)]
     try:
@@ -453,9 +453,14 @@ def main():
     mid = 0.5 * (lo + hi)
     inner = [(kb, float(v), 0.0) for v in levels[1:-1]]
     kp_points = [(kb, mid, -VP_STEP), (kb, mid, 0.0), (kb, mid, VP_STEP)]
+
+    def nearer(v):
+        return ends[2 * kb]["state"] if v - lo < hi - v else ends[2 * kb + 1]["state"]
+
+    # each chained from the band's end nearer in vi
     with ThreadPoolExecutor(JOBS) as ex:
         start = ex.submit(measure_startup, env, folder, bands[0][0])
-        jobs = [ex.submit(measure_point, env, folder, f"vco_mid{i}", *p)
+        jobs = [ex.submit(measure_point, env, folder, f"vco_mid{i}", *p, start=nearer(p[1]))
                 for i, p in enumerate(inner + kp_points)]
         more = [j.result() for j in jobs]
         startup_s, swing = start.result()
