@@ -69,3 +69,31 @@
   the new pump_i (find which node sets its time step), the pump bench's lock run (210 ns of running
   oscillator at reltol 1e-4), the spe bench's segments, and the blocks measurement that runs nine
   times (blocks, the model-row fault and the loop bench at three corners each).
+- blocks and vco (W7): the oscillator's settling passes run at 20 ps steps instead of 10 (only their
+  end state is kept; the count stays at 7 ps). In the vco bench the inner K_I levels and the K_P
+  points start from the band end nearer in vi; the band ends stay kicked, because the high end
+  chained from the low end (a whole window's step, 8 ns chain) read up to 485 ppm high with a count
+  drift of 77 ppm at tt. The blocks bench's pump deck runs without HSPICE compatibility, which put
+  every DC point into gmin stepping: its currents agreed within 1e-8. The PFD deck's edges come at
+  2, 12 and 22 ns and the run ends 2 ns after the last, and the divider deck runs 34 oscillator
+  cycles after the release instead of 40.
+- Hand runs of band 3 at tt (centre and both window ends, `vco.measure_point` on the CI run's decks,
+  schematic): 20 ps settling moved the points by 10 to 36 ppm, and 8 ns chains with 20 ps by 36 to
+  67 ppm (K_I between centre and ends within 0.14 %); the second settling pass at 14 ns instead of
+  28 moved the centre by 746 ppm with 87 ppm of drift, and a 1 ns skip before the count doubled the
+  drift, so both were kept. The second pass took 7814 Newton iterations at 20 ps against 10785 at
+  10 ps, and an 8 ns chain pass 2308 against 4711 for 12 ns at 10 ps (ngspice `rusage`).
+- Benches with the 8 ns chain (`signoff sim signoff/cusp_fabric.toml blocks|vco --corner C -j 1
+  --out build/h_blocks/NAME`, schematic, six at once beside other helpers' runs, load average about
+  25): blocks at tt / ss / ff gave bw 1.932 / 1.929 / 1.872 MHz (CI 1.940 / 1.940 / 1.891), pm 63.68 /
+  63.56 / 61.75 degrees (63.64 / 63.52 / 61.86), lock 9.29 / 9.03 / 9.03 us (9.28 / 9.03 / 9.03) and
+  the same band and trim. At ff the bandwidth was 1.005 % low, because K_P from the chained points
+  read 1.1 to 1.2 % low, so the chain pass went back to 12 ns. The PFD's skew moved from -6.333 to
+  -6.107 ps at ff (unchanged at tt and ss), and the divider and lock-window figures did not move.
+  Time points written fell from 103028 / 102879 / 103912 to 71072 / 69678 / 74931 (oscillator 88576
+  to 56934 at ss, PFD 6041 to 4838, divider 3417 to 3061). CPU was 878 / 804 / 1158 s against 1085 /
+  996 / 1154 s in CI, read under a heavier load than CI's, so it does not show the cut.
+- The vco bench at ss (8 ns chain) gave the same band ends within 0.05 %, K_I within 0.1 % and the
+  same start-up (109.8 ns); its points wrote 55068 time points against 101752, and the start-up run
+  30805 as before (CPU 710 s against 771, under that load). The chained inner levels read about
+  0.5 MHz higher, as chained points do, which moved the K_I spread from 39.1 to 40.7 %.
