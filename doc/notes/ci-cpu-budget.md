@@ -97,3 +97,9 @@
   same start-up (109.8 ns); its points wrote 55068 time points against 101752, and the start-up run
   30805 as before (CPU 710 s against 771, under that load). The chained inner levels read about
   0.5 MHz higher, as chained points do, which moved the K_I spread from 39.1 to 40.7 %.
+- With the 12 ns chain, blocks at ff (same command, `--out build/h_blocks/blocks_ff`, load falling
+  from about 25 to 3 during the run) gave bw 1.899 MHz (CI 1.891, +0.42 %), pm 61.96 degrees (61.86),
+  lock 9.03 us, band 2 and trim 5, K_P within 0.5 %; 80989 time points against 103912 and 966 CPU s
+  against 1154. Not run with the 12 ns chain: blocks at tt and ss. The vco bench at tt and ff (8 ns
+  chain) ran past the 30-minute time-out with six of these benches and other runs on the machine, so
+  it still needs a run at tt and ff on a quiet machine.
