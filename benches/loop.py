@@ -235,7 +235,7 @@ def vi_for(osc, f_target):
 
 # ---------------------------------------------------------------- settling run
 SETTLE_CYCLES = 200      # reference cycles after the loop closes
-SETTLE_STEP   = 100e-12  # largest time step
+SETTLE_STEP   = 500e-12  # largest time step, reached only between the edges
 SETTLE_RELTOL = 1e-4     # the error in lock follows reltol, hardly the step
 PHASE_STEP    = 1e-9     # divided edge late at the first compared reference edge
 CLOSE_CYCLE   = 2        # the loop closes half a cycle after this reference edge
@@ -300,6 +300,7 @@ Rdvb dvb_s divb {R_SRC}
 .ic v(ph)={ph0:.9f}
 .options method=trap reltol={reltol:g}
 .tran 5p {t_stop:.6e} 0 {max_step:.3e}
+.save v(ref) v(div) v(divb) v(vi) v(vp) v(ph)
 .control
 run
 wrdata settle.dat v(ref) v(div,divb) v(vi) v(vp) v(ph)
@@ -404,6 +405,7 @@ def agreement_pct(run_t, run_err, model_t, model_err, step):
 # ---------------------------------------------------------------- ten-cycle runs
 TEN_CYCLES    = 10
 TEN_STEP      = 20e-12
+TEN_MAX_STEP  = 8e-12  # about 50 steps an oscillator cycle
 T_DIV_RELEASE = 8e-9   # divider released after the tank has run this long from its .ic
 CLR_LEAD      = 2e-9   # pfd_clr falls this long before the first divided edge
 
@@ -446,7 +448,8 @@ Xpll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb
 .ic {ic}
 .ic v(xpll.vi)={vi0:.6f} v(xpll.vp)={osc['vcm_v']:.6f}
 .options method=trap
-.tran 8p {t_stop:.6e} 0 8p
+.tran {TEN_MAX_STEP:.3e} {t_stop:.6e} 0 {TEN_MAX_STEP:.3e}
+.save v(ref) v(xpll.div) v(xpll.divb) v(xpll.lp) v(xpll.ln) i(Vdd)
 .control
 run
 wrdata {name}.dat v(ref) v(xpll.div,xpll.divb) v(xpll.lp,xpll.ln) i(Vdd)
@@ -472,6 +475,19 @@ def first_edge_run(env, vdd, osc, tank, vi0, folder, name="ten_first"):
     t_div1 = float(first[0])
     sel = (d["time"] > 2e-9) & (d["time"] < t_div1)
     return t_div1, measure.frequency(d["time"][sel], d["osc"][sel], 0.0)
+
+
+FIT_SPAN = (2e-9, 12e-9)  # the fit run's frequency count
+
+
+def fit_run(env, vdd, osc, tank, vi, folder, name="ten_first_fit"):
+    """Ref held low, as in the first-edge run: the oscillator's frequency at vi over FIT_SPAN. The
+    secant step needs no divided edge, so the run ends with the span."""
+    t_stop = FIT_SPAN[1] + 0.5e-9
+    spice.run(ten_deck(env, vdd, osc, tank, vi, None, name, t_stop=t_stop), name, folder)
+    d = read_ten(folder, name)
+    sel = (d["time"] > FIT_SPAN[0]) & (d["time"] < FIT_SPAN[1])
+    return measure.frequency(d["time"][sel], d["osc"][sel], 0.0)
 
 
 def ten_results(folder, name, vdd):
@@ -507,35 +523,17 @@ def power_mw(d, vdd, t_from):
 
 
 # ---------------------------------------------------------------- bench
-def main(argv=None):
-    ap = argparse.ArgumentParser(description="cusp-fabric loop bench")
-    ap.add_argument("--runs", default="settle,ten", help="which runs (designer's use): settle,ten")
-    args = ap.parse_args(argv)
-    runs = args.runs.split(",")
-    wall = time.time()
-    env = spice.Env()
-    require(env, CELLS)
+def closed_loop(env, folder, osc, params, runs):
+    """The settling run beside the ten-cycle chain, at most two ngspice runs at once; prints their
+    figures."""
     vdd = env.vdd
-    folder = env.dir
-
-    tree, osc = measure_blocks(env, folder)
-    (folder / "params.json").write_text(json.dumps(tree, indent=1) + "\n")
-    try:
-        params = parse_params(tree)
-    except ParamsError as exc:
-        raise SimError(f"parameter file refused by the model: {exc}") from exc
-    spice.figure("band", osc["band"], "d")
-    spice.figure("f_vpre_ghz", float(osc_f(osc, osc["vpre_v"], osc["vcm_v"])) / 1e9, ".6g")
-    spice.figure("kp_mhz_per_v", osc["kp_hz_per_v"] / 1e6)
-    spice.figure("blocks_cpu_s", cpu_seconds(), ".0f")
-
     vi_fit = vi_for(osc, F_OUT)
 
     # The fit's vi starts the whole deck up to 0.25 % off 2.4 GHz (doc/notes/loop-start-frequency.md),
     # so the start vi takes one secant step on the deck's own frequency there.
     def ten_start():
         tank = tank_start(env, folder, osc["band"], vi_fit)
-        _, f_fit = first_edge_run(env, vdd, osc, tank, vi_fit, folder, "ten_first_fit")
+        f_fit = fit_run(env, vdd, osc, tank, vi_fit, folder)
         vi0 = start_vi(osc, vi_fit, f_fit, F_OUT)
         return (tank, vi0, f_fit) + first_edge_run(env, vdd, osc, tank, vi0, folder)
 
@@ -582,6 +580,30 @@ def main(argv=None):
         spice.figure("tr_last_err_ps", half[-1] * 1e12)
         spice.figure("tr_correction_pct", corr)
         spice.figure("power_mw", power_mw(res["ten_plus"][2], vdd, t_div1))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="cusp-fabric loop bench")
+    ap.add_argument("--runs", default="settle,ten", help="which runs (designer's use): settle,ten")
+    args = ap.parse_args(argv)
+    runs = args.runs.split(",")
+    wall = time.time()
+    env = spice.Env()
+    require(env, CELLS)
+    folder = env.dir
+
+    tree, osc = measure_blocks(env, folder)
+    (folder / "params.json").write_text(json.dumps(tree, indent=1) + "\n")
+    try:
+        params = parse_params(tree)
+    except ParamsError as exc:
+        raise SimError(f"parameter file refused by the model: {exc}") from exc
+    spice.figure("band", osc["band"], "d")
+    spice.figure("f_vpre_ghz", float(osc_f(osc, osc["vpre_v"], osc["vcm_v"])) / 1e9, ".6g")
+    spice.figure("kp_mhz_per_v", osc["kp_hz_per_v"] / 1e6)
+    spice.figure("blocks_cpu_s", cpu_seconds(), ".0f")
+
+    closed_loop(env, folder, osc, params, runs)
 
     print(f"# loop bench CPU {cpu_seconds():.0f} s (self and children), wall {time.time() - wall:.0f} s",
           file=sys.stderr, flush=True)

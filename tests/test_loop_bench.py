@@ -357,3 +357,32 @@ def test_decks_name_every_cusp_pll_port(tmp_path):
         assert len(nodes) - 1 == len(ports), name
         assert nodes[-2] == "dns", name
         assert instance_nodes(deck, "Xwatch_dn")[:2] == ["div_out", "dns"], name
+
+
+# ---- the fit run counts the oscillator over FIT_SPAN only
+
+def fake_ten(monkeypatch, f_inside, f_outside):
+    t = np.arange(0, lb.FIT_SPAN[1] + 0.5e-9, 2e-12)
+    inside = (t > lb.FIT_SPAN[0]) & (t < lb.FIT_SPAN[1])
+    phase = np.cumsum(np.where(inside, f_inside, f_outside)) * 2e-12
+    wave = np.sin(2 * np.pi * phase)
+    decks = []
+    monkeypatch.setattr(lb, "ten_deck", lambda *a, **k: decks.append(k["t_stop"]) or "")
+    monkeypatch.setattr(lb.spice, "run", lambda *a, **k: "")
+    monkeypatch.setattr(lb, "read_ten", lambda folder, name: {"time": t, "osc": wave})
+    return decks
+
+
+def test_fit_run_counts_inside_its_span(monkeypatch):
+    decks = fake_ten(monkeypatch, 2.4e9, 2.5e9)
+    f = lb.fit_run(None, 1.8, OSC, {}, 0.9, Path("."))
+    assert f == pytest.approx(2.4e9, rel=2e-4)
+    assert decks == [pytest.approx(lb.FIT_SPAN[1] + 0.5e-9)]
+    fake_ten(monkeypatch, 2.5e9, 2.4e9)
+    assert lb.fit_run(None, 1.8, OSC, {}, 0.9, Path(".")) == pytest.approx(2.5e9, rel=2e-4)
+
+
+def test_fit_run_needs_oscillation(monkeypatch):
+    fake_ten(monkeypatch, 0.0, 2.4e9)
+    with pytest.raises(MeasureError):
+        lb.fit_run(None, 1.8, OSC, {}, 0.9, Path("."))

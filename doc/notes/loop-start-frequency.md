@@ -44,3 +44,12 @@
   --corner tt,ss,ff`, schematic, 2026-12-21, with dns and pump_i at 50 uA): 2.39462 / 2.39522 /
   2.39501 GHz at the fit's vi and 2.39999 / 2.40003 / 2.39954 GHz at the start vi, 30, 26 and
   32 mV higher (tt / ss / ff).
+
+## The fit run counts over 2 to 12 ns
+
+The secant step needs only the frequency at the fit's vi, not a divided edge, so the fit run
+(`ten_first_fit`) now ends at 12.5 ns and counts over 2 to 12 ns instead of running to 23 ns and
+counting up to its first divided edge. On the fit runs of the CI run of be9b21e the two counts
+differ by 0.12, 0.04 and 0.05 MHz at tt, ss and ff (2394.74 against 2394.62 MHz at tt), which moves
+the start vi by under 1 mV. The first-edge run at the start vi keeps its count up to the first
+divided edge, which is what `tr_f_start_ghz` reports.
