@@ -235,7 +235,7 @@ def vi_for(osc, f_target):
 
 # ---------------------------------------------------------------- settling run
 SETTLE_CYCLES = 200      # reference cycles after the loop closes
-SETTLE_STEP   = 500e-12  # largest time step, reached only between the edges
+SETTLE_STEP   = 100e-12  # largest time step
 SETTLE_RELTOL = 1e-4     # the error in lock follows reltol, hardly the step
 PHASE_STEP    = 1e-9     # divided edge late at the first compared reference edge
 CLOSE_CYCLE   = 2        # the loop closes half a cycle after this reference edge

@@ -69,3 +69,39 @@
   the new pump_i (find which node sets its time step), the pump bench's lock run (210 ns of running
   oscillator at reltol 1e-4), the spe bench's segments, and the blocks measurement that runs nine
   times (blocks, the model-row fault and the loop bench at three corners each).
+- Loop bench, where the time goes (review W7, CI run of be9b21e, tt): after the blocks measurement
+  the bench took 2614 CPU s and 1641 s of wall time, 2451 / 1602 at ss and 2591 / 1579 at ff. The
+  ten-cycle chain (tank passes, fit run, first-edge run, then ten_plus and ten_minus one after the
+  other) set the wall time, 27 minutes against 22 for the settling run beside it. The settling run
+  took 47962 steps, about 220 a reference cycle: some 100 at its 100 ps largest step between the
+  edges, 80 in the 0.75 ns after ref's rising edge and 40 around the falling edges. The ten-cycle
+  runs sit on their 8 ps largest step (15537 steps for 123 ns) at 3.6 Newton iterations a step, and
+  each starts with an operating point in gmin stepping (938 iterations, 58 of ten_first's 219 s in
+  a hand run with `rusage`, beside other runs). ten_plus and ten_minus cost no more a nanosecond
+  than ten_first; ten_first costs more, because its operating point falls on only 23 ns.
+- Loop bench, cuts: the fit run counts over 2 to 12 ns and ends at 12.5 ns (loop-start-frequency.md),
+  1576 steps against 2889, and the decks save only the vectors the bench reads. Hand run of the part
+  after the blocks measurement on the CI run's tt blocks (a script calling `loop.closed_loop`, not
+  committed, schematic):
+  fit run 2.39474 GHz, start vi 0.786552 V against 0.787214, first-edge run 2.39988 GHz against
+  2.40000 and its first divided edge at 21.1028 ns against 21.1018. ten_plus and ten_minus of that
+  run passed spice.run's 1800 s limit beside about 30 other ngspice runs and gave no figures, so the
+  ten-cycle rows were not rerun, and no whole bench was run.
+- Loop bench, tried and dropped: a 500 ps largest step in the settling run (CI run's settle decks,
+  by hand, 2026-12-21) held the rows, settle_err_ps 13.31 / 4.59 / 3.26 and agree_pct 8.70 / 4.48
+  / 6.11 at tt / ss / ff, but it took 35270 accepted and 11280 rejected steps at tt against 47962
+  accepted, 17.9 CPU minutes beside other runs against about 19 in CI, and agree_start_ps rose to
+  5.2 from 0.21 at tt. The rejected steps at the edges take back what the quiet part gives, so the
+  step stays at 100 ps. An 8 ps step is kept in the ten-cycle runs, because at 12 ps
+  (2007 steps against 2889, 22 % fewer iterations) trap's phase error put the oscillator 3.6 MHz
+  lower (2.39636 against 2.39999 GHz, ten_first at tt by hand), 0.15 % against a start-frequency
+  row of 0.2 %. abstol 1e-10 with vntol 1e-5 saved 4 % of the iterations. trtol 70 with reltol
+  1e-4 took 14475 steps instead of 47962 but moved the divided edges before the loop closes by 65 ps
+  (agree_start_ps 65.4 against 0.21, agree_pct 57.8 against 7.4, settle_err_ps 11.28 against
+  13.40; settle deck of the CI run at tt, by hand). Fewer settling cycles fail too: the CI run's own
+  ss waveform cut at 190 and 180 cycles gives settle_err_ps 5.40 and 6.29 against 4.68, since ss
+  still drifts by about 0.5 ps every ten cycles at the end.
+- Loop bench, left open: the 40 % cut. The part after the blocks measurement still takes about 27
+  minutes of wall time, set by the ten-cycle chain, since ten_plus and ten_minus can run side by side
+  only once the settling run has ended. The places that remain are the operating point of the four
+  whole-deck runs and the first-edge run's time after its edge (12 ns at ff).
