@@ -85,8 +85,10 @@
   committed, schematic):
   fit run 2.39474 GHz, start vi 0.786552 V against 0.787214, first-edge run 2.39988 GHz against
   2.40000 and its first divided edge at 21.1028 ns against 21.1018. ten_plus and ten_minus of that
-  run passed spice.run's 1800 s limit beside about 30 other ngspice runs and gave no figures, so the
-  ten-cycle rows were not rerun, and no whole bench was run.
+  run passed spice.run's 1800 s limit beside about 30 other ngspice runs; their decks, rerun by hand
+  side by side (9.1 min wall each), gave tr_count_err 0, tr_first_err_ps 19.995, tr_correction_pct
+  86.53 against 87.74 and power_mw 19.173 against 19.173. ss and ff were not rerun, and no whole
+  bench was run.
 - Loop bench, tried and dropped: a 500 ps largest step in the settling run (CI run's settle decks,
   by hand, 2026-12-21) held the rows, settle_err_ps 13.31 / 4.59 / 3.26 and agree_pct 8.70 / 4.48
   / 6.11 at tt / ss / ff, but it took 35270 accepted and 11280 rejected steps at tt against 47962
