@@ -345,10 +345,6 @@ Xpi vdd 0 up upb dn dnb ib_pi vdd vi vbn vbnc vbp vbpc pump_i
 Vvp vp 0 {vdd / 2}
 Vvi vi 0 {vdd / 2}
 .control
-* Without HSPICE compatibility a DC point needs no gmin stepping, but the start-up lines come as
-* defines, which ngspice takes as strings: set the numbers here, before the first analysis.
-set num_threads=1
-set numdgt=10
 * each output swept with the other held at its preset
 op
 let vcm0 = v(vcm)

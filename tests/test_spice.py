@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_spice.py   Which ngspice outputs fail a run
+# test_spice.py   ngspice outputs that fail a run; start-up lines
 # ----------------------------------------------------------------------------
+import pytest
+
+from cusp import spice
 from cusp.spice import failures
 
 STEPPING = """Note: Starting dynamic gmin stepping
@@ -35,3 +38,23 @@ def test_timestep_too_small_fails_even_after_the_op():
 
 def test_clean_output_passes():
     assert failures("No. of Data Rows : 6041\nNote: Simulation executed from .control section\n") == []
+
+
+def test_control_init_heads_the_control_section():
+    deck = "* title\nv1 a 0 1\n.control\nop\n.endc\n.end"
+    lines = spice.control_init(deck).splitlines()
+    at = lines.index(".control")
+    assert lines[at + 1] == "set num_threads=1"
+    assert lines.index("op") > lines.index("set numdgt=10") > at
+    assert not any("ngbehavior" in ln for ln in lines)
+
+
+def test_control_init_without_control_fails():
+    with pytest.raises(spice.SimError):
+        spice.control_init("* title\nv1 a 0 1\n.op\n.end")
+
+
+def test_run_without_hsa_takes_one_thread(tmp_path):
+    deck = "* one thread\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\necho threads = $num_threads\n.endc\n.end"
+    out = spice.run(deck, "threads", tmp_path, hsa=False)
+    assert "threads = 1" in out

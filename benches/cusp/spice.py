@@ -28,16 +28,25 @@ set wr_singlescale
 
 
 def ngspice_command(deck_name, hsa=True):
-    """ngspice in batch mode; without hsa the start-up lines come as defines and .spiceinit is skipped.
+    """ngspice in batch mode; without hsa .spiceinit is skipped and `control_init` carries its lines.
 
     HSPICE compatibility sends every point of a .dc sweep with the bias cell into gmin stepping
     (76 s against 4 s for the pumps' match sweep, currents within 0.02 %), so DC sweeps run without it.
     """
-    if hsa:
-        return ["ngspice", "-b", deck_name]
-    defines = [line.split(None, 1)[1] for line in SPICEINIT.splitlines()
-               if line.startswith("set ") and "ngbehavior" not in line]
-    return ["ngspice", "-n", "-b"] + [f"-D{d}" for d in defines] + [deck_name]
+    return ["ngspice", "-b", deck_name] if hsa else ["ngspice", "-n", "-b", deck_name]
+
+
+def control_init(deck):
+    """The deck with .spiceinit's lines, all but ngbehavior, at the head of its .control section.
+
+    Defines on the command line reach ngspice as strings, so num_threads stayed at its default of two
+    threads; a deck run without .spiceinit needs a .control section to take them."""
+    lines = deck.splitlines()
+    at = [k for k, ln in enumerate(lines) if ln.strip().lower() == ".control"]
+    if not at:
+        raise SimError("a deck run without .spiceinit needs a .control section")
+    init = [ln for ln in SPICEINIT.splitlines() if ln.startswith("set ") and "ngbehavior" not in ln]
+    return "\n".join(lines[:at[0] + 1] + init + lines[at[0] + 1:]) + "\n"
 
 
 class SimError(RuntimeError):
@@ -72,7 +81,7 @@ class Env:
         return "\n".join(lines)
 
 
-def run(deck: str, name: str, folder: Path, timeout_s: int = 1800, hsa: bool = True) -> str:
+def run(deck: str, name: str, folder: Path, hsa: bool = True) -> str:
     """Runs one deck in batch mode in `folder`; returns ngspice's output. Raises SimError on failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -83,12 +92,9 @@ def run(deck: str, name: str, folder: Path, timeout_s: int = 1800, hsa: bool = T
         part.write_text(SPICEINIT)
         part.replace(init)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
-    try:
-        p = subprocess.run(ngspice_command(path.name, hsa), cwd=folder, capture_output=True, text=True,
-                           timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise SimError(f"{name}: ngspice ran past {timeout_s} s") from exc
+    path.write_text(deck if hsa else control_init(deck))
+    # no time limit of its own: signoff's time-out for the bench ends a run that hangs
+    p = subprocess.run(ngspice_command(path.name, hsa), cwd=folder, capture_output=True, text=True)
     out = p.stdout + p.stderr
     (folder / f"{name}.log").write_text(out)
     if p.returncode != 0:
