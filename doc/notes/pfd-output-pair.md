@@ -28,3 +28,17 @@ unless a corner is named).
   the offset by 3 to 5 ps at 30 ps of offset.
   Changed: trimmer first stages 0.63/1.26 instead of 0.42/0.84, which gives 142 ps at tt and 100 ps
   at ff.
+- Failed: near-minimum devices ahead of the drivers (0.42 to 1.5 um nfets at L = 0.15) left the
+  worst ss mismatch samples of the spe bench at 22.9 and 24.4 ps (samples 2 and 9 in the CI run of
+  be9b21e), over the 20 ps that the review asks.
+  Why: threshold mismatch scales with 1/sqrt(WL), and the state-pair buffers (bu_i, bu_ib and their
+  cross pair) have 0.06 to 0.4 um2 of gate. Their offsets move up against dn by a few ps, and
+  pump_p's net charge moves vp and, through the matching amplifier, pump_i's balance.
+  Tried: every stage ahead of the drivers at three times its width, the drivers and their cross
+  pair unchanged, so each stage keeps its fan-out and its delay, and ui and uib carry three times
+  the buffers' gate. Not landed: the committed pfd keeps the widths of be9b21e, because these were
+  run at ss only.
+  Result: at ss the worst sample fell from 24.4 to 21.3 ps, still over 20 ps, because samples 3,
+  7 and 8 rose by 4 to 7 ps in the middle of the window (spe-attempts.md, attempt 6). A hand run of the pump
+  bench's lock deck at ss gave 3.06 ps of skew against 2.88 ps. The tt and ff corners and the pump
+  bench itself were not run with these widths.

@@ -9,6 +9,7 @@ The row is at most 25 ps at every corner over 10 fixed-seed mismatch samples, wi
 | 3 | PFD output stage rebuilt so that each complement crosses its true output within 4 ps at every pulse width (pfd-output-pair.md); pump_p's matching loop compensated, settling within 71 ns, and its dummy node held by 3.6 pF (pump_p-matching-ring.md); pump_i's dummy node held by 3.6 pF (pump_i-dummy-follower.md) | ss: 1 of 10 samples over 25 ps (26.1 ps; the others 1.8 to 23.5 ps; spe bench, `signoff sim`, 13-cycle segments). Before pump_p's dummy capacitor: tt 5.6 to 18.2 ps, ff 4.2 to 17.3 ps, ss 4.9 to 33.4 ps |
 | 4 | pump_i at 50 uA (10 units, switches unchanged), C_I 8 pF (W2) | ss: 1 of 10 samples over 25 ps (26.3 ps, sample 2; the others 6.2 to 19.6 ps; spe bench, `signoff sim`, build/h_pump_i/spe_ss) |
 | 5 | pump_i's followers at 40 uA tails with W=20 pairs, pump_p's replica at pump_i's 10 units, vx parked while disabled (pump_i-50u.md, pump_i-park-vx.md) | ss: 7.9 to 21.2 ps, 2 of 10 samples over 20 ps (sample 2, 21.2 ps; sample 6, 20.9 ps); tt 10.7 to 19.3 ps; ff 7.8 to 12.5 ps (spe bench, `signoff sim`, build/h_pump_i/spe_{ss,tt,ff}_a3) |
+| 6 | PFD output pair: every stage ahead of the drivers at three times its width, the drivers and their cross pair unchanged (pfd-output-pair.md); not landed, the pfd keeps the widths of be9b21e | ss: 6.7 to 21.3 ps, 1 of 10 samples over 20 ps (sample 7, 21.3 ps at the middle; CI run of be9b21e 5.4 to 24.4 ps). Samples 1, 2 and 4 to 9 from the spe bench (`signoff sim`, build/h_spe6/spe_ss_a6); sample 3 was ended by a SIGTERM from outside the bench (exit -15, no output) and was run by hand from its deck (build/h_spe6/s3_hand, 14.9 ps); tt, ff and the pump bench not run, so the widths were not landed |
 
 Analysis after attempt 2: with div 10 ps late, the PFD's dnb turns on 18 ps after upb and stays on
 26 ps less than up, so pump_p's net charge moves about 18 fC a cycle, six times the 3 fC that
@@ -35,3 +36,33 @@ through pump_i's up/dn balance. pump_i turned a 1 % up/dn mismatch into 7.0, 3.3
 low end, middle and high end, mostly through its dummy followers' output conductance; attempt 5
 brought that to 3.3, 1.8 and 2.9 ps. The PFD's part is a timing difference and does not depend on
 the pumps.
+
+Analysis after attempt 6: the CI run's own ss decks of samples 2 and 9 were run by hand
+(`ngspice -b`, folders build/h_spe6/s2_*, s9_*, nom_v1) with the PFD's output pair widened. The
+table gives the error at the window's low end, middle and high end.
+
+| output pair | sample 2 (ps) | sample 9 (ps) |
+|---|---|---|
+| as in be9b21e (CI run) | -10.8, -15.2, -22.9 | 24.4, 18.9, 5.1 |
+| twice the width ahead of the drivers | -1.7, -2.2, -9.3 | 20.1, 18.8, 0.8 |
+| the same, state-pair buffers left as they were | -10.7, -20.1, -17.1 | 19.6, 7.7, 6.6 |
+| three times the width ahead of the drivers | -1.3, -0.2, -7.2 (bench) | 18.1, 16.9, -0.6 |
+
+Sample 2's error is carried mostly by the state-pair buffers (bu_i, bu_ib and their cross
+pair), which had 0.06 to 0.4 um2 of gate. Sample 9's shrinks as 1/sqrt(WL) would predict, but only
+by about 6 ps, because part of it is not mismatch: the same deck with the mismatch switched off and
+the pair at twice its width gave 6.4, 7.2 and -1.0 ps. The positive error at the low end and middle
+that most samples share at every corner (CI run means of about 10, 10 and 7 ps at ss, tt and ff in
+the middle) is this systematic part. The wider pair lowered samples 1, 2, 5, 6 and 9 but raised
+samples 3, 7 and 8 by 7.0, 4.0 and 7.4 ps in the middle (to 14.9, 21.3 and 12.8 ps), so the wider
+stages, and the three times heavier load on ui and uib, most likely moved the systematic part up.
+The systematic error of the widened pair was measured at twice the width only. The next attempt
+starts from it: the PFD's up/dn timing without mismatch at each window point, then the widths.
+The pump bench's lock deck of the CI run at ss, run by hand with the widened pair (build/h_spe6/pl_x3),
+gave a skew of 3.06 ps (CI run 2.88), pump_p's net charge -3.59 fC a cycle (-2.99) and a spur of
+-69.45 dBc (-71.04) with the CI run's K_P and K_I. up's pulse fell from 207 to 175 ps and its
+10 to 90 % rise from 88 to 79 ps.
+
+The review's aim (W2) of every sample at most 20 ps is still missed at ss after attempts 4, 5 and 6,
+the three made since the review, and stands in signoff/pending (spe-samples-20ps). The row itself,
+25 ps, is met at every corner.
