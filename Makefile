@@ -80,9 +80,10 @@ crossings: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-# ---- the whole sign-off run (CI)
+# ---- the whole sign-off run (CI): four bench runs at once, the 8 vCPUs' throughput
+JOBS     ?= 4
 signoff: netlist
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 clean:
 	rm -rf build
