@@ -524,8 +524,8 @@ def power_mw(d, vdd, t_from):
 
 # ---------------------------------------------------------------- bench
 def closed_loop(env, folder, osc, params, runs):
-    """The settling run beside the ten-cycle chain, at most two ngspice runs at once; prints their
-    figures."""
+    """The settling run beside the ten-cycle chain, whose +step and -step runs go side by side once
+    its start is found; prints their figures."""
     vdd = env.vdd
     vi_fit = vi_for(osc, F_OUT)
 
@@ -537,8 +537,8 @@ def closed_loop(env, folder, osc, params, runs):
         vi0 = start_vi(osc, vi_fit, f_fit, F_OUT)
         return (tank, vi0, f_fit) + first_edge_run(env, vdd, osc, tank, vi0, folder)
 
-    # at most two ngspice runs at once
-    with cf.ThreadPoolExecutor(max_workers=2) as pool:
+    # three ngspice runs at once at most: the settling run, then ten_plus and ten_minus
+    with cf.ThreadPoolExecutor(max_workers=3) as pool:
         settle_job = pool.submit(settling_run, env, vdd, osc, folder) if "settle" in runs else None
         start_job = pool.submit(ten_start) if "ten" in runs else None
         if start_job:
