@@ -246,7 +246,8 @@ README.
      - ``spe`` bench at tt, ss, ff, 10 samples; ``blocks`` bandwidth and phase margin.
      - met against 25 ps at every corner (CI run of be9b21e: 10.2 to 19.6, 5.4 to 24.4 and 7.1 to
        13.0 ps at tt, ss, ff); the 20 ps aim missed at ss on 2 of 10 samples (22.9 and 24.4 ps) after
-       attempts 4 and 5 of ``doc/notes/spe-attempts.md``; open
+       attempts 4, 5 and 6 of ``doc/notes/spe-attempts.md`` (attempt 6, the PFD's output pair at three
+       times its width, gave 21.3 ps at ss and was not landed); pending (``spe-samples-20ps``)
    * - W3
      - A disturbed search ends in cal_fail and the loop stays open until a register write.
      - high

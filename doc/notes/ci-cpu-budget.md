@@ -208,3 +208,24 @@
   minutes of wall time, set by the ten-cycle chain, since ten_plus and ten_minus can run side by side
   only once the settling run has ended. The places that remain are the operating point of the four
   whole-deck runs and the first-edge run's time after its edge (12 ns at ff).
+
+## The machine's throughput
+
+- Seen: eight copies of one oscillator point's deck (`vco_mid3_s1.sp` from a vco bench run at tt, 20
+  ns of transient), started together by hand with nothing else running, took 17.0 to 20.7 CPU s
+  each, against 9.6 s for one alone, 9.5 to 11.5 s with four at once and 13.3 to 17.5 s with six
+  (2026-12-21, 09:15 to 09:20). The eight vCPUs give the throughput of about four cores, so a CPU
+  second read while more than four ngspice runs share them counts up to twice the work. Four copies
+  pinned to four vCPUs with taskset took 15.4 to 19.4 s, so pinning does not help.
+- Seen: the same deck alone took 15.1 s at 10:48 and 19.1 s at 11:03 (three bench runs beside it),
+  so the host's speed itself moves by up to two over a morning. CPU seconds of two runs compare only
+  when they ran side by side.
+- Cause of part of the CI run's 601.5 core-minutes: `signoff run` took all eight cores (-j 8) and
+  most benches run two ngspice at once, so up to sixteen ran together.
+- Changed: `.ci/run` and `make signoff` run at most four bench runs at once (`-j 4`, or nproc if
+  fewer). The loop bench runs ten_plus and ten_minus beside the settling run (three ngspice at most),
+  so its wall time after the blocks measurement is the settling run's. `spice.run` has no time limit
+  of its own, so only signoff's time-out ends a bench; under load its 1800 s ended the loop bench's
+  ten-cycle runs in a helper's run. A deck run without HSPICE compatibility (the pump DC and match
+  sweeps) took its start-up lines as command-line defines, which ngspice reads as strings, so it ran
+  two threads: the lines now head its `.control` section.
