@@ -28,7 +28,7 @@ N_LEAD    = 1          # ref and div cycles before the close, PFD still cleared
 
 # ---- lock run
 N_SETTLE  = 2          # cycles after the close before the measured ones
-N_MEAS    = 9          # the charge a cycle beats with the running oscillator, near three cycles
+N_MEAS    = 6          # two beats of the charge a cycle with the running oscillator (near three cycles)
 TRIM      = (1, 0, 1, 0)   # t0..t3, code 5: I_P 300 uA
 BAND      = (0, 0, 1)      # b0..b2, band 4
 

@@ -229,3 +229,11 @@
   ten-cycle runs in a helper's run. A deck run without HSPICE compatibility (the pump DC and match
   sweeps) took its start-up lines as command-line defines, which ngspice reads as strings, so it ran
   two threads: the lines now head its `.control` section.
+- Changed after the helpers' runs: the pump bench measures 6 cycles instead of 9, two beats of the
+  charge a cycle with the running oscillator. Read on the CI run's lock waveforms of be9b21e, that
+  gave spur -64.39 / -71.86 / -62.13 dBc against -64.53 / -71.04 / -62.33 (tt / ss / ff) and the same
+  skew. With the tank also released 70 ns before the close instead of 100 (a bench run at ff,
+  `signoff sim ... pump --corner ff -j 1`, beside three other bench runs, schematic) the lock run
+  wrote 31770 rows against 42354 and gave spur -61.8 dBc and skew 0.988 ps, but pump_i's charge a
+  cycle moved from -0.47 to +0.02 fC and its ripple from 51 to 71 uV, as vi was still settling from
+  the tank's release, so the 100 ns stays.
