@@ -154,9 +154,6 @@ def test_harmonic_amplitude_known():
         m.harmonic_amplitude(t[:10], v[:10], f)
 
 
-def test_ngspice_command_without_hsa_skips_spiceinit_and_keeps_the_other_lines():
-    cmd = spice.ngspice_command("deck.sp", hsa=False)
-    assert cmd[:3] == ["ngspice", "-n", "-b"] and cmd[-1] == "deck.sp"
-    assert "-Dnum_threads=1" in cmd and "-Dwr_singlescale" in cmd
-    assert not any("ngbehavior" in c for c in cmd)
+def test_ngspice_command_without_hsa_skips_spiceinit():
+    assert spice.ngspice_command("deck.sp", hsa=False) == ["ngspice", "-n", "-b", "deck.sp"]
     assert spice.ngspice_command("deck.sp") == ["ngspice", "-b", "deck.sp"]
