@@ -150,9 +150,10 @@ def hold_deck(env, band, v_start, probes, tl, out="hold.txt"):
     vdd = env.vdd
     trim = dict(zip(("t0", "t1", "t2", "t3"), pump.trim_nets(vdd).split()))
     lines = [f"* holdover at {env.corner}, vi from {v_start:.4f} V", env.includes(["spice/coil.spice"]),
-             # gmin 1e-15: ngspice puts gmin across every junction, times m, so the default 1e-12 S
-             # adds 200 pA on vi at tt, 250 times the varactor junctions' own leakage
-             ".option method=trap abstol=1e-14 gmin=1e-15",
+             # gmin 1e-14: ngspice puts gmin across every junction, times m, so the default 1e-12 S
+             # adds 200 pA on vi at tt, 250 times the varactor junctions' own leakage; at 1e-15 the
+             # first time step failed at ff (doc/notes/holdover-ff-first-step.md)
+             ".option method=trap abstol=1e-14 gmin=1e-14",
              f"vsup vdd 0 {vdd}", f"vsp vddp 0 {vdd}", f"vsi vddi 0 {vdd}",
              pump.DRIVERS,
              pump.logic(vdd, "pdn", [], 0.0),
@@ -190,6 +191,9 @@ def hold_deck(env, band, v_start, probes, tl, out="hold.txt"):
         f"vs_selb sselb 0 {pump.pwl([(T_REL + T_SWAP, 1.0)], 0.0)}",
         "sw_set vpre_f vset sseta 0 select", "sw_bias vpre_f vpre sselb 0 select",
         ".model select sw vt=0.5 vh=0 ron=100 roff=1e15",
+        # Without a start for vpre_f the operating point at ff, mid window, left the first time step
+        # too small at vs_set (CI run of 21c570c); the node starts at the level its switch holds.
+        f".nodeset v(vpre_f)={v_start:.6f}",
         ".control",
         f"tran 2p {tl.tstop:.6e} 0 {T_MAX}",
         f"wrdata {out} " + " ".join(probes),

@@ -287,5 +287,7 @@ README.
      - Every bench under 40 % of its time-out in the developers' own CI run; ``.ci/run`` prints each
        run's wall time against its time-out (``benches/ci_times.py``).
      - ``.ci/run`` output; the README's CI time section.
-     - open: on this session's machine the pump bench took up to 90 % of its time-out and the CPU
-       total stays over 240 core-minutes (README, CI time; ``doc/notes/ci-cpu-budget.md``)
+     - open: in the CI run of 21c570c (at most four bench runs at once) the loop bench took 55 to 60 %
+       of its time-out and the pump bench 45 to 63 %, and the CPU total stays over 240 core-minutes;
+       the cuts made and the next places are in ``doc/notes/ci-cpu-budget.md`` (pending
+       ``ci-cpu-budget``)

@@ -27,12 +27,10 @@ bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactor gate 
 
 ## Results
 
-Figures of commit be9b21e (pump_i at 50 µA with C_I 8 pF, the PFD's dns output, the reference
-watch). Every row except the loop rows comes from its CI run (`bash .ci/run` on a clean clone with a
-copy of the shared folder beside it, an empty HOME and CI=true, started 2026-12-21 06:13; that run had
-not ended when these documents were written: signoff's spec group read OPEN, 33 of 40 items passed,
-every failure in `signoff/pending`, with the faults still running). The loop rows come from a hand run of the loop bench on the same tree (`signoff sim
-signoff/cusp_fabric.toml loop --corner tt,ss,ff`, 2026-12-21).
+Figures of commit 21c570c (the review's repairs with the CI cuts of review W7). Every row comes from
+its CI run (`bash .ci/run` on a clean clone with a copy of the shared folder beside it, an empty HOME
+and CI=true, started 2026-12-21 11:27): signoff's spec group read OPEN, 33 of 40 items passed, every
+failure in `signoff/pending`.
 The analog rows are **schematic** (xschem netlists with estimated wire loads; nothing is drawn or
 extracted yet) and the loop-dynamics rows are **model** (the edge-by-edge model fitted at that corner
 by the blocks bench), at tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, R/C high) and ff (1.89 V, −40 °C,
@@ -43,17 +41,17 @@ R/C low). Every unmet or unbuilt item is in `signoff/pending`.
 | lowest band's lowest frequency (GHz) | ≤ 2.34 | 2.160 | 2.066 | 2.232 | schematic, vco | met |
 | highest band's highest frequency (GHz) | ≥ 2.46 | 2.680 | 2.596 | 2.743 | schematic, vco | met |
 | least band overlap (%) | ≥ 30 | 53.3 | 44.3 | 57.4 | schematic, vco | met |
-| reference spur (dBc) | ≤ −40 (stretch −45) | −64.5 | −71.0 | −62.3 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
-| static phase error, 10 mismatch samples (ps) | ≤ 25 | 10.2 to 19.6 | 5.4 to 24.4 | 7.1 to 13.0 | schematic, spe | met (0.6 ps of margin at ss) |
-| loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 1.940 | 1.940 | 1.891 | model, blocks | met |
-| phase margin, least of three vi (°) | ≥ 55 | 63.6 | 63.5 | 61.9 | model, blocks | met |
-| cold lock, band search included (µs) | ≤ 20 | 9.28 | 9.03 | 9.03 | model with the RTL in Icarus, blocks | met |
+| reference spur (dBc) | ≤ −40 (stretch −45) | −64.4 | −71.9 | −62.1 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
+| static phase error, 10 mismatch samples (ps) | ≤ 25 | 9.5 to 19.6 | 5.3 to 24.4 | 7.1 to 12.9 | schematic, spe | met (0.6 ps of margin at ss) |
+| loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 1.934 | 1.937 | 1.899 | model, blocks | met |
+| phase margin, least of three vi (°) | ≥ 55 | 63.6 | 63.5 | 62.0 | model, blocks | met |
+| cold lock, band search included (µs) | ≤ 20 | 9.29 | 9.03 | 9.03 | model with the RTL in Icarus, blocks | met |
 | jitter, 10 kHz to 50 MHz (ps) | ≤ 1.5 at ss | – | – | – | model estimate, blocks | not built (pending) |
-| settling run: largest error, last 20 cycles (ps) | ≤ 25 | 13.4 | 4.7 | 3.3 | transistor PFD, pumps, filter, bias with the fitted oscillator and dividers, loop | met |
+| settling run: largest error, last 20 cycles (ps) | ≤ 25 | 13.2 | 4.6 | 3.3 | transistor PFD, pumps, filter, bias with the fitted oscillator and dividers, loop | met |
 | ten-cycle runs: cycles per divided period − 24 | 0 | 0 | 0 | 0 | all transistors, loop | met |
-| ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 87.7 | 83.2 | 83.0 | all transistors, loop | met |
-| model against the settling run (% of the step) | ≤ 20 | 7.4 | 4.5 | 6.1 | model against schematic, loop | met |
-| power, every analog block in lock (mW) | ≤ 36 at tt | 19.17 | (18.69) | (20.56) | schematic, loop | met |
+| ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 86.4 | 83.3 | 91.0 | all transistors, loop | met |
+| model against the settling run (% of the step) | ≤ 20 | 7.3 | 4.5 | 6.1 | model against schematic, loop | met |
+| power, every analog block in lock (mW) | ≤ 36 at tt | 19.17 | (18.69) | (20.55) | schematic, loop | met |
 | logic: cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 14, 0, 0 | – | – | RTL in Icarus around the model, logic | met |
 | logic flow: violations and slack | 0, ≥ 0 | – | – | – | OpenROAD flow | not built (pending) |
 
@@ -62,26 +60,28 @@ The project's own rows, kept from the reviews (schematic; the same runs):
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | divider: departure from 24 cycles, 2.1 to 3.0 GHz (R9) | 0 | 0 | 0 | 0 | divider |
-| divider: modulus-control loop (ns, R9) | ≤ 0.65 | 0.433 | 0.559 | 0.334 | divider |
-| lock window, early and late edge (ns, V11) | ≥ −1, ≤ 1 | −0.478, 0.590 | −0.755, 0.811 | −0.353, 0.417 | divider |
+| divider: modulus-control loop (ns, R9) | ≤ 0.65 | 0.437 | 0.562 | 0.338 | divider |
+| lock window, early and late edge (ns, V11) | ≥ −1, ≤ 1 | −0.476, 0.591 | −0.754, 0.812 | −0.352, 0.417 | divider |
 | oscillator start-up from a supply ramp (ns, V7) | ≤ 200 | 78.7 | 109.8 | 57.4 | vco |
 | vimon: trip points inside the match window (mV, V14) | ≥ 0 | 148.8, 161.9 | 74.4, 124.6 | 199.9, 190.9 | vimon |
 | vimon: trip points against 0.265 and 0.735 vdd (mV) | ±3 | −0.42, 0.69 | −0.07, 0.47 | −0.48, 0.75 | vimon |
 | vimon: capacitance and DC current on vi (fF, nA, S2) | ≤ 20, ≤ 1 | 9.8, 0 | 10.3, 0 | 9.2, 0 | vimon |
 | settling run: cycle slips (V3) | 0 | 0 | 0 | 0 | loop |
-| ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.40000 | 2.40003 | 2.39954 | loop |
+| ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.39987 | 2.39998 | 2.39948 | loop |
 | ten-cycle runs: first cycle's step (ps, R13) | 18 to 22 | 20.00 | 19.99 | 19.99 | loop |
-| holdover: drift over 10 µs, PFD held clear (ppm, W1, W4) | ≤ 100 | 0.18 | 656 | – | holdover: open at ss (pending) |
+| holdover: drift over 10 µs, PFD held clear (ppm, W1, W4) | ≤ 100 | 0.23 | 656 | 0.13 | holdover: open at ss (pending) |
 
-The holdover bench at ff had not ended when this was written (0.31 ppm in a hand run before C_I went
-to 8 pF). The tank is held at its DC point there (the kit's nfet has no gate leakage or GIDL, so the
+The holdover row comes from a run of the holdover bench at the three corners after that CI run
+(`signoff sim`, schematic), since at ff the bench had stopped there on a first time step
+(`doc/notes/holdover-ff-first-step.md`); ss read 656 ppm in both. The tank is held at its DC point there (the kit's nfet has no gate leakage or GIDL, so the
 varactor ports' leakage is their junctions').
 
 Beside the rows: up/dn skew at the pump switches 1.7 / 2.9 / 1.0 ps and pump_p's net charge −5.7 /
-−3.0 / −6.2 fC a cycle (pump bench, CI run of be9b21e); the PFD's reset 143 / 204 / 102 ps and its
+−2.6 / −6.1 fC a cycle over six cycles (pump bench); the PFD's reset 143 / 204 / 102 ps and its
 skew where the true and complement outputs cross −6.3 / −8.3 / −6.1 ps (blocks bench); K_I's spread
-over the window 42.3 / 39.1 / 43.3 % (vco bench; R2 asks ±25 %); the closed-loop −3 dB point 2.83 /
-2.97 / 2.68 MHz (blocks bench, model). In the logic bench (tt parameter set, model) the lock pin falls
+over the window 45.1 / 41.4 / 46.2 % (vco bench, inner points now chained from a band end, which
+read about 0.5 MHz high; R2 asks ±25 %); the closed-loop −3 dB point 2.82 /
+2.97 / 2.69 MHz (blocks bench, model). In the logic bench (tt parameter set, model) the lock pin falls
 4.27 ns after the first missing reference edge, vi steps 22.2 mV at the loss, and lock returns
 2.65 to 3.34 µs after the reference, at each of 20 return phases, for gaps of 1 µs and 20 µs.
 
@@ -115,16 +115,20 @@ machine's ngspice, xschem, Icarus Verilog, signoff and the sky130A kit under `PD
 ## CI time
 
 `.ci/run` prints each bench run's wall time against its time-out (`benches/ci_times.py`), `nproc` and
-the CPU total. The CI run of be9b21e had not ended when this was written. From its run folders: the
-pump bench took 1393 / 1192 / 1618 s of its 30-minute time-out at tt / ss / ff (77, 66 and 90 %,
-against the 40 % that the review asks), the blocks bench 997 / 963 / 1066 s (53 to 59 %), the divider
-bench up to 1019 s (57 %), the loop bench 2622 / 2551 / 2711 s of its 60 minutes (73, 71 and 75 %), the vco bench 546 / 541 / 621 s (30 to 35 %), the holdover bench 262 to
-285 s (16 %) and each spe sample 276 to 407 s (at most 23 %). The vco bench's cells did not change, yet it took 771 to 907 CPU
-seconds a corner against about 350 in the CI run of b45d205, so this machine runs the benches about
-2.3 times slower, as the review's rerun found (W7). The spe samples took 262 to 321 CPU s (about 146
-before, on the faster machine). CI's CPU stays over 240 core-minutes on this machine and the pump
-bench over 40 % of its time-out: the work is not cut yet, and `doc/notes/ci-cpu-budget.md` names the
-places.
+the CPU total, and runs at most four bench runs at once (`signoff run -j 4`): past four ngspice runs
+this machine's 8 vCPUs gave no more throughput, only more CPU seconds a run
+(`doc/notes/ci-cpu-budget.md`, the machine's throughput). The CI run of 21c570c (clean clone, copy
+of the shared folder beside it, empty HOME, CI=true, started 2026-12-21 11:27) still misses the
+budget of review W7. The loop bench took 2059 / 1983 / 2169 s of its 60 minutes at tt / ss / ff (57
+to 60 %) and the pump bench 1003 / 806 / 1136 s of its 30 (45 to 63 %), against the 40 % that W7 asks.
+The blocks bench took 526 / 492 / 711 s (at most 39.5 %), the divider 371 to 508 s, the vco 351 to
+525 s, each spe sample at most 271 s, and the holdover, vimon and logic benches under 11 %. Its spec
+group ended after 5345 s. The faults took 1295 s more (the lpf_cp_length fault's blocks runs 400 / 799 / 889 s,
+one core a fault), and the whole run 6665 s of wall time and 532.3 core-minutes against 240 (the
+benches' own CPU lines: loop 198, spe 109, pump 49, blocks 47, vco 39, divider 32). The same reference deck took 9.6 CPU s alone at 09:15 and
+19.1 s at 11:03 that day, so the host ran at about half its morning speed through this run. Where
+the work was cut and what is left is in `doc/notes/ci-cpu-budget.md`; the item stands in
+`signoff/pending` (ci-cpu-budget).
 
 The CI run of b45d205 took 1866 s of wall time on 8 cores and 190.3 core-minutes on the faster
 machine. Its shares of the budget, from the CPU time that each bench prints (all corners and

@@ -73,9 +73,9 @@ the PFD is held clear and the lock pin falls about 4.3 ns after the first divide
 reference (the div_out pulse at tt). vi takes one div_out pulse of I_I on C_I at the loss, 22 mV in
 the tt parameter set, which puts the held frequency about 0.17 % under its locked value (logic bench,
 model). vi and vp then stay on the filter. Their drift over 10 µs is set by the leakage of the
-integral varactors' junctions on vi: 656 ppm at ss against the project's 100 ppm, 0.18 ppm at tt, and
-0.31 ppm at ff before C_I went to 8 pF (holdover bench, schematic, tank held at its DC point; section 4
-and `signoff/pending`).
+integral varactors' junctions on vi: 656 ppm at ss against the project's 100 ppm, 0.23 ppm at tt and
+0.13 ppm at ff (holdover bench, schematic, tank held at its DC point, run after the CI run of 21c570c;
+section 4 and `signoff/pending`).
 
 When ref returns, the controller re-closes the loop from hold without a band search when the vi
 flags are clear, and claims lock after two good windows: 2.65 to 3.34 µs after the return at every one
@@ -85,26 +85,25 @@ wait.
 
 ## 4. Performance
 
-The rows of the specification are listed below for commit be9b21e, from the runs named in the
-README's Results section: every row from its CI run of 2026-12-21 except the loop rows, which come
-from a hand run of the loop bench on the same tree.
+The rows of the specification are listed below for commit 21c570c, from its CI run of 2026-12-21
+named in the README's Results section.
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
 | oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.160 | 2.066 | 2.232 | schematic | vco |
 | oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.680 | 2.596 | 2.743 | schematic | vco |
 | least overlap of adjacent bands | ≥ 30 % | 53.3 | 44.3 | 57.4 | schematic | vco |
-| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −64.5 | −71.0 | −62.3 | schematic | pump |
-| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 10.2 to 19.6 | 5.4 to 24.4 | 7.1 to 13.0 | schematic | spe |
-| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.940 | 1.940 | 1.891 | model | blocks |
-| phase margin, least of three vi | ≥ 55° | 63.6 | 63.5 | 61.9 | model | blocks |
-| cold lock, band search included | ≤ 20 µs | 9.28 | 9.03 | 9.03 | model and RTL | blocks |
+| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −64.4 | −71.9 | −62.1 | schematic | pump |
+| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 9.5 to 19.6 | 5.3 to 24.4 | 7.1 to 12.9 | schematic | spe |
+| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.934 | 1.937 | 1.899 | model | blocks |
+| phase margin, least of three vi | ≥ 55° | 63.6 | 63.5 | 62.0 | model | blocks |
+| cold lock, band search included | ≤ 20 µs | 9.29 | 9.03 | 9.03 | model and RTL | blocks |
 | random jitter, 10 kHz to 50 MHz | ≤ 1.5 ps at ss | – | not built | – | model estimate | blocks (open) |
-| power, every analog block in lock | ≤ 36 mW at tt | 19.17 | 18.69 | 20.56 | schematic | loop |
-| settling run, largest error over the last 20 cycles | ≤ 25 ps | 13.4 | 4.7 | 3.3 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
+| power, every analog block in lock | ≤ 36 mW at tt | 19.17 | 18.69 | 20.55 | schematic | loop |
+| settling run, largest error over the last 20 cycles | ≤ 25 ps | 13.2 | 4.6 | 3.3 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
 | ten-cycle runs, departure from 24 cycles | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 87.7 | 83.2 | 83.0 | schematic | loop |
-| model against the settling run | ≤ 20 % of the step | 7.4 | 4.5 | 6.1 | model against schematic | loop |
+| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 86.4 | 83.3 | 91.0 | schematic | loop |
+| model against the settling run | ≤ 20 % of the step | 7.3 | 4.5 | 6.1 | model against schematic | loop |
 | logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 14, 0, 0 | – | – | RTL in Icarus | logic |
 | logic flow, violations and slack | 0, ≥ 0 ns | – | – | – | OpenROAD | not built |
 
@@ -113,9 +112,9 @@ The project's own rows, kept from the design reviews, are listed below from the 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
 | divider, departure from 24 cycles, 2.1 to 3.0 GHz | 0 | 0 | 0 | 0 | schematic | divider |
-| modulus-control loop | ≤ 0.65 ns | 0.433 | 0.559 | 0.334 | schematic | divider |
-| lock window, early edge | ≥ −1 ns | −0.478 | −0.755 | −0.353 | schematic | divider |
-| lock window, late edge | ≤ 1 ns | 0.590 | 0.811 | 0.417 | schematic | divider |
+| modulus-control loop | ≤ 0.65 ns | 0.437 | 0.562 | 0.338 | schematic | divider |
+| lock window, early edge | ≥ −1 ns | −0.476 | −0.754 | −0.352 | schematic | divider |
+| lock window, late edge | ≤ 1 ns | 0.591 | 0.812 | 0.417 | schematic | divider |
 | oscillator start-up from a supply ramp | ≤ 200 ns | 78.7 | 109.8 | 57.4 | schematic | vco |
 | vi_lo trip above the match window's low end | ≥ 0 mV | 148.8 | 74.4 | 199.9 | schematic | vimon |
 | vi_hi trip below the match window's high end | ≥ 0 mV | 161.9 | 124.6 | 190.9 | schematic | vimon |
@@ -124,8 +123,8 @@ The project's own rows, kept from the design reviews, are listed below from the 
 | vimon's capacitance on vi | ≤ 20 fF | 9.8 | 10.3 | 9.2 | schematic | vimon |
 | vimon's DC current from vi | ≤ 1 nA | 0 | 0 | 0 | schematic | vimon |
 | settling run, cycle slips (PFD cleared by clr) | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.40000 | 2.40003 | 2.39954 | schematic | loop |
-| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.18 | 656 | – (not ended when written) | schematic, tank at its DC point | holdover (open at ss) |
+| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.39987 | 2.39998 | 2.39948 | schematic | loop |
+| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.23 | 656 | 0.13 | schematic, tank at its DC point | holdover (open at ss) |
 | ten-cycle runs, first cycle's step | 18 to 22 ps | 20.00 | 19.99 | 19.99 | schematic | loop |
 
 ## 5. Crossings

@@ -237,3 +237,17 @@
   wrote 31770 rows against 42354 and gave spur -61.8 dBc and skew 0.988 ps, but pump_i's charge a
   cycle moved from -0.47 to +0.02 fC and its ripple from 51 to 71 uV, as vi was still settling from
   the tank's release, so the 100 ns stays.
+- Result: the CI run of 21c570c (clean clone, copy of the shared folder beside it, empty HOME,
+  CI=true, at most four bench runs at once, started 11:27 while the host ran at about half its
+  morning speed) took 6665 s of wall time and 532.3 core-minutes, against 601.5 for be9b21e. The
+  loop bench took 2059 / 1983 / 2169 s (57 to 60 % of its 60 minutes), the pump bench 1003 / 806 /
+  1136 s (45 to 63 %), the blocks bench at ff 711 s (39.5 %) and the lpf_cp_length fault's blocks
+  runs at ss and ff 799 and 889 s (44 and 49 %); every other run stayed under 30 %. The spec group
+  took 5345 s and the faults 1295 s, as each fault got one core. Still open.
+- Where the time goes now: the loop benches start only after the 30 spe samples (signoff takes the
+  benches in the order of the rows) and set the end of the spec group; each is its blocks measurement
+  and then its settling run, about 21 minutes alone for 2 us at 220 steps a cycle, which no cut of
+  the step or the cycles tried here shortened with the rows held. The pump bench's lock run
+  simulates 2.4 us of preset at 500 ps steps before the tank runs, and each spe sample 2.5 us of
+  preset at 1 ns steps before its first close. The lpf_cp_length fault reruns the blocks bench at
+  three corners; a fault aimed at a shorter bench would save most of it.
