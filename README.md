@@ -131,20 +131,21 @@ the work was cut and what is left is in `doc/notes/ci-cpu-budget.md`; the item s
 `signoff/pending` (ci-cpu-budget).
 
 The CI run of b45d205 took 1866 s of wall time on 8 cores and 190.3 core-minutes on the faster
-machine. Its shares of the budget, from the CPU time that each bench prints (all corners and
-samples), are listed below.
+machine. Its shares of the budget and those of the CI run of 21c570c, from the CPU time that each
+bench prints (all corners and samples), are listed below.
 
-| part | core-minutes | budget |
-|---|---|---|
-| build, tests, logic (the rest of the total) | about 1 | 2 |
-| vco | 17.6 | 25 |
-| pump | 21.8 | 25 |
-| spe (10 samples at each corner) | 40.2 | 35 |
-| divider | 17.4 | 15 |
-| vimon | 1.9 | 15 (with the flow) |
-| blocks | 18.6 | 25 |
-| loop | 56.5 | 75 |
-| faults (blocks, vimon and logic, each at its corners) | 15.4 | 23 |
+| part | b45d205 | 21c570c | budget |
+|---|---|---|---|
+| build, tests, logic (the rest of the total) | about 1 | about 6 | 2 |
+| vco | 17.6 | 39.3 | 25 |
+| pump | 21.8 | 48.9 | 25 |
+| spe (10 samples at each corner) | 40.2 | 109.2 | 35 |
+| divider | 17.4 | 31.7 | 15 |
+| vimon | 1.9 | 4.2 | 15 (with the flow) |
+| holdover | – | 6.5 (ff stopped) | – |
+| blocks | 18.6 | 46.6 | 25 |
+| loop | 56.5 | 197.9 | 75 |
+| faults (blocks, vimon and logic, each at its corners) | 15.4 | 40.6 | 23 |
 
 ## Sign-off
 
