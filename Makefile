@@ -80,8 +80,8 @@ crossings: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-# ---- the whole sign-off run (CI): four bench runs at once, the 8 vCPUs' throughput
-JOBS     ?= 4
+# ---- the whole sign-off run (CI): at most four bench runs at once, as .ci/run
+JOBS     ?= $(shell n=$$(nproc); [ $$n -lt 4 ] && echo $$n || echo 4)
 signoff: netlist
 	signoff run -j $(JOBS) $(CONFIG)
 

@@ -181,8 +181,8 @@ carries 3.6 pF of MIM, so a long pulse leaves the output's charge where it belon
 289 to 308 fC a cycle with div held 1 ns late at ff, against 142 fC without it, and pump_i passes at
 most 1.24 fC after a 1 ns pulse (hand-run decks, schematic) (`doc/notes/pump_i-dummy-follower.md`). From the bias cell: I_P
 288.9 / 237.5 / 351.2 µA (CI run of b45d205) and I_I 48.2 / 39.6 / 58.6 µA (blocks bench with the 50 µA pump_i, hand runs) at tt / ss / ff; up and down match within 2 %
-from 0.32 to 1.51 V at tt, 0.36 to 1.41 V at ss and 0.29 to 1.61 V at ff; the two pumps take 1.02 /
-0.80 / 1.31 mW in lock (pump bench, CI run of section 4).
+from 0.32 to 1.51 V at tt, 0.36 to 1.41 V at ss and 0.29 to 1.61 V at ff; the two pumps take 1.21 /
+0.94 / 1.55 mW in lock (pump bench, CI run of section 4).
 
 **lpf**: R_P 10 kΩ of res_high_po to vcm, C_P 0.64 pF and C_I 8 pF of MIM, transmission-gate presets
 while loop_en = 0. With the oscillator's ports, the pumps' outputs and the wires: R_P 10.1 / 12.2 /
@@ -195,7 +195,7 @@ thresholds from one ladder of 41.5 identical res_high_po units (taps 0.2651 and 
 
 **vco**: complementary cross-coupled core, tail 3 mA from ib; 3-bit binary MIM bank; two AC-coupled
 nfet varactor pairs biased at vgb; CML output buffer. Start-up loop gain 2.6 (tt), 1.97 (ss) and 3.4
-(ff) from `benches/unit/vco_startup.sp`; K_I varies 39 to 44 % over the window (R2 asks ±25 %,
+(ff) from `benches/unit/vco_startup.sp`; K_I varies 41 to 46 % over the window (vco bench, CI run of section 4; R2 asks ±25 %,
 `doc/notes/vco-ki-spread.md`).
 
 **coil** (`spice/coil.spice`): 2.0 nH, 2.7 Ω (Q 11.2 at 2.4 GHz) with the met5 temperature
