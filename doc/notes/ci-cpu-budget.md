@@ -251,3 +251,6 @@
   simulates 2.4 us of preset at 500 ps steps before the tank runs, and each spe sample 2.5 us of
   preset at 1 ns steps before its first close. The lpf_cp_length fault reruns the blocks bench at
   three corners; a fault aimed at a shorter bench would save most of it.
+- Failed: the first CI launch of this session (clean clone of 2961aa0) stopped at `make test`, as
+  tests/test_measure.py still asserted the command-line defines that `spice.run` no longer passes.
+  Fix: that test now asserts the bare command (21c570c); the whole suite is run before a CI launch.
