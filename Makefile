@@ -11,7 +11,7 @@ CONFIG   := signoff/cusp_fabric.toml
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 PYTHON   ?= python3
 
-.PHONY: all netlist vco divider pump spe vimon holdover blocks loop model logic crossings test signoff models clean
+.PHONY: all netlist vco divider pump spe vimon holdover lpf blocks loop model logic crossings test signoff models clean
 all: netlist
 
 # ---- leaf netlists from the xschem schematics (a failed or empty netlist stops the build)
@@ -52,7 +52,7 @@ build/models_%.spice: Makefile
 	  echo "* the deck sets its own supply and temperature: $* is vdd $(VDD_$*) V, $(TEMP_$*) C"; } > $@
 
 # ---- benches (names are the limits file's)
-vco divider spe vimon holdover blocks loop: netlist
+vco divider spe vimon holdover lpf blocks loop: netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # skew, charge per cycle and spur from the pump bench; static phase error from the spe bench

@@ -52,6 +52,13 @@ def step_source(name, node, t_step, level_before, vdd):
             f"R{name} {node}_s {node} {R_SRC}")
 
 
+def step_marks(t_first):
+    """A source on no circuit node whose corners come MARK_LEAD before each ref edge: ngspice lands a
+    time step on each corner and starts small from it, so a long step never runs into an edge."""
+    return (f"Vmark mark 0 PULSE(0 1 {t_first - EDGE / 2 - MARK_LEAD:.6e} 1p 1p {T_REF / 2 - 1e-12:.6e} "
+            f"{T_REF})\nRmark mark 0 1k")
+
+
 def ref_source(t_first, vdd):
     """ref's rising edges cross vdd/2 at t_first + k T_REF."""
     return (f"Vref ref_s 0 PULSE(0 {vdd} {t_first - EDGE / 2:.6e} {EDGE} {EDGE} "
@@ -235,7 +242,8 @@ def vi_for(osc, f_target):
 
 # ---------------------------------------------------------------- settling run
 SETTLE_CYCLES = 200      # reference cycles after the loop closes
-SETTLE_STEP   = 100e-12  # largest time step
+SETTLE_STEP   = 1e-9     # largest time step, in the quiet part of a cycle
+MARK_LEAD     = 1e-9     # a time-step mark this long before each ref edge
 SETTLE_RELTOL = 1e-4     # the error in lock follows reltol, hardly the step
 PHASE_STEP    = 1e-9     # divided edge late at the first compared reference edge
 CLOSE_CYCLE   = 2        # the loop closes half a cycle after this reference edge
@@ -287,6 +295,7 @@ Cw_dns dns  vss 10f
 {step_source('clr', 'clr', t_close, 1, vdd)}
 {step_source('le', 'loop_en', t_close, 0, vdd)}
 {ref_source(T_REF, vdd)}
+{step_marks(T_REF)}
 * ---- oscillator and dividers, behavioural
 * The divided phase ph (cycles) integrates f(vi, vp) / 24; div and divb switch at its whole cycles.
 Cosc_vi vi vss {osc['c_vi_f']:.4e}

@@ -17,8 +17,8 @@ import blocks  # noqa: E402
 F_REF     = 100e6
 T_REF     = 1.0 / F_REF
 EDGE      = 40e-12     # bench source edges
-T_EN      = 5e-9       # pdn falls and cp_en rises
-T_SETTLE  = 2.5e-6     # enable to loop close, filter preset and PFD cleared
+T_SETTLE  = 400e-9     # start to loop close: pumps and bias on from the operating point, filter
+                       # preset and PFD cleared; covers T_TANK and T_WATCH
 T_QUIET   = 3e-9       # before a reference edge: close, clear and cycle bounds
 T_PRESET  = 600e-9     # clear to close when a later segment presets vi again
 T_TANK    = 100e-9     # tank released this long before the first close: vi 21 mV over its preset
@@ -238,7 +238,7 @@ def band_nets():
 
 
 class Timeline:
-    """Edges and controls of a lock run: pumps and bias enabled at T_EN, then one segment per preset
+    """Edges and controls of a lock run: pumps and bias enabled from the start, then one segment per preset
     level; each segment clears the PFD and presets the filter, closes the loop in the quiet part of a
     cycle and runs its cycles at the given div offsets (s, positive = div late)."""
 
@@ -250,7 +250,7 @@ class Timeline:
         self.vpre = []
         self.closes = []
         self.cycles = []          # per segment: reference edges after the close
-        t_close = T_EN + T_SETTLE
+        t_close = T_SETTLE
         for k, (level, offsets) in enumerate(segments):
             if k > 0:
                 self.vpre.append((t_close - T_PRESET, level))
@@ -283,8 +283,8 @@ class Timeline:
         ref = np.concatenate(self.ref)
         div = np.concatenate(self.div)
         lines = [
-            logic(vdd, "pdn", [(T_EN, 0.0)], vdd),
-            logic(vdd, "cp_en", [(T_EN, vdd)], 0.0),
+            logic(vdd, "pdn", [], 0.0),
+            logic(vdd, "cp_en", [], vdd),
             logic(vdd, "clr", self.clr, vdd),
             logic(vdd, "loop_en", self.loop, 0.0),
             logic(vdd, "ref", [(t, vdd) for t in ref] + [(t + T_REF / 2, 0.0) for t in ref], 0.0),

@@ -22,6 +22,7 @@ MEAS_STEP = 3                      # of them, the last ones measured
 SPAN      = 2e-9                   # averaging span before each cycle bound
 DRIFT_MAX = 0.05                   # V, vi off its preset while measured
 TAGS      = ("lo", "mid", "hi")
+TMAX      = "5n"                   # largest step: presets and quiet parts; the edges set their own
 
 
 # ---------------------------------------------------------------- measurements
@@ -142,7 +143,7 @@ def main():
     offs, meas = schedule()
     tl = pump.Timeline([(v, offs) for v in vis], env.vdd)
     probes = ["v(vi)", "v(vp)", "v(xpp.vr)"]
-    spice.run(spe_deck(env, tl, c_vi, c_vp[1], probes, "1n"), "spe", env.dir)
+    spice.run(spe_deck(env, tl, c_vi, c_vp[1], probes, TMAX), "spe", env.dir)
     d = spice.read_wrdata(env.dir / "spe.txt", ["vi", "vp", "vr"])
     t = d["time"]
     settle = pump.drift(t, d["vr"], tl.closes[0], pump.T_WATCH)

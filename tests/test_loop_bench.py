@@ -386,3 +386,21 @@ def test_fit_run_needs_oscillation(monkeypatch):
     fake_ten(monkeypatch, 0.0, 2.4e9)
     with pytest.raises(MeasureError):
         lb.fit_run(None, 1.8, OSC, {}, 0.9, Path("."))
+
+
+def pulse_corners(line, periods=3):
+    """Corner times of an ngspice PULSE source line over a few periods."""
+    v = [float(x.replace("p", "e-12")) for x in line.split("PULSE(")[1].rstrip(")").split()]
+    td, tr, tf, pw, per = v[2], v[3], v[4], v[5], v[6]
+    one = [td, td + tr, td + tr + pw, td + tr + pw + tf]
+    return np.array([c + k * per for k in range(periods) for c in one])
+
+
+def test_step_marks_come_before_each_ref_edge():
+    t_first = lb.T_REF
+    marks = pulse_corners(lb.step_marks(t_first).splitlines()[0])
+    edges = t_first + lb.T_REF / 2 * np.arange(6)     # ref's rising and falling crossings
+    lead = edges - marks[::2]
+    assert lead == pytest.approx(np.full(6, lb.MARK_LEAD), abs=25e-12)
+    # the mark source drives no node of the circuit
+    assert lb.step_marks(t_first).splitlines()[1].split()[1:3] == ["mark", "0"]

@@ -188,20 +188,30 @@ def test_sweep_match_bad_input_raises():
 
 def test_timeline_settles_then_closes_in_the_quiet_part():
     tl = p.Timeline([(0.5, [0.0] * 4), (0.9, [0.0, 5e-12])], 1.8)
-    assert tl.closes[0] >= p.T_EN + 1e-6
+    # the first close leaves room for the tank's release and the matching amplifier's watch
+    assert tl.closes[0] == pytest.approx(p.T_SETTLE)
+    assert tl.tank - p.T_WATCH > 0
     for k, close in enumerate(tl.closes):
         first = tl.cycles[k][0]
         assert first - close == pytest.approx(p.T_QUIET)
         assert np.all(np.diff(tl.cycles[k]) == pytest.approx(p.T_REF))
     # the second segment presets vi again, PFD cleared, before its close
-    assert (tl.closes[1] - p.T_PRESET, 1.8) in tl.clr
-    assert (tl.closes[1] - p.T_PRESET, 0.0) in tl.loop
-    assert tl.vpre == [(tl.closes[1] - p.T_PRESET, 0.9)]
+    t_preset = tl.closes[1] - p.T_PRESET
+    assert tl.clr[1] == (pytest.approx(t_preset), 1.8)
+    assert tl.loop[1] == (pytest.approx(t_preset), 0.0)
+    assert tl.vpre == [(pytest.approx(t_preset), 0.9)]
     # div follows ref by the offsets after the close, none before
     off = tl.div[1] - tl.ref[1]
     assert off[:p.N_LEAD] == pytest.approx(0.0)
     assert off[p.N_LEAD:] == pytest.approx([0.0, 5e-12])
     assert tl.tstop > tl.cycles[1][-1] + p.T_REF - p.T_QUIET
+
+
+def test_timeline_enables_pumps_and_bias_from_the_start():
+    # each net is the inverse of its bench source: pdn low and cp_en high at the operating point
+    src = p.Timeline([(None, [0.0] * 3)], 1.8).sources().splitlines()
+    assert "vs_pdn s_pdn 0 pwl(0.000000e+00 1.8)" in src
+    assert "vs_cp_en s_cp_en 0 pwl(0.000000e+00 0)" in src
 
 
 def test_timeline_bounds_before_each_edge():

@@ -103,7 +103,7 @@ settling run (transistor PFD, pumps, filter and bias; oscillator and dividers be
 the same run) and the ten-cycle runs with every analog block as transistors, started in lock, at +20
 and −20 ps, with the model's agreement with the settling run. Other targets, each with CORNER:
 `make vco`, `make divider`, `make pump` (skew, charge per cycle, spur, and static phase error from the
-spe bench), `make spe`, `make vimon`, `make holdover`, `make blocks`, `make model` (fit and comparison); `make logic`
+spe bench), `make spe`, `make vimon`, `make holdover`, `make lpf` (filter values and the proportional pole), `make blocks`, `make model` (fit and comparison); `make logic`
 (no corner); `make crossings` (outside CI).
 
 Set-up and the whole check, as CI runs it: `bash .ci/run`. It installs the Debian and Python packages

@@ -12,3 +12,15 @@
   settle_mv, the movement of vr over 200 ns before the close (before the tank starts, in the pump
   bench).
 - Open: the sequencer's 1 us bias settle and the 0.76 us in spice/cusp_pll.spice are short of this.
+
+## The pumps on from the operating point (review W7)
+
+- Changed: the pump and spe benches no longer switch pdn and cp_en during the run: both are set in
+  the operating point, so the bias, pump_p's vbp and the matching amplifier start at their own DC
+  state, and the loop closes 400 ns after the start instead of 2.5 us after the enable (room for the
+  tank's release 100 ns before the close and the 200 ns watch before it). settle_mv, vr's movement
+  over those 200 ns, read 5.2e-07 mV (spe, tt sample 1), 3.2e-07 mV (ss sample 9), 7.8e-07 mV (ff
+  sample 3) and 0 (pump bench, ff) against 3.4e-05 mV and more after the 2.5 us start.
+- Figures with it (schematic, each run beside three to six others): spe tt sample 1 15.85 / 13.29 /
+  -3.277 ps (worst, low end, high end), as in the CI run of 21c570c; the pump bench at ff spur
+  -62.03 dBc against -62.13 and skew 0.991 ps.
