@@ -22,7 +22,7 @@ MEAS_STEP = 3                      # of them, the last ones measured
 SPAN      = 2e-9                   # averaging span before each cycle bound
 DRIFT_MAX = 0.05                   # V, vi off its preset while measured
 TAGS      = ("lo", "mid", "hi")
-TMAX      = "5n"                   # largest step: presets and quiet parts; the edges set their own
+TMAX      = "1n"                   # largest step: the SPAN before each cycle bound needs points (5n moved a sample by 1.6 ps)
 
 
 # ---------------------------------------------------------------- measurements

@@ -27,10 +27,10 @@ bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactor gate 
 
 ## Results
 
-Figures of commit 21c570c (the review's repairs with the CI cuts of review W7). Every row comes from
-its CI run (`bash .ci/run` on a clean clone with a copy of the shared folder beside it, an empty HOME
-and CI=true, started 2026-12-21 11:27): signoff's spec group read OPEN, 33 of 40 items passed, every
-failure in `signoff/pending`.
+Figures of commit 757d998 (the review's repairs with the third round of CI cuts of review W7). Every
+row comes from its CI run (`bash .ci/run` on a clean clone with a copy of the shared folder beside it,
+an empty HOME and CI=true, started 2026-12-21 15:57): signoff's spec group read OPEN, 34 of 41 items
+passed, every failure in `signoff/pending`.
 The analog rows are **schematic** (xschem netlists with estimated wire loads; nothing is drawn or
 extracted yet) and the loop-dynamics rows are **model** (the edge-by-edge model fitted at that corner
 by the blocks bench), at tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, R/C high) and ff (1.89 V, −40 °C,
@@ -41,8 +41,8 @@ R/C low). Every unmet or unbuilt item is in `signoff/pending`.
 | lowest band's lowest frequency (GHz) | ≤ 2.34 | 2.160 | 2.066 | 2.232 | schematic, vco | met |
 | highest band's highest frequency (GHz) | ≥ 2.46 | 2.680 | 2.596 | 2.743 | schematic, vco | met |
 | least band overlap (%) | ≥ 30 | 53.3 | 44.3 | 57.4 | schematic, vco | met |
-| reference spur (dBc) | ≤ −40 (stretch −45) | −64.4 | −71.9 | −62.1 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
-| static phase error, 10 mismatch samples (ps) | ≤ 25 | 9.5 to 19.6 | 5.3 to 24.4 | 7.1 to 12.9 | schematic, spe | met (0.6 ps of margin at ss) |
+| reference spur (dBc) | ≤ −40 (stretch −45) | −64.2 | −69.9 | −62.0 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
+| static phase error, 10 mismatch samples (ps) | ≤ 25 | 10.2 to 19.9 | 5.3 to 24.4 | 7.1 to 14.5 | schematic, spe | met (0.65 ps of margin at ss) |
 | loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 1.934 | 1.937 | 1.899 | model, blocks | met |
 | phase margin, least of three vi (°) | ≥ 55 | 63.6 | 63.5 | 62.0 | model, blocks | met |
 | cold lock, band search included (µs) | ≤ 20 | 9.29 | 9.03 | 9.03 | model with the RTL in Icarus, blocks | met |
@@ -70,14 +70,14 @@ The project's own rows, kept from the reviews (schematic; the same runs):
 | ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.39987 | 2.39998 | 2.39948 | loop |
 | ten-cycle runs: first cycle's step (ps, R13) | 18 to 22 | 20.00 | 19.99 | 19.99 | loop |
 | holdover: drift over 10 µs, PFD held clear (ppm, W1, W4) | ≤ 100 | 0.23 | 656 | 0.13 | holdover: open at ss (pending) |
+| filter: proportional pole 1/(2π R_P C_P), C_P with the vp port (MHz, W7) | ≥ 6 | 11.18 | 8.46 | 14.84 | lpf |
 
-The holdover row comes from a run of the holdover bench at the three corners after that CI run
-(`signoff sim`, schematic), since at ff the bench had stopped there on a first time step
-(`doc/notes/holdover-ff-first-step.md`); ss read 656 ppm in both. The tank is held at its DC point there (the kit's nfet has no gate leakage or GIDL, so the
-varactor ports' leakage is their junctions').
+The holdover bench holds the tank at its DC point (the kit's nfet has no gate leakage or GIDL, so the
+varactor ports' leakage is their junctions'). The filter row is the lpf_cp_length fault's catch,
+on a bench of a few seconds (`doc/notes/ci-cpu-budget.md`, third round).
 
-Beside the rows: up/dn skew at the pump switches 1.7 / 2.9 / 1.0 ps and pump_p's net charge −5.7 /
-−2.6 / −6.1 fC a cycle over six cycles (pump bench); the PFD's reset 143 / 204 / 102 ps and its
+Beside the rows: up/dn skew at the pump switches 1.7 / 2.8 / 1.0 ps and pump_p's net charge −5.7 /
+−3.6 / −6.1 fC a cycle over six cycles (pump bench); the PFD's reset 143 / 204 / 102 ps and its
 skew where the true and complement outputs cross −6.3 / −8.3 / −6.1 ps (blocks bench); K_I's spread
 over the window 45.1 / 41.4 / 46.2 % (vco bench, inner points now chained from a band end, which
 read about 0.5 MHz high; R2 asks ±25 %); the closed-loop −3 dB point 2.82 /
@@ -117,35 +117,38 @@ machine's ngspice, xschem, Icarus Verilog, signoff and the sky130A kit under `PD
 `.ci/run` prints each bench run's wall time against its time-out (`benches/ci_times.py`), `nproc` and
 the CPU total, and runs at most four bench runs at once (`signoff run -j 4`): past four ngspice runs
 this machine's 8 vCPUs gave no more throughput, only more CPU seconds a run
-(`doc/notes/ci-cpu-budget.md`, the machine's throughput). The CI run of 21c570c (clean clone, copy
-of the shared folder beside it, empty HOME, CI=true, started 2026-12-21 11:27) still misses the
-budget of review W7. The loop bench took 2059 / 1983 / 2169 s of its 60 minutes at tt / ss / ff (57
-to 60 %) and the pump bench 1003 / 806 / 1136 s of its 30 (45 to 63 %), against the 40 % that W7 asks.
-The blocks bench took 526 / 492 / 711 s (at most 39.5 %), the divider 371 to 508 s, the vco 351 to
-525 s, each spe sample at most 271 s, and the holdover, vimon and logic benches under 11 %. Its spec
-group ended after 5345 s. The faults took 1295 s more (the lpf_cp_length fault's blocks runs 400 / 799 / 889 s,
-one core a fault), and the whole run 6665 s of wall time and 532.3 core-minutes against 240 (the
-benches' own CPU lines: loop 198, spe 109, pump 49, blocks 47, vco 39, divider 32). The same reference deck took 9.6 CPU s alone at 09:15 and
-19.1 s at 11:03 that day, so the host ran at about half its morning speed through this run. Where
-the work was cut and what is left is in `doc/notes/ci-cpu-budget.md`; the item stands in
-`signoff/pending` (ci-cpu-budget).
+(`doc/notes/ci-cpu-budget.md`, the machine's throughput). The CI run of 757d998 (clean clone, copy
+of the shared folder beside it, empty HOME, CI=true, 8 cores, started 2026-12-21 15:57) took 5110 s
+of wall time and 458.5 core-minutes, and still misses the budget of review W7: 240 core-minutes, and
+every bench under 40 % of its time-out. The loop bench took 1674 / 1628 / 1896 s of its 60 minutes at
+tt / ss / ff (46.5, 45.2 and 52.7 %) and the pump bench 1069 / 769 / 1086 s of its 30 (59.4, 42.7 and
+60.3 %). The blocks bench took 526 / 493 / 670 s (at most 37.2 %), the vco bench 480 / 437 / 626 s
+(at most 34.8 %), the divider 298 to 436 s, each spe sample at most 217 s (12.1 %), and the holdover,
+vimon, lpf and logic benches under 13 %. The spec group ended after 4817 s and the faults took 196 s
+(the lpf_cp_length fault now reruns the filter bench, 5 to 11 s a corner, instead of the blocks
+bench). By the analysis in `doc/notes/ci-cpu-budget.md` (third round), the runs that the locked rows
+need cost more than 240 core-minutes on this machine; the item stands in `signoff/pending`
+(ci-cpu-budget) after three recorded attempts.
 
-The CI run of b45d205 took 1866 s of wall time on 8 cores and 190.3 core-minutes on the faster
-machine. Its shares of the budget and those of the CI run of 21c570c, from the CPU time that each
-bench prints (all corners and samples), are listed below.
+The CI run of b45d205 took 1866 s of wall time on 8 cores and 190.3 core-minutes on a machine about
+2.3 times faster (the same vco bench took about 350 CPU s a corner there). Its shares of the budget,
+those of the CI run of 21c570c and those of the CI run of 757d998, from the CPU time that each bench
+prints (all corners and samples), are listed below.
 
-| part | b45d205 | 21c570c | budget |
-|---|---|---|---|
-| build, tests, logic (the rest of the total) | about 1 | about 6 | 2 |
-| vco | 17.6 | 39.3 | 25 |
-| pump | 21.8 | 48.9 | 25 |
-| spe (10 samples at each corner) | 40.2 | 109.2 | 35 |
-| divider | 17.4 | 31.7 | 15 |
-| vimon | 1.9 | 4.2 | 15 (with the flow) |
-| holdover | – | 6.5 (ff stopped) | – |
-| blocks | 18.6 | 46.6 | 25 |
-| loop | 56.5 | 197.9 | 75 |
-| faults (blocks, vimon and logic, each at its corners) | 15.4 | 40.6 | 23 |
+| part | b45d205 | 21c570c | 757d998 | budget |
+|---|---|---|---|---|
+| build, tests, logic (the rest of the total) | about 1 | about 6 | about 3 | 2 |
+| vco | 17.6 | 39.3 | 40.5 | 25 |
+| pump | 21.8 | 48.9 | 46.5 | 25 |
+| spe (10 samples at each corner) | 40.2 | 109.2 | 90.9 | 35 |
+| divider | 17.4 | 31.7 | 29.5 | 15 |
+| vimon | 1.9 | 4.2 | 4.6 | 15 (with the flow) |
+| holdover | – | 6.5 (ff stopped) | 11.8 | – |
+| lpf | – | – | 0.3 | – |
+| blocks | 18.6 | 46.6 | 45.8 | 25 |
+| loop | 56.5 | 197.9 | 180.1 | 75 |
+| faults (each at its bench's corners) | 15.4 | 40.6 | 5.9 | 23 |
+| whole CI | 190.3 | 532.3 | 458.5 | 240 |
 
 ## Sign-off
 

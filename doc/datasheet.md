@@ -74,7 +74,7 @@ reference (the div_out pulse at tt). vi takes one div_out pulse of I_I on C_I at
 the tt parameter set, which puts the held frequency about 0.17 % under its locked value (logic bench,
 model). vi and vp then stay on the filter. Their drift over 10 µs is set by the leakage of the
 integral varactors' junctions on vi: 656 ppm at ss against the project's 100 ppm, 0.23 ppm at tt and
-0.13 ppm at ff (holdover bench, schematic, tank held at its DC point, run after the CI run of 21c570c;
+0.13 ppm at ff (holdover bench, schematic, tank held at its DC point, CI run of 757d998;
 section 4 and `signoff/pending`).
 
 When ref returns, the controller re-closes the loop from hold without a band search when the vi
@@ -85,7 +85,7 @@ wait.
 
 ## 4. Performance
 
-The rows of the specification are listed below for commit 21c570c, from its CI run of 2026-12-21
+The rows of the specification are listed below for commit 757d998, from its CI run of 2026-12-21
 named in the README's Results section.
 
 | parameter | limit | tt | ss | ff | source | bench |
@@ -93,8 +93,8 @@ named in the README's Results section.
 | oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.160 | 2.066 | 2.232 | schematic | vco |
 | oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.680 | 2.596 | 2.743 | schematic | vco |
 | least overlap of adjacent bands | ≥ 30 % | 53.3 | 44.3 | 57.4 | schematic | vco |
-| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −64.4 | −71.9 | −62.1 | schematic | pump |
-| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 9.5 to 19.6 | 5.3 to 24.4 | 7.1 to 12.9 | schematic | spe |
+| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −64.2 | −69.9 | −62.0 | schematic | pump |
+| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 10.2 to 19.9 | 5.3 to 24.4 | 7.1 to 14.5 | schematic | spe |
 | loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.934 | 1.937 | 1.899 | model | blocks |
 | phase margin, least of three vi | ≥ 55° | 63.6 | 63.5 | 62.0 | model | blocks |
 | cold lock, band search included | ≤ 20 µs | 9.29 | 9.03 | 9.03 | model and RTL | blocks |
@@ -126,6 +126,7 @@ The project's own rows, kept from the design reviews, are listed below from the 
 | ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.39987 | 2.39998 | 2.39948 | schematic | loop |
 | holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.23 | 656 | 0.13 | schematic, tank at its DC point | holdover (open at ss) |
 | ten-cycle runs, first cycle's step | 18 to 22 ps | 20.00 | 19.99 | 19.99 | schematic | loop |
+| filter's proportional pole, C_P with the oscillator's vp port | ≥ 6 MHz | 11.18 | 8.46 | 14.84 | schematic | lpf |
 
 ## 5. Crossings
 
@@ -187,7 +188,8 @@ from 0.32 to 1.51 V at tt, 0.36 to 1.41 V at ss and 0.29 to 1.61 V at ff; the tw
 **lpf**: R_P 10 kΩ of res_high_po to vcm, C_P 0.64 pF and C_I 8 pF of MIM, transmission-gate presets
 while loop_en = 0. With the oscillator's ports, the pumps' outputs and the wires: R_P 10.1 / 12.2 /
 8.5 kΩ, C_P 1.40 / 1.55 / 1.26 pF, C_I 9.34 / 10.51 / 8.32 pF at tt / ss / ff (blocks bench, .ac on
-the cells, CI run of be9b21e).
+the cells, CI run of be9b21e); the proportional pole 1/(2π R_P C_P) 11.18 / 8.46 / 14.84 MHz (lpf
+bench, CI run of section 4).
 
 **vimon**: two comparators on vi, a pfet pair for the low flag and an nfet pair for the high one, with
 thresholds from one ladder of 41.5 identical res_high_po units (taps 0.2651 and 0.7349 of vdd) and

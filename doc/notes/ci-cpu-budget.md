@@ -254,3 +254,63 @@
 - Failed: the first CI launch of this session (clean clone of 2961aa0) stopped at `make test`, as
   tests/test_measure.py still asserted the command-line defines that `spice.run` no longer passes.
   Fix: that test now asserts the bare command (21c570c); the whole suite is run before a CI launch.
+
+## Third round (2026-12-21, afternoon)
+
+- Changed, each against the CI run of 21c570c's own decks or figures (schematic; hand runs with one
+  to six other ngspice runs beside them, host at its faster phase: the reference deck took 10.3 CPU s
+  alone at 15:17):
+  - The pump and spe benches set pdn and cp_en in the operating point instead of switching them 5 ns
+    in, and close the loop 400 ns after the start instead of 2.5 us after the enable
+    (pump-enable-settling.md). spe tt sample 1 (`benches/spe.py` on that run's header and cells) read
+    15.85 / 13.29 / -3.277 ps, the CI run's figures to the digit, with 11212 rows against 13379.
+  - Tried, run in CI and dropped: the spe deck's largest step at 5 ns instead of 1 ns. By hand it
+    held spe tt sample 1 (15.86 / 13.30 / -3.278 ps, 9873 rows, 178 CPU s against 197 for the 1 ns run
+    beside it), ss sample 9 (24.35 / 18.81 / 5.131 ps against 24.39 / 18.82 / 5.091 in CI, 180 CPU s
+    against 213) and ff sample 3 (8.282 against 8.325 ps). In the CI run of 757d998 ff sample 2 read
+    14.46 ps; the old bench on that run's header and cells gave 12.90, the new start with 1 ns steps
+    12.90 (-4.737 / -5.529 / -12.90 at the low end, middle, high end) and the old start with 5 ns
+    steps 14.46, so the step, not the start, moved it. Cause: each cycle's vi is averaged over the
+    2 ns before its bound, and 5 ns steps leave one or two points there. The step is 1 ns again.
+  - The pump bench with the new start (`signoff sim ... pump --corner C -j 1`): spur -64.17 / -69.89 /
+    -62.03 dBc at tt / ss / ff against -64.39 / -71.86 / -62.13, skew 1.70 / 2.83 / 0.99 ps against
+    1.69 / 2.91 / 1.00, pump_p's charge -5.68 / -3.57 / -6.12 fC a cycle against -5.71 / -2.59 / -6.10,
+    pump_i's -0.48 / -0.39 / -0.35 fC against -0.49 / +0.01 / -0.35; CPU 961 / 820 / 1027 s against
+    999 / 804 / 1134, the lock run at ff 32688 rows against 36998. At ss vi sat 2.2 mV lower at the
+    close (0.8665 V against 0.8687): after the 2.5 us start it was still coming down to its preset,
+    while from the operating point it starts there; the charge a cycle at ss moves with the running
+    oscillator's beat as before.
+  - The settling run's largest step is 1 ns, with a time-step mark (a pulse source on no circuit node)
+    1 ns before each ref edge, so that ngspice lands a step there and starts small: at 100 ps the
+    quiet part of each cycle took about 80 of its 220 steps. On the CI run's settling decks: tt 40984
+    rows against 47969, 205307 Newton iterations against 221586, 912 CPU s against 983 for the 100 ps
+    deck beside it; ss 39099 rows against 44794, ff 39517 against 46594. settle_err_ps 13.25 / 4.62
+    / 3.32 against 13.24 / 4.63 / 3.33, settled within 5 ps after the same cycles (within one), no
+    slips. The steps near the edges, about 130 a cycle, stay: they carry most of the Newton
+    iterations, so the rows fell by 15 % and the iterations by 7 %.
+  - The lpf_cp_length fault is aimed at a short bench: a filter bench (`benches/lpf.py`, the
+    blocks bench's own filter and port AC decks, 6 CPU s a corner) prints R_P, C_P, C_I and the
+    proportional pole 1/(2 pi R_P C_P) with the oscillator's vp port, and a project row (lpf_pole,
+    at least 6 MHz: the pole's phase at 2.5 MHz unity gain then leaves 55 degrees with the zero near
+    0.4 MHz and the sampling delay) catches the fault: 3.00 MHz at ff against 8.46 MHz clean at ss
+    (14.84 and 11.18 MHz at ff and tt from the CI run's fitted filter). The phase margin row
+    still runs in the blocks bench at every corner; only the fault's rerun of it goes.
+- Not enough: by these figures the round saves 5 to 10 % of pump, of the settling run and of
+  spe (the start alone), and the fault's three blocks runs (about 30 core-minutes).
+- Analysis: the runs that the locked rows ask for cost more than the budget on this machine, run
+  alone. Each spe sample takes 180 to 213 CPU s (30 samples: about 95 core-minutes); each loop
+  bench a settling run of 910 to 1050 s, two ten-cycle runs of about 550 s each (every analog block
+  as transistors at 8 ps steps, 123 ns) and its blocks measurement of 600 to 840 s (about 150
+  core-minutes for three corners); the pump bench 820 to 1030 s a corner (about 47). That is some
+  290 core-minutes before the vco, blocks, divider and vimon benches and the other faults (about 100
+  more). The same vco bench, its cells unchanged, took about 350 CPU s a corner in the CI run of
+  b45d205 and 770 to 910 s on this machine, so the budget of 240 was set on a machine about 2.3
+  times faster.
+- Attempts on record: (1) 2026-12-20, the CI runs of 1addbec and b45d205 (252.6, then 190.3 and
+  178.1 core-minutes, met on the faster machine); (2) the CI runs of be9b21e and 21c570c on this
+  machine with the review's repairs (601.5, then 532.3); (3) this round, measured in the CI run below.
+- Places left, largest first: the loop bench's blocks measurement (the settling and ten-cycle runs
+  take only the picked band's curve, K_P, the ports, the pumps, the PFD and the filter; the other
+  bands' points, the divider and vimon decks are for the model's fit), the ten-cycle runs' first
+  21 ns up to the first divided edge, which ten_plus and ten_minus share, and the spe window
+  points' edges (about 130 steps a cycle at reltol 1e-4, which the readings need).
