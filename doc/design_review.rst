@@ -287,8 +287,8 @@ README.
      - Every bench under 40 % of its time-out in the developers' own CI run; ``.ci/run`` prints each
        run's wall time against its time-out (``benches/ci_times.py``).
      - ``.ci/run`` output; the README's CI time section.
-     - open after three rounds of cuts: in the CI run of 757d998 (at most four bench runs at once)
-       the loop bench took 45 to 53 % of its time-out and the pump bench 43 to 60 %, and the whole
-       458.5 core-minutes (532.3 for 21c570c); by the analysis in ``doc/notes/ci-cpu-budget.md``
+     - open after three rounds of cuts: in the CI run of 9aac24e (at most four bench runs at once)
+       the loop bench took 43 to 47 % of its time-out and the pump bench 37 to 53 %, and the whole
+       426.4 core-minutes (532.3 for 21c570c); by the analysis in ``doc/notes/ci-cpu-budget.md``
        the runs that the locked rows need cost more than 240 core-minutes on this machine (pending
        ``ci-cpu-budget``)

@@ -27,9 +27,9 @@ bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactor gate 
 
 ## Results
 
-Figures of commit 757d998 (the review's repairs with the third round of CI cuts of review W7). Every
+Figures of commit 9aac24e (the review's repairs with the third round of CI cuts of review W7). Every
 row comes from its CI run (`bash .ci/run` on a clean clone with a copy of the shared folder beside it,
-an empty HOME and CI=true, started 2026-12-21 15:57): signoff's spec group read OPEN, 34 of 41 items
+an empty HOME and CI=true, started 2026-12-21 17:35): signoff's spec group read OPEN, 34 of 41 items
 passed, every failure in `signoff/pending`.
 The analog rows are **schematic** (xschem netlists with estimated wire loads; nothing is drawn or
 extracted yet) and the loop-dynamics rows are **model** (the edge-by-edge model fitted at that corner
@@ -42,7 +42,7 @@ R/C low). Every unmet or unbuilt item is in `signoff/pending`.
 | highest band's highest frequency (GHz) | ≥ 2.46 | 2.680 | 2.596 | 2.743 | schematic, vco | met |
 | least band overlap (%) | ≥ 30 | 53.3 | 44.3 | 57.4 | schematic, vco | met |
 | reference spur (dBc) | ≤ −40 (stretch −45) | −64.2 | −69.9 | −62.0 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
-| static phase error, 10 mismatch samples (ps) | ≤ 25 | 10.2 to 19.9 | 5.3 to 24.4 | 7.1 to 14.5 | schematic, spe | met (0.65 ps of margin at ss) |
+| static phase error, 10 mismatch samples (ps) | ≤ 25 | 9.7 to 19.6 | 5.3 to 24.4 | 7.1 to 12.9 | schematic, spe | met (0.6 ps of margin at ss) |
 | loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 1.934 | 1.937 | 1.899 | model, blocks | met |
 | phase margin, least of three vi (°) | ≥ 55 | 63.6 | 63.5 | 62.0 | model, blocks | met |
 | cold lock, band search included (µs) | ≤ 20 | 9.29 | 9.03 | 9.03 | model with the RTL in Icarus, blocks | met |
@@ -117,38 +117,39 @@ machine's ngspice, xschem, Icarus Verilog, signoff and the sky130A kit under `PD
 `.ci/run` prints each bench run's wall time against its time-out (`benches/ci_times.py`), `nproc` and
 the CPU total, and runs at most four bench runs at once (`signoff run -j 4`): past four ngspice runs
 this machine's 8 vCPUs gave no more throughput, only more CPU seconds a run
-(`doc/notes/ci-cpu-budget.md`, the machine's throughput). The CI run of 757d998 (clean clone, copy
-of the shared folder beside it, empty HOME, CI=true, 8 cores, started 2026-12-21 15:57) took 5110 s
-of wall time and 458.5 core-minutes, and still misses the budget of review W7: 240 core-minutes, and
-every bench under 40 % of its time-out. The loop bench took 1674 / 1628 / 1896 s of its 60 minutes at
-tt / ss / ff (46.5, 45.2 and 52.7 %) and the pump bench 1069 / 769 / 1086 s of its 30 (59.4, 42.7 and
-60.3 %). The blocks bench took 526 / 493 / 670 s (at most 37.2 %), the vco bench 480 / 437 / 626 s
-(at most 34.8 %), the divider 298 to 436 s, each spe sample at most 217 s (12.1 %), and the holdover,
-vimon, lpf and logic benches under 13 %. The spec group ended after 4817 s and the faults took 196 s
-(the lpf_cp_length fault now reruns the filter bench, 5 to 11 s a corner, instead of the blocks
-bench). By the analysis in `doc/notes/ci-cpu-budget.md` (third round), the runs that the locked rows
-need cost more than 240 core-minutes on this machine; the item stands in `signoff/pending`
-(ci-cpu-budget) after three recorded attempts.
+(`doc/notes/ci-cpu-budget.md`, the machine's throughput). The CI run of 9aac24e (clean clone, copy
+of the shared folder beside it, empty HOME, CI=true, 8 cores, started 2026-12-21 17:35) took 4534 s
+of wall time and 426.4 core-minutes, and still misses the budget of review W7: 240 core-minutes, and
+every bench under 40 % of its time-out. The loop bench took 1623 / 1554 / 1681 s of its 60 minutes at
+tt / ss / ff (45.1, 43.2 and 46.7 %) and the pump bench 866 / 672 / 951 s of its 30 (48.1, 37.4 and
+52.8 %). The blocks bench took 491 / 469 / 603 s (at most 33.5 %), the vco bench 352 / 325 / 479 s
+(at most 26.6 %), the divider 311 to 389 s, each spe sample at most 208 s (11.6 %), and the holdover,
+vimon, lpf and logic benches under 9 %. The spec group ended after 4404 s and the faults took 106 s
+(the lpf_cp_length fault now reruns the filter bench, 3 to 6 s a corner, instead of the blocks
+bench). The CI run of 757d998 before it (spe at 5 ns steps, since dropped) took 5110 s and 458.5
+core-minutes. By the analysis in `doc/notes/ci-cpu-budget.md` (third round), the runs that the
+locked rows need cost more than 240 core-minutes on this machine; the item stands in
+`signoff/pending` (ci-cpu-budget) after three recorded attempts.
 
 The CI run of b45d205 took 1866 s of wall time on 8 cores and 190.3 core-minutes on a machine about
 2.3 times faster (the same vco bench took about 350 CPU s a corner there). Its shares of the budget,
-those of the CI run of 21c570c and those of the CI run of 757d998, from the CPU time that each bench
+those of the CI run of 21c570c and those of the CI run of 9aac24e, from the CPU time that each bench
 prints (all corners and samples), are listed below.
 
-| part | b45d205 | 21c570c | 757d998 | budget |
+| part | b45d205 | 21c570c | 9aac24e | budget |
 |---|---|---|---|---|
 | build, tests, logic (the rest of the total) | about 1 | about 6 | about 3 | 2 |
-| vco | 17.6 | 39.3 | 40.5 | 25 |
-| pump | 21.8 | 48.9 | 46.5 | 25 |
-| spe (10 samples at each corner) | 40.2 | 109.2 | 90.9 | 35 |
-| divider | 17.4 | 31.7 | 29.5 | 15 |
-| vimon | 1.9 | 4.2 | 4.6 | 15 (with the flow) |
-| holdover | – | 6.5 (ff stopped) | 11.8 | – |
-| lpf | – | – | 0.3 | – |
-| blocks | 18.6 | 46.6 | 45.8 | 25 |
-| loop | 56.5 | 197.9 | 180.1 | 75 |
-| faults (each at its bench's corners) | 15.4 | 40.6 | 5.9 | 23 |
-| whole CI | 190.3 | 532.3 | 458.5 | 240 |
+| vco | 17.6 | 39.3 | 35.4 | 25 |
+| pump | 21.8 | 48.9 | 41.2 | 25 |
+| spe (10 samples at each corner) | 40.2 | 109.2 | 89.6 | 35 |
+| divider | 17.4 | 31.7 | 29.1 | 15 |
+| vimon | 1.9 | 4.2 | 3.5 | 15 (with the flow) |
+| holdover | – | 6.5 (ff stopped) | 9.0 | – |
+| lpf | – | – | 0.2 | – |
+| blocks | 18.6 | 46.6 | 43.0 | 25 |
+| loop | 56.5 | 197.9 | 169.6 | 75 |
+| faults (each at its bench's corners) | 15.4 | 40.6 | 3.2 | 23 |
+| whole CI | 190.3 | 532.3 | 426.4 | 240 |
 
 ## Sign-off
 

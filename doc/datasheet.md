@@ -74,7 +74,7 @@ reference (the div_out pulse at tt). vi takes one div_out pulse of I_I on C_I at
 the tt parameter set, which puts the held frequency about 0.17 % under its locked value (logic bench,
 model). vi and vp then stay on the filter. Their drift over 10 µs is set by the leakage of the
 integral varactors' junctions on vi: 656 ppm at ss against the project's 100 ppm, 0.23 ppm at tt and
-0.13 ppm at ff (holdover bench, schematic, tank held at its DC point, CI run of 757d998;
+0.13 ppm at ff (holdover bench, schematic, tank held at its DC point, CI run of 9aac24e;
 section 4 and `signoff/pending`).
 
 When ref returns, the controller re-closes the loop from hold without a band search when the vi
@@ -85,7 +85,7 @@ wait.
 
 ## 4. Performance
 
-The rows of the specification are listed below for commit 757d998, from its CI run of 2026-12-21
+The rows of the specification are listed below for commit 9aac24e, from its CI run of 2026-12-21
 named in the README's Results section.
 
 | parameter | limit | tt | ss | ff | source | bench |
@@ -94,7 +94,7 @@ named in the README's Results section.
 | oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.680 | 2.596 | 2.743 | schematic | vco |
 | least overlap of adjacent bands | ≥ 30 % | 53.3 | 44.3 | 57.4 | schematic | vco |
 | reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −64.2 | −69.9 | −62.0 | schematic | pump |
-| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 10.2 to 19.9 | 5.3 to 24.4 | 7.1 to 14.5 | schematic | spe |
+| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 9.7 to 19.6 | 5.3 to 24.4 | 7.1 to 12.9 | schematic | spe |
 | loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.934 | 1.937 | 1.899 | model | blocks |
 | phase margin, least of three vi | ≥ 55° | 63.6 | 63.5 | 62.0 | model | blocks |
 | cold lock, band search included | ≤ 20 µs | 9.29 | 9.03 | 9.03 | model and RTL | blocks |

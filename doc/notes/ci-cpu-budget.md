@@ -314,3 +314,12 @@
   bands' points, the divider and vimon decks are for the model's fit), the ten-cycle runs' first
   21 ns up to the first divided edge, which ten_plus and ten_minus share, and the spe window
   points' edges (about 130 steps a cycle at reltol 1e-4, which the readings need).
+- Result: the CI run of 9aac24e (clean clone, copy of the shared folder beside it, empty HOME,
+  CI=true, started 17:35, nothing else of ours running) took 4534 s of wall time and 426.4
+  core-minutes against 532.3 for 21c570c: loop 169.6, spe 89.6, pump 41.2, blocks 43.0, vco 35.4,
+  divider 29.1, holdover 9.0, faults 3.2 (40.6). The loop bench took 1623 / 1554 / 1681 s (43 to 47 %
+  of 60 minutes) and the pump bench 866 / 672 / 951 s (37 to 53 % of 30), every other run at most
+  33.5 %; the faults 106 s instead of 1295. Its figures are those of 21c570c but for the pump's
+  (spur -64.2 / -69.9 / -62.0 dBc) and spe at tt (9.7 to 19.6 ps, sample 3's high end). The CI run
+  of 757d998 before it, with the spe step at 5 ns, took 5110 s and 458.5. Still open, after three
+  recorded attempts (signoff/pending, ci-cpu-budget).
