@@ -402,5 +402,5 @@ def test_step_marks_come_before_each_ref_edge():
     edges = t_first + lb.T_REF / 2 * np.arange(6)     # ref's rising and falling crossings
     lead = edges - marks[::2]
     assert lead == pytest.approx(np.full(6, lb.MARK_LEAD), abs=25e-12)
-    # the mark source drives no node of the circuit
+    # its only load is its own resistor to ground
     assert lb.step_marks(t_first).splitlines()[1].split()[1:3] == ["mark", "0"]

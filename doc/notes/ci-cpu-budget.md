@@ -291,8 +291,9 @@
   - The lpf_cp_length fault is aimed at a short bench: a filter bench (`benches/lpf.py`, the
     blocks bench's own filter and port AC decks, 6 CPU s a corner) prints R_P, C_P, C_I and the
     proportional pole 1/(2 pi R_P C_P) with the oscillator's vp port, and a project row (lpf_pole,
-    at least 6 MHz: the pole's phase at 2.5 MHz unity gain then leaves 55 degrees with the zero near
-    0.4 MHz and the sampling delay) catches the fault: 3.00 MHz at ff against 8.46 MHz clean at ss
+    at least 6 MHz: by the plan's open-loop gain the pole then takes 18.4 degrees at the 2 MHz unity
+    gain the trim aims at and leaves about 57 degrees with the zero near 0.4 MHz and the sampling
+    delay; at 2.5 MHz, the bandwidth row's top, about 54) catches the fault: 3.00 MHz at ff against 8.46 MHz clean at ss
     (14.84 and 11.18 MHz at ff and tt from the CI run's fitted filter). The phase margin row
     still runs in the blocks bench at every corner; only the fault's rerun of it goes.
 - Not enough: by these figures the round saves 5 to 10 % of pump, of the settling run and of
