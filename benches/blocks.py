@@ -227,7 +227,7 @@ def bias_lines(env, used):
     use ends in the ib diode of its own block."""
     owners = {"ib_pp": "pump_p", "ib_pi": "pump_i", "ib_vco": "vco", "ib_pre": "prescaler",
               "ib_ob": "outbuf", "ib_mon": "vimon"}
-    lines = ["Xbias vdd 0 0 ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias"]
+    lines = ["Xbias vdd 0 0 ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre bias"]
     for node, cell in owners.items():
         if node not in used:
             lines.append(input_diode(env, cell, node, f"load_{node}"))
@@ -525,7 +525,7 @@ def vco_ac_deck(env, name, band, offsets):
 Vb0 b0 0 {bits[0] * vdd}
 Vb1 b1 0 {bits[1] * vdd}
 Vb2 b2 0 {bits[2] * vdd}
-Xvco vdd 0 vi vp b0 b1 b2 vgb ib_vco outp outn lp ln vco
+Xvco vdd 0 vi vp b0 b1 b2 vsb ib_vco outp outn lp ln vco
 Xcoil lp ln coil
 Vvi vi 0 dc {vdd / 2} ac 0
 Vvp vp 0 dc {vdd / 2} ac 0
@@ -746,7 +746,7 @@ def measure_oscillator(env, folder, grid):
     kp = {k: (f_at(k, mid, VP_STEP) - f_at(k, mid, -VP_STEP)) / (2 * VP_STEP) for k in near}
     kp_row = [kp[min(near, key=lambda j: abs(j - k))] for k in range(8)]
     return dict(grid=full, rows=rows, kp=kp_row, kp_measured=kp, near=near, points=res,
-                vgb=float(np.mean([r["vgb"] for r in res])))
+                vsb=float(np.mean([r["vsb"] for r in res])))
 
 
 # ---------------------------------------------------------------- every block at the corner
@@ -806,7 +806,7 @@ def measure(env, folder):
         "c_vi_f": c_vi[0], "c_vp_f": c_vp[0],
         "c_vi_ends_f": [c_vi[1], c_vi[2]], "c_vp_ends_f": [c_vp[1], c_vp[2]],
         "lpf_alone": lpf, "band": band, "band_points": points,
-        "near_bands": osc["near"], "kp_measured": osc["kp_measured"], "vgb_v": osc["vgb"],
+        "near_bands": osc["near"], "kp_measured": osc["kp_measured"], "vsb_v": osc["vsb"],
         "pfd": got["pfd"], "vimon": trips, "divider": div,
     }
     return params, extras

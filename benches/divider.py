@@ -224,7 +224,7 @@ def deck(env, f, t_stop, ref_rises=None, tag=None):
              f".temp {env.temp}",
              f"Vpre vddpre 0 {vdd}", f"Vcnt vddcnt 0 {vdd}", f"Vaux vddaux 0 {vdd}", f"Vbias vddbias 0 {vdd}",
              "* bias cell; the prescaler's ib through a meter, the other current outputs into vss",
-             "xbias vddbias 0 0 0 0 0 ib_pre 0 0 vcm vgb vpre bias",
+             "xbias vddbias 0 0 0 0 0 ib_pre 0 0 vcm vsb vpre bias",
              "Vmib ib_pre ib 0",
              "* oscillator output buffer: differential sine, CM vdd - 0.4 V, 0.3 V per side, 50 ohm per side",
              f"Vsp sp 0 sin({vdd - 0.4} {AMP} {f} 0 0 0)",

@@ -99,7 +99,7 @@ def measure_blocks(env, folder):
 
 TANK_PASSES = (6e-9, 18e-9)  # kicked start, then from the first pass's state
 TANK_KICK   = 0.08           # lp - ln at the kicked start
-VCO_DRIVEN  = {"vdd", "vss", "vi", "vp", "b0", "b1", "b2", "vgb", "ib", "outp", "outn"}
+VCO_DRIVEN  = {"vdd", "vss", "vi", "vp", "b0", "b1", "b2", "vsb", "ib", "outp", "outn"}
 GATES       = ("gip", "gin", "gpp", "gpn")
 COIL_NETS   = ("xl.subp", "xl.subn")
 
@@ -124,9 +124,9 @@ def tank_deck(env, vdd, name, band, vi, ic, run_s, nets):
     icline = " ".join(f"{tank_vector(n)}={v:.6f}" for n, v in ic.items())
     saves = " ".join(tank_vector(n) for n in nets + list(COIL_NETS))
     return f"""* cusp-fabric loop bench: oscillator start ({name})
-{common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
+{common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre bias
 {bias_loads(env, ['ib_pp', 'ib_pi', 'ib_mon'])}
-Xv vdd vss vi vp b0 b1 b2 vgb ib_vco outp outn lp ln vco
+Xv vdd vss vi vp b0 b1 b2 vsb ib_vco outp outn lp ln vco
 Xl lp ln coil
 Cw_lp lp   vss 10f
 Cw_ln ln   vss 10f
@@ -146,7 +146,7 @@ Rvp vcm vp {R_SRC}
 .tran 10p {run_s:.4e} 0 10p
 .control
 run
-wrdata {name}.dat v(vgb) v(xl.mid) {saves}
+wrdata {name}.dat v(vsb) v(xl.mid) {saves}
 .endc
 .end
 """
@@ -184,8 +184,8 @@ def tank_start(env, folder, band, vi):
     for i, run_s in enumerate(TANK_PASSES):
         name = f"ten_tank{i}"
         spice.run(tank_deck(env, vdd, name, band, vi, ic, run_s, nets), name, folder)
-        w = spice.read_wrdata(folder / f"{name}.dat", ["vgb", "mid"] + nets + list(COIL_NETS))
-        gate_rest = float(w["vgb"][0]) if gate_rest is None else gate_rest
+        w = spice.read_wrdata(folder / f"{name}.dat", ["vsb", "mid"] + nets + list(COIL_NETS))
+        gate_rest = float(w["vsb"][0]) if gate_rest is None else gate_rest
         waves = {n: w[n] for n in nets + list(COIL_NETS)}
         try:
             ic = tank_snapshot(w["time"], waves, w["mid"], gate_rest)
@@ -265,7 +265,7 @@ def settle_deck(env, vdd, osc, n_cycles=SETTLE_CYCLES, max_step=SETTLE_STEP, rel
     x = f0 / N_DIV * (t_first + step)
     ph0 = np.ceil(x) - x
     return f"""* cusp-fabric loop bench: settling run
-{common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
+{common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre bias
 {bias_loads(env, ['ib_vco', 'ib_pre', 'ib_ob'])}
 Xpfd vdd vss ref div divb clr up upb dn dnb dns pfd
 Xpp vdd vss up upb dn dnb ib_pp t0 t1 t2 t3 cp_en vp vbn vbnc vbp vbpc pump_p

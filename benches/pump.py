@@ -214,7 +214,7 @@ def pwl(events, v0):
 
 def bias_lines(ends, vpre="vpre"):
     """The bias cell with the outputs in `ends` in their blocks' diodes."""
-    lines = [f"xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb {vpre} bias"]
+    lines = [f"xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb {vpre} bias"]
     for net in ends:
         lines.append(f"xl_{net} {net} {net} 0 0 {DIODES[net]}")
     return lines
@@ -351,7 +351,7 @@ def lock_deck(env, tl, probes, tmax):
              ".option method=trap reltol=1e-4 abstol=1e-14"]
     lines += core_lines(env, tl)
     lines += bias_lines(["ib_mon"])
-    lines += [f"xvco vdd 0 vi vp {band_nets()} vgb ib_vco outp outn lp ln vco",
+    lines += [f"xvco vdd 0 vi vp {band_nets()} vsb ib_vco outp outn lp ln vco",
               "xcoil lp ln coil",
               "cw_lp lp 0 10f", "cw_ln ln 0 10f", "cw_op outp 0 5f", "cw_on outn 0 5f"]
     lines += next_stages(env)
@@ -377,7 +377,7 @@ def vco_k_deck(env, vp_offset, vi, tstop):
              ".option method=trap", f"vsup vdd 0 {env.vdd}", "vpdn pdn 0 0"]
     lines += bias_lines(["ib_pp", "ib_pi", "ib_mon"])
     lines += [f"vps vp vcm {vp_offset}", f"vis vi 0 {vi}",
-              f"xvco vdd 0 vi vp {band_nets()} vgb ib_vco outp outn lp ln vco", "xcoil lp ln coil",
+              f"xvco vdd 0 vi vp {band_nets()} vsb ib_vco outp outn lp ln vco", "xcoil lp ln coil",
               "cw_lp lp 0 10f", "cw_ln ln 0 10f", "cw_op outp 0 5f", "cw_on outn 0 5f"]
     lines += next_stages(env)
     lines += [

@@ -25,7 +25,7 @@ SKIP_NS        = 2         # counting pass, before the count
 LEVELS         = 6         # vi levels in the band nearest 2.4 GHz: K_I at five vi
 VP_STEP        = 0.1       # K_P from vp = vcm -+ VP_STEP (V)
 JOBS           = 2
-GATE_TOL_V     = 0.003     # gates against vgb, vgb against the replica, over the count
+GATE_TOL_V     = 0.003     # gates against vsb, vsb against the replica, over the count
 DRIFT_TOL      = 100e-6    # frequency change between the count's halves
 
 # ---- start-up run
@@ -41,7 +41,7 @@ BOLTZMANN      = 1.380649e-23
 # ---- nets
 # The bench drives these; every other net of the vco and bias cells is state that each pass
 # hands to the next.
-DRIVEN = {"vco": {"vdd", "vss", "vi", "vp", "b0", "b1", "b2", "vgb"}, "bias": {"vdd", "vss", "pdn"}}
+DRIVEN = {"vco": {"vdd", "vss", "vi", "vp", "b0", "b1", "b2", "vsb"}, "bias": {"vdd", "vss", "pdn"}}
 TOP = {"vco": {"lp", "ln", "outp", "outn", "ib"}, "bias": set(cells.PORTS["bias"].split())}
 GATES = ("gip", "gin", "gpp", "gpn")
 # Bench nets with state of their own: vi and vp carry the varactors' ripple through their 100 ohm.
@@ -165,11 +165,11 @@ def settled_state(t, waves, t_snap, targets, window):
     return ic
 
 
-def gate_targets(vcm_mean, vgb_rest, vcm_rest):
-    """Steady means of vgb and the varactor gates: the gates carry no DC but their resistors' to
-    vgb, and the replica holds vgb - vcm at its value at rest."""
-    v = vcm_mean + (vgb_rest - vcm_rest)
-    return {"vgb": v, **{f"vco.{g}": v for g in GATES}}
+def gate_targets(vcm_mean, vsb_rest, vcm_rest):
+    """Steady means of vsb and the varactor gates: the gates carry no DC but their resistors' to
+    vsb, and the replica holds vsb - vcm at its value at rest."""
+    v = vcm_mean + (vsb_rest - vcm_rest)
+    return {"vsb": v, **{f"vco.{g}": v for g in GATES}}
 
 
 def steady_frequency(t, x, after):
@@ -248,14 +248,14 @@ Vddl vddl 0 {supply}
 * ---- bias cell, pdn = 0
 Vpdn pdns 0 0
 Rpdn pdns pdn 1k
-Xbias vddb 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
+Xbias vddb 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre bias
 Vmib ib_vco ib 0
 * unused outputs into the diodes their blocks present
 {_fet("Dpp", "ib_pp", "ib_pp", "0", 1.2, 2)}
 {_fet("Dpi", "ib_pi", "ib_pi", "0", 1.2, 2)}
 {_fet("Dmon", "ib_mon", "ib_mon", "0", 1, 2, 5)}
 * ---- oscillator and coil
-Xvco vdd 0 vi vp b0 b1 b2 vgb ib outp outn lp ln vco
+Xvco vdd 0 vi vp b0 b1 b2 vsb ib outp outn lp ln vco
 Xcoil lp ln coil
 * ---- next stages on their own supply
 Vmc  mc  0 0
@@ -326,7 +326,7 @@ def loads_present(env):
 
 def chained_start(start, vi, dvp):
     """A settled point's state (its "state" entry) moved to this point's vi and vp: the bench's
-    control nets jump, the varactor gates stay at their steady value (vgb), the tank keeps running."""
+    control nets jump, the varactor gates stay at their steady value (vsb), the tank keeps running."""
     ic, rest, (vi0, dvp0) = start
     if not ("v(vi)" in ic and "v(vp)" in ic):
         raise SimError("a start state without vi and vp")
@@ -337,7 +337,7 @@ def chained_start(start, vi, dvp):
 
 
 def measure_point(env, folder, name, band, vi, dvp, start=None):
-    """One oscillator point, settled in passes; returns f (Hz), idd (A), vgb, vcm, the checks and
+    """One oscillator point, settled in passes; returns f (Hz), idd (A), vsb, vcm, the checks and
     the settled state the count started from. start: that state of a point in the same band, from
     which one pass of CHAIN_NS settles this one (a kicked tank needs SETTLE_NS)."""
     folder = Path(folder) / name
@@ -362,7 +362,7 @@ def measure_point(env, folder, name, band, vi, dvp, start=None):
         w = read_wrdata(folder / f"{tag}.dat", names)
         t = w["time"]
         if rest is None:
-            rest = float(w["vgb"][0]), float(w["vcm"][0])
+            rest = float(w["vsb"][0]), float(w["vcm"][0])
         try:
             t_snap = coil_peak_time(t, w["lp"], w["mid"], t[-1] - 0.5e-9)
             edges = measure.crossings(t, w["lp"] - w["ln"], 0.0, "rise")
@@ -383,15 +383,15 @@ def measure_point(env, folder, name, band, vi, dvp, start=None):
     t = w["time"]
     try:
         f, drift, (t0, t1) = steady_frequency(t, w["lp"] - w["ln"], SKIP_NS * 1e-9)
-        vgb = mean_over(t, w["vgb"], t0, t1)
+        vsb = mean_over(t, w["vsb"], t0, t1)
         vcm = mean_over(t, w["vcm"], t0, t1)
-        gate_off = max(abs(mean_over(t, w[f"vco.{g}"], t0, t1) - vgb) for g in GATES)
-        replica_off = abs(vgb - vcm - (rest[0] - rest[1]))
+        gate_off = max(abs(mean_over(t, w[f"vco.{g}"], t0, t1) - vsb) for g in GATES)
+        replica_off = abs(vsb - vcm - (rest[0] - rest[1]))
         m = (t >= t0) & (t <= t1)
         res = dict(
             band=band, vi=vi, dvp=dvp, f=f, drift=drift, gate_off=max(gate_off, replica_off),
             idd=-mean_over(t, w["idd"], t0, t1) + mean_over(t, w["iib"], t0, t1),
-            vgb=vgb, vcm=vcm, vgb_rest=rest[0], vcm_rest=rest[1],
+            vsb=vsb, vcm=vcm, vsb_rest=rest[0], vcm_rest=rest[1],
             amp=float(np.max(np.abs(w["lp"][m] - w["ln"][m]))),
             out_amp=0.5 * min(np.ptp(w["outp"][m]), np.ptp(w["outn"][m])),
             out_cm=0.5 * (mean_over(t, w["outp"], t0, t1) + mean_over(t, w["outn"], t0, t1)))
@@ -399,13 +399,13 @@ def measure_point(env, folder, name, band, vi, dvp, start=None):
         raise SimError(f"{name}: {exc}") from exc
     if abs(drift) > DRIFT_TOL or res["gate_off"] > GATE_TOL_V:
         raise SimError(f"{name}: not steady over the count (drift {drift * 1e6:+.0f} ppm, gates "
-                       f"{gate_off * 1e3:.1f} mV off vgb, vgb {replica_off * 1e3:.1f} mV off the replica)")
+                       f"{gate_off * 1e3:.1f} mV off vsb, vsb {replica_off * 1e3:.1f} mV off the replica)")
     res["state"] = (ic, rest, (vi, dvp))
     return res
 
 
 def measure_points(env, points, folder, prefix, jobs=JOBS, starts=None):
-    """f (Hz), idd (A), vgb, vcm and more at each (band, vi, dvp), the way the vco bench measures;
+    """f (Hz), idd (A), vsb, vcm and more at each (band, vi, dvp), the way the vco bench measures;
     starts: for each point, None or the "state" of a settled point in its band."""
     loads_present(env)
     starts = [None] * len(points) if starts is None else list(starts)
@@ -496,7 +496,7 @@ def main():
     figure("gate_offset_max_mv", max(x["gate_off"] for x in every) * 1e3, ".3g")
     ref = kp[1]
     print(f"# corner {env.corner}: vdd {env.vdd} V, {env.temp} C; window {lo:.3f}-{hi:.3f} V; bias cell "
-          f"vgb {ref['vgb_rest']:.4f} V, vcm {ref['vcm_rest']:.4f} V at rest; f(vi = {mid:.3f}, vp = vcm) "
+          f"vsb {ref['vsb_rest']:.4f} V, vcm {ref['vcm_rest']:.4f} V at rest; f(vi = {mid:.3f}, vp = vcm) "
           f"in band {kb} = {ref['f'] / 1e9:.5f} GHz", file=sys.stderr, flush=True)
     print(f"# vco bench CPU {cpu_seconds():.0f} s (self and children), wall {time.time() - wall:.0f} s",
           file=sys.stderr, flush=True)

@@ -126,7 +126,7 @@ def vi_load(vi, i_dc, c_in, bands, keep_out):
 # ---------------------------------------------------------------- decks
 
 def bias_line(vpre):
-    return f"xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb {vpre} bias"
+    return f"xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb {vpre} bias"
 
 
 def other_bias_loads():

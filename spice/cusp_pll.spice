@@ -5,13 +5,13 @@
 * Wire loads are estimates, 10 fF per 100 um of route.
 .subckt cusp_pll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb
 + clk_out div_out lkw vi_lo vi_hi dns
-Xbias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
+Xbias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre bias
 Xpfd  vdd vss ref div divb pfd_clr up upb dn dnb dns pfd
 Xpp   vdd vss up upb dn dnb ib_pp t0 t1 t2 t3 cp_en vp vbn vbnc vbp vbpc pump_p
 Xpi   vdd vss up upb dn dnb ib_pi cp_en vi vbn vbnc vbp vbpc pump_i
 Xlpf  vdd vss vp vi vcm vpre loop_en lpf
 Xmon  vdd vss vi ib_mon vi_lo vi_hi vimon
-Xvco  vdd vss vi vp b0 b1 b2 vgb ib_vco outp outn lp ln vco
+Xvco  vdd vss vi vp b0 b1 b2 vsb ib_vco outp outn lp ln vco
 Xcoil lp ln coil
 Xpre  vdd vss outp outn mc div_rst ib_pre pp pn prescaler
 Xcnt  vdd vss pp pn div_rstb mc pulse counters

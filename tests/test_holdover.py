@@ -162,10 +162,10 @@ def test_hold_deck_holds_the_pfd_clear_and_takes_vpre_from_the_bias_cell(tmp_pat
     lines = deck.splitlines()
     assert "xpfd vdd 0 ref div divb clr up upb dn dnb dns pfd" in lines
     assert "cw_dns dns 0 10f" in lines
-    assert any(x.startswith("xvco vdd 0 vi_vco vp vdd 0 vdd vgb ib_vco") for x in lines)
+    assert any(x.startswith("xvco vdd 0 vi_vco vp vdd 0 vdd vsb ib_vco") for x in lines)
     assert "vs_clr s_clr 0 pwl(0.000000e+00 0)" in lines           # clr held high throughout
     assert "vs_ref s_ref 0 pwl(0.000000e+00 1.8)" in lines         # ref held low
-    assert any(x.startswith("xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre ") for x in lines)
+    assert any(x.startswith("xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre ") for x in lines)
     assert "sw_bias vpre_f vpre sselb 0 select" in lines
     assert not any(x.startswith("ikick") for x in lines)
 

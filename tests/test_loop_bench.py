@@ -257,7 +257,7 @@ def test_tank_snapshot_needs_oscillation():
 
 def test_vco_nets():
     mim = "sky130_fd_pr__cap_mim_m3_1 W=26 L=26"
-    text = (".subckt vco vdd vss vi vp b0 b1 b2 vgb ib outp outn lp ln\n"
+    text = (".subckt vco vdd vss vi vp b0 b1 b2 vsb ib outp outn lp ln\n"
             f"XC1 lp gip {mim}\nXC2 ln gin {mim}\nXC3 lp gpp {mim}\nXC4 ln gpn {mim}\n"
             "XM6 tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16\n.ends vco\n")
     assert lb.vco_nets(text) == ["gin", "gip", "gpn", "gpp", "ln", "lp", "tail"]

@@ -260,7 +260,7 @@ def test_deck_builder_refuses_a_missing_cell(tmp_path, name):
 def test_deck_builder_takes_the_bias_cell_and_no_initial_state(tmp_path, name):
     build, needed = BUILDERS[name]
     deck = build(env_with(tmp_path, needed))
-    assert "xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb" in deck
+    assert "xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb" in deck
     assert ".ic" not in deck
     if "pfd" in needed:
         assert "xpfd vdd 0 ref div divb clr up upb dn dnb dns pfd" in deck
@@ -270,7 +270,7 @@ def test_deck_builder_takes_the_bias_cell_and_no_initial_state(tmp_path, name):
 def test_deck_builder_refuses_wrong_ports(tmp_path):
     env = env_with(tmp_path, ["pump_p", "pump_i"])
     with open(env.netlist, "a") as f:
-        f.write(".subckt bias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob vcm vgb vpre\n.ends\n")
+        f.write(".subckt bias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob vcm vsb vpre\n.ends\n")
     with pytest.raises(SimError, match="bias"):
         p.match_deck(env)
 

@@ -91,23 +91,23 @@ def test_mean_over_bad_input_raises():
 
 # ---- nets that a pass hands on
 
-NETLIST = """.subckt vco vdd vss vi vp b0 b1 b2 vgb ib outp outn lp ln
+NETLIST = """.subckt vco vdd vss vi vp b0 b1 b2 vsb ib outp outn lp ln
 XM1 lp ln tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=20
 + ps=1 nrd=1
 XC1 lp gip sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=5 m=5
 XM10 vi gip vi vss sky130_fd_pr__nfet_01v8 L=0.5 W=5
 XC2 ln gin sky130_fd_pr__cap_mim_m3_1 W=26 L=26
-XR3 vgb gip vss sky130_fd_pr__res_high_po_0p35 L=3.2
-XR4 vgb gin vss sky130_fd_pr__res_high_po_0p35 L=3.2
-XR5 vgb gpp vss sky130_fd_pr__res_high_po_0p35 L=3.2
-XR6 vgb gpn vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XR3 vsb gip vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XR4 vsb gin vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XR5 vsb gpp vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XR6 vsb gpn vss sky130_fd_pr__res_high_po_0p35 L=3.2
 XM8 outn lp btail vss sky130_fd_pr__nfet_01v8 L=0.15 W=8
 XM6 tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16
 Cw1 lp vss 20f m=1
 .ends
-.subckt bias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre
-XMG2 vgb vgb vcm vcm sky130_fd_pr__nfet_01v8 L=0.5 W=5
-XCVG vgb vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+.subckt bias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre
+XMG2 vsb vsb vcm vcm sky130_fd_pr__nfet_01v8 L=0.5 W=5
+XCVG vsb vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XMV5 vcm a vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4
 XMS1 x pdn vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42
 .ends
@@ -117,7 +117,7 @@ XMS1 x pdn vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42
 def test_cell_nets_leave_out_driven_nets():
     nets = vco.cell_nets(NETLIST, "vco")
     assert nets == sorted(["lp", "ln", "tail", "gip", "gin", "gpp", "gpn", "outn", "btail", "ib"])
-    assert vco.cell_nets(NETLIST, "bias") == ["a", "vcm", "vgb", "x"]
+    assert vco.cell_nets(NETLIST, "bias") == ["a", "vcm", "vsb", "x"]
     with pytest.raises(SimError):
         vco.cell_nets(NETLIST, "outbuf")
 
@@ -126,7 +126,7 @@ def test_state_vectors_name_top_and_inner_nets():
     v = vco.state_vectors(NETLIST)
     assert v["lp"] == "v(lp)"
     assert v["vco.gip"] == "v(xvco.gip)"
-    assert v["vgb"] == "v(vgb)"
+    assert v["vsb"] == "v(vsb)"
     assert v["bias.a"] == "v(xbias.a)"
     assert v["vp"] == "v(vp)" and v["xcoil.subp"] == "v(xcoil.subp)"
     assert "xcoil.mid" not in v
@@ -134,7 +134,7 @@ def test_state_vectors_name_top_and_inner_nets():
 
 def test_state_vectors_without_a_gate_raises():
     with pytest.raises(SimError, match="gpn"):
-        vco.state_vectors(NETLIST.replace("XR6 vgb gpn vss", "XR6 vgb gpx vss"))
+        vco.state_vectors(NETLIST.replace("XR6 vsb gpn vss", "XR6 vsb gpx vss"))
 
 
 # ---- snapshot
@@ -172,9 +172,9 @@ def test_settled_state_moves_only_the_targets():
 
 def test_gate_targets_follow_vcm_through_the_replica():
     tg = vco.gate_targets(0.895, 1.539, 0.9035)
-    assert tg["vgb"] == pytest.approx(0.895 + 0.6355)
-    assert set(tg) == {"vgb", "vco.gip", "vco.gin", "vco.gpp", "vco.gpn"}
-    assert tg["vco.gpn"] == tg["vgb"]
+    assert tg["vsb"] == pytest.approx(0.895 + 0.6355)
+    assert set(tg) == {"vsb", "vco.gip", "vco.gin", "vco.gpp", "vco.gpn"}
+    assert tg["vco.gpn"] == tg["vsb"]
 
 
 # ---- frequency and start-up

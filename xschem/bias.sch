@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------------
-bias.sch   Constant-gm core, V/R pump currents, vcm, vgb
+bias.sch   Constant-gm core, V/R pump currents, vcm, vsb
 ------------------------------------------------------------------------} 100 -250 0 0 0.3 0.3 {}
 T {power-down inverter: pdnb for the PMOS clamps and the divider switch} 100 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -310,27 +310,27 @@ T {MIM 30x30, 1.8 pF on vpre} 640 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2100 0 0 {name=CVP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 2070 0 0 {name=l189 lab=vpre}
 C {lab_pin.sym} 700 2130 0 0 {name=l190 lab=vss}
-T {vgb source W=5.15 L=2 from pgr (V/R current): a unit is 0.13 of MR1, 6.2 uA at tt (0.26 V across it); W fitted with MG3 for vgb - vcm - V_th within 14 mV; mult=8 as MG2} 940 2150 0 0 0.2 0.2 {}
+T {vsb source W=5.15 L=2 from pgr (V/R current): a unit is 0.13 of MR1, 6.2 uA at tt (0.26 V across it); W fitted with MG3 for vsb - vcm - V_th within 14 mV; mult=8 as MG2} 940 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2100 0 0 {name=MG1 W=5.15 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2070 0 0 {name=l191 lab=vdd}
 C {lab_pin.sym} 980 2100 0 0 {name=l192 lab=pgr}
-C {lab_pin.sym} 1020 2130 0 0 {name=l193 lab=vgb}
+C {lab_pin.sym} 1020 2130 0 0 {name=l193 lab=vsb}
 C {lab_pin.sym} 1020 2100 0 0 {name=l194 lab=vdd}
-T {replica: the varactor's unit W=5 L=0.5; body on its source (isolated p-well in deep n-well) for V_th at V_SB = 0; Vgs = V_th at 2.0-5.1 uA a unit (125 to -40 C); mult=8: 1.6 kohm on vgb at tt, so the charge the tank's start rectifies onto the gates leaves vgb 7-9 mV high after 100 ns at tt, ~22 mV at ss 125 C (mult=1: 54 mV at tt)} 1240 2150 0 0 0.2 0.2 {}
+T {replica: the varactor's unit W=5 L=0.5; body on its source (isolated p-well in deep n-well) for V_th at V_SB = 0; Vgs = V_th at 2.0-5.1 uA a unit (125 to -40 C); mult=8: 1.6 kohm on vsb at tt, so the charge the tank's start rectifies onto the gates leaves vsb 7-9 mV high after 100 ns at tt, ~22 mV at ss 125 C (mult=1: 54 mV at tt)} 1240 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2100 0 0 {name=MG2 W=5 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 2070 0 0 {name=l195 lab=vgb}
-C {lab_pin.sym} 1280 2100 0 0 {name=l196 lab=vgb}
+C {lab_pin.sym} 1320 2070 0 0 {name=l195 lab=vsb}
+C {lab_pin.sym} 1280 2100 0 0 {name=l196 lab=vsb}
 C {lab_pin.sym} 1320 2130 0 0 {name=l197 lab=vcm}
 C {lab_pin.sym} 1320 2100 0 0 {name=l198 lab=vcm}
-T {vgb sink W=0.66 L=2 mult=8 from ng (constant-gm current): a unit is 0.11 of MN1, 2.4 uA at tt; V/R less constant-gm falls with temperature, as the replica's V_th current does (2.3-2.4x from -40 to 125 C)} 1840 2150 0 0 0.2 0.2 {}
+T {vsb sink W=0.66 L=2 mult=8 from ng (constant-gm current): a unit is 0.11 of MN1, 2.4 uA at tt; V/R less constant-gm falls with temperature, as the replica's V_th current does (2.3-2.4x from -40 to 125 C)} 1840 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 2100 0 0 {name=MG3 W=0.66 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 2070 0 0 {name=l201 lab=vgb}
+C {lab_pin.sym} 1920 2070 0 0 {name=l201 lab=vsb}
 C {lab_pin.sym} 1880 2100 0 0 {name=l202 lab=ng}
 C {lab_pin.sym} 1920 2130 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 1920 2100 0 0 {name=l204 lab=vss}
 T {MIM 30x30, 1.8 pF: AC ground for the varactor bias resistors} 1540 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2100 0 0 {name=CVG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 2070 0 0 {name=l199 lab=vgb}
+C {lab_pin.sym} 1600 2070 0 0 {name=l199 lab=vsb}
 C {lab_pin.sym} 1600 2130 0 0 {name=l200 lab=vss}
 C {iopin.sym} 100 2400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 200 2400 0 0 {name=p2 lab=vss}
@@ -342,5 +342,5 @@ C {opin.sym} 700 2400 0 0 {name=p7 lab=ib_pre}
 C {opin.sym} 800 2400 0 0 {name=p8 lab=ib_ob}
 C {opin.sym} 900 2400 0 0 {name=p9 lab=ib_mon}
 C {opin.sym} 1000 2400 0 0 {name=p10 lab=vcm}
-C {opin.sym} 1100 2400 0 0 {name=p11 lab=vgb}
+C {opin.sym} 1100 2400 0 0 {name=p11 lab=vsb}
 C {opin.sym} 1200 2400 0 0 {name=p12 lab=vpre}

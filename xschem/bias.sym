@@ -33,7 +33,7 @@ B 5 117.5 -62.5 122.5 -57.5 {name=ib_pre dir=out}
 B 5 117.5 -42.5 122.5 -37.5 {name=ib_ob dir=out}
 B 5 117.5 -2.5 122.5 2.5 {name=ib_mon dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=vcm dir=out}
-B 5 117.5 37.5 122.5 42.5 {name=vgb dir=out}
+B 5 117.5 37.5 122.5 42.5 {name=vsb dir=out}
 B 5 117.5 57.5 122.5 62.5 {name=vpre dir=out}
 T {vdd} -95 -127 0 0 0.15 0.15 {}
 T {vss} -95 -107 0 0 0.15 0.15 {}
@@ -45,7 +45,7 @@ T {ib_pre} 95 -67 0 1 0.15 0.15 {}
 T {ib_ob} 95 -47 0 1 0.15 0.15 {}
 T {ib_mon} 95 -7 0 1 0.15 0.15 {}
 T {vcm} 95 13 0 1 0.15 0.15 {}
-T {vgb} 95 33 0 1 0.15 0.15 {}
+T {vsb} 95 33 0 1 0.15 0.15 {}
 T {vpre} 95 53 0 1 0.15 0.15 {}
 T {@symname} -40 100 0 0 0.2 0.2 {}
 T {@name} -40 -160 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ C {ipin.sym} -400 90 0 0 {name=p4 lab=vp}
 C {ipin.sym} -400 120 0 0 {name=p5 lab=b0}
 C {ipin.sym} -400 150 0 0 {name=p6 lab=b1}
 C {ipin.sym} -400 180 0 0 {name=p7 lab=b2}
-C {ipin.sym} -400 210 0 0 {name=p8 lab=vgb}
+C {ipin.sym} -400 210 0 0 {name=p8 lab=vsb}
 C {ipin.sym} -400 240 0 0 {name=p9 lab=ib}
 C {opin.sym} -400 270 0 0 {name=p10 lab=outp}
 C {opin.sym} -400 300 0 0 {name=p11 lab=outn}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 700 530 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 680 500 0 0 {name=l42 lab=vss}
 T {L=2.1u (~0.76 kohm) x 1 mA: CM vdd-0.36 V, 0.41 V single-ended (tt, prescaler + outbuf on it)} 460 540 0 0 0.2 0.2 {}
 
-T {integral varactors (vi): nfet inversion, gate AC-coupled, biased at vgb} 60 620 0 0 0.3 0.3 {}
+T {integral varactors (vi): nfet inversion, gate AC-coupled, biased at vsb} 60 620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=5 spiceprefix=X}
 C {lab_pin.sym} 100 670 0 0 {name=l43 lab=lp}
 C {lab_pin.sym} 100 730 0 0 {name=l44 lab=gip}
@@ -107,11 +107,11 @@ C {lab_pin.sym} 720 700 0 0 {name=l54 lab=vss}
 T {unit 5/0.5 x40: lowest band 4.8 % wide at tt; K_I 114-164 MHz/V over the bands} 460 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 700 0 0 {name=R3 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 670 0 0 {name=l55 lab=gip}
-C {lab_pin.sym} 900 730 0 0 {name=l56 lab=vgb}
+C {lab_pin.sym} 900 730 0 0 {name=l56 lab=vsb}
 C {lab_pin.sym} 880 700 0 0 {name=l57 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 700 0 0 {name=R4 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 670 0 0 {name=l58 lab=gin}
-C {lab_pin.sym} 1100 730 0 0 {name=l59 lab=vgb}
+C {lab_pin.sym} 1100 730 0 0 {name=l59 lab=vsb}
 C {lab_pin.sym} 1080 700 0 0 {name=l60 lab=vss}
 T {L=3.2u (~4.1 kohm): ~2 % of R_p; gates settle in ~30 ns} 860 740 0 0 0.2 0.2 {}
 
@@ -136,11 +136,11 @@ C {lab_pin.sym} 720 900 0 0 {name=l72 lab=vss}
 T {unit 5/0.5 x22: K_P 102 MHz/V at vp = 0.9 V (tt)} 460 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 900 0 0 {name=R5 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 870 0 0 {name=l73 lab=gpp}
-C {lab_pin.sym} 900 930 0 0 {name=l74 lab=vgb}
+C {lab_pin.sym} 900 930 0 0 {name=l74 lab=vsb}
 C {lab_pin.sym} 880 900 0 0 {name=l75 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 900 0 0 {name=R6 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 870 0 0 {name=l76 lab=gpn}
-C {lab_pin.sym} 1100 930 0 0 {name=l77 lab=vgb}
+C {lab_pin.sym} 1100 930 0 0 {name=l77 lab=vsb}
 C {lab_pin.sym} 1080 900 0 0 {name=l78 lab=vss}
 
 T {band bank: bit k = 1 opens its switch (en = not bk), so that MIM pair drops out: higher code, higher frequency} 60 1020 0 0 0.3 0.3 {}

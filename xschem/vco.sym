@@ -35,8 +35,8 @@ L 7 -140 0 -120 0 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=b2 dir=in}
 T {b2} -115 -6 0 0 0.2 0.2 {}
 L 7 -140 20 -120 20 {}
-B 5 -142.5 17.5 -137.5 22.5 {name=vgb dir=in}
-T {vgb} -115 14 0 0 0.2 0.2 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=vsb dir=in}
+T {vsb} -115 14 0 0 0.2 0.2 {}
 L 7 -140 40 -120 40 {}
 B 5 -142.5 37.5 -137.5 42.5 {name=ib dir=in}
 T {ib} -115 34 0 0 0.2 0.2 {}

@@ -12,11 +12,11 @@ PORTS = {
     "pump_i":    "vdd vss up upb dn dnb ib en vi vbn vbnc vbp vbpc",
     "lpf":       "vdd vss vp vi vcm vpre loop_en",
     "vimon":     "vdd vss vi ib vi_lo vi_hi",
-    "vco":       "vdd vss vi vp b0 b1 b2 vgb ib outp outn lp ln",
+    "vco":       "vdd vss vi vp b0 b1 b2 vsb ib outp outn lp ln",
     "prescaler": "vdd vss inp inn mc rst ib outp outn",
     "counters":  "vdd vss clkp clkn rstb mc pulse",
     "retime":    "vdd vss d clkp clkn ref div divb div_out lkw",
-    "bias":      "vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre",
+    "bias":      "vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre",
     "outbuf":    "vdd vss inp inn ib clk_out",
 }
 

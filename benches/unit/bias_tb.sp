@@ -20,7 +20,7 @@ Rsup vsup vdd 0.1
 Vpdn pdnsrc 0 PWL(0 0 12u 0 12.001u {vdd} 15u {vdd} 15.001u 0)
 Rpdn pdnsrc pdn 1k
 
-X1 vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
+X1 vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre bias
 
 * each ib pin into the block's diode-connected nfet_01v8 (W=2 L=0.5), through a 0 V meter
 .subckt ibload a
@@ -40,7 +40,7 @@ Istep 0 vcm PWL(0 0 5u 0 5.001u 50u 7u 50u 7.001u -50u 9u -50u 9.001u 0)
 * the proportional pump's pulses: 300 uA for ~120 ps (20 ps edges) into vcm, at 100 MHz from 10 to 11 us
 Ipump 0 vcm PULSE(0 300u 10u 20p 20p 100p 10n 100)
 
-* vgb's target: V_th of the varactor's unit (nfet_01v8 W/L = 5/0.5) at V_SB = 0, Vds = 0.1 V, Vgs = 0.9 V,
+* vsb's target: V_th of the varactor's unit (nfet_01v8 W/L = 5/0.5) at V_SB = 0, Vds = 0.1 V, Vgs = 0.9 V,
 * the kit's BSIM vth from the operating point, as benches/vco.py centred the varactors
 Vdth dth 0 0.1
 Vgth gth 0 0.9
@@ -61,12 +61,12 @@ meas tran ipre find i(v.xlpre.vm) at=4.9u
 meas tran iob find i(v.xlob.vm) at=4.9u
 meas tran imon find i(v.xlmon.vm) at=4.9u
 meas tran vcm_v find v(vcm) at=4.9u
-meas tran vgb_v find v(vgb) at=4.9u
+meas tran vgb_v find v(vsb) at=4.9u
 meas tran vpre_v find v(vpre) at=4.9u
 meas tran t_pp when i(v.xlpp.vm)=$&ipp*0.9 rise=1
 meas tran t_vco when i(v.xlvco.vm)=$&ivco*0.9 rise=1
 meas tran t_vcm when v(vcm)=$&vcm_v*0.98 rise=1
-meas tran t_vgb when v(vgb)=$&vgb_v*0.98 rise=1
+meas tran t_vgb when v(vsb)=$&vgb_v*0.98 rise=1
 meas tran i_run avg i(vsup) from=4u to=4.9u
 meas tran i_pdn avg i(vsup) from=14u to=14.9u
 * restart after pdn falls at 15 us
@@ -111,7 +111,7 @@ alter @vsup[pwl] = [ 0 $&vfin 1 $&vfin ]
 alter @istep[pwl] = [ 0 0 1 0 ]
 alter @ipump[pulse] = [ 0 0 10u 20p 20p 100p 10n 100 ]
 alter @vpdn[pwl] = [ 0 0 1 0 ]
-echo "RESULT op: temp, ib_pp, R_hpo, product ib_pp x R_hpo (V), ib_vco, ib_mon, vgb-vcm, the unit's V_th at V_SB = 0 and the error (mV)"
+echo "RESULT op: temp, ib_pp, R_hpo, product ib_pp x R_hpo (V), ib_vco, ib_mon, vsb-vcm, the unit's V_th at V_SB = 0 and the error (mV)"
 foreach t -40 25 125
   set temp = $t
   op
@@ -120,11 +120,11 @@ foreach t -40 25 125
   let ibmon = i(v.xlmon.vm)
   let rhpo = 1/abs(i(vrt))
   let prod = ibpp*rhpo
-  let dvgb = v(vgb)-v(vcm)
+  let dvgb = v(vsb)-v(vcm)
   let vth0 = @m.xmth.msky130_fd_pr__nfet_01v8[vth]
   let vgb_err_mv = (dvgb-vth0)*1e3
   echo "temp $t"
-  print ibpp rhpo prod ibvco ibmon v(vcm) v(vgb) dvgb vth0 vgb_err_mv
+  print ibpp rhpo prod ibvco ibmon v(vcm) v(vsb) dvgb vth0 vgb_err_mv
 end
 .endc
 .end

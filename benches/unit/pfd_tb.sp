@@ -61,7 +61,7 @@ xwatch 0 dns vddrv 0 0 vddrv vddrv watch_q sky130_fd_sc_hd__dfrtp_1
 
 * ---- load: both pumps fed by the bias cell, nominal trim, outputs held at vcm
 * The bias cell's other current outputs run into vss, where they stay in compliance.
-xbias vddp 0 0 ibp ibi 0 0 0 0 vcm vgb vpre bias
+xbias vddp 0 0 ibp ibi 0 0 0 0 vcm vsb vpre bias
 ven en 0 pwl(0 0 1n {vdd})
 vt0 t0 0 pwl(0 0 1n {vdd})
 vt1 t1 0 0

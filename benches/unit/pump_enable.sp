@@ -12,7 +12,7 @@ vdd vdd 0 1.8
 
 * ---- bias, enabled with the pumps
 vpdn pdn 0 pwl(0 1.8 10n 1.8 10.04n 0)
-xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
+xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre bias
 xl_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2   $ vco XM5
 xl_pre ib_pre ib_pre 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1    $ prescaler XMB0
 xl_ob  ib_ob  ib_ob  0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1    $ outbuf XMIB

@@ -22,7 +22,7 @@ Vddl vddl 0 {vdd}
 
 * ---- bias cell, pdn = 0; unused outputs into their blocks' diodes
 Vpdn pdn 0 0
-Xbias vddb 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vgb vpre bias
+Xbias vddb 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre bias
 Vmib ib_vco ib 0
 XDpp  ib_pp  ib_pp  0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 m=1
 XDpi  ib_pi  ib_pi  0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 m=1
@@ -34,7 +34,7 @@ Vvp vp vcm 0
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
-Xvco vdd 0 vi vp b0 b1 b2 vgb ib outp outn lp ln vco
+Xvco vdd 0 vi vp b0 b1 b2 vsb ib outp outn lp ln vco
 Xcoil lp ln coil
 
 * ---- next stages
@@ -50,7 +50,7 @@ op
 let gmn = @m.xvco.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gmp = @m.xvco.xm3.msky130_fd_pr__pfet_01v8[gm]
 let itail = @m.xvco.xm6.msky130_fd_pr__nfet_01v8[id]
-print gmn gmp itail v(xvco.tail) v(lp) v(vgb) v(vcm)
+print gmn gmp itail v(xvco.tail) v(lp) v(vsb) v(vcm)
 ac lin 801 1.5G 3.5G
 let yd = 1/(v(lp)-v(ln))
 let yi = imag(yd)
