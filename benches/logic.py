@@ -21,7 +21,8 @@ TESTBENCH = "logic_tb"
 CASES = ("r1_band_table_shift", "r5_no_false_lock", "r7_cold_lock_boundary", "r10_beyond_band_7",
          "r11_dead_or_fast_divider", "s1_slow_part", "s2_vi_rail", "registers", "band_override",
          "w1_gap_in_lock_1us", "w1_gap_in_lock_20us", "w6_gap_in_search", "w6_gap_in_retry_wait",
-         "w3_retry_after_disturbance")
+         "w3_retry_after_disturbance", "x2_dropped_edges_in_lock", "x2_dropped_edges_in_acquire",
+         "x3_missing_edge_late_return")
 
 
 class BenchError(RuntimeError):

@@ -19,8 +19,6 @@ WINDOW = 128
 SEARCH_WINDOW = 134         # band change to window end, ref cycles
 RETRY_WAIT = 1000           # ref cycles in fail before a retry
 SETTLED_S = 25e-12
-FINE_PS = 100               # model sub-step while a gap may still be clearing the PFD
-FINE_SLOTS = 10
 
 # Register map
 A_CONTROL = 0x0
@@ -74,11 +72,15 @@ def run_case(name):
     def wrap(body):
         async def test(dut):
             case = Case(name)
+            benches.clear()
             try:
                 await body(dut, case)
             except Exception as error:
                 case.write(error=f"{type(error).__name__}: {error}")
                 raise
+            late = max((bench.late_clear_ps for bench in benches), default=0)
+            case.check("pfd_clr handed to the model when it changed", late == 0,
+                       f"latest hand-over {late} ps after the change")
             case.write()
             failed = [c["name"] for c in case.checks if not c["ok"]]
             assert not failed, f"{name}: failed {failed}"
@@ -122,9 +124,10 @@ class Reference:
 
 
 class PinWatch:
-    # Every change of the lock pin, (sim time in ps, level), for the bench in use
+    # Every change of one output, (sim time in ps, level), for the bench in use
 
-    def __init__(self):
+    def __init__(self, name):
+        self.name = name
         self.changes = []
         self.task = None
 
@@ -138,11 +141,13 @@ class PinWatch:
     def start(self, dut):
         self.changes = []
         if self.task is None or self.task.done():
-            self.task = cocotb.start_soon(self.watch(dut["lock"]))
+            self.task = cocotb.start_soon(self.watch(dut[self.name]))
 
 
 reference = Reference()
-lock_pin = PinWatch()
+lock_pin = PinWatch("lock")
+clear_pin = PinWatch("pfd_clr")
+benches = []                # the benches of the case running
 
 
 # ---------------------------------------------------------------- parameter sets
@@ -219,7 +224,9 @@ class Bench:
         self.extra_pulses = set()
         self.pulses = 0
         self.div_level = 0
-        self.gap_cycle = None
+        self.clear_seen = 0
+        self.late_clear_ps = 0
+        benches.append(self)
 
     # ---- time
     def now_ps(self):
@@ -256,9 +263,11 @@ class Bench:
         self.forced = {}
         self.address = A_STATUS
         self.div_level = 0
+        lock_pin.start(dut)
+        clear_pin.start(dut)
+        self.clear_seen = 0
         self.sample()
         self.inputs = {"rst_n": 1}
-        lock_pin.start(dut)
 
     async def to_edge(self, cycles):
         # Next ref rising edges from any time, ending in the read-only phase
@@ -281,6 +290,7 @@ class Bench:
             raise RuntimeError(f"unknown RTL output at cycle {self.cycle}: {outputs}")
         if self.address == A_STATUS:
             self.status = outputs["reg_rdata"]
+        self.audit_clear()
         self.last = outputs
         self.history.append((self.cycle, outputs, self.status, (self.slot_ps - self.t0_ps) * 1e-12))
 
@@ -306,12 +316,10 @@ class Bench:
                 self.dut[name].value = value
             self.inputs = {}
 
-        # pfd_clr rises with no ref edge, so the first slots of a gap run the model in sub-steps
-        # and hand it the RTL's pfd_clr as soon as it rises.
-        fine = (not self.model.reference_running and outputs["pfd_clr"] == 0
-                and self.cycle - self.gap_cycle <= FINE_SLOTS)
-        if fine:
-            await self.fine_steps(t_slot, slot_ps)
+        # pfd_clr changes with no ref rising edge, so with the loop closed the model is run in
+        # sub-steps and takes the RTL's pfd_clr at each edge where it can change.
+        if outputs["loop_en"] == 1 and self.cycle not in self.extra_pulses:
+            await self.sub_steps(t_slot, slot_ps)
         else:
             start_s = (self.slot_ps - self.t0_ps) * 1e-12
             events = self.model.run_until(t_slot)
@@ -336,20 +344,50 @@ class Bench:
             if name == "div_out":
                 self.div_level = value
 
-    async def fine_steps(self, t_slot, slot_ps):
-        sub_ps = self.slot_ps
+    # ---- sub-steps of a slot
+    # The RTL changes pfd_clr on a falling edge of ref (the sequencer's clear) or of div_out
+    # (ref_lost). The model is stopped at each and handed pfd_clr there. It runs in pieces shorter
+    # than div_out's pulse, so a divided edge that comes inside a piece has its fall after it.
+    async def sub_steps(self, t_slot, slot_ps):
+        model = self.model
+        ref_fall_s = (self.slot_ps + T_REF_PS // 2 - self.t0_ps) * 1e-12
         while True:
-            sub_ps = min(sub_ps + FINE_PS, slot_ps)
-            t_sub = t_slot if sub_ps == slot_ps else (sub_ps - self.t0_ps) * 1e-12
-            await self.drive(self.model.run_until(t_sub), sub_ps)
-            if sub_ps == slot_ps:
+            events = []
+            while True:
+                end = t_slot
+                if model.div_falls:
+                    end = min(end, model.div_falls[0])
+                if model.t < ref_fall_s:
+                    end = min(end, ref_fall_s)
+                piece = min(end, model.t + 0.9 * model.params.div_width_s)
+                events += model.run_until(piece)
+                if piece == end:
+                    break
+            if end == t_slot:
+                await self.drive(events, slot_ps)
                 return
-            if sub_ps > self.now_ps():
-                await Timer(sub_ps - self.now_ps(), "ps")
+            end_ps = self.model_ps(end)
+            await self.drive(events, end_ps)
+            if end_ps > self.now_ps():
+                await Timer(end_ps - self.now_ps(), "ps")
             await ReadOnly()
-            clear = self.dut.pfd_clr.value
-            if clear.is_resolvable and int(clear) == 1 and self.model.pfd_clr == 0:
-                self.model.set(pfd_clr=1)
+            self.take_clear()
+
+    def take_clear(self):
+        clear = self.dut.pfd_clr.value
+        if not clear.is_resolvable:
+            raise RuntimeError(f"unknown pfd_clr at cycle {self.cycle}")
+        self.audit_clear()
+        if int(clear) != self.model.pfd_clr:
+            self.model.set(pfd_clr=int(clear))
+
+    def audit_clear(self):
+        # A change of pfd_clr while the loop is closed must reach the model at its own time
+        now = self.now_ps()
+        for ps, _ in clear_pin.changes[self.clear_seen:]:
+            if self.model is not None and self.model.loop_en and ps != now:
+                self.late_clear_ps = max(self.late_clear_ps, now - ps)
+        self.clear_seen = len(clear_pin.changes)
 
     def extra_pulse(self, events, start_s, end_s):
         # A 1 ns pulse in the middle of the slot's longest stretch with div_out low, at least 3 ns
@@ -375,7 +413,6 @@ class Bench:
     def stop_reference(self):
         self.model.stop_reference()
         reference.running = False
-        self.gap_cycle = self.cycle
 
     def start_reference(self, offset_ps):
         # First returning edge offset_ps after the next slot of the old grid, 0 <= offset_ps < T
@@ -1185,6 +1222,112 @@ async def w3_retry_after_disturbance(dut, case):
     case.check("lock pin only inside lkw's window", false_lock_cycles(bench, pin=True) <= LOCK_LATENCY,
                f"longest {false_lock_cycles(bench, pin=True)} cycles")
     case.note("phases (us, state entered)", bench.phases(start))
+
+
+# ---------------------------------------------------------------- dropped and late reference edges
+
+DROP_EVERY = 50             # slots from one dropped edge to the next
+DROPS = 20                  # 10 us of dropped edges
+
+
+async def drop_edges(bench, count=DROPS, every=DROP_EVERY):
+    # Single ref edges dropped, the first in the next slot, each on the old grid. Returns the times
+    # of the dropped edges (s) and vi's largest move over a dropped slot and the slot after it (V).
+    dropped, largest = [], 0.0
+    for _ in range(count):
+        vi_before = bench.model.vi
+        bench.stop_reference()
+        await bench.run(1)
+        dropped.append(bench.time_of(bench.cycle))
+        bench.start_reference(0)
+        await bench.step()
+        step = bench.model.vi - vi_before
+        largest = step if abs(step) > abs(largest) else largest
+        await bench.run(every - 2)
+    return dropped, largest
+
+
+def status_fields(status, reference):
+    return {"state": STATE_NAMES[status & 7], "locked": bool(status & 0x08),
+            "lost_lock": bool(status & 0x10), "cal_fail": bool(status & 0x20),
+            "vi_lo": bool(status & 0x40), "vi_hi": bool(status & 0x80),
+            "ref_lost_sticky": bool(reference & 0x01), "ref_lost_live": bool(reference & 0x02)}
+
+
+async def dropped_edges(case, bench):
+    start = bench.cycle
+    dropped, largest = await drop_edges(bench)
+    last_s = dropped[-1]
+    await relock(bench, bench.cycle, limit=RELOCK_LIMIT)
+    relock_time = relock_s(bench, last_s)
+    holds = len(stretches(status & 7 == S_HOLD for _, _, status, _ in bench.history[start:]))
+
+    status = await bench.read(A_STATUS)
+    reference = await bench.read(A_REFERENCE)
+    retries = await bench.read(A_RETRIES)
+    fields = status_fields(status, reference) if None not in (status, reference) else None
+    case.check("lock pin only inside lkw's window (whole run)",
+               false_lock_cycles(bench, pin=True) <= LOCK_LATENCY,
+               f"longest {false_lock_cycles(bench, pin=True)} cycles")
+    case.check("locked again within 20 us of the last dropped edge", relock_time is not None
+               and relock_time <= 20e-6, f"relock {fmt_us(relock_time)} us")
+    case.check("status blames the reference: ref-lost sticky set, no cal_fail",
+               fields is not None and fields["ref_lost_sticky"] and not fields["cal_fail"],
+               f"status {fields}")
+    case.check("no fail entered (no retry spent)", S_FAIL not in states_in(bench, start),
+               f"states {sorted(STATE_NAMES[s] for s in states_in(bench, start))}")
+    limit_v = one_period_step(bench.params)
+    case.note("dropped edges", {"count": len(dropped), "first_us": fmt_us(dropped[0]),
+                                "last_us": fmt_us(last_s)})
+    case.note("largest vi step over a drop", {"mV": round(largest * 1e3, 2),
+                                              "periods of I_I on C_I": round(largest / limit_v, 3)})
+    case.note("holds entered", holds)
+    case.note("relock us after the last dropped edge", fmt_us(relock_time))
+    case.note("status after", {"status": status, "reference": reference, "retries_used": retries,
+                               **(fields or {})})
+    case.note("phases (us, state entered)", bench.phases(start))
+
+
+@run_case("x2_dropped_edges_in_lock")
+async def x2_dropped_edges_in_lock(dut, case):
+    bench = await cold_lock_run(dut, base_tree())
+    case.check("locked before the drops", bench.locked and bench.last["lock"] == 1)
+    await dropped_edges(case, bench)
+
+
+@run_case("x2_dropped_edges_in_acquire")
+async def x2_dropped_edges_in_acquire(dut, case):
+    bench = Bench(dut, parse_params(base_tree()))
+    await bench.start()
+    await bench.run(3000, until=lambda b: b.last["loop_en"] == 1)
+    case.check("loop closed before the drops", bench.last["loop_en"] == 1)
+    await dropped_edges(case, bench)
+
+
+@run_case("x3_missing_edge_late_return")
+async def x3_missing_edge_late_return(dut, case):
+    # One missing edge, the next one half a period late
+    bench = await cold_lock_run(dut, base_tree())
+    case.check("locked before the gap", bench.locked and bench.last["lock"] == 1)
+    limit = one_period_step(bench.params)
+    vi_before = bench.model.vi
+    returned = await reference_gap(bench, 1, T_REF_PS // 2)
+    step = bench.model.vi - vi_before
+    periods = step / limit
+    case.check("vi step within 1.25 periods of I_I on C_I", abs(periods) <= 1.25,
+               f"{step * 1e3:+.2f} mV, {periods:+.3f} periods")
+    return_s = bench.time_of(returned)
+    await relock(bench, returned)
+    relock_time = relock_s(bench, return_s)
+    case.check("locked again within 20 us", relock_time is not None and relock_time <= 20e-6,
+               f"relock {fmt_us(relock_time)} us")
+    case.check("lock pin only inside lkw's window (whole run)",
+               false_lock_cycles(bench, pin=True) <= LOCK_LATENCY,
+               f"longest {false_lock_cycles(bench, pin=True)} cycles")
+    case.check("no cal_fail", not ever(bench, 0x20))
+    case.note("vi step", {"mV": round(step * 1e3, 2), "periods of I_I on C_I": round(periods, 3)})
+    case.note("relock us", fmt_us(relock_time))
+    case.note("phases (us, state entered)", bench.phases(returned - 2))
 
 
 async def read_count(bench):
