@@ -57,6 +57,7 @@ module cusp_logic (
     logic [2:0]            state;
     logic                  locked;
     logic                  clear;
+    logic                  clear_late;
     logic                  fail_entered;
     logic                  lock_lost;
     logic [3:0]            retries_used;
@@ -100,7 +101,9 @@ module cusp_logic (
         .div_out   (div_out),
         .reset_n   (reset_n),
         .dn        (dn),
-        .locked    (locked),
+        .lkw       (lkw),
+        .clear     (clear_late),
+        .div_rst   (div_rst),
         .ref_lost  (ref_lost)
     );
 
@@ -111,8 +114,16 @@ module cusp_logic (
         .q       (ref_lost_sync)
     );
 
+    // The sequencer's clear reaches the PFD on ref's falling edge, half a period from either
+    // input's edge in lock. A release on the rising edge would race the divided edge, and a
+    // divided edge taken first leaves dn on for a whole period.
+    always_ff @(negedge \ref or negedge reset_n) begin
+        if (!reset_n) clear_late <= 1'b1;
+        else          clear_late <= clear;
+    end
+
     // Both act with no ref edge, so each is one gate on flops of the two domains.
-    assign pfd_clr = clear || ref_lost;
+    assign pfd_clr = clear_late || ref_lost;
     assign lock    = locked && !ref_lost;
 
     // ---------------------------------------------------------------------------------------- control

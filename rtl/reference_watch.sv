@@ -9,7 +9,9 @@ module reference_watch #(
     input  logic div_out,
     input  logic reset_n,
     input  logic dn,
-    input  logic locked,
+    input  logic lkw,
+    input  logic clear,
+    input  logic div_rst,
     output logic ref_lost
 );
 
@@ -18,7 +20,9 @@ module reference_watch #(
     logic                  toggle;
     logic                  toggle_sync;
     logic                  toggle_seen;
-    logic                  locked_sync;
+    logic                  clear_sync;
+    logic                  dn_before;
+    logic                  first;
     logic                  changed;
     logic [COUNT_BITS-1:0] quiet;
     logic [COUNT_BITS-1:0] quiet_next;
@@ -39,8 +43,8 @@ module reference_watch #(
     synchroniser #(.WIDTH(2)) u_sync (
         .clock   (div_out),
         .reset_n (reset_n),
-        .d       ({toggle, locked}),
-        .q       ({toggle_sync, locked_sync})
+        .d       ({toggle, clear}),
+        .q       ({toggle_sync, clear_sync})
     );
 
     // ---------------------------------------------------------------------------------------- toggle rule
@@ -66,17 +70,36 @@ module reference_watch #(
 
     assign absent = quiet == COUNT_BITS'(QUIET);
 
-    // Release waits for the ref side to drop locked as well. A pipelined toggle change from before
-    // the gap can then never end a loss found by dn, and the lock pin cannot pulse on return.
-    assign recovered = alive == COUNT_BITS'(ALIVE) && !locked_sync;
+    // Release waits for the ref side to hold the PFD clear itself (hold, or a state with the loop
+    // open). A toggle change from before the loss, still in the synchroniser, then never ends it
+    // while ref is missing, and locked is already low, so the lock pin cannot pulse on return.
+    assign recovered = alive == COUNT_BITS'(ALIVE) && clear_sync;
 
     // ---------------------------------------------------------------------------------------- loss flag
 
-    // dn is sampled without a synchroniser, so the PFD is cleared one prescaler cycle after the
-    // divided edge that found no ref. In lock dn has ended about 1.8 ns before this falling edge.
+    // The divider's first edge after div_rst comes one divider delay after ref's edge, where lkw
+    // has had no divided edge to sample yet. div_rst is high through reset and releases the flag
+    // about one period before that edge's fall.
+    always_ff @(negedge div_out or posedge div_rst) begin
+        if (div_rst) first <= 1'b1;
+        else         first <= 1'b0;
+    end
+
+    // A dn set one div_out pulse after this divided edge and clear after the one before, with the
+    // last ref edge inside lkw's window (or the divider's first edge), is a missing ref edge. A
+    // divided clock at the end of the PFD's range shows dn and lkw alike, since ref's edge then
+    // resets the long dn of the edge before and the next divided edge sets it again, but its dn
+    // was still set a period earlier. Telling the two apart any other way would need the phase
+    // to move by more than the pulse less 1 ns in one period. dn and lkw are sampled without a
+    // synchroniser, so the PFD is cleared one div_out pulse after the divided edge without ref.
     always_ff @(negedge div_out or negedge reset_n) begin
-        if (!reset_n) ref_lost <= 1'b0;
-        else          ref_lost <= absent || (locked_sync && dn) || (ref_lost && !recovered);
+        if (!reset_n) begin
+            dn_before <= 1'b0;
+            ref_lost  <= 1'b0;
+        end else begin
+            dn_before <= dn;
+            ref_lost  <= absent || ((lkw || first) && dn && !dn_before) || (ref_lost && !recovered);
+        end
     end
 
 endmodule
