@@ -182,6 +182,19 @@ def place_band(tree, band, f_hz):
     return scaled(tree, f_hz / float(params.f_hz(band, params.vpre)))
 
 
+def place_lock(tree, band, vi):
+    # Scale the whole band table so that band runs at the target with vi at vi (vp at vcm)
+    params = parse_params(tree)
+    return scaled(tree, target_hz(params) / float(params.f_hz(band, vi)))
+
+
+def slow_third(params, band):
+    # Middle of the window's third at the band's low-frequency end, where dn moves vi in a gap
+    low, high = params.window
+    falls = float(params.f_hz(band, high)) < float(params.f_hz(band, low))
+    return (low + 5 * high) / 6 if falls else (5 * low + high) / 6
+
+
 def pumps_off(tree):
     # No pump current, so vi and vp stay at their presets and the oscillator at its vpre frequency
     tree = json.loads(json.dumps(tree))
@@ -1048,11 +1061,27 @@ async def relock(bench, returned, limit=RELOCK_LIMIT, quiet_slots=QUIET):
 
 
 async def gaps_in_lock(dut, case, gap_cycles):
-    params = parse_params(base_tree())
+    # Lock point in the third of the window that dn's step in a gap moves vi towards, so that the
+    # vi flags are read near their own end at the return. A search would bring the lock point back
+    # within half a band step of vpre, so the band is set by the override.
+    tree = base_tree()
+    band = nearest_band(parse_params(tree))
+    vi_lock = slow_third(parse_params(tree), band)
+    params = parse_params(place_lock(tree, band, vi_lock))
     bench = Bench(dut, params)
     await bench.start()
+    await bench.run(3)
+    await bench.write(A_OVERRIDE, band)
+    await bench.write(A_CONTROL, 0x07)
     await settle_after_lock(bench)
     case.check("locked before the first gap", bench.locked and bench.last["lock"] == 1)
+    low, high = params.window
+    third = math.floor(3 * (bench.model.vi - low) / (high - low))
+    case.check("lock point in the window's third at the slow end",
+               third == (2 if vi_lock > (low + high) / 2 else 0),
+               f"vi {bench.model.vi:.3f} V in {low:.3f} to {high:.3f} V, band {band}")
+    case.note("lock point", {"band": band, "vi_V": round(bench.model.vi, 3),
+                             "third from the bottom": third + 1})
     limit_v = one_period_step(params)
     period = 1 / params.f_ref
     two_windows = 2 * WINDOW * period
