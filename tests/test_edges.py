@@ -26,11 +26,14 @@ def tt():
     return load_params(CASE)
 
 
-# Linear loop: constant pump currents over the whole supply, f linear in vi with 2.4 GHz at VI_LOCK
-def linear_params(skew_s=0.0):
+# Linear loop: constant pump currents over the whole supply, f falling linearly with vi through
+# 2.4 GHz at VI_LOCK; sign -1 gives the old polarity, f rising with vi and vp
+def linear_params(skew_s=0.0, sign=1):
     tree = json.loads(CASE.read_text())
     tree["vco"]["vi_v"] = [0.0, 1.8]
-    tree["vco"]["f_hz"] = [[2.4e9 - K_I_LINEAR * VI_LOCK, 2.4e9 + K_I_LINEAR * (1.8 - VI_LOCK)]] * 8
+    k_i = sign * K_I_LINEAR
+    tree["vco"]["f_hz"] = [[2.4e9 + k_i * VI_LOCK, 2.4e9 - k_i * (1.8 - VI_LOCK)]] * 8
+    tree["vco"]["kp_hz_per_v"] = [sign * k for k in tree["vco"]["kp_hz_per_v"]]
     for pump, current in (("pump_p", 288.9e-6), ("pump_i", 48.2e-6)):
         tree[pump]["v"] = [0.0, 1.8]
         tree[pump]["i_up_a"] = [current, current]
@@ -118,6 +121,35 @@ def test_phase_step_matches_small_signal():
         assert np.max(np.abs(error - doubled.phase_step_error(t + 0.5 * T_REF))) > 0.1
 
 
+def test_first_pulse_charge_and_sign():
+    # Divided edge 1 ns late: the PFD's up leads dn by 1 ns, so each pump sinks its current for
+    # 1 ns net and vi falls by I_I 1 ns / C_I (5.16 mV). The next divided edge comes earlier by
+    # about K_P I_P R_P (1 - exp(-9 ns / R_P C_P)) 1 ns / f = 56 ps, and 3 ps more from vi.
+    params = linear_params()
+    model = started(params, 1e-9)
+    model.run_until(2 * T_REF + 3e-9)
+    assert not model.up and not model.dn
+    assert model.vi - VI_LOCK == pytest.approx(-48.2e-6 * 1e-9 / params.c_i, rel=0.01)
+    model.run_until(3.6 * T_REF)
+    errors = model.trace.error_s
+    assert errors[-2] == pytest.approx(1e-9, abs=1e-12)
+    assert 1e-9 - errors[-1] == pytest.approx(59e-12, abs=15e-12)
+
+
+@pytest.mark.parametrize("step", [1e-9, -0.3e-9])
+def test_swapped_polarity_runs_away(step):
+    # f rising with vi and vp against the model's one wiring: positive feedback, so the error
+    # grows from the first cycles on and vi ends at a pump's compliance, never locked
+    model = started(linear_params(sign=-1), step)
+    model.run_until(0.3e-6)
+    errors = model.trace.error_s
+    early = errors[(model.trace.t > 1.9 * T_REF) & (model.trace.t < 12 * T_REF)]
+    assert abs(early[-1]) > 2 * abs(step) and np.sign(early[-1]) == np.sign(step)
+    model.run_until(4e-6)
+    assert model.vi <= 0.16 or model.vi >= 1.64
+    assert not np.all(np.abs(model.trace.error_s[-20:]) < 25e-12)
+
+
 @pytest.mark.parametrize("skew_s", [5e-12, -5e-12])
 def test_skew_sets_static_error(skew_s):
     # dn turns on skew_s after up for the same edge, so lock puts the divided edge skew_s early
@@ -130,8 +162,10 @@ def test_skew_sets_static_error(skew_s):
 # ---- acquisition
 
 def test_cold_start_locks_inside_compliance(tt):
-    # 2 % low and the divided edge 9.5 ns ahead of ref: dn pulses over 9 ns at first
+    # 2 % low and the divided edge 9.5 ns ahead of ref: dn pulses over 9 ns at first, which source
+    # current and slow the oscillator further
     vi_start = tt.vi_for(3, 0.98 * 2.4e9)
+    assert vi_start > tt.vi_for(3, 2.4e9)
     params = dataclasses.replace(tt, vpre=vi_start)
     model = started(params, -9.5e-9, f_hz=float(params.f_hz(3, vi_start)))
     vp, vi = [], []
@@ -151,6 +185,7 @@ def test_cold_start_locks_inside_compliance(tt):
 
 
 def test_swapped_sign_fails_to_lock():
+    # the tt case in the old polarity (rows rising with vi, K_P positive)
     tree = json.loads(CASE.read_text())
     tree["vco"]["f_hz"] = [row[::-1] for row in tree["vco"]["f_hz"]]
     tree["vco"]["kp_hz_per_v"] = [-k for k in tree["vco"]["kp_hz_per_v"]]
@@ -163,18 +198,19 @@ def test_swapped_sign_fails_to_lock():
 
 
 def test_vi_flag_at_its_crossing(tt):
-    # band 0 never reaches 2.4 GHz: up pulses drive vi through the window's top to compliance
+    # band 0 never reaches 2.4 GHz: the PFD's up pulses sink pump_i's current and drive vi through
+    # the window's low end to compliance
     model = started(tt, 1e-9, band=0, f_hz=float(tt.f_hz(0, tt.vpre)))
     events = model.run_until(3e-6)
-    crossing = rising(events, "vi_hi")
-    assert crossing.size == 1
-    assert 1.5 < model.vi <= 1.65
+    crossing = rising(events, "vi_lo")
+    assert crossing.size == 1 and rising(events, "vi_hi").size == 0
+    assert 0.15 <= model.vi < 0.3
 
     again = started(tt, 1e-9, band=0, f_hz=float(tt.f_hz(0, tt.vpre)))
     again.run_until(crossing[0] - 1e-12)
-    assert again.vi < tt.window[1]
+    assert again.vi > tt.window[0]
     again.run_until(crossing[0] + 1e-12)
-    assert again.vi > tt.window[1]
+    assert again.vi < tt.window[0]
 
 
 # ---- lkw window and controls
@@ -275,19 +311,19 @@ def test_gap_without_watch_runs_vi_to_compliance(tt):
     assert dn[0][0] - DN_OUT_S == pytest.approx(rising(events)[0], abs=1e-15)
     assert model.dn and not model.up
 
-    # the flat part of pump_i's sink, down to the window's low end
-    sink_on = dn[0][0] - DN_OUT_S + max(0.0, tt.skew_s)
-    current = float(tt.pump_i.dn(tt.window[0]))
-    crossing = rising(events, "vi_lo")
-    assert crossing.size == 1
-    expected = tt.c_i * (vi_start - tt.window[0]) / current
-    assert crossing[0] - sink_on == pytest.approx(expected, rel=0.1)
+    # the PFD's dn drives pump_i's source: its flat part, up to the window's high end
+    source_on = dn[0][0] - DN_OUT_S + max(0.0, tt.skew_s)
+    current = float(tt.pump_i.up(tt.window[1]))
+    crossing = rising(events, "vi_hi")
+    assert crossing.size == 1 and rising(events, "vi_lo").size == 0
+    expected = tt.c_i * (tt.window[1] - vi_start) / current
+    assert crossing[0] - source_on == pytest.approx(expected, rel=0.1)
 
-    # compliance: the highest vi at which the sink's table is zero
+    # compliance: the lowest vi at which the source's table is zero
     table = tt.pump_i
-    floor = float(table.v[np.flatnonzero(table.i_dn > 0)[0] - 1])
-    assert floor == pytest.approx(0.15)
-    assert model.vi == pytest.approx(floor, abs=3e-3)
+    ceiling = float(table.v[np.flatnonzero(table.i_up > 0)[-1] + 1])
+    assert ceiling == pytest.approx(1.65)
+    assert model.vi == pytest.approx(ceiling, abs=3e-3)
 
 
 def test_return_at_a_phase(tt):

@@ -23,6 +23,20 @@ def test_fit_recovers_known_curve():
     assert v2 < 0.9
 
 
+def test_fit_falling_curve():
+    # the product's polarity: f falls with vi and vp, K_I and K_P negative
+    vi = np.linspace(0.45, 1.35, 5)
+    f = 2.4e9 - 125e6 * (vi - 0.9) - 20e6 * (vi - 0.9) ** 2
+    fit = fit_vco(vi, f, 0.9, 0.9, [0.85, 0.95], [2.4e9 + 5e6, 2.4e9 - 5e6])
+    assert fit.k1 == pytest.approx(-125e6, rel=1e-6)
+    assert fit.kp == pytest.approx(-100e6, rel=1e-6)
+    assert fit.ki(1.1) == pytest.approx(-133e6, rel=1e-6)
+    v = fit.vi_for(2.41e9)
+    assert v < 0.9 and fit.f(v, 0.9) == pytest.approx(2.41e9, rel=1e-9)
+    assert fit.vi_for(2.39e9) > 0.9
+    assert fit.vi_for(2.4e9, vp=1.0) == pytest.approx(0.9 - 0.1 * 100 / 125, abs=2e-3)
+
+
 def test_fit_expression_matches_python():
     fit = fit_vco([0.5, 0.9, 1.3], [2.35e9, 2.4e9, 2.44e9], 0.9, 0.9, [0.8, 1.0], [2.39e9, 2.41e9])
     expr = fit.spice_expr("VI", "VP").replace("VI", "1.1").replace("VP", "0.95")

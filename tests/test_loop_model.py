@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
 # test_loop_model.py   Small-signal loop against known answers
 # ----------------------------------------------------------------------------
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import signal
 
-from cusp_model.loop import LoopParams, from_params
-from cusp_model.params import load_params
+from cusp_model.loop import LoopError, LoopParams, from_params
+from cusp_model.params import load_params, parse_params
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_tt.json"
 
@@ -64,10 +65,41 @@ def test_from_params_operating_point():
     loop = from_params(params, 3, vi, trim=15)
     assert loop.i_p == pytest.approx(2 * 288.9e-6)
     assert loop.i_i == pytest.approx(48.2e-6)
+    # gains as magnitudes: the file's K are negative, f falling with vp and vi
     assert loop.k_p == pytest.approx(102.6e6)
-    assert loop.k_i == pytest.approx(float(params.k_i(3, vi)))
+    assert params.k_i(3, vi) < 0
+    assert loop.k_i == pytest.approx(-float(params.k_i(3, vi)))
     assert (loop.r_p, loop.c_p, loop.c_i) == (1e4, 1.49e-12, 9.34e-12)
     assert loop.t_loop == params.div_delay_s
     nominal = from_params(params, 3, vi)
     assert 1.9e6 < nominal.unity_gain_hz() < 2.2e6
     assert 1.7 < loop.unity_gain_hz() / nominal.unity_gain_hz() < 2.1
+
+
+def test_magnitudes_keep_bandwidth_and_margin():
+    # the tt case and the same loop typed with K_P and K_I as magnitudes agree to the digit
+    params = load_params(CASE)
+    for vi in params.window + (0.9,):
+        loop = from_params(params, 3, vi)
+        typed = LoopParams(i_p=288.9e-6, r_p=1e4, c_p=1.49e-12, k_p=102.6e6, i_i=48.2e-6,
+                           k_i=abs(float(params.k_i(3, vi))), c_i=9.34e-12,
+                           t_loop=params.div_delay_s)
+        assert loop.unity_gain_hz() == pytest.approx(typed.unity_gain_hz(), rel=1e-12)
+        assert loop.phase_margin_deg() == pytest.approx(typed.phase_margin_deg(), rel=1e-12)
+
+
+def test_old_polarity_has_no_loop():
+    # f rising with vp and vi against the pumps' one wiring: positive feedback, refused
+    tree = json.loads(CASE.read_text())
+    tree["vco"]["f_hz"] = [row[::-1] for row in tree["vco"]["f_hz"]]
+    tree["vco"]["kp_hz_per_v"] = [-k for k in tree["vco"]["kp_hz_per_v"]]
+    params = parse_params(tree)
+    with pytest.raises(LoopError):
+        from_params(params, 3, 0.9)
+
+
+@pytest.mark.parametrize("name, value", [("k_p", -100e6), ("k_i", -125e6), ("i_p", 0.0),
+                                         ("c_i", -4e-12)])
+def test_signed_gain_fails(name, value):
+    with pytest.raises(LoopError):
+        LoopParams(**{name: value})

@@ -36,6 +36,7 @@ def garbled(tree, path, value):
 def test_case_loads_and_covers_target():
     p = load_params(CASE)
     assert p.n == 24 and p.f_ref == 1e8
+    assert p.tuning_sign == -1 and np.all(p.k_p < 0)
     ranges = [p.band_range_hz(b) for b in range(8)]
     assert any(lo < 2.4e9 < hi for lo, hi in ranges)
     for (lo, hi), (next_lo, next_hi) in zip(ranges, ranges[1:]):
@@ -63,6 +64,49 @@ def test_frequency_interpolates_and_clamps(tree):
     assert p.vi_for(2, 2.4e9) == pytest.approx(1.15)
     with pytest.raises(ParamsError):
         p.vi_for(2, 2.5e9)
+
+
+def test_falling_row_by_frequency(tree):
+    # the same curve as above mirrored about 0.9 V: f falls with vi and vp
+    tree = garbled(tree, "vco.vi_v", [0.4, 0.9, 1.4])
+    tree["window_v"] = [0.5, 1.3]
+    tree["vco"]["f_hz"] = [[2.45e9, 2.35e9, 2.3e9]] * 8
+    tree["vco"]["kp_hz_per_v"] = [-100e6] * 8
+    p = parse_params(tree)
+    assert p.tuning_sign == -1
+    assert p.f_hz(2, 1.15) == pytest.approx(2.325e9)
+    assert p.f_hz(2, 1.15, vp=1.0) == pytest.approx(2.325e9 - 10e6)
+    assert p.k_i(2, 0.6) == pytest.approx(-200e6)
+    assert p.k_i(2, 1.2) == pytest.approx(-100e6)
+    assert p.vi_for(2, 2.4e9) == pytest.approx(0.65)
+    assert p.vi_for(2, 2.31e9) == pytest.approx(1.3)
+    # lowest, highest by frequency: the window's high end, then its low end
+    assert p.band_range_hz(2) == pytest.approx((2.31e9, 2.43e9))
+    assert p.vi_lowest(2) == 1.3
+    with pytest.raises(ParamsError):
+        p.vi_for(2, 2.46e9)
+
+    rising = parse_params(garbled(garbled(tree, "vco.f_hz", [[2.3e9, 2.35e9, 2.45e9]] * 8),
+                                  "vco.kp_hz_per_v", [100e6] * 8))
+    assert rising.tuning_sign == 1
+    assert rising.band_range_hz(2) == pytest.approx((2.31e9, 2.43e9))
+    assert rising.vi_lowest(2) == 0.5
+
+
+@pytest.mark.parametrize("rows, kp", [
+    ([[2.45e9, 2.35e9, 2.35e9]] * 8, -100e6),                        # flat step
+    ([[2.45e9, 2.35e9, 2.4e9]] * 8, -100e6),                         # turns over
+    ([[2.45e9, 2.35e9, 2.3e9]] * 7 + [[2.3e9, 2.35e9, 2.45e9]], -100e6),  # one band rises
+    ([[2.45e9, 2.35e9, 2.3e9]] * 8, 100e6),                          # K_P against K_I
+    ([[2.45e9, 2.35e9, 2.3e9]] * 8, 0.0),
+])
+def test_mixed_polarity_fails(tree, rows, kp):
+    tree = garbled(tree, "vco.vi_v", [0.4, 0.9, 1.4])
+    tree["window_v"] = [0.5, 1.3]
+    tree["vco"]["f_hz"] = rows
+    tree["vco"]["kp_hz_per_v"] = [kp] * 8
+    with pytest.raises(ParamsError):
+        parse_params(tree)
 
 
 def test_pump_currents_and_trim():
@@ -138,4 +182,4 @@ def test_unreadable_file_fails(tmp_path):
 
 def test_valid_file_still_parses(tree):
     p = parse_params(tree)
-    assert np.all(np.diff(p.f_grid, axis=1) > 0)
+    assert np.all(np.diff(p.f_grid, axis=1) < 0)

@@ -60,11 +60,13 @@ def free_run(duration, phase, target, vp, vi, vcm, tau, vi_grid, f_row, k_p):
 
 
 # ---- pump pulse: currents at the present voltages
+# Frequency falls with vp and vi, so the PFD's up drives each pump's dn (sink) current and its dn
+# the pump's up (source) current. up and dn here are the PFD's outputs.
 
 @njit(cache=True)
 def pump_currents(vp, vi, up, dn, gain, p_v, p_up, p_dn, i_v, i_up, i_dn):
-    i_p = gain * (up * np.interp(vp, p_v, p_up) - dn * np.interp(vp, p_v, p_dn))
-    i_i = up * np.interp(vi, i_v, i_up) - dn * np.interp(vi, i_v, i_dn)
+    i_p = gain * (dn * np.interp(vp, p_v, p_up) - up * np.interp(vp, p_v, p_dn))
+    i_i = dn * np.interp(vi, i_v, i_up) - up * np.interp(vi, i_v, i_dn)
     return i_p, i_i
 
 

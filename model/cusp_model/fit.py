@@ -11,7 +11,8 @@ class FitError(ValueError):
 
 
 # f(vi, vp) = f0 + k1 (vi - vmid) + k2 (vi - vmid)^2 + K_P (vp - vcm)
-# f0, k1, k2 by least squares over vi at vp = vcm; K_P from two vp points or more at vmid
+# f0, k1, k2 by least squares over vi at vp = vcm; K_P from two vp points or more at vmid.
+# Gains keep their sign: k1 and K_P are negative when f falls with the controls.
 @dataclass
 class VcoFit:
     vmid: float
@@ -27,7 +28,7 @@ class VcoFit:
         return self.f0 + self.k1 * x + self.k2 * x * x + self.kp * (np.asarray(vp, dtype=float) - self.vcm)
 
     def ki(self, vi):
-        """Integral gain df/dvi at vi (Hz/V)."""
+        """Integral gain df/dvi at vi (Hz/V, signed)."""
         return self.k1 + 2 * self.k2 * (np.asarray(vi, dtype=float) - self.vmid)
 
     def vi_for(self, f_target, vp=None):

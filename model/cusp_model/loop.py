@@ -10,8 +10,13 @@ from scipy.optimize import brentq
 from .params import TRIM_NOMINAL
 
 
+class LoopError(ValueError):
+    """An operating point with no negative feedback."""
+
+
 # L(s) = [I_P K_P R_P / (1 + s R_P C_P) + I_I K_I / (s C_I)] / (N s) x exp(-s T_d)
-# K in Hz/V, so the oscillator's phase in cycles integrates K v. T_d is half a reference period
+# K in Hz/V, so the oscillator's phase in cycles integrates K v. Currents and gains are magnitudes
+# here: the sign of each path is the loop's, negative feedback. T_d is half a reference period
 # (the PFD acts once a period) plus t_loop.
 @dataclass
 class LoopParams:
@@ -25,6 +30,14 @@ class LoopParams:
     n: int = 24
     f_ref: float = 100e6
     t_loop: float = 0.0  # s, oscillator to PFD
+
+    def __post_init__(self):
+        for name in ("i_p", "r_p", "c_p", "k_p", "c_i", "n", "f_ref"):
+            if not getattr(self, name) > 0:
+                raise LoopError(f"{name} = {getattr(self, name)!r} must be a positive magnitude")
+        for name in ("i_i", "k_i", "t_loop"):
+            if not getattr(self, name) >= 0:
+                raise LoopError(f"{name} = {getattr(self, name)!r} must be a magnitude, not negative")
 
     def delay_s(self):
         return 0.5 / self.f_ref + self.t_loop
@@ -118,9 +131,17 @@ def step_error(h, steps, delay, proportional, tau, integral, k_x, k_y):
 # ---- operating point from the parameter file
 # t_loop is the divider's delay from the oscillator's phase to the divided edge. The PFD's reset
 # pulse is left out: both pumps carry it together, so the net charge still starts at the earlier edge.
+# The PFD's up (divided edge late) drives the pumps' dn current, which raises f only when f falls
+# with the control: the gain each path feeds back is -K. A file whose f rises with vp or vi makes
+# this loop run away, and has no bandwidth or margin.
 def from_params(params, band, vi, trim=TRIM_NOMINAL):
     i_p = 0.5 * (params.i_up("pump_p", params.vcm, trim) + params.i_dn("pump_p", params.vcm, trim))
     i_i = 0.5 * (params.i_up("pump_i", vi) + params.i_dn("pump_i", vi))
-    return LoopParams(i_p=float(i_p), r_p=params.r_p, c_p=params.c_p, k_p=float(params.k_p[band]),
-                      i_i=float(i_i), k_i=float(params.k_i(band, vi)), c_i=params.c_i,
+    k_p = -float(params.k_p[band])
+    k_i = -float(params.k_i(band, vi))
+    if not (k_p > 0 and k_i >= 0):
+        raise LoopError(f"band {band}: K_P {-k_p / 1e6:.1f} and K_I {-k_i / 1e6:.1f} MHz/V at "
+                        f"{vi:.3f} V; the pumps' wiring wants f to fall with vp and vi")
+    return LoopParams(i_p=float(i_p), r_p=params.r_p, c_p=params.c_p, k_p=k_p,
+                      i_i=float(i_i), k_i=k_i, c_i=params.c_i,
                       n=params.n, f_ref=params.f_ref, t_loop=params.div_delay_s)

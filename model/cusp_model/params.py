@@ -60,6 +60,11 @@ def _array(tree, path, length=None, rising=False, nonnegative=False, positive=Fa
     return array
 
 
+def monotonic(values):
+    step = np.diff(np.asarray(values, dtype=float))
+    return step.size > 0 and (np.all(step > 0) or np.all(step < 0))
+
+
 # ---- pump tables
 
 @dataclass(frozen=True)
@@ -98,8 +103,8 @@ class Params:
     vpre: float
     window: tuple
     vi_grid: np.ndarray        # V, rising
-    f_grid: np.ndarray         # Hz, [band, vi] at vp = vcm
-    k_p: np.ndarray            # Hz/V, per band
+    f_grid: np.ndarray         # Hz, [band, vi] at vp = vcm, strictly monotonic in vi
+    k_p: np.ndarray            # Hz/V, per band, the same sign as the rows' slope
     pump_p: PumpTable          # at trim code 5
     trim_gain: np.ndarray
     pump_i: PumpTable
@@ -123,8 +128,13 @@ class Params:
             f = f + self.k_p[band] * (np.asarray(vp, dtype=float) - self.vcm)
         return f
 
+    @property
+    def tuning_sign(self):
+        """-1 when f falls with vi and vp (the product's polarity), +1 when it rises."""
+        return int(np.sign(self.f_grid[0, -1] - self.f_grid[0, 0]))
+
     def k_i(self, band, vi):
-        """df/dvi (Hz/V) of the interpolated curve; the mean of both sides at a grid point."""
+        """df/dvi (Hz/V, signed) of the interpolated curve; the mean of both sides at a grid point."""
         slope = np.diff(self.f_grid[band]) / np.diff(self.vi_grid)
         vi = np.asarray(vi, dtype=float)
         below = np.clip(np.searchsorted(self.vi_grid, vi, side="left") - 1, 0, slope.size - 1)
@@ -133,17 +143,25 @@ class Params:
         return np.where(inside, 0.5 * (slope[below] + slope[above]), 0.0)
 
     def vi_for(self, band, f_hz):
-        """The vi (V) at which the band runs at f_hz with vp at vcm; the curve must rise."""
-        curve = self.f_grid[band]
-        if np.any(np.diff(curve) <= 0):
-            raise ParamsError(f"band {band}: f(vi) does not rise, no unique vi")
+        """The vi (V) at which the band runs at f_hz with vp at vcm, on a rising or falling curve."""
+        curve, grid = self.f_grid[band], self.vi_grid
+        if not monotonic(curve):
+            raise ParamsError(f"band {band}: f(vi) is not strictly monotonic, no unique vi")
+        if curve[-1] < curve[0]:
+            curve, grid = curve[::-1], grid[::-1]
         if not curve[0] <= f_hz <= curve[-1]:
             raise ParamsError(f"band {band} does not reach {f_hz / 1e9:.4f} GHz on its grid")
-        return float(np.interp(f_hz, curve, self.vi_grid))
+        return float(np.interp(f_hz, curve, grid))
 
     def band_range_hz(self, band):
+        """The band's lowest and highest frequency over the window, vp at vcm."""
+        ends = sorted(float(self.f_hz(band, v)) for v in self.window)
+        return ends[0], ends[1]
+
+    def vi_lowest(self, band):
+        """The window end at which the band runs slowest."""
         lo, hi = self.window
-        return float(self.f_hz(band, lo)), float(self.f_hz(band, hi))
+        return lo if self.f_hz(band, lo) < self.f_hz(band, hi) else hi
 
     # ---- pumps
     def i_up(self, pump, v, trim=TRIM_NOMINAL):
@@ -186,6 +204,18 @@ def parse_params(tree):
     f_grid = np.array([_array({"row": row}, "row", length=vi_grid.size, positive=True)
                        for row in rows])
 
+    # One polarity for every band and both controls: the two varactor pairs are the same device.
+    signs = set()
+    for band, row in enumerate(f_grid):
+        if not monotonic(row):
+            raise ParamsError(f"vco.f_hz band {band} is not strictly monotonic in vi")
+        signs.add(np.sign(row[-1] - row[0]))
+    if len(signs) != 1:
+        raise ParamsError("vco.f_hz: bands rise and fall with vi, one polarity is needed")
+    k_p = _array(tree, "vco.kp_hz_per_v", length=BANDS)
+    if np.any(np.sign(k_p) != signs.pop()):
+        raise ParamsError("vco.kp_hz_per_v must be nonzero with the sign of f(vi)'s slope")
+
     trim_table = _array(tree, "trim_table", length=BANDS)
     if np.any(trim_table != np.round(trim_table)) or np.any(trim_table < 0) \
             or np.any(trim_table >= TRIM_CODES):
@@ -211,7 +241,7 @@ def parse_params(tree):
         window=(float(window[0]), float(window[1])),
         vi_grid=vi_grid,
         f_grid=f_grid,
-        k_p=_array(tree, "vco.kp_hz_per_v", length=BANDS),
+        k_p=k_p,
         pump_p=_pump(tree, "pump_p"),
         trim_gain=trim_gain,
         pump_i=_pump(tree, "pump_i"),
