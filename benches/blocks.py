@@ -691,10 +691,11 @@ def vi_grid(window_v, vpre, span):
 
 
 def near_bands(f_mid, f_lo, f_hi, target=F_TARGET, count=2):
-    """Bands that reach target over the window, and the `count` whose f(vpre) lies nearest it."""
+    """Bands that reach target over the window, and the `count` whose f(vpre) lies nearest it.
+    f_lo and f_hi are f at the window's ends, in either order of frequency."""
     f_mid = np.asarray(f_mid, dtype=float)
     order = np.argsort(np.abs(f_mid - target))[:count]
-    reach = [k for k in range(f_mid.size) if f_lo[k] <= target <= f_hi[k]]
+    reach = [k for k in range(f_mid.size) if min(f_lo[k], f_hi[k]) <= target <= max(f_lo[k], f_hi[k])]
     return sorted(set(int(k) for k in order) | set(reach))
 
 
@@ -703,8 +704,9 @@ def fill_row(grid, measured):
     points, so a grid point between two measured ones takes exactly that line's value."""
     v = np.array(sorted(measured))
     f = np.array([measured[x] for x in v])
-    if v.size < 3 or np.any(np.diff(f) <= 0):
-        raise SimError(f"band needs three rising measured points, has {dict(zip(v, f))}")
+    step = np.diff(f)
+    if v.size < 3 or not (np.all(step > 0) or np.all(step < 0)):
+        raise SimError(f"band needs three strictly monotonic measured points, has {dict(zip(v, f))}")
     if grid[0] < v[0] - 1e-12 or grid[-1] > v[-1] + 1e-12:
         raise SimError("grid reaches beyond the measured points")
     return np.interp(grid, v, f).tolist()
@@ -805,6 +807,7 @@ def measure(env, folder):
     extras = {
         "c_vi_f": c_vi[0], "c_vp_f": c_vp[0],
         "c_vi_ends_f": [c_vi[1], c_vi[2]], "c_vp_ends_f": [c_vp[1], c_vp[2]],
+        "c_port_v": [vpre + dv for dv in offsets],
         "lpf_alone": lpf, "band": band, "band_points": points,
         "near_bands": osc["near"], "kp_measured": osc["kp_measured"], "vsb_v": osc["vsb"],
         "pfd": got["pfd"], "vimon": trips, "divider": div,
@@ -904,10 +907,11 @@ def print_blocks(p, extras):
     figure("ii_ua", 0.5e6 * (p["pump_i"]["i_up_a"][mid] + p["pump_i"]["i_dn_a"][mid]))
     for k in extras["near_bands"]:
         figure(f"kp_b{k}_mhz_per_v", extras["kp_measured"][k] / 1e6)
+    # each band's lowest and highest frequency over the grid, whichever end of vi gives it
     grid = p["vco"]["vi_v"]
     for k, row in enumerate(p["vco"]["f_hz"]):
-        figure(f"f_b{k}_lo_ghz", row[0] / 1e9, ".5g")
-        figure(f"f_b{k}_hi_ghz", row[-1] / 1e9, ".5g")
+        figure(f"f_b{k}_lo_ghz", min(row[0], row[-1]) / 1e9, ".5g")
+        figure(f"f_b{k}_hi_ghz", max(row[0], row[-1]) / 1e9, ".5g")
     print("# vi grid " + ", ".join(f"{v:.4f}" for v in grid) + " V", file=sys.stderr)
 
 

@@ -68,12 +68,22 @@ def hold_figure(dv_hold, dv_run, run, hold):
 
 
 def drift_ppm(dv, ki, f_out=F_OUT):
-    """Frequency drift (ppm of f_out, signed) that a vi change dv makes through K_I (Hz/V)."""
+    """Frequency drift (ppm of f_out, a magnitude) that a vi change dv makes through K_I (Hz/V,
+    negative when f falls with vi)."""
     if not (np.isfinite(dv) and np.isfinite(ki) and np.isfinite(f_out)):
         raise measure.MeasureError("drift, gain and frequency must be finite")
-    if not (ki > 0 and f_out > 0):
-        raise measure.MeasureError(f"K_I {ki:.3g} Hz/V: the frequency must rise with vi")
-    return dv * ki / f_out * 1e6
+    if ki == 0 or not f_out > 0:
+        raise measure.MeasureError(f"K_I {ki:.3g} Hz/V and f {f_out:.3g} Hz: no drift to take")
+    return abs(dv * ki) / f_out * 1e6
+
+
+def one_sign(gains):
+    """The gains, checked nonzero and of one sign: f(vi) monotonic over the points."""
+    k = np.asarray(gains, dtype=float)
+    if k.size == 0 or not np.all(np.isfinite(k)) or not (np.all(k > 0) or np.all(k < 0)):
+        raise measure.MeasureError(f"K_I {', '.join(f'{x / 1e6:.1f}' for x in k)} MHz/V: "
+                                   "not of one sign over the window")
+    return k
 
 
 def worst_ppm(results):
@@ -252,11 +262,12 @@ def oscillator(env, vis):
     res = vco.measure_points(env, points, env.dir, "hold_ki", jobs=JOBS,
                              starts=[settled[band]["state"]] * len(points))
     ki = []
-    for k, v in enumerate(vis):
-        try:
+    try:
+        for k, v in enumerate(vis):
             ki.append(float(vco.k_segments([v - DV_KI, v + DV_KI], [res[2 * k]["f"], res[2 * k + 1]["f"]])[0]))
-        except measure.MeasureError as exc:
-            raise SimError(str(exc)) from exc
+        one_sign(ki)
+    except measure.MeasureError as exc:
+        raise SimError(str(exc)) from exc
     return band, f_mid, ki
 
 

@@ -93,24 +93,64 @@ def measure_blocks(env, folder):
            "f_hz": np.asarray(tree["vco"]["f_hz"][band], dtype=float),
            "kp_hz_per_v": float(tree["vco"]["kp_hz_per_v"][band]),
            "vcm_v": float(tree["vcm_v"]), "vpre_v": float(tree["vpre_v"]),
-           "c_vi_f": float(extras["c_vi_f"]), "c_vp_f": float(extras["c_vp_f"])}
+           "c_vi_f": float(extras["c_vi_f"]), "c_vp_f": float(extras["c_vp_f"]),
+           "c_i_f": float(extras["lpf_alone"]["c_i"]),
+           "c_port_v": [float(v) for v in extras["c_port_v"]],
+           "c_port_f": [float(extras["c_vi_f"])] + [float(c) for c in extras["c_vi_ends_f"]]}
     return tree, osc
+
+
+def vi_capacitance(osc, vi):
+    """Capacitance on vi at vi: the filter's C_I with both pumps and the wire, and the
+    oscillator's vi port, linear between the port's three measured points."""
+    v = np.asarray(osc["c_port_v"], dtype=float)
+    c = np.asarray(osc["c_port_f"], dtype=float)
+    order = np.argsort(v)
+    if v.size < 2 or v.shape != c.shape or not np.all(np.isfinite(c)) or np.any(c <= 0) \
+            or not osc["c_i_f"] > 0 or not np.isfinite(vi):
+        raise SimError("no capacitance on vi to take pump_i's charge from")
+    return float(osc["c_i_f"] + np.interp(vi, v[order], c[order]))
 
 
 TANK_PASSES = (6e-9, 18e-9)  # kicked start, then from the first pass's state
 TANK_KICK   = 0.08           # lp - ln at the kicked start
 VCO_DRIVEN  = {"vdd", "vss", "vi", "vp", "b0", "b1", "b2", "vsb", "ib", "outp", "outn"}
-GATES       = ("gip", "gin", "gpp", "gpn")
 COIL_NETS   = ("xl.subp", "xl.subn")
 
 
+def subckt_lines(netlist_text, cell):
+    m = re.search(rf"^\.subckt\s+{cell}\s.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise SimError(f"no .subckt {cell} in the netlist")
+    return [line.split() for line in m.group(1).replace("\n+", " ").lower().splitlines()
+            if line.strip() and line.lstrip()[0] not in "*."]
+
+
+def coupled_nets(netlist_text):
+    """The varactors' AC-coupled nets: each has a MIM capacitor to the tank (lp or ln) and a
+    resistor to vsb, so its mean stays at vsb while the tank swings it."""
+    to_tank, to_vsb = set(), set()
+    for tok in subckt_lines(netlist_text, "vco"):
+        ends, kind = tok[1:3], " ".join(tok[3:])
+        if tok[0][0] == "x" and "cap_mim" in kind or tok[0][0] == "c":
+            for a, b in (ends, ends[::-1]):
+                if a in ("lp", "ln"):
+                    to_tank.add(b)
+        if tok[0][0] == "x" and "res_" in kind or tok[0][0] == "r":
+            for a, b in (ends, ends[::-1]):
+                if a == "vsb":
+                    to_vsb.add(b)
+    coupled = sorted(to_tank & to_vsb)
+    if not coupled:
+        raise SimError("the vco cell has no net coupled to the tank and biased from vsb")
+    return coupled
+
+
 def vco_nets(netlist_text):
-    """Nets of the vco cell that carry its state: every net but those other blocks drive."""
+    """Nets of the vco cell that carry its state (every net but those other blocks drive), and
+    those of them that are AC-coupled to the tank."""
     nets = vco.subckt_nets(netlist_text, "vco")
-    missing = [g for g in GATES if g not in nets]
-    if missing:
-        raise SimError(f"varactor gate nets missing from the vco cell: {', '.join(missing)}")
-    return sorted(nets - VCO_DRIVEN)
+    return sorted(nets - VCO_DRIVEN), coupled_nets(netlist_text)
 
 
 def tank_vector(net):
@@ -152,10 +192,10 @@ wrdata {name}.dat v(vsb) v(xl.mid) {saves}
 """
 
 
-def tank_snapshot(t, waves, mid, gate_rest):
+def tank_snapshot(t, waves, mid, rest, coupled):
     """Every net at the last coil current peak (v(lp) = v(mid), falling) half a nanosecond or more
-    before the end; each varactor gate moved so that its mean over the four cycles before equals
-    its steady value, gate_rest. There the .ic's DC solution gives the coil its running current."""
+    before the end; each AC-coupled net (coupled) moved so that its mean over the four cycles before
+    equals its steady value, rest. There the .ic's DC solution gives the coil its running current."""
     peaks = measure.crossings(t, waves["lp"] - mid, 0.0, "fall")
     peaks = peaks[peaks < t[-1] - 0.5e-9]
     edges = measure.crossings(t, waves["lp"] - waves["ln"], 0.0, "rise")
@@ -169,41 +209,47 @@ def tank_snapshot(t, waves, mid, gate_rest):
     ic = {}
     for net, v in waves.items():
         ic[net] = float(np.interp(t_snap, t, v))
-        if net in GATES:
-            ic[net] += gate_rest - float(np.mean(v[sel]))
+        if net in coupled:
+            ic[net] += rest - float(np.mean(v[sel]))
     return ic
 
 
 def tank_start(env, folder, band, vi):
     """The oscillator's state at (band, vi, vp = vcm), settled in two short passes."""
     vdd = env.vdd
-    nets = vco_nets(env.netlist.read_text())
+    nets, coupled = vco_nets(env.netlist.read_text())
     cm = 0.6 * vdd
     ic = {"lp": cm + TANK_KICK / 2, "ln": cm - TANK_KICK / 2}
-    gate_rest = None
+    rest = None
     for i, run_s in enumerate(TANK_PASSES):
         name = f"ten_tank{i}"
         spice.run(tank_deck(env, vdd, name, band, vi, ic, run_s, nets), name, folder)
         w = spice.read_wrdata(folder / f"{name}.dat", ["vsb", "mid"] + nets + list(COIL_NETS))
-        gate_rest = float(w["vsb"][0]) if gate_rest is None else gate_rest
+        rest = float(w["vsb"][0]) if rest is None else rest
         waves = {n: w[n] for n in nets + list(COIL_NETS)}
         try:
-            ic = tank_snapshot(w["time"], waves, w["mid"], gate_rest)
+            ic = tank_snapshot(w["time"], waves, w["mid"], rest, coupled)
         except measure.MeasureError as exc:
             raise SimError(f"{name}: {exc}") from exc
     return ic
 
 
-def start_vi(osc, vi, f_measured, f_target):
-    """One secant step on the fitted K_I from a frequency measured at vi. The step stays inside
-    the fitted grid."""
+def monotonic_row(osc):
     g, f = np.asarray(osc["vi_v"], dtype=float), np.asarray(osc["f_hz"], dtype=float)
+    step = np.diff(f)
+    if g.size < 2 or g.shape != f.shape or not (np.all(step > 0) or np.all(step < 0)):
+        raise SimError(f"band {osc['band']}: the fitted f(vi) is not strictly monotonic")
+    return g, f
+
+
+def start_vi(osc, vi, f_measured, f_target):
+    """One secant step on the fitted K_I (either sign) from a frequency measured at vi. The step
+    stays inside the fitted grid."""
+    g, f = monotonic_row(osc)
     if not (np.isfinite(vi) and np.isfinite(f_measured) and f_measured > 0):
         raise SimError(f"no oscillator frequency at vi {vi!r}: {f_measured!r}")
     segment = int(np.clip(np.searchsorted(g, vi) - 1, 0, g.size - 2))
     k = (f[segment + 1] - f[segment]) / (g[segment + 1] - g[segment])
-    if not k > 0:
-        raise SimError(f"band {osc['band']}: the fitted K_I at {vi:.3f} V is not positive")
     moved = vi + (f_target - f_measured) / k
     if not g[0] <= moved <= g[-1]:
         raise SimError(f"band {osc['band']}: {f_target / 1e9:.4f} GHz needs vi {moved:.3f} V, "
@@ -234,8 +280,10 @@ def osc_expr(osc):
 
 
 def vi_for(osc, f_target):
-    g, f = np.asarray(osc["vi_v"]), np.asarray(osc["f_hz"])
-    if np.any(np.diff(f) <= 0) or not f[0] <= f_target <= f[-1]:
+    g, f = monotonic_row(osc)
+    if f[-1] < f[0]:
+        g, f = g[::-1], f[::-1]
+    if not f[0] <= f_target <= f[-1]:
         raise SimError(f"band {osc['band']} does not reach {f_target / 1e9:.4f} GHz over the window")
     return float(np.interp(f_target, f, g))
 
@@ -458,17 +506,17 @@ Xpll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb
 .ic v(xpll.vi)={vi0:.6f} v(xpll.vp)={osc['vcm_v']:.6f}
 .options method=trap
 .tran {TEN_MAX_STEP:.3e} {t_stop:.6e} 0 {TEN_MAX_STEP:.3e}
-.save v(ref) v(xpll.div) v(xpll.divb) v(xpll.lp) v(xpll.ln) i(Vdd)
+.save v(ref) v(xpll.div) v(xpll.divb) v(xpll.lp) v(xpll.ln) i(Vdd) v(xpll.vi)
 .control
 run
-wrdata {name}.dat v(ref) v(xpll.div,xpll.divb) v(xpll.lp,xpll.ln) i(Vdd)
+wrdata {name}.dat v(ref) v(xpll.div,xpll.divb) v(xpll.lp,xpll.ln) i(Vdd) v(xpll.vi)
 .endc
 .end
 """
 
 
 def read_ten(folder, name):
-    return spice.read_wrdata(folder / f"{name}.dat", ["ref", "div", "osc", "idd"])
+    return spice.read_wrdata(folder / f"{name}.dat", ["ref", "div", "osc", "idd", "vi"])
 
 
 def first_edge_run(env, vdd, osc, tank, vi0, folder, name="ten_first"):
@@ -521,6 +569,39 @@ def correction(e_plus, e_minus):
     if abs(half[0]) < 1e-15:
         raise measure.MeasureError("the two runs start with the same phase: no step to correct")
     return half, float(half[0]), float((half[0] - half[-1]) / half[0] * 100.0)
+
+
+QUIET_CYCLES = 4   # oscillator cycles that vi is averaged over at a quiet point
+
+
+def level_at(t, v, osc_edges, at):
+    """v's mean over the QUIET_CYCLES whole oscillator cycles that start after `at`, so that the
+    tank's ripple on vi averages out."""
+    t, v = measure._check(t, v)
+    edges = np.asarray(osc_edges, dtype=float)
+    edges = edges[edges >= at]
+    if edges.size <= QUIET_CYCLES or edges[QUIET_CYCLES] > t[-1]:
+        raise measure.MeasureError(f"fewer than {QUIET_CYCLES} oscillator cycles after {at:.4g} s")
+    a, b = edges[0], edges[QUIET_CYCLES]
+    inside = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[inside], [b]))
+    vv = np.concatenate(([np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]))
+    return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (b - a))
+
+
+def integral_charge(dv_plus, dv_minus, c_vi, k_i):
+    """pump_i's net charge on vi (C) over the ten cycles, half the difference of the +step and
+    -step runs, positive when it corrects the step. The +step run has the divided edge early, so
+    the integral path must lower f: its charge must take the sign opposite to K_I's. Leakage,
+    mismatch and switching charge are common to both runs and cancel."""
+    for name, x in (("dv_plus", dv_plus), ("dv_minus", dv_minus), ("c_vi", c_vi), ("k_i", k_i)):
+        if not np.isfinite(x):
+            raise measure.MeasureError(f"{name} is not finite")
+    if not c_vi > 0:
+        raise measure.MeasureError(f"capacitance on vi {c_vi:.3g} F is not positive")
+    if k_i == 0:
+        raise measure.MeasureError("K_I is zero: no sign that corrects the step")
+    return -np.sign(k_i) * c_vi * (dv_plus - dv_minus) / 2
 
 
 def power_mw(d, vdd, t_from):
@@ -588,6 +669,24 @@ def closed_loop(env, folder, osc, params, runs):
         spice.figure("tr_first_err_ps", first * 1e12)
         spice.figure("tr_last_err_ps", half[-1] * 1e12)
         spice.figure("tr_correction_pct", corr)
+
+        # vi at a quiet point half a period before the first compared ref edge and half a period
+        # after the tenth: the ten PFD pulses lie between
+        dv = {}
+        for n in res:
+            d = res[n][2]
+            ref = measure.crossings(d["time"], d["ref"], vdd / 2, "rise")
+            osc_edges = measure.crossings(d["time"], d["osc"], 0.0, "rise")
+            ends = (ref[0] - T_REF / 2, ref[TEN_CYCLES - 1] + T_REF / 2)
+            dv[n] = (level_at(d["time"], d["vi"], osc_edges, ends[1])
+                     - level_at(d["time"], d["vi"], osc_edges, ends[0]))
+        g, f = monotonic_row(osc)
+        c_vi = vi_capacitance(osc, vi0)
+        q = integral_charge(dv["ten_plus"], dv["ten_minus"], c_vi, f[-1] - f[0])
+        spice.figure("tr_dvi_plus_mv", dv["ten_plus"] * 1e3)
+        spice.figure("tr_dvi_minus_mv", dv["ten_minus"] * 1e3)
+        spice.figure("tr_c_vi_pf", c_vi * 1e12)
+        spice.figure("tr_qi_fc", q * 1e15)
         spice.figure("power_mw", power_mw(res["ten_plus"][2], vdd, t_div1))
 
 

@@ -231,9 +231,18 @@ def test_fill_row_is_the_line_between_measured_points():
     assert row[3] == pytest.approx(2.36e9 + 0.2 / 0.5 * 0.04e9)
 
 
-def test_fill_row_falling_or_short_raises():
+def test_fill_row_falling():
+    grid = [0.4, 0.6, 0.9, 1.1, 1.4]
+    row = blocks.fill_row(grid, {0.4: 2.40e9, 0.9: 2.36e9, 1.4: 2.30e9})
+    assert row[1] == pytest.approx(2.40e9 - 0.2 / 0.5 * 0.04e9)
+    assert row[3] == pytest.approx(2.36e9 - 0.2 / 0.5 * 0.06e9)
+
+
+def test_fill_row_turning_flat_or_short_raises():
     with pytest.raises(SimError):
-        blocks.fill_row([0.4, 0.9, 1.4], {0.4: 2.4e9, 0.9: 2.3e9, 1.4: 2.2e9})
+        blocks.fill_row([0.4, 0.9, 1.4], {0.4: 2.4e9, 0.9: 2.3e9, 1.4: 2.35e9})
+    with pytest.raises(SimError):
+        blocks.fill_row([0.4, 0.9, 1.4], {0.4: 2.3e9, 0.9: 2.3e9, 1.4: 2.4e9})
     with pytest.raises(SimError):
         blocks.fill_row([0.4, 0.9, 1.4], {0.4: 2.3e9, 1.4: 2.4e9})
 
@@ -246,6 +255,11 @@ def test_near_bands_take_the_two_nearest_and_those_reaching():
     assert blocks.near_bands(f_mid, f_lo, f_hi) == [2, 3, 4, 5]
     f_lo = [f - 0.05e9 for f in f_mid]
     f_hi = [f + 0.15e9 for f in f_mid]
+    assert blocks.near_bands(f_mid, f_lo, f_hi) == [1, 2, 3, 4]
+    # f falling with vi: the window's low end gives the highest frequency
+    assert blocks.near_bands(f_mid, f_hi, f_lo) == [1, 2, 3, 4]
+    f_lo = [f + 0.15e9 for f in f_mid]
+    f_hi = [f - 0.05e9 for f in f_mid]
     assert blocks.near_bands(f_mid, f_lo, f_hi) == [1, 2, 3, 4]
 
 

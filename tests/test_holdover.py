@@ -67,18 +67,29 @@ def test_hold_figure_takes_the_larger_in_both_orders():
         h.hold_figure(1e-3, 1e-6, 20e-6, 10e-6)
 
 
-def test_drift_ppm_known_answer_and_sign():
+def test_drift_ppm_known_answer_is_a_magnitude():
     assert h.drift_ppm(1e-3, 125e6) == pytest.approx(52.0833, rel=1e-5)
-    assert h.drift_ppm(-15e-3, 185.7e6) == pytest.approx(-1160.6, rel=1e-4)
+    assert h.drift_ppm(-15e-3, 185.7e6) == pytest.approx(1160.6, rel=1e-4)
+    # f falling with vi (gate-controlled varactors): the same magnitudes
+    assert h.drift_ppm(1e-3, -125e6) == pytest.approx(52.0833, rel=1e-5)
+    assert h.drift_ppm(-15e-3, -185.7e6) == pytest.approx(1160.6, rel=1e-4)
 
 
-def test_drift_ppm_refuses_a_gain_that_is_not_positive_or_finite():
-    with pytest.raises(MeasureError):
-        h.drift_ppm(1e-3, -125e6)                      # swapped pair of points
+def test_drift_ppm_refuses_a_gain_that_is_zero_or_not_finite():
     with pytest.raises(MeasureError):
         h.drift_ppm(1e-3, 0.0)
     with pytest.raises(MeasureError):
         h.drift_ppm(np.nan, 125e6)
+    with pytest.raises(MeasureError):
+        h.drift_ppm(1e-3, np.inf)
+
+
+def test_gains_of_one_sign():
+    assert list(h.one_sign([-120e6, -180e6, -75e6])) == [-120e6, -180e6, -75e6]
+    assert list(h.one_sign([120e6, 180e6, 75e6])) == [120e6, 180e6, 75e6]
+    for gains in ([-120e6, 180e6, -75e6], [-120e6, 0.0, -75e6], [], [np.nan, -1e8, -1e8]):
+        with pytest.raises(MeasureError):
+            h.one_sign(gains)
 
 
 def test_worst_ppm_both_orders():

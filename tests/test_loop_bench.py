@@ -206,13 +206,20 @@ def test_osc_f_held_at_ends():
     assert lb.osc_f(OSC, 1.7, 0.9) == pytest.approx(2.44e9)
 
 
+# the product's polarity: f falls with vi and vp
+FALLING = dict(OSC, f_hz=np.array([2.44e9, 2.40e9, 2.35e9]), kp_hz_per_v=-100e6)
+
+
 def test_vi_for():
     assert lb.vi_for(OSC, 2.40e9) == pytest.approx(0.9)
     assert lb.vi_for(OSC, 2.375e9) == pytest.approx((0.477 + 0.9) / 2)
+    assert lb.vi_for(FALLING, 2.375e9) == pytest.approx((0.9 + 1.323) / 2)
+    assert lb.vi_for(FALLING, 2.43e9) == pytest.approx(0.477 + 0.423 / 4)
+    for osc, f in ((OSC, 2.5e9), (FALLING, 2.5e9), (FALLING, 2.3e9)):
+        with pytest.raises(spice.SimError):
+            lb.vi_for(osc, f)
     with pytest.raises(spice.SimError):
-        lb.vi_for(OSC, 2.5e9)
-    with pytest.raises(spice.SimError):
-        lb.vi_for(dict(OSC, f_hz=OSC["f_hz"][::-1]), 2.40e9)
+        lb.vi_for(dict(OSC, f_hz=np.array([2.35e9, 2.40e9, 2.38e9])), 2.37e9)
 
 
 def test_start_vi_secant_on_the_fitted_slope():
@@ -224,47 +231,115 @@ def test_start_vi_secant_on_the_fitted_slope():
     assert lb.start_vi(OSC, 0.7, 2.40e9, 2.40e9) == pytest.approx(0.7)
 
 
+def test_start_vi_on_a_falling_slope():
+    # slope between 0.477 and 0.9 V: -40 MHz / 0.423 V; a slow oscillator moves vi down
+    k = -40e6 / (0.9 - 0.477)
+    assert lb.start_vi(FALLING, 0.7, 2.389e9, 2.40e9) == pytest.approx(0.7 + 11e6 / k)
+    assert lb.start_vi(FALLING, 0.7, 2.389e9, 2.40e9) < 0.7
+    assert lb.start_vi(FALLING, 0.7, 2.411e9, 2.40e9) > 0.7
+
+
 def test_start_vi_refuses():
     with pytest.raises(spice.SimError):
         lb.start_vi(OSC, 0.5, 2.30e9, 2.40e9)          # needs vi below the fitted grid
     with pytest.raises(spice.SimError):
+        lb.start_vi(FALLING, 0.5, 2.30e9, 2.40e9)      # the same on the falling row
+    with pytest.raises(spice.SimError):
         lb.start_vi(OSC, 0.7, float("nan"), 2.40e9)
     with pytest.raises(spice.SimError):
-        lb.start_vi(dict(OSC, f_hz=OSC["f_hz"][::-1]), 0.7, 2.39e9, 2.40e9)
+        lb.start_vi(dict(OSC, f_hz=np.array([2.35e9, 2.40e9, 2.38e9])), 0.7, 2.39e9, 2.40e9)
 
 
-def test_tank_snapshot_at_coil_peak_with_gates_at_rest():
+def test_tank_snapshot_at_coil_peak_with_coupled_nets_at_rest():
     f = 2.4e9
     t = np.linspace(0, 5e-9, 50001)
     lp = 1.1 + 0.5 * np.sin(2 * np.pi * f * t)
     ln = 1.1 - 0.5 * np.sin(2 * np.pi * f * t)
     mid = 1.1 + 0.5 * np.sin(2 * np.pi * f * t - 0.3)   # lp - mid falls through zero at the peaks
-    gate = 1.45 + 0.3 * np.sin(2 * np.pi * f * t)       # mean 1.45, 25 mV above its rest
-    ic = lb.tank_snapshot(t, {"lp": lp, "ln": ln, "gip": gate}, mid, 1.425)
+    node = 1.45 + 0.3 * np.sin(2 * np.pi * f * t)       # mean 1.45, 25 mV above its rest
+    waves = {"lp": lp, "ln": ln, "dip": node, "tail": node}
+    ic = lb.tank_snapshot(t, waves, mid, 1.425, ["dip"])
     # the peak: 2 pi f t - 0.15 = pi / 2 (mod 2 pi), the last one 0.5 ns or more before the end
     k = np.floor((t[-1] - 0.5e-9) * f - 0.25 - 0.15 / (2 * np.pi))
     t_snap = (k + 0.25 + 0.15 / (2 * np.pi)) / f
     assert ic["lp"] == pytest.approx(1.1 + 0.5 * np.sin(2 * np.pi * f * t_snap), abs=1e-4)
-    assert ic["gip"] == pytest.approx(1.425 + 0.3 * np.sin(2 * np.pi * f * t_snap), abs=2e-3)
+    assert ic["dip"] == pytest.approx(1.425 + 0.3 * np.sin(2 * np.pi * f * t_snap), abs=2e-3)
+    # a net that is not AC-coupled keeps its own level
+    assert ic["tail"] == pytest.approx(1.45 + 0.3 * np.sin(2 * np.pi * f * t_snap), abs=2e-3)
 
 
 def test_tank_snapshot_needs_oscillation():
     t = np.linspace(0, 5e-9, 5001)
     flat = np.full_like(t, 1.1)
     with pytest.raises(MeasureError):
-        lb.tank_snapshot(t, {"lp": flat, "ln": flat}, flat - 0.01, 1.4)
+        lb.tank_snapshot(t, {"lp": flat, "ln": flat}, flat - 0.01, 1.4, [])
 
 
-def test_vco_nets():
-    mim = "sky130_fd_pr__cap_mim_m3_1 W=26 L=26"
-    text = (".subckt vco vdd vss vi vp b0 b1 b2 vsb ib outp outn lp ln\n"
-            f"XC1 lp gip {mim}\nXC2 ln gin {mim}\nXC3 lp gpp {mim}\nXC4 ln gpn {mim}\n"
+VCO_TEXT = (".subckt vco vdd vss vi vp b0 b1 b2 vsb ib outp outn lp ln\n"
+            "XC1 lp dip sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=5 m=5\n"
+            "XC2 dpn ln sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=3 m=3\n"
+            "XM1 dip vi dip vss sky130_fd_pr__nfet_01v8 L=0.5 W=5\n"
+            "XR1 vsb dip vss sky130_fd_pr__res_high_po_0p35 L=3.2 mult=1 m=1\n"
+            "XR2 dpn vsb vss sky130_fd_pr__res_high_po_0p35 L=3.2 mult=1 m=1\n"
+            "XR3 vsb tail vss sky130_fd_pr__res_high_po_0p35 L=3.2 mult=1 m=1\n"
+            "XC3 lp ln sky130_fd_pr__cap_mim_m3_1 W=10 L=10\n"
             "XM6 tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16\n.ends vco\n")
-    assert lb.vco_nets(text) == ["gin", "gip", "gpn", "gpp", "ln", "lp", "tail"]
+
+
+def test_vco_nets_and_the_coupled_ones():
+    # coupled: a MIM capacitor to lp or ln and a resistor to vsb, either terminal order
+    nets, coupled = lb.vco_nets(VCO_TEXT)
+    assert nets == ["dip", "dpn", "ln", "lp", "tail"]
+    assert coupled == ["dip", "dpn"]
     with pytest.raises(spice.SimError):
-        lb.vco_nets(text.replace("gpn", "gx"))
+        lb.vco_nets(VCO_TEXT.replace("XR1 vsb", "XR1 vdd").replace("XR2 dpn vsb", "XR2 dpn vdd"))
     with pytest.raises(spice.SimError):
         lb.vco_nets("* nothing here\n")
+
+
+# ---- pump_i's charge over the ten cycles
+
+def test_level_at_averages_whole_cycles():
+    f = 2.4e9
+    t = np.linspace(0, 10e-9, 40001)
+    v = 0.9 + 0.02 * np.sin(2 * np.pi * f * t) + np.where(t > 5e-9, 1e-3, 0.0)
+    edges = (np.arange(24) + 0.1) / f
+    assert lb.level_at(t, v, edges, 1e-9) == pytest.approx(0.9, abs=2e-5)
+    assert lb.level_at(t, v, edges, 6e-9) == pytest.approx(0.901, abs=2e-5)
+    with pytest.raises(MeasureError):
+        lb.level_at(t, v, edges, 8.5e-9)           # fewer than four cycles left
+    with pytest.raises(MeasureError):
+        lb.level_at(t, v[:-1], edges, 1e-9)
+
+
+@pytest.mark.parametrize("k_i", [-125e6, 125e6])
+def test_integral_charge_sign_corrects_the_step(k_i):
+    # f falling with vi: the +step run (divided edge early) must raise vi by 0.5 mV, the -step run
+    # lower it; on 10 pF that is 5 fC, positive. Common drift cancels.
+    right = -np.sign(k_i) * 0.5e-3
+    assert lb.integral_charge(right + 0.2e-3, -right + 0.2e-3, 10e-12, k_i) == pytest.approx(5e-15)
+    # pump_i's up and dn exchanged: the same charge, the other sign
+    assert lb.integral_charge(-right, right, 10e-12, k_i) == pytest.approx(-5e-15)
+    # unequal runs, both orders: half the difference
+    assert lb.integral_charge(right, 0.0, 10e-12, k_i) == pytest.approx(2.5e-15)
+    assert lb.integral_charge(0.0, right, 10e-12, k_i) == pytest.approx(-2.5e-15)
+
+
+def test_integral_charge_garbled():
+    for args in ((np.nan, 0.0, 10e-12, -1e8), (0.0, 0.0, 0.0, -1e8), (1e-3, 0.0, 10e-12, 0.0),
+                 (1e-3, 0.0, -10e-12, -1e8)):
+        with pytest.raises(MeasureError):
+            lb.integral_charge(*args)
+
+
+def test_vi_capacitance():
+    osc = dict(c_i_f=8e-12, c_port_v=[0.9, 0.477, 1.323], c_port_f=[1.0e-12, 0.8e-12, 1.2e-12])
+    assert lb.vi_capacitance(osc, 0.9) == pytest.approx(9.0e-12)
+    assert lb.vi_capacitance(osc, 1.1115) == pytest.approx(9.1e-12)
+    with pytest.raises(spice.SimError):
+        lb.vi_capacitance(dict(osc, c_port_f=[1e-12, 0.0, 1e-12]), 0.9)
+    with pytest.raises(spice.SimError):
+        lb.vi_capacitance(dict(osc, c_port_f=[1e-12]), 0.9)
 
 
 def test_power_known():
