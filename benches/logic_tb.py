@@ -379,7 +379,8 @@ class Bench:
             if end == t_slot:
                 await self.drive(events, slot_ps)
                 return
-            end_ps = self.model_ps(end)
+            # A stop at the present time (in the read-only phase) is taken 1 ps later
+            end_ps = max(self.model_ps(end), self.now_ps() + 1)
             await self.drive(events, end_ps)
             if end_ps > self.now_ps():
                 await Timer(end_ps - self.now_ps(), "ps")
@@ -837,13 +838,19 @@ async def s2_vi_rail(dut, case):
     case.check("loss of lock opens the loop", opened is not None,
                f"at {None if opened is None else round(bench.seconds(opened) * 1e6, 2)} us")
     case.check("lost-lock sticky set", ever(bench, 0x10))
-    case.check("vi_hi read in the status", ever(bench, 0x80))
+
+    # vi leaves the window at its fast end: vi_hi where frequency rises with vi, vi_lo where it falls
+    low, high = params.window
+    rises = float(params.f_hz(band, high)) > float(params.f_hz(band, low))
+    name, mask = ("vi_hi", 0x80) if rises else ("vi_lo", 0x40)
+    case.check(f"{name} (the window's fast end) read in the status", ever(bench, mask))
     if opened is not None:
         trace = bench.model.trace
         before = (trace.t >= bench.seconds(opened - 20)) & (trace.t < bench.seconds(opened - 1))
         worst = float(np.nanmax(np.abs(trace.error_s[before])))
-        case.check("vi above the window before the loss", trace.vi[before].max() > params.window[1],
-                   f"vi up to {trace.vi[before].max():.3f} V")
+        beyond = trace.vi[before].max() > high if rises else trace.vi[before].min() < low
+        case.check("vi beyond the window's fast end before the loss", beyond,
+                   f"vi {trace.vi[before].min():.3f} to {trace.vi[before].max():.3f} V")
         case.check("phase error inside lkw's window before the loss", worst < 1e-9,
                    f"largest {worst * 1e12:.0f} ps")
     case.check("search restarted", S_SEARCH in states_in(bench, start_cycle))
