@@ -25,6 +25,9 @@ CASES = ("r1_band_table_shift", "r5_no_false_lock", "r7_cold_lock_boundary", "r1
          "x3_missing_edge_late_return")
 
 
+STATE_NAMES = ("reset", "bias", "search", "close", "acquire", "locked", "fail", "hold")
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -147,6 +150,58 @@ def stretches(flags):
             runs.append((start, index - start))
             start = None
     return runs
+
+
+def worst_step(steps):
+    # The step of largest magnitude, with its sign
+    steps = list(steps)
+    if not steps:
+        raise BenchError("no step to compare")
+    for step in steps:
+        if not isinstance(step, (int, float)) or isinstance(step, bool) or not math.isfinite(step):
+            raise BenchError(f"step {step!r} is not a finite number")
+    return max(steps, key=abs)
+
+
+def window_third(vi, window):
+    # 0, 1 or 2 for the bottom, middle or top third of the window (V)
+    low, high = window
+    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+        raise BenchError(f"window {window!r} is empty")
+    if not (isinstance(vi, (int, float)) and low <= vi <= high):
+        raise BenchError(f"vi {vi!r} V is outside the window {low} to {high} V")
+    return min(2, int(3 * (vi - low) / (high - low)))
+
+
+def slow_third_middle(window, f_low_hz, f_high_hz):
+    # Middle of the window's third at the low-frequency end, from the frequency at each end (V)
+    low, high = window
+    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+        raise BenchError(f"window {window!r} is empty")
+    if not (math.isfinite(f_low_hz) and math.isfinite(f_high_hz)) or f_low_hz == f_high_hz:
+        raise BenchError(f"no slope: {f_low_hz} Hz and {f_high_hz} Hz at the window's ends")
+    return (low + 5 * high) / 6 if f_high_hz < f_low_hz else (5 * low + high) / 6
+
+
+def handover_lateness(change_times, taken_at):
+    # Largest delay (ps) from a change of pfd_clr to the sample that handed it to the model
+    late = 0
+    for time in change_times:
+        if time > taken_at:
+            raise BenchError(f"change at {time} ps after the sample at {taken_at} ps")
+        late = max(late, taken_at - time)
+    return late
+
+
+def status_fields(status, reference):
+    # Status (0x2) and reference status (0x7) registers decoded
+    for value in (status, reference):
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= 0xff:
+            raise BenchError(f"register value {value!r} is not a byte")
+    return {"state": STATE_NAMES[status & 7], "locked": bool(status & 0x08),
+            "lost_lock": bool(status & 0x10), "cal_fail": bool(status & 0x20),
+            "vi_lo": bool(status & 0x40), "vi_hi": bool(status & 0x80),
+            "ref_lost_sticky": bool(reference & 0x01), "ref_lost_live": bool(reference & 0x02)}
 
 
 # ---------------------------------------------------------------- simulation

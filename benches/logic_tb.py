@@ -12,7 +12,9 @@ from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, Timer
 
 from cusp_model.params import parse_params
-from logic import first_change, lock_time, longest_false_lock, settled_from, stretches
+from logic import (STATE_NAMES, first_change, handover_lateness, lock_time, longest_false_lock,
+                   settled_from, slow_third_middle, status_fields, stretches, window_third,
+                   worst_step)
 
 T_REF_PS = 10_000
 WINDOW = 128
@@ -33,7 +35,6 @@ A_TRIM = 0x8
 
 # Sequencer states (status bits 2:0)
 S_RESET, S_BIAS, S_SEARCH, S_CLOSE, S_ACQUIRE, S_LOCKED, S_FAIL, S_HOLD = range(8)
-STATE_NAMES = ("reset", "bias", "search", "close", "acquire", "locked", "fail", "hold")
 
 OUTPUTS = ("band", "ptrim", "pdn", "cp_en", "loop_en", "pfd_clr", "div_rst", "lock", "reg_rdata")
 DRIVEN = ("div_out", "dn", "lkw", "vi_lo", "vi_hi")
@@ -191,8 +192,8 @@ def place_lock(tree, band, vi):
 def slow_third(params, band):
     # Middle of the window's third at the band's low-frequency end, where dn moves vi in a gap
     low, high = params.window
-    falls = float(params.f_hz(band, high)) < float(params.f_hz(band, low))
-    return (low + 5 * high) / 6 if falls else (5 * low + high) / 6
+    return slow_third_middle(params.window, float(params.f_hz(band, low)),
+                             float(params.f_hz(band, high)))
 
 
 def pumps_off(tree):
@@ -397,11 +398,11 @@ class Bench:
 
     def audit_clear(self):
         # A change of pfd_clr while the loop is closed must reach the model at its own time
-        now = self.now_ps()
-        for ps, _ in clear_pin.changes[self.clear_seen:]:
-            if self.model is not None and self.model.loop_en and ps != now:
-                self.late_clear_ps = max(self.late_clear_ps, now - ps)
-        self.clear_seen = len(clear_pin.changes)
+        changes = [ps for ps, _ in clear_pin.changes[self.clear_seen:]]
+        self.clear_seen += len(changes)
+        if self.model is not None and self.model.loop_en:
+            late = handover_lateness(changes, self.now_ps())
+            self.late_clear_ps = max(self.late_clear_ps, late)
 
     def extra_pulse(self, events, start_s, end_s):
         # A 1 ns pulse in the middle of the slot's longest stretch with div_out low, at least 3 ns
@@ -1083,12 +1084,12 @@ async def gaps_in_lock(dut, case, gap_cycles):
     await settle_after_lock(bench)
     case.check("locked before the first gap", bench.locked and bench.last["lock"] == 1)
     low, high = params.window
-    third = math.floor(3 * (bench.model.vi - low) / (high - low))
+    third = window_third(bench.model.vi, params.window) if low <= bench.model.vi <= high else None
     case.check("lock point in the window's third at the slow end",
-               third == (2 if vi_lock > (low + high) / 2 else 0),
+               third == window_third(vi_lock, params.window),
                f"vi {bench.model.vi:.3f} V in {low:.3f} to {high:.3f} V, band {band}")
     case.note("lock point", {"band": band, "vi_V": round(bench.model.vi, 3),
-                             "third from the bottom": third + 1})
+                             "third from the bottom": None if third is None else third + 1})
     limit_v = one_period_step(params)
     period = 1 / params.f_ref
     two_windows = 2 * WINDOW * period
@@ -1269,7 +1270,7 @@ DROPS = 20                  # 10 us of dropped edges
 async def drop_edges(bench, count=DROPS, every=DROP_EVERY):
     # Single ref edges dropped, the first in the next slot, each on the old grid. Returns the times
     # of the dropped edges (s) and vi's largest move over a dropped slot and the slot after it (V).
-    dropped, largest = [], 0.0
+    dropped, steps = [], []
     for _ in range(count):
         vi_before = bench.model.vi
         bench.stop_reference()
@@ -1277,17 +1278,9 @@ async def drop_edges(bench, count=DROPS, every=DROP_EVERY):
         dropped.append(bench.time_of(bench.cycle))
         bench.start_reference(0)
         await bench.step()
-        step = bench.model.vi - vi_before
-        largest = step if abs(step) > abs(largest) else largest
+        steps.append(bench.model.vi - vi_before)
         await bench.run(every - 2)
-    return dropped, largest
-
-
-def status_fields(status, reference):
-    return {"state": STATE_NAMES[status & 7], "locked": bool(status & 0x08),
-            "lost_lock": bool(status & 0x10), "cal_fail": bool(status & 0x20),
-            "vi_lo": bool(status & 0x40), "vi_hi": bool(status & 0x80),
-            "ref_lost_sticky": bool(reference & 0x01), "ref_lost_live": bool(reference & 0x02)}
+    return dropped, worst_step(steps)
 
 
 async def dropped_edges(case, bench):
@@ -1301,7 +1294,7 @@ async def dropped_edges(case, bench):
     status = await bench.read(A_STATUS)
     reference = await bench.read(A_REFERENCE)
     retries = await bench.read(A_RETRIES)
-    fields = status_fields(status, reference) if None not in (status, reference) else None
+    fields = None if None in (status, reference) else status_fields(status, reference)
     case.check("lock pin only inside lkw's window (whole run)",
                false_lock_cycles(bench, pin=True) <= LOCK_LATENCY,
                f"longest {false_lock_cycles(bench, pin=True)} cycles")

@@ -217,3 +217,84 @@ def test_stretches():
     assert logic.stretches(iter([True, True])) == [(0, 2)]
     assert logic.stretches([False, False]) == []
     assert logic.stretches([]) == []
+
+
+# ---- dropped edges, lock point and status
+
+def test_worst_step_known_answer_both_orders():
+    assert logic.worst_step([0.02, -0.03, 0.01]) == -0.03
+    assert logic.worst_step([-0.03, 0.02, 0.01]) == -0.03
+    assert logic.worst_step([0.01, 0.05, -0.04]) == 0.05
+    assert logic.worst_step([-0.04, 0.05]) == 0.05
+
+
+@pytest.mark.parametrize("steps", [[], [0.01, math.nan], [math.inf], [0.01, None], ["0.02"], [True]])
+def test_worst_step_garbled(steps):
+    with pytest.raises(BenchError):
+        logic.worst_step(steps)
+
+
+def test_window_third_known_answer():
+    window = (0.477, 1.323)
+    assert logic.window_third(0.618, window) == 0
+    assert logic.window_third(0.9, window) == 1
+    assert logic.window_third(1.182, window) == 2
+    assert logic.window_third(0.477, window) == 0
+    assert logic.window_third(1.323, window) == 2
+    # thirds at 0.759 and 1.041 V
+    assert logic.window_third(0.75, window) == 0 and logic.window_third(0.77, window) == 1
+    assert logic.window_third(1.03, window) == 1 and logic.window_third(1.05, window) == 2
+
+
+@pytest.mark.parametrize("vi, window", [
+    (0.4, (0.477, 1.323)), (1.4, (0.477, 1.323)), (math.nan, (0.477, 1.323)),
+    (0.9, (1.323, 0.477)), (0.9, (0.9, 0.9)), (None, (0.477, 1.323)),
+])
+def test_window_third_garbled(vi, window):
+    with pytest.raises(BenchError):
+        logic.window_third(vi, window)
+
+
+def test_slow_third_middle_either_polarity():
+    window = (0.45, 1.35)
+    # frequency falling with vi: the top third's middle, 1.2 V
+    assert logic.slow_third_middle(window, 2.45e9, 2.35e9) == pytest.approx(1.2)
+    # rising: the bottom third's middle, 0.6 V
+    assert logic.slow_third_middle(window, 2.35e9, 2.45e9) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("window, f_low, f_high", [
+    ((0.45, 1.35), 2.4e9, 2.4e9), ((0.45, 1.35), math.nan, 2.4e9), ((1.35, 0.45), 2.3e9, 2.4e9),
+])
+def test_slow_third_middle_garbled(window, f_low, f_high):
+    with pytest.raises(BenchError):
+        logic.slow_third_middle(window, f_low, f_high)
+
+
+def test_handover_lateness_known_answer():
+    assert logic.handover_lateness([], 5000) == 0
+    assert logic.handover_lateness([5000], 5000) == 0
+    assert logic.handover_lateness([3000, 4900], 5000) == 2000
+    assert logic.handover_lateness([4900, 3000], 5000) == 2000
+    with pytest.raises(BenchError):
+        logic.handover_lateness([4000, 5001], 5000)
+
+
+def test_status_fields_known_answer():
+    # locked (5) with lost-lock and ref-lost sticky, no cal_fail
+    fields = logic.status_fields(0x1d, 0x01)
+    assert fields["state"] == "locked" and fields["locked"] and fields["lost_lock"]
+    assert not fields["cal_fail"] and fields["ref_lost_sticky"] and not fields["ref_lost_live"]
+    fields = logic.status_fields(0xa6, 0x02)
+    assert fields["state"] == "fail" and fields["cal_fail"] and fields["vi_hi"]
+    assert not fields["vi_lo"] and not fields["locked"] and fields["ref_lost_live"]
+    assert not fields["ref_lost_sticky"]
+    assert logic.status_fields(0x47, 0x00)["state"] == "hold"
+    assert logic.status_fields(0x47, 0x00)["vi_lo"]
+
+
+@pytest.mark.parametrize("status, reference", [(None, 0), (0, None), (256, 0), (0, -1), (True, 0),
+                                                ("5", 0)])
+def test_status_fields_garbled(status, reference):
+    with pytest.raises(BenchError):
+        logic.status_fields(status, reference)
