@@ -9,13 +9,13 @@ proportional pump's trim for the band in use. The reference watch runs on div_ou
 oscillator keeps running when ref stops. It finds a missing reference, holds the PFD clear so that vi
 and vp stay on the filter (holdover), and drops the lock pin with no ref edge. Reset (rst_n) is
 asserted asynchronously and released through two flops on ref. Every flop of both domains takes that
-reset.
+reset. The watch's first-edge flag takes it through div_rst, which reset holds high.
 
 The logic holds one module a file, as listed below.
 
 | file | module | contents |
 |---|---|---|
-| `rtl/cusp_logic.sv` | `cusp_logic` | top level, Gray-to-binary conversion, pfd_clr and lock gates |
+| `rtl/cusp_logic.sv` | `cusp_logic` | top level, Gray-to-binary conversion, the clear's falling-edge flop, pfd_clr and lock gates |
 | `rtl/sequencer.sv` | `sequencer` | state machine, band search, lock detect, holdover, retry |
 | `rtl/reference_watch.sv` | `reference_watch` | ref toggle, loss and release rules on div_out |
 | `rtl/registers.sv` | `registers` | register port, sticky status, trim table, ptrim |
@@ -34,14 +34,14 @@ escaped identifier `\ref `, whose name in the netlist is `ref`.
 | rst_n | in | 1 | reset, low active |
 | div_out | in | 1 | divided clock from retime, clocks the Gray counter and the reference watch |
 | dn | in | 1 | the PFD's dn output through a CMOS buffer (up carries an equal dummy load) |
-| lkw | in | 1 | retime's phase-window sample, 1 when the divided edge lies within ±1 ns of ref |
+| lkw | in | 1 | retime's phase-window sample, 1 when the divided edge lies within ±1 ns of ref, held between ref edges |
 | vi_lo, vi_hi | in | 1 each | vimon's flags, vi below or above the flagged window |
 | band | out | 3 | oscillator band code, higher code gives higher frequency |
 | ptrim | out | 4 | pump_p trim code (t0..t3) |
 | pdn | out | 1 | bias power-down |
 | cp_en | out | 1 | pump enable |
 | loop_en | out | 1 | filter presets released |
-| pfd_clr | out | 1 | PFD held idle, the sequencer's clear or ref_lost |
+| pfd_clr | out | 1 | PFD held idle, the sequencer's clear (taken on ref's falling edge) or ref_lost |
 | div_rst | out | 1 | divider held in reset |
 | lock | out | 1 | locked and not ref_lost, read by the ASIC's reset and clock control |
 | reg_addr | in | 4 | register address |
@@ -49,14 +49,19 @@ escaped identifier `\ref `, whose name in the netlist is `ref`.
 | reg_we | in | 1 | write enable |
 | reg_rdata | out | 8 | read data of reg_addr, one ref cycle after the address |
 
-Every output except pfd_clr and lock is a flop on ref. Those two are one gate on a ref flop and on
-ref_lost, the watch's flop on div_out, so both act with no ref edge.
+Every output except pfd_clr and lock is a flop on ref's rising edge. lock is one gate on a ref flop
+and on ref_lost, the watch's flop on div_out. pfd_clr is one gate on a flop on ref's falling edge
+and on ref_lost. Both act with no ref edge.
 
 ## 3. Sequence
 
 After reset the sequencer runs through the states below by itself (control enable resets to 1).
-The outputs of each state are registered from the state being entered, so loop_en rises and pfd_clr
-falls on the same edge. The pfd_clr column gives the sequencer's clear, to which ref_lost is added.
+The outputs of each state are registered from the state being entered. The pfd_clr column gives the
+sequencer's clear, which reaches the PFD through a flop on ref's falling edge, half a period after
+the other outputs, and to which ref_lost is added. In lock both of the PFD's inputs are then half a
+period away, so a release never races a divided edge. Released on the rising edge, the PFD would
+take a divided edge that trails ref by more than the flop's delay before ref's next edge, and dn
+would stay on for a whole period with every later pair a period apart.
 
 | state | code | pdn | cp_en | div_rst | loop_en | pfd_clr | leaves when |
 |---|---|---|---|---|---|---|---|
@@ -101,9 +106,9 @@ Counts and compares are 10 bits wide, so a count of 139 at 2.60 GHz reads 139.
 ### 3.2 Loop close and lock detect
 
 In the close state the kept band and its trim are applied and the divider is held in reset for four
-cycles. On the edge that enters acquire the divider is released with loop_en and pfd_clr, so its
-first edge comes 24 oscillator cycles after that ref edge and the loop starts about one divider delay
-(0.6 ns in the tt parameter set) from phase alignment.
+cycles. On the edge that enters acquire the divider is released with loop_en, and the PFD half a
+period later. The divider's first edge comes 24 oscillator cycles after that ref edge, so the loop
+starts about one divider delay (0.6 ns in the tt parameter set) from phase alignment.
 
 Lock windows of W cycles start at loop close. A window is good when its count lies within W ± 1, lkw
 reads 1 on every cycle of it and vi_lo = vi_hi = 0 on every cycle of it. A cycle with lkw = 0 or a vi
@@ -125,31 +130,42 @@ table is the localparam `TRIM_RESET` in `rtl/registers.sv`, and the registers ma
 A flop toggles on every falling edge of ref. The watch reads it through two flops on the rising edge
 of div_out and sets ref_lost by either of two rules:
 - rule T, in every state: the synchronised toggle is unchanged for 4 divided edges in a row;
-- rule D, in lock: at a falling edge of div_out, the div_out copy of locked (two flops) reads 1 and
-  dn reads 1.
+- rule D, with the PFD released: at a falling edge of div_out, dn reads 1, dn read 0 at the falling
+  edge before, and lkw reads 1 (or the edge is the divider's first since div_rst).
 
-ref_lost is a flop on the falling edge of div_out. The falling edge comes one div_out pulse after
-the divided edge, 4.3 ns on the schematic at tt (blocks bench, `div_width_ns`) and 2.08 ns in the tt
-parameter set of the logic bench. In lock dn has ended about 0.15 ns after ref by then, so a dn still
-set means that ref's edge has not come. Rule D therefore clears the PFD and drops the lock pin one
-div_out pulse after the first divided edge without a reference, and the pumps run for at most that
-time. A dn set at the falling edge in lock would need the divided edge to lead ref by nearly the whole
-pulse, far outside lkw's ±1 ns window. Rule T acts
-after the two synchroniser edges and the 4 quiet edges, 6 to 7 divided periods after the last ref
-edge. Outside lock it is the only rule, because a cycle slip in acquire also leaves dn set at the
-falling edge. On a live ref an unchanged sample comes singly, from the frequency difference of the
-two clocks, or from a metastable sample as the divided edge passes the toggle's change. The toggle
-runs on ref's falling edge so that in lock the divided edge samples it 5 ns from its change, and the
-loop cannot hold the sample at a metastable point.
+ref_lost is a flop on the falling edge of div_out, which comes one div_out pulse after the divided
+edge (4.27 ns on the schematic at tt, blocks bench `div_width_ns`, and in the tt parameter set). lkw
+holds its sample of the last ref edge. When that edge had the divided edge inside lkw's window, a dn
+still set one pulse after the next divided edge means that ref's next edge has not come: a dropped
+edge or a stopped reference. Rule D then clears the PFD and drops the lock pin one div_out pulse after
+the first divided edge without a reference, so the pumps run for at most that time. It acts in
+acquire as in lock.
+
+A cycle slip cannot fire rule D. From a divided edge inside lkw's window, dn can still be set a pulse
+after the next divided edge only if the phase moves by more than the pulse less 1 ns in one period,
+a divided clock about 50 % fast at the tt pulse width. At the end of the PFD's range a fast divided clock does show
+dn and lkw together: its edge lands just after ref, which has reset the long dn of the edge before,
+and sets dn again. That dn was already set at the falling edge before, which is why rule D asks for
+a clear dn there. The divider's first edge after div_rst comes about one divider delay after ref,
+before lkw has sampled any divided edge, so a flag set by div_rst and cleared by that edge's fall
+takes lkw's place for it. div_rst is high through reset, which sets the flag.
+
+Rule T acts after the two synchroniser edges and the 4 quiet edges, 6 to 7 divided periods after the
+last ref edge. It covers a gap that starts while the PFD is held clear or while lkw reads 0. On a
+live ref an unchanged sample comes singly, from the frequency difference of the two clocks, or from a
+metastable sample as the divided edge passes the toggle's change. The toggle runs on ref's falling
+edge so that in lock the divided edge samples it 5 ns from its change, and the loop cannot hold the
+sample at a metastable point.
 
 ref_lost falls at a falling edge of div_out once three conditions hold:
 - the synchronised toggle has changed again;
 - 4 divided edges have passed since that change with no new quiet spell of 4;
-- the div_out copy of locked reads 0.
+- the div_out copy of the sequencer's clear (two flops) reads 1.
 
-The last condition makes the lock pin safe on return. A toggle change that was still in the
-synchroniser when rule D fired would otherwise start the count of live edges and release ref_lost
-while ref is still stopped.
+The last condition waits for the ref side to hold the PFD clear itself, in hold or in a state with
+the loop open, which it does only once locked is 0. The lock pin therefore cannot pulse on return.
+A toggle change that was still in the synchroniser when rule D fired would otherwise start the count
+of live edges and release ref_lost while ref is still stopped, in acquire as well as in lock.
 
 The ref side reads ref_lost through two flops (ref_lost_sync) and acts on its level:
 
@@ -167,12 +183,28 @@ after the return, while ref_lost can fall only after locked's copy on div_out re
 therefore stays low from the loss to the next claim of lock.
 
 The hold state ends on the ref edge at which ref_lost_sync reads 0. With vi_lo = vi_hi = 0 it enters
-acquire, which releases the PFD on that edge and starts two fresh lock windows and a fresh time-out.
+acquire, which releases the PFD half a period later and starts two fresh lock windows and a fresh
+time-out.
 With either flag set it starts a band search from its first window.
 
 The watch sees no divided edge while div_rst holds the divider, so ref_lost keeps its value through
 reset, bias and close. A loss still set there is released in the next search, which is held at its
 start until then.
+
+A reference that drops single edges is handled one edge at a time. Each dropped edge found by rule D
+enters hold from acquire or locked, sets the ref-lost sticky bit, and re-closes from holdover about 10
+cycles later with fresh lock windows and time-out. The attempt therefore neither times out nor
+spends a retry, and cal_fail is left to calibration faults. In the logic bench (tt parameter set,
+model, with frequency falling with vi), edges dropped every 50 cycles for 10 µs, from lock and from
+the first edge after loop close, each gave a hold and a vi step of 0.43 periods of I_I on C_I. Lock
+returned 2.64 µs after the last dropped edge, and the status then read locked with the ref-lost
+sticky bit set and cal_fail clear.
+
+Rule D misses a dropped edge while lkw reads 0, in acquisition with the phase error outside lkw's
+window. The PFD then keeps dn on for a period and can go on pairing edges a period apart until the
+loop slips a cycle. Such a drop acts on the loop as a cycle slip does, and only the lock windows and
+the time-out see it. A reference edge that comes later than about one div_out pulse after the divided
+edge (a phase step of ref) is taken as a lost edge and goes through hold.
 
 ### 3.5 Retry
 
@@ -221,20 +253,32 @@ schematic). The crossings are listed below.
 | Gray count, 10 bits | div_out | ref | two flops, bus held under one div_out period |
 | ref_lost | div_out, falling edge | ref | two flops (ref_lost_sync) |
 | ref toggle | ref, falling edge | div_out, rising edge | two flops, held under one div_out period |
-| locked | ref | div_out, rising edge | two flops |
+| sequencer's clear | ref, falling edge | div_out, rising edge | two flops |
+| div_rst | ref | first-edge flag on div_out | asynchronous set, released with div_out still |
 | lkw, vi_lo, vi_hi | analog side | ref | two flops each |
-| dn | PFD | div_out, falling edge | sampled directly by ref_lost |
+| dn, lkw | PFD, retime | div_out, falling edge | sampled directly by ref_lost and dn_before |
 
 The Gray bus and the toggle must each be held under one div_out period (`set_max_delay
 -datapath_only`). pfd_clr and lock are gates on flops of both domains and carry no timed path.
 
-dn is sampled with no synchroniser, so that rule D acts on the edge that finds it. Within lkw's window
-ref comes no later than 1 ns after the divided edge, so dn has ended about 3 ns before the falling
-edge in lock. A sample near dn's end needs ref about 4 ns late, far outside lkw's window.
+dn and lkw are sampled with no synchroniser, so that rule D acts on the edge that finds them. Within
+lkw's window ref comes no later than 1 ns after the divided edge, so dn has ended about 3 ns before
+the falling edge in lock. lkw changes about 1 ns after a ref edge. A change of lkw near the sample
+needs ref about 1 ns before it, and dn, reset by that ref edge, is then a settled 0 that holds rule
+D's product at 0. A change of dn near the sample needs ref about one pulse late, and lkw then holds
+the sample of the edge before. Only a ref edge that comes about one pulse late after one inside the
+window (a phase step of ref) can leave ref_lost metastable, and since ref_lost drives pfd_clr
+directly, the PFD may then see a runt clear. dn_before samples dn on the same edge and is read one
+period later.
 
-Within div_out, ref_lost's data (the quiet count, the release condition and the copy of locked) comes
-from rising-edge flops and must settle in the high time. The flow must therefore give div_out its
-waveform with its high time, so that these half-cycle paths are timed.
+The first-edge flag is set by div_rst, a ref flop, with no synchroniser. div_rst rises and falls
+while the divider is held or has not yet made its first edge, so div_out has no edge near either.
+
+Within div_out, ref_lost's data (the quiet count, the release condition and the copy of the clear)
+comes from rising-edge flops and must settle in the high time. The flow must therefore give div_out
+its waveform with its high time, so that these half-cycle paths are timed. Within ref, the clear
+passes from a rising-edge flop to a falling-edge one in half a period, which the flow times from
+ref's waveform.
 
 The Gray counter and the watch leave reset while div_rst holds the divider, so div_out has no edge
 near their reset release.
@@ -251,11 +295,18 @@ div_out, dn, lkw, vi_lo and vi_hi at the model's times. The parameter set is
 ref comes from a coroutine of the module's own, because cocotb's clock cannot pause. A gap holds ref
 low and stops the model's reference (`Loop.stop_reference`), and the return starts both on a new
 grid at the chosen phase (`Loop.start_reference`). Slots keep the old grid through a gap and follow
-the new one after the return. pfd_clr and the lock pin change with no ref edge, so in the first 10
-slots of a gap, while pfd_clr is still low, the model runs in 100 ps steps and takes the RTL's
-pfd_clr as soon as it rises. Without this the pumps would run to the end of the slot, and vi's step
-at a gap would read 44 mV instead of 9 mV in the tt parameter set. The lock pin is read at every
-slot, and each of its changes is recorded with its time.
+the new one after the return. The lock pin is read at every slot, and each of its changes is
+recorded with its time.
+
+pfd_clr changes with no ref rising edge, on ref's falling edge (the sequencer's clear) and on
+div_out's (ref_lost). While loop_en is 1 the model therefore runs in sub-steps that stop at ref's
+falling edge and at every falling edge of div_out, and it takes the RTL's pfd_clr at each stop. The
+model runs in pieces shorter than div_out's pulse, so a divided edge that comes inside a piece has
+its fall after it. Every case checks that each change of pfd_clr with the loop closed reached the
+model at its own time. The slots that carry w3_retry_after_disturbance's extra pulses run whole, and
+the same check covers them. With stops only in the first slots of a gap, one missing edge and a
+return half a period late read vi's step as 1.5 periods of I_I on C_I, where the RTL clears the PFD
+after 0.43 (tt parameter set).
 
 The reset test drives every input to a known level, holds reset for three cycles, releases it and
 reads every register address. It counts each output bit that is ever unknown.
@@ -270,18 +321,22 @@ The cases and what each requires are listed below.
 | r10_beyond_band_7 | target 0.85 step above band 7's top end | cal_fail within 30 µs, lock never claimed |
 | r11_dead_or_fast_divider | div_out stuck low, stuck high, band 0 at 2.60 GHz | cal_fail, lock never claimed, count registers read 0, 0 and 139 |
 | s1_slow_part | band 7 at 2.376 GHz at vpre, then 2.3625 GHz (two counts short) | no cal_fail, band 7 kept, lock |
-| s2_vi_rail | after lock the band table drifts down over 8 µs until the band's top is 6 MHz under the target | loss with vi_hi set and the phase error inside ±1 ns, new search, lock again |
+| s2_vi_rail | after lock the band table drifts down over 8 µs until the band's top is 6 MHz under the target | loss with the flag of the window's fast end set (vi_lo where frequency falls with vi) and the phase error inside ±1 ns, new search, lock again |
 | registers | every register after reset, written and read back, a forced loss of lock, a 1 µs gap in lock read on the reference status and another on the status, retry limit 0 with the override on the farthest band | reset values, read-back, count, retries used and reference status ignore writes, the three sticky bits set and cleared by writing 1, ref_lost_sync read live after the gap, state 7 read in hold, no retry with limit 0, restart, enable |
 | band_override | override to the nearest band, then for 70 µs to the band farthest from the target | search skipped in every pass, loop closed on that band, lock on the nearest band; on the farthest, cal_fail, fail entered four times (three retries) and kept to the end, retries used read 3, lock flag and pin never high |
-| w1_gap_in_lock_1us | after lock, ref stopped for 1 µs (100 edges) 20 times, returning 0, T/20, ... 19T/20 after the old grid's next edge, the next gap after relock | at every gap: lock pin low within one period of the first missing edge and through the gap, vi's step at most one period of I_I on C_I, locked again within 20 µs of the return, no search when the vi flags are clear at the return, lock pin low for two windows after the return, no cal_fail; vi's step and the holdover frequency error (ppm of 2.4 GHz at the gap's end) printed |
+| w1_gap_in_lock_1us | lock on the nearest band by the override, the band table placed so that the lock point is the middle of the window's third at the slow end, towards which dn moves vi in a gap; ref then stopped for 1 µs (100 edges) 20 times, returning 0, T/20, ... 19T/20 after the old grid's next edge, the next gap after relock | lock point in that third; at every gap: lock pin low within one period of the first missing edge and through the gap, vi's step at most one period of I_I on C_I, locked again within 20 µs of the return, no search when the vi flags are clear at the return, lock pin low for two windows after the return, no cal_fail; vi's step and the holdover frequency error (ppm of 2.4 GHz at the gap's end) printed |
 | w1_gap_in_lock_20us | as w1_gap_in_lock_1us, with 20 µs gaps (2000 edges) | as w1_gap_in_lock_1us |
 | w6_gap_in_search | 200 ns gap in the middle of the second search window, return 0.3 T after the old grid | search restarted from band 4 with four full windows, lock within 20 µs of the return, no cal_fail; band kept and state changes printed |
 | w6_gap_in_retry_wait | band table 0.85 step above band 7's top until the fail, then put back; 200 ns gap 5 µs into the retry wait, return 0.6 T after the old grid | retry (bias) 1000 to 1020 cycles after the return, retries used read 1 in the retry, lock within 20 µs of the retry, no second fail |
 | w3_retry_after_disturbance | after lock, three extra 1 ns pulses on div_out every 128 cycles for six windows, placed between the model's divided edges, then clean edges | cal_fail and a retry with retries used read 1, locked again within 40 µs of the disturbance's end, retries used read 0 after lock |
+| x2_dropped_edges_in_lock | after lock, single ref edges dropped every 50 cycles for 10 µs (20 edges) | lock pin only inside lkw's window, locked again within 20 µs of the last dropped edge, status read after it with ref-lost sticky set and cal_fail clear, fail never entered; vi's largest step, holds entered and the status printed |
+| x2_dropped_edges_in_acquire | as x2_dropped_edges_in_lock, the first dropped edge the first after loop close | as x2_dropped_edges_in_lock |
+| x3_missing_edge_late_return | after lock, one missing edge and the next half a period late | vi's step at most 1.25 periods of I_I on C_I, locked again within 20 µs, lock pin only inside lkw's window, no cal_fail |
 
+Every case requires pfd_clr's changes with the loop closed to reach the model at their own time.
 Every case that locks also requires the phase error to stay within 25 ps to the end of the run and
 no cycle read as locked, beyond the 5 cycles of synchroniser and read latency, with the error outside
-lkw's window. The w1, w3 and w6 cases apply this test to the lock pin over the whole run, and a slot
+lkw's window. The w1, w3, w6, x2 and x3 cases apply this test to the lock pin over the whole run, and a slot
 without a ref edge counts as outside. In those cases a lock time is the later of the lock pin's final
 rise and the start of the final stretch with the phase error within 25 ps.
 
