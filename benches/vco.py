@@ -25,11 +25,12 @@ SKIP_NS        = 2         # counting pass, before the count
 LEVELS         = 6         # vi levels in the band nearest 2.4 GHz: K_I at five vi
 VP_STEP        = 0.1       # K_P from vp = vcm -+ VP_STEP (V)
 JOBS           = 2
-GATE_TOL_V     = 0.003     # gates against vsb, vsb against the replica, over the count
+COUPLED_TOL_V  = 0.003     # coupled nodes against vsb, vsb against the replica, over the count
 DRIFT_TOL      = 100e-6    # frequency change between the count's halves
 
 # ---- start-up run
 RAMP_NS        = 20
+START_END      = 1         # vi at the window's high end (1) or low end (0): band 0's slowest start
 RISE_NS        = 200       # after the ramp
 START_STEP_PS  = 14        # 30 steps a cycle in band 0
 FINAL_NS       = 10        # final swing: the run's last FINAL_NS
@@ -43,7 +44,8 @@ BOLTZMANN      = 1.380649e-23
 # hands to the next.
 DRIVEN = {"vco": {"vdd", "vss", "vi", "vp", "b0", "b1", "b2", "vsb"}, "bias": {"vdd", "vss", "pdn"}}
 TOP = {"vco": {"lp", "ln", "outp", "outn", "ib"}, "bias": set(cells.PORTS["bias"].split())}
-GATES = ("gip", "gin", "gpp", "gpn")
+# The varactors' drains and sources, AC-coupled to the tank and biased at vsb (integral, proportional)
+COUPLED = ("sip", "sin", "spp", "spn")
 # Bench nets with state of their own: vi and vp carry the varactors' ripple through their 100 ohm.
 # The coil's inner node stays out of the .ic: there the DC solution gives the coil its current.
 BENCH_STATE = ("vi", "vp", "xcoil.subp", "xcoil.subn")
@@ -73,14 +75,30 @@ def k_segments(levels, freqs):
 
 
 def k_spread_pct(levels, freqs):
-    """Worst departure of the step slopes from the end-to-end slope, in percent of it."""
+    """Worst departure of the step slopes from the end-to-end slope, in percent of its magnitude."""
     ks = k_segments(levels, freqs)
     v = np.asarray(levels, dtype=float)
     f = np.asarray(freqs, dtype=float)
     mean = (f[-1] - f[0]) / (v[-1] - v[0])
-    if not mean > 0:
-        raise measure.MeasureError("mean gain is not positive: frequency must rise with the control")
-    return float(np.max(np.abs(ks - mean)) / mean * 100.0)
+    if mean == 0:
+        raise measure.MeasureError("no end-to-end gain: frequency does not move with the control")
+    return float(np.max(np.abs(ks - mean)) / abs(mean) * 100.0)
+
+
+def falling_gain(k_hz_per_v, what):
+    """k itself when it is negative (frequency falls with every varactor control); raises otherwise."""
+    k = float(k_hz_per_v)
+    if not (np.isfinite(k) and k < 0):
+        raise measure.MeasureError(f"{what} is {k / 1e6:+.1f} MHz/V: frequency must fall with the control")
+    return k
+
+
+def band_range(freqs):
+    """A band's lowest and highest frequency over the window, from the points measured in it."""
+    f = np.asarray(freqs, dtype=float)
+    if f.ndim != 1 or f.size < 2 or not np.all(np.isfinite(f)):
+        raise measure.MeasureError("a band needs two finite frequencies at least")
+    return float(f.min()), float(f.max())
 
 
 def nearest_band(bands, f_target):
@@ -133,9 +151,9 @@ def state_vectors(netlist_text):
         for net in cell_nets(netlist_text, cell):
             name = net if net in TOP[cell] else f"{cell}.{net}"
             out[name] = f"v({net})" if net in TOP[cell] else f"v({inst}.{net})"
-    missing = [g for g in GATES if f"vco.{g}" not in out]
+    missing = [g for g in COUPLED if f"vco.{g}" not in out]
     if missing:
-        raise SimError(f"varactor gate nets missing from the vco cell: {', '.join(missing)}")
+        raise SimError(f"varactor drain/source nets missing from the vco cell: {', '.join(missing)}")
     for net in BENCH_STATE:
         out[net] = f"v({net})"
     return out
@@ -165,11 +183,12 @@ def settled_state(t, waves, t_snap, targets, window):
     return ic
 
 
-def gate_targets(vcm_mean, vsb_rest, vcm_rest):
-    """Steady means of vsb and the varactor gates: the gates carry no DC but their resistors' to
-    vsb, and the replica holds vsb - vcm at its value at rest."""
+def coupled_targets(vcm_mean, vsb_rest, vcm_rest):
+    """Steady means of vsb and the varactors' AC-coupled drains and sources: those carry no DC but
+    their resistors' to vsb (their junctions' leakage is pA), and the replica holds vsb - vcm at its
+    value at rest."""
     v = vcm_mean + (vsb_rest - vcm_rest)
-    return {"vsb": v, **{f"vco.{g}": v for g in GATES}}
+    return {"vsb": v, **{f"vco.{g}": v for g in COUPLED}}
 
 
 def steady_frequency(t, x, after):
@@ -297,15 +316,14 @@ wrdata {name}.dat {' '.join(saves)}
 """
 
 
-def startup_deck(env, name, sigma):
+def startup_deck(env, name, sigma, vi):
     vdd = env.vdd
-    lo, _ = cells.window(vdd)
     ramp = f"pwl(0 0 {RAMP_NS}n {vdd})"
-    return f"""* vco start-up from a supply ramp, band 0, vi at the window's low end
+    return f"""* vco start-up from a supply ramp, band 0, vi = {vi:.4f} V
 {env.includes(extra=["spice/coil.spice"])}
 .temp {env.temp}
 {fixture(vdd, ramp)}
-{controls(vdd, 0, f"pwl(0 0 {RAMP_NS}n {lo:.6f})", 0.0)}
+{controls(vdd, 0, f"pwl(0 0 {RAMP_NS}n {vi:.6f})", 0.0)}
 * the tank's thermal noise current (the coil's loss), seeded
 Inoise lp ln dc 0 trrandom(2 {NOISE_PS}p 0 {sigma:.4e})
 .options method=trap seed={SEED}
@@ -326,7 +344,8 @@ def loads_present(env):
 
 def chained_start(start, vi, dvp):
     """A settled point's state (its "state" entry) moved to this point's vi and vp: the bench's
-    control nets jump, the varactor gates stay at their steady value (vsb), the tank keeps running."""
+    control nets jump, the varactors' coupled drains and sources stay at their steady value (vsb),
+    the tank keeps running."""
     ic, rest, (vi0, dvp0) = start
     if not ("v(vi)" in ic and "v(vp)" in ic):
         raise SimError("a start state without vi and vp")
@@ -370,7 +389,7 @@ def measure_point(env, folder, name, band, vi, dvp, start=None):
             if edges.size < 5:
                 raise measure.MeasureError("fewer than four cycles before the snapshot")
             window = (edges[-5], edges[-1])
-            targets = gate_targets(mean_over(t, w["vcm"], *window), *rest)
+            targets = coupled_targets(mean_over(t, w["vcm"], *window), *rest)
             snap = settled_state(t, {n: w[n] for n in state}, t_snap, targets, window)
         except measure.MeasureError as exc:
             raise SimError(f"{tag}: {exc}") from exc
@@ -385,11 +404,13 @@ def measure_point(env, folder, name, band, vi, dvp, start=None):
         f, drift, (t0, t1) = steady_frequency(t, w["lp"] - w["ln"], SKIP_NS * 1e-9)
         vsb = mean_over(t, w["vsb"], t0, t1)
         vcm = mean_over(t, w["vcm"], t0, t1)
-        gate_off = max(abs(mean_over(t, w[f"vco.{g}"], t0, t1) - vsb) for g in GATES)
+        coupled_off = max(abs(mean_over(t, w[f"vco.{g}"], t0, t1) - vsb) for g in COUPLED)
         replica_off = abs(vsb - vcm - (rest[0] - rest[1]))
         m = (t >= t0) & (t <= t1)
+        # gate_off keeps its name for the benches that read it: the coupled nodes' offset now
         res = dict(
-            band=band, vi=vi, dvp=dvp, f=f, drift=drift, gate_off=max(gate_off, replica_off),
+            band=band, vi=vi, dvp=dvp, f=f, drift=drift, gate_off=max(coupled_off, replica_off),
+            coupled_min=float(min(np.min(w[f"vco.{g}"][m]) for g in COUPLED)),
             idd=-mean_over(t, w["idd"], t0, t1) + mean_over(t, w["iib"], t0, t1),
             vsb=vsb, vcm=vcm, vsb_rest=rest[0], vcm_rest=rest[1],
             amp=float(np.max(np.abs(w["lp"][m] - w["ln"][m]))),
@@ -397,9 +418,9 @@ def measure_point(env, folder, name, band, vi, dvp, start=None):
             out_cm=0.5 * (mean_over(t, w["outp"], t0, t1) + mean_over(t, w["outn"], t0, t1)))
     except measure.MeasureError as exc:
         raise SimError(f"{name}: {exc}") from exc
-    if abs(drift) > DRIFT_TOL or res["gate_off"] > GATE_TOL_V:
-        raise SimError(f"{name}: not steady over the count (drift {drift * 1e6:+.0f} ppm, gates "
-                       f"{gate_off * 1e3:.1f} mV off vsb, vsb {replica_off * 1e3:.1f} mV off the replica)")
+    if abs(drift) > DRIFT_TOL or res["gate_off"] > COUPLED_TOL_V:
+        raise SimError(f"{name}: not steady over the count (drift {drift * 1e6:+.0f} ppm, coupled nodes "
+                       f"{coupled_off * 1e3:.1f} mV off vsb, vsb {replica_off * 1e3:.1f} mV off the replica)")
     res["state"] = (ic, rest, (vi, dvp))
     return res
 
@@ -416,12 +437,12 @@ def measure_points(env, points, folder, prefix, jobs=JOBS, starts=None):
                            enumerate(zip(points, starts))))
 
 
-def measure_startup(env, folder, f_band0):
-    sigma = noise_sigma(env.temp, coil_parallel_r((ROOT / "spice/coil.spice").read_text(), f_band0,
+def measure_startup(env, folder, f_start, vi):
+    sigma = noise_sigma(env.temp, coil_parallel_r((ROOT / "spice/coil.spice").read_text(), f_start,
                                                   env.temp), NOISE_PS * 1e-12)
     name = "vco_startup"
     folder = Path(folder) / name
-    run(startup_deck(env, name, sigma), name, folder)
+    run(startup_deck(env, name, sigma, vi), name, folder)
     w = read_wrdata(folder / f"{name}.dat", ["lp", "ln"])
     try:
         return startup_time(w["time"], w["lp"] - w["ln"], RAMP_NS * 1e-9, FINAL_NS * 1e-9)
@@ -441,8 +462,8 @@ def main():
 
     # band ends, each from a kicked tank: a whole window's step in vi does not settle in a chain pass
     ends = measure_points(env, [(k, v, 0.0) for k in range(8) for v in (lo, hi)], folder, "vco_end")
-    bands = [(ends[2 * k]["f"], ends[2 * k + 1]["f"]) for k in range(8)]
     try:
+        bands = [band_range([ends[2 * k]["f"], ends[2 * k + 1]["f"]]) for k in range(8)]
         ov = measure.overlap_pct(bands)
         kb = nearest_band(bands, 2.4e9)
     except measure.MeasureError as exc:
@@ -453,21 +474,26 @@ def main():
     mid = 0.5 * (lo + hi)
     inner = [(kb, float(v), 0.0) for v in levels[1:-1]]
     kp_points = [(kb, mid, -VP_STEP), (kb, mid, 0.0), (kb, mid, VP_STEP)]
+    vi_start = (lo, hi)[START_END]
 
     def nearer(v):
         return ends[2 * kb]["state"] if v - lo < hi - v else ends[2 * kb + 1]["state"]
 
     # each chained from the band's end nearer in vi
     with ThreadPoolExecutor(JOBS) as ex:
-        start = ex.submit(measure_startup, env, folder, bands[0][0])
+        start = ex.submit(measure_startup, env, folder, ends[START_END]["f"], vi_start)
         jobs = [ex.submit(measure_point, env, folder, f"vco_mid{i}", *p, start=nearer(p[1]))
                 for i, p in enumerate(inner + kp_points)]
         more = [j.result() for j in jobs]
         startup_s, swing = start.result()
-    f_levels = [bands[kb][0]] + [r["f"] for r in more[:len(inner)]] + [bands[kb][1]]
+    f_levels = [ends[2 * kb]["f"]] + [r["f"] for r in more[:len(inner)]] + [ends[2 * kb + 1]["f"]]
     kp = more[len(inner):]
     try:
         spread = k_spread_pct(levels, f_levels)
+        ki_band = [falling_gain((ends[2 * k + 1]["f"] - ends[2 * k]["f"]) / (hi - lo), f"K_I in band {k}")
+                   for k in range(8)]
+        kp_mid = falling_gain((kp[2]["f"] - kp[0]["f"]) / (2 * VP_STEP), "K_P")
+        f_mid = band_range(f_levels)
     except measure.MeasureError as exc:
         raise SimError(str(exc)) from exc
 
@@ -478,13 +504,16 @@ def main():
         figure(f"f_b{k}_lo_ghz", bands[k][0] / 1e9)
         figure(f"f_b{k}_hi_ghz", bands[k][1] / 1e9)
     for k in range(8):
-        figure(f"ki_b{k}_mhz_per_v", (bands[k][1] - bands[k][0]) / (hi - lo) / 1e6)
+        figure(f"ki_b{k}_mhz_per_v", ki_band[k] / 1e6)
+    figure("ki_mid_mhz_per_v", ki_band[kb] / 1e6)
     figure("ki_spread_pct", spread)
-    figure("kp_mhz_per_v", (kp[2]["f"] - kp[0]["f"]) / (2 * VP_STEP) / 1e6)
+    figure("kp_mhz_per_v", kp_mid / 1e6)
+    figure("f_kp_ghz", kp[1]["f"] / 1e9, ".5g")
     figure("vco_power_mw", kp[1]["idd"] * env.vdd * 1e3)
     figure("kband_mid", kb, "d")
     for j in range(LEVELS):
         figure(f"f_mid_l{j}_ghz", f_levels[j] / 1e9, ".5g")
+    figure("f_mid_half_range_mhz", 0.5 * (f_mid[1] - f_mid[0]) / 1e6)
     figure("startup_ns", startup_s * 1e9)
     figure("startup_swing_v", swing)
     every = ends + more
@@ -493,7 +522,8 @@ def main():
     figure("out_cm_min_v", min(x["out_cm"] for x in every))
     figure("out_cm_max_v", max(x["out_cm"] for x in every))
     figure("count_drift_max_ppm", max(abs(x["drift"]) for x in every) * 1e6, ".3g")
-    figure("gate_offset_max_mv", max(x["gate_off"] for x in every) * 1e3, ".3g")
+    figure("coupled_offset_max_mv", max(x["gate_off"] for x in every) * 1e3, ".3g")
+    figure("coupled_min_v", min(x["coupled_min"] for x in every))
     ref = kp[1]
     print(f"# corner {env.corner}: vdd {env.vdd} V, {env.temp} C; window {lo:.3f}-{hi:.3f} V; bias cell "
           f"vsb {ref['vsb_rest']:.4f} V, vcm {ref['vcm_rest']:.4f} V at rest; f(vi = {mid:.3f}, vp = vcm) "

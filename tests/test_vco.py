@@ -57,10 +57,50 @@ def test_k_spread_worst_step_either_side():
     assert vco.k_spread_pct(v, np.cumsum([0.0, 40.0, 160.0, 160.0])) == pytest.approx(100 * 80 / 120)
 
 
-def test_k_spread_negative_gain_raises():
+def test_k_spread_falling_gain_in_percent_of_its_magnitude():
+    v = np.array([0.0, 1.0, 2.0, 3.0])
+    # steps -100, -100, -160: mean -120, worst |-160 + 120| / 120, as for the rising mirror
+    assert vco.k_spread_pct(v, -np.cumsum([0.0, 100.0, 100.0, 160.0])) == pytest.approx(100 * 40 / 120)
+    assert vco.k_spread_pct(v, -np.cumsum([0.0, 160.0, 100.0, 100.0])) == pytest.approx(100 * 40 / 120)
+
+
+def test_k_spread_flat_or_garbled_raises():
     v = np.linspace(0.45, 1.35, 6)
     with pytest.raises(MeasureError):
-        vco.k_spread_pct(v, 2.4e9 - 1e8 * v)
+        vco.k_spread_pct(v, np.full(6, 2.4e9))
+    with pytest.raises(MeasureError):
+        vco.k_spread_pct(v, np.r_[2.4e9 - 1e8 * v[:5], np.nan])
+
+
+def test_falling_gain_keeps_its_sign():
+    assert vco.falling_gain(-125e6, "K_I") == -125e6
+    with pytest.raises(MeasureError, match="K_P"):
+        vco.falling_gain(100e6, "K_P")
+    with pytest.raises(MeasureError):
+        vco.falling_gain(0.0, "K_I")
+    with pytest.raises(MeasureError):
+        vco.falling_gain(np.nan, "K_I")
+
+
+def test_band_range_by_frequency_in_either_order():
+    # frequency falls with vi: f(vi_lo) is the band's highest, never its lowest
+    assert vco.band_range([2.46e9, 2.35e9]) == (2.35e9, 2.46e9)
+    assert vco.band_range([2.35e9, 2.46e9]) == (2.35e9, 2.46e9)
+    assert vco.band_range([2.46e9, 2.30e9, 2.41e9]) == (2.30e9, 2.46e9)
+
+
+def test_band_range_garbled_raises():
+    with pytest.raises(MeasureError):
+        vco.band_range([2.4e9])
+    with pytest.raises(MeasureError):
+        vco.band_range([2.4e9, np.nan])
+    with pytest.raises(MeasureError):
+        vco.band_range([[2.3e9, 2.4e9]])
+
+
+def test_half_range_of_a_falling_band_is_positive():
+    lo, hi = vco.band_range([2.46e9, 2.34e9])
+    assert 0.5 * (hi - lo) == pytest.approx(60e6)
 
 
 def test_nearest_band():
@@ -94,19 +134,19 @@ def test_mean_over_bad_input_raises():
 NETLIST = """.subckt vco vdd vss vi vp b0 b1 b2 vsb ib outp outn lp ln
 XM1 lp ln tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=20
 + ps=1 nrd=1
-XC1 lp gip sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=5 m=5
-XM10 vi gip vi vss sky130_fd_pr__nfet_01v8 L=0.5 W=5
-XC2 ln gin sky130_fd_pr__cap_mim_m3_1 W=26 L=26
-XR3 vsb gip vss sky130_fd_pr__res_high_po_0p35 L=3.2
-XR4 vsb gin vss sky130_fd_pr__res_high_po_0p35 L=3.2
-XR5 vsb gpp vss sky130_fd_pr__res_high_po_0p35 L=3.2
-XR6 vsb gpn vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XC1 lp sip sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=5 m=5
+XM10 sip vi sip vss sky130_fd_pr__nfet_01v8 L=0.5 W=5
+XC2 ln sin sky130_fd_pr__cap_mim_m3_1 W=26 L=26
+XR3 vsb sip vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XR4 vsb sin vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XR5 vsb spp vss sky130_fd_pr__res_high_po_0p35 L=3.2
+XR6 vsb spn vss sky130_fd_pr__res_high_po_0p35 L=3.2
 XM8 outn lp btail vss sky130_fd_pr__nfet_01v8 L=0.15 W=8
 XM6 tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16
 Cw1 lp vss 20f m=1
 .ends
 .subckt bias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre
-XMG2 vsb vsb vcm vcm sky130_fd_pr__nfet_01v8 L=0.5 W=5
+XMG2 vdd vcm vsb vss sky130_fd_pr__nfet_01v8 L=0.5 W=5
 XCVG vsb vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XMV5 vcm a vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4
 XMS1 x pdn vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42
@@ -116,7 +156,7 @@ XMS1 x pdn vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42
 
 def test_cell_nets_leave_out_driven_nets():
     nets = vco.cell_nets(NETLIST, "vco")
-    assert nets == sorted(["lp", "ln", "tail", "gip", "gin", "gpp", "gpn", "outn", "btail", "ib"])
+    assert nets == sorted(["lp", "ln", "tail", "sip", "sin", "spp", "spn", "outn", "btail", "ib"])
     assert vco.cell_nets(NETLIST, "bias") == ["a", "vcm", "vsb", "x"]
     with pytest.raises(SimError):
         vco.cell_nets(NETLIST, "outbuf")
@@ -125,16 +165,16 @@ def test_cell_nets_leave_out_driven_nets():
 def test_state_vectors_name_top_and_inner_nets():
     v = vco.state_vectors(NETLIST)
     assert v["lp"] == "v(lp)"
-    assert v["vco.gip"] == "v(xvco.gip)"
+    assert v["vco.sip"] == "v(xvco.sip)"
     assert v["vsb"] == "v(vsb)"
     assert v["bias.a"] == "v(xbias.a)"
     assert v["vp"] == "v(vp)" and v["xcoil.subp"] == "v(xcoil.subp)"
     assert "xcoil.mid" not in v
 
 
-def test_state_vectors_without_a_gate_raises():
-    with pytest.raises(SimError, match="gpn"):
-        vco.state_vectors(NETLIST.replace("XR6 vsb gpn vss", "XR6 vsb gpx vss"))
+def test_state_vectors_without_a_coupled_node_raises():
+    with pytest.raises(SimError, match="spn"):
+        vco.state_vectors(NETLIST.replace("XR6 vsb spn vss", "XR6 vsb spx vss"))
 
 
 # ---- snapshot
@@ -161,20 +201,21 @@ def test_coil_peak_time_without_oscillation_raises():
 
 def test_settled_state_moves_only_the_targets():
     t = np.linspace(0, 10e-9, 10001)
-    gate = 1.56 + 0.4 * np.sin(W * t) + 0.012           # mean 1.572
+    node = 0.23 + 0.4 * np.sin(W * t) + 0.012           # mean 0.242
     tank = 1.2 + 0.5 * np.sin(W * t)
-    ic = vco.settled_state(t, {"vco.gip": gate, "lp": tank}, 5e-9, {"vco.gip": 1.560}, (0.0, 10e-9))
+    ic = vco.settled_state(t, {"vco.sip": node, "lp": tank}, 5e-9, {"vco.sip": 0.230}, (0.0, 10e-9))
     assert ic["lp"] == pytest.approx(np.interp(5e-9, t, tank))
-    assert ic["vco.gip"] == pytest.approx(np.interp(5e-9, t, gate) - 0.012, abs=2e-4)
+    assert ic["vco.sip"] == pytest.approx(np.interp(5e-9, t, node) - 0.012, abs=2e-4)
     with pytest.raises(MeasureError):
         vco.settled_state(t, {"lp": tank}, 11e-9, {}, (0.0, 10e-9))
 
 
-def test_gate_targets_follow_vcm_through_the_replica():
-    tg = vco.gate_targets(0.895, 1.539, 0.9035)
-    assert tg["vsb"] == pytest.approx(0.895 + 0.6355)
-    assert set(tg) == {"vsb", "vco.gip", "vco.gin", "vco.gpp", "vco.gpn"}
-    assert tg["vco.gpn"] == tg["vsb"]
+def test_coupled_targets_follow_vcm_through_the_replica():
+    # vsb sits a V_th below vcm: a swapped sign would put it 0.68 V above
+    tg = vco.coupled_targets(0.895, 0.2251, 0.9035)
+    assert tg["vsb"] == pytest.approx(0.895 - 0.6784)
+    assert set(tg) == {"vsb", "vco.sip", "vco.sin", "vco.spp", "vco.spn"}
+    assert tg["vco.spn"] == tg["vsb"]
 
 
 # ---- frequency and start-up
@@ -275,12 +316,12 @@ def test_measure_points_refuses_a_bias_without_ib_mon(tmp_path):
 # ---- a point started from a settled point of its band
 
 def test_chained_start_moves_vi_and_vp_alone():
-    ic = {"v(vi)": 0.9012, "v(vp)": 0.8507, "v(xvco.gip)": 1.21, "v(lp)": 1.3}
+    ic = {"v(vi)": 0.9012, "v(vp)": 0.8507, "v(xvco.sip)": 0.23, "v(lp)": 1.3}
     start = (ic, (1.2, 0.85), (0.9, 0.0))
     moved, rest = vco.chained_start(start, 0.5, -0.1)
     assert moved["v(vi)"] == pytest.approx(0.5012)
     assert moved["v(vp)"] == pytest.approx(0.7507)
-    assert moved["v(xvco.gip)"] == 1.21 and moved["v(lp)"] == 1.3
+    assert moved["v(xvco.sip)"] == 0.23 and moved["v(lp)"] == 1.3
     assert rest == (1.2, 0.85)
     assert ic["v(vi)"] == 0.9012          # the start state itself is left as it was
 
@@ -302,3 +343,16 @@ def test_measure_points_refuses_unmatched_starts(tmp_path):
     env = env_with(tmp_path, subckts("vco", "bias", "prescaler", "outbuf"))
     with pytest.raises(SimError, match="start states"):
         vco.measure_points(env, [(0, 0.5, 0.0), (0, 0.6, 0.0)], tmp_path, "x", starts=[None])
+
+
+# ---- start-up case
+
+def test_startup_deck_ramps_vi_to_the_chosen_end(tmp_path):
+    env = env_with(tmp_path, subckts("vco", "bias", "prescaler", "outbuf"))
+    lo, hi = cells.window(env.vdd)
+    deck = vco.startup_deck(env, "s", 1e-6, (lo, hi)[vco.START_END])
+    assert f"Vvi vis 0 pwl(0 0 {vco.RAMP_NS}n {hi:.6f})" in deck
+    assert "Vb0 b0 0 0" in deck and "Vb2 b2 0 0" in deck
+    assert ".ic" not in deck
+    low = vco.startup_deck(env, "s", 1e-6, lo)
+    assert f"pwl(0 0 {vco.RAMP_NS}n {lo:.6f})" in low and f"{hi:.6f}" not in low

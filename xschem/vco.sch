@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {vco: complementary cross-coupled LC core, tail 3 mA mirrored 60:1 from ib (50 uA in at tt). Tank on lp/ln, coil outside the cell (spice/coil.spice).} -400 -200 0 0 0.3 0.3 {}
-T {Frequency rises with vi, vp (varactor control on source/drain) and with the band code b2 b1 b0 (a bit at 1 turns its MIM pair off).} -400 -170 0 0 0.3 0.3 {}
+T {Frequency falls with vi and vp (varactor control on the gates) and rises with the band code b2 b1 b0 (a bit at 1 turns its MIM pair off).} -400 -170 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 60 0 0 {name=p3 lab=vi}
@@ -86,60 +86,60 @@ C {lab_pin.sym} 700 530 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 680 500 0 0 {name=l42 lab=vss}
 T {L=2.1u (~0.76 kohm) x 1 mA: CM vdd-0.36 V, 0.41 V single-ended (tt, prescaler + outbuf on it)} 460 540 0 0 0.2 0.2 {}
 
-T {integral varactors (vi): nfet inversion, gate AC-coupled, biased at vsb} 60 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=5 spiceprefix=X}
+T {integral varactors: vi on the gates; drains and sources (sip, sin) AC-coupled to the tank and biased at vsb, so no junction sits on vi} 60 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
 C {lab_pin.sym} 100 670 0 0 {name=l43 lab=lp}
-C {lab_pin.sym} 100 730 0 0 {name=l44 lab=gip}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=5 spiceprefix=X}
+C {lab_pin.sym} 100 730 0 0 {name=l44 lab=sip}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=l45 lab=ln}
-C {lab_pin.sym} 300 730 0 0 {name=l46 lab=gin}
-T {5 x 26x26 um: 6.8 pF, 7x the varactor (0.95 pF)} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=M10 W=5 L=0.5 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 670 0 0 {name=l47 lab=vi}
-C {lab_pin.sym} 480 700 0 0 {name=l48 lab=gip}
-C {lab_pin.sym} 520 730 0 0 {name=l49 lab=vi}
+C {lab_pin.sym} 300 730 0 0 {name=l46 lab=sin}
+T {4 x 26x26 um: 5.4 pF, 6x the array's largest (0.90 pF at vi = 0.735 vdd, tt)} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 700 0 0 {name=M10 W=5 L=0.5 nf=1 mult=33 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 670 0 0 {name=l47 lab=sip}
+C {lab_pin.sym} 480 700 0 0 {name=l48 lab=vi}
+C {lab_pin.sym} 520 730 0 0 {name=l49 lab=sip}
 C {lab_pin.sym} 520 700 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 700 0 0 {name=M11 W=5 L=0.5 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 670 0 0 {name=l51 lab=vi}
-C {lab_pin.sym} 680 700 0 0 {name=l52 lab=gin}
-C {lab_pin.sym} 720 730 0 0 {name=l53 lab=vi}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=M11 W=5 L=0.5 nf=1 mult=33 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 670 0 0 {name=l51 lab=sin}
+C {lab_pin.sym} 680 700 0 0 {name=l52 lab=vi}
+C {lab_pin.sym} 720 730 0 0 {name=l53 lab=sin}
 C {lab_pin.sym} 720 700 0 0 {name=l54 lab=vss}
-T {unit 5/0.5 x40: lowest band 4.8 % wide at tt; K_I 114-164 MHz/V over the bands} 460 740 0 0 0.2 0.2 {}
+T {lvt unit 5/0.5 x33: K_I -122.5 MHz/V over the window in band 4 at 2.38 GHz (tt); lvt puts vsb 0.1 V higher (0.33 V at tt), so sip, sin dip to -0.22 V, not -0.30 V} 460 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 700 0 0 {name=R3 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 670 0 0 {name=l55 lab=gip}
+C {lab_pin.sym} 900 670 0 0 {name=l55 lab=sip}
 C {lab_pin.sym} 900 730 0 0 {name=l56 lab=vsb}
 C {lab_pin.sym} 880 700 0 0 {name=l57 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 700 0 0 {name=R4 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 670 0 0 {name=l58 lab=gin}
+C {lab_pin.sym} 1100 670 0 0 {name=l58 lab=sin}
 C {lab_pin.sym} 1100 730 0 0 {name=l59 lab=vsb}
 C {lab_pin.sym} 1080 700 0 0 {name=l60 lab=vss}
-T {L=3.2u (~4.1 kohm): ~2 % of R_p; gates settle in ~30 ns} 860 740 0 0 0.2 0.2 {}
+T {L=3.2u (~4.1 kohm): ~2 % of R_p; sip, sin settle with 22 ns (x 5.4 pF)} 860 740 0 0 0.2 0.2 {}
 
-T {proportional varactors (vp)} 60 820 0 0 0.3 0.3 {}
+T {proportional varactors: vp on the gates; drains and sources (spp, spn) AC-coupled, biased at vsb} 60 820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C3 model=cap_mim_m3_1 W=26 L=26 MF=3 spiceprefix=X}
 C {lab_pin.sym} 100 870 0 0 {name=l61 lab=lp}
-C {lab_pin.sym} 100 930 0 0 {name=l62 lab=gpp}
+C {lab_pin.sym} 100 930 0 0 {name=l62 lab=spp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C4 model=cap_mim_m3_1 W=26 L=26 MF=3 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l63 lab=ln}
-C {lab_pin.sym} 300 930 0 0 {name=l64 lab=gpn}
-T {3 x 26x26 um: 4.1 pF, 8x the varactor} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M12 W=5 L=0.5 nf=1 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 870 0 0 {name=l65 lab=vp}
-C {lab_pin.sym} 480 900 0 0 {name=l66 lab=gpp}
-C {lab_pin.sym} 520 930 0 0 {name=l67 lab=vp}
+C {lab_pin.sym} 300 930 0 0 {name=l64 lab=spn}
+T {3 x 26x26 um: 4.1 pF, 7x the array's largest} 60 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 900 0 0 {name=M12 W=5 L=0.5 nf=1 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 870 0 0 {name=l65 lab=spp}
+C {lab_pin.sym} 480 900 0 0 {name=l66 lab=vp}
+C {lab_pin.sym} 520 930 0 0 {name=l67 lab=spp}
 C {lab_pin.sym} 520 900 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=M13 W=5 L=0.5 nf=1 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 870 0 0 {name=l69 lab=vp}
-C {lab_pin.sym} 680 900 0 0 {name=l70 lab=gpn}
-C {lab_pin.sym} 720 930 0 0 {name=l71 lab=vp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 900 0 0 {name=M13 W=5 L=0.5 nf=1 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 870 0 0 {name=l69 lab=spn}
+C {lab_pin.sym} 680 900 0 0 {name=l70 lab=vp}
+C {lab_pin.sym} 720 930 0 0 {name=l71 lab=spn}
 C {lab_pin.sym} 720 900 0 0 {name=l72 lab=vss}
-T {unit 5/0.5 x22: K_P 102 MHz/V at vp = 0.9 V (tt)} 460 940 0 0 0.2 0.2 {}
+T {lvt unit 5/0.5 x22: K_P -97.8 MHz/V at 2.380 GHz, vp = vcm +- 0.1 V (tt)} 460 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 900 0 0 {name=R5 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 870 0 0 {name=l73 lab=gpp}
+C {lab_pin.sym} 900 870 0 0 {name=l73 lab=spp}
 C {lab_pin.sym} 900 930 0 0 {name=l74 lab=vsb}
 C {lab_pin.sym} 880 900 0 0 {name=l75 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 900 0 0 {name=R6 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 870 0 0 {name=l76 lab=gpn}
+C {lab_pin.sym} 1100 870 0 0 {name=l76 lab=spn}
 C {lab_pin.sym} 1100 930 0 0 {name=l77 lab=vsb}
 C {lab_pin.sym} 1080 900 0 0 {name=l78 lab=vss}
 
@@ -273,10 +273,10 @@ T {switch 24u/LSB (x2, x4): R_on ~10 ohm, Q of the on pair ~40 at 2.4 GHz} 860 1
 T {0.42u pull-downs hold a/z at 0 V when on; 0.42u pull-ups reverse-bias the off junctions (less off capacitance)} 1060 1140 0 0 0.2 0.2 {}
 
 T {fixed tank capacitance and wire loads} 60 1620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C11 model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C11 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 1670 0 0 {name=l175 lab=lp}
 C {lab_pin.sym} 100 1730 0 0 {name=l176 lab=ln}
-T {20.5x20.5 um (0.84 pF) across the tank: puts the bands on 2.16-2.68 GHz at tt} 60 1740 0 0 0.2 0.2 {}
+T {19.8x19.8 um (0.78 pF) across the tank: bands on 2.139-2.634 GHz at tt, with the varactors' drain and source junctions on the tank} 60 1740 0 0 0.2 0.2 {}
 C {capa.sym} 500 1700 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire estimate 200 um"}
 C {lab_pin.sym} 500 1670 0 0 {name=l177 lab=lp}
 C {lab_pin.sym} 500 1730 0 0 {name=l178 lab=vss}

@@ -40,11 +40,12 @@ Istep 0 vcm PWL(0 0 5u 0 5.001u 50u 7u 50u 7.001u -50u 9u -50u 9.001u 0)
 * the proportional pump's pulses: 300 uA for ~120 ps (20 ps edges) into vcm, at 100 MHz from 10 to 11 us
 Ipump 0 vcm PULSE(0 300u 10u 20p 20p 100p 10n 100)
 
-* vsb's target: V_th of the varactor's unit (nfet_01v8 W/L = 5/0.5) at V_SB = 0, Vds = 0.1 V, Vgs = 0.9 V,
-* the kit's BSIM vth from the operating point, as benches/vco.py centred the varactors
-Vdth dth 0 0.1
-Vgth gth 0 0.9
-XMTH dth gth 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+* vsb's target: vcm less V_th of the varactor's unit (nfet_01v8_lvt W/L = 5/0.5, body on vss) with its
+* source at vsb, Vgs = 0.9 V, Vds = 0.1 V: the kit's BSIM vth from the operating point
+Bsth sth 0 V=v(vsb)
+Bgth gth 0 V=v(vsb)+0.9
+Bdth dth 0 V=v(vsb)+0.1
+XMTH dth gth sth 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 
 * R_hpo: 10 kohm of R_P's type (res_high_po, W = 0.35 um) at tt, measured with 1 V across it
 Vrt rt 0 1
@@ -61,12 +62,12 @@ meas tran ipre find i(v.xlpre.vm) at=4.9u
 meas tran iob find i(v.xlob.vm) at=4.9u
 meas tran imon find i(v.xlmon.vm) at=4.9u
 meas tran vcm_v find v(vcm) at=4.9u
-meas tran vgb_v find v(vsb) at=4.9u
+meas tran vsb_v find v(vsb) at=4.9u
 meas tran vpre_v find v(vpre) at=4.9u
 meas tran t_pp when i(v.xlpp.vm)=$&ipp*0.9 rise=1
 meas tran t_vco when i(v.xlvco.vm)=$&ivco*0.9 rise=1
 meas tran t_vcm when v(vcm)=$&vcm_v*0.98 rise=1
-meas tran t_vgb when v(vsb)=$&vgb_v*0.98 rise=1
+meas tran t_vsb when v(vsb)=$&vsb_v*0.98 rise=1
 meas tran i_run avg i(vsup) from=4u to=4.9u
 meas tran i_pdn avg i(vsup) from=14u to=14.9u
 * restart after pdn falls at 15 us
@@ -97,8 +98,8 @@ let ib_ob_ua = iob*1e6
 let ib_mon_ua = imon*1e6
 let ib_pp_restart_ua = ipp2*1e6
 print ib_pp_ua ib_pi_ua ib_vco_ua ib_pre_ua ib_ob_ua ib_mon_ua ib_pp_restart_ua
-print vcm_v vgb_v vpre_v
-print t_pp t_vco t_vcm t_vgb t_re
+print vcm_v vsb_v vpre_v
+print t_pp t_vco t_vcm t_vsb t_re
 print p_run_mw p_pdn_uw
 echo "vcm: DC output resistance sourcing and sinking 50 uA (ohm); first peak of the 0 to +50 uA step and of the +50 to -50 uA step (mV)"
 print r_src r_snk pk_step_mv pk_swap_mv
@@ -111,7 +112,7 @@ alter @vsup[pwl] = [ 0 $&vfin 1 $&vfin ]
 alter @istep[pwl] = [ 0 0 1 0 ]
 alter @ipump[pulse] = [ 0 0 10u 20p 20p 100p 10n 100 ]
 alter @vpdn[pwl] = [ 0 0 1 0 ]
-echo "RESULT op: temp, ib_pp, R_hpo, product ib_pp x R_hpo (V), ib_vco, ib_mon, vsb-vcm, the unit's V_th at V_SB = 0 and the error (mV)"
+echo "RESULT op: temp, ib_pp, R_hpo, product ib_pp x R_hpo (V), ib_vco, ib_mon, vcm-vsb, the unit's V_th at V_SB = vsb and the error (mV)"
 foreach t -40 25 125
   set temp = $t
   op
@@ -120,11 +121,11 @@ foreach t -40 25 125
   let ibmon = i(v.xlmon.vm)
   let rhpo = 1/abs(i(vrt))
   let prod = ibpp*rhpo
-  let dvgb = v(vsb)-v(vcm)
-  let vth0 = @m.xmth.msky130_fd_pr__nfet_01v8[vth]
-  let vgb_err_mv = (dvgb-vth0)*1e3
+  let dvsb = v(vcm)-v(vsb)
+  let vth = @m.xmth.msky130_fd_pr__nfet_01v8_lvt[vth]
+  let vsb_err_mv = (dvsb-vth)*1e3
   echo "temp $t"
-  print ibpp rhpo prod ibvco ibmon v(vcm) v(vsb) dvgb vth0 vgb_err_mv
+  print ibpp rhpo prod ibvco ibmon v(vcm) v(vsb) dvsb vth vsb_err_mv
 end
 .endc
 .end

@@ -12,7 +12,7 @@
 .include build/netlist/prescaler.spice
 .include build/netlist/outbuf.spice
 .include spice/coil.spice
-.param vdd=1.8 vwin=0.265
+.param vdd=1.8 vwin=0.735
 .temp 25
 
 * ---- supplies
@@ -28,7 +28,9 @@ XDpp  ib_pp  ib_pp  0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 m=1
 XDpi  ib_pi  ib_pi  0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=2 nf=1 m=1
 XDmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 W=1   L=2 nf=1 m=5
 
-* ---- band 0, vi at the window's low end, vp at vcm
+* ---- band 0, vi at the window's high end (vwin=0.265 for the low end), vp at vcm
+* Frequency falls with vi, so the high end is band 0's lowest frequency and the coil's lowest
+* parallel resistance: the start with the least loop gain.
 Vvi vi 0 {vwin * vdd}
 Vvp vp vcm 0
 Vb0 b0 0 0
@@ -50,7 +52,7 @@ op
 let gmn = @m.xvco.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gmp = @m.xvco.xm3.msky130_fd_pr__pfet_01v8[gm]
 let itail = @m.xvco.xm6.msky130_fd_pr__nfet_01v8[id]
-print gmn gmp itail v(xvco.tail) v(lp) v(vsb) v(vcm)
+print gmn gmp itail v(xvco.tail) v(lp) v(vsb) v(vcm) v(xvco.sip) v(xvco.spp)
 ac lin 801 1.5G 3.5G
 let yd = 1/(v(lp)-v(ln))
 let yi = imag(yd)
