@@ -104,7 +104,7 @@ C {lab_pin.sym} 720 670 0 0 {name=l51 lab=sin}
 C {lab_pin.sym} 680 700 0 0 {name=l52 lab=vi}
 C {lab_pin.sym} 720 730 0 0 {name=l53 lab=sin}
 C {lab_pin.sym} 720 700 0 0 {name=l54 lab=vss}
-T {lvt unit 5/0.5 x33: K_I -122.5 MHz/V over the window in band 4 at 2.38 GHz (tt); lvt puts vsb 0.1 V higher (0.33 V at tt), so sip, sin dip to -0.22 V, not -0.30 V} 460 740 0 0 0.2 0.2 {}
+T {lvt unit 5/0.5 x33: K_I -121.6 MHz/V over the window in band 3 at 2.375 GHz (tt); lvt puts vsb 0.1 V higher (0.33 V at tt), so sip, sin dip to -0.23 V, not -0.30 V (tt)} 460 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 700 0 0 {name=R3 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 670 0 0 {name=l55 lab=sip}
 C {lab_pin.sym} 900 730 0 0 {name=l56 lab=vsb}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 720 870 0 0 {name=l69 lab=spn}
 C {lab_pin.sym} 680 900 0 0 {name=l70 lab=vp}
 C {lab_pin.sym} 720 930 0 0 {name=l71 lab=spn}
 C {lab_pin.sym} 720 900 0 0 {name=l72 lab=vss}
-T {lvt unit 5/0.5 x22: K_P -97.8 MHz/V at 2.380 GHz, vp = vcm +- 0.1 V (tt)} 460 940 0 0 0.2 0.2 {}
+T {lvt unit 5/0.5 x22: K_P -96.4 MHz/V at 2.375 GHz, vp = vcm +- 0.1 V (tt)} 460 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 900 0 0 {name=R5 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 870 0 0 {name=l73 lab=spp}
 C {lab_pin.sym} 900 930 0 0 {name=l74 lab=vsb}
@@ -154,10 +154,10 @@ C {lab_pin.sym} 320 1070 0 0 {name=l83 lab=en0}
 C {lab_pin.sym} 280 1100 0 0 {name=l84 lab=b0}
 C {lab_pin.sym} 320 1130 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 320 1100 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1100 0 0 {name=C5 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1100 0 0 {name=C5 model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 1070 0 0 {name=l87 lab=lp}
 C {lab_pin.sym} 500 1130 0 0 {name=l88 lab=a0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1100 0 0 {name=C6 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1100 0 0 {name=C6 model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 1070 0 0 {name=l89 lab=ln}
 C {lab_pin.sym} 700 1130 0 0 {name=l90 lab=z0}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=M16 W=24 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -195,10 +195,10 @@ C {lab_pin.sym} 320 1270 0 0 {name=l115 lab=en1}
 C {lab_pin.sym} 280 1300 0 0 {name=l116 lab=b1}
 C {lab_pin.sym} 320 1330 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 320 1300 0 0 {name=l118 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1300 0 0 {name=C7 model=cap_mim_m3_1 W=11.0 L=11.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1300 0 0 {name=C7 model=cap_mim_m3_1 W=10.0 L=10.0 MF=2 spiceprefix=X}
 C {lab_pin.sym} 500 1270 0 0 {name=l119 lab=lp}
 C {lab_pin.sym} 500 1330 0 0 {name=l120 lab=a1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1300 0 0 {name=C8 model=cap_mim_m3_1 W=11.0 L=11.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1300 0 0 {name=C8 model=cap_mim_m3_1 W=10.0 L=10.0 MF=2 spiceprefix=X}
 C {lab_pin.sym} 700 1270 0 0 {name=l121 lab=ln}
 C {lab_pin.sym} 700 1330 0 0 {name=l122 lab=z1}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=M23 W=48 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -236,10 +236,10 @@ C {lab_pin.sym} 320 1470 0 0 {name=l147 lab=en2}
 C {lab_pin.sym} 280 1500 0 0 {name=l148 lab=b2}
 C {lab_pin.sym} 320 1530 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 320 1500 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1500 0 0 {name=C9 model=cap_mim_m3_1 W=11.0 L=11.0 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1500 0 0 {name=C9 model=cap_mim_m3_1 W=10.0 L=10.0 MF=4 spiceprefix=X}
 C {lab_pin.sym} 500 1470 0 0 {name=l151 lab=lp}
 C {lab_pin.sym} 500 1530 0 0 {name=l152 lab=a2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=C10 model=cap_mim_m3_1 W=11.0 L=11.0 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=C10 model=cap_mim_m3_1 W=10.0 L=10.0 MF=4 spiceprefix=X}
 C {lab_pin.sym} 700 1470 0 0 {name=l153 lab=ln}
 C {lab_pin.sym} 700 1530 0 0 {name=l154 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=M30 W=96 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -268,15 +268,15 @@ C {lab_pin.sym} 1680 1500 0 0 {name=l172 lab=en2}
 C {lab_pin.sym} 1720 1530 0 0 {name=l173 lab=z2}
 C {lab_pin.sym} 1720 1500 0 0 {name=l174 lab=vdd}
 T {inverter 1/0.5: static gate drive for the switch (band bits are CMOS levels)} 60 1140 0 0 0.2 0.2 {}
-T {MIM 11x11 um (0.24 pF) a side per LSB: ~2.3 % band step; bits 1, 2 are MF 2, 4} 460 1140 0 0 0.2 0.2 {}
+T {MIM 10x10 um (0.2 pF) a side per LSB: ~1.9 % band step, so the bands overlap 45 % at ss with K_I at -125 MHz/V (10.5 um: 39.6 %); bits 1, 2 are MF 2, 4} 460 1140 0 0 0.2 0.2 {}
 T {switch 24u/LSB (x2, x4): R_on ~10 ohm, Q of the on pair ~40 at 2.4 GHz} 860 1140 0 0 0.2 0.2 {}
 T {0.42u pull-downs hold a/z at 0 V when on; 0.42u pull-ups reverse-bias the off junctions (less off capacitance)} 1060 1140 0 0 0.2 0.2 {}
 
 T {fixed tank capacitance and wire loads} 60 1620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C11 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C11 model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 1670 0 0 {name=l175 lab=lp}
 C {lab_pin.sym} 100 1730 0 0 {name=l176 lab=ln}
-T {19.8x19.8 um (0.78 pF) across the tank: bands on 2.139-2.634 GHz at tt, with the varactors' drain and source junctions on the tank} 60 1740 0 0 0.2 0.2 {}
+T {19.5x19.5 um (0.76 pF) across the tank: bands on 2.204-2.650 GHz at tt, 2.108-2.553 at ss, 2.282-2.730 at ff, with the varactors' drain and source junctions on the tank} 60 1740 0 0 0.2 0.2 {}
 C {capa.sym} 500 1700 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire estimate 200 um"}
 C {lab_pin.sym} 500 1670 0 0 {name=l177 lab=lp}
 C {lab_pin.sym} 500 1730 0 0 {name=l178 lab=vss}
