@@ -135,7 +135,7 @@ NETLIST = """.subckt vco vdd vss vi vp b0 b1 b2 vsb ib outp outn lp ln
 XM1 lp ln tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=20
 + ps=1 nrd=1
 XC1 lp sip sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=5 m=5
-XM10 sip vi sip vss sky130_fd_pr__nfet_01v8 L=0.5 W=5
+XM10 sip vi sip vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=5
 XC2 ln sin sky130_fd_pr__cap_mim_m3_1 W=26 L=26
 XR3 vsb sip vss sky130_fd_pr__res_high_po_0p35 L=3.2
 XR4 vsb sin vss sky130_fd_pr__res_high_po_0p35 L=3.2
@@ -146,7 +146,7 @@ XM6 tail ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16
 Cw1 lp vss 20f m=1
 .ends
 .subckt bias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre
-XMG2 vdd vcm vsb vss sky130_fd_pr__nfet_01v8 L=0.5 W=5
+XMG2 vdd vcm vsb vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=5
 XCVG vsb vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XMV5 vcm a vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4
 XMS1 x pdn vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42
@@ -201,9 +201,9 @@ def test_coil_peak_time_without_oscillation_raises():
 
 def test_settled_state_moves_only_the_targets():
     t = np.linspace(0, 10e-9, 10001)
-    node = 0.23 + 0.4 * np.sin(W * t) + 0.012           # mean 0.242
+    node = 1.03 + 0.4 * np.sin(W * t) + 0.012           # mean 1.042
     tank = 1.2 + 0.5 * np.sin(W * t)
-    ic = vco.settled_state(t, {"vco.sip": node, "lp": tank}, 5e-9, {"vco.sip": 0.230}, (0.0, 10e-9))
+    ic = vco.settled_state(t, {"vco.sip": node, "lp": tank}, 5e-9, {"vco.sip": 1.030}, (0.0, 10e-9))
     assert ic["lp"] == pytest.approx(np.interp(5e-9, t, tank))
     assert ic["vco.sip"] == pytest.approx(np.interp(5e-9, t, node) - 0.012, abs=2e-4)
     with pytest.raises(MeasureError):
@@ -211,9 +211,9 @@ def test_settled_state_moves_only_the_targets():
 
 
 def test_coupled_targets_follow_vcm_through_the_replica():
-    # vsb sits a V_th below vcm: a swapped sign would put it 0.68 V above
-    tg = vco.coupled_targets(0.895, 0.2251, 0.9035)
-    assert tg["vsb"] == pytest.approx(0.895 - 0.6784)
+    # the native replica holds vsb 0.1218 V above vcm at rest; a swapped sign would read 0.7732
+    tg = vco.coupled_targets(0.895, 1.0250, 0.9032)
+    assert tg["vsb"] == pytest.approx(0.895 + 0.1218)
     assert set(tg) == {"vsb", "vco.sip", "vco.sin", "vco.spp", "vco.spn"}
     assert tg["vco.spn"] == tg["vsb"]
 

@@ -310,8 +310,8 @@ T {MIM 30x30, 1.8 pF on vpre} 640 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2100 0 0 {name=CVP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 2070 0 0 {name=l189 lab=vpre}
 C {lab_pin.sym} 700 2130 0 0 {name=l190 lab=vss}
-T {replica follower: the varactor's lvt unit W=5 L=0.5, body on vss and source on vsb as in the varactor, so vsb = vcm - V_th at V_SB = vsb (vcm - vsb - V_th -12.4 to +5.5 mV at tt, ss, ff, -40 to 125 C, benches/unit/bias_tb.sp); mult=8 (1.5 kohm on vsb at tt) holds vsb against the charge the tank's start rectifies onto the drains and sources} 940 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 2100 0 0 {name=MG2 W=5 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {replica follower: the varactor's native unit W=5 L=0.5 (nfet_03v3_nvt), body on vss and source on vsb as in the varactor, so vsb = vcm - V_th at V_SB = vsb, 1.03 V at tt (vcm - vsb - V_th -28 to -6 mV at tt, ss, ff, -40 to 125 C, benches/unit/bias_tb.sp); mult=8 (1.3 kohm on vsb at tt) holds vsb against the charge the tank's start couples onto the drains and sources} 940 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1000 2100 0 0 {name=MG2 W=5 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 1020 2070 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 980 2100 0 0 {name=l196 lab=vcm}
 C {lab_pin.sym} 1020 2130 0 0 {name=l197 lab=vsb}
@@ -322,13 +322,13 @@ C {lab_pin.sym} 1320 2070 0 0 {name=l191 lab=vdd}
 C {lab_pin.sym} 1280 2100 0 0 {name=l192 lab=pgr}
 C {lab_pin.sym} 1320 2130 0 0 {name=l193 lab=nr}
 C {lab_pin.sym} 1320 2100 0 0 {name=l194 lab=vdd}
-T {less a constant-gm current from ng, W=0.66 L=2 mult=8: 2.3 uA a unit at tt, so the replica runs at 4.1 uA a unit; V/R less constant-gm falls with temperature as the replica's V_th current does} 1840 2150 0 0 0.2 0.2 {}
+T {less a constant-gm current from ng, W=0.66 L=2 mult=8: 2.3 uA a unit at tt, so the replica runs at 4.3 uA a unit; V/R less constant-gm falls with temperature as the replica's V_th current does} 1840 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 2100 0 0 {name=MG3 W=0.66 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 2070 0 0 {name=l201 lab=nr}
 C {lab_pin.sym} 1880 2100 0 0 {name=l202 lab=ng}
 C {lab_pin.sym} 1920 2130 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 1920 2100 0 0 {name=l204 lab=vss}
-T {sink diode W=5 L=2 mult=6: Vdsat 0.13 V at 33 uA (tt), so MG5 stays saturated with 0.33 V on vsb} 40 2700 0 0 0.2 0.2 {}
+T {sink diode W=5 L=2 mult=6: Vdsat 0.13 V at 35 uA (tt); MG5 stays saturated with vsb at its lowest (0.86 V, ss at -40 C)} 40 2700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2650 0 0 {name=MG4 W=5 L=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2620 0 0 {name=l213 lab=nr}
 C {lab_pin.sym} 80 2650 0 0 {name=l214 lab=nr}

@@ -87,24 +87,24 @@ C {lab_pin.sym} 680 500 0 0 {name=l42 lab=vss}
 T {L=2.1u (~0.76 kohm) x 1 mA: CM vdd-0.36 V, 0.41 V single-ended (tt, prescaler + outbuf on it)} 460 540 0 0 0.2 0.2 {}
 
 T {integral varactors: vi on the gates; drains and sources (sip, sin) AC-coupled to the tank and biased at vsb, so no junction sits on vi} 60 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=6 spiceprefix=X}
 C {lab_pin.sym} 100 670 0 0 {name=l43 lab=lp}
 C {lab_pin.sym} 100 730 0 0 {name=l44 lab=sip}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=6 spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=l45 lab=ln}
 C {lab_pin.sym} 300 730 0 0 {name=l46 lab=sin}
-T {4 x 26x26 um: 5.4 pF, 6x the array's largest (0.90 pF at vi = 0.735 vdd, tt)} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 700 0 0 {name=M10 W=5 L=0.5 nf=1 mult=33 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {6 x 26x26 um: 8.1 pF, 6.2x the array's largest (1.31 pF at vi = vdd, tt)} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 700 0 0 {name=M10 W=5 L=0.5 nf=1 mult=111 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 520 670 0 0 {name=l47 lab=sip}
 C {lab_pin.sym} 480 700 0 0 {name=l48 lab=vi}
 C {lab_pin.sym} 520 730 0 0 {name=l49 lab=sip}
 C {lab_pin.sym} 520 700 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=M11 W=5 L=0.5 nf=1 mult=33 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 700 700 0 0 {name=M11 W=5 L=0.5 nf=1 mult=111 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 720 670 0 0 {name=l51 lab=sin}
 C {lab_pin.sym} 680 700 0 0 {name=l52 lab=vi}
 C {lab_pin.sym} 720 730 0 0 {name=l53 lab=sin}
 C {lab_pin.sym} 720 700 0 0 {name=l54 lab=vss}
-T {lvt unit 5/0.5 x33: K_I -121.6 MHz/V over the window in band 3 at 2.375 GHz (tt); lvt puts vsb 0.1 V higher (0.33 V at tt), so sip, sin dip to -0.23 V, not -0.30 V (tt)} 460 740 0 0 0.2 0.2 {}
+T {native unit 5/0.5 x111 (nfet_03v3_nvt): V_th near -0.1 V puts vsb at 1.03 V (tt), so sip, sin stay above +0.39 V at every corner and their junctions never forward-bias (lvt: vsb 0.33 V, down to -0.23 V); x111 for K_I -122.2 MHz/V over the window in band 3 at 2.381 GHz (tt), 0.67-1.28 pF over the window} 460 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 700 0 0 {name=R3 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 670 0 0 {name=l55 lab=sip}
 C {lab_pin.sym} 900 730 0 0 {name=l56 lab=vsb}
@@ -113,27 +113,27 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1100 700 0 0 {name=R4 L=3.2 model=res_high
 C {lab_pin.sym} 1100 670 0 0 {name=l58 lab=sin}
 C {lab_pin.sym} 1100 730 0 0 {name=l59 lab=vsb}
 C {lab_pin.sym} 1080 700 0 0 {name=l60 lab=vss}
-T {L=3.2u (~4.1 kohm): ~2 % of R_p; sip, sin settle with 22 ns (x 5.4 pF)} 860 740 0 0 0.2 0.2 {}
+T {L=3.2u (~4.1 kohm): ~2 % of R_p; sip, sin settle with 33 ns (x 8.1 pF)} 860 740 0 0 0.2 0.2 {}
 
 T {proportional varactors: vp on the gates; drains and sources (spp, spn) AC-coupled, biased at vsb} 60 820 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C3 model=cap_mim_m3_1 W=26 L=26 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C3 model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
 C {lab_pin.sym} 100 870 0 0 {name=l61 lab=lp}
 C {lab_pin.sym} 100 930 0 0 {name=l62 lab=spp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C4 model=cap_mim_m3_1 W=26 L=26 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C4 model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l63 lab=ln}
 C {lab_pin.sym} 300 930 0 0 {name=l64 lab=spn}
-T {3 x 26x26 um: 4.1 pF, 7x the array's largest} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 900 0 0 {name=M12 W=5 L=0.5 nf=1 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {4 x 26x26 um: 5.4 pF, 6x the array's largest (0.90 pF at vp = vdd, tt)} 60 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 900 0 0 {name=M12 W=5 L=0.5 nf=1 mult=76 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 520 870 0 0 {name=l65 lab=spp}
 C {lab_pin.sym} 480 900 0 0 {name=l66 lab=vp}
 C {lab_pin.sym} 520 930 0 0 {name=l67 lab=spp}
 C {lab_pin.sym} 520 900 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 900 0 0 {name=M13 W=5 L=0.5 nf=1 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 700 900 0 0 {name=M13 W=5 L=0.5 nf=1 mult=76 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 720 870 0 0 {name=l69 lab=spn}
 C {lab_pin.sym} 680 900 0 0 {name=l70 lab=vp}
 C {lab_pin.sym} 720 930 0 0 {name=l71 lab=spn}
 C {lab_pin.sym} 720 900 0 0 {name=l72 lab=vss}
-T {lvt unit 5/0.5 x22: K_P -96.4 MHz/V at 2.375 GHz, vp = vcm +- 0.1 V (tt)} 460 940 0 0 0.2 0.2 {}
+T {native unit 5/0.5 x76: K_P -99.3 MHz/V at 2.381 GHz, vp = vcm +- 0.1 V (tt)} 460 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 900 0 0 {name=R5 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 870 0 0 {name=l73 lab=spp}
 C {lab_pin.sym} 900 930 0 0 {name=l74 lab=vsb}
@@ -268,15 +268,15 @@ C {lab_pin.sym} 1680 1500 0 0 {name=l172 lab=en2}
 C {lab_pin.sym} 1720 1530 0 0 {name=l173 lab=z2}
 C {lab_pin.sym} 1720 1500 0 0 {name=l174 lab=vdd}
 T {inverter 1/0.5: static gate drive for the switch (band bits are CMOS levels)} 60 1140 0 0 0.2 0.2 {}
-T {MIM 10x10 um (0.2 pF) a side per LSB: ~1.9 % band step, so the bands overlap 45 % at ss with K_I at -125 MHz/V (10.5 um: 39.6 %); bits 1, 2 are MF 2, 4} 460 1140 0 0 0.2 0.2 {}
+T {MIM 10x10 um (0.2 pF) a side per LSB: ~1.9 % band step, so the bands overlap 46.5 % at ss with K_I at -125 MHz/V (11x11 um: 33.5 %); bits 1, 2 are MF 2, 4} 460 1140 0 0 0.2 0.2 {}
 T {switch 24u/LSB (x2, x4): R_on ~10 ohm, Q of the on pair ~40 at 2.4 GHz} 860 1140 0 0 0.2 0.2 {}
 T {0.42u pull-downs hold a/z at 0 V when on; 0.42u pull-ups reverse-bias the off junctions (less off capacitance)} 1060 1140 0 0 0.2 0.2 {}
 
 T {fixed tank capacitance and wire loads} 60 1620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C11 model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C11 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 1670 0 0 {name=l175 lab=lp}
 C {lab_pin.sym} 100 1730 0 0 {name=l176 lab=ln}
-T {19.5x19.5 um (0.76 pF) across the tank: bands on 2.204-2.650 GHz at tt, 2.108-2.553 at ss, 2.282-2.730 at ff, with the varactors' drain and source junctions on the tank} 60 1740 0 0 0.2 0.2 {}
+T {15.6x15.6 um (0.49 pF) across the tank: bands on 2.206-2.652 GHz at tt, 2.123-2.578 at ss, 2.274-2.714 at ff; the native varactors' junctions and thick-oxide minimum load the tank} 60 1740 0 0 0.2 0.2 {}
 C {capa.sym} 500 1700 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire estimate 200 um"}
 C {lab_pin.sym} 500 1670 0 0 {name=l177 lab=lp}
 C {lab_pin.sym} 500 1730 0 0 {name=l178 lab=vss}
