@@ -18,7 +18,7 @@ from cusp.spice import cpu_seconds  # noqa: E402
 STEP_PS        = 7         # 50 steps a cycle at 2.8 GHz, for the count
 SETTLE_STEP_PS = 20        # settling passes: only the state at their end is kept
 KICK_V         = 0.08      # lp - ln at the first pass's start
-SETTLE_NS      = (6, 28)   # settling passes: gates, then tail bias, vcm and amplitude
+SETTLE_NS      = (6, 28)   # settling passes: coupled nodes, then tail bias, vcm and amplitude
 CHAIN_NS       = 12        # settling pass of a point started from a settled point of its band
 COUNT_NS       = 7         # counting pass, from the last settled state
 SKIP_NS        = 2         # counting pass, before the count
@@ -407,7 +407,7 @@ def measure_point(env, folder, name, band, vi, dvp, start=None):
         coupled_off = max(abs(mean_over(t, w[f"vco.{g}"], t0, t1) - vsb) for g in COUPLED)
         replica_off = abs(vsb - vcm - (rest[0] - rest[1]))
         m = (t >= t0) & (t <= t1)
-        # gate_off keeps its name for the benches that read it: the coupled nodes' offset now
+        # gate_off keeps its name, as every key the callers get: the coupled nodes' offset now
         res = dict(
             band=band, vi=vi, dvp=dvp, f=f, drift=drift, gate_off=max(coupled_off, replica_off),
             coupled_min=float(min(np.min(w[f"vco.{g}"][m]) for g in COUPLED)),
