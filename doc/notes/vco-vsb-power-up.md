@@ -9,4 +9,4 @@
   coupling capacitors (27 pF together) and their 4.1 kohm onto vsb. The replica follower can only
   source current, so vsb comes down through the follower's sink (MG5, 35 uA at tt) alone.
 - Effect: the old vgb took 1.0 us (tt) to 1.4 us (ss) to settle within 1 mV (`vco-vgb-power-up.md`);
-  vsb now settles inside the sequencer's 1 us bias settle at tt and ss. ff was not run.
+  vsb now comes within 3 mV inside the sequencer's 1 us bias settle at tt and ss (within 1 mV was not read). ff was not run.
