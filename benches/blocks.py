@@ -423,7 +423,7 @@ def pfd_deck(env, name):
         return (f"Vs_{node} s_{node} 0 pulse({hi} {lo} {PFD_EDGES[0] - EDGE / 2:.4e} {EDGE} {EDGE} "
                 f"{period / 2 - EDGE:.4e} {period:.4e})\nXd_{node} s_{node} {node} vdd 0 bdrv")
 
-    return f"""{header(env, "PFD into the pumps")}
+    return f"""{header(env, "PFD into the pumps", extra=["spice/pfd_pumps.spice"])}
 {bench_driver()}
 {bias_lines(env, {"ib_pp", "ib_pi"})}
 * bench sources are inverted: each reaches its net through one kit inverter
@@ -431,12 +431,10 @@ def pfd_deck(env, name):
 {source("div", True)}
 {source("divb", False)}
 Vclr clr 0 0
-Xpfd vdd 0 ref div divb clr up upb dn dnb dns pfd
-Xpp vdd 0 up upb dn dnb ib_pp vdd 0 vdd 0 vdd vp vbn vbnc vbp vbpc pump_p
-Xpi vdd 0 up upb dn dnb ib_pi vdd vi vbn vbnc vbp vbpc pump_i
+Xfp vdd vdd vdd 0 ref div divb clr dns ib_pp ib_pi vdd 0 vdd 0 vdd vp vi pfd_pumps
 Vvp vp vcm 0
 Vvi vi vpre 0
-{wire_loads(["up", "upb", "dn", "dnb", "ref", "div", "divb", "dns"])}
+{wire_loads(["ref", "div", "divb", "dns"])}
 * the reference watch's flop on dns, clock held: its D is the load
 {hd_cell(HD_FLOP)}
 {logic_input("dns", "0", "watch_dn")}
@@ -444,7 +442,7 @@ Vvi vi vpre 0
 .tran {PFD_STEP} {PFD_EDGES[-1] + PFD_AFTER:.4e} 0 {PFD_STEP}
 .control
 run
-wrdata {name}.dat v(ref) v(div) v(up) v(dn) v(upb) v(dnb)
+wrdata {name}.dat v(ref) v(div) v(xfp.up) v(xfp.dn) v(xfp.upb) v(xfp.dnb)
 .endc
 .end
 """

@@ -149,7 +149,8 @@ def hold_deck(env, band, v_start, probes, tl, out="hold.txt"):
     cells.require(env, ["pfd", "pump_p", "pump_i", "lpf", "vimon", "bias", "vco", "prescaler", "outbuf"])
     vdd = env.vdd
     trim = dict(zip(("t0", "t1", "t2", "t3"), pump.trim_nets(vdd).split()))
-    lines = [f"* holdover at {env.corner}, vi from {v_start:.4f} V", env.includes(["spice/coil.spice"]),
+    lines = [f"* holdover at {env.corner}, vi from {v_start:.4f} V",
+             env.includes(["spice/coil.spice", pump.WIRING]),
              # gmin 1e-14: ngspice puts gmin across every junction, times m, so the default 1e-12 S
              # adds 200 pA on vi at tt, 250 times the varactor junctions' own leakage; at 1e-15 the
              # first time step failed at ff (doc/notes/holdover-ff-first-step.md)
@@ -163,11 +164,10 @@ def hold_deck(env, band, v_start, probes, tl, out="hold.txt"):
              pump.logic(vdd, "ref", [], 0.0),
              pump.logic(vdd, "div", tl.div_events(vdd), 0.0),
              pump.logic(vdd, "divb", tl.div_events(vdd, inverse=True), vdd),
-             instance("xpfd", "pfd", {"vss": "0"}),
+             f"{pump.WIRED} vdd vddp vddi 0 ref div divb clr dns ib_pp ib_pi {' '.join(trim.values())} cp_en vp vi_pi"
+             " pfd_pumps",
              # the reference watch's flop on dns, clock held: its D is the load
              "cw_dns dns 0 10f", blocks.hd_cell(blocks.HD_FLOP), blocks.logic_input("dns", "0", "watch_dn"),
-             instance("xpp", "pump_p", {"vdd": "vddp", "vss": "0", "ib": "ib_pp", "en": "cp_en", **trim}),
-             instance("xpi", "pump_i", {"vdd": "vddi", "vss": "0", "ib": "ib_pi", "en": "cp_en", "vi": "vi_pi"}),
              instance("xlpf", "lpf", {"vss": "0", "vi": "vi_lpf", "vpre": "vpre_f"}),
              instance("xmon", "vimon", {"vss": "0", "vi": "vi_mon", "ib": "ib_mon"}),
              instance("xvco", "vco", {"vss": "0", "vi": "vi_vco", "ib": "ib_vco", **band_bits(band)}),
@@ -178,7 +178,6 @@ def hold_deck(env, band, v_start, probes, tl, out="hold.txt"):
              # 50 steps a cycle; the switch holds it there. vi's port sees the same DC voltages.
              "sw_tank lp ln vdd 0 tank_hold",
              ".model tank_hold sw vt=0.5 vh=0 ron=10 roff=1e12",
-             "cw_up up 0 5f", "cw_upb upb 0 5f", "cw_dn dn 0 5f", "cw_dnb dnb 0 5f",
              "cw_vp vp 0 10f", "cw_vi vi 0 10f", "cw_lo vi_lo 0 5f", "cw_hi vi_hi 0 5f",
              "cw_lp lp 0 10f", "cw_ln ln 0 10f", "cw_op outp 0 5f", "cw_on outn 0 5f"]
     lines += pump.bias_lines([], vpre="vpre")
@@ -203,7 +202,7 @@ def hold_deck(env, band, v_start, probes, tl, out="hold.txt"):
 
 # ---------------------------------------------------------------- runs
 
-PROBES = {"vi": "v(vi)", "lp": "v(lp)", "ln": "v(ln)", "vr": "v(xpp.vr)", "vpre": "v(vpre)",
+PROBES = {"vi": "v(vi)", "lp": "v(lp)", "ln": "v(ln)", "vr": f"v({pump.NODE['vr']})", "vpre": "v(vpre)",
           "pump_i": "i(vpr_pi)", "lpf": "i(vpr_lpf)", "vimon": "i(vpr_mon)", "vco": "i(vpr_vco)"}
 BLOCKS = ("pump_i", "lpf", "vimon", "vco")
 

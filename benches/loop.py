@@ -267,15 +267,10 @@ def settle_deck(env, vdd, osc, n_cycles=SETTLE_CYCLES, max_step=SETTLE_STEP, rel
     return f"""* cusp-fabric loop bench: settling run
 {common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre bias
 {bias_loads(env, ['ib_vco', 'ib_pre', 'ib_ob'])}
-Xpfd vdd vss ref div divb clr up upb dn dnb dns pfd
-Xpp vdd vss up upb dn dnb ib_pp t0 t1 t2 t3 cp_en vp vbn vbnc vbp vbpc pump_p
-Xpi vdd vss up upb dn dnb ib_pi cp_en vi vbn vbnc vbp vbpc pump_i
+.include {spice.ROOT / 'spice/pfd_pumps.spice'}
+Xfp vdd vdd vdd vss ref div divb clr dns ib_pp ib_pi t0 t1 t2 t3 cp_en vp vi pfd_pumps
 Xf vdd vss vp vi vcm vpre loop_en lpf
 Xmon vdd vss vi ib_mon vi_lo vi_hi vimon
-Cw_up  up   vss 5f
-Cw_upb upb  vss 5f
-Cw_dn  dn   vss 5f
-Cw_dnb dnb  vss 5f
 Cw_vp  vp   vss 10f
 Cw_vi  vi   vss 10f
 Cw_dv  div  vss 5f

@@ -37,6 +37,12 @@ MATCH_PCT  = 2.0
 SWEEP_STEP = 0.02
 SWEEP_RAIL = 0.2       # sweep from this far inside each rail
 
+# ---- PFD into the pumps, the loop's polarity swap and dummy gates with it
+WIRING = "spice/pfd_pumps.spice"
+WIRED  = "xfp"
+NODE   = {n: f"{WIRED}.{n}" for n in ("up", "upb", "dn", "dnb")}
+NODE["vr"] = f"{WIRED}.xpp.vr"
+
 # Bias outputs whose blocks are not in a deck end in the diode that each block presents.
 DIODES = {
     "ib_pp":  "sky130_fd_pr__nfet_01v8 L=2 W=1.2 nf=1",    # pump_p XMN0
@@ -132,6 +138,16 @@ def spur_from_ripple(kp, ap, ki, ai, f_ref):
         if not np.isfinite(x) or x < 0:
             raise measure.MeasureError("spur needs finite, non-negative gains and ripple amplitudes")
     return measure.spur_ripple_dbc(1.0, kp * ap + ki * ai, f_ref)
+
+
+def gain_magnitudes(kp, ki):
+    """|K_P| and |K_I| for the spur. Both ports must tune the same way (both pumps carry one
+    polarity), and neither may be zero."""
+    if not (np.isfinite(kp) and np.isfinite(ki)):
+        raise measure.MeasureError("oscillator gains must be finite")
+    if not kp * ki > 0:
+        raise measure.MeasureError(f"the oscillator's ports tune apart: K_P {kp:.3g}, K_I {ki:.3g} Hz/V")
+    return abs(kp), abs(ki)
 
 
 def match_window(v, mismatch_pct, limit_pct, centre):
@@ -295,20 +311,18 @@ class Timeline:
 
 
 def core_lines(env, tl):
-    """Supplies, PFD with its clear, both pumps and the filter (vp, vi through current probes)."""
+    """Supplies, the PFD into both pumps with its clear, and the filter (vp, vi through current
+    probes); each pump on its own supply."""
     vdd = env.vdd
     return [
         f"vsup vdd 0 {vdd}", f"vsp vddp 0 {vdd}", f"vsi vddi 0 {vdd}",
         DRIVERS,
         tl.sources(),
-        "xpfd vdd 0 ref div divb clr up upb dn dnb dns pfd",
-        f"xpp vddp 0 up upb dn dnb ib_pp {trim_nets(vdd)} cp_en vpo vbn vbnc vbp vbpc pump_p",
+        f"{WIRED} vdd vddp vddi 0 ref div divb clr dns ib_pp ib_pi {trim_nets(vdd)} cp_en vpo vio pfd_pumps",
         "vprp vpo vp 0",
-        "xpi vddi 0 up upb dn dnb ib_pi cp_en vio vbn vbnc vbp vbpc pump_i",
         "vpri vio vi 0",
         "xlpf vdd 0 vp vi vcm vpre loop_en lpf",
         # top-level wire loads
-        "cw_up up 0 5f", "cw_upb upb 0 5f", "cw_dn dn 0 5f", "cw_dnb dnb 0 5f",
         "cw_vp vp 0 10f", "cw_vi vi 0 10f", "cw_dns dns 0 10f",
         # the reference watch's flop on dns, clock held: its D is the load
         blocks.hd_cell(blocks.HD_FLOP),
@@ -346,7 +360,7 @@ def match_deck(env):
 def lock_deck(env, tl, probes, tmax):
     """Both pumps in lock into the filter and the oscillator, band 4, the PFD cleared until the close."""
     cells.require(env, ["pfd", "pump_p", "pump_i", "lpf", "bias", "vco", "prescaler", "outbuf"])
-    lines = [f"* pump lock at {env.corner}", env.includes(["spice/coil.spice"]),
+    lines = [f"* pump lock at {env.corner}", env.includes(["spice/coil.spice", WIRING]),
              # reltol 1e-4: the default stalled at simultaneous ref and div edges in pump_i's follower
              ".option method=trap reltol=1e-4 abstol=1e-14"]
     lines += core_lines(env, tl)
@@ -415,8 +429,8 @@ def measure_match_window(env, folder):
 
 
 def lock_run(env, tl, name, tmax):
-    probes = ["v(vp)", "v(vi)", "i(vprp)", "i(vpri)", "v(up)", "v(dn)", "v(upb)", "v(dnb)",
-              "i(vsp)", "i(vsi)", "v(xpp.vr)"]
+    probes = ["v(vp)", "v(vi)", "i(vprp)", "i(vpri)"] + [f"v({NODE[n]})" for n in ("up", "dn", "upb", "dnb")]
+    probes += ["i(vsp)", "i(vsi)", f"v({NODE['vr']})"]
     names = ["vp", "vi", "ip", "ii", "up", "dn", "upb", "dnb", "isp", "isi", "vr"]
     spice.run(lock_deck(env, tl, probes, tmax), name, env.dir)
     # i(vprp) and i(vpri) are the currents that the pumps drive into the filter
@@ -444,7 +458,9 @@ def main():
     settle = drift(t, d["vr"], tl.tank, T_WATCH)
     bounds = tl.bounds(0)[-N_MEAS - 1:]
     after = bounds[0]
+    # the PFD's dn late is positive; dn drives the pumps' up switches
     skew = edge_skew(t, d["up"], d["dn"], env.vdd / 2, after, 1e-9)
+    skew_cross = edge_skew(t, d["up"] - d["upb"], d["dn"] - d["dnb"], 0.0, after, 1e-9)
     q = charge_per_cycle(t, d["ip"], bounds)
     m = (t >= bounds[0]) & (t <= bounds[-1])
     ripple = float(np.ptp(d["vp"][m]))
@@ -457,11 +473,11 @@ def main():
     vi = float(np.mean(d["vi"][m]))
 
     kp, ki = simulate_k(env, vi)
-    if kp <= 0 or ki <= 0:
-        raise SimError(f"oscillator gains not positive: K_P {kp:.3g}, K_I {ki:.3g} Hz/V")
-    spur = spur_from_ripple(kp, ap, ki, ai, F_REF)
+    kp_mag, ki_mag = gain_magnitudes(kp, ki)
+    spur = spur_from_ripple(kp_mag, ap, ki_mag, ai, F_REF)
 
     figure("skew_ps", skew * 1e12)
+    figure("skew_cross_ps", skew_cross * 1e12)
     figure("charge_fc", float(np.mean(q)) * 1e15)
     figure("charge_i_fc", float(np.mean(charge_per_cycle(t, d["ii"], bounds))) * 1e15)
     figure("ripple_mv", ripple * 1e3)

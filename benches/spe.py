@@ -31,8 +31,9 @@ def zero_offset(offsets, charges):
     """Offset at which the straight line through (offset, net charge) crosses zero; the net charge
     may be given as the step of vi it makes. Returns (offset, slope).
 
-    The charge must rise with the offset (a later divided edge gives a longer up pulse): a slope that
-    is not positive, fewer than two distinct offsets, or values that are not finite raise."""
+    The charge must fall as the offset grows: a later divided edge gives the PFD a longer up pulse,
+    and up drives the pumps' dn switches. A slope that is not negative, fewer than two distinct
+    offsets, or values that are not finite raise."""
     x = np.asarray(offsets, dtype=float)
     y = np.asarray(charges, dtype=float)
     if x.ndim != 1 or x.shape != y.shape or np.unique(x).size < 2:
@@ -40,8 +41,9 @@ def zero_offset(offsets, charges):
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise measure.MeasureError("offsets or charges hold a value that is not finite")
     slope, icept = np.polyfit(x, y, 1)
-    if not slope > 0:
-        raise measure.MeasureError(f"net charge does not rise with the offset (slope {slope:.3g})")
+    if not slope < 0:
+        raise measure.MeasureError(f"net charge does not fall with the offset (slope {slope:.3g}): "
+                                   "the pumps take up and dn unswapped")
     return float(-icept / slope), float(slope)
 
 
@@ -62,6 +64,19 @@ def capacitance(current, voltage, f):
     return float(c)
 
 
+def port_currents(out, count):
+    """DC current into the vi and vp ports (A) at each of `count` window points, from the operating
+    points' printed values idc_vi_K and idc_vp_K. A missing or garbled value raises."""
+    i_vi, i_vp = [], []
+    for k in range(count):
+        for name, dest in ((f"idc_vi_{k}", i_vi), (f"idc_vp_{k}", i_vp)):
+            value = spice.meas(out, name)
+            if not np.isfinite(value):
+                raise SimError(f"port current {name} is not a number")
+            dest.append(value)
+    return i_vi, i_vp
+
+
 def worst_spe(results):
     """Worst |static phase error| of the three window points (s, magnitude)."""
     vals = [results[k][0] for k in TAGS]
@@ -71,9 +86,13 @@ def worst_spe(results):
 # ---------------------------------------------------------------- decks
 
 def port_deck(env, vis):
-    """The oscillator's vp and vi ports at rest (AC at f_ref), vp at vcm, vi at each of `vis`."""
+    """The oscillator's vp and vi ports at rest, vp at vcm, vi at each of `vis`: the DC current into
+    each port (operating point) and its admittance at f_ref (AC about the same point)."""
     cells.require(env, ["bias", "vco"])
     lines = [f"* spe: oscillator control ports at {env.corner}", env.includes(["spice/coil.spice"]),
+             # gmin 1e-14: ngspice's default 1e-12 S across every junction would outweigh the ports'
+             # own leakage at tt (doc/notes/holdover-varactor-leakage.md)
+             ".option gmin=1e-14",
              f"vsup vdd 0 {env.vdd}", "vpdn pdn 0 0"]
     lines += pump.bias_lines(["ib_pp", "ib_pi", "ib_pre", "ib_ob", "ib_mon"])
     lines += ["vvp vp vcm dc 0 ac 0", f"vvi vi 0 dc {vis[0]} ac 0",
@@ -83,6 +102,8 @@ def port_deck(env, vis):
     for k, v in enumerate(vis):
         f = pump.F_REF
         lines += [f"alter vvi dc = {v}",
+                  "op", f"let idc_vi_{k} = -i(vvi)", f"let idc_vp_{k} = -i(vvp)",
+                  f"print idc_vi_{k}", f"print idc_vp_{k}",
                   "alter @vvi[acmag] = 1", "alter @vvp[acmag] = 0", f"ac lin 1 {f} {f}",
                   f"wrdata port_vi_{k}.txt -i(vvi) v(vi)",
                   "alter @vvi[acmag] = 0", "alter @vvp[acmag] = 1", f"ac lin 1 {f} {f}",
@@ -91,12 +112,15 @@ def port_deck(env, vis):
     return "\n".join(lines)
 
 
-def spe_deck(env, tl, c_vi, c_vp, probes, tmax):
-    """Both pumps and the filter with the oscillator's measured port capacitances, vi preset by a bench
-    source to each window point in turn (the window's points are the test's conditions)."""
+def spe_deck(env, tl, c_vi, c_vp, i_vi, i_vp, probes, tmax):
+    """Both pumps and the filter with the oscillator's measured port capacitances and DC currents,
+    vi preset by a bench source to each window point in turn (the window's points are the test's
+    conditions)."""
     cells.require(env, ["pfd", "pump_p", "pump_i", "lpf", "bias"])
     vis = tl.levels
-    lines = [f"* spe at {env.corner}", env.includes(),
+    if not (len(c_vi) == len(i_vi) == len(i_vp) == len(vis)):
+        raise SimError("need a vi capacitance and both port currents at every window point")
+    lines = [f"* spe at {env.corner}", env.includes([pump.WIRING]),
              # reltol 1e-4: the default stalled at simultaneous ref and div edges in pump_i's follower
              ".option method=trap reltol=1e-4 abstol=1e-14"]
     lines += pump.core_lines(env, tl)
@@ -112,6 +136,10 @@ def spe_deck(env, tl, c_vi, c_vp, probes, tmax):
         lines += [f"vs_port{k} s_port{k} 0 {ctl}",
                   f"sw_port{k} vi vi_port{k} s_port{k} 0 port_switch",
                   f"cvco_vi{k} vi_port{k} 0 {c:.5e}"]
+    # each port's DC current at the window point, from its preset on
+    for port, amps in (("vi", i_vi), ("vp", i_vp)):
+        steps = [(starts[k], a) for k, a in enumerate(amps) if k > 0]
+        lines.append(f"ivco_{port} {port} 0 {pump.pwl(steps, amps[0])}")
     lines += [".model port_switch sw vt=0.5 vh=0 ron=100 roff=1e12",
               ".control",
               f"tran 2p {tl.tstop:.6e} 0 {tmax}",
@@ -122,8 +150,10 @@ def spe_deck(env, tl, c_vi, c_vp, probes, tmax):
 
 # ---------------------------------------------------------------- runs
 
-def port_capacitances(env, vis):
-    spice.run(port_deck(env, vis), "spe_ports", env.dir)
+def port_loads(env, vis):
+    """Capacitance and DC current of the vi and vp ports at each window point."""
+    out = spice.run(port_deck(env, vis), "spe_ports", env.dir)
+    i_vi, i_vp = port_currents(out, len(vis))
     c_vi, c_vp = [], []
     for k in range(len(vis)):
         for name, dest in (("vi", c_vi), ("vp", c_vp)):
@@ -132,18 +162,18 @@ def port_capacitances(env, vis):
                 raise SimError(f"garbled AC output of port {name}")
             # wrdata of complex vectors: frequency, then real and imaginary parts of each
             dest.append(capacitance(complex(row[0, 1], row[0, 2]), complex(row[0, 3], row[0, 4]), pump.F_REF))
-    return c_vi, c_vp
+    return c_vi, c_vp, i_vi, i_vp
 
 
 def main():
     env = spice.Env()
     vis = (cells.window(env.vdd)[0], env.vdd / 2, cells.window(env.vdd)[1])
-    c_vi, c_vp = port_capacitances(env, vis)
+    c_vi, c_vp, i_vi, i_vp = port_loads(env, vis)
 
     offs, meas = schedule()
     tl = pump.Timeline([(v, offs) for v in vis], env.vdd)
-    probes = ["v(vi)", "v(vp)", "v(xpp.vr)"]
-    spice.run(spe_deck(env, tl, c_vi, c_vp[1], probes, TMAX), "spe", env.dir)
+    probes = ["v(vi)", "v(vp)", f"v({pump.NODE['vr']})"]
+    spice.run(spe_deck(env, tl, c_vi, c_vp[1], i_vi, i_vp, probes, TMAX), "spe", env.dir)
     d = spice.read_wrdata(env.dir / "spe.txt", ["vi", "vp", "vr"])
     t = d["time"]
     settle = pump.drift(t, d["vr"], tl.closes[0], pump.T_WATCH)
@@ -169,6 +199,9 @@ def main():
     for k, tag in enumerate(TAGS):
         figure(f"c_vi_{tag}_pf", c_vi[k] * 1e12)
     figure("c_vp_pf", c_vp[1] * 1e12)
+    for k, tag in enumerate(TAGS):
+        figure(f"i_vi_{tag}_na", i_vi[k] * 1e9)
+        figure(f"i_vp_{tag}_na", i_vp[k] * 1e9)
     figure("settle_mv", settle * 1e3)
     print(f"spe bench CPU {pump.cpu_seconds():.1f} s", file=sys.stderr)
 

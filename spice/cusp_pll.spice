@@ -3,12 +3,11 @@
 * ----------------------------------------------------------------------------
 * cp_en must rise with the bias, 2 us or more before loop_en: the pumps' matching amplifier needs 1.3 to 1.8 us.
 * Wire loads are estimates, 10 fF per 100 um of route.
+.include pfd_pumps.spice
 .subckt cusp_pll vdd vss ref b0 b1 b2 t0 t1 t2 t3 loop_en cp_en pdn pfd_clr div_rst div_rstb
 + clk_out div_out lkw vi_lo vi_hi dns
 Xbias vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre bias
-Xpfd  vdd vss ref div divb pfd_clr up upb dn dnb dns pfd
-Xpp   vdd vss up upb dn dnb ib_pp t0 t1 t2 t3 cp_en vp vbn vbnc vbp vbpc pump_p
-Xpi   vdd vss up upb dn dnb ib_pi cp_en vi vbn vbnc vbp vbpc pump_i
+Xfp   vdd vdd vdd vss ref div divb pfd_clr dns ib_pp ib_pi t0 t1 t2 t3 cp_en vp vi pfd_pumps
 Xlpf  vdd vss vp vi vcm vpre loop_en lpf
 Xmon  vdd vss vi ib_mon vi_lo vi_hi vimon
 Xvco  vdd vss vi vp b0 b1 b2 vsb ib_vco outp outn lp ln vco
@@ -18,10 +17,6 @@ Xcnt  vdd vss pp pn div_rstb mc pulse counters
 Xrt   vdd vss pulse pp pn ref div divb div_out lkw retime
 Xob   vdd vss outp outn ib_ob clk_out outbuf
 * ---- estimated wire loads
-Cw_up   up   vss 5f   $ PFD to both pumps, 50 um
-Cw_upb  upb  vss 5f
-Cw_dn   dn   vss 5f
-Cw_dnb  dnb  vss 5f
 Cw_vp   vp   vss 10f  $ filter to the oscillator's varactors, 100 um
 Cw_vi   vi   vss 10f
 Cw_lp   lp   vss 10f  $ tank to the coil, 100 um

@@ -106,6 +106,23 @@ def test_spur_from_ripple_garbled_raises():
         p.spur_from_ripple(100e6, 0.0, 125e6, 0.0, F)
 
 
+def test_gain_magnitudes_take_either_sign():
+    assert p.gain_magnitudes(-100e6, -125e6) == (100e6, 125e6)
+    assert p.gain_magnitudes(95e6, 170e6) == (95e6, 170e6)
+
+
+def test_gain_magnitudes_refuse_ports_that_tune_apart_or_not_at_all():
+    for kp, ki in ((-100e6, 125e6), (100e6, -125e6), (0.0, -125e6), (-100e6, 0.0), (np.nan, -125e6)):
+        with pytest.raises(MeasureError):
+            p.gain_magnitudes(kp, ki)
+
+
+def test_spur_from_negative_gains_by_magnitude():
+    # the swapped loop's oscillator: frequency falls with both controls
+    kp, ki = p.gain_magnitudes(-100e6, -125e6)
+    assert p.spur_from_ripple(kp, 1e-3, ki, 0.8e-3, F) == pytest.approx(-60.0, abs=0.01)
+
+
 def test_match_window_known_answer_both_ends():
     v = np.linspace(0.3, 1.5, 13)                 # 0.1 V steps
     mis = np.array([5, 3, 1, 0.5, 0, 0, 0, 0, 0, -0.5, -1, -4, -8], dtype=float)
@@ -240,7 +257,8 @@ BUILDERS = {
              ["pfd", "pump_p", "pump_i", "lpf", "bias", "vco", "prescaler", "outbuf"]),
     "oscillator": (lambda env: p.vco_k_deck(env, 0.1, 0.9, 40e-9), ["bias", "vco", "prescaler", "outbuf"]),
     "ports": (lambda env: spe.port_deck(env, (0.5, 0.9, 1.3)), ["bias", "vco"]),
-    "spe": (lambda env: spe.spe_deck(env, TIMELINE, [2e-12, 1e-12, 0.5e-12], 0.6e-12, ["v(vi)"], "100p"),
+    "spe": (lambda env: spe.spe_deck(env, TIMELINE, [2e-12, 1e-12, 0.5e-12], 0.6e-12, [1e-9, 2e-9, 3e-9],
+                                     [0.0, 0.0, 0.0], ["v(vi)"], "100p"),
             ["pfd", "pump_p", "pump_i", "lpf", "bias"]),
 }
 
@@ -263,7 +281,7 @@ def test_deck_builder_takes_the_bias_cell_and_no_initial_state(tmp_path, name):
     assert "xbias vdd 0 pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb" in deck
     assert ".ic" not in deck
     if "pfd" in needed:
-        assert "xpfd vdd 0 ref div divb clr up upb dn dnb dns pfd" in deck
+        assert "xfp vdd vddp vddi 0 ref div divb clr dns ib_pp ib_pi vdd 0 vdd 0 cp_en vpo vio pfd_pumps" in deck
         assert "xd_clr s_clr clr vdd 0 bdrv" in deck
 
 
