@@ -200,8 +200,9 @@ def main():
         figure(f"c_vi_{tag}_pf", c_vi[k] * 1e12)
     figure("c_vp_pf", c_vp[1] * 1e12)
     for k, tag in enumerate(TAGS):
-        figure(f"i_vi_{tag}_na", i_vi[k] * 1e9)
-        figure(f"i_vp_{tag}_na", i_vp[k] * 1e9)
+        # + 0.0: a port on gates alone reads -0 otherwise
+        figure(f"i_vi_{tag}_na", i_vi[k] * 1e9 + 0.0)
+        figure(f"i_vp_{tag}_na", i_vp[k] * 1e9 + 0.0)
     figure("settle_mv", settle * 1e3)
     print(f"spe bench CPU {pump.cpu_seconds():.1f} s", file=sys.stderr)
 

@@ -12,10 +12,12 @@ Xpi  vddi vss dn dnb up upb ib_pi en vi vbn vbnc vbp vbpc pump_i
 
 * ---- dummy gates
 * The pumps' up ports carry 28 um of pfet and 1 of nfet gate, their dn ports 26 of nfet and 2 of
-* pfet, and no dummy can take gate away. Both sets on every output (54 um) cut up's peak to 1.59 V
-* at tt, so the load is kept by its edge: on the dn ports up and upb rise slower than today, and dn
-* and dnb take nfet gate until they rise as they did (20-80 %, tt, ss, ff, hand-run).
-Xdm_dn  vss dn  vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1   $ dn on 28 p + 1 n rose 4.6 ps early at tt
+* pfet, and no dummy takes gate away: both sets on every output (54 um) cut up's peak to 1.59 V at
+* tt. Each output instead keeps at least today's gate width, the dummies of the type its pumps lack,
+* so that up and dn rise and fall alike (pump bench at tt: 0.2 ps of skew, 1.7 today, -1.7 unloaded).
+Xdm_up  vdd up  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 m=1   $ on 26 n + 2 p: 31 um, today 29
+Xdm_upb vdd upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 m=1
+Xdm_dn  vss dn  vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1   $ on 28 p + 1 n: 33 um, today 28
 Xdm_dnb vss dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1
 
 * ---- estimated wire loads
