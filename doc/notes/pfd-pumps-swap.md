@@ -52,34 +52,40 @@ where true and complement cross: its skew reads -7.3, -8.9 and -7.1 ps at tt, ss
 
 ## 3. Figures
 
-The pump bench's figures for the swapped loop are in the next table (schematic, `signoff sim`, run
-folders build/signoff/pump_{tt_final,ss,ff}). The spur takes K_P and K_I by magnitude. The last
-column holds the figures of the CI run of 9aac24e, before the swap.
+The pump bench's figures for the swapped loop are in the next table (schematic, `signoff sim`, the
+oscillator of x1-vco 60dc9bb, run folders build/signoff/pump_{tt,ss,ff}_2). The spur takes K_P and
+K_I by magnitude. The last column holds the figures of the CI run of 9aac24e, before the swap.
 
 | figure | tt | ss | ff | before (tt, ss, ff) |
 |---|---|---|---|---|
-| skew at the switches, worst edge (ps) | 0.23 | 1.66 | 0.38 | 1.7, 2.8, 1.0 |
-| skew where true and complement cross (ps) | 0.23 | 0.45 | 0.40 | – |
-| pump_p's net charge a cycle (fC) | -6.84 | -4.16 | -9.66 | -5.7, -3.6, -6.1 |
-| pump_i's net charge a cycle (fC) | -0.99 | -0.61 | -1.22 | – |
-| reference spur (dBc) | -62.5 | -69.4 | -58.6 | -64.2, -69.9, -62.0 |
-| K_P, K_I (MHz/V) | -96.6, -142.8 | -90.6, -134.2 | -98.3, -144.6 | – |
-| wall and CPU time (s) | 214, 214 | 186, 186 | 274, 273 | 866, 672, 951 wall |
+| skew at the switches, worst edge (ps) | 0.27 | 1.67 | 0.26 | 1.7, 2.8, 1.0 |
+| skew where true and complement cross (ps) | 0.27 | 0.46 | 0.30 | – |
+| pump_p's net charge a cycle (fC) | -7.53 | -2.33 | -7.40 | -5.7, -3.6, -6.1 |
+| pump_i's net charge a cycle (fC) | -1.20 | 0.12 | -1.43 | – |
+| reference spur (dBc) | -62.1 | -70.0 | -60.2 | -64.2, -69.9, -62.0 |
+| K_P, K_I (MHz/V) | -98.8, -146.1 | -92.1, -136.5 | -101.7, -149.8 | – |
+| wall and CPU time (s) | 216, 215 | 190, 189 | 297, 297 | 866, 672, 951 wall |
 
-The spe bench over 10 mismatch samples (schematic, build/signoff/spe_{tt_final,ss,ff}) gives the
+With the oscillator of 8d65be5 the same bench gave 0.23, 1.66 and 0.38 ps of skew and -62.5, -69.4
+and -58.6 dBc (build/signoff/pump_{tt_final,ss,ff}); the net charges moved by up to 2.3 fC between
+the two, since the bench reads them over six cycles beside the running oscillator.
+
+The spe bench over 10 mismatch samples (schematic, build/signoff/spe_{tt,ss,ff}_2) gives the
 static phase errors below: the worst of the window's low end, middle and high end for each sample, in
 sample order. A later divided edge now lowers vi, and the bench refuses a charge that rises with the
 offset.
 
 | corner | worst of each sample (ps) | worst (ps) | CPU a sample (s) |
 |---|---|---|---|
-| tt | 18.3, 23.0, 19.4, 15.6, 14.3, 20.1, 13.0, 14.5, 15.7, 9.5 | 23.0 | 46 to 54 |
-| ss | 12.2, 30.5, 26.8, 17.3, 8.0, 18.6, 8.2, 12.9, 9.1, 15.7 | 30.5 (2 over 25) | 43 to 49 |
-| ff | 13.1, 23.5, 13.6, 10.6, 9.8, 11.8, 9.6, 8.4, 10.8, 5.8 | 23.5 | 48 to 55 |
+| tt | 18.3, 23.0, 19.4, 15.6, 14.3, 20.1, 13.0, 14.5, 15.7, 9.5 | 23.0 | 48 to 51 |
+| ss | 12.2, 30.5, 26.8, 17.3, 8.0, 18.6, 8.2, 12.9, 9.1, 15.7 | 30.5 (2 over 25) | 43 to 48 |
+| ff | 13.1, 23.5, 13.6, 10.6, 9.8, 11.8, 9.6, 8.4, 10.8, 5.8 | 23.5 | 50 to 66 |
 
+The oscillator of 8d65be5 gave the same figures to the digit (its ports' capacitance in band 4 is
+unchanged). ss misses the row (spe-swap-ss.md), and no corner meets the 20 ps aim of review W2.
 The oscillator's vi and vp ports draw no DC current at any window point or corner (the varactors'
 gates alone are on them, and the kit's fets carry no gate leakage), so the spe deck's current
-sources are 0 nA. ss misses the row (spe-swap-ss.md).
+sources are 0 nA.
 
 The loop closes with the swap: the loop bench's settling deck with a behavioural oscillator whose
 frequency falls with vi and vp (K_P -100 MHz/V, hand-run at tt with the 4 um nfet dummies only,

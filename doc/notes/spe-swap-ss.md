@@ -2,7 +2,7 @@
 
 - Failed: with the pumps swapped (pfd-pumps-swap.md) and the gate-controlled varactors, the spe
   bench at ss gave 8.0 to 30.5 ps over 10 mismatch samples, and samples 2 (30.5 ps at the window's
-  low end) and 3 (26.8 ps) are over 25 ps (schematic, `signoff sim`, build/signoff/spe_ss). Before
+  low end) and 3 (26.8 ps) are over 25 ps (schematic, `signoff sim`, build/signoff/spe_ss_2). Before
   the swap the CI run of 9aac24e gave 5.3 to 24.4 ps there. tt gave 9.5 to 23.0 ps.
 - Cause: without mismatch the error is -11.0, -7.0 and 1.3 ps at the low end, middle and high end at
   ss, and -11.5, -8.5 and 8.9 ps at tt (build/signoff/spe_ss_nom, spe_tt_nom), where before the swap
