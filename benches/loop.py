@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures as cf
 import json
+import os
 import re
 import sys
 import time
@@ -613,6 +614,13 @@ def power_mw(d, vdd, t_from):
 
 
 # ---------------------------------------------------------------- bench
+def jobs(environ=os.environ):
+    text = environ.get("LOOP_JOBS", "3")
+    if not text.isdigit() or not 1 <= int(text) <= 3:
+        raise SimError(f"LOOP_JOBS = {text!r}: 1, 2 or 3 ngspice runs at once")
+    return int(text)
+
+
 def closed_loop(env, folder, osc, params, runs):
     """The settling run beside the ten-cycle chain, whose +step and -step runs go side by side once
     its start is found; prints their figures."""
@@ -627,8 +635,9 @@ def closed_loop(env, folder, osc, params, runs):
         vi0 = start_vi(osc, vi_fit, f_fit, F_OUT)
         return (tank, vi0, f_fit) + first_edge_run(env, vdd, osc, tank, vi0, folder)
 
-    # three ngspice runs at once at most: the settling run, then ten_plus and ten_minus
-    with cf.ThreadPoolExecutor(max_workers=3) as pool:
+    # three ngspice runs at once at most: the settling run, then ten_plus and ten_minus. A designer
+    # who shares the machine may allow fewer (LOOP_JOBS); CI takes three.
+    with cf.ThreadPoolExecutor(max_workers=jobs()) as pool:
         settle_job = pool.submit(settling_run, env, vdd, osc, folder) if "settle" in runs else None
         start_job = pool.submit(ten_start) if "ten" in runs else None
         if start_job:

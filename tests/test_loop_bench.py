@@ -479,3 +479,11 @@ def test_step_marks_come_before_each_ref_edge():
     assert lead == pytest.approx(np.full(6, lb.MARK_LEAD), abs=25e-12)
     # its only load is its own resistor to ground
     assert lb.step_marks(t_first).splitlines()[1].split()[1:3] == ["mark", "0"]
+
+
+def test_jobs():
+    assert lb.jobs({}) == 3
+    assert lb.jobs({"LOOP_JOBS": "2"}) == 2
+    for text in ("0", "4", "two", "-1", ""):
+        with pytest.raises(spice.SimError):
+            lb.jobs({"LOOP_JOBS": text})
