@@ -171,7 +171,8 @@ def test_instance_follows_the_port_list(monkeypatch):
 def test_hold_deck_holds_the_pfd_clear_and_takes_vpre_from_the_bias_cell(tmp_path):
     deck = h.hold_deck(env_with(tmp_path, ALL), 5, 0.855, ["v(vi)"], h.Timeline())
     lines = deck.splitlines()
-    assert "xpfd vdd 0 ref div divb clr up upb dn dnb dns pfd" in lines
+    assert any(x.startswith("xfp vdd vddp vddi 0 ref div divb clr dns ib_pp ib_pi ")
+               and x.endswith(" cp_en vp vi_pi pfd_pumps") for x in lines)
     assert "cw_dns dns 0 10f" in lines
     assert any(x.startswith("xvco vdd 0 vi_vco vp vdd 0 vdd vsb ib_vco") for x in lines)
     assert "vs_clr s_clr 0 pwl(0.000000e+00 0)" in lines           # clr held high throughout

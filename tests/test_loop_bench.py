@@ -414,7 +414,12 @@ def test_cusp_pll_passes_dns_out_with_its_wire():
     text = (spice.ROOT / "spice" / "cusp_pll.spice").read_text()
     ports = cells.ports_in(text, "cusp_pll").split()
     assert ports[-1] == "dns"
-    pfd = instance_nodes(text, "Xpfd")
+    # the PFD sits in the one PFD-to-pumps netlist, which passes its dns out
+    wired = instance_nodes(text, "Xfp")
+    assert wired[-1] == "pfd_pumps"
+    ports = cells.ports_in((spice.ROOT / "spice" / "pfd_pumps.spice").read_text(), "pfd_pumps").split()
+    assert dict(zip(ports, wired))["dns"] == "dns"
+    pfd = instance_nodes((spice.ROOT / "spice" / "pfd_pumps.spice").read_text(), "Xpfd")
     assert pfd[-1] == "pfd" and pfd[:-1][-1] == "dns"
     assert len(pfd) - 1 == len(cells.PORTS["pfd"].split())
     assert "Cw_dns  dns  vss 10f" in text
