@@ -60,6 +60,10 @@ model fitted at the corner by the blocks bench.
 | loop, tt | pump_i's charge, `tr_qi_fc` | +7.407 fC | schematic |
 | loop, tt | model against the settling run | 10.32 % | model against schematic |
 | loop, tt | power | 19.26 mW | schematic |
+| loop, ss | settle error, count, correction | 18.25 ps, 0, 77.63 % | schematic |
+| loop, ss | `tr_qi_fc`, agreement, power | +6.331 fC, 4.70 %, 18.78 mW | schematic, model |
+| loop, ff | settle error, count, correction | 9.20 ps, 0, 101.5 % | schematic |
+| loop, ff | `tr_qi_fc`, agreement, power | +9.499 fC, 2.19 %, 20.74 mW | schematic, model |
 | holdover, tt | drift over 10 µs | 0.18 ppm (K_I -104, -145, -56 MHz/V) | schematic |
 | holdover, ss | drift over 10 µs | 1.13 ppm (K_I -112, -144, -64 MHz/V; 656 ppm before X1) | schematic |
 
