@@ -73,6 +73,13 @@ K_I +123.4 MHz/V). A hand run of the loop bench's ten-cycle part on those circui
 transistor loop is still consistent, gave `tr_qi_fc` = +7.24 fC. The settling run's miss at tt is
 in `loop-settle-static-error.md`.
 
+A copy of the merged tree with pump_i alone taking the PFD's up on its up ports again (one line
+of `spice/pfd_pumps.spice`, the slip of review X6) was run at tt. The loop bench stopped in the
+settling run, whose divided edge lost its reference partner at 1.4 µs, since the settling deck now
+takes its wiring from the same netlist. The bench's ten-cycle part alone (`loop.py --runs ten` on
+the copy) still counted 24 and removed 74.78 % of the step, which meets both of its rows, but
+printed `tr_qi_fc` = -9.67 fC (vi -1.19 and +1.00 mV on 8.86 pF), which fails loop_integral_charge.
+
 ## 4. Model-row fault
 
 `tests/faults/pump_p_fixed_units.patch` types pump_p's fixed source and sink mirrors with 60 units
