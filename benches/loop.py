@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures as cf
 import json
+import os
 import re
 import sys
 import time
@@ -315,15 +316,10 @@ def settle_deck(env, vdd, osc, n_cycles=SETTLE_CYCLES, max_step=SETTLE_STEP, rel
     return f"""* cusp-fabric loop bench: settling run
 {common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre bias
 {bias_loads(env, ['ib_vco', 'ib_pre', 'ib_ob'])}
-Xpfd vdd vss ref div divb clr up upb dn dnb dns pfd
-Xpp vdd vss up upb dn dnb ib_pp t0 t1 t2 t3 cp_en vp vbn vbnc vbp vbpc pump_p
-Xpi vdd vss up upb dn dnb ib_pi cp_en vi vbn vbnc vbp vbpc pump_i
+.include {spice.ROOT / 'spice/pfd_pumps.spice'}
+Xfp vdd vdd vdd vss ref div divb clr dns ib_pp ib_pi t0 t1 t2 t3 cp_en vp vi pfd_pumps
 Xf vdd vss vp vi vcm vpre loop_en lpf
 Xmon vdd vss vi ib_mon vi_lo vi_hi vimon
-Cw_up  up   vss 5f
-Cw_upb upb  vss 5f
-Cw_dn  dn   vss 5f
-Cw_dnb dnb  vss 5f
 Cw_vp  vp   vss 10f
 Cw_vi  vi   vss 10f
 Cw_dv  div  vss 5f
@@ -613,6 +609,13 @@ def power_mw(d, vdd, t_from):
 
 
 # ---------------------------------------------------------------- bench
+def jobs(environ=os.environ):
+    text = environ.get("LOOP_JOBS", "3")
+    if not text.isdigit() or not 1 <= int(text) <= 3:
+        raise SimError(f"LOOP_JOBS = {text!r}: 1, 2 or 3 ngspice runs at once")
+    return int(text)
+
+
 def closed_loop(env, folder, osc, params, runs):
     """The settling run beside the ten-cycle chain, whose +step and -step runs go side by side once
     its start is found; prints their figures."""
@@ -627,8 +630,9 @@ def closed_loop(env, folder, osc, params, runs):
         vi0 = start_vi(osc, vi_fit, f_fit, F_OUT)
         return (tank, vi0, f_fit) + first_edge_run(env, vdd, osc, tank, vi0, folder)
 
-    # three ngspice runs at once at most: the settling run, then ten_plus and ten_minus
-    with cf.ThreadPoolExecutor(max_workers=3) as pool:
+    # three ngspice runs at once at most: the settling run, then ten_plus and ten_minus. A designer
+    # who shares the machine may allow fewer (LOOP_JOBS); CI takes three.
+    with cf.ThreadPoolExecutor(max_workers=jobs()) as pool:
         settle_job = pool.submit(settling_run, env, vdd, osc, folder) if "settle" in runs else None
         start_job = pool.submit(ten_start) if "ten" in runs else None
         if start_job:

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {vco: complementary cross-coupled LC core, tail 3 mA mirrored 60:1 from ib (50 uA in at tt). Tank on lp/ln, coil outside the cell (spice/coil.spice).} -400 -200 0 0 0.3 0.3 {}
-T {Frequency rises with vi, vp (varactor control on source/drain) and with the band code b2 b1 b0 (a bit at 1 turns its MIM pair off).} -400 -170 0 0 0.3 0.3 {}
+T {Frequency falls with vi and vp (varactor control on the gates) and rises with the band code b2 b1 b0 (a bit at 1 turns its MIM pair off).} -400 -170 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 60 0 0 {name=p3 lab=vi}
@@ -86,60 +86,60 @@ C {lab_pin.sym} 700 530 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 680 500 0 0 {name=l42 lab=vss}
 T {L=2.1u (~0.76 kohm) x 1 mA: CM vdd-0.36 V, 0.41 V single-ended (tt, prescaler + outbuf on it)} 460 540 0 0 0.2 0.2 {}
 
-T {integral varactors (vi): nfet inversion, gate AC-coupled, biased at vsb} 60 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=5 spiceprefix=X}
+T {integral varactors: vi on the gates; drains and sources (sip, sin) AC-coupled to the tank and biased at vsb, so no junction sits on vi} 60 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=6 spiceprefix=X}
 C {lab_pin.sym} 100 670 0 0 {name=l43 lab=lp}
-C {lab_pin.sym} 100 730 0 0 {name=l44 lab=gip}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=5 spiceprefix=X}
+C {lab_pin.sym} 100 730 0 0 {name=l44 lab=sip}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=6 spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=l45 lab=ln}
-C {lab_pin.sym} 300 730 0 0 {name=l46 lab=gin}
-T {5 x 26x26 um: 6.8 pF, 7x the varactor (0.95 pF)} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=M10 W=5 L=0.5 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 670 0 0 {name=l47 lab=vi}
-C {lab_pin.sym} 480 700 0 0 {name=l48 lab=gip}
-C {lab_pin.sym} 520 730 0 0 {name=l49 lab=vi}
+C {lab_pin.sym} 300 730 0 0 {name=l46 lab=sin}
+T {6 x 26x26 um: 8.1 pF, 6.2x the array's largest (1.31 pF at vi = vdd, tt)} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 700 0 0 {name=M10 W=5 L=0.5 nf=1 mult=111 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 520 670 0 0 {name=l47 lab=sip}
+C {lab_pin.sym} 480 700 0 0 {name=l48 lab=vi}
+C {lab_pin.sym} 520 730 0 0 {name=l49 lab=sip}
 C {lab_pin.sym} 520 700 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 700 0 0 {name=M11 W=5 L=0.5 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 670 0 0 {name=l51 lab=vi}
-C {lab_pin.sym} 680 700 0 0 {name=l52 lab=gin}
-C {lab_pin.sym} 720 730 0 0 {name=l53 lab=vi}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 700 700 0 0 {name=M11 W=5 L=0.5 nf=1 mult=111 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 720 670 0 0 {name=l51 lab=sin}
+C {lab_pin.sym} 680 700 0 0 {name=l52 lab=vi}
+C {lab_pin.sym} 720 730 0 0 {name=l53 lab=sin}
 C {lab_pin.sym} 720 700 0 0 {name=l54 lab=vss}
-T {unit 5/0.5 x40: lowest band 4.8 % wide at tt; K_I 114-164 MHz/V over the bands} 460 740 0 0 0.2 0.2 {}
+T {native unit 5/0.5 x111 (nfet_03v3_nvt): V_th near -0.1 V puts vsb at 1.03 V (tt), so sip, sin stay above +0.39 V at every corner and their junctions never forward-bias (lvt: vsb 0.33 V, down to -0.23 V); x111 for K_I -122.2 MHz/V over the window in band 3 at 2.381 GHz (tt), 0.67-1.28 pF over the window} 460 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 700 0 0 {name=R3 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 670 0 0 {name=l55 lab=gip}
+C {lab_pin.sym} 900 670 0 0 {name=l55 lab=sip}
 C {lab_pin.sym} 900 730 0 0 {name=l56 lab=vsb}
 C {lab_pin.sym} 880 700 0 0 {name=l57 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 700 0 0 {name=R4 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 670 0 0 {name=l58 lab=gin}
+C {lab_pin.sym} 1100 670 0 0 {name=l58 lab=sin}
 C {lab_pin.sym} 1100 730 0 0 {name=l59 lab=vsb}
 C {lab_pin.sym} 1080 700 0 0 {name=l60 lab=vss}
-T {L=3.2u (~4.1 kohm): ~2 % of R_p; gates settle in ~30 ns} 860 740 0 0 0.2 0.2 {}
+T {L=3.2u (~4.1 kohm): ~2 % of R_p; sip, sin settle with 33 ns (x 8.1 pF)} 860 740 0 0 0.2 0.2 {}
 
-T {proportional varactors (vp)} 60 820 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C3 model=cap_mim_m3_1 W=26 L=26 MF=3 spiceprefix=X}
+T {proportional varactors: vp on the gates; drains and sources (spp, spn) AC-coupled, biased at vsb} 60 820 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C3 model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
 C {lab_pin.sym} 100 870 0 0 {name=l61 lab=lp}
-C {lab_pin.sym} 100 930 0 0 {name=l62 lab=gpp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C4 model=cap_mim_m3_1 W=26 L=26 MF=3 spiceprefix=X}
+C {lab_pin.sym} 100 930 0 0 {name=l62 lab=spp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C4 model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l63 lab=ln}
-C {lab_pin.sym} 300 930 0 0 {name=l64 lab=gpn}
-T {3 x 26x26 um: 4.1 pF, 8x the varactor} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M12 W=5 L=0.5 nf=1 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 870 0 0 {name=l65 lab=vp}
-C {lab_pin.sym} 480 900 0 0 {name=l66 lab=gpp}
-C {lab_pin.sym} 520 930 0 0 {name=l67 lab=vp}
+C {lab_pin.sym} 300 930 0 0 {name=l64 lab=spn}
+T {4 x 26x26 um: 5.4 pF, 6x the array's largest (0.90 pF at vp = vdd, tt)} 60 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 900 0 0 {name=M12 W=5 L=0.5 nf=1 mult=76 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 520 870 0 0 {name=l65 lab=spp}
+C {lab_pin.sym} 480 900 0 0 {name=l66 lab=vp}
+C {lab_pin.sym} 520 930 0 0 {name=l67 lab=spp}
 C {lab_pin.sym} 520 900 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=M13 W=5 L=0.5 nf=1 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 870 0 0 {name=l69 lab=vp}
-C {lab_pin.sym} 680 900 0 0 {name=l70 lab=gpn}
-C {lab_pin.sym} 720 930 0 0 {name=l71 lab=vp}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 700 900 0 0 {name=M13 W=5 L=0.5 nf=1 mult=76 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 720 870 0 0 {name=l69 lab=spn}
+C {lab_pin.sym} 680 900 0 0 {name=l70 lab=vp}
+C {lab_pin.sym} 720 930 0 0 {name=l71 lab=spn}
 C {lab_pin.sym} 720 900 0 0 {name=l72 lab=vss}
-T {unit 5/0.5 x22: K_P 102 MHz/V at vp = 0.9 V (tt)} 460 940 0 0 0.2 0.2 {}
+T {native unit 5/0.5 x76: K_P -99.3 MHz/V at 2.381 GHz, vp = vcm +- 0.1 V (tt)} 460 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 900 0 0 {name=R5 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 870 0 0 {name=l73 lab=gpp}
+C {lab_pin.sym} 900 870 0 0 {name=l73 lab=spp}
 C {lab_pin.sym} 900 930 0 0 {name=l74 lab=vsb}
 C {lab_pin.sym} 880 900 0 0 {name=l75 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 900 0 0 {name=R6 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 870 0 0 {name=l76 lab=gpn}
+C {lab_pin.sym} 1100 870 0 0 {name=l76 lab=spn}
 C {lab_pin.sym} 1100 930 0 0 {name=l77 lab=vsb}
 C {lab_pin.sym} 1080 900 0 0 {name=l78 lab=vss}
 
@@ -154,10 +154,10 @@ C {lab_pin.sym} 320 1070 0 0 {name=l83 lab=en0}
 C {lab_pin.sym} 280 1100 0 0 {name=l84 lab=b0}
 C {lab_pin.sym} 320 1130 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 320 1100 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1100 0 0 {name=C5 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1100 0 0 {name=C5 model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 1070 0 0 {name=l87 lab=lp}
 C {lab_pin.sym} 500 1130 0 0 {name=l88 lab=a0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1100 0 0 {name=C6 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1100 0 0 {name=C6 model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 1070 0 0 {name=l89 lab=ln}
 C {lab_pin.sym} 700 1130 0 0 {name=l90 lab=z0}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=M16 W=24 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -195,10 +195,10 @@ C {lab_pin.sym} 320 1270 0 0 {name=l115 lab=en1}
 C {lab_pin.sym} 280 1300 0 0 {name=l116 lab=b1}
 C {lab_pin.sym} 320 1330 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 320 1300 0 0 {name=l118 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1300 0 0 {name=C7 model=cap_mim_m3_1 W=11.0 L=11.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1300 0 0 {name=C7 model=cap_mim_m3_1 W=10.0 L=10.0 MF=2 spiceprefix=X}
 C {lab_pin.sym} 500 1270 0 0 {name=l119 lab=lp}
 C {lab_pin.sym} 500 1330 0 0 {name=l120 lab=a1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1300 0 0 {name=C8 model=cap_mim_m3_1 W=11.0 L=11.0 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1300 0 0 {name=C8 model=cap_mim_m3_1 W=10.0 L=10.0 MF=2 spiceprefix=X}
 C {lab_pin.sym} 700 1270 0 0 {name=l121 lab=ln}
 C {lab_pin.sym} 700 1330 0 0 {name=l122 lab=z1}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=M23 W=48 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -236,10 +236,10 @@ C {lab_pin.sym} 320 1470 0 0 {name=l147 lab=en2}
 C {lab_pin.sym} 280 1500 0 0 {name=l148 lab=b2}
 C {lab_pin.sym} 320 1530 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 320 1500 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1500 0 0 {name=C9 model=cap_mim_m3_1 W=11.0 L=11.0 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1500 0 0 {name=C9 model=cap_mim_m3_1 W=10.0 L=10.0 MF=4 spiceprefix=X}
 C {lab_pin.sym} 500 1470 0 0 {name=l151 lab=lp}
 C {lab_pin.sym} 500 1530 0 0 {name=l152 lab=a2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=C10 model=cap_mim_m3_1 W=11.0 L=11.0 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=C10 model=cap_mim_m3_1 W=10.0 L=10.0 MF=4 spiceprefix=X}
 C {lab_pin.sym} 700 1470 0 0 {name=l153 lab=ln}
 C {lab_pin.sym} 700 1530 0 0 {name=l154 lab=z2}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=M30 W=96 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -268,15 +268,15 @@ C {lab_pin.sym} 1680 1500 0 0 {name=l172 lab=en2}
 C {lab_pin.sym} 1720 1530 0 0 {name=l173 lab=z2}
 C {lab_pin.sym} 1720 1500 0 0 {name=l174 lab=vdd}
 T {inverter 1/0.5: static gate drive for the switch (band bits are CMOS levels)} 60 1140 0 0 0.2 0.2 {}
-T {MIM 11x11 um (0.24 pF) a side per LSB: ~2.3 % band step; bits 1, 2 are MF 2, 4} 460 1140 0 0 0.2 0.2 {}
+T {MIM 10x10 um (0.2 pF) a side per LSB: ~1.9 % band step, so the bands overlap 46.5 % at ss with K_I at -125 MHz/V (11x11 um: 33.5 %); bits 1, 2 are MF 2, 4} 460 1140 0 0 0.2 0.2 {}
 T {switch 24u/LSB (x2, x4): R_on ~10 ohm, Q of the on pair ~40 at 2.4 GHz} 860 1140 0 0 0.2 0.2 {}
 T {0.42u pull-downs hold a/z at 0 V when on; 0.42u pull-ups reverse-bias the off junctions (less off capacitance)} 1060 1140 0 0 0.2 0.2 {}
 
 T {fixed tank capacitance and wire loads} 60 1620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C11 model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C11 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 1670 0 0 {name=l175 lab=lp}
 C {lab_pin.sym} 100 1730 0 0 {name=l176 lab=ln}
-T {20.5x20.5 um (0.84 pF) across the tank: puts the bands on 2.16-2.68 GHz at tt} 60 1740 0 0 0.2 0.2 {}
+T {15.6x15.6 um (0.49 pF) across the tank: bands on 2.206-2.652 GHz at tt, 2.123-2.578 at ss, 2.274-2.714 at ff; the native varactors' junctions and thick-oxide minimum load the tank} 60 1740 0 0 0.2 0.2 {}
 C {capa.sym} 500 1700 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire estimate 200 um"}
 C {lab_pin.sym} 500 1670 0 0 {name=l177 lab=lp}
 C {lab_pin.sym} 500 1730 0 0 {name=l178 lab=vss}

@@ -1,0 +1,28 @@
+* ----------------------------------------------------------------------------
+* pfd_pumps.spice   PFD into both pumps, loop polarity swapped
+* ----------------------------------------------------------------------------
+* Frequency falls with vp and vi, so the PFD's dn drives each pump's up switches and its up the
+* dn switches. Every deck that joins the PFD to the pumps instantiates this one subcircuit.
+.subckt pfd_pumps vdd vddp vddi vss ref div divb clr dns ib_pp ib_pi t0 t1 t2 t3 en vp vi
+Xpfd vdd  vss ref div divb clr up upb dn dnb dns pfd
+
+* ---- pumps, up and dn swapped
+Xpp  vddp vss dn dnb up upb ib_pp t0 t1 t2 t3 en vp vbn vbnc vbp vbpc pump_p
+Xpi  vddi vss dn dnb up upb ib_pi en vi vbn vbnc vbp vbpc pump_i
+
+* ---- dummy gates
+* The pumps' up ports carry 28 um of pfet and 1 of nfet gate, their dn ports 26 of nfet and 2 of
+* pfet, and no dummy takes gate away: both sets on every output (54 um) cut up's peak to 1.59 V at
+* tt. Each output instead keeps at least today's gate width, the dummies of the type its pumps lack,
+* so that up and dn rise and fall alike (pump bench at tt: 0.2 ps of skew, 1.7 today, -1.7 unloaded).
+Xdm_up  vdd up  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 m=1   $ on 26 n + 2 p: 31 um, today 29
+Xdm_upb vdd upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 m=1
+Xdm_dn  vss dn  vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1   $ on 28 p + 1 n: 33 um, today 28
+Xdm_dnb vss dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1
+
+* ---- estimated wire loads
+Cw_up   up   vss 5f   $ PFD to both pumps, 50 um
+Cw_upb  upb  vss 5f
+Cw_dn   dn   vss 5f
+Cw_dnb  dnb  vss 5f
+.ends pfd_pumps
