@@ -11,6 +11,7 @@
 .include build/netlist/pump_p.spice
 .include build/netlist/pump_i.spice
 .include build/netlist/bias.spice
+.include spice/pfd_pumps.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 * CORNER: supply
@@ -53,7 +54,6 @@ xir ri  0 0 vddrv vddrv ref  sky130_fd_sc_hd__inv_4
 xid di  0 0 vddrv vddrv div  sky130_fd_sc_hd__inv_4
 xidb dbi 0 0 vddrv vddrv divb sky130_fd_sc_hd__inv_4
 
-xdut vdd vss ref div divb clr up upb dn dnb dns pfd
 
 * ---- dns into the logic's reference watch: 100 um of wire and a sky130hd flop's D, clock held
 cwds dns 0 10f
@@ -69,13 +69,8 @@ vt2 t2 0 pwl(0 0 1n {vdd})
 vt3 t3 0 0
 vvp vp 0 pwl(0 0 1n {vdd/2})
 vvi vi 0 pwl(0 0 1n {vdd/2})
-xpp vddp 0 up upb dn dnb ibp t0 t1 t2 t3 en vp vbn vbnc vbp vbpc pump_p
-xpi vddp 0 up upb dn dnb ibi en vi vbn vbnc vbp vbpc pump_i
-* wire, 30 um a net
-cwu  up  0 3f
-cwub upb 0 3f
-cwd  dn  0 3f
-cwdb dnb 0 3f
+* PFD and both pumps as in cusp_pll, with the PFD-to-pump wire loads
+xfp vdd vddp vddp vss ref div divb clr dns ibp ibi t0 t1 t2 t3 en vp vi pfd_pumps
 
 .control
 set num_threads=1
@@ -85,10 +80,10 @@ let vth = vsup/2
 let bad = 0
 
 * ---- under clr: idle from power-up, through two ref and div edges
-meas tran upmax max v(up) from=1n to=18n
-meas tran dnmax max v(dn) from=1n to=18n
-meas tran uimax max v(xdut.ui) from=1n to=18n
-meas tran dimax max v(xdut.di) from=1n to=18n
+meas tran upmax max v(xfp.up) from=1n to=18n
+meas tran dnmax max v(xfp.dn) from=1n to=18n
+meas tran uimax max v(xfp.xpfd.ui) from=1n to=18n
+meas tran dimax max v(xfp.xpfd.di) from=1n to=18n
 meas tran dsmax max v(dns) from=1n to=18n
 meas tran iclr avg i(vdd) from=8n to=18n
 let p_clr_uw = -iclr*vsup*1e6
@@ -146,14 +141,14 @@ while k <= 11
   let tdsf = -1
   meas tran tref when v(ref)=vth rise=1 td=$&tdl
   meas tran tdiv when v(div)=vth rise=1 td=$&tdl
-  meas tran tupr when v(up)=vth rise=1 td=$&tdl
-  meas tran tupf when v(up)=vth fall=1 td=$&tdl
-  meas tran tdnr when v(dn)=vth rise=1 td=$&tdl
-  meas tran tdnf when v(dn)=vth fall=1 td=$&tdl
-  meas tran tubf when v(upb)=vth fall=1 td=$&tdl
-  meas tran tubr when v(upb)=vth rise=1 td=$&tdl
-  meas tran tdbf when v(dnb)=vth fall=1 td=$&tdl
-  meas tran tdbr when v(dnb)=vth rise=1 td=$&tdl
+  meas tran tupr when v(xfp.up)=vth rise=1 td=$&tdl
+  meas tran tupf when v(xfp.up)=vth fall=1 td=$&tdl
+  meas tran tdnr when v(xfp.dn)=vth rise=1 td=$&tdl
+  meas tran tdnf when v(xfp.dn)=vth fall=1 td=$&tdl
+  meas tran tubf when v(xfp.upb)=vth fall=1 td=$&tdl
+  meas tran tubr when v(xfp.upb)=vth rise=1 td=$&tdl
+  meas tran tdbf when v(xfp.dnb)=vth fall=1 td=$&tdl
+  meas tran tdbr when v(xfp.dnb)=vth rise=1 td=$&tdl
   meas tran tdsr when v(dns)=vth rise=1 td=$&tdl
   meas tran tdsf when v(dns)=vth fall=1 td=$&tdl
   if tref < 0 | tdiv < 0 | tupr < 0 | tupf < 0 | tdnr < 0 | tdnf < 0 | tubf < 0 | tubr < 0 | tdbf < 0 | tdbr < 0 | tdsr < 0 | tdsf < 0
@@ -193,10 +188,10 @@ end
 * ---- clr over a set up state (cycle 10: ref edge at 102 ns, clr at 102.5 ns)
 let tuc = -1
 let tcl = -1
-meas tran tuc when v(up)=vth fall=1 td=102n
+meas tran tuc when v(xfp.up)=vth fall=1 td=102n
 meas tran tcl when v(clr)=vth rise=1 td=102n
 let clr_to_up_fall_ps = (tuc - tcl)*1e12
-meas tran dnmax10 max v(dn) from=100.5n to=110.5n
+meas tran dnmax10 max v(xfp.dn) from=100.5n to=110.5n
 echo "clr over a set up: clr_to_up_fall_ps = $&clr_to_up_fall_ps  dn_max_V = $&dnmax10"
 if tuc < 0 | tcl < 0 | dnmax10 > 0.2*vsup
   let bad = bad + 1
