@@ -87,23 +87,23 @@ C {lab_pin.sym} 680 500 0 0 {name=l42 lab=vss}
 T {L=2.1u (~0.76 kohm) x 1 mA: CM vdd-0.36 V, 0.41 V single-ended (tt, prescaler + outbuf on it)} 460 540 0 0 0.2 0.2 {}
 
 T {integral varactors: vi on the gates; drains and sources (sip, sin) AC-coupled to the tank and biased at vsb, so no junction sits on vi} 60 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=5 spiceprefix=X}
 C {lab_pin.sym} 100 670 0 0 {name=l43 lab=lp}
 C {lab_pin.sym} 100 730 0 0 {name=l44 lab=sip}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=5 spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=l45 lab=ln}
 C {lab_pin.sym} 300 730 0 0 {name=l46 lab=sin}
 T {6 x 26x26 um: 8.1 pF, 6.2x the array's largest (1.31 pF at vi = vdd, tt)} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 700 0 0 {name=M10 W=5 L=0.5 nf=1 mult=111 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=M10 W=5 L=0.5 nf=1 mult=49 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 670 0 0 {name=l47 lab=sip}
 C {lab_pin.sym} 480 700 0 0 {name=l48 lab=vi}
 C {lab_pin.sym} 520 730 0 0 {name=l49 lab=sip}
-C {lab_pin.sym} 520 700 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 700 700 0 0 {name=M11 W=5 L=0.5 nf=1 mult=111 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 520 700 0 0 {name=l50 lab=sip}
+C {sky130_fd_pr/nfet_01v8.sym} 700 700 0 0 {name=M11 W=5 L=0.5 nf=1 mult=49 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 670 0 0 {name=l51 lab=sin}
 C {lab_pin.sym} 680 700 0 0 {name=l52 lab=vi}
 C {lab_pin.sym} 720 730 0 0 {name=l53 lab=sin}
-C {lab_pin.sym} 720 700 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 720 700 0 0 {name=l54 lab=sin}
 T {native unit 5/0.5 x111 (nfet_03v3_nvt): V_th near -0.1 V puts vsb at 1.03 V (tt), so sip, sin stay above +0.39 V at every corner and their junctions never forward-bias (lvt: vsb 0.33 V, down to -0.23 V); x111 for K_I -122.2 MHz/V over the window in band 3 at 2.381 GHz (tt), 0.67-1.28 pF over the window} 460 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 700 0 0 {name=R3 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 670 0 0 {name=l55 lab=sip}
@@ -116,23 +116,23 @@ C {lab_pin.sym} 1080 700 0 0 {name=l60 lab=vss}
 T {L=3.2u (~4.1 kohm): ~2 % of R_p; sip, sin settle with 33 ns (x 8.1 pF)} 860 740 0 0 0.2 0.2 {}
 
 T {proportional varactors: vp on the gates; drains and sources (spp, spn) AC-coupled, biased at vsb} 60 820 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C3 model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C3 model=cap_mim_m3_1 W=26 L=26 MF=3 spiceprefix=X}
 C {lab_pin.sym} 100 870 0 0 {name=l61 lab=lp}
 C {lab_pin.sym} 100 930 0 0 {name=l62 lab=spp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C4 model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C4 model=cap_mim_m3_1 W=26 L=26 MF=3 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l63 lab=ln}
 C {lab_pin.sym} 300 930 0 0 {name=l64 lab=spn}
 T {4 x 26x26 um: 5.4 pF, 6x the array's largest (0.90 pF at vp = vdd, tt)} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 900 0 0 {name=M12 W=5 L=0.5 nf=1 mult=76 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M12 W=5 L=0.5 nf=1 mult=34 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 870 0 0 {name=l65 lab=spp}
 C {lab_pin.sym} 480 900 0 0 {name=l66 lab=vp}
 C {lab_pin.sym} 520 930 0 0 {name=l67 lab=spp}
-C {lab_pin.sym} 520 900 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 700 900 0 0 {name=M13 W=5 L=0.5 nf=1 mult=76 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 520 900 0 0 {name=l68 lab=spp}
+C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=M13 W=5 L=0.5 nf=1 mult=34 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 870 0 0 {name=l69 lab=spn}
 C {lab_pin.sym} 680 900 0 0 {name=l70 lab=vp}
 C {lab_pin.sym} 720 930 0 0 {name=l71 lab=spn}
-C {lab_pin.sym} 720 900 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 720 900 0 0 {name=l72 lab=spn}
 T {native unit 5/0.5 x76: K_P -99.3 MHz/V at 2.381 GHz, vp = vcm +- 0.1 V (tt)} 460 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 900 0 0 {name=R5 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 870 0 0 {name=l73 lab=spp}
@@ -273,7 +273,7 @@ T {switch 24u/LSB (x2, x4): R_on ~10 ohm, Q of the on pair ~40 at 2.4 GHz} 860 1
 T {0.42u pull-downs hold a/z at 0 V when on; 0.42u pull-ups reverse-bias the off junctions (less off capacitance)} 1060 1140 0 0 0.2 0.2 {}
 
 T {fixed tank capacitance and wire loads} 60 1620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C11 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C11 model=cap_mim_m3_1 W=16.6 L=16.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 1670 0 0 {name=l175 lab=lp}
 C {lab_pin.sym} 100 1730 0 0 {name=l176 lab=ln}
 T {15.6x15.6 um (0.49 pF) across the tank: bands on 2.206-2.652 GHz at tt, 2.123-2.578 at ss, 2.274-2.714 at ff; the native varactors' junctions and thick-oxide minimum load the tank} 60 1740 0 0 0.2 0.2 {}
@@ -290,3 +290,31 @@ C {capa.sym} 1100 1700 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire e
 C {lab_pin.sym} 1100 1670 0 0 {name=l183 lab=outn}
 C {lab_pin.sym} 1100 1730 0 0 {name=l184 lab=vss}
 T {tank nets across the varactor and bank arrays: 200 um each; outputs to the cell edge: 100 um} 460 1740 0 0 0.2 0.2 {}
+
+T {isolated p-wells: each array's body is its own coupled node; p-well to deep n-well (vdd) and deep n-well to substrate} 60 1820 0 0 0.3 0.3 {}
+C {capa.sym} 100 1900 0 0 {name=Cj1 m=1 value=160f footprint=1206 device="p-well to deep n-well junction"}
+C {lab_pin.sym} 100 1930 0 0 {name=l185 lab=vdd}
+C {lab_pin.sym} 100 1870 0 0 {name=l186 lab=sip}
+C {capa.sym} 300 1900 0 0 {name=Cj2 m=1 value=160f footprint=1206 device="p-well to deep n-well junction"}
+C {lab_pin.sym} 300 1930 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} 300 1870 0 0 {name=l188 lab=sin}
+C {capa.sym} 500 1900 0 0 {name=Cj3 m=1 value=125f footprint=1206 device="p-well to deep n-well junction"}
+C {lab_pin.sym} 500 1930 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 500 1870 0 0 {name=l190 lab=spp}
+C {capa.sym} 700 1900 0 0 {name=Cj4 m=1 value=125f footprint=1206 device="p-well to deep n-well junction"}
+C {lab_pin.sym} 700 1930 0 0 {name=l191 lab=vdd}
+C {lab_pin.sym} 700 1870 0 0 {name=l192 lab=spn}
+C {sky130_fd_pr/diode.sym} 900 1900 0 0 {name=D5 model=model__parasitic__diode_ps2dn area=809 perim=127 spiceprefix=X}
+C {lab_pin.sym} 900 1930 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 900 1870 0 0 {name=l194 lab=vdd}
+C {sky130_fd_pr/diode.sym} 1100 1900 0 0 {name=D6 model=model__parasitic__diode_ps2dn area=809 perim=127 spiceprefix=X}
+C {lab_pin.sym} 1100 1930 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 1100 1870 0 0 {name=l196 lab=vdd}
+C {sky130_fd_pr/diode.sym} 1300 1900 0 0 {name=D7 model=model__parasitic__diode_ps2dn area=650 perim=113 spiceprefix=X}
+C {lab_pin.sym} 1300 1930 0 0 {name=l197 lab=vss}
+C {lab_pin.sym} 1300 1870 0 0 {name=l198 lab=vdd}
+C {sky130_fd_pr/diode.sym} 1500 1900 0 0 {name=D8 model=model__parasitic__diode_ps2dn area=650 perim=113 spiceprefix=X}
+C {lab_pin.sym} 1500 1930 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 1500 1870 0 0 {name=l200 lab=vdd}
+T {p-well of 49 units (7 x 7 of 5.6 x 1.5 um) and a 1 um tap ring: about 515 um2, 107 um (integral); 34 units (6 x 6): 392 um2, 93 um (proportional); the kit's pw2dn diode gives 0.16 and 0.125 pF at 1.5 V reverse (tt, 0.4 nA at 125 C). It is carried as a fixed capacitor because the kit diode's series resistance makes ngspice pump about 13 uA into a node that swings like these (doc/notes/vco-native-varactor.md)} 60 1960 0 0 0.2 0.2 {}
+T {deep n-well 2.5 um beyond the p-well: about 809 um2, 127 um and 650 um2, 113 um; on the supply only} 860 1960 0 0 0.2 0.2 {}

@@ -40,12 +40,12 @@ Istep 0 vcm PWL(0 0 5u 0 5.001u 50u 7u 50u 7.001u -50u 9u -50u 9.001u 0)
 * the proportional pump's pulses: 300 uA for ~120 ps (20 ps edges) into vcm, at 100 MHz from 10 to 11 us
 Ipump 0 vcm PULSE(0 300u 10u 20p 20p 100p 10n 100)
 
-* vsb's target: vcm less V_th of the varactor's unit (nfet_03v3_nvt W/L = 5/0.5, body on vss) with its
-* source at vsb, Vgs = 0.9 V, Vds = 0.1 V: the kit's BSIM vth from the operating point
+* vsb's target: vcm less V_th of the varactor's unit (nfet_01v8 W/L = 5/0.5, body on its source in its
+* isolated p-well, so V_SB = 0) with its source at vsb, Vgs = 0.9 V, Vds = 0.1 V: the kit's BSIM vth
 Bsth sth 0 V=v(vsb)
 Bgth gth 0 V=v(vsb)+0.9
 Bdth dth 0 V=v(vsb)+0.1
-XMTH dth gth sth 0 sky130_fd_pr__nfet_03v3_nvt W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+XMTH dth gth sth sth sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 
 * R_hpo: 10 kohm of R_P's type (res_high_po, W = 0.35 um) at tt, measured with 1 V across it
 Vrt rt 0 1
@@ -112,7 +112,7 @@ alter @vsup[pwl] = [ 0 $&vfin 1 $&vfin ]
 alter @istep[pwl] = [ 0 0 1 0 ]
 alter @ipump[pulse] = [ 0 0 10u 20p 20p 100p 10n 100 ]
 alter @vpdn[pwl] = [ 0 0 1 0 ]
-echo "RESULT op: temp, ib_pp, R_hpo, product ib_pp x R_hpo (V), ib_vco, ib_mon, vcm-vsb, the unit's V_th at V_SB = vsb and the error (mV)"
+echo "RESULT op: temp, ib_pp, R_hpo, product ib_pp x R_hpo (V), ib_vco, ib_mon, vcm-vsb, the unit's V_th at V_SB = 0 and the error (mV)"
 foreach t -40 25 125
   set temp = $t
   op
@@ -122,7 +122,7 @@ foreach t -40 25 125
   let rhpo = 1/abs(i(vrt))
   let prod = ibpp*rhpo
   let dvsb = v(vcm)-v(vsb)
-  let vth = @m.xmth.msky130_fd_pr__nfet_03v3_nvt[vth]
+  let vth = @m.xmth.msky130_fd_pr__nfet_01v8[vth]
   let vsb_err_mv = (dvsb-vth)*1e3
   echo "temp $t"
   print ibpp rhpo prod ibvco ibmon v(vcm) v(vsb) dvsb vth vsb_err_mv
