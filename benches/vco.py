@@ -18,7 +18,8 @@ from cusp.spice import cpu_seconds  # noqa: E402
 STEP_PS        = 7         # 50 steps a cycle at 2.8 GHz, for the count
 SETTLE_STEP_PS = 20        # settling passes: only the state at their end is kept
 KICK_V         = 0.08      # lp - ln at the first pass's start
-SETTLE_NS      = (6, 28)   # settling passes: coupled nodes, then tail bias, vcm and amplitude
+SETTLE_NS      = (6, 28, 8)  # settling passes: coupled nodes, then tail bias, vcm and amplitude, then
+                             # vsb and the coupled nodes again at the count's step
 CHAIN_NS       = 12        # settling pass of a point started from a settled point of its band
 COUNT_NS       = 7         # counting pass, from the last settled state
 SKIP_NS        = 2         # counting pass, before the count
@@ -377,7 +378,10 @@ def measure_point(env, folder, name, band, vi, dvp, start=None):
         passes = (CHAIN_NS,)
     for i, run_ns in enumerate(passes):
         tag = f"{name}_s{i}"
-        run(pass_deck(env, tag, band, vi, dvp, ic, run_ns, saves, SETTLE_STEP_PS), tag, folder)
+        # A kicked tank's last pass runs at the count's step: at ss the body-tied varactors left vsb
+        # 3.4 mV lower at 7 ps than at 20 ps, and the count failed its steadiness check.
+        step = STEP_PS if start is None and i == len(passes) - 1 else SETTLE_STEP_PS
+        run(pass_deck(env, tag, band, vi, dvp, ic, run_ns, saves, step), tag, folder)
         w = read_wrdata(folder / f"{tag}.dat", names)
         t = w["time"]
         if rest is None:

@@ -310,7 +310,7 @@ T {MIM 30x30, 1.8 pF on vpre} 640 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2100 0 0 {name=CVP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 2070 0 0 {name=l189 lab=vpre}
 C {lab_pin.sym} 700 2130 0 0 {name=l190 lab=vss}
-T {replica follower: the varactor's unit W=5 L=0.5 (nfet_01v8), body on its source in an isolated p-well as in the varactor, so vsb = vcm - V_th at V_SB = 0, 0.27 V at tt (vcm - vsb - V_th -12 to +11 mV at tt and ss, -40 to 125 C, benches/unit/bias_tb.sp); mult=8 holds vsb against the charge the tank's start couples onto the drains and sources} 940 2150 0 0 0.2 0.2 {}
+T {replica follower: the varactor's unit W=5 L=0.5 (nfet_01v8), body on its source in an isolated p-well as in the varactor, so vsb = vcm - V_th at V_SB = 0, 0.27 V at tt (vcm - vsb - V_th -12 to +13 mV at tt, ss, ff, -40 to 125 C, benches/unit/bias_tb.sp); mult=8 holds vsb against the charge the tank's start couples onto the drains and sources} 940 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2100 0 0 {name=MG2 W=5 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2070 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 980 2100 0 0 {name=l196 lab=vcm}
@@ -356,10 +356,10 @@ C {opin.sym} 900 2400 0 0 {name=p9 lab=ib_mon}
 C {opin.sym} 1000 2400 0 0 {name=p10 lab=vcm}
 C {opin.sym} 1100 2400 0 0 {name=p11 lab=vsb}
 C {opin.sym} 1200 2400 0 0 {name=p12 lab=vpre}
-T {replica's isolated p-well (8 units, 2 x 4 of 5.6 x 1.5 um and a 1 um tap ring): about 106 um2, 42 um to the deep n-well; deep n-well 2.5 um beyond: about 237 um2, 62 um} 40 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 100 2850 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=106 perim=42 spiceprefix=X}
-C {lab_pin.sym} 100 2880 0 0 {name=l221 lab=vsb}
-C {lab_pin.sym} 100 2820 0 0 {name=l222 lab=vdd}
+T {replica's isolated p-well (8 units, 2 x 4 of 5.6 x 1.5 um and a 1 um tap ring): about 106 um2, 42 um, 38 fF to the deep n-well at 1.5 V (the kit's pw2dn, tt), carried as a capacitor as in the vco cell because the kit diode pumps a node with ripple; deep n-well 2.5 um beyond: about 237 um2, 62 um} 40 2900 0 0 0.2 0.2 {}
+C {capa.sym} 100 2850 0 0 {name=CJ1 m=1 value=38f footprint=1206 device="p-well to deep n-well junction"}
+C {lab_pin.sym} 100 2820 0 0 {name=l221 lab=vsb}
+C {lab_pin.sym} 100 2880 0 0 {name=l222 lab=vdd}
 C {sky130_fd_pr/diode.sym} 400 2850 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=237 perim=62 spiceprefix=X}
 C {lab_pin.sym} 400 2880 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 400 2820 0 0 {name=l224 lab=vdd}

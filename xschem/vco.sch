@@ -93,7 +93,7 @@ C {lab_pin.sym} 100 730 0 0 {name=l44 lab=sip}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=5 spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=l45 lab=ln}
 C {lab_pin.sym} 300 730 0 0 {name=l46 lab=sin}
-T {6 x 26x26 um: 8.1 pF, 6.2x the array's largest (1.31 pF at vi = vdd, tt)} 60 740 0 0 0.2 0.2 {}
+T {5 x 26x26 um: 6.75 pF, about 5.8x the array's largest (1.17 pF with its well at vi = vdd, tt, small-signal)} 60 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=M10 W=5 L=0.5 nf=1 mult=49 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 670 0 0 {name=l47 lab=sip}
 C {lab_pin.sym} 480 700 0 0 {name=l48 lab=vi}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 720 670 0 0 {name=l51 lab=sin}
 C {lab_pin.sym} 680 700 0 0 {name=l52 lab=vi}
 C {lab_pin.sym} 720 730 0 0 {name=l53 lab=sin}
 C {lab_pin.sym} 720 700 0 0 {name=l54 lab=sin}
-T {native unit 5/0.5 x111 (nfet_03v3_nvt): V_th near -0.1 V puts vsb at 1.03 V (tt), so sip, sin stay above +0.39 V at every corner and their junctions never forward-bias (lvt: vsb 0.33 V, down to -0.23 V); x111 for K_I -122.2 MHz/V over the window in band 3 at 2.381 GHz (tt), 0.67-1.28 pF over the window} 460 740 0 0 0.2 0.2 {}
+T {core unit 5/0.5 x49 in its own isolated p-well, body on sip, sin: the n+ junctions are shorted, so the swing (down to -0.31 V at tt) sits on the p-well to deep n-well junction, reverse-biased from vdd; x49 for K_I -124.2 MHz/V over the window in band 3 at 2.395 GHz (tt)} 460 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 700 0 0 {name=R3 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 670 0 0 {name=l55 lab=sip}
 C {lab_pin.sym} 900 730 0 0 {name=l56 lab=vsb}
@@ -113,7 +113,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1100 700 0 0 {name=R4 L=3.2 model=res_high
 C {lab_pin.sym} 1100 670 0 0 {name=l58 lab=sin}
 C {lab_pin.sym} 1100 730 0 0 {name=l59 lab=vsb}
 C {lab_pin.sym} 1080 700 0 0 {name=l60 lab=vss}
-T {L=3.2u (~4.1 kohm): ~2 % of R_p; sip, sin settle with 33 ns (x 8.1 pF)} 860 740 0 0 0.2 0.2 {}
+T {L=3.2u (~4.1 kohm): ~2 % of R_p; sip, sin settle with 28 ns (x 6.75 pF)} 860 740 0 0 0.2 0.2 {}
 
 T {proportional varactors: vp on the gates; drains and sources (spp, spn) AC-coupled, biased at vsb} 60 820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C3 model=cap_mim_m3_1 W=26 L=26 MF=3 spiceprefix=X}
@@ -122,18 +122,18 @@ C {lab_pin.sym} 100 930 0 0 {name=l62 lab=spp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C4 model=cap_mim_m3_1 W=26 L=26 MF=3 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l63 lab=ln}
 C {lab_pin.sym} 300 930 0 0 {name=l64 lab=spn}
-T {4 x 26x26 um: 5.4 pF, 6x the array's largest (0.90 pF at vp = vdd, tt)} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M12 W=5 L=0.5 nf=1 mult=34 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3 x 26x26 um: 4.05 pF, about 5x the array's largest (0.80 pF with its well at vp = vdd, tt, small-signal)} 60 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M12 W=5 L=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 870 0 0 {name=l65 lab=spp}
 C {lab_pin.sym} 480 900 0 0 {name=l66 lab=vp}
 C {lab_pin.sym} 520 930 0 0 {name=l67 lab=spp}
 C {lab_pin.sym} 520 900 0 0 {name=l68 lab=spp}
-C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=M13 W=5 L=0.5 nf=1 mult=34 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=M13 W=5 L=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 870 0 0 {name=l69 lab=spn}
 C {lab_pin.sym} 680 900 0 0 {name=l70 lab=vp}
 C {lab_pin.sym} 720 930 0 0 {name=l71 lab=spn}
 C {lab_pin.sym} 720 900 0 0 {name=l72 lab=spn}
-T {native unit 5/0.5 x76: K_P -99.3 MHz/V at 2.381 GHz, vp = vcm +- 0.1 V (tt)} 460 940 0 0 0.2 0.2 {}
+T {core unit 5/0.5 x32 in its own isolated p-well, body on spp, spn: K_P -102.5 MHz/V at 2.395 GHz, vp = vcm +- 0.1 V (tt)} 460 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 900 0 0 {name=R5 L=3.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 870 0 0 {name=l73 lab=spp}
 C {lab_pin.sym} 900 930 0 0 {name=l74 lab=vsb}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 1680 1500 0 0 {name=l172 lab=en2}
 C {lab_pin.sym} 1720 1530 0 0 {name=l173 lab=z2}
 C {lab_pin.sym} 1720 1500 0 0 {name=l174 lab=vdd}
 T {inverter 1/0.5: static gate drive for the switch (band bits are CMOS levels)} 60 1140 0 0 0.2 0.2 {}
-T {MIM 10x10 um (0.2 pF) a side per LSB: ~1.9 % band step, so the bands overlap 46.5 % at ss with K_I at -125 MHz/V (11x11 um: 33.5 %); bits 1, 2 are MF 2, 4} 460 1140 0 0 0.2 0.2 {}
+T {MIM 10x10 um (0.2 pF) a side per LSB: ~1.9 % band step, so the bands overlap 47.4 % at ss with K_I at -124 MHz/V (11x11 um: 33.5 %); bits 1, 2 are MF 2, 4} 460 1140 0 0 0.2 0.2 {}
 T {switch 24u/LSB (x2, x4): R_on ~10 ohm, Q of the on pair ~40 at 2.4 GHz} 860 1140 0 0 0.2 0.2 {}
 T {0.42u pull-downs hold a/z at 0 V when on; 0.42u pull-ups reverse-bias the off junctions (less off capacitance)} 1060 1140 0 0 0.2 0.2 {}
 
@@ -276,7 +276,7 @@ T {fixed tank capacitance and wire loads} 60 1620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=C11 model=cap_mim_m3_1 W=16.6 L=16.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 1670 0 0 {name=l175 lab=lp}
 C {lab_pin.sym} 100 1730 0 0 {name=l176 lab=ln}
-T {15.6x15.6 um (0.49 pF) across the tank: bands on 2.206-2.652 GHz at tt, 2.123-2.578 at ss, 2.274-2.714 at ff; the native varactors' junctions and thick-oxide minimum load the tank} 60 1740 0 0 0.2 0.2 {}
+T {16.6x16.6 um (0.56 pF) across the tank: bands on 2.218-2.669 GHz at tt, 2.141-2.606 at ss, 2.277-2.710 at ff; it makes up for the smaller arrays and their coupling capacitors} 60 1740 0 0 0.2 0.2 {}
 C {capa.sym} 500 1700 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire estimate 200 um"}
 C {lab_pin.sym} 500 1670 0 0 {name=l177 lab=lp}
 C {lab_pin.sym} 500 1730 0 0 {name=l178 lab=vss}
@@ -310,11 +310,11 @@ C {lab_pin.sym} 900 1870 0 0 {name=l194 lab=vdd}
 C {sky130_fd_pr/diode.sym} 1100 1900 0 0 {name=D6 model=model__parasitic__diode_ps2dn area=809 perim=127 spiceprefix=X}
 C {lab_pin.sym} 1100 1930 0 0 {name=l195 lab=vss}
 C {lab_pin.sym} 1100 1870 0 0 {name=l196 lab=vdd}
-C {sky130_fd_pr/diode.sym} 1300 1900 0 0 {name=D7 model=model__parasitic__diode_ps2dn area=650 perim=113 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1300 1900 0 0 {name=D7 model=model__parasitic__diode_ps2dn area=673 perim=130 spiceprefix=X}
 C {lab_pin.sym} 1300 1930 0 0 {name=l197 lab=vss}
 C {lab_pin.sym} 1300 1870 0 0 {name=l198 lab=vdd}
-C {sky130_fd_pr/diode.sym} 1500 1900 0 0 {name=D8 model=model__parasitic__diode_ps2dn area=650 perim=113 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1500 1900 0 0 {name=D8 model=model__parasitic__diode_ps2dn area=673 perim=130 spiceprefix=X}
 C {lab_pin.sym} 1500 1930 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 1500 1870 0 0 {name=l200 lab=vdd}
-T {p-well of 49 units (7 x 7 of 5.6 x 1.5 um) and a 1 um tap ring: about 515 um2, 107 um (integral); 34 units (6 x 6): 392 um2, 93 um (proportional); the kit's pw2dn diode gives 0.16 and 0.125 pF at 1.5 V reverse (tt, 0.4 nA at 125 C). It is carried as a fixed capacitor because the kit diode's series resistance makes ngspice pump about 13 uA into a node that swings like these (doc/notes/vco-native-varactor.md)} 60 1960 0 0 0.2 0.2 {}
-T {deep n-well 2.5 um beyond the p-well: about 809 um2, 127 um and 650 um2, 113 um; on the supply only} 860 1960 0 0 0.2 0.2 {}
+T {p-well of 49 units (7 x 7 of 5.6 x 1.5 um) and a 1 um tap ring: about 515 um2, 107 um (integral); 32 units (8 x 4): 374 um2, 110 um (proportional); the kit's pw2dn diode gives 0.16 and 0.125 pF at 1.5 V reverse (tt, 0.4 nA at 125 C). It is carried as a fixed capacitor because the kit diode's series resistance makes ngspice pump about 13 uA into a node that swings like these (doc/notes/vco-native-varactor.md)} 60 1960 0 0 0.2 0.2 {}
+T {deep n-well 2.5 um beyond the p-well: about 809 um2, 127 um and 673 um2, 130 um; on the supply only} 860 1960 0 0 0.2 0.2 {}
