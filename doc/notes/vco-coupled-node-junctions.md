@@ -14,3 +14,6 @@
   about −0.1 V, vsb sits at 1.03 V (tt), and the coupled nodes stay above +0.451 V (tt), +0.556 V (ss)
   and +0.390 V (ff) in the vco bench. The thick oxide swings about a third of the capacitance a unit,
   so the arrays grew from 33 and 22 units to 111 and 76 (`vco-gate-control.md`).
+- Superseded: the native units named a device the specification does not name. The arrays are
+  nfet_01v8 again, each in an isolated p-well with its body on its coupled node
+  (`vco-native-varactor.md`).
