@@ -10,7 +10,8 @@ cusp-fabric: design review
 ===========
 
 Three readings of the plan (R1 to R13), a second reading of the revised plan (S1 to S3), a review of
-the first loop in ngspice (V1 to V14) and a review of the calibrated loop (W1 to W7) found the cases
+the first loop in ngspice (V1 to V14) a review of the calibrated loop (W1 to W7) and a review of the reference watch and holdover (X1
+to X8) found the cases
 below. Severity is *high* where the case breaks
 lock, a binding row or the check itself, *medium* where it costs margin on a row or hides a fault, and
 *low* where it concerns the record. The state names the run that shows it, from the CI run named in the
@@ -292,3 +293,76 @@ README.
        426.4 core-minutes (532.3 for 21c570c); by the analysis in ``doc/notes/ci-cpu-budget.md``
        the runs that the locked rows need cost more than 240 core-minutes on this machine (pending
        ``ci-cpu-budget``)
+   * - X1
+     - The integral varactors carry vi on their n+ drains and sources, which leak 8.9 nA at 125 C:
+       656 ppm of holdover drift in 10 us at ss, and about 1.8 ps of static phase error that the
+       spe bench, with a capacitor for the vi port, never saw.
+     - high
+     - Both pairs controlled from their gates (vp, vi), drains and sources AC-coupled to the tank
+       and biased at vsb = vcm - V_th from a replica in the bias cell; frequency falls with both
+       controls. The spe bench measures each port's DC current by an operating point at each window
+       point and draws it in its deck.
+     - ``holdover`` bench at tt, ss, ff; ``spe`` prints ``i_vi_*_na`` and ``i_vp_*_na``; ``vco``
+       rows again.
+     - STATE_X1
+   * - X2
+     - A reference that drops one edge in 50 while the loop acquires is not seen, so the attempt
+       times out, spends a retry and blames calibration.
+     - high
+     - The watch takes a divided edge that finds dn set, with dn clear at the edge before and lkw
+       set, as a missing reference edge in every state (``rtl/reference_watch.sv``); a drop while the
+       phase error is outside lkw's window still reads as a cycle slip (``doc/logic.md``).
+     - ``logic`` cases x2_dropped_edges_in_lock and x2_dropped_edges_in_acquire.
+     - STATE_X2
+   * - X3
+     - The logic bench handed pfd_clr to the model only at slot bounds after a return, so a late
+       return showed 1.5 periods of I_I where the RTL gives less.
+     - medium
+     - The model stops at ref's falling edge and at every div_out falling edge while the loop is
+       closed and takes pfd_clr there; every case checks each hand-over.
+     - ``logic`` case x3_missing_edge_late_return (vi's step within 1.25 periods of I_I on C_I).
+     - STATE_X3
+   * - X4
+     - No circuit fault moved a row of the model.
+     - medium
+     - Fault ``pump_p_fixed_units`` (pump_p's fixed mirrors typed with 60 units instead of 30) on
+       the blocks bench, caught by the bandwidth row.
+     - signoff's faults group, ``spec:loop_bandwidth``.
+     - STATE_X4
+   * - X5
+     - A budget in core-minutes passes or fails with the machine: the same commit took 426.4 and
+       117.3 core-minutes on two machines of one kind.
+     - medium
+     - ``.ci/run`` runs a fixed deck (``.ci/reference.sp``, never changed) alone after the build and
+       prints its CPU time beside the total; the 40 % rule stays on the developers' own run.
+     - ``.ci/run`` output; the README's CI time section.
+     - STATE_X5
+   * - X6
+     - Nothing checked the integral path's sign: pump_i with up and dn exchanged met every row of
+       the loop bench at tt.
+     - high
+     - The ten-cycle runs print pump_i's net charge, half the difference of the +20 and -20 ps runs,
+       positive when it corrects the step, held by the row loop_integral_charge (at least 1 fC);
+       the settling deck takes the wiring from ``spice/pfd_pumps.spice`` as ``cusp_pll`` does.
+     - ``loop`` bench at tt, ss, ff: ``tr_qi_fc``. With pump_i alone un-swapped (tt, by hand) it
+       read -9.67 fC and the settling run slipped.
+     - STATE_X6
+   * - X7
+     - The pump and spe benches built their own PFD-to-pump decks, so a swap in ``cusp_pll`` alone
+       would leave them judging the old wiring.
+     - high
+     - One subcircuit, ``pfd_pumps`` in ``spice/pfd_pumps.spice``, with the swap and dummy gates
+       that give each PFD output the gate type its pumps lack; ``cusp_pll`` and every bench deck that
+       joins the PFD to the pumps instantiate it.
+     - ``tests/test_wiring.py``; pump bench skew at the switches; spe at tt, ss, ff.
+     - STATE_X7
+   * - X8
+     - Readings that assume frequency rises with vi: half-ranges, band ends, the holdover bench's
+       refusal of a negative K_I, the start-up case and its ``.ic``, the gap case's lock point.
+     - high
+     - Band ends and half-ranges by frequency, magnitudes where magnitudes are meant, start-up at
+       the window's high end (band 0's lowest frequency), ``.ic`` on the AC-coupled nodes (sip, sin,
+       spp, spn), the gap cases' lock point in the window's top third.
+     - ``vco`` start-up row; ``logic`` cold-lock and gap cases on the flipped parameter set;
+       ``holdover`` with negative K_I.
+     - STATE_X8

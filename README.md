@@ -11,8 +11,8 @@ start that failed.
 ```
 ref_in ─►┌─────┐ up,upb ┌────────┐ vp ┌─────────────────────┐ vp ┌──────────────────────────┐
  (CMOS)  │ pfd │───────►│ pump_p │───►│ lpf: R_P∥C_P → vcm  │───►│ vco: complementary LC,   │──► outbuf ─► clk_out
- div,divb│DCVSL│ dn,dnb ├────────┤ vi │      C_I            │ vi │ 2 varactor pairs, 3-bit  │    CML→CMOS   (spine)
-   ┌────►│ clr │───────►│ pump_i │───►│ presets (loop_en=0) │─┬─►│ MIM bank; coil outside   │
+ div,divb│DCVSL│ dn,dnb ├────────┤ vi │      C_I            │ vi │ 2 gate-tuned nfet pairs, │    CML→CMOS   (spine)
+   ┌────►│ clr │───────►│ pump_i │───►│ presets (loop_en=0) │─┬─►│ 3-bit MIM; coil outside  │
    │     └─────┘        └────────┘    └─────────────────────┘ │  └────────────┬─────────────┘
    │                                              vimon ◄─────┘ vi_lo, vi_hi  │
    │   ┌────────────┐  ┌──────────────────────┐   ┌───────────────┐           │
@@ -22,8 +22,11 @@ ref_in ─►┌─────┐ up,upb ┌────────┐ vp ┌�
           │     └► lkw (±1 ns window)             └───────────────┘
           └► div_out ─► logic (rtl/: sequencer, band search, lock detect, reference watch and
                         holdover on div_out and the PFD's dns, retry, registers, trim) ─► lock
-bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactor gate bias vgb and vpre
+bias (constant-gm): every tail and pump current, ib_mon, vcm, the varactors' drain/source bias vsb, vpre
 ```
+
+Frequency falls with vp and vi, so the PFD's up drives both pumps' dn ports and its dn their up
+ports, wired once in `spice/pfd_pumps.spice`.
 
 ## Results
 

@@ -10,3 +10,5 @@
   source current, so vsb comes down through the follower's sink (MG5, 35 uA at tt) alone.
 - Effect: the old vgb took 1.0 us (tt) to 1.4 us (ss) to settle within 1 mV (`vco-vgb-power-up.md`);
   vsb now comes within 3 mV inside the sequencer's 1 us bias settle at tt and ss (within 1 mV was not read). ff was not run.
+- These figures belong to the native varactors of commit 7736585. The nfet_01v8 varactors that
+  replaced them (`vco-native-varactor.md`) put vsb at 0.27 V at tt; their power-up was not run.
