@@ -10,6 +10,7 @@ The row is at most 25 ps at every corner over 10 fixed-seed mismatch samples, wi
 | 4 | pump_i at 50 uA (10 units, switches unchanged), C_I 8 pF (W2) | ss: 1 of 10 samples over 25 ps (26.3 ps, sample 2; the others 6.2 to 19.6 ps; spe bench, `signoff sim`, build/h_pump_i/spe_ss) |
 | 5 | pump_i's followers at 40 uA tails with W=20 pairs, pump_p's replica at pump_i's 10 units, vx parked while disabled (pump_i-50u.md, pump_i-park-vx.md) | ss: 7.9 to 21.2 ps, 2 of 10 samples over 20 ps (sample 2, 21.2 ps; sample 6, 20.9 ps); tt 10.7 to 19.3 ps; ff 7.8 to 12.5 ps (spe bench, `signoff sim`, build/h_pump_i/spe_{ss,tt,ff}_a3) |
 | 6 | PFD output pair: every stage ahead of the drivers at three times its width, the drivers and their cross pair unchanged (pfd-output-pair.md); not landed, the pfd keeps the widths of be9b21e | ss: 6.7 to 21.3 ps, 1 of 10 samples over 20 ps (sample 7, 21.3 ps at the middle; CI run of be9b21e 5.4 to 24.4 ps). Samples 1, 2 and 4 to 9 from the spe bench (`signoff sim`, build/h_spe6/spe_ss_a6); sample 3 was ended by a SIGTERM from outside the bench (exit -15, no output) and was run by hand from its deck (build/h_spe6/s3_hand, 14.9 ps); tt, ff and the pump bench not run, so the widths were not landed |
+| 7 | after the polarity swap (spe-swap-ss.md): attempt 6 landed, every stage of the PFD's output pair ahead of the drivers (state-pair buffers and their cross pair, trimmer, NAND and NOR, the stage before the drivers and its cross pair) at three times its width, the drivers and their cross pair unchanged; dummies in pfd_pumps.spice unchanged | ss 6.7 to 17.9 ps (sample 2), tt 6.5 to 17.5 ps (sample 2), ff 1.1 to 9.8 ps (sample 2), every sample at most 20 ps (spe bench, `signoff sim`, build/a7/spe_{ss,tt,ff}); loop at tt settle_err_ps 17.46 (build/a7/loop_tt); pump bench skew 0.47 and 1.88 ps, spur -72.1 and -68.2 dBc at tt and ss (build/a7/pump_{tt,ss}). Not landed: the reset pulse fell to 103.4 ps at tt and 173.8 at ss, and at ff (-40 C, 1.89 V) up peaked at 1.43 V, a runt (pfd-runt-ff.md) |
 
 Analysis after attempt 2: with div 10 ps late, the PFD's dnb turns on 18 ps after upb and stays on
 26 ps less than up, so pump_p's net charge moves about 18 fC a cycle, six times the 3 fC that
