@@ -11,6 +11,8 @@ The row is at most 25 ps at every corner over 10 fixed-seed mismatch samples, wi
 | 5 | pump_i's followers at 40 uA tails with W=20 pairs, pump_p's replica at pump_i's 10 units, vx parked while disabled (pump_i-50u.md, pump_i-park-vx.md) | ss: 7.9 to 21.2 ps, 2 of 10 samples over 20 ps (sample 2, 21.2 ps; sample 6, 20.9 ps); tt 10.7 to 19.3 ps; ff 7.8 to 12.5 ps (spe bench, `signoff sim`, build/h_pump_i/spe_{ss,tt,ff}_a3) |
 | 6 | PFD output pair: every stage ahead of the drivers at three times its width, the drivers and their cross pair unchanged (pfd-output-pair.md); not landed, the pfd keeps the widths of be9b21e | ss: 6.7 to 21.3 ps, 1 of 10 samples over 20 ps (sample 7, 21.3 ps at the middle; CI run of be9b21e 5.4 to 24.4 ps). Samples 1, 2 and 4 to 9 from the spe bench (`signoff sim`, build/h_spe6/spe_ss_a6); sample 3 was ended by a SIGTERM from outside the bench (exit -15, no output) and was run by hand from its deck (build/h_spe6/s3_hand, 14.9 ps); tt, ff and the pump bench not run, so the widths were not landed |
 | 7 | after the polarity swap (spe-swap-ss.md): attempt 6 landed, every stage of the PFD's output pair ahead of the drivers (state-pair buffers and their cross pair, trimmer, NAND and NOR, the stage before the drivers and its cross pair) at three times its width, the drivers and their cross pair unchanged; dummies in pfd_pumps.spice unchanged | ss 6.7 to 17.9 ps (sample 2), tt 6.5 to 17.5 ps (sample 2), ff 1.1 to 9.8 ps (sample 2), every sample at most 20 ps (spe bench, `signoff sim`, build/a7/spe_{ss,tt,ff}); loop at tt settle_err_ps 17.46 (build/a7/loop_tt); pump bench skew 0.47 and 1.88 ps, spur -72.1 and -68.2 dBc at tt and ss (build/a7/pump_{tt,ss}). Not landed: the reset pulse fell to 103.4 ps at tt and 173.8 at ss, and at ff (-40 C, 1.89 V) up peaked at 1.43 V, a runt (pfd-runt-ff.md) |
+| 8 | attempt 7 with the reset delay's resistor RD at L = 9 instead of 3, so the output pulse keeps its length (143.8, 211.9 and 105.2 ps at tt, ss and ff; pfd-runt-ff.md) | ss 6.4 to 20.5 ps (sample 3, 20.5 ps in the middle; sample 10 19.4 ps), tt 9.6 to 17.1 ps (sample 3), ff 7.5 to 14.7 ps (sample 3): the row met at every corner, W2's 20 ps missed by one ss sample (spe bench, `signoff sim`, build/a8/spe_{ss,tt,ff}). Loop at tt: settle_err_ps 26.07, mean -25.69 ps, over the row's 25 (build/a8/loop_tt; its ten-cycle runs were stopped, not failed, to free the machine). Pump bench: skew 0.51 and 1.89 ps, spur -64.3 and -66.9 dBc, pump_p -6.74 and -4.07 fC a cycle at tt and ss (build/a8/pump_{tt,ss}) |
+| 9 | attempt 8 with RD at L = 8 (pulse 138.2 ps at tt from the loop bench's own PFD run, 205.6 at ss, 100.2 at ff), to bring the loop's settling error under 25 ps with a shorter pulse; not landed, RD stays at L = 9 | loop at tt: settle_err_ps 26.82, mean -25.18 ps (build/a9/loop_tt, its ten-cycle runs stopped to free the machine), no better than L = 9; spe at ss 6.4 to 20.3 ps (sample 3, build/a9/spe_ss), against 20.5 with L = 9. The loop's error did not follow the pulse, and L = 8 leaves ff at the plan's 100 ps |
 
 Analysis after attempt 2: with div 10 ps late, the PFD's dnb turns on 18 ps after upb and stays on
 26 ps less than up, so pump_p's net charge moves about 18 fC a cycle, six times the 3 fC that
@@ -67,3 +69,29 @@ gave a skew of 3.06 ps (CI run 2.88), pump_p's net charge -3.59 fC a cycle (-2.9
 The review's aim (W2) of every sample at most 20 ps is still missed at ss after attempts 4, 5 and 6,
 the three made since the review, and stands in signoff/pending (spe-samples-20ps). The row itself,
 25 ps, is met at every corner.
+
+Analysis after attempts 7 and 8 (after the polarity swap): the widened output pair takes out most
+of the mismatch that the swap had turned against the systematic part. The worst sample at ss fell
+from 30.5 to 17.9 ps and at ff from 23.5 to 9.8 ps (attempt 7). The state-pair buffers load ui and
+uib three times as much, and the output pulse lost about 35 ps at every corner, down to a runt at
+ff, so attempt 8 lengthens the reset delay's RC part to give the pulse back. The mismatch charge
+grows with the pulse, and the longer pulse lowers the measured slope at ss (5.0 to 5.7 uV a ps
+against 6.3 to 8.1), so the worst ss sample rose again to 20.5 ps and the worst ff sample from
+9.8 to 14.7 ps. The table gives the mean and spread of the ten samples at each window point for
+attempt 8.
+
+| corner | low end (ps) | middle (ps) | high end (ps) |
+|---|---|---|---|
+| ss | -6.7, sigma 5.9 | -12.2, sigma 5.4 | 1.7, sigma 9.2 |
+| tt | -8.8, sigma 3.7 | -9.9, sigma 3.8 | 9.3, sigma 5.3 |
+
+What is left is mostly pump_i's systematic error across vi: about 19 ps from the middle to the high
+end at tt. It rises with vi, which is the opposite of what the pumps' output conductance gives
+(at a higher vi the source has less headroom and the sink more, so the net DC current would fall),
+so it points to the switches' channel charge: the pfet switches' charge grows with vi and the nfet
+switches' falls, and both move the net charge the way the error moves. This was
+not run with mismatch switched off by device group, so which devices carry it is not measured.
+The settling run at tt reads 26.07 ps (L = 9) and 26.82 ps (L = 8) against 17.46 ps with the runt-prone
+pulse of attempt 7 and 28.98 ps before these attempts, a steady error with the divided edge early,
+larger than the spe bench's mean in the middle of the window (-9.9 ps). The next attempt is pump_i's
+switches, measured with mismatch off, and the reset timed from a bias current (review V6).
