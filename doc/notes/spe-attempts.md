@@ -11,7 +11,7 @@ The row is at most 25 ps at every corner over 10 fixed-seed mismatch samples, wi
 | 5 | pump_i's followers at 40 uA tails with W=20 pairs, pump_p's replica at pump_i's 10 units, vx parked while disabled (pump_i-50u.md, pump_i-park-vx.md) | ss: 7.9 to 21.2 ps, 2 of 10 samples over 20 ps (sample 2, 21.2 ps; sample 6, 20.9 ps); tt 10.7 to 19.3 ps; ff 7.8 to 12.5 ps (spe bench, `signoff sim`, build/h_pump_i/spe_{ss,tt,ff}_a3) |
 | 6 | PFD output pair: every stage ahead of the drivers at three times its width, the drivers and their cross pair unchanged (pfd-output-pair.md); not landed, the pfd keeps the widths of be9b21e | ss: 6.7 to 21.3 ps, 1 of 10 samples over 20 ps (sample 7, 21.3 ps at the middle; CI run of be9b21e 5.4 to 24.4 ps). Samples 1, 2 and 4 to 9 from the spe bench (`signoff sim`, build/h_spe6/spe_ss_a6); sample 3 was ended by a SIGTERM from outside the bench (exit -15, no output) and was run by hand from its deck (build/h_spe6/s3_hand, 14.9 ps); tt, ff and the pump bench not run, so the widths were not landed |
 | 7 | after the polarity swap (spe-swap-ss.md): attempt 6 landed, every stage of the PFD's output pair ahead of the drivers (state-pair buffers and their cross pair, trimmer, NAND and NOR, the stage before the drivers and its cross pair) at three times its width, the drivers and their cross pair unchanged; dummies in pfd_pumps.spice unchanged | ss 6.7 to 17.9 ps (sample 2), tt 6.5 to 17.5 ps (sample 2), ff 1.1 to 9.8 ps (sample 2), every sample at most 20 ps (spe bench, `signoff sim`, build/a7/spe_{ss,tt,ff}); loop at tt settle_err_ps 17.46 (build/a7/loop_tt); pump bench skew 0.47 and 1.88 ps, spur -72.1 and -68.2 dBc at tt and ss (build/a7/pump_{tt,ss}). Not landed: the reset pulse fell to 103.4 ps at tt and 173.8 at ss, and at ff (-40 C, 1.89 V) up peaked at 1.43 V, a runt (pfd-runt-ff.md) |
-| 8 | attempt 7 with the reset delay's resistor RD at L = 9 instead of 3, so the output pulse keeps its length (143.8, 211.9 and 105.2 ps at tt, ss and ff; pfd-runt-ff.md) | ss 6.4 to 20.5 ps (sample 3, 20.5 ps in the middle; sample 10 19.4 ps), tt 9.6 to 17.1 ps (sample 3), ff 7.5 to 14.7 ps (sample 3): the row met at every corner, W2's 20 ps missed by one ss sample (spe bench, `signoff sim`, build/a8/spe_{ss,tt,ff}). Loop at tt: settle_err_ps 26.07, mean -25.69 ps, over the row's 25 (build/a8/loop_tt; its ten-cycle runs were stopped, not failed, to free the machine). At ss the settling run gave 19.93 ps, mean -18.56 ps (build/a8/loop_ss, read from its settle.dat by hand with the loop bench's own edge functions, which give 26.07 ps on the tt run; the bench's ten-cycle runs were stopped at 23:47 for time). Pump bench: skew 0.51, 1.89 and 0.10 ps, spur -64.3, -66.9 and -63.0 dBc, pump_p -6.74, -4.07 and -4.57 fC a cycle at tt, ss and ff (build/a8/pump_{tt,ss,ff}) |
+| 8 | attempt 7 with the reset delay's resistor RD at L = 9 instead of 3, so the output pulse keeps its length (143.8, 211.9 and 105.2 ps at tt, ss and ff; pfd-runt-ff.md) | ss 6.4 to 20.5 ps (sample 3, 20.5 ps in the middle; sample 10 19.4 ps), tt 9.6 to 17.1 ps (sample 3), ff 7.5 to 14.7 ps (sample 3): the row met at every corner, W2's 20 ps missed by one ss sample (spe bench, `signoff sim`, build/a8/spe_{ss,tt,ff}). Loop at tt: settle_err_ps 26.07, mean -25.69 ps, over the row's 25 (build/a8/loop_tt; its ten-cycle runs were stopped, not failed, to free the machine). At ss and ff the settling run gave 19.93 ps (mean -18.56 ps) and 10.73 ps (mean -10.70 ps) (build/a8/loop_{ss,ff}, each read from its settle.dat by hand with the loop bench's own edge functions, which give 26.07 ps on the tt run; the bench's ten-cycle runs were stopped for time). Pump bench: skew 0.51, 1.89 and 0.10 ps, spur -64.3, -66.9 and -63.0 dBc, pump_p -6.74, -4.07 and -4.57 fC a cycle at tt, ss and ff (build/a8/pump_{tt,ss,ff}) |
 | 9 | attempt 8 with RD at L = 8 (pulse 138.2 ps at tt from the loop bench's own PFD run, 205.6 at ss, 100.2 at ff), to bring the loop's settling error under 25 ps with a shorter pulse; not landed, RD stays at L = 9 | loop at tt: settle_err_ps 26.82, mean -25.18 ps (build/a9/loop_tt, its ten-cycle runs stopped to free the machine), no better than L = 9; spe at ss 6.4 to 20.3 ps (sample 3, build/a9/spe_ss), against 20.5 with L = 9. The loop's error did not follow the pulse, and L = 8 leaves ff at the plan's 100 ps |
 
 Analysis after attempt 2: with div 10 ps late, the PFD's dnb turns on 18 ps after upb and stays on
