@@ -20,3 +20,11 @@
 - Fix: open, in the pumps or the PFD, not in the bench. It belongs with the spe bench at every
   corner, which review X7 asks for before the pumps are drawn; the static phase error row
   (25 ps) will see the same term.
+- Attempts after the swap (`spe-attempts.md`, 7 to 9, hand runs of the loop bench at tt, schematic):
+  the PFD's output pair widened gave 17.46 ps, with a reset pulse 35 ps shorter that ran short at ff
+  (`pfd-runt-ff.md`); the same with the reset resistor at L = 9, which keeps the pulse's length and
+  is landed, gave 26.07 ps (mean -25.69), and at L = 8 26.82 ps. The error does not follow the pulse
+  width alone. At ss and ff the landed PFD gives 19.93 and 10.73 ps (read from the settling runs'
+  waves with the bench's own edge functions). The row at tt stays in `signoff/pending`
+  (lock_settle_tt, lock_settle) with these figures; the spe bench without mismatch at the settling
+  run's lock point, and the run's div and ref edges at the PFD's inputs, are the next things to read.

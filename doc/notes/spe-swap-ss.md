@@ -17,3 +17,5 @@
   left is pump_i's systematic error against vi (about 20 ps from the low end to the high end at tt)
   and the PFD output pair's mismatch, which three times the width ahead of the drivers took from
   -22.9 to -7.2 ps in sample 2 at ss (attempt 6, not landed).
+- Later: attempt 8 (the PFD's output pair ahead of the drivers at three times its width, the reset
+  resistor at L = 9) meets the row at every corner, ss 6.4 to 20.5 ps (`spe-attempts.md`).
