@@ -55,15 +55,14 @@ start in the model at tt (blocks bench of the CI run named in section 4).
 | bias settle | pdn = 0, cp_en = 1 | 1 µs by count |
 | band search | loop_en = 0, four windows of 128 cycles | 5.36 µs |
 | close | band and trim applied, divider held 4 cycles | 40 ns |
-| acquire | loop_en = 1 and pfd_clr = 0 on the same edge | until two good lock windows |
+| acquire | loop_en = 1, then pfd_clr = 0 on ref's next falling edge | until two good lock windows |
 | locked | lock flagged | 9.3 µs after reset |
 | hold | reference lost: loop on, PFD held clear, lock = 0 | while ref is missing |
 | fail | cal_fail set, loop open | 10 µs, then a retry from the bias settle (3 retries after reset) |
 
 Note that the pumps' matching amplifier takes 1.3 to 1.8 µs after cp_en to settle (pump bench
-timeline, `doc/notes/pump-enable-settling.md`), longer than the 1 µs bias step, and vgb comes within
-1 mV of rest 1.0 µs (tt) and 1.4 µs (ss) after power-up (`doc/notes/vco-vgb-power-up.md`). Both are
-finished well before the search ends, so the first window counts at the settled frequency.
+timeline, `doc/notes/pump-enable-settling.md`), longer than the 1 µs bias step. It is finished well
+before the search ends, so the first window counts at the settled frequency.
 
 ### 3.1 Reference loss and holdover
 
@@ -72,16 +71,24 @@ stops. In lock a dn still set at the end of the divided pulse means that ref's e
 the PFD is held clear and the lock pin falls about 4.3 ns after the first divided edge without a
 reference (the div_out pulse at tt). vi takes one div_out pulse of I_I on C_I at the loss, 22 mV in
 the tt parameter set, which puts the held frequency about 0.17 % under its locked value (logic bench,
-model). vi and vp then stay on the filter. Their drift over 10 µs is set by the leakage of the
-integral varactors' junctions on vi: 656 ppm at ss against the project's 100 ppm, 0.23 ppm at tt and
-0.13 ppm at ff (holdover bench, schematic, tank held at its DC point, CI run of 9aac24e;
-section 4 and `signoff/pending`).
+model). vi and vp then stay on the filter. Only gates sit on them (the varactors are controlled from
+their gates), so their drift over 10 µs comes from the pumps' and the filter's leakage: 0.18 ppm at
+tt, 1.17 ppm at ss and 0.09 ppm at ff against the project's 100 ppm (holdover bench, schematic, tank
+held at its DC point; section 4 names the run).
 
 When ref returns, the controller re-closes the loop from hold without a band search when the vi
 flags are clear, and claims lock after two good windows: 2.65 to 3.34 µs after the return at every one
 of 20 return phases, for gaps of 1 µs and 20 µs (logic bench, model, tt parameter set). A gap in the
 band search restarts the search from its first window, and a gap in the retry wait restarts the
 wait.
+
+A reference that drops single edges is handled one edge at a time. Each dropped edge is found one
+div_out pulse after the divided edge that finds no reference (0.43 of a reference period of pump
+current in the tt parameter set). The loop enters hold with the lock pin low and the ref-lost sticky
+bit set, and re-closes from holdover about 10 cycles later without a band search. cal_fail is not
+set and no retry is spent. In the logic bench (tt parameter set, model), one edge in 50 dropped for
+10 µs, from lock or from loop close, left lock 2.64 µs after the last drop. A drop while the phase
+error lies outside the lock window is seen only as a cycle slip.
 
 ## 4. Performance
 
@@ -168,8 +175,18 @@ cross-coupled buffer pair, a pulse trimmer, a NAND and a NOR and two cross-coupl
 up and upb (dn and dnb), so each complement crosses its true output within 4.1 ps at every pulse
 width from −30 to +30 ps of offset, and its low time follows the true output's high time within
 0.71 ps per 10 ps of offset (hand-run deck into the pumps, no mismatch, `doc/notes/pfd-output-pair.md`).
-The reset pulse is 142 ps at tt, 206 ps at ss and 100 ps at ff on the same deck (V6 in the review
-table).
+After the polarity swap every stage ahead of the drivers (state-pair buffers and their cross pair,
+trimmer, NAND and NOR, the stage before the drivers) was widened to three times its width, the
+drivers unchanged, and the reset resistor lengthened to L = 9 µm so the pulse keeps its length: 143.8,
+211.9 and 105.2 ps at tt, ss and ff (blocks bench's PFD deck run by hand, schematic; attempt 8 in
+`doc/notes/spe-attempts.md`; V6 in the review table).
+
+**pfd_pumps** (`spice/pfd_pumps.spice`): the one subcircuit that joins the PFD to both pumps, used by
+`cusp_pll` and by every bench deck that joins them. Frequency falls with vp and vi, so the PFD's up and
+upb drive both pumps' dn and dnb ports and its dn and dnb their up and upb ports. Each PFD output
+carries a dummy gate of the type its pumps lack (3 µm pfet on up and upb, 4 µm nfet on dn and dnb),
+so up and dn rise and fall alike: 0.51 / 1.89 / 0.10 ps of skew at the switches at tt / ss / ff (pump
+bench, schematic, hand runs of attempt 8).
 
 **pump_p, pump_i** (current steering, cascoded source and sink, a shared replica matching amplifier;
 pump_i has 10 source and sink units, 50 µA against pump_p's 300 µA at trim code 5, and the replica branch is built at pump_i's
@@ -195,10 +212,14 @@ bench, CI run of section 4).
 thresholds from one ladder of 41.5 identical res_high_po units (taps 0.2651 and 0.7349 of vdd) and
 22 mV of hysteresis turned inward. 10 fF and no DC current on vi, 0.065 mW (vimon bench, CI run).
 
-**vco**: complementary cross-coupled core, tail 3 mA from ib; 3-bit binary MIM bank; two AC-coupled
-nfet varactor pairs biased at vgb; CML output buffer. Start-up loop gain 2.6 (tt), 1.97 (ss) and 3.4
-(ff) from `benches/unit/vco_startup.sp`; K_I varies 41 to 46 % over the window (vco bench, CI run of section 4; R2 asks ±25 %,
-`doc/notes/vco-ki-spread.md`).
+**vco**: complementary cross-coupled core, tail 3 mA from ib; 3-bit binary MIM bank; two nfet_01v8
+varactor pairs controlled from their gates (vi on 49 units a side, vp on 32), each array in an
+isolated p-well with its body on its drain/source node, AC-coupled to the tank and biased at vsb, so
+no junction sits on vi or vp; CML output buffer. Frequency falls with vi and vp. Note that with vi or vp
+at vdd the varactors' gate oxide sees up to 2.26 V at ff, 1.76 V inside the window
+(`doc/notes/vco-oxide-at-rail.md`); a control reaches a rail only while an attempt fails. K_I
+varies KI_SPREAD % over the window at tt / ss / ff (vco bench, CI run of section 4; R2 asks ±25 %,
+`doc/notes/vco-ki-spread.md`); the core device's C–V step is steeper than the native device's was.
 
 **coil** (`spice/coil.spice`): 2.0 nH, 2.7 Ω (Q 11.2 at 2.4 GHz) with the met5 temperature
 coefficient, 50 fF and 500 Ω at each end; assumed, not extracted.
@@ -213,7 +234,7 @@ ss the first divided edge after reset comes one prescaler cycle early, because t
 converters start at their trip point (`doc/notes/retime-first-edge.md`).
 
 **bias** (constant-gm, start-up and power-down): ib_pp and ib_pi = (vdd/2)/R of res_high_po, so
-I_P R_P holds over temperature; vcm buffer; vgb = vcm + V_th of a varactor-unit replica; ib_mon
+I_P R_P holds over temperature; vcm buffer; vsb = vcm − V_th of a varactor unit (nfet_01v8 5/0.5, body on its source) as a source follower, 0.27 V at tt; ib_mon
 12.5 µA for vimon (`benches/unit/bias_tb.sp`).
 
 **outbuf** (CML stage, self-biased inverters, matched drivers) into 100 fF: duty 49.3 to 51.9 % at
