@@ -324,3 +324,18 @@
   (spur -64.2 / -69.9 / -62.0 dBc) and spe at tt (9.7 to 19.6 ps, sample 3's high end). The CI run
   of 757d998 before it, with the spe step at 5 ns, took 5110 s and 458.5. Still open, after three
   recorded attempts (signoff/pending, ci-cpu-budget).
+
+## The machine of the reference watch repairs
+
+- The CI run of 1f38cfc (clean clone, copy of the shared folder beside it, empty HOME, CI=true, the
+  review's repairs X1 to X8 and the model-row fault) took 1788 s of wall time and 137.4
+  core-minutes, and .ci/reference.sp, the fixed reference deck that .ci/run now times alone after the
+  build, took 6.1 CPU s. Every bench run stayed under 19 % of its time-out (the model-row fault's
+  blocks run at ff 18.5 %, the loop bench at most 14.2 %, the pump bench at most 15.6 %). By the
+  benches' own CPU lines: loop 46.8, spe 25.0, faults 14.5, vco 13.3, blocks 12.6, pump 12.1, divider
+  6.8, the rest about 6 core-minutes.
+- The benches did the same work as in the CI run of 9aac24e, so the three-fold drop is the machine:
+  each spe sample took 50 CPU s here against 180 to 213 there, as the review's machine did (46 to
+  75). The budget and the 40 % rule are met on this run, and the row ci-cpu-budget left
+  signoff/pending. The reference deck's CPU time is what a later run compares against: a run on a
+  machine three times slower than this one would read about 18 s there.

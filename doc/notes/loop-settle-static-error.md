@@ -28,3 +28,8 @@
   waves with the bench's own edge functions). The row at tt stays in `signoff/pending`
   (lock_settle_tt, lock_settle) with these figures; the spe bench without mismatch at the settling
   run's lock point, and the run's div and ref edges at the PFD's inputs, are the next things to read.
+- Result: the hand runs above had the native varactors of the oscillator's first gate-controlled
+  version. With the nfet_01v8 varactors that replaced them (`vco-native-varactor.md`) and the PFD of
+  attempt 8, the CI run of 1f38cfc read 17.26 ps at tt, 24.06 ps at ss and 9.29 ps at ff (loop bench,
+  schematic): the row is met at every corner, with 0.94 ps of margin at ss. Which of the two changes
+  took the 9 ps at tt was not run apart.
