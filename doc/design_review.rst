@@ -39,7 +39,8 @@ README.
      - Varactor gates AC-coupled to the tank and biased at vcm + V_th from a replica; control on
        source and drain.
      - ``vco`` bench: K_I at five vi across the window, ``ki_spread_pct``.
-     - open: K_I varies 39 to 44 % over the window (vco bench); V5 takes the bandwidth and phase margin over it
+     - open: K_I varies 35.2 / 35.8 / 28.9 % over the window at tt / ss / ff with the gate-controlled
+       varactors of X1 (vco bench, CI run of 1f38cfc); V5 takes the bandwidth and phase margin over it
    * - R3
      - Bandwidth read as the closed-loop -3 dB point lands near 3 MHz.
      - high
@@ -172,8 +173,8 @@ README.
      - medium
      - Kept until the jitter estimate names the pumps' share at ss.
      - The jitter estimate (not built yet).
-     - open: reset 206 ps at ss with the new output stage (hand-run deck, ``doc/notes/pfd-output-pair.md``);
-       the jitter estimate is not built (pending ``jitter``)
+     - open: reset 143.8 / 211.9 / 105.2 ps at tt / ss / ff with the PFD of X7's attempt 8 (blocks
+       bench, CI run of 1f38cfc); the jitter estimate is not built (pending ``jitter``)
    * - V7
      - Nothing showed the oscillator starting from power-up.
      - high
@@ -236,7 +237,7 @@ README.
      - ``logic`` cases w1_gap_in_lock_1us and w1_gap_in_lock_20us (20 return phases each);
        ``holdover`` bench for the drift on transistors; ``tests/test_edges.py`` gap cases.
      - met in the logic bench (model): lock pin low 4.27 ns after the first missing edge at every
-       phase, relock without search. Holdover drift open at ss (``holdover_drift``, pending)
+       phase, relock without search. Holdover drift met at every corner since X1 (CI run of 1f38cfc)
    * - W2
      - Static phase error 26.1 ps at ss on 1 of 30 samples, no margin for extraction.
      - high
@@ -248,7 +249,9 @@ README.
      - met against 25 ps at every corner (CI run of be9b21e: 10.2 to 19.6, 5.4 to 24.4 and 7.1 to
        13.0 ps at tt, ss, ff); the 20 ps aim missed at ss on 2 of 10 samples (22.9 and 24.4 ps) after
        attempts 4, 5 and 6 of ``doc/notes/spe-attempts.md`` (attempt 6, the PFD's output pair at three
-       times its width, gave 21.3 ps at ss and was not landed); pending (``spe-samples-20ps``)
+       times its width, gave 21.3 ps at ss and was not landed). After the polarity swap (X7) the aim
+       was judged afresh: attempt 8, landed, gives at most 17.1, 20.6 and 14.7 ps at tt, ss, ff (CI
+       run of 1f38cfc), one ss sample over 20 ps; pending (``spe-samples-20ps``)
    * - W3
      - A disturbed search ends in cal_fail and the loop stays open until a register write.
      - high
@@ -288,11 +291,10 @@ README.
      - Every bench under 40 % of its time-out in the developers' own CI run; ``.ci/run`` prints each
        run's wall time against its time-out (``benches/ci_times.py``).
      - ``.ci/run`` output; the README's CI time section.
-     - open after three rounds of cuts: in the CI run of 9aac24e (at most four bench runs at once)
-       the loop bench took 43 to 47 % of its time-out and the pump bench 37 to 53 %, and the whole
-       426.4 core-minutes (532.3 for 21c570c); by the analysis in ``doc/notes/ci-cpu-budget.md``
-       the runs that the locked rows need cost more than 240 core-minutes on this machine (pending
-       ``ci-cpu-budget``)
+     - met in the CI run of 1f38cfc on this session's machine: 1788 s, 137.4 core-minutes, every run
+       under 19 % of its time-out, the reference deck 6.1 CPU s (X5). The CI run of 9aac24e, the same
+       benches on a machine about three times slower, took 426.4 core-minutes with the loop bench at
+       up to 47 % (``doc/notes/ci-cpu-budget.md``)
    * - X1
      - The integral varactors carry vi on their n+ drains and sources, which leak 8.9 nA at 125 C:
        656 ppm of holdover drift in 10 us at ss, and about 1.8 ps of static phase error that the
@@ -304,7 +306,7 @@ README.
        point and draws it in its deck.
      - ``holdover`` bench at tt, ss, ff; ``spe`` prints ``i_vi_*_na`` and ``i_vp_*_na``; ``vco``
        rows again.
-     - STATE_X1
+     - met: holdover 0.32 / 1.17 / 0.09 ppm at tt / ss / ff (656 at ss before); the ports' DC current 0 nA at every point; vco rows met (2.218 / 2.141 / 2.277 GHz lowest, 2.669 / 2.606 / 2.710 highest, overlap 54.5 / 47.4 / 58.3 %), CI run of 1f38cfc. Varactors nfet_01v8 in isolated p-wells (``doc/notes/vco-native-varactor.md``); their oxide sees up to 2.26 V with a control at a rail (``doc/notes/vco-oxide-at-rail.md``, open)
    * - X2
      - A reference that drops one edge in 50 while the loop acquires is not seen, so the attempt
        times out, spends a retry and blames calibration.
@@ -313,7 +315,7 @@ README.
        set, as a missing reference edge in every state (``rtl/reference_watch.sv``); a drop while the
        phase error is outside lkw's window still reads as a cycle slip (``doc/logic.md``).
      - ``logic`` cases x2_dropped_edges_in_lock and x2_dropped_edges_in_acquire.
-     - STATE_X2
+     - met in the logic bench (model): lock 2.64 us after the last dropped edge from lock and from loop close, no cal_fail, no retry, ref-lost sticky set; a drop while lkw reads 0 is still taken as a slip, stated in ``doc/logic.md``
    * - X3
      - The logic bench handed pfd_clr to the model only at slot bounds after a return, so a late
        return showed 1.5 periods of I_I where the RTL gives less.
@@ -321,14 +323,14 @@ README.
      - The model stops at ref's falling edge and at every div_out falling edge while the loop is
        closed and takes pfd_clr there; every case checks each hand-over.
      - ``logic`` case x3_missing_edge_late_return (vi's step within 1.25 periods of I_I on C_I).
-     - STATE_X3
+     - met in the logic bench (model): 0.43 periods of I_I on C_I (1.5 before the sub-steps)
    * - X4
      - No circuit fault moved a row of the model.
      - medium
      - Fault ``pump_p_fixed_units`` (pump_p's fixed mirrors typed with 60 units instead of 30) on
        the blocks bench, caught by the bandwidth row.
      - signoff's faults group, ``spec:loop_bandwidth``.
-     - STATE_X4
+     - met: caught in the faults group, bandwidth 2.758 MHz on the fault's copy at tt (hand run), CI run of 1f38cfc
    * - X5
      - A budget in core-minutes passes or fails with the machine: the same commit took 426.4 and
        117.3 core-minutes on two machines of one kind.
@@ -336,7 +338,7 @@ README.
      - ``.ci/run`` runs a fixed deck (``.ci/reference.sp``, never changed) alone after the build and
        prints its CPU time beside the total; the 40 % rule stays on the developers' own run.
      - ``.ci/run`` output; the README's CI time section.
-     - STATE_X5
+     - met: CI run of 1f38cfc, 137.4 core-minutes and the reference deck 6.1 CPU s; largest share of a time-out 18.5 %
    * - X6
      - Nothing checked the integral path's sign: pump_i with up and dn exchanged met every row of
        the loop bench at tt.
@@ -346,7 +348,7 @@ README.
        the settling deck takes the wiring from ``spice/pfd_pumps.spice`` as ``cusp_pll`` does.
      - ``loop`` bench at tt, ss, ff: ``tr_qi_fc``. With pump_i alone un-swapped (tt, by hand) it
        read -9.67 fC and the settling run slipped.
-     - STATE_X6
+     - met: ``tr_qi_fc`` +7.29 / +5.76 / +9.86 fC at tt / ss / ff, CI run of 1f38cfc
    * - X7
      - The pump and spe benches built their own PFD-to-pump decks, so a swap in ``cusp_pll`` alone
        would leave them judging the old wiring.
@@ -355,7 +357,7 @@ README.
        that give each PFD output the gate type its pumps lack; ``cusp_pll`` and every bench deck that
        joins the PFD to the pumps instantiate it.
      - ``tests/test_wiring.py``; pump bench skew at the switches; spe at tt, ss, ff.
-     - STATE_X7
+     - met: ``tests/test_wiring.py``; skew at the switches 0.49 / 1.86 / 0.11 ps; spe 9.7 to 17.1, 6.5 to 20.6 and 7.6 to 14.7 ps at tt / ss / ff over 10 samples, CI run of 1f38cfc; the PFD's output pair widened and its reset resistor lengthened after the swap (attempts 7 to 9, ``doc/notes/spe-attempts.md``)
    * - X8
      - Readings that assume frequency rises with vi: half-ranges, band ends, the holdover bench's
        refusal of a negative K_I, the start-up case and its ``.ic``, the gap case's lock point.
@@ -365,4 +367,4 @@ README.
        spp, spn), the gap cases' lock point in the window's top third.
      - ``vco`` start-up row; ``logic`` cold-lock and gap cases on the flipped parameter set;
        ``holdover`` with negative K_I.
-     - STATE_X8
+     - met: start-up 78.7 / 108.9 / 57.0 ns at the window's high end; logic cold lock 9.03 us and the gap cases on the flipped parameter set; holdover with K_I below zero, CI run of 1f38cfc
