@@ -30,32 +30,35 @@ ports, wired once in `spice/pfd_pumps.spice`.
 
 ## Results
 
-Figures of commit 9aac24e (the review's repairs with the third round of CI cuts of review W7). Every
-row comes from its CI run (`bash .ci/run` on a clean clone with a copy of the shared folder beside it,
-an empty HOME and CI=true, started 2026-12-21 17:35): signoff's spec group read OPEN, 34 of 41 items
-passed, every failure in `signoff/pending`.
-The analog rows are **schematic** (xschem netlists with estimated wire loads; nothing is drawn or
-extracted yet) and the loop-dynamics rows are **model** (the edge-by-edge model fitted at that corner
-by the blocks bench), at tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, R/C high) and ff (1.89 V, −40 °C,
-R/C low). Every unmet or unbuilt item is in `signoff/pending`.
+Figures of commit 1f38cfc (the repairs of the review of the reference watch, X1 to X8: the varactors
+controlled from their gates, the loop's polarity swapped once in `spice/pfd_pumps.spice`, the PFD's
+output pair widened). Every row comes from its CI run (`bash .ci/run` on a clean clone with a copy of
+the shared folder beside it, an empty HOME and CI=true, started 2026-12-21 23:52): signoff's spec
+group read 36 of 44 items passed. Its verdict was SIGNOFF FAIL only because two rows of
+`signoff/pending` (lock_settle_tt and lock_settle, written from hand runs before the oscillator's last
+change) had nothing failing under them; they were removed after the run, and every other failure is
+in `signoff/pending`. The analog rows are **schematic** (xschem netlists with estimated wire loads;
+nothing is drawn or extracted yet) and the loop-dynamics rows are **model** (the edge-by-edge model
+fitted at that corner by the blocks bench), at tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, R/C high) and ff
+(1.89 V, −40 °C, R/C low).
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
-| lowest band's lowest frequency (GHz) | ≤ 2.34 | 2.160 | 2.066 | 2.232 | schematic, vco | met |
-| highest band's highest frequency (GHz) | ≥ 2.46 | 2.680 | 2.596 | 2.743 | schematic, vco | met |
-| least band overlap (%) | ≥ 30 | 53.3 | 44.3 | 57.4 | schematic, vco | met |
-| reference spur (dBc) | ≤ −40 (stretch −45) | −64.2 | −69.9 | −62.0 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
-| static phase error, 10 mismatch samples (ps) | ≤ 25 | 9.7 to 19.6 | 5.3 to 24.4 | 7.1 to 12.9 | schematic, spe | met (0.6 ps of margin at ss) |
-| loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 1.934 | 1.937 | 1.899 | model, blocks | met |
-| phase margin, least of three vi (°) | ≥ 55 | 63.6 | 63.5 | 62.0 | model, blocks | met |
-| cold lock, band search included (µs) | ≤ 20 | 9.29 | 9.03 | 9.03 | model with the RTL in Icarus, blocks | met |
+| lowest band's lowest frequency (GHz) | ≤ 2.34 | 2.218 | 2.141 | 2.277 | schematic, vco | met |
+| highest band's highest frequency (GHz) | ≥ 2.46 | 2.669 | 2.606 | 2.710 | schematic, vco | met |
+| least band overlap (%) | ≥ 30 | 54.5 | 47.4 | 58.3 | schematic, vco | met |
+| reference spur (dBc) | ≤ −40 (stretch −45) | −64.9 | −67.2 | −62.5 | schematic, pump (K from the oscillator in the same run) | met, stretch met |
+| static phase error, 10 mismatch samples (ps) | ≤ 25 | 9.7 to 17.1 | 6.5 to 20.6 | 7.6 to 14.7 | schematic, spe | met (4.4 ps of margin at ss) |
+| loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 2.052 | 1.963 | 1.947 | model, blocks | met |
+| phase margin, least of three vi (°) | ≥ 55 | 62.9 | 62.8 | 61.8 | model, blocks | met |
+| cold lock, band search included (µs) | ≤ 20 | 9.03 | 9.40 | 9.03 | model with the RTL in Icarus, blocks | met |
 | jitter, 10 kHz to 50 MHz (ps) | ≤ 1.5 at ss | – | – | – | model estimate, blocks | not built (pending) |
-| settling run: largest error, last 20 cycles (ps) | ≤ 25 | 13.2 | 4.6 | 3.3 | transistor PFD, pumps, filter, bias with the fitted oscillator and dividers, loop | met |
+| settling run: largest error, last 20 cycles (ps) | ≤ 25 | 17.3 | 24.1 | 9.3 | transistor PFD, pumps, filter, bias with the fitted oscillator and dividers, loop | met (0.9 ps of margin at ss) |
 | ten-cycle runs: cycles per divided period − 24 | 0 | 0 | 0 | 0 | all transistors, loop | met |
-| ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 86.4 | 83.3 | 91.0 | all transistors, loop | met |
-| model against the settling run (% of the step) | ≤ 20 | 7.3 | 4.5 | 6.1 | model against schematic, loop | met |
-| power, every analog block in lock (mW) | ≤ 36 at tt | 19.17 | (18.69) | (20.55) | schematic, loop | met |
-| logic: cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 14, 0, 0 | – | – | RTL in Icarus around the model, logic | met |
+| ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 88.6 | 75.7 | 100.1 | all transistors, loop | met |
+| model against the settling run (% of the step) | ≤ 20 | 4.9 | 9.9 | 1.8 | model against schematic, loop | met |
+| power, every analog block in lock (mW) | ≤ 36 at tt | 19.43 | (18.90) | (20.89) | schematic, loop | met |
+| logic: cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 17, 0, 0 | – | – | RTL in Icarus around the model, logic | met |
 | logic flow: violations and slack | 0, ≥ 0 | – | – | – | OpenROAD flow | not built (pending) |
 
 The project's own rows, kept from the reviews (schematic; the same runs):
@@ -63,33 +66,38 @@ The project's own rows, kept from the reviews (schematic; the same runs):
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | divider: departure from 24 cycles, 2.1 to 3.0 GHz (R9) | 0 | 0 | 0 | 0 | divider |
-| divider: modulus-control loop (ns, R9) | ≤ 0.65 | 0.437 | 0.562 | 0.338 | divider |
-| lock window, early and late edge (ns, V11) | ≥ −1, ≤ 1 | −0.476, 0.591 | −0.754, 0.812 | −0.352, 0.417 | divider |
-| oscillator start-up from a supply ramp (ns, V7) | ≤ 200 | 78.7 | 109.8 | 57.4 | vco |
-| vimon: trip points inside the match window (mV, V14) | ≥ 0 | 148.8, 161.9 | 74.4, 124.6 | 199.9, 190.9 | vimon |
-| vimon: trip points against 0.265 and 0.735 vdd (mV) | ±3 | −0.42, 0.69 | −0.07, 0.47 | −0.48, 0.75 | vimon |
+| divider: modulus-control loop (ns, R9) | ≤ 0.65 | 0.435 | 0.562 | 0.339 | divider |
+| lock window, early and late edge (ns, V11) | ≥ −1, ≤ 1 | −0.475, 0.591 | −0.754, 0.812 | −0.356, 0.416 | divider |
+| oscillator start-up from a supply ramp, band 0 at the window's high end (ns, V7, X8) | ≤ 200 | 78.7 | 108.9 | 57.0 | vco |
+| vimon: trip points inside the match window (mV, V14) | ≥ 0 | 148.7, 161.9 | 74.4, 124.5 | 199.9, 190.9 | vimon |
+| vimon: trip points against 0.265 and 0.735 vdd (mV) | ±3 | −0.59, 0.71 | −0.07, 0.54 | −0.49, 0.75 | vimon |
 | vimon: capacitance and DC current on vi (fF, nA, S2) | ≤ 20, ≤ 1 | 9.8, 0 | 10.3, 0 | 9.2, 0 | vimon |
 | settling run: cycle slips (V3) | 0 | 0 | 0 | 0 | loop |
-| ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.39987 | 2.39998 | 2.39948 | loop |
+| ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.40048 | 2.39974 | 2.40090 | loop |
 | ten-cycle runs: first cycle's step (ps, R13) | 18 to 22 | 20.00 | 19.99 | 19.99 | loop |
-| holdover: drift over 10 µs, PFD held clear (ppm, W1, W4) | ≤ 100 | 0.23 | 656 | 0.13 | holdover: open at ss (pending) |
-| filter: proportional pole 1/(2π R_P C_P), C_P with the vp port (MHz, W7) | ≥ 6 | 11.18 | 8.46 | 14.84 | lpf |
+| ten-cycle runs: pump_i's net charge, positive when it corrects the step (fC, X6) | ≥ 1 | 7.29 | 5.76 | 9.86 | loop |
+| holdover: drift over 10 µs, PFD held clear (ppm, W1, W4, X1) | ≤ 100 | 0.32 | 1.17 | 0.09 | holdover |
+| filter: proportional pole 1/(2π R_P C_P), C_P with the vp port (MHz, W7) | ≥ 6 | 8.95 | 7.30 | 10.94 | lpf |
 
-The holdover bench holds the tank at its DC point (the kit's nfet has no gate leakage or GIDL, so the
-varactor ports' leakage is their junctions'). The filter row is the lpf_cp_length fault's catch,
-on a bench of a few seconds (`doc/notes/ci-cpu-budget.md`, third round).
+The holdover bench holds the tank at its DC point; with the varactors controlled from their gates
+only gates sit on vi and vp, and the kit's fets carry no gate leakage, so the drift comes from the
+pumps and the filter. The filter's pole fell from 11.18 / 8.46 / 14.84 MHz because the varactors'
+gates now load vp; the phase margin row holds.
 
-Beside the rows: up/dn skew at the pump switches 1.7 / 2.8 / 1.0 ps and pump_p's net charge −5.7 /
-−3.6 / −6.1 fC a cycle over six cycles (pump bench); the PFD's reset 143 / 204 / 102 ps and its
-skew where the true and complement outputs cross −6.3 / −8.3 / −6.1 ps (blocks bench); K_I's spread
-over the window 45.1 / 41.4 / 46.2 % (vco bench, inner points now chained from a band end, which
-read about 0.5 MHz high; R2 asks ±25 %); the closed-loop −3 dB point 2.82 /
-2.97 / 2.69 MHz (blocks bench, model). In the logic bench (tt parameter set, model) the lock pin falls
-4.27 ns after the first missing reference edge, vi steps 22.2 mV at the loss, and lock returns
-2.65 to 3.34 µs after the reference, at each of 20 return phases, for gaps of 1 µs and 20 µs.
+Beside the rows: up/dn skew at the pump switches 0.49 / 1.86 / 0.11 ps and pump_p's net charge
+−5.0 / −4.1 / −4.8 fC a cycle (pump_i −0.43 / −0.17 / −0.03 fC; pump bench); the PFD's reset
+143.8 / 211.9 / 105.2 ps and its skew where the true and complement outputs cross −7.2 / −8.8 /
+−5.7 ps (blocks bench); K_P −102.5 / −99.4 / −96.6 MHz/V and K_I in the band nearest 2.4 GHz
+−124.2 / −124.3 / −116.7 MHz/V, spread over the window 35.2 / 35.8 / 28.9 % (vco bench; R2 asks
+±25 %); the closed-loop −3 dB point 3.30 / 3.12 / 2.93 MHz (blocks bench, model). In the logic
+bench (tt parameter set, model) the lock pin falls 4.27 ns after the first missing reference edge,
+vi steps 22.0 mV at the loss, a reference that drops one edge in 50 for 10 µs leaves lock 2.64 µs
+after the last drop with no retry spent, and lock returns 2.65 to 3.17 µs after the reference at
+each of 20 return phases.
 
 The crossings (slow and cold, fast and hot at 1.71 V, passives high and low against typical
-transistors) are in the datasheet, section 5.
+transistors) are in the datasheet, section 5; they were run before the varactors moved to gate
+control and were not run again.
 
 ![bands](doc/plots/tuning_bands.png)
 ![lock](doc/plots/lock_transient.png)
@@ -112,47 +120,40 @@ spe bench), `make spe`, `make vimon`, `make holdover`, `make lpf` (filter values
 Set-up and the whole check, as CI runs it: `bash .ci/run`. It installs the Debian and Python packages
 it uses, builds the netlists, runs `make test`, then `signoff run` on each configuration in
 `signoff/`, prints `signoff/pending`, each bench run's wall time against its time-out, and ends with
-the wall time, `nproc` and the CPU time. The
+the wall time, `nproc`, the CPU time and the reference deck's CPU time. The
 machine's ngspice, xschem, Icarus Verilog, signoff and the sky130A kit under `PDK_ROOT` are needed.
 
 ## CI time
 
-`.ci/run` prints each bench run's wall time against its time-out (`benches/ci_times.py`), `nproc` and
-the CPU total, and runs at most four bench runs at once (`signoff run -j 4`): past four ngspice runs
-this machine's 8 vCPUs gave no more throughput, only more CPU seconds a run
-(`doc/notes/ci-cpu-budget.md`, the machine's throughput). The CI run of 9aac24e (clean clone, copy
-of the shared folder beside it, empty HOME, CI=true, 8 cores, started 2026-12-21 17:35) took 4534 s
-of wall time and 426.4 core-minutes, and still misses the budget of review W7: 240 core-minutes, and
-every bench under 40 % of its time-out. The loop bench took 1623 / 1554 / 1681 s of its 60 minutes at
-tt / ss / ff (45.1, 43.2 and 46.7 %) and the pump bench 866 / 672 / 951 s of its 30 (48.1, 37.4 and
-52.8 %). The blocks bench took 491 / 469 / 603 s (at most 33.5 %), the vco bench 352 / 325 / 479 s
-(at most 26.6 %), the divider 311 to 389 s, each spe sample at most 208 s (11.6 %), and the holdover,
-vimon, lpf and logic benches under 9 %. The spec group ended after 4404 s and the faults took 106 s
-(the lpf_cp_length fault now reruns the filter bench, 3 to 6 s a corner, instead of the blocks
-bench). The CI run of 757d998 before it (spe at 5 ns steps, since dropped) took 5110 s and 458.5
-core-minutes. By the analysis in `doc/notes/ci-cpu-budget.md` (third round), the runs that the
-locked rows need cost more than 240 core-minutes on this machine; the item stands in
-`signoff/pending` (ci-cpu-budget) after three recorded attempts.
+`.ci/run` prints each bench run's wall time against its time-out (`benches/ci_times.py`), `nproc`, the
+CPU total and the CPU time of a fixed reference deck (`.ci/reference.sp`, a ring of kit inverters run
+alone after the build and never changed), so runs on machines of different speed compare. It runs at
+most four bench runs at once (`signoff run -j 4`; `doc/notes/ci-cpu-budget.md`). The CI run of
+1f38cfc (clean clone, copy of the shared folder beside it, empty HOME, CI=true, 8 cores) took 1788 s
+of wall time and 137.4 core-minutes, with the reference deck at 6.1 CPU s, inside review W7's budget
+of 240 core-minutes and 30 minutes on 8 cores. Every bench run stayed under 19 % of its time-out: the
+loop bench 412 / 403 / 512 s of its 60 minutes at tt / ss / ff (at most 14.2 %), the pump bench 249 /
+197 / 281 s of its 30 (at most 15.6 %), the model-row fault's blocks runs at most 333 s (18.5 %), and
+every other run under 10 %. The CI run of 9aac24e, whose benches did the same work, took 4534 s and
+426.4 core-minutes on a machine about three times slower (each spe sample 180 to 213 CPU s there
+against 50 here).
 
-The CI run of b45d205 took 1866 s of wall time on 8 cores and 190.3 core-minutes on a machine about
-2.3 times faster (the same vco bench took about 350 CPU s a corner there). Its shares of the budget,
-those of the CI run of 21c570c and those of the CI run of 9aac24e, from the CPU time that each bench
-prints (all corners and samples), are listed below.
+The shares of the budget, from the CPU time that each bench prints (all corners and samples, in
+core-minutes), are listed below beside those of the CI run of 9aac24e.
 
-| part | b45d205 | 21c570c | 9aac24e | budget |
-|---|---|---|---|---|
-| build, tests, logic (the rest of the total) | about 1 | about 6 | about 3 | 2 |
-| vco | 17.6 | 39.3 | 35.4 | 25 |
-| pump | 21.8 | 48.9 | 41.2 | 25 |
-| spe (10 samples at each corner) | 40.2 | 109.2 | 89.6 | 35 |
-| divider | 17.4 | 31.7 | 29.1 | 15 |
-| vimon | 1.9 | 4.2 | 3.5 | 15 (with the flow) |
-| holdover | – | 6.5 (ff stopped) | 9.0 | – |
-| lpf | – | – | 0.2 | – |
-| blocks | 18.6 | 46.6 | 43.0 | 25 |
-| loop | 56.5 | 197.9 | 169.6 | 75 |
-| faults (each at its bench's corners) | 15.4 | 40.6 | 3.2 | 23 |
-| whole CI | 190.3 | 532.3 | 426.4 | 240 |
+| part | 9aac24e | 1f38cfc | budget |
+|---|---|---|---|
+| build, tests, reference deck, logic | about 3 | about 1 | 2 |
+| vco | 35.4 | 13.3 | 25 |
+| pump | 41.2 | 12.1 | 25 |
+| spe (10 samples at each corner) | 89.6 | 25.0 | 35 |
+| divider | 29.1 | 6.8 | 15 |
+| vimon, lpf | 3.7 | 1.0 | 15 (with the flow) |
+| holdover | 9.0 | 3.6 | – |
+| blocks | 43.0 | 12.6 | 25 |
+| loop | 169.6 | 46.8 | 75 |
+| faults (each at its bench's corners) | 3.2 | 15.1 | 23 |
+| whole CI | 426.4 | 137.4 | 240 |
 
 ## Sign-off
 
