@@ -92,26 +92,26 @@ error lies outside the lock window is seen only as a cycle slip.
 
 ## 4. Performance
 
-The rows of the specification are listed below for commit 9aac24e, from its CI run of 2026-12-21
+The rows of the specification are listed below for commit 1f38cfc, from its CI run of 2026-12-21
 named in the README's Results section.
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
-| oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.160 | 2.066 | 2.232 | schematic | vco |
-| oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.680 | 2.596 | 2.743 | schematic | vco |
-| least overlap of adjacent bands | ≥ 30 % | 53.3 | 44.3 | 57.4 | schematic | vco |
-| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −64.2 | −69.9 | −62.0 | schematic | pump |
-| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 9.7 to 19.6 | 5.3 to 24.4 | 7.1 to 12.9 | schematic | spe |
-| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 1.934 | 1.937 | 1.899 | model | blocks |
-| phase margin, least of three vi | ≥ 55° | 63.6 | 63.5 | 62.0 | model | blocks |
-| cold lock, band search included | ≤ 20 µs | 9.29 | 9.03 | 9.03 | model and RTL | blocks |
+| oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.218 | 2.141 | 2.277 | schematic | vco |
+| oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.669 | 2.606 | 2.710 | schematic | vco |
+| least overlap of adjacent bands | ≥ 30 % | 54.5 | 47.4 | 58.3 | schematic | vco |
+| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −64.9 | −67.2 | −62.5 | schematic | pump |
+| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 9.7 to 17.1 | 6.5 to 20.6 | 7.6 to 14.7 | schematic | spe |
+| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 2.052 | 1.963 | 1.947 | model | blocks |
+| phase margin, least of three vi | ≥ 55° | 62.9 | 62.8 | 61.8 | model | blocks |
+| cold lock, band search included | ≤ 20 µs | 9.03 | 9.40 | 9.03 | model and RTL | blocks |
 | random jitter, 10 kHz to 50 MHz | ≤ 1.5 ps at ss | – | not built | – | model estimate | blocks (open) |
-| power, every analog block in lock | ≤ 36 mW at tt | 19.17 | 18.69 | 20.55 | schematic | loop |
-| settling run, largest error over the last 20 cycles | ≤ 25 ps | 13.2 | 4.6 | 3.3 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
+| power, every analog block in lock | ≤ 36 mW at tt | 19.43 | 18.90 | 20.89 | schematic | loop |
+| settling run, largest error over the last 20 cycles | ≤ 25 ps | 17.3 | 24.1 | 9.3 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
 | ten-cycle runs, departure from 24 cycles | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 86.4 | 83.3 | 91.0 | schematic | loop |
-| model against the settling run | ≤ 20 % of the step | 7.3 | 4.5 | 6.1 | model against schematic | loop |
-| logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 14, 0, 0 | – | – | RTL in Icarus | logic |
+| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 88.6 | 75.7 | 100.1 | schematic | loop |
+| model against the settling run | ≤ 20 % of the step | 4.9 | 9.9 | 1.8 | model against schematic | loop |
+| logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 17, 0, 0 | – | – | RTL in Icarus | logic |
 | logic flow, violations and slack | 0, ≥ 0 ns | – | – | – | OpenROAD | not built |
 
 The project's own rows, kept from the design reviews, are listed below from the same run.
@@ -119,21 +119,25 @@ The project's own rows, kept from the design reviews, are listed below from the 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
 | divider, departure from 24 cycles, 2.1 to 3.0 GHz | 0 | 0 | 0 | 0 | schematic | divider |
-| modulus-control loop | ≤ 0.65 ns | 0.437 | 0.562 | 0.338 | schematic | divider |
-| lock window, early edge | ≥ −1 ns | −0.476 | −0.754 | −0.352 | schematic | divider |
-| lock window, late edge | ≤ 1 ns | 0.591 | 0.812 | 0.417 | schematic | divider |
-| oscillator start-up from a supply ramp | ≤ 200 ns | 78.7 | 109.8 | 57.4 | schematic | vco |
-| vi_lo trip above the match window's low end | ≥ 0 mV | 148.8 | 74.4 | 199.9 | schematic | vimon |
-| vi_hi trip below the match window's high end | ≥ 0 mV | 161.9 | 124.6 | 190.9 | schematic | vimon |
-| vi_lo trip against 0.265 vdd | ±3 mV | −0.42 | −0.07 | −0.48 | schematic | vimon |
-| vi_hi trip against 0.735 vdd | ±3 mV | 0.69 | 0.47 | 0.75 | schematic | vimon |
+| modulus-control loop | ≤ 0.65 ns | 0.435 | 0.562 | 0.339 | schematic | divider |
+| lock window, early edge | ≥ −1 ns | −0.475 | −0.754 | −0.356 | schematic | divider |
+| lock window, late edge | ≤ 1 ns | 0.591 | 0.812 | 0.416 | schematic | divider |
+| oscillator start-up from a supply ramp, band 0, vi at the window's high end | ≤ 200 ns | 78.7 | 108.9 | 57.0 | schematic | vco |
+| vi_lo trip above the match window's low end | ≥ 0 mV | 148.7 | 74.4 | 199.9 | schematic | vimon |
+| vi_hi trip below the match window's high end | ≥ 0 mV | 161.9 | 124.5 | 190.9 | schematic | vimon |
+| vi_lo trip against 0.265 vdd | ±3 mV | −0.59 | −0.07 | −0.49 | schematic | vimon |
+| vi_hi trip against 0.735 vdd | ±3 mV | 0.71 | 0.54 | 0.75 | schematic | vimon |
 | vimon's capacitance on vi | ≤ 20 fF | 9.8 | 10.3 | 9.2 | schematic | vimon |
 | vimon's DC current from vi | ≤ 1 nA | 0 | 0 | 0 | schematic | vimon |
 | settling run, cycle slips (PFD cleared by clr) | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.39987 | 2.39998 | 2.39948 | schematic | loop |
-| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.23 | 656 | 0.13 | schematic, tank at its DC point | holdover (open at ss) |
+| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.40048 | 2.39974 | 2.40090 | schematic | loop |
 | ten-cycle runs, first cycle's step | 18 to 22 ps | 20.00 | 19.99 | 19.99 | schematic | loop |
-| filter's proportional pole, C_P with the oscillator's vp port | ≥ 6 MHz | 11.18 | 8.46 | 14.84 | schematic | lpf |
+| ten-cycle runs, pump_i's net charge, positive when it corrects the step | ≥ 1 fC | 7.29 | 5.76 | 9.86 | schematic | loop |
+| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.32 | 1.17 | 0.09 | schematic, tank at its DC point | holdover |
+| filter's proportional pole, C_P with the oscillator's vp port | ≥ 6 MHz | 8.95 | 7.30 | 10.94 | schematic | lpf |
+
+The oscillator's vi and vp ports draw no DC current at any window point or corner (spe bench, same
+run): only the varactors' gates sit on them.
 
 ## 5. Crossings
 
@@ -218,7 +222,7 @@ isolated p-well with its body on its drain/source node, AC-coupled to the tank a
 no junction sits on vi or vp; CML output buffer. Frequency falls with vi and vp. Note that with vi or vp
 at vdd the varactors' gate oxide sees up to 2.26 V at ff, 1.76 V inside the window
 (`doc/notes/vco-oxide-at-rail.md`); a control reaches a rail only while an attempt fails. K_I
-varies KI_SPREAD % over the window at tt / ss / ff (vco bench, CI run of section 4; R2 asks ±25 %,
+varies 35.2 / 35.8 / 28.9 % over the window at tt / ss / ff (vco bench, CI run of section 4; R2 asks ±25 %,
 `doc/notes/vco-ki-spread.md`); the core device's C–V step is steeper than the native device's was.
 
 **coil** (`spice/coil.spice`): 2.0 nH, 2.7 Ω (Q 11.2 at 2.4 GHz) with the met5 temperature
