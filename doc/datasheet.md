@@ -142,29 +142,33 @@ run): only the varactors' gates sit on them.
 ## 5. Crossings
 
 Each block's shortest bench was run once outside CI at the crossings of the corners, by the
-`signoff sim` commands of `make crossings` (`crossings/cusp_crossings.toml`; the vco, divider and
-vimon benches in one command a crossing and the pump bench in another, runs of 2026-12-20 on the
-tree of commit b45d205, schematic): slow and cold (ss, −40 °C), fast and hot at low supply (ff, 125 °C,
-1.71 V), and typical transistors with resistors and capacitors high and low. The results are listed
-below. The blocks and loop benches, which hold every block, were not run at the crossings.
+`signoff sim` commands of `make crossings` (`crossings/cusp_crossings.toml`; the vco, divider, pump
+and vimon benches in one command a crossing, runs of 2026-12-22 on the tree of the CI run of section
+4 with the datasheet changes after it, schematic): slow and cold (ss, −40 °C), fast and hot at low
+supply (ff, 125 °C, 1.71 V), and typical transistors with resistors and capacitors high and low. The
+results are listed below. The blocks and loop benches, which hold every block, were not run at the
+crossings.
 
 | row | ss, −40 °C | ff, 125 °C, 1.71 V | tt, R/C high | tt, R/C low |
 |---|---|---|---|---|
-| osc_low (GHz, ≤ 2.34) | 2.080 | 2.191 | 2.075 | 2.220 |
-| osc_high (GHz, ≥ 2.46) | 2.674 | 2.639 | 2.645 | 2.690 |
-| band_overlap (%, ≥ 30) | 48.3 | 52.6 | 48.0 | 55.1 |
-| vco_startup (ns, ≤ 200) | 110.5 | 83.6 | 81.4 | 76.1 |
-| divider_count (cycles, 0) | 0 | 0 | 0 | 0 |
-| divider_mc_loop (ns, ≤ 0.65) | 0.541 | 0.416 | 0.445 | 0.419 |
-| lock window (ns, ±1) | −0.602, 0.655 | −0.569, 0.593 | −0.470, 0.560 | −0.486, 0.580 |
-| vimon margins (mV, ≥ 0) | 193.2, 201.6 | 79.4, 126.5 | 176.5, 202.3 | 141.8, 173.5 |
-| vimon taps (mV, ±3) | −0.85, 0.30 | 1.64, 0.23 | −0.53, 0.44 | −0.21, 0.47 |
-| ref_spur (dBc, ≤ −40) | −66.9 | −69.7 | −62.6 | −61.6 |
+| osc_low (GHz, ≤ 2.34) | 2.157 | 2.235 | 2.152 | 2.263 |
+| osc_high (GHz, ≥ 2.46) | 2.677 | 2.619 | 2.652 | 2.663 |
+| band_overlap (%, ≥ 30) | 52.1 | 53.7 | 51.8 | 55.6 |
+| vco_startup (ns, ≤ 200) | 109.6 | 83.6 | 81.1 | 76.2 |
+| divider_count (cycles, 0) | not measured | 0 | 0 | 0 |
+| divider_mc_loop (ns, ≤ 0.65) | not measured | 0.419 | 0.450 | 0.424 |
+| lock window (ns, ±1) | not measured | −0.568, 0.594 | −0.470, 0.561 | −0.486, 0.580 |
+| vimon margins (mV, ≥ 0) | 181.8, 171.7 | 64.6, 97.8 | 164.5, 178.9 | 125.9, 139.7 |
+| vimon taps (mV, ±3) | −0.80, 0.39 | 1.53, 0.30 | −0.61, 0.85 | −0.37, 0.56 |
+| ref_spur (dBc, ≤ −40) | −66.3 | −70.8 | −67.0 | −63.4 |
 
-Every row holds at every crossing. The pump bench reads an up/dn skew of 1.7 / 2.2 / 1.7 / 1.7 ps
-there and pump_p's net charge 3.2 / −2.6 / −6.3 / −7.2 fC a cycle (the order of the table). At ss
-and −40 °C the first divided edge after reset comes one prescaler cycle early (`div_count_first` =
-6), as at ss (section 6, retime); it is not a row.
+Every measured row holds at every crossing. At ss and −40 °C the divider bench stopped: its lkw probes
+landed 1.5 to 2.8 ns after ref and read 0, so the lock window was not bracketed, and the bench gave no
+divider figure. At that crossing the first divided edge after reset comes one prescaler cycle early
+(`doc/notes/retime-first-edge.md`), about the probes' offset; the case was not investigated further
+and stands in `signoff/pending` (crossing-ss-cold-divider). The pump bench reads an up/dn skew of
+−0.4 / 2.5 / 0.4 / 0.5 ps there and pump_p's net charge 2.8 / −4.2 / −3.4 / −5.4 fC a cycle (the order
+of the table).
 
 ## 6. Blocks
 
