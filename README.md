@@ -96,8 +96,9 @@ after the last drop with no retry spent, and lock returns 2.65 to 3.17 µs after
 each of 20 return phases.
 
 The crossings (slow and cold, fast and hot at 1.71 V, passives high and low against typical
-transistors) are in the datasheet, section 5; they were run before the varactors moved to gate
-control and were not run again.
+transistors) are in the datasheet, section 5, run again after the CI run of 1f38cfc: every measured
+row holds, and the divider bench stops at ss, −40 °C without a figure (`signoff/pending`,
+crossing-ss-cold-divider).
 
 ![bands](doc/plots/tuning_bands.png)
 ![lock](doc/plots/lock_transient.png)
