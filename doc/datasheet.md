@@ -211,10 +211,12 @@ from 0.32 to 1.51 V at tt, 0.36 to 1.41 V at ss and 0.29 to 1.61 V at ff; the tw
 0.94 / 1.55 mW in lock (pump bench, CI run of section 4).
 
 **lpf**: R_P 10 kΩ of res_high_po to vcm, C_P 0.64 pF and C_I 8 pF of MIM, transmission-gate presets
-while loop_en = 0. With the oscillator's ports, the pumps' outputs and the wires: R_P 10.1 / 12.2 /
-8.5 kΩ, C_P 1.40 / 1.55 / 1.26 pF, C_I 9.34 / 10.51 / 8.32 pF at tt / ss / ff (blocks bench, .ac on
-the cells, CI run of be9b21e); the proportional pole 1/(2π R_P C_P) 11.18 / 8.46 / 14.84 MHz (lpf
-bench, CI run of section 4).
+while loop_en = 0. R_P 10.13 / 12.17 / 8.45 kΩ, C_P 0.71 / 0.81 / 0.61 pF with the pumps' outputs
+and the wires, the oscillator's vp port 1.05 / 0.98 / 1.11 pF beside it, and C_I of the filter alone
+8.09 / 9.18 / 7.14 pF at tt / ss / ff; the proportional pole 1/(2π R_P C_P), C_P with the vp port,
+is 8.95 / 7.30 / 10.94 MHz (lpf bench, CI run of section 4). The varactors' gates on vp carry about
+0.35 pF more than the earlier pair's drains and sources did, so the pole is lower than the plan's
+10 MHz and the phase margin row holds at 61.8° or more.
 
 **vimon**: two comparators on vi, a pfet pair for the low flag and an nfet pair for the high one, with
 thresholds from one ladder of 41.5 identical res_high_po units (taps 0.2651 and 0.7349 of vdd) and
