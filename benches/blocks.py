@@ -20,6 +20,7 @@ from cusp import measure as waves  # noqa: E402
 from cusp.cells import require, window  # noqa: E402
 from cusp.spice import Env, SimError, figure, meas, read_wrdata, run  # noqa: E402
 from cusp.spice import cpu_seconds  # noqa: E402
+from cusp_model.params import monotonic  # noqa: E402
 
 F_REF      = 100e6
 N_DIV      = 24
@@ -702,8 +703,7 @@ def fill_row(grid, measured):
     points, so a grid point between two measured ones takes exactly that line's value."""
     v = np.array(sorted(measured))
     f = np.array([measured[x] for x in v])
-    step = np.diff(f)
-    if v.size < 3 or not (np.all(step > 0) or np.all(step < 0)):
+    if v.size < 3 or not monotonic(f):
         raise SimError(f"band needs three strictly monotonic measured points, has {dict(zip(v, f))}")
     if grid[0] < v[0] - 1e-12 or grid[-1] > v[-1] + 1e-12:
         raise SimError("grid reaches beyond the measured points")

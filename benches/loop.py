@@ -20,7 +20,7 @@ from cusp import measure, spice  # noqa: E402
 from cusp.cells import require  # noqa: E402
 from cusp.spice import SimError  # noqa: E402
 from cusp_model.edges import Loop  # noqa: E402
-from cusp_model.params import ParamsError, parse_params  # noqa: E402
+from cusp_model.params import ParamsError, monotonic, parse_params  # noqa: E402
 from cusp.spice import cpu_seconds  # noqa: E402
 import blocks  # noqa: E402
 import vco  # noqa: E402
@@ -237,8 +237,7 @@ def tank_start(env, folder, band, vi):
 
 def monotonic_row(osc):
     g, f = np.asarray(osc["vi_v"], dtype=float), np.asarray(osc["f_hz"], dtype=float)
-    step = np.diff(f)
-    if g.size < 2 or g.shape != f.shape or not (np.all(step > 0) or np.all(step < 0)):
+    if g.size < 2 or g.shape != f.shape or not monotonic(f):
         raise SimError(f"band {osc['band']}: the fitted f(vi) is not strictly monotonic")
     return g, f
 
