@@ -56,7 +56,7 @@ start in the model at tt (blocks bench of the CI run named in section 4).
 | band search | loop_en = 0, four windows of 128 cycles | 5.36 µs |
 | close | band and trim applied, divider held 4 cycles | 40 ns |
 | acquire | loop_en = 1, then pfd_clr = 0 on ref's next falling edge | until two good lock windows |
-| locked | lock flagged | 9.3 µs after reset |
+| locked | lock flagged | 9.03 µs after reset |
 | hold | reference lost: loop on, PFD held clear, lock = 0 | while ref is missing |
 | fail | cal_fail set, loop open | 10 µs, then a retry from the bias settle (3 retries after reset) |
 
@@ -72,9 +72,9 @@ the PFD is held clear and the lock pin falls about 4.3 ns after the first divide
 reference (the div_out pulse at tt). vi takes one div_out pulse of I_I on C_I at the loss, 22 mV in
 the tt parameter set, which puts the held frequency about 0.17 % under its locked value (logic bench,
 model). vi and vp then stay on the filter. Only gates sit on them (the varactors are controlled from
-their gates), so their drift over 10 µs comes from the pumps' and the filter's leakage: 0.18 ppm at
+their gates), so their drift over 10 µs comes from the pumps' and the filter's leakage: 0.32 ppm at
 tt, 1.17 ppm at ss and 0.09 ppm at ff against the project's 100 ppm (holdover bench, schematic, tank
-held at its DC point; section 4 names the run).
+held at its DC point, CI run of section 4).
 
 When ref returns, the controller re-closes the loop from hold without a band search when the vi
 flags are clear, and claims lock after two good windows: 2.65 to 3.34 µs after the return at every one
@@ -193,8 +193,8 @@ drivers unchanged, and the reset resistor lengthened to L = 9 µm so the pulse k
 `cusp_pll` and by every bench deck that joins them. Frequency falls with vp and vi, so the PFD's up and
 upb drive both pumps' dn and dnb ports and its dn and dnb their up and upb ports. Each PFD output
 carries a dummy gate of the type its pumps lack (3 µm pfet on up and upb, 4 µm nfet on dn and dnb),
-so up and dn rise and fall alike: 0.51 / 1.89 / 0.10 ps of skew at the switches at tt / ss / ff (pump
-bench, schematic, hand runs of attempt 8).
+so up and dn rise and fall alike: 0.49 / 1.86 / 0.11 ps of skew at the switches at tt / ss / ff (pump
+bench, schematic, CI run of section 4).
 
 **pump_p, pump_i** (current steering, cascoded source and sink, a shared replica matching amplifier;
 pump_i has 10 source and sink units, 50 µA against pump_p's 300 µA at trim code 5, and the replica branch is built at pump_i's
