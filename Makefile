@@ -11,7 +11,7 @@ CONFIG   := signoff/cusp_fabric.toml
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 PYTHON   ?= python3
 
-.PHONY: all netlist vco divider pump spe vimon holdover lpf blocks loop model logic crossings test signoff models clean
+.PHONY: all netlist layout vco divider pump spe vimon holdover lpf blocks loop model logic crossings test signoff models clean
 all: netlist
 
 # ---- leaf netlists from the xschem schematics (a failed or empty netlist stops the build)
@@ -23,6 +23,17 @@ build/netlist/%.spice: xschem/%.sch
 	  || (cat build/netlist/$*.log build/netlist/$*.xlog; false)
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt $*"; false)
 	@! grep -n 'not found' build/netlist/$*.log
+
+# ---- drawn blocks: each layout/CELL.tcl, run by Magic in batch, writes build/layout/CELL.gds, .mag
+# and .lef; a script that stops or leaves a DRC violation fails the build
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
+layout: $(LAYOUTS)
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || true
+	@grep -q '^layout $*: Magic DRC 0$$' build/layout/$*.log && [ -s $@ ] || (tail -40 build/layout/$*.log; false)
 
 # ---- models for hand-run unit decks (benches/unit/*.sp include build/models_$(CORNER).spice):
 # the corner's device parameters with its resistor and capacitor corner (ss: high, ff: low, tt: nominal),
