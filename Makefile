@@ -63,15 +63,15 @@ build/models_%.spice: Makefile
 	  echo "* the deck sets its own supply and temperature: $* is vdd $(VDD_$*) V, $(TEMP_$*) C"; } > $@
 
 # ---- benches (names are the limits file's)
-vco divider spe vimon holdover lpf blocks loop: netlist
+vco divider spe vimon holdover lpf blocks loop: netlist layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # skew, charge per cycle and spur from the pump bench; static phase error from the spe bench
-pump: netlist
+pump: netlist layout
 	signoff sim $(CONFIG) pump spe --corner $(CORNER)
 
 # the fit of every block and the model against the settling run
-model: netlist
+model: netlist layout
 	signoff sim $(CONFIG) blocks loop --corner $(CORNER)
 
 # the logic's cocotb cases and reset test (no corner)
@@ -81,7 +81,7 @@ logic:
 # ---- crossings, outside CI: each block's shortest bench at the corners' crossings
 CROSS_CONFIG  := crossings/cusp_crossings.toml
 CROSS_BENCHES := vco divider pump vimon
-crossings: netlist
+crossings: netlist layout
 	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner ss --at temp=-40 --out build/crossings/ss_cold
 	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner ff --at temp=125 --at vdd=1.71 --out build/crossings/ff_hot_low
 	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner tt_rc_high --out build/crossings/tt_rc_high
@@ -93,7 +93,7 @@ test:
 
 # ---- the whole sign-off run (CI): at most four bench runs at once, as .ci/run
 JOBS     ?= $(shell n=$$(nproc); [ $$n -lt 4 ] && echo $$n || echo 4)
-signoff: netlist
+signoff: netlist layout
 	signoff run -j $(JOBS) $(CONFIG)
 
 clean:
