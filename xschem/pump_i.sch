@@ -114,10 +114,6 @@ C {lab_pin.sym} 2820 370 0 0 {name=l61 lab=vx}
 C {lab_pin.sym} 2780 400 0 0 {name=l62 lab=dnb}
 C {lab_pin.sym} 2820 430 0 0 {name=l63 lab=sn}
 C {lab_pin.sym} 2820 400 0 0 {name=l64 lab=vss}
-C {capa.sym} 3200 400 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire estimate 50 um"}
-C {lab_pin.sym} 3200 370 0 0 {name=l65 lab=vi}
-C {lab_pin.sym} 3200 430 0 0 {name=l66 lab=vss}
-T {wire estimate: 50 um from the switches to the vi pin} 3240 340 0 0 0.2 0.2 {}
 T {---- dummy follower, nmos half: vx = vi for vi above ~0.6 V} 0 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MB1 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l67 lab=b1}
