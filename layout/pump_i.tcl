@@ -13,13 +13,16 @@ set rp      1.00      ;# m3 trunk pitch
 set rw      0.50      ;# m3 trunk width, equal to the via2 pad
 set gap     2.00      ;# between guard rings; wells of different bodies stay 1.47 um apart
 set clear   0.80      ;# ring to first track
-set x0      5.00      ;# left edge of the rows
+set x0      8.50      ;# left edge of the rows
 set rail    1.50      ;# supply rail width
 
 # ---- nets on trunks
-# up, upb, dn and dnb come in on the left, next to the PFD; vi leaves on the right, next to the filter.
-set left  {up upb dn dnb}
-set right {vss vdd ib en enb gn gp vbn vbnc vbp vbpc n s sn sp bt b1 ct c1 vx vi}
+# up, upb, dn and dnb come in on the left, next to the PFD, where the switches sit; the switch nodes
+# and vi have their trunks there too, to keep their wiring short, and vi leaves on the right, next to
+# the filter.
+set left  {up upb dn dnb sp sn vi}
+set right {vss vdd ib en enb gn gp vbn vbnc vbp vbpc n s bt b1 ct c1 vx}
+set pins_left  {up upb dn dnb}
 set pins_right {ib en vbn vbnc vbp vbpc vi}
 
 # ---- devices
@@ -54,9 +57,10 @@ proc place {type inst x y params} {
 }
 
 # A row is a list of fets: instance, type, w, l, nets of the source/drain strips left to right, nets
-# of the gates left to right, body, and optionally the space to the fet before (0: rings shared). Fingers are drawn with one gate contact each, at the top; a run
-# of fingers on one gate net is joined by an m1 bar. Strips and the body drop to the channel below,
-# gates rise to the channel above.
+# of the gates left to right, body, and optionally the space to the fet before (0: rings shared).
+# Every fet has the generator's guard ring, which ties its well or the substrate beside it. Fingers
+# have one gate contact each, at the top; a run of fingers on one gate net is joined by an m1 bar.
+# Strips and the body drop to the channel below, gates rise to the channel above.
 set tracks {}
 proc track {net y x} {
     if {[dict exists $::tracks $net $y]} {
@@ -160,7 +164,7 @@ proc wire_row {row boxes base over below above} {
 
 # unit arrays: a dummy finger at each end, then pairs of fingers around their own drain strip, so
 # each unit shares a source strip with its neighbours
-proc array {rail pairs} {
+proc units {rail pairs} {
     set strips [list $rail $rail]
     set gates [list $rail]
     foreach p $pairs {
@@ -176,15 +180,16 @@ proc array {rail pairs} {
 # ---- rows, bottom to top
 # Sinks: MN0's ten units and MBT's eight share one diffusion, interleaved N B N B ... N so that the
 # follower's tail tracks the ib diode along the row; MN's ten units beside them.
-lassign [array vss {{ib ib} {bt ib} {ib ib} {bt ib} {ib ib} {bt ib} {ib ib} {bt ib} {ib ib}}] s1 g1
-lassign [array vss {{n vbn} {n vbn} {n vbn} {n vbn} {n vbn}}] s2 g2
+lassign [units vss {{ib ib} {bt ib} {ib ib} {bt ib} {ib ib} {bt ib} {ib ib} {bt ib} {ib ib}}] s1 g1
+lassign [units vss {{n vbn} {n vbn} {n vbn} {n vbn} {n vbn}}] s2 g2
 set row1 [list \
     [list XMN0 sky130_fd_pr__nfet_01v8 1.2 2 $s1 $g1 vss] \
     [list XMN  sky130_fd_pr__nfet_01v8 1.2 2 $s2 $g2 vss]]
 
 # Each switch pair side by side in one shared ring, the switch node's strips facing (the generator
 # contacts every other short gate from below, so short gates get a device each), next to the
-# cascode; the nmos follower pair and its mirror load beside the dummy branch they feed.
+# cascode. The followers that hold vx at vi come next, beside the dummy switches on vx: the nmos
+# pair on one tail strip, and the pmos half's mirror load ABBA.
 set row2 {
     {XMSUN  sky130_fd_pr__nfet_01v8     1    0.15 {vi sp}  {up}  vss}
     {XMSUDN sky130_fd_pr__nfet_01v8     1    0.15 {sp vx}  {upb} vss 0}
@@ -201,7 +206,8 @@ set row2 {
     {XMPK   sky130_fd_pr__nfet_01v8     0.42 0.15 {vss vx}  {enb} vss 0}
 }
 
-# MSU and MSUD sit in their own well on sp; MC1 and MC2 in theirs on ct. Mirror loads ABBA.
+# MSU and MSUD sit in their own well on sp, MC1 and MC2 in theirs on ct; each pair and load sits
+# over its partner in the row below.
 set row3 {
     {XMSU   sky130_fd_pr__pfet_01v8     4    0.15 {vi sp}  {upb} sp}
     {XMSUD  sky130_fd_pr__pfet_01v8     4    0.15 {sp vx}  {up}  sp 0}
@@ -215,7 +221,7 @@ set row3 {
 }
 
 # Sources: MP's ten units and MCT's eight interleaved P C P ... P on one diffusion, as the sinks.
-lassign [array vdd {{s vbp} {ct vbp} {s vbp} {ct vbp} {s vbp} {ct vbp} {s vbp} {ct vbp} {s vbp}}] s4 g4
+lassign [units vdd {{s vbp} {ct vbp} {s vbp} {ct vbp} {s vbp} {ct vbp} {s vbp} {ct vbp} {s vbp}}] s4 g4
 set row4 [list [list XMP sky130_fd_pr__pfet_01v8 8 2 $s4 $g4 vdd]]
 
 # ---- follower capacitor: two 30 um squares above the vss rail
@@ -255,8 +261,8 @@ foreach r {row1 row2 row3 row4} {
 }
 
 # ---- trunks
-# Each net's tracks run to its own m3 trunk, on the left for the PFD's four nets and on the right
-# for the rest; the supplies' trunks are wider.
+# Each net's tracks run to its own m3 trunk, on the left for the PFD's nets, the switch nodes and
+# vi, on the right for the rest; the supplies' trunks are wider.
 set x_right [expr {max($x_rows, [lindex $caps end] + 16.0) + 2.0}]
 set trunk {}
 set i 0
@@ -271,7 +277,7 @@ foreach net [lrange $right 2 end] {
     dict set trunk $net [expr {$x_right + 3.5 + $i * $rp}]
     incr i
 }
-set x_end [expr {[dict get $trunk vi] + 1.5}]
+set x_end [expr {[tcl::mathfunc::max {*}[dict values $trunk]] + 1.5}]
 set y_top [expr {$y + 0.5}]
 
 # supply rails along the bottom and top edges
@@ -287,10 +293,10 @@ foreach net [dict keys $tracks] {
     set ys [lsort -real [dict keys [dict get $tracks $net]]]
     foreach ty $ys {
         lassign [dict get $tracks $net $ty] xa xb
-        if {$net in $left} {
-            set xa [expr {$ty == [lindex $ys 0] ? 0.2 : $tx}]
-        } else {
-            set xb [expr {$net in $pins_right && $ty == [lindex $ys 0] ? $x_end - 0.2 : $tx}]
+        if {$net in $left} { set xa $tx } else { set xb $tx }
+        if {$ty == [lindex $ys 0]} {
+            if {$net in $pins_left}  { set xa 0.2 }
+            if {$net in $pins_right} { set xb [expr {$x_end - 0.2}] }
         }
         cf::wire m2 $tw $xa $ty $xb $ty
         cf::via m2 m3 $tx $ty
@@ -309,10 +315,10 @@ foreach net [dict keys $tracks] {
 # ---- pins
 cf::pin vss m2 0 0 $x_end $rail ground
 cf::pin vdd m2 0 $y_top $x_end [expr {$y_top + $rail}] power
-foreach net [concat $left $pins_right] {
+foreach net [concat $pins_left $pins_right] {
     set ty [lindex [lsort -real [dict keys [dict get $tracks $net]]] 0]
     set h [expr {$tw / 2.0}]
-    if {$net in $left} {
+    if {$net in $pins_left} {
         cf::pin $net m2 0 [expr {$ty - $h}] 1.0 [expr {$ty + $h}]
     } else {
         cf::pin $net m2 [expr {$x_end - 1.0}] [expr {$ty - $h}] $x_end [expr {$ty + $h}]

@@ -27,11 +27,20 @@ LAYERS = [
 ]
 
 
-def render(gds, png, scale_um):
+def scale_bar(width_um):
+    """A round length near a fifth of the cell's width, for the ruler under it."""
+    for bar in (200, 100, 50, 20, 10, 5, 2, 1):
+        if bar <= width_um / 4:
+            return bar
+    return 1
+
+
+def render(gds, png):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    view.set_config("ruler-color", "#000000")
     index = view.load_layout(str(gds), True)
     layout = view.cellview(index).layout()
     top = layout.top_cell()
@@ -46,10 +55,23 @@ def render(gds, png, scale_um):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     box = top.dbbox()
-    view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
-    height = max(1, int(WIDTH * box.height() / box.width()))
+
+    # scale: a ruler under the cell's lower left corner
+    bar = scale_bar(box.width())
+    y = box.bottom - box.height() * 0.04
+    ruler = lay.Annotation()
+    ruler.p1 = db.DPoint(box.left, y)
+    ruler.p2 = db.DPoint(box.left + bar, y)
+    ruler.style = lay.Annotation.StyleRuler
+    ruler.fmt = f"{bar} um"
+    view.insert_annotation(ruler)
+
+    margin = box.width() * 0.02
+    frame = db.DBox(box.left - margin, box.bottom - box.height() * 0.09, box.right + margin, box.top + margin)
+    view.zoom_box(frame)
+    height = max(1, int(WIDTH * frame.height() / frame.width()))
     view.save_image(str(png), WIDTH, height)
-    return box
+    return box, bar
 
 
 def main():
@@ -59,9 +81,9 @@ def main():
         if not gds.is_file():
             continue
         png = ROOT / "doc" / "plots" / f"layout_{cell}.png"
-        box = render(gds, png, None)
-        print(f"{png.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, {WIDTH} px wide "
-              f"({box.width() / WIDTH * 1.04:.2f} um a pixel)")
+        box, bar = render(gds, png)
+        print(f"{png.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, {WIDTH} px wide, "
+              f"ruler {bar} um")
         made += 1
     if made == 0:
         print("no drawn block in build/layout (make layout)", file=sys.stderr)
