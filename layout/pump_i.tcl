@@ -189,14 +189,15 @@ set row1 [list \
 # Each switch pair side by side in one shared ring, the switch node's strips facing (the generator
 # contacts every other short gate from below, so short gates get a device each), next to the
 # cascode. The followers that hold vx at vi come next, beside the dummy switches on vx: the nmos
-# pair on one tail strip, and the pmos half's mirror load ABBA.
+# pair in halves of W = 10 um, ABBA about its shared tail strips, and the pmos half's mirror load,
+# ABBA too.
 set row2 {
     {XMSUN  sky130_fd_pr__nfet_01v8     1    0.15 {vi sp}  {up}  vss}
     {XMSUDN sky130_fd_pr__nfet_01v8     1    0.15 {sp vx}  {upb} vss 0}
     {XMSD   sky130_fd_pr__nfet_01v8     2    0.15 {vi sn}  {dn}  vss}
     {XMSDD  sky130_fd_pr__nfet_01v8     2    0.15 {sn vx}  {dnb} vss 0}
     {XMNC   sky130_fd_pr__nfet_01v8     2    0.5  {n sn n sn n sn n sn n sn n} {gn gn gn gn gn gn gn gn gn gn} vss}
-    {XMB1   sky130_fd_pr__nfet_01v8_lvt 20   2    {b1 bt vx} {vi vx} vss}
+    {XMB1   sky130_fd_pr__nfet_01v8_lvt 10   2    {b1 bt vx bt b1} {vi vx vx vi} vss}
     {XMC3   sky130_fd_pr__nfet_01v8_lvt 4    4    {vss c1 vss vx vss vx vss c1 vss} {c1 c1 c1 c1 c1 c1 c1 c1} vss}
     {XMEI   sky130_fd_pr__nfet_01v8     0.42 0.15 {enb vss} {en}  vss}
     {XME1   sky130_fd_pr__nfet_01v8     0.42 0.15 {vss ib}  {enb} vss 0}
@@ -214,7 +215,7 @@ set row3 {
     {XMSDP  sky130_fd_pr__pfet_01v8     2    0.15 {vi sn}  {dnb} vdd}
     {XMSDDP sky130_fd_pr__pfet_01v8     2    0.15 {sn vx}  {dn}  vdd 0}
     {XMPC   sky130_fd_pr__pfet_01v8     6    0.5  {s sp s sp s sp s sp s sp s} {gp gp gp gp gp gp gp gp gp gp} vdd}
-    {XMC1   sky130_fd_pr__pfet_01v8_lvt 20   2    {c1 ct vx} {vi vx} ct}
+    {XMC1   sky130_fd_pr__pfet_01v8_lvt 10   2    {c1 ct vx ct c1} {vi vx vx vi} ct}
     {XMB3   sky130_fd_pr__pfet_01v8_lvt 16   4    {vdd b1 vdd vx vdd vx vdd b1 vdd} {b1 b1 b1 b1 b1 b1 b1 b1} vdd}
     {XMEIP  sky130_fd_pr__pfet_01v8     0.84 0.15 {enb vdd} {en} vdd}
     {XMGP2  sky130_fd_pr__pfet_01v8     0.84 0.15 {vdd gp}  {en} vdd 0}
