@@ -283,10 +283,6 @@ C {lab_pin.sym} 2820 1970 0 0 {name=l151 lab=vx}
 C {lab_pin.sym} 2780 2000 0 0 {name=l152 lab=dnb}
 C {lab_pin.sym} 2820 2030 0 0 {name=l153 lab=sn}
 C {lab_pin.sym} 2820 2000 0 0 {name=l154 lab=vss}
-C {capa.sym} 3200 2000 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire estimate 50 um"}
-C {lab_pin.sym} 3200 1970 0 0 {name=l155 lab=vp}
-C {lab_pin.sym} 3200 2030 0 0 {name=l156 lab=vss}
-T {wire estimate: 50 um from the switches to the vp pin} 3240 1940 0 0 0.2 0.2 {}
 T {---- trim segments: bit k adds 6*2^k units (30 uA * 2^k) to source and sink; t_k = 0 parks the cascode gates at the rails} 0 2280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MTI0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l157 lab=t0b}
