@@ -14,7 +14,6 @@ load pump_p
 # spine beside the rows, where the pins are.
 set pitch  0.6     ;# m2 track pitch
 set margin 1.0     ;# guard ring to the next device: keeps separate n-wells 1.27 um apart
-set spines {}
 set tracks {}
 set right  0.0
 
@@ -125,7 +124,6 @@ proc row {ytop devices} {
 
 # ---- wiring of one generated device
 proc draw_mos {d cx yc f} {
-    global chany
     lassign $d kind inst type w l gates cols body
     set nf [llength $gates]
     set p [expr {$l + 0.29}]
