@@ -294,13 +294,10 @@ for {set k 0} {$k < 4} {incr k} {
 }
 set y [row $y $devices]
 
-# ---- matching amplifier, down switches, zero resistor
-# the pairs are interdigitated ABBA in one diffusion, so their offset does not follow a gradient
-set devices [list \
-    [list mos MA nfet_01v8_lvt 10 0.5 {vr vp vp vr} {a1 at vbn at a1} vss] \
-    [list mos MB nfet_01v8_lvt 10 0.5 {vp vx vx vp} {b1 bt vx bt b1} vss] \
-    [list mos MT nfet_01v8 12 2 {tg tg tg tg} {at vss tg vss at} vss] \
-    [list res RZ 4.75 vrz vr vss]]
+# ---- down switches, matching amplifier, zero resistor
+# switches at the left end, under the up switches and next to the PFD; the amplifier's pairs are
+# interdigitated ABBA in one diffusion, so their offset does not follow a gradient
+set devices {}
 foreach {i s} {0 U 1 D 2 D 3 U 4 U 5 D 6 D 7 U} {
     if {$s eq "U"} {
         lappend devices [list mos SD$i nfet_01v8 6 0.15 dn {sn vp} vss]
@@ -308,6 +305,11 @@ foreach {i s} {0 U 1 D 2 D 3 U 4 U 5 D 6 D 7 U} {
         lappend devices [list mos SD$i nfet_01v8 6 0.15 dnb {sn vx} vss]
     }
 }
+lappend devices \
+    [list mos MA nfet_01v8_lvt 10 0.5 {vr vp vp vr} {a1 at vbn at a1} vss] \
+    [list mos MB nfet_01v8_lvt 10 0.5 {vp vx vx vp} {b1 bt vx bt b1} vss] \
+    [list mos MT nfet_01v8 12 2 {tg tg tg tg} {at vss tg vss at} vss] \
+    [list res RZ 4.75 vrz vr vss]
 set y [row $y $devices]
 
 # ---- n-mos bias and logic
@@ -362,21 +364,28 @@ set ytop 0.0
 # ============================================================================
 # Spines, rails and pins
 # ============================================================================
-# up, upb, dn and dnb face the PFD on the top edge; vp leaves on the bottom edge toward the filter
-set ports {up upb dn dnb en t0 t1 t2 t3 ib vbp vbpc vbn vbnc}
+# up, upb, dn and dnb come in on the left edge, next to the PFD, each on its own gate track; vp
+# leaves on the right edge toward the filter; the other ports are on the top edge. The switch nodes
+# take the spines nearest the rows.
+set west  {up upb dn dnb}
+set north {en t0 t1 t2 t3 ib vbp vbpc vbn vbnc}
 set nets {}
 dict for {key xs} $tracks {
     set net [lindex [split $key ,] 1]
     dict lappend nets $net $key
 }
+foreach net $west {
+    if {[llength [dict get $nets $net]] != 1} { error "pump_p: $net needs one track to reach the left edge" }
+}
+set order [concat {vp vx sp sn} $north]
+foreach net [lsort [dict keys $nets]] {
+    if {$net ni $order && $net ni $west && $net ni {vdd vss} && [llength [dict get $nets $net]] > 1} {
+        lappend order $net
+    }
+}
 set xs [g [expr {$right + 2.0}]]
 set rail(vss) [expr {$xs + 1.0}]
 set x [expr {$xs + 2.8}]
-set order $ports
-foreach net [lsort [dict keys $nets]] {
-    if {$net ni $ports && $net ni {vdd vss vp} && [llength [dict get $nets $net]] > 1} { lappend order $net }
-}
-lappend order vp
 foreach net $order {
     set spine($net) [g $x]
     set x [expr {$x + 0.8}]
@@ -386,12 +395,15 @@ set xright [g [expr {$rail(vdd) + 1.0}]]
 set spine(vss) $rail(vss)
 set spine(vdd) $rail(vdd)
 
-# tracks to their spines
+# tracks to their spines, or to the left edge
 dict for {key xs} $tracks {
     lassign [split $key ,] chan net
     set yt $chany($key)
     set x1 [tcl::mathfunc::min {*}$xs]
-    if {[info exists spine($net)]} {
+    if {$net in $west} {
+        cf::wire m2 0.3 0.15 $yt [tcl::mathfunc::max {*}$xs] $yt
+        cf::pin $net m2 0.0 [expr {$yt - 0.15}] 1.0 [expr {$yt + 0.15}]
+    } elseif {[info exists spine($net)]} {
         cf::wire m2 0.3 $x1 $yt $spine($net) $yt
         cf::via m2 m3 $spine($net) $yt
         lappend spans($net) $yt
@@ -400,20 +412,20 @@ dict for {key xs} $tracks {
     }
 }
 foreach net $order {
-    set ys $spans($net)
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    if {$net eq "vp"} {
-        set y1 $ybottom
-        cf::wire m3 0.3 $spine($net) $y1 $spine($net) $y2
-        cf::pin vp m3 [expr {$spine($net) - 0.15}] $ybottom [expr {$spine($net) + 0.15}] [expr {$ybottom + 1.0}]
-    } elseif {$net in $ports} {
+    set y1 [tcl::mathfunc::min {*}$spans($net)]
+    set y2 [tcl::mathfunc::max {*}$spans($net)]
+    if {$net in $north} {
         cf::wire m3 0.3 $spine($net) $y1 $spine($net) $ytop
         cf::pin $net m3 [expr {$spine($net) - 0.15}] [expr {$ytop - 1.0}] [expr {$spine($net) + 0.15}] $ytop
     } else {
         cf::wire m3 0.3 $spine($net) $y1 $spine($net) $y2
     }
 }
+
+# vp on m2 under the spines and the vdd rail to the right edge
+set y2vp [lindex $spans(vp) 0]
+cf::wire m2 0.3 $spine(vp) $y2vp $xright $y2vp
+cf::pin vp m2 [expr {$xright - 1.0}] [expr {$y2vp - 0.15}] $xright [expr {$y2vp + 0.15}]
 
 # supply rails, full height
 cf::pin vss m3 [expr {$rail(vss) - 1.0}] $ybottom [expr {$rail(vss) + 1.0}] $ytop ground
