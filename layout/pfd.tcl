@@ -1,0 +1,374 @@
+# ----------------------------------------------------------------------------
+# pfd.tcl   PFD layout: mirrored up and dn halves, reset between
+# ----------------------------------------------------------------------------
+drc off
+source layout/common.tcl
+load pfd
+
+# ============================================================================
+# Floor plan
+# ============================================================================
+# nfets in the lower row, pfets in the upper row, one routing channel between them. Every device
+# keeps its own guard ring, so each sits in its own slot and no well or tap is shared by hand.
+# The ref half is drawn at x < 0 and the div half is its mirror image at x > 0; the reset, clear
+# and divb dummy sit in the middle.
+set slot     3.0     ;# device pitch: source and drain columns 1.1 um out from the gate
+set col      1.1
+set ring_gap 0.5     ;# guard ring centre line to the channel side of its row
+set tpitch   0.8     ;# m3 tracks: 0.3 wide, 0.5 via pads
+set t0       1.0     ;# lowest track above the nfet rings
+set rail_w   1.5
+
+# tracks, bottom to top; a half's net and its mirror share a track on opposite sides.
+# Inputs are lowest and outputs highest, so their pin columns cross no device column.
+set tracks {
+    clr  {ref div}  divb  dd_out
+    rstb  rst  r1  r2  rc1  rx1  rx2
+    {uib dib}  {ui di}  {rp dp}  {rn dm}  {xr_ab xd_ab}
+    {armu armd}  {armub armdb}  {au_x2 ad_x2}
+    {su_x3 sd_x3}  {su_x4 sd_x4}  {su_x5 sd_x5}  {su_y1 sd_y1}
+    {bu_i bd_i}  {bu_ib bd_ib}  {bu_t0 bd_t0}  {bu_t1 bd_t1}  {bu_c0 bd_c0}  {bu_c1 bd_c1}
+    {bu_na bd_na}  {bu_s1 bd_s1}  {bu_no bd_no}  {bu_s2 bd_s2}  {bu_m bd_m}  {bu_mb bd_mb}
+    {wu_x wd_x}
+    {up dn}  {upb dnb}  {wu_o dns}
+}
+set track_y [dict create]
+set k 0
+foreach group $tracks {
+    foreach net $group { dict set track_y $net [expr {$t0 + $k * $tpitch}] }
+    incr k
+}
+set y_ntop   [expr {-$ring_gap}]
+set y_pbot   [expr {$t0 + ($k - 1) * $tpitch + 1.0}]
+
+# columns: net layer x y (m2 up from an nfet, m4 down from a pfet or to a pin)
+set columns {}
+set n_bottoms {}
+set p_tops {}
+set p_span {}
+set rail_straps {}
+
+# cf::device takes the fixed box of the last child listed, which is another cell once the
+# generator reuses a cell of the same size, so every device is re-centred on its own box
+proc centre {inst x y} {
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    move [cf::um [expr {$x - ($x1 + $x2) * 0.0025}]] [cf::um [expr {$y - ($y1 + $y2) * 0.0025}]]
+    select clear
+}
+
+proc column {net layer x y} {
+    lappend ::columns [list $net $layer $x $y]
+}
+
+# ============================================================================
+# Devices
+# ============================================================================
+# One MOSFET in its slot. s = +1 puts the drain column on the right, -1 on the left (mirror).
+# A source on a rail goes straight to its rail on m1; any other source gets a column.
+proc fet {type inst w x s d g src} {
+    if {$type eq "n"} {
+        cf::device sky130_fd_pr__nfet_01v8 $inst $x 0 w $w l 0.15 nf 1 m 1 \
+            guard 1 full_metal 1 topc 1 botc 0
+        set hy [expr {$w / 2.0 + 0.63}]
+        set yc [expr {$::y_ntop - $hy}]
+        set rail vss
+        set dir -1
+        set ys [expr {$yc - 0.155}]
+    } else {
+        cf::device sky130_fd_pr__pfet_01v8 $inst $x 0 w $w l 0.15 nf 1 m 1 \
+            guard 1 full_metal 1 topc 0 botc 1
+        set hy [expr {$w / 2.0 + 0.655}]
+        set yc [expr {$::y_pbot + $hy}]
+        set rail vdd
+        set dir 1
+        set ys [expr {$yc + 0.18}]
+    }
+    centre $inst $x $yc
+
+    # gate: contact on the channel side of the ring
+    set yg [expr {$yc - $dir * ($hy - 0.45)}]
+    terminal $type $g $x $yg
+
+    # drain and source strips at +-0.22 um, jogged on m1 across the ring to their columns at the
+    # strips' middle (ys), which a one-sided gate contact puts off the device's centre
+    foreach {net side} [list $d 1 $src -1] {
+        set xs [expr {$x + $s * $side * 0.22}]
+        if {$net eq $rail} {
+            set yr [expr {$yc + $dir * ($hy - 0.475)}]
+            lappend ::rail_straps [list $rail $xs $yr 0.23]
+            continue
+        }
+        set xc [expr {$x + $s * $side * $::col}]
+        cf::rect m1 [expr {min($xs, $xc)}] [expr {$ys - 0.13}] [expr {max($xs, $xc)}] [expr {$ys + 0.13}]
+        terminal $type $net $xc $ys
+    }
+
+    # guard ring to its rail from the drain-side corner
+    set xr [expr {$x + $s * 0.79}]
+    set yr [expr {$yc + $dir * $hy}]
+    cf::via li m1 $xr $yr
+    lappend ::rail_straps [list $rail $xr $yr 0.34]
+
+    if {$type eq "n"} {
+        lappend ::n_bottoms [expr {$yc - $hy}]
+    } else {
+        lappend ::p_tops [expr {$yc + $hy}]
+        lappend ::p_span $x
+    }
+}
+
+# a device terminal on m1 at (x,y): up to m2 in the nfet row, up to m4 in the pfet row
+proc terminal {type net x y} {
+    if {$type eq "n"} {
+        cf::via m1 m2 $x $y
+        column $net m2 $x $y
+    } else {
+        cf::via m1 m4 $x $y
+        column $net m4 $x $y
+    }
+}
+
+# RD, the reset's high-poly resistor, turned to lie along the nfet row
+proc resistor {inst x r1 r2} {
+    cf::device sky130_fd_pr__res_high_po_0p35 $inst 0 0 w 0.35 l 9 guard 1 full_metal 1
+    select cell $inst
+    clockwise 90
+    lassign [box values] x1 y1 x2 y2
+    set hy [expr {($y2 - $y1) * 0.0025}]
+    set yc [expr {$::y_ntop - 0.74}]
+    move [cf::um [expr {$x - ($x1 + $x2) * 0.0025}]] [cf::um [expr {$yc - ($y1 + $y2) * 0.0025}]]
+    select clear
+    foreach {net dx} [list $r1 -5.5 $r2 5.5] {
+        terminal n $net [expr {$x + $dx}] $yc
+    }
+    set yr [expr {$yc - 0.74}]
+    cf::via li m1 $x $yr
+    lappend ::rail_straps [list vss $x $yr 0.34]
+    lappend ::n_bottoms [expr {$yc - $hy}]
+}
+
+# ============================================================================
+# Half: ref side as drawn names and nets, mirrored for the div side
+# ============================================================================
+# Slots count outward from the middle: state latch next to the reset, then the arm latch, the
+# input gate, the output buffer, and the output drivers at the outer end beside their pins.
+# Columns: name(ref side)  name(div side)  W  drain gate source
+set half_n {
+    MSUN1   MSDN1   2.0   uib    rstb   su_x3
+    MSUN2   MSDN2   2.0   su_x3  rp     su_x4
+    MSUN3   MSDN3   2.0   su_x4  armu   vss
+    MSUN4   MSDN4   0.84  su_x3  ui     vss
+    MSUN5   MSDN5   1.68  ui     rst    vss
+    MSUN6   MSDN6   0.84  ui     uib    su_x5
+    MSUN7   MSDN7   0.84  su_x5  rn     vss
+    MSUN8   MSDN8   0.84  su_x5  armub  vss
+    MAUN2   MADN2   0.84  armub  rn     vss
+    MAUN3   MADN3   0.84  armub  armu   vss
+    MAUN4   MADN4   1.0   armu   rst    vss
+    MAUN5   MADN5   0.84  armu   rp     au_x2
+    MAUN6   MADN6   0.84  au_x2  armub  vss
+    MRNZB   MDNZB   1.5   rn     ref    vss
+    MRNZ    MDNZ    1.5   rp     xr_ab  vss
+    MRIN    MDIVIN  0.42  xr_ab  ref    vss
+    MBUIN   MBDIN   1.26  bu_i   uib    vss
+    MBUIBN  MBDIBN  3.78  bu_ib  ui     vss
+    MBUIX1N MBDIX1N 1.26  bu_i   bu_ib  vss
+    MBUIX2N MBDIX2N 1.26  bu_ib  bu_i   vss
+    MBUT0N  MBDT0N  1.89  bu_t0  bu_i   vss
+    MBUT1N  MBDT1N  1.89  bu_t1  bu_t0  vss
+    MBUC0N  MBDC0N  1.89  bu_c0  bu_ib  vss
+    MBUC1N  MBDC1N  3.3   bu_c1  bu_c0  vss
+    MBUN1   MBDN1   4.5   bu_na  bu_i   bu_s1
+    MBUN2   MBDN2   4.5   bu_s1  bu_t1  vss
+    MBUN3   MBDN3   2.52  bu_no  bu_ib  vss
+    MBUN4   MBDN4   2.52  bu_no  bu_c1  vss
+    MBUMN   MBDMN   4.5   bu_m   bu_na  vss
+    MBUMBN  MBDMBN  4.5   bu_mb  bu_no  vss
+    MBUMX1N MBDMX1N 2.25  bu_m   bu_mb  vss
+    MBUMX2N MBDMX2N 2.25  bu_mb  bu_m   vss
+    MWUN1   MWDN1   0.42  wu_x   up     vss
+    MWUN2   MWDN2   0.84  wu_o   wu_x   vss
+    MBUX1N  MBDX1N  1.5   upb    up     vss
+    MBUX2N  MBDX2N  1.5   up     upb    vss
+    MBUOBN  MBDOBN  4.0   upb    bu_m   vss
+    MBUOON  MBDOON  4.0   up     bu_mb  vss
+}
+set half_p {
+    MSUPR   MSDPR   2.0   uib    rstb   vdd
+    MSUPQB  MSDPQB  0.84  uib    ui     vdd
+    MSUPQ   MSDPQ   0.84  ui     uib    vdd
+    MSUPA2  MSDPA2  1.26  ui     armub  su_y1
+    MSUPA1  MSDPA1  1.26  su_y1  rn     vdd
+    MAUPR   MADPR   0.84  armub  rstb   vdd
+    MAUPAB  MADPAB  0.42  armub  armu   vdd
+    MAUPA   MADPA   0.42  armu   armub  vdd
+    MRPZB   MDPZB   0.84  rn     rp     vdd
+    MRPZ    MDPZ    0.84  rp     rn     vdd
+    MRIP    MDIVIP  0.84  xr_ab  ref    vdd
+    MBUIP   MBDIP   2.52  bu_i   uib    vdd
+    MBUIBP  MBDIBP  7.56  bu_ib  ui     vdd
+    MBUIX1P MBDIX1P 2.52  bu_i   bu_ib  vdd
+    MBUIX2P MBDIX2P 2.52  bu_ib  bu_i   vdd
+    MBUT0P  MBDT0P  3.78  bu_t0  bu_i   vdd
+    MBUT1P  MBDT1P  3.78  bu_t1  bu_t0  vdd
+    MBUC0P  MBDC0P  3.78  bu_c0  bu_ib  vdd
+    MBUC1P  MBDC1P  6.6   bu_c1  bu_c0  vdd
+    MBUP1   MBDP1   4.5   bu_na  bu_i   vdd
+    MBUP2   MBDP2   4.5   bu_na  bu_t1  vdd
+    MBUP3   MBDP3   15    bu_s2  bu_ib  vdd
+    MBUP4   MBDP4   15    bu_no  bu_c1  bu_s2
+    MBUMP   MBDMP   9     bu_m   bu_na  vdd
+    MBUMBP  MBDMBP  9     bu_mb  bu_no  vdd
+    MBUMX1P MBDMX1P 4.5   bu_m   bu_mb  vdd
+    MBUMX2P MBDMX2P 4.5   bu_mb  bu_m   vdd
+    MWUP1   MWDP1   0.84  wu_x   up     vdd
+    MWUP2   MWDP2   1.68  wu_o   wu_x   vdd
+    MBUX1P  MBDX1P  3.0   upb    up     vdd
+    MBUX2P  MBDX2P  3.0   up     upb    vdd
+    MBUOBP  MBDOBP  8.0   upb    bu_m   vdd
+    MBUOOP  MBDOOP  8.0   up     bu_mb  vdd
+}
+set div_nets {
+    ref div  xr_ab xd_ab  rp dp  rn dm  armu armd  armub armdb  au_x2 ad_x2  ui di  uib dib
+    su_x3 sd_x3  su_x4 sd_x4  su_x5 sd_x5  su_y1 sd_y1
+    bu_i bd_i  bu_ib bd_ib  bu_t0 bd_t0  bu_t1 bd_t1  bu_c0 bd_c0  bu_c1 bd_c1  bu_na bd_na
+    bu_s1 bd_s1  bu_no bd_no  bu_s2 bd_s2  bu_m bd_m  bu_mb bd_mb  wu_x wd_x  wu_o dns
+    up dn  upb dnb
+}
+
+# x0: middle of the first slot; s: -1 draws the ref half leftward, +1 the div half rightward
+proc half {x0 s} {
+    set which [expr {$s < 0 ? 0 : 1}]
+    foreach {type list} [list n $::half_n p $::half_p] {
+        set i 0
+        foreach {ref_name div_name w d g src} $list {
+            set nets {}
+            foreach net [list $d $g $src] {
+                if {$s > 0 && [dict exists $::div_nets $net]} { set net [dict get $::div_nets $net] }
+                lappend nets $net
+            }
+            set x [expr {$s * ($x0 + $i * $::slot)}]
+            fet $type [lindex [list $ref_name $div_name] $which] $w $x $s {*}$nets
+            incr i
+        }
+        set ends($type) [expr {$s * ($x0 + ($i - 1) * $::slot)}]
+    }
+
+    # ref or div pin under the input gate; outputs past the last slot, up nearest its driver
+    set map [expr {$s > 0 ? $::div_nets : {}}]
+    set x_in [expr {$s * ($x0 + 14 * $::slot)}]
+    set x_out [expr {$s * ($x0 + ([llength $::half_n] / 6) * $::slot + 0.6)}]
+    foreach {net dx} {up 0 upb 0.8 wu_o 1.6} {
+        if {[dict exists $map $net]} { set net [dict get $map $net] }
+        lappend ::out_pins [list $net [expr {$x_out + $s * $dx}]]
+    }
+    set in [expr {$s > 0 ? "div" : "ref"}]
+    lappend ::in_pins [list $in $x_in]
+    return [expr {abs($x_out) + 1.6 + 1.0}]
+}
+
+# ============================================================================
+# Middle: reset NOR, RD, reset inverters, clear, divb dummy
+# ============================================================================
+# uib's and dib's gates are mirror pairs (MRP1/MRP3 on top of the stacks, MRP4/MRP2 below them,
+# MRN1/MRN2), so the two state latches see the same reset load and wire.
+set out_pins {}
+set in_pins {}
+set rd_half 7.8
+resistor RD 0 r1 r2
+set xn [expr {$rd_half + 0.2 + $slot / 2}]
+fet n MI2N  1.26 [expr {-$xn}]              -1 rst    rstb  vss
+fet n MI1N  0.84 [expr {-$xn - $slot}]      -1 rstb   r2    vss
+fet n MCLN  0.42 [expr {-$xn - 2 * $slot}]  -1 rstb   clr   vss
+fet n MDDN  1.5  $xn                         1 vss    divb  vss
+fet n MDIN  0.42 [expr {$xn + $slot}]        1 dd_out divb  vss
+fet n MRN1  0.42 [expr {-$xn - 3 * $slot}]  -1 r1     uib   vss
+fet n MRN2  0.42 [expr {$xn + 3 * $slot}]    1 r1     dib   vss
+lappend in_pins [list clr [expr {-$xn - 2 * $slot}]] [list divb $xn]
+
+set xp [expr {$slot / 2}]
+fet p MCLP  5.04 [expr {-$xp}]              -1 rc1    clr   vdd
+fet p MI1P  1.68 [expr {-$xp - $slot}]      -1 rstb   r2    rc1
+fet p MI2P  2.52 [expr {$xp}]                1 rst    rstb  vdd
+fet p MDIP  0.84 [expr {$xp + $slot}]        1 dd_out divb  vdd
+fet p MRP1  1.68 [expr {-$xp - 2 * $slot}]  -1 rx1    uib   vdd
+fet p MRP3  1.68 [expr {$xp + 2 * $slot}]    1 rx2    dib   vdd
+fet p MRP4  1.68 [expr {-$xp - 3 * $slot}]  -1 r1     uib   rx2
+fet p MRP2  1.68 [expr {$xp + 3 * $slot}]    1 r1     dib   rx1
+
+# halves start clear of the middle's widest row
+set x0 [expr {$xn + 4 * $slot}]
+set x_edge [half $x0 -1]
+half $x0 1
+
+# ============================================================================
+# Rails, wells, pins
+# ============================================================================
+set x_lo [expr {-$x_edge}]
+set x_hi $x_edge
+set y_vss [expr {[tcl::mathfunc::min {*}$n_bottoms] - 0.6}]
+set y_vdd [expr {[tcl::mathfunc::max {*}$p_tops] + 0.6}]
+set y_lo  [expr {$y_vss - $rail_w}]
+set y_hi  [expr {$y_vdd + $rail_w}]
+cf::pin vss m1 $x_lo $y_lo $x_hi $y_vss ground
+cf::pin vdd m1 $x_lo $y_vdd $x_hi $y_hi power
+foreach strap $rail_straps {
+    lassign $strap rail x y w
+    set to [expr {$rail eq "vss" ? $y_vss : $y_vdd}]
+    cf::rect m1 [expr {$x - $w / 2}] [expr {min($y, $to)}] [expr {$x + $w / 2}] [expr {max($y, $to)}]
+}
+
+# one n-well over the whole pfet row, so no two wells sit closer than their spacing
+set px [lsort -real $p_span]
+box [cf::um [expr {[lindex $px 0] - 1.06}]] [cf::um [expr {$y_pbot - 0.35}]] \
+    [cf::um [expr {[lindex $px end] + 1.06}]] [cf::um [expr {[tcl::mathfunc::max {*}$p_tops] + 0.35}]]
+paint nwell
+
+foreach pin $in_pins {
+    lassign $pin net x
+    column $net m4 $x $y_lo
+}
+foreach pin $out_pins {
+    lassign $pin net x
+    column $net m4 $x $y_hi
+}
+
+# ============================================================================
+# Channel
+# ============================================================================
+foreach c $columns {
+    if {![dict exists $track_y [lindex $c 0]]} { error "pfd: no track for [lindex $c 0]" }
+}
+dict for {net yt} $track_y {
+    set xs {}
+    foreach c $columns {
+        lassign $c n layer x y
+        if {$n ne $net} continue
+        lappend xs $x
+        if {$layer eq "m2"} {
+            cf::wire m2 0.2 $x $y $x $yt
+            cf::via m2 m3 $x $yt
+        } else {
+            cf::wire m4 0.3 $x $y $x $yt
+            cf::via m3 m4 $x $yt
+        }
+    }
+    if {[llength $xs] < 2} continue
+    set xs [lsort -real $xs]
+    cf::wire m3 0.3 [lindex $xs 0] $yt [lindex $xs end] $yt
+}
+
+# pins: inputs on the bottom edge, outputs on the top edge, both on m4
+foreach pin $in_pins {
+    lassign $pin net x
+    cf::pin $net m4 [expr {$x - 0.25}] $y_lo [expr {$x + 0.25}] [expr {$y_lo + 1.0}]
+}
+foreach pin $out_pins {
+    lassign $pin net x
+    if {$net eq "wu_o"} continue
+    cf::pin $net m4 [expr {$x - 0.25}] [expr {$y_hi - 1.0}] [expr {$x + 0.25}] $y_hi
+}
+
+cf::finish pfd
+quit -noprompt
