@@ -13,24 +13,28 @@ load pfd
 # The ref half is drawn at x < 0 and the div half is its mirror image at x > 0; the reset, clear
 # and divb dummy sit in the middle.
 set slot     3.0     ;# device pitch: source and drain columns 1.1 um out from the gate
+set pitch    2.2     ;# device pitch with the source on the rail: guard rings 0.45 um apart
 set col      1.1
 set ring_gap 0.5     ;# guard ring centre line to the channel side of its row
 set tpitch   0.8     ;# m3 tracks: 0.3 wide, 0.5 via pads
 set t0       1.0     ;# lowest track above the nfet rings
 set rail_w   1.5
 
-# tracks, bottom to top; a half's net and its mirror share a track on opposite sides.
-# Inputs are lowest and outputs highest, so their pin columns cross no device column.
+# tracks, bottom to top, planned from the nets' spans: nets that do not meet share a track, a net
+# with more pfet than nfet terminals sits higher, and no complementary pair runs side by side.
+# The inputs hold the lowest track, so their pin columns cross no device column.
 set tracks {
-    clr  {ref div}  divb  dd_out
-    rstb  rst  r1  r2  rc1  rx1  rx2
-    {uib dib}  {ui di}  {rp dp}  {rn dm}  {xr_ab xd_ab}
-    {armu armd}  {armub armdb}  {au_x2 ad_x2}
-    {su_x3 sd_x3}  {su_x4 sd_x4}  {su_x5 sd_x5}  {su_y1 sd_y1}
-    {bu_i bd_i}  {bu_ib bd_ib}  {bu_t0 bd_t0}  {bu_t1 bd_t1}  {bu_c0 bd_c0}  {bu_c1 bd_c1}
-    {bu_na bd_na}  {bu_s1 bd_s1}  {bu_no bd_no}  {bu_s2 bd_s2}  {bu_m bd_m}  {bu_mb bd_mb}
-    {wu_x wd_x}
-    {up dn}  {upb dnb}  {wu_o dns}
+    {bu_no ref su_x5 su_x3 clr divb sd_x3 sd_x5 div bd_no}
+    {bu_c1 armu armd bd_c1}
+    {wu_x bu_t1 au_x2 rst ad_x2 bd_t1 wd_x}
+    {bu_na rp r2 dp bd_na}
+    {bu_m ui r1 di bd_m}
+    {upb bu_ib rstb bd_ib dnb}
+    {bu_mb uib dib bd_mb}
+    {up bu_i su_x4 dd_out sd_x4 bd_i dn}
+    {wu_o bu_s1 bu_t0 rn rx2 dm bd_t0 bd_s1 dns}
+    {bu_c0 armub rc1 armdb bd_c0}
+    {bu_s2 xr_ab su_y1 rx1 sd_y1 xd_ab bd_s2}
 }
 set track_y [dict create]
 set k 0
@@ -237,35 +241,36 @@ set div_nets {
     up dn  upb dnb
 }
 
-# x0: middle of the first slot; s: -1 draws the ref half leftward, +1 the div half rightward
+# x0: middle of the first slot; s: -1 draws the ref half leftward, +1 the div half rightward.
+# A device whose source has its own column needs the full slot; one with its source on the rail
+# closes up to its guard ring (pitch).
 proc half {x0 s} {
     set which [expr {$s < 0 ? 0 : 1}]
+    set far 0
     foreach {type list} [list n $::half_n p $::half_p] {
-        set i 0
+        set at [expr {$x0 - $::slot}]
         foreach {ref_name div_name w d g src} $list {
             set nets {}
             foreach net [list $d $g $src] {
                 if {$s > 0 && [dict exists $::div_nets $net]} { set net [dict get $::div_nets $net] }
                 lappend nets $net
             }
-            set x [expr {$s * ($x0 + $i * $::slot)}]
-            fet $type [lindex [list $ref_name $div_name] $which] $w $x $s {*}$nets
-            incr i
+            set at [expr {$at + ($src in {vss vdd} ? $::pitch : $::slot)}]
+            fet $type [lindex [list $ref_name $div_name] $which] $w [expr {$s * $at}] $s {*}$nets
+            if {$ref_name eq "MRNZB"} { set x_in [expr {$s * $at}] }
         }
-        set ends($type) [expr {$s * ($x0 + ($i - 1) * $::slot)}]
+        set far [expr {max($far, $at)}]
     }
 
     # ref or div pin under the input gate; outputs past the last slot, up nearest its driver
     set map [expr {$s > 0 ? $::div_nets : {}}]
-    set x_in [expr {$s * ($x0 + 14 * $::slot)}]
-    set x_out [expr {$s * ($x0 + ([llength $::half_n] / 6) * $::slot + 0.6)}]
+    set x_out [expr {$far + 2.0}]
     foreach {net dx} {up 0 upb 0.8 wu_o 1.6} {
         if {[dict exists $map $net]} { set net [dict get $map $net] }
-        lappend ::out_pins [list $net [expr {$x_out + $s * $dx}]]
+        lappend ::out_pins [list $net [expr {$s * ($x_out + $dx)}]]
     }
-    set in [expr {$s > 0 ? "div" : "ref"}]
-    lappend ::in_pins [list $in $x_in]
-    return [expr {abs($x_out) + 1.6 + 1.0}]
+    lappend ::in_pins [list [expr {$s > 0 ? "div" : "ref"}] $x_in]
+    return [expr {$x_out + 1.6 + 1.0}]
 }
 
 # ============================================================================
@@ -357,6 +362,11 @@ dict for {net yt} $track_y {
     if {[llength $xs] < 2} continue
     set xs [lsort -real $xs]
     cf::wire m3 0.3 [lindex $xs 0] $yt [lindex $xs end] $yt
+
+    # an nfet and a pfet column of one net closer than two pads: one pad over both, no notch
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.9} { cf::rect m3 [expr {$a - 0.25}] [expr {$yt - 0.25}] [expr {$b + 0.25}] [expr {$yt + 0.25}] }
+    }
 }
 
 # pins: inputs on the bottom edge, outputs on the top edge, both on m4
