@@ -24,17 +24,17 @@ set rail_w   1.5
 # with more pfet than nfet terminals sits higher, and no complementary pair runs side by side.
 # The inputs hold the lowest track, so their pin columns cross no device column.
 set tracks {
-    {bu_no ref su_x5 su_x3 clr divb sd_x3 sd_x5 div bd_no}
-    {bu_c1 armu armd bd_c1}
-    {wu_x bu_t1 au_x2 rst ad_x2 bd_t1 wd_x}
-    {bu_na rp r2 dp bd_na}
-    {bu_m ui r1 di bd_m}
-    {upb bu_ib rstb bd_ib dnb}
-    {bu_mb uib dib bd_mb}
-    {up bu_i su_x4 dd_out sd_x4 bd_i dn}
-    {wu_o bu_s1 bu_t0 rn rx2 dm bd_t0 bd_s1 dns}
-    {bu_c0 armub rc1 armdb bd_c0}
-    {bu_s2 xr_ab su_y1 rx1 sd_y1 xd_ab bd_s2}
+    {bu_s1 ref au_x2 su_x5 clr divb sd_x5 ad_x2 div bd_s1}
+    {armu su_x3 sd_x3 armd}
+    {xr_ab rst xd_ab}
+    {bu_mb bu_c1 bu_i rp r2 dp bd_i bd_c1 bd_mb}
+    {up bu_no bu_c0 bu_t1 bu_t0 ui r1 di bd_t0 bd_t1 bd_c0 bd_no dn}
+    {wu_x bu_m bu_ib rstb bd_ib bd_m wd_x}
+    {upb bu_na uib dib bd_na dnb}
+    {wu_o rn dd_out dm dns}
+    {armub rx2 armdb}
+    {su_x4 rc1 sd_x4}
+    {bu_s2 su_y1 rx1 sd_y1 bd_s2}
 }
 set track_y [dict create]
 set k 0
@@ -78,7 +78,7 @@ proc fet {type inst w x s d g src} {
         set yc [expr {$::y_ntop - $hy}]
         set rail vss
         set dir -1
-        set ys [expr {$yc - 0.155}]
+        set ys [expr {$yc + $hy - 0.915}]
     } else {
         cf::device sky130_fd_pr__pfet_01v8 $inst $x 0 w $w l 0.15 nf 1 m 1 \
             guard 1 full_metal 1 topc 0 botc 1
@@ -86,7 +86,7 @@ proc fet {type inst w x s d g src} {
         set yc [expr {$::y_pbot + $hy}]
         set rail vdd
         set dir 1
-        set ys [expr {$yc + 0.18}]
+        set ys [expr {$yc - $hy + 0.965}]
     }
     centre $inst $x $yc
 
@@ -95,7 +95,7 @@ proc fet {type inst w x s d g src} {
     terminal $type $g $x $yg
 
     # drain and source strips at +-0.22 um, jogged on m1 across the ring to their columns at the
-    # strips' middle (ys), which a one-sided gate contact puts off the device's centre
+    # strips' channel end (ys), just clear of the gate contact
     foreach {net side} [list $d 1 $src -1] {
         set xs [expr {$x + $s * $side * 0.22}]
         if {$net eq $rail} {
@@ -156,82 +156,49 @@ proc resistor {inst x r1 r2} {
 # Half: ref side as drawn names and nets, mirrored for the div side
 # ============================================================================
 # Slots count outward from the middle: state latch next to the reset, then the arm latch, the
-# input gate, the output buffer, and the output drivers at the outer end beside their pins.
-# Columns: name(ref side)  name(div side)  W  drain gate source
-set half_n {
-    MSUN1   MSDN1   2.0   uib    rstb   su_x3
-    MSUN2   MSDN2   2.0   su_x3  rp     su_x4
-    MSUN3   MSDN3   2.0   su_x4  armu   vss
-    MSUN4   MSDN4   0.84  su_x3  ui     vss
-    MSUN5   MSDN5   1.68  ui     rst    vss
-    MSUN6   MSDN6   0.84  ui     uib    su_x5
-    MSUN7   MSDN7   0.84  su_x5  rn     vss
-    MSUN8   MSDN8   0.84  su_x5  armub  vss
-    MAUN2   MADN2   0.84  armub  rn     vss
-    MAUN3   MADN3   0.84  armub  armu   vss
-    MAUN4   MADN4   1.0   armu   rst    vss
-    MAUN5   MADN5   0.84  armu   rp     au_x2
-    MAUN6   MADN6   0.84  au_x2  armub  vss
-    MRNZB   MDNZB   1.5   rn     ref    vss
-    MRNZ    MDNZ    1.5   rp     xr_ab  vss
-    MRIN    MDIVIN  0.42  xr_ab  ref    vss
-    MBUIN   MBDIN   1.26  bu_i   uib    vss
-    MBUIBN  MBDIBN  3.78  bu_ib  ui     vss
-    MBUIX1N MBDIX1N 1.26  bu_i   bu_ib  vss
-    MBUIX2N MBDIX2N 1.26  bu_ib  bu_i   vss
-    MBUT0N  MBDT0N  1.89  bu_t0  bu_i   vss
-    MBUT1N  MBDT1N  1.89  bu_t1  bu_t0  vss
-    MBUC0N  MBDC0N  1.89  bu_c0  bu_ib  vss
-    MBUC1N  MBDC1N  3.3   bu_c1  bu_c0  vss
-    MBUN1   MBDN1   4.5   bu_na  bu_i   bu_s1
-    MBUN2   MBDN2   4.5   bu_s1  bu_t1  vss
-    MBUN3   MBDN3   2.52  bu_no  bu_ib  vss
-    MBUN4   MBDN4   2.52  bu_no  bu_c1  vss
-    MBUMN   MBDMN   4.5   bu_m   bu_na  vss
-    MBUMBN  MBDMBN  4.5   bu_mb  bu_no  vss
-    MBUMX1N MBDMX1N 2.25  bu_m   bu_mb  vss
-    MBUMX2N MBDMX2N 2.25  bu_mb  bu_m   vss
-    MWUN1   MWDN1   0.42  wu_x   up     vss
-    MWUN2   MWDN2   0.84  wu_o   wu_x   vss
-    MBUX1N  MBDX1N  1.5   upb    up     vss
-    MBUX2N  MBDX2N  1.5   up     upb    vss
-    MBUOBN  MBDOBN  4.0   upb    bu_m   vss
-    MBUOON  MBDOON  4.0   up     bu_mb  vss
-}
-set half_p {
-    MSUPR   MSDPR   2.0   uib    rstb   vdd
-    MSUPQB  MSDPQB  0.84  uib    ui     vdd
-    MSUPQ   MSDPQ   0.84  ui     uib    vdd
-    MSUPA2  MSDPA2  1.26  ui     armub  su_y1
-    MSUPA1  MSDPA1  1.26  su_y1  rn     vdd
-    MAUPR   MADPR   0.84  armub  rstb   vdd
-    MAUPAB  MADPAB  0.42  armub  armu   vdd
-    MAUPA   MADPA   0.42  armu   armub  vdd
-    MRPZB   MDPZB   0.84  rn     rp     vdd
-    MRPZ    MDPZ    0.84  rp     rn     vdd
-    MRIP    MDIVIP  0.84  xr_ab  ref    vdd
-    MBUIP   MBDIP   2.52  bu_i   uib    vdd
-    MBUIBP  MBDIBP  7.56  bu_ib  ui     vdd
-    MBUIX1P MBDIX1P 2.52  bu_i   bu_ib  vdd
-    MBUIX2P MBDIX2P 2.52  bu_ib  bu_i   vdd
-    MBUT0P  MBDT0P  3.78  bu_t0  bu_i   vdd
-    MBUT1P  MBDT1P  3.78  bu_t1  bu_t0  vdd
-    MBUC0P  MBDC0P  3.78  bu_c0  bu_ib  vdd
-    MBUC1P  MBDC1P  6.6   bu_c1  bu_c0  vdd
-    MBUP1   MBDP1   4.5   bu_na  bu_i   vdd
-    MBUP2   MBDP2   4.5   bu_na  bu_t1  vdd
-    MBUP3   MBDP3   15    bu_s2  bu_ib  vdd
-    MBUP4   MBDP4   15    bu_no  bu_c1  bu_s2
-    MBUMP   MBDMP   9     bu_m   bu_na  vdd
-    MBUMBP  MBDMBP  9     bu_mb  bu_no  vdd
-    MBUMX1P MBDMX1P 4.5   bu_m   bu_mb  vdd
-    MBUMX2P MBDMX2P 4.5   bu_mb  bu_m   vdd
-    MWUP1   MWDP1   0.84  wu_x   up     vdd
-    MWUP2   MWDP2   1.68  wu_o   wu_x   vdd
-    MBUX1P  MBDX1P  3.0   upb    up     vdd
-    MBUX2P  MBDX2P  3.0   up     upb    vdd
-    MBUOBP  MBDOBP  8.0   upb    bu_m   vdd
-    MBUOOP  MBDOOP  8.0   up     bu_mb  vdd
+# input gate, the output buffer, and the output drivers at the outer end beside their pins. An
+# nfet and a pfet that share a gate or a drain share a slot, so that net goes straight across
+# the channel.
+# Each slot: nfet, then pfet (or "-"), as name(ref side) name(div side) W drain gate source
+set half {
+    MSUN1   MSDN1   2.0   uib    rstb   su_x3     MSUPR   MSDPR   2.0   uib    rstb   vdd
+    MSUN6   MSDN6   0.84  ui     uib    su_x5     MSUPQ   MSDPQ   0.84  ui     uib    vdd
+    MSUN4   MSDN4   0.84  su_x3  ui     vss       MSUPQB  MSDPQB  0.84  uib    ui     vdd
+    MSUN5   MSDN5   1.68  ui     rst    vss       MSUPA2  MSDPA2  1.26  ui     armub  su_y1
+    MSUN2   MSDN2   2.0   su_x3  rp     su_x4     MSUPA1  MSDPA1  1.26  su_y1  rn     vdd
+    MSUN3   MSDN3   2.0   su_x4  armu   vss       -
+    MSUN7   MSDN7   0.84  su_x5  rn     vss       -
+    MSUN8   MSDN8   0.84  su_x5  armub  vss       -
+    MAUN3   MADN3   0.84  armub  armu   vss       MAUPAB  MADPAB  0.42  armub  armu   vdd
+    MAUN2   MADN2   0.84  armub  rn     vss       MAUPR   MADPR   0.84  armub  rstb   vdd
+    MAUN4   MADN4   1.0   armu   rst    vss       MAUPA   MADPA   0.42  armu   armub  vdd
+    MAUN5   MADN5   0.84  armu   rp     au_x2     -
+    MAUN6   MADN6   0.84  au_x2  armub  vss       -
+    MRNZB   MDNZB   1.5   rn     ref    vss       MRPZB   MDPZB   0.84  rn     rp     vdd
+    MRNZ    MDNZ    1.5   rp     xr_ab  vss       MRPZ    MDPZ    0.84  rp     rn     vdd
+    MRIN    MDIVIN  0.42  xr_ab  ref    vss       MRIP    MDIVIP  0.84  xr_ab  ref    vdd
+    MBUIN   MBDIN   1.26  bu_i   uib    vss       MBUIP   MBDIP   2.52  bu_i   uib    vdd
+    MBUIBN  MBDIBN  3.78  bu_ib  ui     vss       MBUIBP  MBDIBP  7.56  bu_ib  ui     vdd
+    MBUIX1N MBDIX1N 1.26  bu_i   bu_ib  vss       MBUIX1P MBDIX1P 2.52  bu_i   bu_ib  vdd
+    MBUIX2N MBDIX2N 1.26  bu_ib  bu_i   vss       MBUIX2P MBDIX2P 2.52  bu_ib  bu_i   vdd
+    MBUT0N  MBDT0N  1.89  bu_t0  bu_i   vss       MBUT0P  MBDT0P  3.78  bu_t0  bu_i   vdd
+    MBUT1N  MBDT1N  1.89  bu_t1  bu_t0  vss       MBUT1P  MBDT1P  3.78  bu_t1  bu_t0  vdd
+    MBUN1   MBDN1   4.5   bu_na  bu_i   bu_s1     MBUP1   MBDP1   4.5   bu_na  bu_i   vdd
+    MBUN2   MBDN2   4.5   bu_s1  bu_t1  vss       MBUP2   MBDP2   4.5   bu_na  bu_t1  vdd
+    MBUC0N  MBDC0N  1.89  bu_c0  bu_ib  vss       MBUC0P  MBDC0P  3.78  bu_c0  bu_ib  vdd
+    MBUC1N  MBDC1N  3.3   bu_c1  bu_c0  vss       MBUC1P  MBDC1P  6.6   bu_c1  bu_c0  vdd
+    MBUN3   MBDN3   2.52  bu_no  bu_ib  vss       MBUP3   MBDP3   15    bu_s2  bu_ib  vdd
+    MBUN4   MBDN4   2.52  bu_no  bu_c1  vss       MBUP4   MBDP4   15    bu_no  bu_c1  bu_s2
+    MBUMN   MBDMN   4.5   bu_m   bu_na  vss       MBUMP   MBDMP   9     bu_m   bu_na  vdd
+    MBUMBN  MBDMBN  4.5   bu_mb  bu_no  vss       MBUMBP  MBDMBP  9     bu_mb  bu_no  vdd
+    MBUMX1N MBDMX1N 2.25  bu_m   bu_mb  vss       MBUMX1P MBDMX1P 4.5   bu_m   bu_mb  vdd
+    MBUMX2N MBDMX2N 2.25  bu_mb  bu_m   vss       MBUMX2P MBDMX2P 4.5   bu_mb  bu_m   vdd
+    MBUOBN  MBDOBN  4.0   upb    bu_m   vss       MBUOBP  MBDOBP  8.0   upb    bu_m   vdd
+    MBUOON  MBDOON  4.0   up     bu_mb  vss       MBUOOP  MBDOOP  8.0   up     bu_mb  vdd
+    MBUX1N  MBDX1N  1.5   upb    up     vss       MBUX1P  MBDX1P  3.0   upb    up     vdd
+    MBUX2N  MBDX2N  1.5   up     upb    vss       MBUX2P  MBDX2P  3.0   up     upb    vdd
+    MWUN1   MWDN1   0.42  wu_x   up     vss       MWUP1   MWDP1   0.84  wu_x   up     vdd
+    MWUN2   MWDN2   0.84  wu_o   wu_x   vss       MWUP2   MWDP2   1.68  wu_o   wu_x   vdd
 }
 set div_nets {
     ref div  xr_ab xd_ab  rp dp  rn dm  armu armd  armub armdb  au_x2 ad_x2  ui di  uib dib
@@ -246,25 +213,29 @@ set div_nets {
 # closes up to its guard ring (pitch).
 proc half {x0 s} {
     set which [expr {$s < 0 ? 0 : 1}]
-    set far 0
-    foreach {type list} [list n $::half_n p $::half_p] {
-        set at [expr {$x0 - $::slot}]
-        foreach {ref_name div_name w d g src} $list {
+    set at [expr {$x0 - $::slot}]
+    foreach line [split [string trim $::half] \n] {
+        set n [lrange $line 0 5]
+        set p [expr {[lindex $line 6] eq "-" ? {} : [lrange $line 6 11]}]
+        set own 0
+        foreach dev [list $n $p] { if {$dev ne {} && [lindex $dev 5] ni {vss vdd}} { set own 1 } }
+        set at [expr {$at + ($own ? $::slot : $::pitch)}]
+        foreach type {n p} dev [list $n $p] {
+            if {$dev eq {}} continue
+            lassign $dev ref_name div_name w d g src
             set nets {}
             foreach net [list $d $g $src] {
                 if {$s > 0 && [dict exists $::div_nets $net]} { set net [dict get $::div_nets $net] }
                 lappend nets $net
             }
-            set at [expr {$at + ($src in {vss vdd} ? $::pitch : $::slot)}]
             fet $type [lindex [list $ref_name $div_name] $which] $w [expr {$s * $at}] $s {*}$nets
             if {$ref_name eq "MRNZB"} { set x_in [expr {$s * $at}] }
         }
-        set far [expr {max($far, $at)}]
     }
 
     # ref or div pin under the input gate; outputs past the last slot, up nearest its driver
     set map [expr {$s > 0 ? $::div_nets : {}}]
-    set x_out [expr {$far + 2.0}]
+    set x_out [expr {$at + 2.0}]
     foreach {net dx} {up 0 upb 0.8 wu_o 1.6} {
         if {[dict exists $map $net]} { set net [dict get $map $net] }
         lappend ::out_pins [list $net [expr {$s * ($x_out + $dx)}]]
