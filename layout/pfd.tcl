@@ -70,6 +70,10 @@ proc column {net layer x y} {
 # ============================================================================
 # One MOSFET in its slot. s = +1 puts the drain column on the right, -1 on the left (mirror).
 # A source on a rail goes straight to its rail on m1; any other source gets a column.
+# The kit's nf = 1 cell with one gate contact (read from its .mag): guard ring centre line W/2 +
+# 0.63 um (nfet) or W/2 + 0.655 um (pfet) from the device's centre, gate contact 0.51 um inside
+# the ring, strips ending 0.785 um (nfet) or 0.835 um (pfet) inside it on the gate side and
+# 0.475 um on the other.
 proc fet {type inst w x s d g src} {
     if {$type eq "n"} {
         cf::device sky130_fd_pr__nfet_01v8 $inst $x 0 w $w l 0.15 nf 1 m 1 \
@@ -251,7 +255,7 @@ proc half {x0 s} {
 # MRN1/MRN2), so the two state latches see the same reset load and wire.
 set out_pins {}
 set in_pins {}
-set rd_half 7.8
+set rd_half 7.8     ;# RD turned: 15.6 um along the row with its ring
 resistor RD 0 r1 r2
 set xn [expr {$rd_half + 0.2 + $slot / 2}]
 fet n MI2N  1.26 [expr {-$xn}]              -1 rst    rstb  vss
