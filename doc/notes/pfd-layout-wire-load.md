@@ -14,7 +14,7 @@
   so the bench fails there (timed by hand over 3 ns: reset 737 ps, skew -9.6 ps).
   Track pitch 1.2 um for 0.8 um moved the coupling to ground and changed nothing (tt: 533 ps).
 - Cause: the DCVSL loads, latch pull-ups and reset inverters are 0.42 to 0.84 um devices sized on
-  a schematic with no wire. Each such net has 5 to 10 gates of its own, about 3 to 6 fF, so 10 to
+  a schematic with no wire. Each such net carries 5 to 10 gates, by estimate 3 to 6 fF with the junctions, so 10 to
   20 fF of wire slows every stage two to three times. A guard ring round every device and one
   shared channel give every net at least one via stack, a column of a few um and a track of 20 to
   50 um.
