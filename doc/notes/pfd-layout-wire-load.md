@@ -14,16 +14,15 @@
   so the bench fails there (timed by hand over 3 ns: reset 737 ps, skew -9.6 ps).
   Track pitch 1.2 um for 0.8 um moved the coupling to ground and changed nothing (tt: 533 ps).
 - Cause: the DCVSL loads, latch pull-ups and reset inverters are 0.42 to 0.84 um devices sized on
-  a schematic with no wire. Each such net carries 5 to 10 gates, by estimate 3 to 6 fF with the junctions, so 10 to
-  20 fF of wire slows every stage two to three times. A guard ring round every device and one
-  shared channel give every net at least one via stack, a column of a few um and a track of 20 to
-  50 um.
+  a schematic with no wire. Each such net carries 5 to 10 gates, by estimate 3 to 6 fF with the
+  junctions, so 10 to 20 fF of wire slows every stage two to three times. A guard ring round every
+  device and one shared channel give every net at least one via stack, a column of a few um and a
+  track of 20 to 50 um.
 - Hand runs of the same deck with every extracted wire capacitor of the PFD scaled (build run
   folders copied to /tmp, timed over 3 ns): at half the wire, up crosses upb 665 ps after ref and the
   reset is 339 ps at tt (846 and 462 ps at ss); at a quarter, 569 and 232 ps at tt (726 and 324 ps at
   ss). Even 3 to 7 fF on the latch nets doubles the reset at tt, so no drawing of this schematic
   keeps the reset in 100 to 150 ps.
-- Next (not done): a denser drawing (shared diffusion in the latch stacks, local m1 and m2, no
-  ring round every device) that keeps the latch nets near 2 to 4 fF, or a schematic resized for 10
-  to 20 fF of wire on every latch net with a wire estimate on each. Either is a design decision
-  beyond this layout.
+- Next (not done): the schematic resized for the wire a drawing gives (10 to 20 fF on each latch
+  net in this style, a few fF in a dense one with shared diffusion), with a wire estimate on each
+  of those nets, then drawn again. That is a design decision beyond this layout.
