@@ -57,18 +57,17 @@ proc cf::pin {name layer x1 y1 x2 y2 {use signal}} {
 
 # device from the kit's generator, centred at (x,y); returns its generated cell's name
 proc cf::device {type inst x y args} {
-    set top [cellname list self]
-    box 0um 0um 0um 0um
+    # the generator puts the fixed box's lower left at the box, and the device's centre is the
+    # cell's origin; the generated cell is read from the selection, since `cellname list self`
+    # names the selected cell after a generation
+    box [cf::um $x] [cf::um $y] [cf::um $x] [cf::um $y]
     magic::gencell sky130::$type $inst {*}$args
-    set child [lindex [cellname list children $top] end]
-    load $child
-    set f [property FIXED_BBOX]
-    load $top
-    # the generator puts the cell's fixed box's lower left at the box; the device's centre is 0,0
     select cell $inst
-    move [cf::um [expr {$x + [lindex $f 0] * 0.005}]] [cf::um [expr {$y + [lindex $f 1] * 0.005}]]
+    set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
+    set f [cellname list property $cell FIXED_BBOX]
+    move [cf::um [expr {[lindex $f 0] * 0.005}]] [cf::um [expr {[lindex $f 1] * 0.005}]]
     select clear
-    return $child
+    return $cell
 }
 
 # save: the cell and its generated devices as .mag, its GDS and its LEF abstract in build/layout;

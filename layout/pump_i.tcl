@@ -26,34 +26,10 @@ set pins_left  {up upb dn dnb}
 set pins_right {ib en vbn vbnc vbp vbpc vi}
 
 # ---- devices
-# cf::device reads the fixed box of the last child that Magic lists, which is not always the cell
-# the generator has just made: place at the origin, then move by the new cell's own box.
-set made {}
-proc fixed_box {cell} {
-    set top [cellname list self]
-    load $cell
-    set f [property FIXED_BBOX]
-    load $top
-    return [lmap v $f {expr {$v * 0.005}}]
-}
-
+# device centred at x,y; returns its generated cell's fixed box in um
 proc place {type inst x y params} {
-    set top [cellname list self]
-    set before [cellname list children $top]
-    cf::device $type $inst 0 0 {*}$params
-    set children [cellname list children $top]
-    set read [lindex $children end]
-    set key "$type $params"
-    foreach c $children {
-        if {$c ni $before} { dict set ::made $key $c }
-    }
-    set own [fixed_box [dict get $::made $key]]
-    set used [fixed_box $read]
-    select cell $inst
-    move [cf::um [expr {$x + [lindex $own 0] - [lindex $used 0]}]] \
-         [cf::um [expr {$y + [lindex $own 1] - [lindex $used 1]}]]
-    select clear
-    return $own
+    set cell [cf::device $type $inst $x $y {*}$params]
+    return [lmap v [cellname list property $cell FIXED_BBOX] {expr {$v * 0.005}}]
 }
 
 # A row is a list of fets: instance, type, w, l, nets of the source/drain strips left to right, nets

@@ -21,9 +21,8 @@ proc g {v} { expr {round($v / 0.005) * 0.005} }
 
 # generated device; returns its centre and its guard ring's box in um. Each is generated at a
 # place of its own, as the generator places no second instance of a cell on an exact copy of the
-# first. The instance's box is read (cf::device's load of the new cell and back leaves the wrong
-# cell open here): the kit's devices are symmetric about their origin, and their well or plate
-# reaches 0.265 um past the guard ring.
+# first. The instance's box is read, since the rows need the guard ring's extent: the kit's devices
+# are symmetric about their origin, and their well or plate reaches 0.265 um past the guard ring.
 set parked 0
 proc generate {type inst args} {
     global parked
