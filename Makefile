@@ -11,7 +11,7 @@ CONFIG   := signoff/cusp_fabric.toml
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 PYTHON   ?= python3
 
-.PHONY: all netlist layout vco divider pump spe vimon holdover lpf blocks loop model logic crossings test signoff models clean
+.PHONY: all netlist layout pex vco divider pump spe vimon holdover lpf blocks loop model logic crossings test signoff models clean
 all: netlist
 
 # ---- leaf netlists from the xschem schematics (a failed or empty netlist stops the build)
@@ -34,6 +34,16 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || true
 	@grep -q '^layout $*: Magic DRC 0$$' build/layout/$*.log && [ -s $@ ] || (tail -40 build/layout/$*.log; false)
+
+# ---- extracted netlists of the drawn blocks that the benches simulate: Magic's extraction through each
+# block's analog configuration (it matches the layout to the schematic first), with the fingers of each
+# array merged back into one transistor a schematic device (mult = m = N)
+DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
+PEX   := $(patsubst %,build/pex/%.spice,$(DRAWN))
+pex: $(PEX)
+build/pex/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml layout/merge.py
+	signoff extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || (cat build/layout/$*.extract.log; false)
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
 # ---- models for hand-run unit decks (benches/unit/*.sp include build/models_$(CORNER).spice):
 # the corner's device parameters with its resistor and capacitor corner (ss: high, ff: low, tt: nominal),
@@ -63,15 +73,15 @@ build/models_%.spice: Makefile
 	  echo "* the deck sets its own supply and temperature: $* is vdd $(VDD_$*) V, $(TEMP_$*) C"; } > $@
 
 # ---- benches (names are the limits file's)
-vco divider spe vimon holdover lpf blocks loop: netlist layout
+vco divider spe vimon holdover lpf blocks loop: netlist layout pex
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # skew, charge per cycle and spur from the pump bench; static phase error from the spe bench
-pump: netlist layout
+pump: netlist layout pex
 	signoff sim $(CONFIG) pump spe --corner $(CORNER)
 
 # the fit of every block and the model against the settling run
-model: netlist layout
+model: netlist layout pex
 	signoff sim $(CONFIG) blocks loop --corner $(CORNER)
 
 # the logic's cocotb cases and reset test (no corner)
@@ -81,7 +91,7 @@ logic:
 # ---- crossings, outside CI: each block's shortest bench at the corners' crossings
 CROSS_CONFIG  := crossings/cusp_crossings.toml
 CROSS_BENCHES := vco divider pump vimon
-crossings: netlist layout
+crossings: netlist layout pex
 	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner ss --at temp=-40 --out build/crossings/ss_cold
 	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner ff --at temp=125 --at vdd=1.71 --out build/crossings/ff_hot_low
 	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner tt_rc_high --out build/crossings/tt_rc_high
@@ -93,7 +103,7 @@ test:
 
 # ---- the whole sign-off run (CI): at most four bench runs at once, as .ci/run
 JOBS     ?= $(shell n=$$(nproc); [ $$n -lt 4 ] && echo $$n || echo 4)
-signoff: netlist layout
+signoff: netlist layout pex
 	signoff run -j $(JOBS) $(CONFIG)
 
 clean:
