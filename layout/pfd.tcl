@@ -1,210 +1,112 @@
 # ----------------------------------------------------------------------------
-# pfd.tcl   PFD layout: mirrored up and dn halves, reset between
+# pfd.tcl   PFD layout: latch and buffer rows, mirrored halves
 # ----------------------------------------------------------------------------
 drc off
 source layout/common.tcl
 load pfd
 
 # ============================================================================
+# Sizes
+# ============================================================================
+# Width in um of every device, all L = 0.15 and nf = 1. The dn half's twins take the up half's
+# width (MSUN1 -> MSDN1, MAUN4 -> MADN4, MRNZ -> MDNZ, MBUIN -> MBDIN, MWUN1 -> MWDN1 ...).
+set size {
+    MRIN    0.42   MRIP    0.84   MRNZ    1.5    MRNZB   1.5    MRPZ    0.84   MRPZB   0.84
+    MAUN2   0.84   MAUN3   0.84   MAUN4   1.0    MAUN5   0.84   MAUN6   0.84
+    MAUPA   0.42   MAUPAB  0.42   MAUPR   0.84
+    MSUN1   2.0    MSUN2   2.0    MSUN3   2.0    MSUN4   0.84   MSUN5   1.68   MSUN6   0.84
+    MSUN7   0.84   MSUN8   0.84   MSUPQ   0.84   MSUPQB  0.84   MSUPR   2.0
+    MSUPA1  1.26   MSUPA2  1.26
+    MBUIN   1.26   MBUIP   2.52   MBUIBN  3.78   MBUIBP  7.56
+    MBUIX1N 1.26   MBUIX1P 2.52   MBUIX2N 1.26   MBUIX2P 2.52
+    MBUT0N  1.89   MBUT0P  3.78   MBUT1N  1.89   MBUT1P  3.78
+    MBUC0N  1.89   MBUC0P  3.78   MBUC1N  3.3    MBUC1P  6.6
+    MBUN1   4.5    MBUN2   4.5    MBUP1   4.5    MBUP2   4.5
+    MBUN3   2.52   MBUN4   2.52   MBUP3   15     MBUP4   15
+    MBUMN   4.5    MBUMP   9      MBUMBN  4.5    MBUMBP  9
+    MBUMX1N 2.25   MBUMX1P 4.5    MBUMX2N 2.25   MBUMX2P 4.5
+    MBUOBN  4.0    MBUOBP  8.0    MBUOON  4.0    MBUOOP  8.0
+    MBUX1N  1.5    MBUX1P  3.0    MBUX2N  1.5    MBUX2P  3.0
+    MWUN1   0.42   MWUP1   0.84   MWUN2   0.84   MWUP2   1.68
+    MRN1    0.42   MRN2    0.42   MRP1    1.68   MRP2    1.68   MRP3    1.68   MRP4    1.68
+    MI1N    0.84   MI1P    1.68   MI2N    1.26   MI2P    2.52   MCLN    0.42   MCLP    5.04
+    MDDN    1.5    MDIN    0.42   MDIP    0.84
+}
+set rd_length 9.0
+
+# ============================================================================
 # Floor plan
 # ============================================================================
-# nfets in the lower row, pfets in the upper row, one routing channel between them. Every device
-# keeps its own guard ring, so each sits in its own slot and no well or tap is shared by hand.
-# The ref half is drawn at x < 0 and the div half is its mirror image at x > 0; the reset, clear
-# and divb dummy sit in the middle.
-set slot     3.0     ;# device pitch: source and drain columns 1.1 um out from the gate
-set pitch    2.2     ;# device pitch with the source on the rail: guard rings 0.45 um apart
-set col      1.1
-set ring_gap 0.5     ;# guard ring centre line to the channel side of its row
-set tpitch   0.8     ;# m3 tracks: 0.3 wide, 0.5 via pads
-set t0       1.0     ;# lowest track above the nfet rings
-set rail_w   1.5
+# Two strips, each an nfet row, a channel and a pfet row: the latch strip (A) faces the
+# divider, the buffer strip (B) faces the pumps. The up half is drawn at x < 0 and the dn half
+# is its mirror image. A column holds an nfet, a pfet or both, 1.2 um apart, and brings each
+# terminal into the channel on its own lane: the gate at the column's centre and the drain and
+# a source off the rails 0.38 um to either side, all on m1. Channel tracks are m2; m3 climbs
+# between the strips and to the pins.
+set pitch    1.2
+set lane     0.38
+set tpitch   0.5
+set x0(A)    5.4     ;# first column of each half, clear of the middle's four
+set x0(B)    6.6     ;# ui and uib climb at the buffer's first two columns, clear of RD's r1
 
-# tracks, bottom to top, planned from the nets' spans: nets that do not meet share a track, a net
-# with more pfet than nfet terminals sits higher, and no complementary pair runs side by side.
-# The inputs hold the lowest track, so their pin columns cross no device column.
-set tracks {
-    {bu_s1 ref au_x2 su_x5 clr divb sd_x5 ad_x2 div bd_s1}
-    {armu su_x3 sd_x3 armd}
-    {xr_ab rst xd_ab}
-    {bu_mb bu_c1 bu_i rp r2 dp bd_i bd_c1 bd_mb}
-    {up bu_no bu_c0 bu_t1 bu_t0 ui r1 di bd_t0 bd_t1 bd_c0 bd_no dn}
-    {wu_x bu_m bu_ib rstb bd_ib bd_m wd_x}
-    {upb bu_na uib dib bd_na dnb}
-    {wu_o rn dd_out dm dns}
-    {armub rx2 armdb}
-    {su_x4 rc1 sd_x4}
-    {bu_s2 su_y1 rx1 sd_y1 bd_s2}
+# Each column: nfet, then pfet (or "-"), as name(up) name(dn) drain gate source. Up half, from
+# the middle outward.
+set latch {
+    MSUN1  MSDN1  uib    rstb   su_x3    MSUPR  MSDPR  uib    rstb   vdd
+    MSUN5  MSDN5  ui     rst    vss      -
+    MSUN6  MSDN6  ui     uib    su_x5    MSUPQ  MSDPQ  ui     uib    vdd
+    MSUN4  MSDN4  su_x3  ui     vss      MSUPQB MSDPQB uib    ui     vdd
+    MSUN2  MSDN2  su_x3  rp     su_x4    -
+    MSUN3  MSDN3  su_x4  armu   vss      -
+    MSUN8  MSDN8  su_x5  armub  vss      MSUPA2 MSDPA2 ui     armub  su_y1
+    MSUN7  MSDN7  su_x5  rn     vss      MSUPA1 MSDPA1 su_y1  rn     vdd
+    MAUN4  MADN4  armu   rst    vss      MAUPR  MADPR  armub  rstb   vdd
+    MAUN3  MADN3  armub  armu   vss      MAUPAB MADPAB armub  armu   vdd
+    MAUN6  MADN6  au_x2  armub  vss      MAUPA  MADPA  armu   armub  vdd
+    MAUN5  MADN5  armu   rp     au_x2    -
+    MAUN2  MADN2  armub  rn     vss      -
+    MRNZB  MDNZB  rn     ref    vss      MRPZ   MDPZ   rp     rn     vdd
+    MRNZ   MDNZ   rp     xr_ab  vss      MRPZB  MDPZB  rn     rp     vdd
+    MRIN   MDIVIN xr_ab  ref    vss      MRIP   MDIVIP xr_ab  ref    vdd
 }
-set track_y [dict create]
-set k 0
-foreach group $tracks {
-    foreach net $group { dict set track_y $net [expr {$t0 + $k * $tpitch}] }
-    incr k
+set buffer {
+    MBUIN   MBDIN   bu_i   uib    vss    MBUIP   MBDIP   bu_i   uib    vdd
+    MBUIBN  MBDIBN  bu_ib  ui     vss    MBUIBP  MBDIBP  bu_ib  ui     vdd
+    MBUIX1N MBDIX1N bu_i   bu_ib  vss    MBUIX1P MBDIX1P bu_i   bu_ib  vdd
+    MBUIX2N MBDIX2N bu_ib  bu_i   vss    MBUIX2P MBDIX2P bu_ib  bu_i   vdd
+    MBUT0N  MBDT0N  bu_t0  bu_i   vss    MBUT0P  MBDT0P  bu_t0  bu_i   vdd
+    MBUC0N  MBDC0N  bu_c0  bu_ib  vss    MBUC0P  MBDC0P  bu_c0  bu_ib  vdd
+    MBUT1N  MBDT1N  bu_t1  bu_t0  vss    MBUT1P  MBDT1P  bu_t1  bu_t0  vdd
+    MBUC1N  MBDC1N  bu_c1  bu_c0  vss    MBUC1P  MBDC1P  bu_c1  bu_c0  vdd
+    MBUN1   MBDN1   bu_na  bu_i   bu_s1  MBUP1   MBDP1   bu_na  bu_i   vdd
+    MBUN2   MBDN2   bu_s1  bu_t1  vss    MBUP2   MBDP2   bu_na  bu_t1  vdd
+    MBUN3   MBDN3   bu_no  bu_ib  vss    MBUP3   MBDP3   bu_s2  bu_ib  vdd
+    MBUN4   MBDN4   bu_no  bu_c1  vss    MBUP4   MBDP4   bu_no  bu_c1  bu_s2
+    MBUMN   MBDMN   bu_m   bu_na  vss    MBUMP   MBDMP   bu_m   bu_na  vdd
+    MBUMBN  MBDMBN  bu_mb  bu_no  vss    MBUMBP  MBDMBP  bu_mb  bu_no  vdd
+    MBUMX1N MBDMX1N bu_m   bu_mb  vss    MBUMX1P MBDMX1P bu_m   bu_mb  vdd
+    MBUMX2N MBDMX2N bu_mb  bu_m   vss    MBUMX2P MBDMX2P bu_mb  bu_m   vdd
+    MBUOBN  MBDOBN  upb    bu_m   vss    MBUOBP  MBDOBP  upb    bu_m   vdd
+    MBUOON  MBDOON  up     bu_mb  vss    MBUOOP  MBDOOP  up     bu_mb  vdd
+    MBUX1N  MBDX1N  upb    up     vss    MBUX1P  MBDX1P  upb    up     vdd
+    MBUX2N  MBDX2N  up     upb    vss    MBUX2P  MBDX2P  up     upb    vdd
+    MWUN1   MWDN1   wu_x   up     vss    MWUP1   MWDP1   wu_x   up     vdd
+    MWUN2   MWDN2   wu_o   wu_x   vss    MWUP2   MWDP2   wu_o   wu_x   vdd
 }
-set y_ntop   [expr {-$ring_gap}]
-set y_pbot   [expr {$t0 + ($k - 1) * $tpitch + 1.0}]
-
-# columns: net layer x y (m2 up from an nfet, m4 down from a pfet or to a pin)
-set columns {}
-set n_bottoms {}
-set p_tops {}
-set p_span {}
-set rail_straps {}
-
-# cf::device takes the fixed box of the last child listed, which is another cell once the
-# generator reuses a cell of the same size, so every device is re-centred on its own box
-proc centre {inst x y} {
-    select cell $inst
-    lassign [box values] x1 y1 x2 y2
-    move [cf::um [expr {$x - ($x1 + $x2) * 0.0025}]] [cf::um [expr {$y - ($y1 + $y2) * 0.0025}]]
-    select clear
+# Middle of the latch strip: reset NOR, reset inverters, clear, divb dummy. uib's and dib's
+# gates are mirror pairs (MRP4/MRP2 on r1, MRP1/MRP3 on the rails, MRN1/MRN2).
+# Each column: side (-1 up, +1 dn), slot from the middle, nfet, pfet as name drain gate source.
+set middle {
+    -1 0  MRN1 r1     uib   vss    MRP4 r1     uib   rx2
+    -1 1  -                        MRP1 rx1    uib   vdd
+    -1 2  MCLN rstb   clr   vss    MCLP rc1    clr   vdd
+    -1 3  MI1N rstb   r2    vss    MI1P rstb   r2    rc1
+     1 0  MRN2 r1     dib   vss    MRP2 r1     dib   rx1
+     1 1  MDDN vss    divb  vss    MRP3 rx2    dib   vdd
+     1 2  MI2N rst    rstb  vss    MI2P rst    rstb  vdd
+     1 3  MDIN dd_out divb  vss    MDIP dd_out divb  vdd
 }
-
-proc column {net layer x y} {
-    lappend ::columns [list $net $layer $x $y]
-}
-
-# ============================================================================
-# Devices
-# ============================================================================
-# One MOSFET in its slot. s = +1 puts the drain column on the right, -1 on the left (mirror).
-# A source on a rail goes straight to its rail on m1; any other source gets a column.
-# The kit's nf = 1 cell with one gate contact (read from its .mag): guard ring centre line W/2 +
-# 0.63 um (nfet) or W/2 + 0.655 um (pfet) from the device's centre, gate contact 0.51 um inside
-# the ring, strips ending 0.785 um (nfet) or 0.835 um (pfet) inside it on the gate side and
-# 0.475 um on the other.
-proc fet {type inst w x s d g src} {
-    if {$type eq "n"} {
-        cf::device sky130_fd_pr__nfet_01v8 $inst $x 0 w $w l 0.15 nf 1 m 1 \
-            guard 1 full_metal 1 topc 1 botc 0
-        set hy [expr {$w / 2.0 + 0.63}]
-        set yc [expr {$::y_ntop - $hy}]
-        set rail vss
-        set dir -1
-        set ys [expr {$yc + $hy - 0.915}]
-    } else {
-        cf::device sky130_fd_pr__pfet_01v8 $inst $x 0 w $w l 0.15 nf 1 m 1 \
-            guard 1 full_metal 1 topc 0 botc 1
-        set hy [expr {$w / 2.0 + 0.655}]
-        set yc [expr {$::y_pbot + $hy}]
-        set rail vdd
-        set dir 1
-        set ys [expr {$yc - $hy + 0.965}]
-    }
-    centre $inst $x $yc
-
-    # gate: contact on the channel side of the ring
-    set yg [expr {$yc - $dir * ($hy - 0.45)}]
-    terminal $type $g $x $yg
-
-    # drain and source strips at +-0.22 um, jogged on m1 across the ring to their columns at the
-    # strips' channel end (ys), just clear of the gate contact
-    foreach {net side} [list $d 1 $src -1] {
-        set xs [expr {$x + $s * $side * 0.22}]
-        if {$net eq $rail} {
-            set yr [expr {$yc + $dir * ($hy - 0.475)}]
-            lappend ::rail_straps [list $rail $xs $yr 0.23]
-            continue
-        }
-        set xc [expr {$x + $s * $side * $::col}]
-        cf::rect m1 [expr {min($xs, $xc)}] [expr {$ys - 0.13}] [expr {max($xs, $xc)}] [expr {$ys + 0.13}]
-        terminal $type $net $xc $ys
-    }
-
-    # guard ring to its rail from the drain-side corner
-    set xr [expr {$x + $s * 0.79}]
-    set yr [expr {$yc + $dir * $hy}]
-    cf::via li m1 $xr $yr
-    lappend ::rail_straps [list $rail $xr $yr 0.34]
-
-    if {$type eq "n"} {
-        lappend ::n_bottoms [expr {$yc - $hy}]
-    } else {
-        lappend ::p_tops [expr {$yc + $hy}]
-        lappend ::p_span $x
-    }
-}
-
-# a device terminal on m1 at (x,y): up to m2 in the nfet row, up to m4 in the pfet row
-proc terminal {type net x y} {
-    if {$type eq "n"} {
-        cf::via m1 m2 $x $y
-        column $net m2 $x $y
-    } else {
-        cf::via m1 m4 $x $y
-        column $net m4 $x $y
-    }
-}
-
-# RD, the reset's high-poly resistor, turned to lie along the nfet row
-proc resistor {inst x r1 r2} {
-    cf::device sky130_fd_pr__res_high_po_0p35 $inst 0 0 w 0.35 l 9 guard 1 full_metal 1
-    select cell $inst
-    clockwise 90
-    lassign [box values] x1 y1 x2 y2
-    set hy [expr {($y2 - $y1) * 0.0025}]
-    set yc [expr {$::y_ntop - 0.74}]
-    move [cf::um [expr {$x - ($x1 + $x2) * 0.0025}]] [cf::um [expr {$yc - ($y1 + $y2) * 0.0025}]]
-    select clear
-    foreach {net dx} [list $r1 -5.5 $r2 5.5] {
-        terminal n $net [expr {$x + $dx}] $yc
-    }
-    set yr [expr {$yc - 0.74}]
-    cf::via li m1 $x $yr
-    lappend ::rail_straps [list vss $x $yr 0.34]
-    lappend ::n_bottoms [expr {$yc - $hy}]
-}
-
-# ============================================================================
-# Half: ref side as drawn names and nets, mirrored for the div side
-# ============================================================================
-# Slots count outward from the middle: state latch next to the reset, then the arm latch, the
-# input gate, the output buffer, and the output drivers at the outer end beside their pins. An
-# nfet and a pfet that share a gate or a drain share a slot, so that net goes straight across
-# the channel.
-# Each slot: nfet, then pfet (or "-"), as name(ref side) name(div side) W drain gate source
-set half {
-    MSUN1   MSDN1   2.0   uib    rstb   su_x3     MSUPR   MSDPR   2.0   uib    rstb   vdd
-    MSUN6   MSDN6   0.84  ui     uib    su_x5     MSUPQ   MSDPQ   0.84  ui     uib    vdd
-    MSUN4   MSDN4   0.84  su_x3  ui     vss       MSUPQB  MSDPQB  0.84  uib    ui     vdd
-    MSUN5   MSDN5   1.68  ui     rst    vss       MSUPA2  MSDPA2  1.26  ui     armub  su_y1
-    MSUN2   MSDN2   2.0   su_x3  rp     su_x4     MSUPA1  MSDPA1  1.26  su_y1  rn     vdd
-    MSUN3   MSDN3   2.0   su_x4  armu   vss       -
-    MSUN7   MSDN7   0.84  su_x5  rn     vss       -
-    MSUN8   MSDN8   0.84  su_x5  armub  vss       -
-    MAUN3   MADN3   0.84  armub  armu   vss       MAUPAB  MADPAB  0.42  armub  armu   vdd
-    MAUN2   MADN2   0.84  armub  rn     vss       MAUPR   MADPR   0.84  armub  rstb   vdd
-    MAUN4   MADN4   1.0   armu   rst    vss       MAUPA   MADPA   0.42  armu   armub  vdd
-    MAUN5   MADN5   0.84  armu   rp     au_x2     -
-    MAUN6   MADN6   0.84  au_x2  armub  vss       -
-    MRNZB   MDNZB   1.5   rn     ref    vss       MRPZB   MDPZB   0.84  rn     rp     vdd
-    MRNZ    MDNZ    1.5   rp     xr_ab  vss       MRPZ    MDPZ    0.84  rp     rn     vdd
-    MRIN    MDIVIN  0.42  xr_ab  ref    vss       MRIP    MDIVIP  0.84  xr_ab  ref    vdd
-    MBUIN   MBDIN   1.26  bu_i   uib    vss       MBUIP   MBDIP   2.52  bu_i   uib    vdd
-    MBUIBN  MBDIBN  3.78  bu_ib  ui     vss       MBUIBP  MBDIBP  7.56  bu_ib  ui     vdd
-    MBUIX1N MBDIX1N 1.26  bu_i   bu_ib  vss       MBUIX1P MBDIX1P 2.52  bu_i   bu_ib  vdd
-    MBUIX2N MBDIX2N 1.26  bu_ib  bu_i   vss       MBUIX2P MBDIX2P 2.52  bu_ib  bu_i   vdd
-    MBUT0N  MBDT0N  1.89  bu_t0  bu_i   vss       MBUT0P  MBDT0P  3.78  bu_t0  bu_i   vdd
-    MBUT1N  MBDT1N  1.89  bu_t1  bu_t0  vss       MBUT1P  MBDT1P  3.78  bu_t1  bu_t0  vdd
-    MBUN1   MBDN1   4.5   bu_na  bu_i   bu_s1     MBUP1   MBDP1   4.5   bu_na  bu_i   vdd
-    MBUN2   MBDN2   4.5   bu_s1  bu_t1  vss       MBUP2   MBDP2   4.5   bu_na  bu_t1  vdd
-    MBUC0N  MBDC0N  1.89  bu_c0  bu_ib  vss       MBUC0P  MBDC0P  3.78  bu_c0  bu_ib  vdd
-    MBUC1N  MBDC1N  3.3   bu_c1  bu_c0  vss       MBUC1P  MBDC1P  6.6   bu_c1  bu_c0  vdd
-    MBUN3   MBDN3   2.52  bu_no  bu_ib  vss       MBUP3   MBDP3   15    bu_s2  bu_ib  vdd
-    MBUN4   MBDN4   2.52  bu_no  bu_c1  vss       MBUP4   MBDP4   15    bu_no  bu_c1  bu_s2
-    MBUMN   MBDMN   4.5   bu_m   bu_na  vss       MBUMP   MBDMP   9     bu_m   bu_na  vdd
-    MBUMBN  MBDMBN  4.5   bu_mb  bu_no  vss       MBUMBP  MBDMBP  9     bu_mb  bu_no  vdd
-    MBUMX1N MBDMX1N 2.25  bu_m   bu_mb  vss       MBUMX1P MBDMX1P 4.5   bu_m   bu_mb  vdd
-    MBUMX2N MBDMX2N 2.25  bu_mb  bu_m   vss       MBUMX2P MBDMX2P 4.5   bu_mb  bu_m   vdd
-    MBUOBN  MBDOBN  4.0   upb    bu_m   vss       MBUOBP  MBDOBP  8.0   upb    bu_m   vdd
-    MBUOON  MBDOON  4.0   up     bu_mb  vss       MBUOOP  MBDOOP  8.0   up     bu_mb  vdd
-    MBUX1N  MBDX1N  1.5   upb    up     vss       MBUX1P  MBDX1P  3.0   upb    up     vdd
-    MBUX2N  MBDX2N  1.5   up     upb    vss       MBUX2P  MBDX2P  3.0   up     upb    vdd
-    MWUN1   MWDN1   0.42  wu_x   up     vss       MWUP1   MWDP1   0.84  wu_x   up     vdd
-    MWUN2   MWDN2   0.84  wu_o   wu_x   vss       MWUP2   MWDP2   1.68  wu_o   wu_x   vdd
-}
-set div_nets {
+set twin {
     ref div  xr_ab xd_ab  rp dp  rn dm  armu armd  armub armdb  au_x2 ad_x2  ui di  uib dib
     su_x3 sd_x3  su_x4 sd_x4  su_x5 sd_x5  su_y1 sd_y1
     bu_i bd_i  bu_ib bd_ib  bu_t0 bd_t0  bu_t1 bd_t1  bu_c0 bd_c0  bu_c1 bd_c1  bu_na bd_na
@@ -212,148 +114,369 @@ set div_nets {
     up dn  upb dnb
 }
 
-# x0: middle of the first slot; s: -1 draws the ref half leftward, +1 the div half rightward.
-# A device whose source has its own column needs the full slot; one with its source on the rail
-# closes up to its guard ring (pitch).
-proc half {x0 s} {
-    set which [expr {$s < 0 ? 0 : 1}]
-    set at [expr {$x0 - $::slot}]
-    foreach line [split [string trim $::half] \n] {
-        set n [lrange $line 0 5]
-        set p [expr {[lindex $line 6] eq "-" ? {} : [lrange $line 6 11]}]
-        set own 0
-        foreach dev [list $n $p] { if {$dev ne {} && [lindex $dev 5] ni {vss vdd}} { set own 1 } }
-        set at [expr {$at + ($own ? $::slot : $::pitch)}]
-        foreach type {n p} dev [list $n $p] {
-            if {$dev eq {}} continue
-            lassign $dev ref_name div_name w d g src
+# Channel tracks, bottom to top; an up-half net brings its dn twin onto the same track.
+set tracks(A) {
+    xr_ab armub su_x4 r2 clr rx1 divb
+    ref armu su_x3 rc1 rx2
+    rp uib
+    rn ui r1
+    au_x2 rst
+    rstb
+    su_x5 dd_out
+    su_y1
+}
+set tracks(B) {
+    wu_o up bu_m bu_c1 bu_t0 ui uib
+    wu_x upb bu_no bu_s1 bu_c0
+    bu_mb bu_na
+    bu_s2 bu_t1
+    bu_ib
+    bu_i
+}
+
+# ============================================================================
+# Geometry
+# ============================================================================
+# Kit cells with topc (nfet) or botc (pfet) and no guard ring, read from their .mag: strips at
+# +-0.22 um, nfet diffusion from -W/2 - 0.155 to W/2 - 0.155 with the gate contact 0.275 above
+# it and poly ending 0.44 above it; pfet diffusion from -W/2 + 0.18 to W/2 + 0.18 with the gate
+# contact 0.32 below it and poly ending 0.485 below it.
+proc rows {} {
+    set cols {}
+    foreach line [split [string trim $::latch] \n] { lappend cols [list A {*}[split_column $line]] }
+    foreach line [split [string trim $::buffer] \n] { lappend cols [list B {*}[split_column $line]] }
+    foreach line [split [string trim $::middle] \n] {
+        set rest [lrange $line 2 end]
+        set n [expr {[lindex $rest 0] eq "-" ? {} : [lrange $rest 0 3]}]
+        set p [lrange $rest [expr {$n eq {} ? 1 : 4}] end]
+        lappend cols [list A $n $p]
+    }
+    return $cols
+}
+proc split_column {line} {
+    set n [expr {[lindex $line 0] eq "-" ? {} : [lrange $line 0 4]}]
+    set p [lrange $line [expr {$n eq {} ? 1 : 5}] end]
+    if {$p eq "-"} { set p {} }
+    return [list $n $p]
+}
+foreach strip {A B} { set wmax($strip,n) 0; set wmax($strip,p) 0 }
+foreach c [rows] {
+    lassign $c strip n p
+    foreach type {n p} dev [list $n $p] {
+        if {$dev eq {}} continue
+        set w [dict get $size [lindex $dev 0]]
+        set wmax($strip,$type) [expr {max($wmax($strip,$type), $w)}]
+    }
+}
+
+# y of each strip: vss tap, channel bottom and top, vdd tap
+proc strip_y {strip y_vss} {
+    set ntr [llength [split [string trim $::tracks($strip)] \n]]
+    set ::y($strip,vss) $y_vss
+    set ::y($strip,c0)  [expr {$y_vss + 0.65 + $::wmax($strip,n) + 0.44}]
+    set ::y($strip,c1)  [expr {$::y($strip,c0) + 0.7 + ($ntr - 1) * $::tpitch}]
+    set ::y($strip,vdd) [expr {$::y($strip,c1) + 0.485 + $::wmax($strip,p) + 0.65}]
+    set k 0
+    foreach line [split [string trim $::tracks($strip)] \n] {
+        foreach net $line {
+            set yt [expr {$::y($strip,c0) + 0.35 + $k * $::tpitch}]
+            dict set ::track $strip $net $yt
+            if {[dict exists $::twin $net]} { dict set ::track $strip [dict get $::twin $net] $yt }
+        }
+        incr k
+    }
+}
+set track [dict create A {} B {}]
+strip_y A 0.0
+strip_y B [expr {$y(A,vdd) + 1.3}]
+
+proc track_y {strip net} {
+    if {![dict exists $::track $strip $net]} { error "pfd: no track for $net in strip $strip" }
+    return [dict get $::track $strip $net]
+}
+
+# ============================================================================
+# Devices
+# ============================================================================
+# The kit's generator, with the cell's origin at (x,y). cf::device reads the guard ring's fixed
+# box, which a cell without a ring does not have, so the cell's own box is read here.
+proc device {type inst x y args} {
+    box [cf::um $x] [cf::um $y] [cf::um $x] [cf::um $y]
+    magic::gencell sky130::$type $inst {*}$args
+    select cell $inst
+    set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
+    select clear
+    pushstack $cell
+    select top cell
+    set bb [box values]
+    popstack
+    select cell $inst
+    move [cf::um [expr {[lindex $bb 0] * 0.005}]] [cf::um [expr {[lindex $bb 1] * 0.005}]]
+    select clear
+}
+
+set lanes [dict create]
+set points [dict create]     ;# strip/net -> {x via1|via2} on its track
+set risers {}
+set span [dict create A {} B {}]
+
+# a terminal on lane (x) from y_dev to its track, with a via to the track's m2
+proc lane {strip net x y_dev w} {
+    set yt [track_y $strip $net]
+    dict lappend ::lanes [format %.3f $x] [list [expr {min($y_dev, $yt)}] [expr {max($y_dev, $yt)}] $net $w]
+    dict lappend ::points $strip/$net [list $x via1]
+}
+
+# one column at x; s mirrors its lanes (-1 for the up half)
+proc column {strip x s n p} {
+    set yn [expr {$::y($strip,c0) - 0.44}]
+    set yp [expr {$::y($strip,c1) + 0.485}]
+    set pd 1
+    if {$n ne {} && $p ne {} && [lindex $n 1] ne [lindex $p 1]} { set pd -1 }
+    foreach type {n p} dev [list $n $p] side [list 1 $pd] {
+        if {$dev eq {}} continue
+        lassign $dev inst d g src
+        set key [expr {[dict exists $::name_map $inst] ? [dict get $::name_map $inst] : $inst}]
+        set w [dict get $::size $key]
+        if {$type eq "n"} {
+            set yo [expr {$yn - $w / 2.0 + 0.155}]
+            device sky130_fd_pr__nfet_01v8 $inst $x $yo w $w l 0.15 nf 1 m 1 guard 0 \
+                full_metal 1 topc 1 botc 0
+            set y_in  [expr {$yn - 0.2}]
+            set y_out [expr {$yn - $w + 0.1}]
+            set yg    [expr {$yn + 0.275}]
+            set rail vss
+        } else {
+            set yo [expr {$yp + $w / 2.0 - 0.18}]
+            device sky130_fd_pr__pfet_01v8 $inst $x $yo w $w l 0.15 nf 1 m 1 guard 0 \
+                full_metal 1 topc 0 botc 1
+            set y_in  [expr {$yp + 0.2}]
+            set y_out [expr {$yp + $w - 0.1}]
+            set yg    [expr {$yp - 0.32}]
+            set rail vdd
+        }
+        lane $strip $g $x $yg 0.14
+        foreach net [list $d $src] k [list $side [expr {-$side}]] {
+            set xs [expr {$x + $s * $k * 0.22}]
+            if {$net eq $rail} {
+                lappend ::rail_straps [list $strip $rail $xs $y_out]
+            } else {
+                lane $strip $net [expr {$x + $s * $k * $::lane}] $y_in 0.16
+            }
+        }
+        dict lappend ::span $strip [list $type $x]
+    }
+}
+
+set name_map {}
+set rail_straps {}
+proc half {strip table s} {
+    set x [expr {$s * $::x0($strip)}]
+    foreach line [split [string trim $table] \n] {
+        lassign [split_column $line] n p
+        set devs {}
+        foreach dev [list $n $p] {
+            if {$dev eq {}} { lappend devs {}; continue }
+            lassign $dev up dn d g src
             set nets {}
             foreach net [list $d $g $src] {
-                if {$s > 0 && [dict exists $::div_nets $net]} { set net [dict get $::div_nets $net] }
+                if {$s > 0 && [dict exists $::twin $net]} { set net [dict get $::twin $net] }
                 lappend nets $net
             }
-            fet $type [lindex [list $ref_name $div_name] $which] $w [expr {$s * $at}] $s {*}$nets
-            if {$ref_name eq "MRNZB"} { set x_in [expr {$s * $at}] }
+            if {$s > 0} {
+                lappend ::name_map $dn $up
+                lappend devs [list $dn {*}$nets]
+            } else {
+                lappend devs [list $up {*}$nets]
+            }
         }
+        column $strip $x $s {*}$devs
+        set x [expr {$x + $s * $::pitch}]
     }
+    return [expr {abs($x)}]
+}
 
-    # ref or div pin under the input gate; outputs past the last slot, up nearest its driver
-    set map [expr {$s > 0 ? $::div_nets : {}}]
-    set x_out [expr {$at + 2.0}]
-    foreach {net dx} {up 0 upb 0.8 wu_o 1.6} {
-        if {[dict exists $map $net]} { set net [dict get $map $net] }
-        lappend ::out_pins [list $net [expr {$s * ($x_out + $dx)}]]
+# ============================================================================
+# Placement
+# ============================================================================
+set x_latch [half A $latch -1]
+half A $latch 1
+set x_buffer [half B $buffer -1]
+half B $buffer 1
+foreach line [split [string trim $middle] \n] {
+    set side [lindex $line 0]
+    set x [expr {$side * (0.6 + [lindex $line 1] * $pitch)}]
+    set rest [lrange $line 2 end]
+    set n [expr {[lindex $rest 0] eq "-" ? {} : [lrange $rest 0 3]}]
+    set p [lrange $rest [expr {$n eq {} ? 1 : 4}] end]
+    column A $x $side $n $p
+}
+set x_edge [expr {max($x_latch, $x_buffer) + 0.6}]
+
+# RD turned along the row under the latch strip's vss rail, its ring tied to the rail; r2 ends
+# under MI1's column
+device sky130_fd_pr__res_high_po_0p35 RD 0 0 w 0.35 l $rd_length guard 1 full_metal 1
+select cell RD
+clockwise 90
+lassign [box values] x1 y1 x2 y2
+set y_rd [expr {$y(A,vss) - 0.4 - 0.35 - ($y2 - $y1) * 0.0025}]
+move [cf::um [expr {-($x1 + $x2) * 0.0025}]] [cf::um [expr {$y_rd - ($y1 + $y2) * 0.0025}]]
+select clear
+set y_bottom [expr {$y_rd - ($y2 - $y1) * 0.0025 - 0.6}]
+set y_top    [expr {$y(B,vdd) + 0.4}]
+set rd_end [expr {$rd_length / 2.0 + 1.0}]
+foreach {net x} [list r2 [expr {-$rd_end}] r1 $rd_end] {
+    cf::via m1 m3 $x $y_rd
+    lappend risers [list A $net $x $y_rd end]
+}
+cf::via li m1 0 [expr {$y_rd + 0.74}]
+lappend rail_straps [list A vss 0 [expr {$y_rd + 0.74}]]
+
+# ============================================================================
+# Risers and pins
+# ============================================================================
+# ui and uib climb from the latch strip to the buffer at the buffer's input columns; inputs
+# drop to the lower edge under their gates, outputs rise to the upper edge over their drivers'
+# drains, so both halves carry the same wire to their pins.
+foreach s {-1 1} {
+    set xu [expr {$s * $x0(B)}]
+    set xi [expr {$s * ($x0(B) + $pitch)}]
+    foreach {net x} [list uib $xu ui $xi] {
+        if {$s > 0} { set net [dict get $twin $net] }
+        lappend risers [list A $net $x [track_y B $net] strip]
+        dict lappend points B/$net [list $x via2]
     }
-    lappend ::in_pins [list [expr {$s > 0 ? "div" : "ref"}] $x_in]
-    return [expr {$x_out + 1.6 + 1.0}]
+    set pin [expr {$s < 0 ? "ref" : "div"}]
+    set x [expr {$s * ($x0(A) + 15 * $pitch)}]
+    lappend risers [list A $pin $x $y_bottom pin]
+    foreach {up k} {up 17 upb 16 wu_o 21} {
+        set net [expr {$s < 0 ? $up : [dict get $twin $up]}]
+        if {$net eq "wu_o"} continue
+        set x [expr {$s * ($x0(B) + $k * $pitch + $lane)}]
+        lappend risers [list B $net $x $y_top pin]
+    }
 }
+lappend risers [list A clr -3.0 $y_bottom pin] [list A divb 4.2 $y_bottom pin]
 
-# ============================================================================
-# Middle: reset NOR, RD, reset inverters, clear, divb dummy
-# ============================================================================
-# uib's and dib's gates are mirror pairs (MRP1/MRP3 on top of the stacks, MRP4/MRP2 below them,
-# MRN1/MRN2), so the two state latches see the same reset load and wire.
-set out_pins {}
-set in_pins {}
-set rd_half 7.8     ;# RD turned: 15.6 um along the row with its ring
-resistor RD 0 r1 r2
-set xn [expr {$rd_half + 0.2 + $slot / 2}]
-fet n MI2N  1.26 [expr {-$xn}]              -1 rst    rstb  vss
-fet n MI1N  0.84 [expr {-$xn - $slot}]      -1 rstb   r2    vss
-fet n MCLN  0.42 [expr {-$xn - 2 * $slot}]  -1 rstb   clr   vss
-fet n MDDN  1.5  $xn                         1 vss    divb  vss
-fet n MDIN  0.42 [expr {$xn + $slot}]        1 dd_out divb  vss
-fet n MRN1  0.42 [expr {-$xn - 3 * $slot}]  -1 r1     uib   vss
-fet n MRN2  0.42 [expr {$xn + 3 * $slot}]    1 r1     dib   vss
-lappend in_pins [list clr [expr {-$xn - 2 * $slot}]] [list divb $xn]
-
-set xp [expr {$slot / 2}]
-fet p MCLP  5.04 [expr {-$xp}]              -1 rc1    clr   vdd
-fet p MI1P  1.68 [expr {-$xp - $slot}]      -1 rstb   r2    rc1
-fet p MI2P  2.52 [expr {$xp}]                1 rst    rstb  vdd
-fet p MDIP  0.84 [expr {$xp + $slot}]        1 dd_out divb  vdd
-fet p MRP1  1.68 [expr {-$xp - 2 * $slot}]  -1 rx1    uib   vdd
-fet p MRP3  1.68 [expr {$xp + 2 * $slot}]    1 rx2    dib   vdd
-fet p MRP4  1.68 [expr {-$xp - 3 * $slot}]  -1 r1     uib   rx2
-fet p MRP2  1.68 [expr {$xp + 3 * $slot}]    1 r1     dib   rx1
-
-# halves start clear of the middle's widest row
-set x0 [expr {$xn + 4 * $slot}]
-set x_edge [half $x0 -1]
-half $x0 1
-
-# ============================================================================
-# Rails, wells, pins
-# ============================================================================
-set x_lo [expr {-$x_edge}]
-set x_hi $x_edge
-set y_vss [expr {[tcl::mathfunc::min {*}$n_bottoms] - 0.6}]
-set y_vdd [expr {[tcl::mathfunc::max {*}$p_tops] + 0.6}]
-set y_lo  [expr {$y_vss - $rail_w}]
-set y_hi  [expr {$y_vdd + $rail_w}]
-cf::pin vss m1 $x_lo $y_lo $x_hi $y_vss ground
-cf::pin vdd m1 $x_lo $y_vdd $x_hi $y_hi power
-foreach strap $rail_straps {
-    lassign $strap rail x y w
-    set to [expr {$rail eq "vss" ? $y_vss : $y_vdd}]
-    cf::rect m1 [expr {$x - $w / 2}] [expr {min($y, $to)}] [expr {$x + $w / 2}] [expr {max($y, $to)}]
-}
-
-# one n-well over the whole pfet row, so no two wells sit closer than their spacing
-set px [lsort -real $p_span]
-box [cf::um [expr {[lindex $px 0] - 1.06}]] [cf::um [expr {$y_pbot - 0.35}]] \
-    [cf::um [expr {[lindex $px end] + 1.06}]] [cf::um [expr {[tcl::mathfunc::max {*}$p_tops] + 0.35}]]
-paint nwell
-
-foreach pin $in_pins {
-    lassign $pin net x
-    column $net m4 $x $y_lo
-}
-foreach pin $out_pins {
-    lassign $pin net x
-    column $net m4 $x $y_hi
+foreach r $risers {
+    lassign $r strip net x y_end kind
+    set yt [track_y $strip $net]
+    dict lappend points $strip/$net [list $x via2]
+    cf::wire m3 0.3 $x $yt $x $y_end
+    if {$kind eq "strip"} {
+        cf::via m2 m3 $x $y_end
+    } elseif {$kind eq "pin"} {
+        set y1 [expr {$y_end < $yt ? $y_end : $y_end - 1.0}]
+        cf::pin $net m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] [expr {$y1 + 1.0}]
+    }
 }
 
 # ============================================================================
 # Channel
 # ============================================================================
-foreach c $columns {
-    if {![dict exists $track_y [lindex $c 0]]} { error "pfd: no track for [lindex $c 0]" }
-}
-dict for {net yt} $track_y {
-    set xs {}
-    foreach c $columns {
-        lassign $c n layer x y
-        if {$n ne $net} continue
-        lappend xs $x
-        if {$layer eq "m2"} {
-            cf::wire m2 0.2 $x $y $x $yt
-            cf::via m2 m3 $x $yt
-        } else {
-            cf::wire m4 0.3 $x $y $x $yt
-            cf::via m3 m4 $x $yt
+# Lanes first: two nets on one lane must meet no nearer than a track pitch.
+dict for {x list} $lanes {
+    set list [lsort -real -index 0 $list]
+    foreach a [lrange $list 0 end-1] b [lrange $list 1 end] {
+        if {[lindex $a 2] ne [lindex $b 2] && [lindex $b 0] - [lindex $a 1] < $tpitch - 0.01} {
+            error "pfd: lane at x = $x: [lindex $a 2] and [lindex $b 2] overlap"
         }
     }
-    if {[llength $xs] < 2} continue
-    set xs [lsort -real $xs]
-    cf::wire m3 0.3 [lindex $xs 0] $yt [lindex $xs end] $yt
-
-    # an nfet and a pfet column of one net closer than two pads: one pad over both, no notch
-    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-        if {$b - $a < 0.9} { cf::rect m3 [expr {$a - 0.25}] [expr {$yt - 0.25}] [expr {$b + 0.25}] [expr {$yt + 0.25}] }
+    foreach l $list {
+        lassign $l ya yb net w
+        cf::rect m1 [expr {$x - $w / 2}] $ya [expr {$x + $w / 2}] $yb
     }
 }
 
-# pins: inputs on the bottom edge, outputs on the top edge, both on m4
-foreach pin $in_pins {
-    lassign $pin net x
-    cf::pin $net m4 [expr {$x - 0.25}] $y_lo [expr {$x + 0.25}] [expr {$y_lo + 1.0}]
+# tracks: one m2 segment per net and track; segments sharing a track keep 0.6 um between pads
+foreach strip {A B} {
+    set segs {}
+    dict for {key pts} $points {
+        lassign [split $key /] on net
+        if {$on ne $strip} continue
+        set yt [track_y $strip $net]
+        set xs [lsort -real [lmap pt $pts {lindex $pt 0}]]
+        lappend segs [list $yt [lindex $xs 0] [lindex $xs end] $net]
+        if {[llength $xs] > 1} { cf::wire m2 0.2 [lindex $xs 0] $yt [lindex $xs end] $yt }
+        foreach pt $pts {
+            lassign $pt x kind
+            if {$kind eq "via1"} {
+                cf::rect m1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
+                box [cf::um [expr {$x - 0.13}]] [cf::um [expr {$yt - 0.13}]] [cf::um [expr {$x + 0.13}]] [cf::um [expr {$yt + 0.13}]]
+                paint via1
+                cf::rect m2 [expr {$x - 0.16}] [expr {$yt - 0.13}] [expr {$x + 0.16}] [expr {$yt + 0.13}]
+            } else {
+                cf::via m2 m3 $x $yt
+            }
+        }
+
+        # pads of one net closer than 0.6 um: bridged, so no notch is left between them
+        set pts [lsort -real -index 0 $pts]
+        foreach a [lrange $pts 0 end-1] b [lrange $pts 1 end] {
+            lassign $a xa ka
+            lassign $b xb kb
+            if {$xb - $xa >= 0.6 || $xb == $xa} continue
+            cf::rect m2 $xa [expr {$yt - 0.13}] $xb [expr {$yt + 0.13}]
+            if {$ka eq "via1" && $kb eq "via1"} {
+                cf::rect m1 $xa [expr {$yt - 0.16}] $xb [expr {$yt + 0.16}]
+            }
+        }
+    }
+    set segs [lsort -real -index 1 [lsort -real -index 0 $segs]]
+    foreach a $segs {
+        foreach b $segs {
+            if {$a eq $b || [lindex $a 0] != [lindex $b 0] || [lindex $a 3] eq [lindex $b 3]} continue
+            if {[lindex $b 1] >= [lindex $a 1] && [lindex $b 1] - [lindex $a 2] < 0.6} {
+                error "pfd: strip $strip track [lindex $a 0]: [lindex $a 3] and [lindex $b 3] meet"
+            }
+        }
+    }
 }
-foreach pin $out_pins {
-    lassign $pin net x
-    if {$net eq "wu_o"} continue
-    cf::pin $net m4 [expr {$x - 0.25}] [expr {$y_hi - 1.0}] [expr {$x + 0.25}] $y_hi
+
+# ============================================================================
+# Rails, taps, wells
+# ============================================================================
+# A tap strip runs under each rail; one n-well covers each pfet row and its tap strip. The
+# rails of the two strips are strapped on m3 beyond the last columns.
+proc tap {y x1 x2 contact diff} {
+    box [cf::um $x1] [cf::um [expr {$y - 0.085}]] [cf::um $x2] [cf::um [expr {$y + 0.085}]]
+    paint $contact
+    box [cf::um [expr {$x1 - 0.08}]] [cf::um [expr {$y - 0.085}]] [cf::um [expr {$x2 + 0.08}]] [cf::um [expr {$y + 0.085}]]
+    paint locali
+    box [cf::um [expr {$x1 - 0.12}]] [cf::um [expr {$y - 0.085}]] [cf::um [expr {$x2 + 0.12}]] [cf::um [expr {$y + 0.085}]]
+    paint $diff
+    box [cf::um [expr {$x1 + 0.1}]] [cf::um [expr {$y - 0.085}]] [cf::um [expr {$x2 - 0.1}]] [cf::um [expr {$y + 0.085}]]
+    paint viali
 }
+set x_rail [expr {$x_edge + 1.6}]
+foreach strip {A B} {
+    set xs [lsort -real [lmap c [dict get $span $strip] {lindex $c 1}]]
+    set xa [expr {[lindex $xs 0] - 0.6}]
+    set xb [expr {[lindex $xs end] + 0.6}]
+    tap $y($strip,vss) $xa $xb psc psd
+    tap $y($strip,vdd) $xa $xb nsc nsd
+    box [cf::um [expr {$xa - 0.3}]] [cf::um [expr {$y($strip,c1) - 0.05}]] \
+        [cf::um [expr {$xb + 0.3}]] [cf::um [expr {$y($strip,vdd) + 0.45}]]
+    paint nwell
+    foreach rail {vss vdd} {
+        cf::rect m1 [expr {-$x_rail}] [expr {$y($strip,$rail) - 0.4}] $x_rail [expr {$y($strip,$rail) + 0.4}]
+    }
+}
+foreach strap $rail_straps {
+    lassign $strap strip rail x y_from
+    cf::rect m1 [expr {$x - 0.115}] [expr {min($y_from, $y($strip,$rail))}] \
+        [expr {$x + 0.115}] [expr {max($y_from, $y($strip,$rail))}]
+}
+foreach s {-1 1} {
+    foreach {rail dx a b} [list vss 0.4 A B vdd 1.2 A B] {
+        set x [expr {$s * ($x_edge + $dx)}]
+        cf::via m1 m3 $x $y($a,$rail)
+        cf::via m1 m3 $x $y($b,$rail)
+        cf::wire m3 0.3 $x $y($a,$rail) $x $y($b,$rail)
+    }
+}
+cf::pin vss m1 [expr {-$x_rail}] [expr {$y(A,vss) - 0.4}] $x_rail [expr {$y(A,vss) + 0.4}] ground
+cf::pin vdd m1 [expr {-$x_rail}] [expr {$y(B,vdd) - 0.4}] $x_rail [expr {$y(B,vdd) + 0.4}] power
 
 cf::finish pfd
 quit -noprompt
