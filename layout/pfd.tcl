@@ -438,13 +438,14 @@ foreach strip {A B} {
 # ============================================================================
 # A tap strip runs under each rail; one n-well covers each pfet row and its tap strip. The
 # rails of the two strips are strapped on m3 beyond the last columns.
-proc tap {y x1 x2 contact diff} {
+proc tap {y x1 x2 contact diff {mcon 1}} {
     box [cf::um $x1] [cf::um [expr {$y - 0.085}]] [cf::um $x2] [cf::um [expr {$y + 0.085}]]
     paint $contact
     box [cf::um [expr {$x1 - 0.08}]] [cf::um [expr {$y - 0.085}]] [cf::um [expr {$x2 + 0.08}]] [cf::um [expr {$y + 0.085}]]
     paint locali
     box [cf::um [expr {$x1 - 0.12}]] [cf::um [expr {$y - 0.085}]] [cf::um [expr {$x2 + 0.12}]] [cf::um [expr {$y + 0.085}]]
     paint $diff
+    if {!$mcon} return
     box [cf::um [expr {$x1 + 0.1}]] [cf::um [expr {$y - 0.085}]] [cf::um [expr {$x2 - 0.1}]] [cf::um [expr {$y + 0.085}]]
     paint viali
 }
@@ -455,7 +456,17 @@ foreach strip {A B} {
     set xb [expr {[lindex $xs end] + 0.6}]
     tap $y($strip,vss) $xa $xb psc psd
     tap $y($strip,vdd) $xa $xb nsc nsd
-    box [cf::um [expr {$xa - 0.3}]] [cf::um [expr {$y($strip,c1) - 0.05}]] \
+
+    # a second n-tap under the pfets' gates, li only since the lanes cross it, so that no pfet
+    # lies 15 um from a tap (LU.3); its ends climb to the rail beyond the row on m1
+    set yt [expr {$y($strip,c1) - 0.36}]
+    tap $yt $xa $xb nsc nsd 0
+    foreach x [list [expr {$xa - 0.5}] [expr {$xb + 0.5}]] {
+        cf::rect li [expr {min($x, $xa) - 0.1}] [expr {$yt - 0.085}] [expr {max($x, $xb) + 0.1}] [expr {$yt + 0.085}]
+        cf::via li m1 $x $yt
+        cf::wire m1 0.34 $x $yt $x $y($strip,vdd)
+    }
+    box [cf::um [expr {$xa - 0.3}]] [cf::um [expr {$yt - 0.3}]] \
         [cf::um [expr {$xb + 0.3}]] [cf::um [expr {$y($strip,vdd) + 0.45}]]
     paint nwell
     foreach rail {vss vdd} {
