@@ -53,6 +53,7 @@ set x0(B)    6.6     ;# ui and uib climb at the buffer's first two columns, clea
 # the middle outward.
 set latch {
     MSUN1  MSDN1  uib    rstb   su_x3    MSUPR  MSDPR  uib    rstb   vdd
+    MAUN4  MADN4  armu   rst    vss      MAUPR  MADPR  armub  rstb   vdd
     MSUN5  MSDN5  ui     rst    vss      -
     MSUN6  MSDN6  ui     uib    su_x5    MSUPQ  MSDPQ  ui     uib    vdd
     MSUN4  MSDN4  su_x3  ui     vss      MSUPQB MSDPQB uib    ui     vdd
@@ -60,7 +61,6 @@ set latch {
     MSUN3  MSDN3  su_x4  armu   vss      -
     MSUN8  MSDN8  su_x5  armub  vss      MSUPA2 MSDPA2 ui     armub  su_y1
     MSUN7  MSDN7  su_x5  rn     vss      MSUPA1 MSDPA1 su_y1  rn     vdd
-    MAUN4  MADN4  armu   rst    vss      MAUPR  MADPR  armub  rstb   vdd
     MAUN3  MADN3  armub  armu   vss      MAUPAB MADPAB armub  armu   vdd
     MAUN6  MADN6  au_x2  armub  vss      MAUPA  MADPA  armu   armub  vdd
     MAUN5  MADN5  armu   rp     au_x2    -
@@ -71,9 +71,9 @@ set latch {
 }
 set buffer {
     MBUIN   MBDIN   bu_i   uib    vss    MBUIP   MBDIP   bu_i   uib    vdd
-    MBUIBN  MBDIBN  bu_ib  ui     vss    MBUIBP  MBDIBP  bu_ib  ui     vdd
     MBUIX1N MBDIX1N bu_i   bu_ib  vss    MBUIX1P MBDIX1P bu_i   bu_ib  vdd
     MBUIX2N MBDIX2N bu_ib  bu_i   vss    MBUIX2P MBDIX2P bu_ib  bu_i   vdd
+    MBUIBN  MBDIBN  bu_ib  ui     vss    MBUIBP  MBDIBP  bu_ib  ui     vdd
     MBUT0N  MBDT0N  bu_t0  bu_i   vss    MBUT0P  MBDT0P  bu_t0  bu_i   vdd
     MBUC0N  MBDC0N  bu_c0  bu_ib  vss    MBUC0P  MBDC0P  bu_c0  bu_ib  vdd
     MBUT1N  MBDT1N  bu_t1  bu_t0  vss    MBUT1P  MBDT1P  bu_t1  bu_t0  vdd
@@ -116,20 +116,19 @@ set twin {
 
 # Channel tracks, bottom to top; an up-half net brings its dn twin onto the same track.
 set tracks(A) {
-    xr_ab armub su_x4 r2 clr rx1 divb
-    ref armu su_x3 rc1 rx2
+    xr_ab armub r2 clr rx1 divb
+    ref au_x2 su_x5 rst
     rp uib
-    rn ui r1
-    au_x2 rst
-    rstb
-    su_x5 dd_out
-    su_y1
+    armu rc1 r1
+    rn ui rstb
+    su_y1 su_x4 rx2 dd_out
+    su_x3
 }
 set tracks(B) {
     wu_o up bu_m bu_c1 bu_t0 ui uib
-    wu_x upb bu_no bu_s1 bu_c0
-    bu_mb bu_na
-    bu_s2 bu_t1
+    wu_x bu_no bu_s1
+    upb bu_s2 bu_t1
+    bu_mb bu_na bu_c0
     bu_ib
     bu_i
 }
@@ -338,21 +337,28 @@ lappend rail_straps [list A vss 0 [expr {$y_rd + 0.74}]]
 # ui and uib climb from the latch strip to the buffer at the buffer's input columns; inputs
 # drop to the lower edge under their gates, outputs rise to the upper edge over their drivers'
 # drains, so both halves carry the same wire to their pins.
+proc slot {table name} {
+    set k 0
+    foreach line [split [string trim $table] \n] {
+        if {[lsearch -exact $line $name] >= 0} { return $k }
+        incr k
+    }
+    error "pfd: no column holds $name"
+}
 foreach s {-1 1} {
-    set xu [expr {$s * $x0(B)}]
-    set xi [expr {$s * ($x0(B) + $pitch)}]
-    foreach {net x} [list uib $xu ui $xi] {
+    foreach {net dev} {uib MBUIN ui MBUIBN} {
         if {$s > 0} { set net [dict get $twin $net] }
+        set x [expr {$s * ($x0(B) + [slot $buffer $dev] * $pitch)}]
         lappend risers [list A $net $x [track_y B $net] strip]
         dict lappend points B/$net [list $x via2]
     }
     set pin [expr {$s < 0 ? "ref" : "div"}]
-    set x [expr {$s * ($x0(A) + 15 * $pitch)}]
+    set x [expr {$s * ($x0(A) + [slot $latch MRIN] * $pitch)}]
     lappend risers [list A $pin $x $y_bottom pin]
-    foreach {up k} {up 17 upb 16 wu_o 21} {
-        set net [expr {$s < 0 ? $up : [dict get $twin $up]}]
-        if {$net eq "wu_o"} continue
-        set x [expr {$s * ($x0(B) + $k * $pitch + $lane)}]
+    foreach {up dn dev} {up dn MBUOON upb dnb MBUOBN wu_o dns MWUN2} {
+        if {$s < 0 && $up eq "wu_o"} continue
+        set net [expr {$s < 0 ? $up : $dn}]
+        set x [expr {$s * ($x0(B) + [slot $buffer $dev] * $pitch + $lane)}]
         lappend risers [list B $net $x $y_top pin]
     }
 }
