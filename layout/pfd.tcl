@@ -33,6 +33,7 @@ set size {
     MDDN    1.5    MDIN    0.42   MDIP    0.84
 }
 set rd_length 9.0
+set li_strip  2.6     ;# up to this width, source and drain strips are li with one contact
 
 # ============================================================================
 # Floor plan
@@ -46,8 +47,8 @@ set rd_length 9.0
 set pitch    1.2
 set lane     0.38
 set tpitch   0.5
-set x0(A)    5.4     ;# first column of each half, clear of the middle's four
-set x0(B)    6.6     ;# ui and uib climb at the buffer's first two columns, clear of RD's r1
+set x0(A)    [expr {4.5 * $pitch}]             ;# first column of each half, past the middle's four
+set x0(B)    [expr {5.5 * $pitch}]             ;# uib climbs at the buffer's first column, clear of r1
 
 # Each column: nfet, then pfet (or "-"), as name(up) name(dn) drain gate source. Up half, from
 # the middle outward.
@@ -237,19 +238,25 @@ proc column {strip x s n p} {
         lassign $dev inst d g src
         set key [expr {[dict exists $::name_map $inst] ? [dict get $::name_map $inst] : $inst}]
         set w [dict get $::size $key]
+        set li [expr {$w <= $::li_strip}]
+        set via [expr {$li ? 0 : 100}]
         if {$type eq "n"} {
             set yo [expr {$yn - $w / 2.0 + 0.155}]
             device sky130_fd_pr__nfet_01v8 $inst $x $yo w $w l 0.15 nf 1 m 1 guard 0 \
-                full_metal 1 topc 1 botc 0
-            set y_in  [expr {$yn - 0.2}]
+                full_metal 1 topc 1 botc 0 viasrc $via viadrn $via
+            set y_in  [expr {$yn - 0.35}]
+            set y_end $yn
+            set y_mcon [list [expr {$yn - 0.2}] [expr {$yn - $w + 0.2}]]
             set y_out [expr {$yn - $w + 0.1}]
             set yg    [expr {$yn + 0.275}]
             set rail vss
         } else {
             set yo [expr {$yp + $w / 2.0 - 0.18}]
             device sky130_fd_pr__pfet_01v8 $inst $x $yo w $w l 0.15 nf 1 m 1 guard 0 \
-                full_metal 1 topc 0 botc 1
-            set y_in  [expr {$yp + 0.2}]
+                full_metal 1 topc 0 botc 1 viasrc $via viadrn $via
+            set y_in  [expr {$yp + 0.35}]
+            set y_end $yp
+            set y_mcon [list [expr {$yp + 0.2}] [expr {$yp + $w - 0.2}]]
             set y_out [expr {$yp + $w - 0.1}]
             set yg    [expr {$yp - 0.32}]
             set rail vdd
@@ -257,10 +264,20 @@ proc column {strip x s n p} {
         lane $strip $g $x $yg 0.14
         foreach net [list $d $src] k [list $side [expr {-$side}]] {
             set xs [expr {$x + $s * $k * 0.22}]
+            if {$li} {
+                set ym [lindex $y_mcon [expr {$net eq $rail}]]
+                box [cf::um [expr {$xs - 0.085}]] [cf::um [expr {$ym - 0.085}]] \
+                    [cf::um [expr {$xs + 0.085}]] [cf::um [expr {$ym + 0.085}]]
+                paint viali
+                cf::rect m1 [expr {$xs - 0.115}] [expr {$ym - 0.15}] [expr {$xs + 0.115}] [expr {$ym + 0.15}]
+            }
             if {$net eq $rail} {
                 lappend ::rail_straps [list $strip $rail $xs $y_out]
             } else {
-                lane $strip $net [expr {$x + $s * $k * $::lane}] $y_in 0.16
+                set xl [expr {$x + $s * $k * $::lane}]
+                cf::rect m1 [expr {min($xs - 0.115, $xl - 0.08)}] [expr {min($y_in, $y_end)}] \
+                    [expr {max($xs + 0.115, $xl + 0.08)}] [expr {max($y_in, $y_end)}]
+                lane $strip $net $xl $y_in 0.16
             }
         }
         dict lappend ::span $strip [list $type $x]
@@ -304,7 +321,7 @@ set x_buffer [half B $buffer -1]
 half B $buffer 1
 foreach line [split [string trim $middle] \n] {
     set side [lindex $line 0]
-    set x [expr {$side * (0.6 + [lindex $line 1] * $pitch)}]
+    set x [expr {$side * (0.5 + [lindex $line 1]) * $pitch}]
     set rest [lrange $line 2 end]
     set n [expr {[lindex $rest 0] eq "-" ? {} : [lrange $rest 0 3]}]
     set p [lrange $rest [expr {$n eq {} ? 1 : 4}] end]
@@ -362,7 +379,7 @@ foreach s {-1 1} {
         lappend risers [list B $net $x $y_top pin]
     }
 }
-lappend risers [list A clr -3.0 $y_bottom pin] [list A divb 4.2 $y_bottom pin]
+lappend risers [list A clr [expr {-2.5 * $pitch}] $y_bottom pin] [list A divb [expr {1.5 * $pitch}] $y_bottom pin]
 
 foreach r $risers {
     lassign $r strip net x y_end kind
@@ -403,7 +420,7 @@ foreach strip {A B} {
         set yt [track_y $strip $net]
         set xs [lsort -real [lmap pt $pts {lindex $pt 0}]]
         lappend segs [list $yt [lindex $xs 0] [lindex $xs end] $net]
-        if {[llength $xs] > 1} { cf::wire m2 0.2 [lindex $xs 0] $yt [lindex $xs end] $yt }
+        if {[llength $xs] > 1} { cf::wire m2 0.14 [lindex $xs 0] $yt [lindex $xs end] $yt }
         foreach pt $pts {
             lassign $pt x kind
             if {$kind eq "via1"} {
