@@ -141,7 +141,7 @@ set tracks(B) {
 # +-0.22 um, nfet diffusion from -W/2 - 0.155 to W/2 - 0.155 with the gate contact 0.275 above
 # it and poly ending 0.44 above it; pfet diffusion from -W/2 + 0.18 to W/2 + 0.18 with the gate
 # contact 0.32 below it and poly ending 0.485 below it.
-proc rows {} {
+proc every_column {} {
     set cols {}
     foreach line [split [string trim $::latch] \n] { lappend cols [list A {*}[split_column $line]] }
     foreach line [split [string trim $::buffer] \n] { lappend cols [list B {*}[split_column $line]] }
@@ -160,7 +160,7 @@ proc split_column {line} {
     return [list $n $p]
 }
 foreach strip {A B} { set wmax($strip,n) 0; set wmax($strip,p) 0 }
-foreach c [rows] {
+foreach c [every_column] {
     lassign $c strip n p
     foreach type {n p} dev [list $n $p] {
         if {$dev eq {}} continue
