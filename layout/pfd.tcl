@@ -117,21 +117,21 @@ set twin {
 
 # Channel tracks, bottom to top; an up-half net brings its dn twin onto the same track.
 set tracks(A) {
-    ref au_x2 su_x5 rst
-    xr_ab armu r2 r1 clr
-    rp rstb
-    armub rc1 divb
-    rn su_x3 rx1
-    su_y1 ui rx2 dd_out
-    su_x4 uib
+    ref armub r2 r1 clr
+    xr_ab au_x2 ui rc1 rx2 dd_out
+    rp rst
+    armu rx1 divb
+    rn su_x3
+    su_x5 rstb
+    su_y1 su_x4 uib
 }
 set tracks(B) {
-    wu_o upb bu_no bu_s1 bu_t0 ui uib
-    wu_x bu_m bu_c1
-    up bu_ib
-    bu_mb bu_na bu_c0
-    bu_t1 bu_s2
-    bu_i
+    wu_o upb bu_na bu_c0 ui uib
+    wu_x bu_m bu_s1 bu_t0
+    up bu_c1
+    bu_mb bu_i bu_s2
+    bu_no bu_t1
+    bu_ib
 }
 
 # ============================================================================
