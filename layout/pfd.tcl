@@ -117,21 +117,21 @@ set twin {
 
 # Channel tracks, bottom to top; an up-half net brings its dn twin onto the same track.
 set tracks(A) {
-    ref armub r2 r1 clr
-    xr_ab au_x2 ui rc1 rx2 dd_out
+    xr_ab armu r2 r1 clr
     rp rst
-    armu rx1 divb
-    rn su_x3
-    su_x5 rstb
+    ref au_x2 su_x3 rc1 rx2
+    rn ui rstb
+    armub rx1 divb
+    su_x5 dd_out
     su_y1 su_x4 uib
 }
 set tracks(B) {
-    wu_o upb bu_na bu_c0 ui uib
-    wu_x bu_m bu_s1 bu_t0
-    up bu_c1
-    bu_mb bu_i bu_s2
-    bu_no bu_t1
+    wu_x bu_m bu_s1 bu_t0 ui uib
+    up wu_o bu_no bu_i
+    bu_mb bu_c1
+    upb bu_na bu_c0
     bu_ib
+    bu_t1 bu_s2
 }
 
 # ============================================================================
