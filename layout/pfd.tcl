@@ -8,19 +8,20 @@ load pfd
 # ============================================================================
 # Sizes
 # ============================================================================
-# Width in um of every device, all L = 0.15 and nf = 1. The dn half's twins take the up half's
-# width (MSUN1 -> MSDN1, MAUN4 -> MADN4, MRNZ -> MDNZ, MBUIN -> MBDIN, MWUN1 -> MWDN1 ...).
+# Width in um of every device, all L = 0.15 and nf = 1. The dn half's twins take the
+# up half's width (MSUN1 -> MSDN1, MAUN4 -> MADN4, MRNZ -> MDNZ, MBUIN -> MBDIN, MWUN1 -> MWDN1
+# ...). A device listed in several columns is split evenly among them.
 set size {
-    MRIN    0.42   MRIP    0.84   MRNZ    1.5    MRNZB   1.5    MRPZ    0.84   MRPZB   0.84
+    MRIN    0.84   MRIP    1.68   MRNZ    3      MRNZB   3      MRPZ    1.68   MRPZB   1.68
     MAUN2   0.84   MAUN3   0.84   MAUN4   1.0    MAUN5   0.84   MAUN6   0.84
     MAUPA   0.42   MAUPAB  0.42   MAUPR   0.84
-    MSUN1   2.0    MSUN2   2.0    MSUN3   2.0    MSUN4   0.84   MSUN5   1.68   MSUN6   0.84
-    MSUN7   0.84   MSUN8   0.84   MSUPQ   0.84   MSUPQB  0.84   MSUPR   2.0
-    MSUPA1  1.26   MSUPA2  1.26
-    MBUIN   1.26   MBUIP   2.52   MBUIBN  3.78   MBUIBP  7.56
-    MBUIX1N 1.26   MBUIX1P 2.52   MBUIX2N 1.26   MBUIX2P 2.52
-    MBUT0N  1.89   MBUT0P  3.78   MBUT1N  1.89   MBUT1P  3.78
-    MBUC0N  1.89   MBUC0P  3.78   MBUC1N  3.3    MBUC1P  6.6
+    MSUN1   6      MSUN2   6      MSUN3   6      MSUN4   2.52   MSUN5   5.04   MSUN6   2.52
+    MSUN7   2.52   MSUN8   2.52   MSUPQ   2.52   MSUPQB  2.52   MSUPR   6
+    MSUPA1  3.78   MSUPA2  3.78
+    MBUIN   1.89   MBUIP   3.78   MBUIBN  5.67   MBUIBP  11.34
+    MBUIX1N 1.89   MBUIX1P 3.78   MBUIX2N 1.89   MBUIX2P 3.78
+    MBUT0N  2.835  MBUT0P  5.67   MBUT1N  2.835  MBUT1P  5.67
+    MBUC0N  2.835  MBUC0P  5.67   MBUC1N  4.95   MBUC1P  9.9
     MBUN1   4.5    MBUN2   4.5    MBUP1   4.5    MBUP2   4.5
     MBUN3   2.52   MBUN4   2.52   MBUP3   15     MBUP4   15
     MBUMN   4.5    MBUMP   9      MBUMBN  4.5    MBUMBP  9
@@ -28,11 +29,11 @@ set size {
     MBUOBN  4.0    MBUOBP  8.0    MBUOON  4.0    MBUOOP  8.0
     MBUX1N  1.5    MBUX1P  3.0    MBUX2N  1.5    MBUX2P  3.0
     MWUN1   0.42   MWUP1   0.84   MWUN2   0.84   MWUP2   1.68
-    MRN1    0.42   MRN2    0.42   MRP1    1.68   MRP2    1.68   MRP3    1.68   MRP4    1.68
-    MI1N    0.84   MI1P    1.68   MI2N    1.26   MI2P    2.52   MCLN    0.42   MCLP    5.04
-    MDDN    1.5    MDIN    0.42   MDIP    0.84
+    MRN1    1.26   MRN2    1.26   MRP1    5.04   MRP2    5.04   MRP3    5.04   MRP4    5.04
+    MI1N    6      MI1P    6      MI2N    3.78   MI2P    7.56   MCLN    0.42   MCLP    18
+    MDDN    3      MDIN    0.84   MDIP    1.68
 }
-set rd_length 9.0
+set rd_length 1.8
 set li_strip  2.6     ;# up to this width, source and drain strips are li with one contact
 
 # ============================================================================
@@ -94,18 +95,22 @@ set buffer {
     MWUN1   MWDN1   wu_x   up     vss    MWUP1   MWDP1   wu_x   up     vdd
     MWUN2   MWDN2   wu_o   wu_x   vss    MWUP2   MWDP2   wu_o   wu_x   vdd
 }
-# Middle of the latch strip: reset NOR, reset inverters, clear, divb dummy. uib's and dib's
-# gates are mirror pairs (MRP4/MRP2 on r1, MRP1/MRP3 on the rails, MRN1/MRN2).
-# Each column: side (-1 up, +1 dn), slot from the middle, nfet, pfet as name drain gate source.
+# Middle: reset NOR, reset inverters, clear, divb dummy. uib's and dib's gates are mirror pairs
+# (MRP4/MRP2 on r1, MRP1/MRP3 on the rails, MRN1/MRN2). MCLP, the widest, stands in the buffer
+# strip's empty middle so that the latch strip's pfet row stays low.
+# Each column: strip, side (-1 up, +1 dn), slot from the middle, nfet, pfet as name drain gate
+# source.
 set middle {
-    -1 0  MRN1 r1     uib   vss    MRP4 r1     uib   rx2
-    -1 1  -                        MRP1 rx1    uib   vdd
-    -1 2  MCLN rstb   clr   vss    MCLP rc1    clr   vdd
-    -1 3  MI1N rstb   r2    vss    MI1P rstb   r2    rc1
-     1 0  MRN2 r1     dib   vss    MRP2 r1     dib   rx1
-     1 1  MDDN vss    divb  vss    MRP3 rx2    dib   vdd
-     1 2  MI2N rst    rstb  vss    MI2P rst    rstb  vdd
-     1 3  MDIN dd_out divb  vss    MDIP dd_out divb  vdd
+    A -1 0  MRN1 r1     uib   vss    MRP4 r1     uib   rx2
+    A -1 1  MI1N rstb   r2    vss    MI1P rstb   r2    rc1
+    A -1 2  MCLN rstb   clr   vss    MRP1 rx1    uib   vdd
+    A -1 3  MDIN dd_out divb  vss    MDIP dd_out divb  vdd
+    A  1 0  MRN2 r1     dib   vss    MRP2 r1     dib   rx1
+    A  1 1  MI2N rst    rstb  vss    MI2P rst    rstb  vdd
+    A  1 2  MDDN vss    divb  vss    MRP3 rx2    dib   vdd
+    A  1 3  -                        MI2P rst    rstb  vdd
+    B -1 0  -                        MCLP rc1    clr   vdd
+    B  1 0  -                        MCLP rc1    clr   vdd
 }
 set twin {
     ref div  xr_ab xd_ab  rp dp  rn dm  armu armd  armub armdb  au_x2 ad_x2  ui di  uib dib
@@ -117,21 +122,22 @@ set twin {
 
 # Channel tracks, bottom to top; an up-half net brings its dn twin onto the same track.
 set tracks(A) {
-    xr_ab armu r2 r1 clr
+    xr_ab armu clr rc1 dd_out
+    ref au_x2 su_x3 r2 r1
     rp rst
-    ref au_x2 su_x3 rc1 rx2
-    rn ui rstb
-    armub rx1 divb
-    su_x5 dd_out
-    su_y1 su_x4 uib
+    rn su_x4 divb
+    armub rx1
+    su_x5 rstb
+    su_y1 ui rx2
+    uib
 }
 set tracks(B) {
-    wu_x bu_m bu_s1 bu_t0 ui uib
-    up wu_o bu_no bu_i
-    bu_mb bu_c1
-    upb bu_na bu_c0
-    bu_ib
-    bu_t1 bu_s2
+    wu_o upb bu_no bu_t1 ui uib clr
+    wu_x bu_m bu_s1 bu_c0 rc1
+    up bu_ib
+    bu_mb bu_na bu_t0
+    bu_c1
+    bu_s2 bu_i
 }
 
 # ============================================================================
@@ -146,12 +152,15 @@ proc every_column {} {
     foreach line [split [string trim $::latch] \n] { lappend cols [list A {*}[split_column $line]] }
     foreach line [split [string trim $::buffer] \n] { lappend cols [list B {*}[split_column $line]] }
     foreach line [split [string trim $::middle] \n] {
-        set rest [lrange $line 2 end]
-        set n [expr {[lindex $rest 0] eq "-" ? {} : [lrange $rest 0 3]}]
-        set p [lrange $rest [expr {$n eq {} ? 1 : 4}] end]
-        lappend cols [list A $n $p]
+        lappend cols [list [lindex $line 0] {*}[split_middle $line]]
     }
     return $cols
+}
+proc split_middle {line} {
+    set rest [lrange $line 3 end]
+    set n [expr {[lindex $rest 0] eq "-" ? {} : [lrange $rest 0 3]}]
+    set p [lrange $rest [expr {$n eq {} ? 1 : 4}] end]
+    return [list $n $p]
 }
 proc split_column {line} {
     set n [expr {[lindex $line 0] eq "-" ? {} : [lrange $line 0 4]}]
@@ -159,12 +168,19 @@ proc split_column {line} {
     if {$p eq "-"} { set p {} }
     return [list $n $p]
 }
+set parts [dict create]
+foreach c [every_column] {
+    foreach dev [lrange $c 1 2] {
+        if {$dev ne {}} { dict incr parts [lindex $dev 0] }
+    }
+}
 foreach strip {A B} { set wmax($strip,n) 0; set wmax($strip,p) 0 }
 foreach c [every_column] {
     lassign $c strip n p
     foreach type {n p} dev [list $n $p] {
         if {$dev eq {}} continue
-        set w [dict get $size [lindex $dev 0]]
+        set name [lindex $dev 0]
+        set w [expr {[dict get $size $name] / [dict get $parts $name]}]
         set wmax($strip,$type) [expr {max($wmax($strip,$type), $w)}]
     }
 }
@@ -237,7 +253,8 @@ proc column {strip x s n p} {
         if {$dev eq {}} continue
         lassign $dev inst d g src
         set key [expr {[dict exists $::name_map $inst] ? [dict get $::name_map $inst] : $inst}]
-        set w [dict get $::size $key]
+        set w [expr {[dict get $::size $key] / [dict get $::parts $key]}]
+        if {[dict incr ::drawn $inst] > 1} { append inst _[dict get $::drawn $inst] }
         set li [expr {$w <= $::li_strip}]
         set via [expr {$li ? 0 : 100}]
         if {$type eq "n"} {
@@ -285,6 +302,7 @@ proc column {strip x s n p} {
 }
 
 set name_map {}
+set drawn [dict create]
 set rail_straps {}
 proc half {strip table s} {
     set x [expr {$s * $::x0($strip)}]
@@ -319,13 +337,10 @@ set x_latch [half A $latch -1]
 half A $latch 1
 set x_buffer [half B $buffer -1]
 half B $buffer 1
+proc middle_x {side slot} { return [expr {$side * (0.5 + $slot) * $::pitch}] }
 foreach line [split [string trim $middle] \n] {
-    set side [lindex $line 0]
-    set x [expr {$side * (0.5 + [lindex $line 1]) * $pitch}]
-    set rest [lrange $line 2 end]
-    set n [expr {[lindex $rest 0] eq "-" ? {} : [lrange $rest 0 3]}]
-    set p [lrange $rest [expr {$n eq {} ? 1 : 4}] end]
-    column A $x $side $n $p
+    lassign $line strip side slot
+    column $strip [middle_x $side $slot] $side {*}[split_middle $line]
 }
 set x_edge [expr {max($x_latch, $x_buffer) + 0.6}]
 
@@ -379,7 +394,14 @@ foreach s {-1 1} {
         lappend risers [list B $net $x $y_top pin]
     }
 }
-lappend risers [list A clr [expr {-2.5 * $pitch}] $y_bottom pin] [list A divb [expr {1.5 * $pitch}] $y_bottom pin]
+# clr drops from MCLN's gate and climbs to MCLP's, rc1 climbs from MI1P to MCLP
+set x [middle_x -1 2]
+lappend risers [list A clr $x $y_bottom pin] [list A clr $x [track_y B clr] strip]
+dict lappend points B/clr [list $x via2]
+set x [middle_x -1 0]
+lappend risers [list A rc1 $x [track_y B rc1] strip]
+dict lappend points B/rc1 [list $x via2]
+lappend risers [list A divb [middle_x -1 3] $y_bottom pin]
 
 foreach r $risers {
     lassign $r strip net x y_end kind
