@@ -48,8 +48,8 @@ set li_strip  2.6     ;# up to this width, source and drain strips are li with o
 set pitch    1.2
 set lane     0.38
 set tpitch   0.5
-set x0(A)    [expr {4.5 * $pitch}]             ;# first column of each half, past the middle's four
-set x0(B)    [expr {5.5 * $pitch}]             ;# uib climbs at the buffer's first column, clear of r1
+set x0(A)    [expr {4.5 * $pitch}]     ;# first column of each half, past the middle's four
+set x0(B)    [expr {4.5 * $pitch}]
 
 # Each column: nfet, then pfet (or "-"), as name(up) name(dn) drain gate source. Up half, from
 # the middle outward.
