@@ -105,7 +105,7 @@ def pfd_timing(t, up, dn, level, ref_edges, div_edges, window_s):
 
     reset: how long each output stays on after the later input edge, beyond its own delay from its
     input (the mean of up and dn); skew: dn's delay from div minus up's delay from ref (signed,
-    positive = dn late).
+    positive = dn late). Each pulse must start and end within window_s of its input edge.
     """
     ref = np.asarray(ref_edges, dtype=float)
     div = np.asarray(div_edges, dtype=float)
@@ -120,8 +120,8 @@ def pfd_timing(t, up, dn, level, ref_edges, div_edges, window_s):
             if rise.size == 0 or rise[0] > edge + window_s:
                 raise waves.MeasureError(f"no {name} pulse within {window_s:.3g} s of the edge at {edge:.4g} s")
             fall = waves.crossings(t, wave, level, "fall", after=rise[0])
-            if fall.size == 0:
-                raise waves.MeasureError(f"{name} pulse after {edge:.4g} s never ends")
+            if fall.size == 0 or fall[0] > edge + window_s:
+                raise waves.MeasureError(f"{name} pulse after {edge:.4g} s does not end within {window_s:.3g} s")
             times[name] = (rise[0] - edge, fall[0] - later)
         resets += [times["up"][1] - times["up"][0], times["dn"][1] - times["dn"][0]]
         skews.append(times["dn"][0] - times["up"][0])
@@ -410,9 +410,56 @@ def measure_pumps(env, folder):
 
 # ---------------------------------------------------------------- PFD into the pumps
 
-PFD_EDGES = (2e-9, 12e-9, 22e-9)   # ref and div rise together; the first edge is not timed
-PFD_AFTER = 2e-9                    # run on past the last edge: up and dn end within 0.5 ns
-PFD_STEP  = "5p"
+PFD_EDGES  = (2e-9, 12e-9, 22e-9)   # ref and div rise together; the first edge is not timed
+PFD_WINDOW = 1 / F_REF - 2 * EDGE    # s, each pulse must start and end before the next edge
+PFD_AFTER  = PFD_WINDOW              # the last edge gets the same window
+PFD_STEP   = "5p"
+PFD_PINS   = 1e-12                   # s, ref and div edges at the pins: most apart at 20, 50 or 80 %
+
+
+def pfd_latency(t, up, dn, ref_edges, div_edges, window_s):
+    """Mean delay from each input edge to the start of its own pulse (up from ref, dn from div), where
+    each differential output (true minus complement) crosses zero."""
+    ref = np.asarray(ref_edges, dtype=float)
+    div = np.asarray(div_edges, dtype=float)
+    if ref.size == 0 or ref.shape != div.shape:
+        raise waves.MeasureError("need pairs of ref and div edges")
+    delays = []
+    for name, wave, edges in (("up", up, ref), ("dn", dn, div)):
+        for edge in edges:
+            rise = waves.crossings(t, wave, 0.0, "rise", after=edge)
+            if rise.size == 0 or rise[0] > edge + window_s:
+                raise waves.MeasureError(f"no {name} pulse within {window_s:.3g} s of the edge at {edge:.4g} s")
+            delays.append(rise[0] - edge)
+    return float(np.mean(delays))
+
+
+def pin_mismatch(t, ref, div, vdd):
+    """div's rising edges minus ref's at 20, 50 and 80 % of vdd, the difference of largest magnitude
+    (signed, positive = div late). The PFD's skew is defined for edges that reach both pins alike."""
+    worst = []
+    for fraction in (0.2, 0.5, 0.8):
+        a = waves.crossings(t, ref, fraction * vdd, "rise")
+        b = waves.crossings(t, div, fraction * vdd, "rise")
+        if a.size == 0 or a.size != b.size:
+            raise waves.MeasureError(f"{a.size} ref and {b.size} div edges at {fraction:.0%} of the supply")
+        worst.append(float((b - a)[np.argmax(np.abs(b - a))]))
+    return max(worst, key=abs)
+
+
+def supply_power(t, current, vdd, start, stop):
+    """Mean power drawn from a supply source between start and stop (ngspice's source current is
+    negative when the source delivers)."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(current, dtype=float)
+    if t.shape != i.shape or not start < stop or start < t[0] or stop > t[-1]:
+        raise waves.MeasureError("power window outside the waveform, or empty")
+    if not np.all(np.isfinite(i)):
+        raise waves.MeasureError("supply current not finite")
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    ii = np.concatenate(([np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]))
+    return float(-vdd * np.trapezoid(ii, tt) / (stop - start))
 
 
 def pfd_deck(env, name):
@@ -424,6 +471,9 @@ def pfd_deck(env, name):
         return (f"Vs_{node} s_{node} 0 pulse({hi} {lo} {PFD_EDGES[0] - EDGE / 2:.4e} {EDGE} {EDGE} "
                 f"{period / 2 - EDGE:.4e} {period:.4e})\nXd_{node} s_{node} {node} vdd 0 bdrv")
 
+    # Every input carries ref's wire: cusp_pll's lighter wire on div made div's edge reach its pin
+    # 14 ps early and 20 ps steeper, which read as 7 to 9 ps of skew.
+    wire = wire_loads(["ref"]).split()[-1]
     return f"""{header(env, "PFD into the pumps", extra=["spice/pfd_pumps.spice"])}
 {bench_driver()}
 {bias_lines(env, {"ib_pp", "ib_pi"})}
@@ -432,10 +482,14 @@ def pfd_deck(env, name):
 {source("div", True)}
 {source("divb", False)}
 Vclr clr 0 0
-Xfp vdd vdd vdd 0 ref div divb clr dns ib_pp ib_pi vdd 0 vdd 0 vdd vp vi pfd_pumps
+Vpfd vpfd 0 {vdd}
+Xfp vpfd vdd vdd 0 ref div divb clr dns ib_pp ib_pi vdd 0 vdd 0 vdd vp vi pfd_pumps
 Vvp vp vcm 0
 Vvi vi vpre 0
-{wire_loads(["ref", "div", "divb", "dns"])}
+Cw_ref ref 0 {wire}
+Cw_div div 0 {wire}
+Cw_divb divb 0 {wire}
+{wire_loads(["dns"])}
 * the reference watch's flop on dns, clock held: its D is the load
 {hd_cell(HD_FLOP)}
 {logic_input("dns", "0", "watch_dn")}
@@ -443,7 +497,7 @@ Vvi vi vpre 0
 .tran {PFD_STEP} {PFD_EDGES[-1] + PFD_AFTER:.4e} 0 {PFD_STEP}
 .control
 run
-wrdata {name}.dat v(ref) v(div) v(xfp.up) v(xfp.dn) v(xfp.upb) v(xfp.dnb)
+wrdata {name}.dat v(ref) v(div) v(xfp.up) v(xfp.dn) v(xfp.upb) v(xfp.dnb) i(vpfd)
 .endc
 .end
 """
@@ -452,22 +506,28 @@ wrdata {name}.dat v(ref) v(div) v(xfp.up) v(xfp.dn) v(xfp.upb) v(xfp.dnb)
 def measure_pfd(env, folder):
     name = "blocks_pfd"
     run(pfd_deck(env, name), name, folder)
-    w = read_wrdata(folder / f"{name}.dat", ["ref", "div", "up", "dn", "upb", "dnb"])
+    w = read_wrdata(folder / f"{name}.dat", ["ref", "div", "up", "dn", "upb", "dnb", "ipfd"])
     t, mid = w["time"], env.vdd / 2
     try:
         ref = waves.crossings(t, w["ref"], mid, "rise")
         div = waves.crossings(t, w["div"], mid, "rise")
         if ref.size != len(PFD_EDGES) or div.size != len(PFD_EDGES):
             raise waves.MeasureError(f"{ref.size} ref and {div.size} div edges for {len(PFD_EDGES)}")
+        apart = pin_mismatch(t, w["ref"], w["div"], env.vdd)
+        if abs(apart) > PFD_PINS:
+            raise waves.MeasureError(f"ref and div edges {apart * 1e12:.2f} ps apart at the pins")
         # each pump steers its current where up and upb (dn and dnb) cross
-        reset, skew = pfd_timing(t, w["up"] - w["upb"], w["dn"] - w["dnb"], 0.0, ref[1:], div[1:], 1e-9)
-        reset_t, skew_t = pfd_timing(t, w["up"], w["dn"], mid, ref[1:], div[1:], 1e-9)
-        reset_b, skew_b = pfd_timing(t, -w["upb"], -w["dnb"], -mid, ref[1:], div[1:], 1e-9)
+        reset, skew = pfd_timing(t, w["up"] - w["upb"], w["dn"] - w["dnb"], 0.0, ref[1:], div[1:], PFD_WINDOW)
+        reset_t, skew_t = pfd_timing(t, w["up"], w["dn"], mid, ref[1:], div[1:], PFD_WINDOW)
+        reset_b, skew_b = pfd_timing(t, -w["upb"], -w["dnb"], -mid, ref[1:], div[1:], PFD_WINDOW)
+        latency = pfd_latency(t, w["up"] - w["upb"], w["dn"] - w["dnb"], ref[1:], div[1:], PFD_WINDOW)
+        # one whole period, from just before the second edge to just before the third
+        power = supply_power(t, w["ipfd"], env.vdd, PFD_EDGES[1] - 0.5e-9, PFD_EDGES[2] - 0.5e-9)
     except waves.MeasureError as exc:
         raise SimError(f"{name}: {exc}") from exc
     return dict(reset_s=reset, skew_s=skew, reset_true_s=reset_t, skew_true_s=skew_t,
-                reset_b_s=reset_b, skew_b_s=skew_b,
-                input_skew_s=float(np.mean(div - ref)))
+                reset_b_s=reset_b, skew_b_s=skew_b, latency_s=latency, input_skew_s=apart,
+                power_w=power)
 
 
 # ---------------------------------------------------------------- filter and control ports, .ac

@@ -50,12 +50,12 @@ def main():
     env.netlist = cells_file(env)
     timing = blocks.measure_pfd(env, env.dir)
 
-    w = read_wrdata(env.dir / "blocks_pfd.dat", ["ref", "div", "up", "dn", "upb", "dnb"])
+    w = read_wrdata(env.dir / "blocks_pfd.dat", ["ref", "div", "up", "dn", "upb", "dnb", "ipfd"])
     t, mid = w["time"], env.vdd / 2
     try:
         ref = waves.crossings(t, w["ref"], mid, "rise")[1:]
         div = waves.crossings(t, w["div"], mid, "rise")[1:]
-        worst = worst_skew(t, w["up"] - w["upb"], w["dn"] - w["dnb"], ref, div, 1e-9)
+        worst = worst_skew(t, w["up"] - w["upb"], w["dn"] - w["dnb"], ref, div, blocks.PFD_WINDOW)
     except waves.MeasureError as exc:
         raise SimError(f"pfd_skew: {exc}") from exc
 
@@ -65,6 +65,9 @@ def main():
     figure("skew_true_ps", timing["skew_true_s"] * 1e12)
     figure("skew_b_ps", timing["skew_b_s"] * 1e12)
     figure("reset_ps", timing["reset_s"] * 1e12)
+    figure("latency_ps", timing["latency_s"] * 1e12)
+    figure("pin_offset_ps", timing["input_skew_s"] * 1e12)
+    figure("power_mw", timing["power_w"] * 1e3)
     print(f"# pfd_skew {cpu_seconds():.0f} CPU s, {time.time() - wall:.0f} s wall", file=sys.stderr)
     return 0
 

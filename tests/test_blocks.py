@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------------
 # test_blocks.py   Known answers for the blocks bench's measurements
 # ----------------------------------------------------------------------------
+import re
+
 import numpy as np
 import pytest
 
 import blocks
 from cusp.measure import MeasureError
-from cusp.spice import SimError
+from cusp.spice import Env, SimError
 
 
 # ---- filter and port fits
@@ -173,6 +175,121 @@ def test_pfd_missing_pulse_raises():
     dn = pulses(t, ref[:1] + 50e-12, ref[:1] + 200e-12)
     with pytest.raises(MeasureError):
         blocks.pfd_timing(t, up, dn, 0.9, ref, ref, 1e-9)
+
+
+def test_pfd_window_takes_a_slow_pfd():
+    # 1.5 ns from each input to its pulse, as the drawn PFD at ss, and 10 ns between edges
+    t = np.arange(0, 32e-9, 1e-12)
+    ref = np.array([12e-9, 22e-9])
+    up = pulses(t, ref + 1.5e-9, ref + 1.5e-9 + 140e-12)
+    dn = pulses(t, ref + 1.497e-9, ref + 1.5e-9 + 140e-12)
+    reset, skew = blocks.pfd_timing(t, up, dn, 0.9, ref, ref, blocks.PFD_WINDOW)
+    assert reset == pytest.approx(141.5e-12, abs=2e-12)
+    assert skew == pytest.approx(-3e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        blocks.pfd_timing(t, up, dn, 0.9, ref, ref, 1e-9)
+
+
+def test_pfd_pulse_past_the_next_edge_raises():
+    t = np.arange(0, 40e-9, 1e-12)
+    ref = np.array([12e-9, 22e-9])
+    late = pulses(t, ref + 10.5e-9, ref + 10.7e-9)
+    on_time = pulses(t, ref + 0.5e-9, ref + 0.7e-9)
+    with pytest.raises(MeasureError):
+        blocks.pfd_timing(t, late, on_time, 0.9, ref, ref, blocks.PFD_WINDOW)
+    endless = pulses(t, ref[:1] + 0.5e-9, ref[:1] + 12e-9)
+    with pytest.raises(MeasureError):
+        blocks.pfd_timing(t, endless, on_time, 0.9, ref[:1], ref[:1], blocks.PFD_WINDOW)
+
+
+def test_pfd_latency_known():
+    t = np.arange(0, 32e-9, 1e-12)
+    ref = np.array([12e-9, 22e-9])
+    up = pulses(t, ref + 600e-12, ref + 740e-12) - 0.9
+    dn = pulses(t, ref + 640e-12, ref + 740e-12) - 0.9
+    assert blocks.pfd_latency(t, up, dn, ref, ref, blocks.PFD_WINDOW) == pytest.approx(620e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        blocks.pfd_latency(t, up, dn, ref, ref, 0.5e-9)
+    with pytest.raises(MeasureError):
+        blocks.pfd_latency(t, up, dn, ref, ref[:1], blocks.PFD_WINDOW)
+
+
+def ramps(t, starts, rise, vdd=1.8):
+    v = np.zeros_like(t)
+    for s in starts:
+        v += vdd * np.clip((t - s) / rise, 0.0, 1.0) * (t < s + 5e-9)
+    return v
+
+
+def test_pin_mismatch_known_either_order():
+    t = np.arange(0, 30e-9, 0.5e-12)
+    edges = np.array([10e-9, 20e-9])
+    ref = ramps(t, edges, 50e-12)
+    div = ramps(t, edges + 3e-12, 50e-12)
+    assert blocks.pin_mismatch(t, ref, div, 1.8) == pytest.approx(3e-12, abs=0.3e-12)
+    assert blocks.pin_mismatch(t, div, ref, 1.8) == pytest.approx(-3e-12, abs=0.3e-12)
+
+
+def test_pin_mismatch_sees_unequal_slopes_with_equal_midpoints():
+    t = np.arange(0, 30e-9, 0.5e-12)
+    edges = np.array([10e-9, 20e-9])
+    ref = ramps(t, edges - 30e-12, 60e-12)    # both cross mid-supply at the edge
+    div = ramps(t, edges - 20e-12, 40e-12)
+    assert abs(blocks.pin_mismatch(t, ref, div, 1.8)) == pytest.approx(6e-12, abs=0.3e-12)
+
+
+def test_pin_mismatch_unpaired_or_missing_edges_raise():
+    t = np.arange(0, 30e-9, 0.5e-12)
+    ref = ramps(t, [10e-9, 20e-9], 50e-12)
+    with pytest.raises(MeasureError):
+        blocks.pin_mismatch(t, ref, ramps(t, [10e-9], 50e-12), 1.8)
+    with pytest.raises(MeasureError):
+        blocks.pin_mismatch(t, np.zeros_like(t), np.zeros_like(t), 1.8)
+
+
+def test_supply_power_known():
+    t = np.arange(0, 20e-9, 1e-12)
+    i = np.where((t > 12e-9) & (t < 13e-9), -1e-3, -1e-4)   # 1 mA for 1 ns of 10, 0.1 mA otherwise
+    assert blocks.supply_power(t, i, 1.8, 11.5e-9, 19.5e-9) == pytest.approx(
+        1.8 * (1e-3 * 1e-9 + 1e-4 * 7e-9) / 8e-9, rel=1e-3)
+    assert blocks.supply_power(t, -i, 1.8, 11.5e-9, 19.5e-9) < 0
+
+
+def test_supply_power_outside_or_garbled_raises():
+    t = np.arange(0, 20e-9, 1e-12)
+    i = np.full_like(t, -1e-4)
+    with pytest.raises(MeasureError):
+        blocks.supply_power(t, i, 1.8, 15e-9, 25e-9)
+    with pytest.raises(MeasureError):
+        blocks.supply_power(t, i, 1.8, 15e-9, 15e-9)
+    i[100] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.supply_power(t, i, 1.8, 0.0, 10e-9)
+
+
+def input_lines(deck, net):
+    """The deck's lines on one PFD input, with that input's name replaced, so ref and div compare."""
+    names = r"(\w+_)?(ref|div|divb)"
+    out = []
+    for line in deck.lower().splitlines():
+        tokens = [tok for tok in re.split(r"[\s()]+", line) if re.fullmatch(names, tok)]
+        if tokens and all(re.fullmatch(rf"(\w+_)?{net}", tok) for tok in tokens):
+            out.append(re.sub(rf"\b(\w+_)?{net}\b", lambda m: (m.group(1) or "") + "pin", line))
+    return sorted(out)
+
+
+def test_pfd_deck_drives_and_loads_ref_and_div_alike(tmp_path, monkeypatch):
+    cells = "".join(f".subckt {c} vdd vss ib\nXd ib ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends\n"
+                    for c in ("vco", "prescaler", "outbuf", "vimon"))
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "header.spice").write_text("* models\n")
+    env = Env({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+               "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.8"})
+    monkeypatch.setattr(blocks, "hd_cell", lambda name: f"* {name}")
+    deck = blocks.pfd_deck(env, "blocks_pfd")
+    ref, div = input_lines(deck, "ref"), input_lines(deck, "div")
+    assert len(ref) >= 3
+    assert ref == div
 
 
 # ---- vimon trips
