@@ -414,7 +414,7 @@ PFD_EDGES  = (2e-9, 12e-9, 22e-9)   # ref and div rise together; the first edge 
 PFD_WINDOW = 1 / F_REF - 2 * EDGE    # s, each pulse must start and end before the next edge
 PFD_AFTER  = PFD_WINDOW              # the last edge gets the same window
 PFD_STEP   = "5p"
-PFD_PINS   = 1e-12                   # s, ref and div edges at the pins: most apart at 20, 50 or 80 %
+PFD_PINS   = 1e-12                   # s, largest gap of ref and div edges at the pins (20, 50, 80 %)
 
 
 def pfd_latency(t, up, dn, ref_edges, div_edges, window_s):
@@ -471,7 +471,7 @@ def pfd_deck(env, name):
         return (f"Vs_{node} s_{node} 0 pulse({hi} {lo} {PFD_EDGES[0] - EDGE / 2:.4e} {EDGE} {EDGE} "
                 f"{period / 2 - EDGE:.4e} {period:.4e})\nXd_{node} s_{node} {node} vdd 0 bdrv")
 
-    # Every input carries ref's wire: cusp_pll's lighter wire on div made div's edge reach its pin
+    # Every input carries ref's wire. With cusp_pll's lighter wire on div, div's edge reached its pin
     # 14 ps early and 20 ps steeper, which read as 7 to 9 ps of skew.
     wire = wire_loads(["ref"]).split()[-1]
     return f"""{header(env, "PFD into the pumps", extra=["spice/pfd_pumps.spice"])}

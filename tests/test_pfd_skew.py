@@ -5,10 +5,11 @@ import numpy as np
 import pytest
 
 from cusp.measure import MeasureError
+import blocks
 from pfd_skew import worst_skew
 
 STEP = 1e-12
-T_END = 30e-9
+T_END = 32e-9
 
 
 def steering(starts, width=150e-12, edge=20e-12):
@@ -45,6 +46,16 @@ def test_worst_skew_times_each_output_from_its_own_input():
     t, up = steering([r + 100e-12 for r in ref])
     _, dn = steering([d + 102e-12 for d in div])
     assert worst_skew(t, up, dn, ref, div, 1e-9) == pytest.approx(2e-12, abs=0.2e-12)
+
+
+def test_worst_skew_takes_a_slow_pfd_in_the_bench_window():
+    # outputs 1.2 ns after their inputs, as the drawn PFD at ss
+    ref = [12e-9, 22e-9]
+    t, up = steering([r + 1.2e-9 for r in ref])
+    _, dn = steering([ref[0] + 1.2e-9 - 2e-12, ref[1] + 1.2e-9 + 5e-12])
+    assert worst_skew(t, up, dn, ref, ref, blocks.PFD_WINDOW) == pytest.approx(5e-12, abs=0.2e-12)
+    with pytest.raises(MeasureError):
+        worst_skew(t, up, dn, ref, ref, 1e-9)
 
 
 def test_worst_skew_missing_pulse_raises():
