@@ -15,7 +15,7 @@
   2.5 fF between its full-metal source and drain strips and 1.1 fF from each strip to the
   substrate, 1.8 fF a drain with li strips. The rest is drawn wire (rstb 7.1, uib 7.3, ui 5.8 fF):
   every terminal's m1 lane at 0.23 um from its neighbours, a shared gate or drain across the whole
-  channel, and uib and ui climbing 15 um from the latch strip to the buffer strip.
+  channel, and uib and ui climbing about 16 um from the latch strip to the buffer strip.
 - Tried: 1.4 um columns (4 % less on each net, 13 % more area, dropped); li strips with one contact
   up to 2.6 um wide (6 to 15 % less, kept; the extraction carries no resistance, and such a strip
   adds up to about 65 ohm); tracks reordered against coupling and for short lanes (a few %).
