@@ -65,6 +65,15 @@ proc cf::device {type inst x y args} {
     select cell $inst
     set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
     set f [cellname list property $cell FIXED_BBOX]
+    # a device drawn with no guard ring has no fixed box: its own box stands in
+    if {$f eq ""} {
+        select clear
+        pushstack $cell
+        select top cell
+        set f [box values]
+        popstack
+        select cell $inst
+    }
     move [cf::um [expr {[lindex $f 0] * 0.005}]] [cf::um [expr {[lindex $f 1] * 0.005}]]
     select clear
     return $cell

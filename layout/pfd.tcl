@@ -214,23 +214,6 @@ proc track_y {strip net} {
 # ============================================================================
 # Devices
 # ============================================================================
-# The kit's generator, with the cell's origin at (x,y). cf::device reads the guard ring's fixed
-# box, which a cell without a ring does not have, so the cell's own box is read here.
-proc device {type inst x y args} {
-    box [cf::um $x] [cf::um $y] [cf::um $x] [cf::um $y]
-    magic::gencell sky130::$type $inst {*}$args
-    select cell $inst
-    set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
-    select clear
-    pushstack $cell
-    select top cell
-    set bb [box values]
-    popstack
-    select cell $inst
-    move [cf::um [expr {[lindex $bb 0] * 0.005}]] [cf::um [expr {[lindex $bb 1] * 0.005}]]
-    select clear
-}
-
 set lanes [dict create]
 set points [dict create]     ;# strip/net -> {x via1|via2} on its track
 set risers {}
@@ -259,7 +242,7 @@ proc column {strip x s n p} {
         set via [expr {$li ? 0 : 100}]
         if {$type eq "n"} {
             set yo [expr {$yn - $w / 2.0 + 0.155}]
-            device sky130_fd_pr__nfet_01v8 $inst $x $yo w $w l 0.15 nf 1 m 1 guard 0 \
+            cf::device sky130_fd_pr__nfet_01v8 $inst $x $yo w $w l 0.15 nf 1 m 1 guard 0 \
                 full_metal 1 topc 1 botc 0 viasrc $via viadrn $via
             set y_in  [expr {$yn - 0.35}]
             set y_end $yn
@@ -269,7 +252,7 @@ proc column {strip x s n p} {
             set rail vss
         } else {
             set yo [expr {$yp + $w / 2.0 - 0.18}]
-            device sky130_fd_pr__pfet_01v8 $inst $x $yo w $w l 0.15 nf 1 m 1 guard 0 \
+            cf::device sky130_fd_pr__pfet_01v8 $inst $x $yo w $w l 0.15 nf 1 m 1 guard 0 \
                 full_metal 1 topc 0 botc 1 viasrc $via viadrn $via
             set y_in  [expr {$yp + 0.35}]
             set y_end $yp
@@ -346,7 +329,7 @@ set x_edge [expr {max($x_latch, $x_buffer) + 0.6}]
 
 # RD turned along the row under the latch strip's vss rail, its ring tied to the rail; r2 ends
 # under MI1's column
-device sky130_fd_pr__res_high_po_0p35 RD 0 0 w 0.35 l $rd_length guard 1 full_metal 1
+cf::device sky130_fd_pr__res_high_po_0p35 RD 0 0 w 0.35 l $rd_length guard 1 full_metal 1
 select cell RD
 clockwise 90
 lassign [box values] x1 y1 x2 y2
