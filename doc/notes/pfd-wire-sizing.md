@@ -33,3 +33,11 @@
   over 150 ps with any wire, as pfd-reset-spread.md records for the old sizes. The power at 5 fF is
   over the 0.5 mW planned for the PFD. About 0.1 mW of it is the wire itself, which the old sizes
   draw too.
+
+- The pfd_skew bench loads the PFD with the pumps' schematics, while the loop has their drawn
+  cells. With the extracted pump_p and pump_i in the same deck (hand run, netlists of
+  /tmp/run-pfd-size/final/pump_after_tt) the reset falls by about 18 ps with the new sizes (old
+  sizes 11 ps): 85, 125 and 63 ps at tt, ss and ff with no wire, and 133, 178 and 102 ps with 5 fF.
+  The crossing skew is then -0.7 ps rising and 1.1 ps falling, and up and dn alone cross mid-supply
+  3.6 ps apart on the rising edge, with the old sizes as with the new. That deck and the pump bench's
+  lock deck agree to 0.1 ps.
