@@ -15,6 +15,9 @@
 - Fix: every input of the PFD deck carries ref's wire. measure_pfd refuses edges that reach the
   pins more than 1 ps apart at 20, 50 or 80 % of the supply (`pin_mismatch`), and a test compares
   the deck's lines on ref and div. The pump bench is unchanged.
+  Given the same load (the extracted pumps, new sizes, tt, hand run) the mended deck and the pump
+  bench's lock deck read the same skew to 0.1 ps (-0.7 ps rising and 1.1 ps falling at the
+  crossings).
 - Also: the 1 ns window failed the drawn PFD at ss (1082 ps to up's crossing). A pulse is now looked
   for until the next edge (9.92 ns), the run lasts that long after the last edge, and the pulse must
   end inside the window. The bench also prints latency_ps and the PFD's own supply power (power_mw).
