@@ -41,3 +41,13 @@
   The crossing skew is then -0.7 ps rising and 1.1 ps falling, and up and dn alone cross mid-supply
   3.6 ps apart on the rising edge, with the old sizes as with the new. That deck and the pump bench's
   lock deck agree to 0.1 ps.
+- The pump bench at tt (`signoff sim signoff/cusp_fabric.toml pump --corner tt`, drawn pumps, the
+  PFD's netlist swapped by hand, runs in /tmp/run-pfd-size/final/pump_*_tt) shows pump_p's net
+  charge a cycle growing with the pulse width, so the spur with the drawn PFD will sit near the
+  5 fF figure.
+
+| sizes, wire | pulse (ps) | skew, true / crossing (ps) | pump_p, pump_i charge (fC) | spur (dBc) |
+|---|---|---|---|---|
+| old, none | 107 to 109 | -3.71 / 0.93 | 7.96, 1.01 | -62.6 |
+| new, none | 84 to 86 | -3.62 / 1.10 | 1.66, 0.26 | -75.0 |
+| new, 5 fF | 131 to 133 | -3.80 / -0.71 | 11.55, 1.30 | -59.3 |
