@@ -33,3 +33,21 @@
   over 150 ps with any wire, as pfd-reset-spread.md records for the old sizes. The power at 5 fF is
   over the 0.5 mW planned for the PFD. About 0.1 mW of it is the wire itself, which the old sizes
   draw too.
+
+- The pfd_skew bench loads the PFD with the pumps' schematics, while the loop has their drawn
+  cells. With the extracted pump_p and pump_i in the same deck (hand run, netlists of
+  /tmp/run-pfd-size/final/pump_after_tt) the reset falls by about 18 ps with the new sizes (old
+  sizes 11 ps): 85, 125 and 63 ps at tt, ss and ff with no wire, and 133, 178 and 102 ps with 5 fF.
+  The crossing skew is then -0.7 ps rising and 1.1 ps falling, and up and dn alone cross mid-supply
+  3.6 ps apart on the rising edge, with the old sizes as with the new. That deck and the pump bench's
+  lock deck agree to 0.1 ps.
+- The pump bench at tt (`signoff sim signoff/cusp_fabric.toml pump --corner tt`, drawn pumps, the
+  PFD's netlist swapped by hand, runs in /tmp/run-pfd-size/final/pump_*_tt) shows pump_p's net
+  charge a cycle growing with the pulse width, so the spur with the drawn PFD will sit near the
+  5 fF figure.
+
+| sizes, wire | pulse (ps) | skew, true / crossing (ps) | pump_p, pump_i charge (fC) | spur (dBc) |
+|---|---|---|---|---|
+| old, none | 107 to 109 | -3.71 / 0.93 | 7.96, 1.01 | -62.6 |
+| new, none | 84 to 86 | -3.62 / 1.10 | 1.66, 0.26 | -75.0 |
+| new, 5 fF | 131 to 133 | -3.80 / -0.71 | 11.55, 1.30 | -59.3 |
