@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # pfd_skew.py   Drawn PFD into the pumps: steering skew
 # ----------------------------------------------------------------------------
-# Run: make netlist layout && signoff sim signoff/pfd.toml pfd_skew --corner tt
+# Run: make netlist layout pex && signoff sim signoff/pfd.toml pfd_skew --corner tt
 import sys
 import time
 from pathlib import Path
@@ -15,9 +15,11 @@ import blocks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The pumps and the bias cell load the PFD as in the loop. The bias cell's unused outputs end in
-# their own blocks' ib diodes, which blocks.bias_lines copies out of those blocks' netlists.
-LOAD_CELLS = ("pump_p", "pump_i", "bias", "vco", "prescaler", "outbuf", "vimon")
+# The pumps and the bias cell load the PFD as in the loop: the drawn pumps as the loop simulates them
+# (build/pex), the rest from their schematics. The bias cell's unused outputs end in their own
+# blocks' ib diodes, which blocks.bias_lines copies out of those blocks' netlists.
+LOAD_CELLS = {"pump_p": "build/pex", "pump_i": "build/pex", "bias": "build/netlist", "vco": "build/netlist",
+              "prescaler": "build/netlist", "outbuf": "build/netlist", "vimon": "build/netlist"}
 
 
 def worst_skew(t, steer_up, steer_dn, ref_edges, div_edges, window_s):
@@ -32,12 +34,12 @@ def worst_skew(t, steer_up, steer_dn, ref_edges, div_edges, window_s):
 
 
 def cells_file(env):
-    """The signoff netlist (the extracted PFD) with the loads' schematic netlists after it."""
+    """The signoff netlist (the extracted PFD) with the loads' netlists after it."""
     parts = [env.netlist.read_text()]
-    for cell in LOAD_CELLS:
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+    for cell, folder in LOAD_CELLS.items():
+        path = ROOT / folder / f"{cell}.spice"
         if not path.is_file():
-            raise SimError(f"missing netlist {path} (make netlist)")
+            raise SimError(f"missing netlist {path} (make netlist layout pex)")
         parts.append(path.read_text())
     out = env.dir / "pfd_skew_cells.spice"
     out.write_text("\n".join(parts))
