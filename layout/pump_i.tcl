@@ -19,8 +19,9 @@ set rail    1.50      ;# supply rail width
 # ---- nets on trunks
 # up, upb, dn and dnb come in on the left, next to the PFD, where the switches sit; the switch nodes
 # and vi have their trunks there too, to keep their wiring short, and vi leaves on the right, next to
-# the filter.
-set left  {up upb dn dnb sp sn vi}
+# the filter. vi's trunk runs between the PFD's and the switch nodes' so that it, held by the filter,
+# takes the PFD trunks' coupling: next to dnb's, sp picked up 0.8 fF from it.
+set left  {up upb dn dnb vi sp sn}
 set right {vss vdd ib en enb gn gp vbn vbnc vbp vbpc n s bt b1 ct c1 vx}
 set pins_left  {up upb dn dnb}
 set pins_right {ib en vbn vbnc vbp vbpc vi}
@@ -168,8 +169,8 @@ set row1 [list \
 # pair in halves of W = 10 um, ABBA about its shared tail strips, and the pmos half's mirror load,
 # ABBA too.
 set row2 {
-    {XMSUN  sky130_fd_pr__nfet_01v8     1    0.15 {vi sp}  {up}  vss}
-    {XMSUDN sky130_fd_pr__nfet_01v8     1    0.15 {sp vx}  {upb} vss 0}
+    {XMSUN  sky130_fd_pr__nfet_01v8     3    0.15 {vi sp}  {up}  vss}
+    {XMSUDN sky130_fd_pr__nfet_01v8     3    0.15 {sp vx}  {upb} vss 0}
     {XMSD   sky130_fd_pr__nfet_01v8     2    0.15 {vi sn}  {dn}  vss}
     {XMSDD  sky130_fd_pr__nfet_01v8     2    0.15 {sn vx}  {dnb} vss 0}
     {XMNC   sky130_fd_pr__nfet_01v8     2    0.5  {n sn n sn n sn n sn n sn n} {gn gn gn gn gn gn gn gn gn gn} vss}
@@ -188,8 +189,8 @@ set row2 {
 set row3 {
     {XMSU   sky130_fd_pr__pfet_01v8     4    0.15 {vi sp}  {upb} sp}
     {XMSUD  sky130_fd_pr__pfet_01v8     4    0.15 {sp vx}  {up}  sp 0}
-    {XMSDP  sky130_fd_pr__pfet_01v8     2    0.15 {vi sn}  {dnb} vdd}
-    {XMSDDP sky130_fd_pr__pfet_01v8     2    0.15 {sn vx}  {dn}  vdd 0}
+    {XMSDP  sky130_fd_pr__pfet_01v8     4    0.15 {vi sn}  {dnb} vdd}
+    {XMSDDP sky130_fd_pr__pfet_01v8     4    0.15 {sn vx}  {dn}  vdd 0}
     {XMPC   sky130_fd_pr__pfet_01v8     6    0.5  {s sp s sp s sp s sp s sp s} {gp gp gp gp gp gp gp gp gp gp} vdd}
     {XMC1   sky130_fd_pr__pfet_01v8_lvt 10   2    {c1 ct vx ct c1} {vi vx vx vi} ct}
     {XMB3   sky130_fd_pr__pfet_01v8_lvt 16   4    {vdd b1 vdd vx vdd vx vdd b1 vdd} {b1 b1 b1 b1 b1 b1 b1 b1} vdd}

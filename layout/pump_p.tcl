@@ -283,7 +283,7 @@ lappend devices \
     [list mos MPC pfet_01v8 8 2 vbp {vdd vbnc} vdd] \
     [list mos MPCD pfet_01v8 1.6 2 vbpc {vdd vbpc} vdd] \
     [list mos MPRS pfet_01v8 4 0.15 vss {rp2 vr} rp2] \
-    [list mos MNRSP pfet_01v8 2 0.15 vss {rn2 vr} vdd] \
+    [list mos MNRSP pfet_01v8 4 0.15 vss {rn2 vr} vdd] \
     [list mos ME3 pfet_01v8 0.84 0.15 en {vdd vbp} vdd] \
     [list mos MEIP pfet_01v8 0.84 0.15 en {vdd enb} vdd]
 for {set k 0} {$k < 4} {incr k} {
@@ -315,7 +315,7 @@ set y [row $y $devices]
 set devices [list \
     [list mos MNCD nfet_01v8 0.42 1.5 vbnc {vss vbnc} vss] \
     [list mos MNRS nfet_01v8 2 0.15 vdd {rn2 vr} vss] \
-    [list mos MPRSN nfet_01v8 1 0.15 vdd {rp2 vr} vss] \
+    [list mos MPRSN nfet_01v8 3 0.15 vdd {rp2 vr} vss] \
     [list mos MEI nfet_01v8 0.42 0.15 en {vss enb} vss] \
     [list mos ME1 nfet_01v8 0.42 0.15 enb {vss ib} vss] \
     [list mos ME2 nfet_01v8 0.42 0.15 enb {vss vbn} vss]]

@@ -177,24 +177,24 @@ C {lab_pin.sym} 1620 1230 0 0 {name=l105 lab=ct}
 C {lab_pin.sym} 1620 1200 0 0 {name=l106 lab=vdd}
 T {tail 40 uA from pump_p's pmos reference} 1640 1140 0 0 0.2 0.2 {}
 T {---- complementary halves of the steering switches: each switch is a transmission gate on the PFD's true and complementary outputs, so the switch node stays low-impedance over the whole window (the pmos alone runs saturated near vi 0.45 V, the nmos alone near 1.35 V)} 0 1480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MSUN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MSUN W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=lt1_0 lab=vi}
 C {lab_pin.sym} -20 1600 0 0 {name=lt1_1 lab=up}
 C {lab_pin.sym} 20 1630 0 0 {name=lt1_2 lab=sp}
 C {lab_pin.sym} 20 1600 0 0 {name=lt1_3 lab=vss}
-T {with MSU: conducts at the window's low end} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MSUDN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=3 with MSU: carries the current alone at the window's low end, where MSU is off; at W=1 the drawn sp (33 fF of wiring) moved the static phase error there by about -20 ps at ss} 40 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MSUDN W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=lt2_0 lab=vx}
 C {lab_pin.sym} 380 1600 0 0 {name=lt2_1 lab=upb}
 C {lab_pin.sym} 420 1630 0 0 {name=lt2_2 lab=sp}
 C {lab_pin.sym} 420 1600 0 0 {name=lt2_3 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=MSDP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=MSDP W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=lt3_0 lab=sn}
 C {lab_pin.sym} 780 1600 0 0 {name=lt3_1 lab=dnb}
 C {lab_pin.sym} 820 1630 0 0 {name=lt3_2 lab=vi}
 C {lab_pin.sym} 820 1600 0 0 {name=lt3_3 lab=vdd}
-T {with MSD: conducts at the window's high end} 840 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MSDDP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=4 with MSD: carries the current at the window's high end; up/upb and dn/dnb load the PFD within 1 um of gate width of each other, as before} 840 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MSDDP W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 0 {name=lt4_0 lab=sn}
 C {lab_pin.sym} 1180 1600 0 0 {name=lt4_1 lab=dn}
 C {lab_pin.sym} 1220 1630 0 0 {name=lt4_2 lab=vx}

@@ -277,7 +277,7 @@ C {lab_pin.sym} 2420 1970 0 0 {name=l147 lab=vp}
 C {lab_pin.sym} 2380 2000 0 0 {name=l148 lab=dn}
 C {lab_pin.sym} 2420 2030 0 0 {name=l149 lab=sn}
 C {lab_pin.sym} 2420 2000 0 0 {name=l150 lab=vss}
-T {W=24: the gate load of dn/dnb equals that of up/upb (4.3 um2 of gate each, with pump_i), so the PFD sees no load skew} 2440 1940 0 0 0.2 0.2 {}
+T {W=24: the gate load of dn/dnb is within 3 % of that of up/upb (4.5 and 4.65 um2 of gate, with pump_i's transmission gates), so the PFD sees almost no load skew} 2440 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 2000 0 0 {name=MSDD W=24 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1970 0 0 {name=l151 lab=vx}
 C {lab_pin.sym} 2780 2000 0 0 {name=l152 lab=dnb}
@@ -492,13 +492,13 @@ C {lab_pin.sym} 3580 3600 0 0 {name=l314 lab=gn3}
 C {lab_pin.sym} 3620 3630 0 0 {name=l315 lab=nn3}
 C {lab_pin.sym} 3620 3600 0 0 {name=l316 lab=vss}
 T {---- replica's complementary switch halves, held on (as pump_i's transmission gates)} 0 4000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4100 0 0 {name=MPRSN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4100 0 0 {name=MPRSN W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 4070 0 0 {name=lt1_0 lab=vr}
 C {lab_pin.sym} -20 4100 0 0 {name=lt1_1 lab=vdd}
 C {lab_pin.sym} 20 4130 0 0 {name=lt1_2 lab=rp2}
 C {lab_pin.sym} 20 4100 0 0 {name=lt1_3 lab=vss}
 T {as pump_i's MSUN} 40 4040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 4100 0 0 {name=MNRSP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 4100 0 0 {name=MNRSP W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 4070 0 0 {name=lt2_0 lab=rn2}
 C {lab_pin.sym} 380 4100 0 0 {name=lt2_1 lab=vss}
 C {lab_pin.sym} 420 4130 0 0 {name=lt2_2 lab=vr}
