@@ -73,3 +73,6 @@ ps, 7.97 fC, 1.01 fC and -62.6 dBc.
 
 The PFD's dummy gates in spice/pfd_pumps.spice were sized for the previous switches. Each PFD output
 now carries 2 um more of the gate type its dummies add (pfet on up and upb, nfet on dn and dnb).
+A hand run of the pump bench at tt with those dummies 2 um narrower (pfet W=1, nfet W=2), so that
+every output carries exactly its previous gate of each type, read -3.47 ps of skew, -1.12 ps at the
+crossing, 8.36 fC and -62.1 dBc, no better than the dummies as they are.
