@@ -62,8 +62,9 @@ Both pumps extracted, 10 mismatch samples, `signoff sim -j 2 signoff/cusp_fabric
 | tt | -9.7 to 2.9 | 0.8 to 15.8 | -3.4 to 9.2 | 15.8 (sample 7, middle) |
 | ff | -4.0 to 2.0 | 0.3 to 10.9 | -1.4 to 7.1 | 10.9 (sample 7, middle) |
 
-pump_p's own share (about -6 ps at the low end for samples 1 to 3 before the change) was not
-looked into.
+pump_p's extraction moved the low end by about -6 ps for samples 1 to 3 before the change and by
+-1.2, -1.6 and -0.4 ps after it (the same samples with pump_p from its schematic); it was not looked
+into further.
 
 The pump bench at tt (nominal, `signoff sim signoff/cusp_fabric.toml pump --corner tt`) read a skew
 of -3.47 ps (0.90 ps where true and complement cross), pump_p's net charge 7.22 fC a cycle, pump_i's
