@@ -9,3 +9,6 @@
   records for this deck (-7.3, -8.9 and -7.1 ps) while the pump bench's lock deck reads 0.2 to
   1.7 ps.
 - Fix: none here; the row stays as the brief defines it and the miss is reported.
+- Later: the cause was the deck, not the PFD. Its inputs carried unequal wire (10 fF on ref, 5 fF on
+  div), so ref's edge at the pin was slower and read as skew (pfd-skew-bench-inputs.md). With every
+  input loaded alike the PFD's own skew is under 1 ps, and the row passes on the redrawn PFD.

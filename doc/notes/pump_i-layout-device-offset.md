@@ -8,3 +8,6 @@
 - Fix: pump_i.tcl places each device at the origin through cf::device, finds the newly generated cell
   by comparing the children before and after, and moves the instance by the difference of the two
   boxes. The change to common.tcl itself is for the lead (reported, not made here).
+- Later: cf::device now reads the generated cell from the selection (`what -list`) and places each
+  device where it is asked (1ac6892); pump_i.tcl's own placement was dropped, and its GDS is
+  unchanged (XOR of the two builds, no layer differs).

@@ -10,3 +10,6 @@
 - Fix: pump_p.tcl generates each device at a place of its own and reads the instance's box instead of
   loading its cell. The kit's devices are symmetric about their origin, with the well or plate 0.265 um
   past the guard ring, so the box gives the origin and the ring.
+- Later: cf::device no longer loads the generated cell; it reads it from the selection and places the
+  device at its own point (1ac6892). pump_p.tcl keeps its `generate`, which also returns the guard
+  ring's extent that its rows need.
