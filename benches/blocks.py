@@ -345,6 +345,10 @@ Xpp vdd 0 up upb dn dnb ib_pp t0 t1 t2 t3 vdd vp vbn vbnc vbp vbpc pump_p
 Xpi vdd 0 up upb dn dnb ib_pi vdd vi vbn vbnc vbp vbpc pump_i
 Vvp vp 0 {vdd / 2}
 Vvi vi 0 {vdd / 2}
+* At the default reltol the first op's gmin stepping overflows in the xhigh_po resistor's body
+* source of the drawn pump_p at ff (an error, though ngspice recovers); at 1e-4 it converges
+* directly, to within 0.04 % of the same currents.
+.option reltol=1e-4
 .control
 * each output swept with the other held at its preset
 op

@@ -163,6 +163,17 @@ def window_edge(errors, inside):
     return 0.5 * (e[k] + e[k + 1])
 
 
+def union_edge(errors, inside):
+    """The window edge from every probe of one side so far, which may bracket it between two runs;
+    None while they all read alike."""
+    f = np.asarray(inside, dtype=bool)
+    if f.size == 0:
+        raise MeasureError("no probes")
+    if f.all() or not f.any():
+        return None
+    return window_edge(errors, f)
+
+
 def shifted_centre(side, centre, inside, step):
     """Where to probe next when the probes around `centre` did not bracket the window edge: all
     inside moves outwards (late: later, early: earlier), all outside inwards. None when they turn."""
@@ -319,6 +330,7 @@ def lock_window(env, main):
     span = PROBES[-1] - PROBES[0]
     centre = {"early": estimate[0], "late": estimate[1]}
     edge = {}
+    seen = {"early": ([], []), "late": ([], [])}
     for attempt in range(PROBE_RUNS):
         sides = [s for s in ("late", "early") if s not in edge]
         offsets = [0.0] * WARM_UP + [centre[s] + p for s in sides for p in PROBES]
@@ -337,11 +349,14 @@ def lock_window(env, main):
         n = len(PROBES)
         for i, s in enumerate(sides):
             e_s, f_s = err[i * n:(i + 1) * n], flag[i * n:(i + 1) * n]
-            moved = shifted_centre(s, centre[s], f_s, span)
-            if moved is None:
-                edge[s] = window_edge(e_s, f_s)
+            seen[s][0].extend(e_s)
+            seen[s][1].extend(f_s)
+            # the edge may fall between two runs' probes (ss: 871.6 ps read 1, 873.9 ps read 0)
+            found = union_edge(*seen[s])
+            if found is not None:
+                edge[s] = found
             else:
-                centre[s] = moved
+                centre[s] = shifted_centre(s, centre[s], f_s, span)
         if len(edge) == 2:
             return edge["early"], edge["late"], estimate[0], estimate[1]
     raise MeasureError(f"lock window not bracketed after {PROBE_RUNS} probe runs (edges found: {sorted(edge)})")

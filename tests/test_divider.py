@@ -222,3 +222,24 @@ def test_shifted_centre_moves_the_right_way():
         d.shifted_centre("late", 0.6e-9, [], step)
     with pytest.raises(MeasureError):
         d.shifted_centre("middle", 0.6e-9, [True], step)
+
+
+def test_union_edge_between_two_runs_either_order():
+    # late side: one run all inside, the next all outside, the edge in the gap between them
+    first = ([713.8e-12, 757.5e-12, 797.1e-12, 835.0e-12, 871.6e-12], [True] * 5)
+    second = ([873.9e-12, 917.5e-12, 957.3e-12, 994.7e-12, 1031.4e-12], [False] * 5)
+    for a, b in ((first, second), (second, first)):
+        e = a[0] + b[0]
+        f = a[1] + b[1]
+        assert d.union_edge(e, f) == pytest.approx(872.75e-12)
+    # early side, flags the other way round
+    assert d.union_edge([-731.5e-12, -696.0e-12], [False, True]) == pytest.approx(-713.75e-12)
+
+
+def test_union_edge_none_while_alike_and_refuses_garble():
+    assert d.union_edge([1e-12, 2e-12, 3e-12], [True, True, True]) is None
+    assert d.union_edge([1e-12, 2e-12], [False, False]) is None
+    with pytest.raises(MeasureError):
+        d.union_edge([], [])
+    with pytest.raises(MeasureError):
+        d.union_edge([1e-12, 2e-12, 3e-12], [True, False, True])
