@@ -173,8 +173,9 @@ README.
      - medium
      - Kept until the jitter estimate names the pumps' share at ss.
      - The jitter estimate (not built yet).
-     - open: reset 143.8 / 211.9 / 105.2 ps at tt / ss / ff with the PFD of X7's attempt 8 (blocks
-       bench, CI run of 1f38cfc); the jitter estimate is not built (pending ``jitter``)
+     - open: the drawn PFD, resized for its wire (``doc/notes/pfd-wire-sizing.md``), resets in 153.2 /
+       203.9 / 117.3 ps at tt / ss / ff extracted (pfd_skew bench, CI run of 9f4ee09); the jitter
+       estimate is not built (pending ``jitter``)
    * - V7
      - Nothing showed the oscillator starting from power-up.
      - high
@@ -251,7 +252,10 @@ README.
        attempts 4, 5 and 6 of ``doc/notes/spe-attempts.md`` (attempt 6, the PFD's output pair at three
        times its width, gave 21.3 ps at ss and was not landed). After the polarity swap (X7) the aim
        was judged afresh: attempt 8, landed, gives at most 17.1, 20.6 and 14.7 ps at tt, ss, ff (CI
-       run of 1f38cfc), one ss sample over 20 ps; pending (``spe-samples-20ps``)
+       run of 1f38cfc), one ss sample over 20 ps. With the PFD and pumps drawn and simulated
+       extracted, pump_i's switch halves widened for its drawn switch node
+       (``doc/notes/pump-drawn-switch-node.md``): at most 9.6, 15.9 and 8.8 ps at tt, ss, ff (CI run
+       of 9f4ee09), the 20 ps aim met
    * - W3
      - A disturbed search ends in cal_fail and the loop stays open until a register write.
      - high
@@ -328,9 +332,14 @@ README.
      - No circuit fault moved a row of the model.
      - medium
      - Fault ``pump_p_fixed_units`` (pump_p's fixed mirrors typed with 60 units instead of 30) on
-       the blocks bench, caught by the bandwidth row.
+       the blocks bench, caught by the bandwidth row. Since pump_p is drawn, the slip is made in
+       both its schematic and its layout script, as a designer would draw it
+       (``doc/notes/fault-pump_p-drawn.md``).
      - signoff's faults group, ``spec:loop_bandwidth``.
-     - met: caught in the faults group, bandwidth 2.758 MHz on the fault's copy at tt (hand run), CI run of 1f38cfc
+     - open: on the fault's copy with pump_p drawn, the bandwidth row fails at tt and ff (2.863 and
+       2.79 MHz) but the blocks bench stops at ss on its filter fit (5.08 % against its 5 % check),
+       so signoff counts no catch (CI run of 9f4ee09); listed in ``signoff/pending``
+       (``doc/notes/fault-pump_p-ss-lpf-fit.md``)
    * - X5
      - A budget in core-minutes passes or fails with the machine: the same commit took 426.4 and
        117.3 core-minutes on two machines of one kind.
@@ -338,7 +347,10 @@ README.
      - ``.ci/run`` runs a fixed deck (``.ci/reference.sp``, never changed) alone after the build and
        prints its CPU time beside the total; the 40 % rule stays on the developers' own run.
      - ``.ci/run`` output; the README's CI time section.
-     - met: CI run of 1f38cfc, 137.4 core-minutes and the reference deck 6.1 CPU s; largest share of a time-out 18.5 %
+     - met: CI run of 9f4ee09, 182.6 core-minutes and the reference deck 8.2 CPU s; largest share
+       of a time-out 21.6 %. The extracted cells' cost was measured at one corner first: Magic's
+       fingers made an spe sample at ss five times dearer (214 to 290 CPU s), so the benches take
+       the extraction with each array's fingers merged (``doc/notes/pex-merged-fingers.md``)
    * - X6
      - Nothing checked the integral path's sign: pump_i with up and dn exchanged met every row of
        the loop bench at tt.
@@ -357,7 +369,10 @@ README.
        that give each PFD output the gate type its pumps lack; ``cusp_pll`` and every bench deck that
        joins the PFD to the pumps instantiate it.
      - ``tests/test_wiring.py``; pump bench skew at the switches; spe at tt, ss, ff.
-     - met: ``tests/test_wiring.py``; skew at the switches 0.49 / 1.86 / 0.11 ps; spe 9.7 to 17.1, 6.5 to 20.6 and 7.6 to 14.7 ps at tt / ss / ff over 10 samples, CI run of 1f38cfc; the PFD's output pair widened and its reset resistor lengthened after the swap (attempts 7 to 9, ``doc/notes/spe-attempts.md``)
+     - met: ``tests/test_wiring.py``; with the PFD and pumps drawn, skew at the switches −3.79 /
+       −2.82 / −3.56 ps (true outputs) and −1.12 / −1.24 / −0.86 ps (crossings), spe 3.3 to 9.6, 5.0
+       to 15.9 and 1.4 to 8.8 ps at tt / ss / ff over 10 samples (CI run of 9f4ee09, extracted); the
+       PFD's own skew 1.15 / 1.28 / 0.93 ps into the drawn pumps (``signoff/pfd.toml``)
    * - X8
      - Readings that assume frequency rises with vi: half-ranges, band ends, the holdover bench's
        refusal of a negative K_I, the start-up case and its ``.ic``, the gap case's lock point.

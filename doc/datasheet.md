@@ -73,8 +73,8 @@ reference (the div_out pulse at tt). vi takes one div_out pulse of I_I on C_I at
 the tt parameter set, which puts the held frequency about 0.17 % under its locked value (logic bench,
 model). vi and vp then stay on the filter. Only gates sit on them (the varactors are controlled from
 their gates), so their drift over 10 µs comes from the pumps' and the filter's leakage: 0.32 ppm at
-tt, 1.17 ppm at ss and 0.09 ppm at ff against the project's 100 ppm (holdover bench, schematic, tank
-held at its DC point, CI run of section 4).
+tt, 0.66 ppm at ss and 0.05 ppm at ff against the project's 100 ppm (holdover bench, extracted PFD and
+pumps, tank held at its DC point, CI run of section 4).
 
 When ref returns, the controller re-closes the loop from hold without a band search when the vi
 flags are clear, and claims lock after two good windows: 2.65 to 3.34 µs after the return at every one
@@ -92,25 +92,26 @@ error lies outside the lock window is seen only as a cycle slip.
 
 ## 4. Performance
 
-The rows of the specification are listed below for commit 1f38cfc, from its CI run of 2026-12-21
-named in the README's Results section.
+The rows of the specification are listed below for commit 9f4ee09, from its CI run of 2026-12-22
+named in the README's Results section. The PFD and both pumps are simulated from their extracted
+layouts in every bench that loads them; the other blocks from their schematics.
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
 | oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.218 | 2.141 | 2.277 | schematic | vco |
 | oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.669 | 2.606 | 2.710 | schematic | vco |
 | least overlap of adjacent bands | ≥ 30 % | 54.5 | 47.4 | 58.3 | schematic | vco |
-| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −64.9 | −67.2 | −62.5 | schematic | pump |
-| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 9.7 to 17.1 | 6.5 to 20.6 | 7.6 to 14.7 | schematic | spe |
-| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 2.052 | 1.963 | 1.947 | model | blocks |
-| phase margin, least of three vi | ≥ 55° | 62.9 | 62.8 | 61.8 | model | blocks |
-| cold lock, band search included | ≤ 20 µs | 9.03 | 9.40 | 9.03 | model and RTL | blocks |
+| reference spur at 100 MHz (stretch −45 dBc) | ≤ −40 dBc | −61.5 | −67.7 | −58.8 | extracted PFD and pumps | pump |
+| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 3.3 to 9.6 | 5.0 to 15.9 | 1.4 to 8.8 | extracted PFD and pumps | spe |
+| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 2.058 | 1.970 | 1.950 | model | blocks |
+| phase margin, least of three vi | ≥ 55° | 62.6 | 62.2 | 61.7 | model | blocks |
+| cold lock, band search included | ≤ 20 µs | 9.03 | 9.46 | 9.03 | model and RTL | blocks |
 | random jitter, 10 kHz to 50 MHz | ≤ 1.5 ps at ss | – | not built | – | model estimate | blocks (open) |
-| power, every analog block in lock | ≤ 36 mW at tt | 19.43 | 18.90 | 20.89 | schematic | loop |
-| settling run, largest error over the last 20 cycles | ≤ 25 ps | 17.3 | 24.1 | 9.3 | schematic PFD, pumps, filter, bias; fitted oscillator and dividers | loop |
-| ten-cycle runs, departure from 24 cycles | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 88.6 | 75.7 | 100.1 | schematic | loop |
-| model against the settling run | ≤ 20 % of the step | 4.9 | 9.9 | 1.8 | model against schematic | loop |
+| power, every analog block in lock | ≤ 36 mW at tt | 19.78 | 19.22 | 21.28 | extracted PFD and pumps, the rest schematic | loop |
+| settling run, largest error over the last 20 cycles | ≤ 25 ps | 14.1 | 19.3 | 1.1 | extracted PFD and pumps, schematic filter and bias; fitted oscillator and dividers | loop |
+| ten-cycle runs, departure from 24 cycles | 0 | 0 | 0 | 0 | extracted PFD and pumps, the rest schematic | loop |
+| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 111.3 | 86.2 | 105.4 | extracted PFD and pumps, the rest schematic | loop |
+| model against the settling run | ≤ 20 % of the step | 6.4 | 14.5 | 6.1 | model against transistors | loop |
 | logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 17, 0, 0 | – | – | RTL in Icarus | logic |
 | logic flow, violations and slack | 0, ≥ 0 ns | – | – | – | OpenROAD | not built |
 
@@ -119,22 +120,22 @@ The project's own rows, kept from the design reviews, are listed below from the 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
 | divider, departure from 24 cycles, 2.1 to 3.0 GHz | 0 | 0 | 0 | 0 | schematic | divider |
-| modulus-control loop | ≤ 0.65 ns | 0.435 | 0.562 | 0.339 | schematic | divider |
-| lock window, early edge | ≥ −1 ns | −0.475 | −0.754 | −0.356 | schematic | divider |
-| lock window, late edge | ≤ 1 ns | 0.591 | 0.812 | 0.416 | schematic | divider |
+| modulus-control loop | ≤ 0.65 ns | 0.437 | 0.562 | 0.338 | schematic | divider |
+| lock window, early edge | ≥ −1 ns | −0.447 | −0.714 | −0.291 | schematic, extracted PFD on div | divider |
+| lock window, late edge | ≤ 1 ns | 0.619 | 0.873 | 0.440 | schematic, extracted PFD on div | divider |
 | oscillator start-up from a supply ramp, band 0, vi at the window's high end | ≤ 200 ns | 78.7 | 108.9 | 57.0 | schematic | vco |
-| vi_lo trip above the match window's low end | ≥ 0 mV | 148.7 | 74.4 | 199.9 | schematic | vimon |
-| vi_hi trip below the match window's high end | ≥ 0 mV | 161.9 | 124.5 | 190.9 | schematic | vimon |
-| vi_lo trip against 0.265 vdd | ±3 mV | −0.59 | −0.07 | −0.49 | schematic | vimon |
-| vi_hi trip against 0.735 vdd | ±3 mV | 0.71 | 0.54 | 0.75 | schematic | vimon |
+| vi_lo trip above the match window's low end | ≥ 0 mV | 153.5 | 77.3 | 204.1 | schematic, extracted pumps | vimon |
+| vi_hi trip below the match window's high end | ≥ 0 mV | 166.5 | 127.9 | 195.1 | schematic, extracted pumps | vimon |
+| vi_lo trip against 0.265 vdd | ±3 mV | −0.59 | −0.15 | −0.34 | schematic | vimon |
+| vi_hi trip against 0.735 vdd | ±3 mV | 0.71 | 0.53 | 0.74 | schematic | vimon |
 | vimon's capacitance on vi | ≤ 20 fF | 9.8 | 10.3 | 9.2 | schematic | vimon |
 | vimon's DC current from vi | ≤ 1 nA | 0 | 0 | 0 | schematic | vimon |
-| settling run, cycle slips (PFD cleared by clr) | 0 | 0 | 0 | 0 | schematic | loop |
-| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.40048 | 2.39974 | 2.40090 | schematic | loop |
-| ten-cycle runs, first cycle's step | 18 to 22 ps | 20.00 | 19.99 | 19.99 | schematic | loop |
-| ten-cycle runs, pump_i's net charge, positive when it corrects the step | ≥ 1 fC | 7.29 | 5.76 | 9.86 | schematic | loop |
-| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.32 | 1.17 | 0.09 | schematic, tank at its DC point | holdover |
-| filter's proportional pole, C_P with the oscillator's vp port | ≥ 6 MHz | 8.95 | 7.30 | 10.94 | schematic | lpf |
+| settling run, cycle slips (PFD cleared by clr) | 0 | 0 | 0 | 0 | extracted PFD and pumps | loop |
+| ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.4005 | 2.3998 | 2.4001 | schematic oscillator | loop |
+| ten-cycle runs, first cycle's step | 18 to 22 ps | 19.99 | 19.99 | 19.99 | extracted PFD and pumps | loop |
+| ten-cycle runs, pump_i's net charge, positive when it corrects the step | ≥ 1 fC | 7.88 | 5.85 | 10.89 | extracted PFD and pumps | loop |
+| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.32 | 0.66 | 0.05 | extracted PFD and pumps, tank at its DC point | holdover |
+| filter's proportional pole, C_P with the oscillator's vp port | ≥ 6 MHz | 8.67 | 7.02 | 10.65 | schematic filter, extracted pumps | lpf |
 
 The oscillator's vi and vp ports draw no DC current at any window point or corner (spe bench, same
 run): only the varactors' gates sit on them.
@@ -143,8 +144,8 @@ run): only the varactors' gates sit on them.
 
 Each block's shortest bench was run once outside CI at the crossings of the corners, by the
 `signoff sim` commands of `make crossings` (`crossings/cusp_crossings.toml`; the vco, divider, pump
-and vimon benches in one command a crossing, runs of 2026-12-22 on the tree of the CI run of section
-4 with the datasheet changes after it, schematic): slow and cold (ss, −40 °C), fast and hot at low
+and vimon benches in one command a crossing, runs of 2026-12-22 on the tree of commit 1f38cfc,
+before the PFD and pumps were drawn, schematic; not run again with the drawn blocks): slow and cold (ss, −40 °C), fast and hot at low
 supply (ff, 125 °C, 1.71 V), and typical transistors with resistors and capacitors high and low. The
 results are listed below. The blocks and loop benches, which hold every block, were not run at the
 crossings.
@@ -172,8 +173,9 @@ of the table).
 
 ## 6. Blocks
 
-Each block is one xschem schematic in `xschem/`, with the reason for each size beside the device.
-Figures are schematic, from the CI run of section 4 where a bench is named, else from the unit deck
+Each block is one xschem schematic in `xschem/`, with the reason for each size beside the device;
+the PFD and both pumps are also drawn (section 8). Figures come from the CI run of section 4 where a
+bench is named (extracted for the PFD and pumps, schematic for the rest), else from the unit deck
 named, run by hand at tt, ss and ff.
 
 **pfd** (DCVSL). ref and div enter through identical DCVSL input gates, with arm and state latches on
@@ -183,40 +185,49 @@ cross-coupled buffer pair, a pulse trimmer, a NAND and a NOR and two cross-coupl
 up and upb (dn and dnb), so each complement crosses its true output within 4.1 ps at every pulse
 width from −30 to +30 ps of offset, and its low time follows the true output's high time within
 0.71 ps per 10 ps of offset (hand-run deck into the pumps, no mismatch, `doc/notes/pfd-output-pair.md`).
-After the polarity swap every stage ahead of the drivers (state-pair buffers and their cross pair,
-trimmer, NAND and NOR, the stage before the drivers) was widened to three times its width, the
-drivers unchanged, and the reset resistor lengthened to L = 9 µm so the pulse keeps its length: 143.8,
-211.9 and 105.2 ps at tt, ss and ff (blocks bench's PFD deck run by hand, schematic; attempt 8 in
-`doc/notes/spe-attempts.md`; V6 in the review table).
+After the polarity swap every stage ahead of the drivers was widened to three times its width
+(attempt 8 in `doc/notes/spe-attempts.md`). For the drawing, the reset loop, the state latch, the
+input gates and DCVSL pairs, the state-pair buffers and the trimmer were widened again and the reset
+resistor shortened from L = 9 to 1.8 µm, so that 5 fF of wire on every internal net moves the reset
+by 35 ps at tt instead of 155 ps (`doc/notes/pfd-wire-sizing.md`). Into the drawn pumps, the reset is
+83.3 / 123.6 / 61.8 ps on the schematic and 153.2 / 203.9 / 117.3 ps extracted at tt / ss / ff, the
+latency from ref to the steering crossing 565.5 / 715.6 / 430.0 ps extracted, and the PFD draws
+0.70 / 0.65 / 0.76 mW (pfd_skew bench; the schematic runs by hand with `--schematic`, the extracted
+ones from the CI run of section 4). The reset stays over the 150 ps planned at ss (V6 in the review
+table).
 
 **pfd_pumps** (`spice/pfd_pumps.spice`): the one subcircuit that joins the PFD to both pumps, used by
 `cusp_pll` and by every bench deck that joins them. Frequency falls with vp and vi, so the PFD's up and
 upb drive both pumps' dn and dnb ports and its dn and dnb their up and upb ports. Each PFD output
 carries a dummy gate of the type its pumps lack (3 µm pfet on up and upb, 4 µm nfet on dn and dnb),
-so up and dn rise and fall alike: 0.49 / 1.86 / 0.11 ps of skew at the switches at tt / ss / ff (pump
-bench, schematic, CI run of section 4).
+so up and dn rise and fall alike: in lock their crossings with their complements lie −1.12 / −1.24 /
+−0.86 ps apart at the switches at tt / ss / ff, and their mid-supply points −3.79 / −2.82 / −3.56 ps
+(pump bench, extracted PFD and pumps, CI run of section 4).
 
 **pump_p, pump_i** (current steering, cascoded source and sink, a shared replica matching amplifier;
 pump_i has 10 source and sink units, 50 µA against pump_p's 300 µA at trim code 5, and the replica branch is built at pump_i's
 10 units). pump_i's dummy followers run at 40 µA tails with W = 20 µm input pairs, so the followers
 hold the dummy node within a few mV of vi and a 1 % up/down mismatch moves the static phase error by
-1.8 to 3.3 ps (`doc/notes/pump_i-50u.md`). The matching amplifier's loop is compensated by a 30 kΩ resistor in series
+1.8 to 3.3 ps (`doc/notes/pump_i-50u.md`). Drawn, pump_i's switch node carries 35 fF of wire, so its
+up switch's nmos halves are 3 µm wide and its dn switch's pmos halves 4 µm, and pump_p's replica
+copies them: with the narrower halves the node lagged vi by up to 227 mV at the window's low end at
+ss and moved the static phase error there by about −20 ps (`doc/notes/pump-drawn-switch-node.md`). The matching amplifier's loop is compensated by a 30 kΩ resistor in series
 with 0.2 pF on the replica node and settles within 71 ns of an 80 mV step of vp at every corner
 (hand-run decks, schematic, `doc/notes/pump_p-matching-ring.md`). Each pump's dummy node, held at its output by a follower,
 carries 3.6 pF of MIM, so a long pulse leaves the output's charge where it belongs: pump_p delivers
 289 to 308 fC a cycle with div held 1 ns late at ff, against 142 fC without it, and pump_i passes at
 most 1.24 fC after a 1 ns pulse (hand-run decks, schematic) (`doc/notes/pump_i-dummy-follower.md`). From the bias cell: I_P
 288.9 / 237.5 / 351.2 µA (CI run of b45d205) and I_I 48.2 / 39.6 / 58.6 µA (blocks bench with the 50 µA pump_i, hand runs) at tt / ss / ff; up and down match within 2 %
-from 0.32 to 1.51 V at tt, 0.36 to 1.41 V at ss and 0.29 to 1.61 V at ff; the two pumps take 1.21 /
-0.94 / 1.55 mW in lock (pump bench, CI run of section 4).
+from 0.32 to 1.49 V at tt, 0.38 to 1.39 V at ss and 0.30 to 1.59 V at ff; the two pumps take 1.21 /
+0.94 / 1.55 mW in lock (pump bench, extracted, CI run of section 4).
 
 **lpf**: R_P 10 kΩ of res_high_po to vcm, C_P 0.64 pF and C_I 8 pF of MIM, transmission-gate presets
-while loop_en = 0. R_P 10.13 / 12.17 / 8.45 kΩ, C_P 0.71 / 0.81 / 0.61 pF with the pumps' outputs
-and the wires, the oscillator's vp port 1.05 / 0.98 / 1.11 pF beside it, and C_I of the filter alone
-8.09 / 9.18 / 7.14 pF at tt / ss / ff; the proportional pole 1/(2π R_P C_P), C_P with the vp port,
-is 8.95 / 7.30 / 10.94 MHz (lpf bench, CI run of section 4). The varactors' gates on vp carry about
+while loop_en = 0. R_P 10.17 / 12.24 / 8.47 kΩ, C_P 0.76 / 0.87 / 0.65 pF with the drawn pumps'
+outputs and the wires, the oscillator's vp port 1.05 / 0.98 / 1.11 pF beside it, and C_I of the
+filter alone 8.13 / 9.22 / 7.19 pF at tt / ss / ff; the proportional pole 1/(2π R_P C_P), C_P with
+the vp port, is 8.67 / 7.02 / 10.65 MHz (lpf bench, CI run of section 4). The varactors' gates on vp carry about
 0.35 pF more than the earlier pair's drains and sources did, so the pole is lower than the plan's
-10 MHz and the phase margin row holds at 61.8° or more.
+10 MHz and the phase margin row holds at 61.7° or more.
 
 **vimon**: two comparators on vi, a pfet pair for the low flag and an nfet pair for the high one, with
 thresholds from one ladder of 41.5 identical res_high_po units (taps 0.2651 and 0.7349 of vdd) and
@@ -271,16 +282,44 @@ bond-wire tank. Five things changed, for the reasons below.
 
 A fractional mode can follow later (the fractional-N sigma-delta synthesizer in the references).
 
-## 8. Area
+## 8. Area and layout
 
-Nothing is drawn yet. The PFD and both pumps are drawn first, and area is reported from the drawn
-cells and, for the rest, from device areas and the coil, labelled as estimates.
+The PFD and both pumps are drawn in Magic, each by a short script that places the kit's own devices
+and draws the wires by coordinates (`layout/`). Each passes Magic's and KLayout's DRC, LVS against
+its schematic, extraction and its LEF check in an analog configuration of its own, with one row on
+the block alone at tt, ss and ff. The figures below come from those runs in the CI run of section 4
+(extracted) and from the same benches run by hand on the schematics (`--schematic`). The area is
+signoff's LVS figure and the wiring the total capacitance of the extraction (capacitance only).
+
+| cell | size (µm) | area (µm²) | wiring (fF) | row | limit | schematic tt / ss / ff | extracted tt / ss / ff |
+|---|---|---|---|---|---|---|---|
+| pfd | 68.0 × 49.9 | 3392 | 528 | up/dn skew at the pump switches (ps) | ≤ 5 | 0.79 / 0.77 / 0.60 | 1.15 / 1.28 / 0.93 |
+| pump_p | 173.9 × 239.1 | 41576 | 4275 | worst up/down mismatch, 0.45 V to vdd − 0.45 V (%) | ≤ 2 | 0.28 / 0.23 / 0.34 | 0.28 / 0.21 / 0.35 |
+| pump_i | 115.1 × 121.6 | 14001 | 911 | worst up/down mismatch, 0.45 V to vdd − 0.45 V (%) | ≤ 2 | 0.68 / 0.76 / 0.83 | 0.72 / 0.67 / 0.90 |
+
+The PFD's two halves mirror each other about the reset, in two strips (latches facing the divider,
+output buffers facing the pumps), with taps in strips and no ring round each device; its twin nets
+extract within 0.2 fF of each other (`doc/notes/pfd-layout-compact.md`). The pumps' source and sink
+arrays are interdigitated with a dummy finger at each end, the switches of each pair alternate ABBA
+side by side, and the replica and matching amplifier sit beside the arrays; pump_p's MIM capacitors
+and pump_i's are squares along the bottom edge. Each block has up, upb, dn and dnb on the
+edge that faces the other in `cusp_pll`, and its supplies as rails. The wires between the blocks stay
+estimates in `spice/pfd_pumps.spice` and `spice/cusp_pll.spice`, since the top level is not drawn.
+
+The three drawn cells take 58 968 µm². The blocks not drawn (oscillator and coil, dividers, filter,
+bias, vimon, output buffer and logic) are not estimated yet.
+
+![pfd](plots/layout_pfd.png)
+![pump_p](plots/layout_pump_p.png)
+![pump_i](plots/layout_pump_i.png)
 
 ## 9. Plots
 
 The plots are made by `doc/plots/make_plots.py` from the CI run's folder: tuning bands over the
 flagged window at three corners (vco bench, schematic) and the settling run at tt (loop bench,
-transistor PFD, pumps, filter and bias with the fitted behavioural oscillator and dividers).
+transistor PFD, pumps, filter and bias with the fitted behavioural oscillator and dividers). The
+layouts of section 8 are drawn from build/layout by `doc/plots/layout_plots.py` (KLayout, run with
+`$PYTHON_EXE`).
 
 ![bands](plots/tuning_bands.png)
 ![lock](plots/lock_transient.png)
