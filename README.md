@@ -41,7 +41,13 @@ rows, none built yet) is in `signoff/pending`. The rows that the PFD and pumps b
 wire loads); the oscillator's and divider's rows are **schematic**; the loop-dynamics rows are
 **model** (the edge-by-edge model fitted at that corner by the blocks bench), at tt (1.8 V, 25 °C),
 ss (1.71 V, 125 °C, R/C high) and ff (1.89 V, −40 °C, R/C low). The drawn blocks' own
-configurations passed too (section 8 of the datasheet).
+configurations passed too (section 8 of the datasheet). Its verdict was SIGNOFF FAIL only because the
+pump_p_fixed_units fault was not caught at ss (below); with that miss listed in `signoff/pending`, the
+CI run of 16e7812 (the same tree with these documents) printed the same figures to the last digit
+and ended with SIGNOFF OPEN for `signoff/cusp_fabric.toml`, SIGNOFF PASS for `signoff/pfd.toml`,
+`signoff/pump_p.toml` and `signoff/pump_i.toml`, and exit 0. Three of the four faults are caught;
+pump_p_fixed_units fails the bandwidth row at tt and ff (2.863 and 2.79 MHz) but the blocks bench
+stops at ss on its filter fit (`doc/notes/fault-pump_p-ss-lpf-fit.md`).
 
 | row | limit | tt | ss | ff | source, bench | state |
 |---|---|---|---|---|---|---|
@@ -144,7 +150,9 @@ alone after the build and never changed), so runs on machines of different speed
 most four bench runs at once (`signoff run -j 4`; `doc/notes/ci-cpu-budget.md`). The CI run of
 9f4ee09 (clean clone, copy of the shared folder beside it, empty HOME, CI=true, 8 cores) took 2360 s
 of wall time and 182.6 core-minutes, with the reference deck at 8.2 CPU s, inside the budget of 60
-minutes and 240 core-minutes on 8 cores. Every bench run stayed under 22 % of its time-out: the pump
+minutes and 240 core-minutes on 8 cores; the CI run of 16e7812 took 2580 s and 193.2 core-minutes
+(reference deck 6.5 CPU s, largest share of a time-out 22.2 %, the pump bench at ff). In the run of
+9f4ee09 every bench run stayed under 22 % of its time-out: the pump
 bench 296 / 253 / 388 s of its 30 minutes at tt / ss / ff (at most 21.6 %), the loop bench 640 / 638
 / 729 s of its 60 (at most 20.2 %), and every other run under 14 %. The drawn blocks cost their
 benches more: the CI run of 1f38cfc, with every block from its schematic, took 1788 s and
