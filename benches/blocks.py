@@ -200,15 +200,20 @@ def trim_for_bandwidth(bandwidth_of_code, target=BW_TARGET):
 
 # ---------------------------------------------------------------- deck parts
 
-def wire_loads(nets):
-    """The estimated wire loads of cusp_pll on these nets, as written there."""
+def wire_values(nets):
+    """The estimated wire loads of cusp_pll on these nets (net -> value, as written there)."""
     text = (ROOT / "spice" / "cusp_pll.spice").read_text()
     found = {m.group(1).lower(): m.group(2)
              for m in re.finditer(r"^Cw_\S+\s+(\S+)\s+vss\s+(\S+)", text, re.M | re.I)}
     missing = [n for n in nets if n not in found]
     if missing:
         raise SimError(f"cusp_pll has no wire load on {', '.join(missing)}")
-    return "\n".join(f"Cw_{n} {n} 0 {found[n]}" for n in nets)
+    return {n: found[n] for n in nets}
+
+
+def wire_loads(nets):
+    """The estimated wire loads of cusp_pll on these nets, as written there."""
+    return "\n".join(f"Cw_{n} {n} 0 {v}" for n, v in wire_values(nets).items())
 
 
 def input_diode(env, cell, node, name):
@@ -477,7 +482,7 @@ def pfd_deck(env, name):
 
     # Every input carries ref's wire. With cusp_pll's lighter wire on div, div's edge reached its pin
     # 14 ps early and 20 ps steeper, which read as 7 to 9 ps of skew.
-    wire = wire_loads(["ref"]).split()[-1]
+    wire = wire_values(["ref"])["ref"]
     return f"""{header(env, "PFD into the pumps", extra=["spice/pfd_pumps.spice"])}
 {bench_driver()}
 {bias_lines(env, {"ib_pp", "ib_pi"})}

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cusp import measure as waves  # noqa: E402
+from cusp import cells, measure as waves  # noqa: E402
 from cusp.spice import Env, SimError, cpu_seconds, figure, read_wrdata  # noqa: E402
 import blocks  # noqa: E402
 
@@ -35,15 +35,8 @@ def worst_skew(t, steer_up, steer_dn, ref_edges, div_edges, window_s):
 
 def cells_file(env):
     """The signoff netlist (the extracted PFD) with the loads' netlists after it."""
-    parts = [env.netlist.read_text()]
-    for cell, folder in LOAD_CELLS.items():
-        path = ROOT / folder / f"{cell}.spice"
-        if not path.is_file():
-            raise SimError(f"missing netlist {path} (make netlist layout pex)")
-        parts.append(path.read_text())
-    out = env.dir / "pfd_skew_cells.spice"
-    out.write_text("\n".join(parts))
-    return out
+    others = {cell: ROOT / folder / f"{cell}.spice" for cell, folder in LOAD_CELLS.items()}
+    return cells.netlist_with(env, others, env.dir / "pfd_skew_cells.spice")
 
 
 def main():

@@ -48,21 +48,10 @@ def cell_netlist(env, cell, folder):
     """One netlist file with the cell under test from signoff and the others from build/netlist."""
     if cell not in AROUND:
         raise SimError(f"no match bench for cell {cell!r}: pump_p or pump_i")
-    own = env.netlist.read_text()
-    if cells.ports_in(own, cell) is None:
+    if cells.ports_in(env.netlist.read_text(), cell) is None:
         raise SimError(f"{cell} missing from {env.netlist}")
-    parts = [f"* {cell} from {env.netlist}", own]
-    for other in AROUND[cell]:
-        # two definitions of one subcircuit would leave it to ngspice which one is simulated
-        if cells.ports_in(own, other) is not None:
-            raise SimError(f"{other} is in {env.netlist} too; this bench takes it from {SCHEMATICS}")
-        path = SCHEMATICS / f"{other}.spice"
-        if not path.is_file():
-            raise SimError(f"missing file {path} (make netlist)")
-        parts += [f"* {other} from {path}", path.read_text()]
-    out = Path(folder) / f"cells_{cell}.spice"
-    out.write_text("\n".join(parts) + "\n")
-    return out
+    others = {other: SCHEMATICS / f"{other}.spice" for other in AROUND[cell]}
+    return cells.netlist_with(env, others, Path(folder) / f"cells_{cell}.spice")
 
 
 def measure_match(env, cell):

@@ -2,6 +2,7 @@
 # cells.py   Leaf ports, the flagged vi window, cell checks
 # ----------------------------------------------------------------------------
 import re
+from pathlib import Path
 
 from .spice import SimError
 
@@ -51,3 +52,21 @@ def require(env, cells):
     if wrong:
         raise SimError("ports differ from the plan for: "
                        + ", ".join(f"{c} ({ports_in(text, c)})" for c in wrong))
+
+
+def netlist_with(env, others, out):
+    """Writes `out`: signoff's netlist, then the netlist file of each other cell the deck needs (cell
+    name -> path). Refuses a missing file, or a cell that signoff's netlist defines too, since
+    ngspice would then simulate one of the two definitions."""
+    own = env.netlist.read_text()
+    parts = [f"* signoff's cells from {env.netlist}", own]
+    for cell, path in others.items():
+        if ports_in(own, cell) is not None:
+            raise SimError(f"{cell} is in {env.netlist} too; this deck takes it from {path}")
+        path = Path(path)
+        if not path.is_file():
+            raise SimError(f"missing netlist {path} (make netlist layout pex)")
+        parts += [f"* {cell} from {path}", path.read_text()]
+    out = Path(out)
+    out.write_text("\n".join(parts) + "\n")
+    return out
