@@ -301,6 +301,13 @@ SETTLE_RELTOL = 1e-4     # the error in lock follows reltol, hardly the step
 PHASE_STEP    = 1e-9     # divided edge late at the first compared reference edge
 CLOSE_CYCLE   = 2        # the loop closes half a cycle after this reference edge
 
+# The small step starts in lock (vi where f(vi, vcm) is 2.4 GHz). At 40 ps it is about three times
+# the static phase errors (+-13 ps) and far below the 0.5 ns from which the PFD and pumps' gain is
+# their static current. It settles within a microsecond, so 100 cycles leave the last 20 to read
+# its settled error.
+SMALL_STEP    = 40e-12
+SMALL_CYCLES  = 100
+
 
 def settle_times(n_cycles=SETTLE_CYCLES):
     t_close = (CLOSE_CYCLE + 0.5) * T_REF
@@ -310,14 +317,23 @@ def settle_times(n_cycles=SETTLE_CYCLES):
 
 
 def settle_deck(env, vdd, osc, n_cycles=SETTLE_CYCLES, max_step=SETTLE_STEP, reltol=SETTLE_RELTOL,
-                step=PHASE_STEP):
+                step=PHASE_STEP, name="settle", vi_start=None):
+    """vi_start None: vi held at vpre until the loop closes. Else the loop is enabled from the
+    start with vi at vi_start, and only the PFD's clear holds the pumps off."""
     require(env, LOOP_CELLS)
     t_close, t_first, t_stop = settle_times(n_cycles)
+    vi0 = osc["vpre_v"] if vi_start is None else vi_start
     # divided phase at t = 0 that puts div `step` after the first compared ref edge
-    f0 = float(osc_f(osc, osc["vpre_v"], osc["vcm_v"]))
+    f0 = float(osc_f(osc, vi0, osc["vcm_v"]))
     x = f0 / N_DIV * (t_first + step)
     ph0 = np.ceil(x) - x
-    return f"""* cusp-fabric loop bench: settling run
+    if vi_start is None:
+        loop_en = step_source("le", "loop_en", t_close, 0, vdd)
+        ic = f".ic v(ph)={ph0:.9f}"
+    else:
+        loop_en = digital("le", "loop_en", 1, vdd)
+        ic = f".ic v(ph)={ph0:.9f} v(vi)={vi_start:.6f}"
+    return f"""* cusp-fabric loop bench: settling run ({name})
 {common(env, vdd)}Xb vdd vss pdn ib_pp ib_pi ib_vco ib_pre ib_ob ib_mon vcm vsb vpre ib_pfd bias
 {bias_loads(env, ['ib_vco', 'ib_pre', 'ib_ob'])}
 .include {spice.ROOT / 'spice/pfd_pumps.spice'}
@@ -338,10 +354,10 @@ Cw_dns dns  vss 10f
 {blocks.logic_input('dns', '0', 'watch_dn')}
 {bits('t', osc['trim'], 4, vdd)}
 {digital('cpen', 'cp_en', 1, vdd)}
-* clr falls and loop_en rises together half a cycle before the first compared edges, so a step of
-* either sign up to 5 ns reaches the PFD in its own order.
+* clr falls (and loop_en rises, unless it starts high) half a cycle before the first compared
+* edges, so a step of either sign up to 5 ns reaches the PFD in its own order.
 {step_source('clr', 'clr', t_close, 1, vdd)}
-{step_source('le', 'loop_en', t_close, 0, vdd)}
+{loop_en}
 {ref_source(T_REF, vdd)}
 {step_marks(T_REF)}
 * ---- oscillator and dividers, behavioural
@@ -354,13 +370,13 @@ Bdv dv_s 0 V = {vdd / 2}*(1+tanh(60*sin(2*pi*v(ph))))
 Bdvb dvb_s 0 V = {vdd / 2}*(1-tanh(60*sin(2*pi*v(ph))))
 Rdv dv_s div {R_SRC}
 Rdvb dvb_s divb {R_SRC}
-.ic v(ph)={ph0:.9f}
+{ic}
 .options method=trap reltol={reltol:g}
 .tran 5p {t_stop:.6e} 0 {max_step:.3e}
 .save v(ref) v(div) v(divb) v(vi) v(vp) v(ph)
 .control
 run
-wrdata settle.dat v(ref) v(div,divb) v(vi) v(vp) v(ph)
+wrdata {name}.dat v(ref) v(div,divb) v(vi) v(vp) v(ph)
 .endc
 .end
 """
@@ -401,8 +417,8 @@ def slips(errors):
 
 
 def settling_run(env, vdd, osc, folder, name="settle", **kw):
-    spice.run(settle_deck(env, vdd, osc, **kw), name, folder)
-    d = spice.read_wrdata(folder / "settle.dat", ["ref", "div", "vi", "vp", "ph"])
+    spice.run(settle_deck(env, vdd, osc, name=name, **kw), name, folder)
+    d = spice.read_wrdata(folder / f"{name}.dat", ["ref", "div", "vi", "vp", "ph"])
     t_close = settle_times()[0]
     ref = measure.crossings(d["time"], d["ref"], vdd / 2, "rise", after=t_close)
     div = measure.crossings(d["time"], d["div"], 0.0, "rise")
@@ -410,18 +426,22 @@ def settling_run(env, vdd, osc, folder, name="settle", **kw):
 
 
 # ---------------------------------------------------------------- model agreement
-def model_run(params, band, trim, div_open, t_close, t_stop):
-    """The model from the settling run's start: its band, vi at vpre, vp at vcm, the PFD cleared
-    until t_close, and its divided edges placed on the run's edges before the loop closes.
-    Returns the model's trace and the largest gap between those open-loop edges (s)."""
+def model_run(params, band, trim, div_open, t_close, t_stop, vi_start=None):
+    """The model from the settling run's start: its band, vi at vpre (or enabled at vi_start), vp
+    at vcm, the PFD cleared until t_close, and its divided edges placed on the run's edges before
+    the loop closes. Returns the model's trace and the largest gap between those open-loop
+    edges (s)."""
     div_open = np.asarray(div_open, dtype=float)
     if div_open.size == 0 or not np.all(np.isfinite(div_open)) or np.any(div_open >= t_close):
         raise measure.MeasureError("need the run's divided edges before the loop closes")
-    f0 = float(params.f_hz(band, params.vpre, params.vcm))
+    vi0 = params.vpre if vi_start is None else float(vi_start)
+    f0 = float(params.f_hz(band, vi0, params.vcm))
     t_div = params.n / f0
     t0 = float(np.min(div_open)) - params.div_delay_s - t_div
-    controls = dict(band=band, trim=trim, loop_en=0, cp_en=1, pfd_clr=1, div_rst=0, pdn=0)
+    controls = dict(band=band, trim=trim, loop_en=int(vi_start is not None), cp_en=1, pfd_clr=1,
+                    div_rst=0, pdn=0)
     m = Loop(params, t0=t0, **controls)
+    m.vi = vi0
     events = m.run_until(t_close)
     div_model = np.array([t for t, name, level in events if name == "div_out" and level == 1])
     if div_model.size == 0:
@@ -433,22 +453,18 @@ def model_run(params, band, trim, div_open, t_close, t_stop):
     return m.trace, start_gap
 
 
-def agreement_pct(run_t, run_err, model_t, model_err, step):
-    """Largest |model - run| error over the run's reference edges, in percent of the step. Each run
-    edge takes the model edge at the same time (within a quarter period); a missing one, or one
-    without an error, fails."""
+def model_at(run_t, model_t, model_err):
+    """The model's error at each of the run's reference edges, the model edge at the same time
+    (within a quarter period); a missing one, or one without an error, fails."""
     rt = np.asarray(run_t, dtype=float)
-    re_ = np.asarray(run_err, dtype=float)
     mt = np.asarray(model_t, dtype=float)
     me = np.asarray(model_err, dtype=float)
-    if rt.ndim != 1 or rt.size == 0 or rt.shape != re_.shape or mt.ndim != 1 or mt.shape != me.shape:
+    if rt.ndim != 1 or rt.size == 0 or mt.ndim != 1 or mt.shape != me.shape:
         raise measure.MeasureError("edge times and errors must be equal-length, non-empty lists")
     if mt.size == 0:
         raise measure.MeasureError("the model gave no reference edge")
-    if not (np.all(np.isfinite(rt)) and np.all(np.isfinite(re_)) and np.all(np.isfinite(mt))):
-        raise measure.MeasureError("edge times and the run's errors must be finite")
-    if not np.isfinite(step) or step == 0:
-        raise measure.MeasureError("the step must be finite and nonzero")
+    if not (np.all(np.isfinite(rt)) and np.all(np.isfinite(mt))):
+        raise measure.MeasureError("edge times must be finite")
     j = np.argmin(np.abs(mt[None, :] - rt[:, None]), axis=1)
     if np.any(np.abs(mt[j] - rt) > T_REF / 4):
         k = int(np.argmax(np.abs(mt[j] - rt) > T_REF / 4))
@@ -456,7 +472,59 @@ def agreement_pct(run_t, run_err, model_t, model_err, step):
     if not np.all(np.isfinite(me[j])):
         k = int(np.argmax(~np.isfinite(me[j])))
         raise measure.MeasureError(f"the model has no error at the run's reference edge {rt[k]:.4g} s")
-    return float(np.max(np.abs(me[j] - re_)) / abs(step) * 100.0)
+    return me[j]
+
+
+def agreement_pct(run_t, run_err, model_t, model_err, step):
+    """Largest |model - run| error over the run's reference edges, in percent of the step."""
+    re_ = np.asarray(run_err, dtype=float)
+    if re_.shape != np.shape(run_t):
+        raise measure.MeasureError("edge times and errors must be equal-length, non-empty lists")
+    if not np.all(np.isfinite(re_)):
+        raise measure.MeasureError("the run's errors must be finite")
+    if not np.isfinite(step) or step == 0:
+        raise measure.MeasureError("the step must be finite and nonzero")
+    me = model_at(run_t, model_t, model_err)
+    return float(np.max(np.abs(me - re_)) / abs(step) * 100.0)
+
+
+def response_agreement_pct(run_t, run_err, model_t, model_err, tail=20):
+    """Largest gap between the run's and the model's step responses, in percent. Returns it with the
+    run's and the model's settled errors (means over the last `tail` edges).
+
+    Each error is taken less its own settled error and over its own first error less the same. A
+    static error s turns a step e0 into s + (e0 - s) h(t) without moving h, so the run's offset in
+    lock and the model's cancel and only the loop's responses h are compared."""
+    re_ = np.asarray(run_err, dtype=float)
+    if re_.shape != np.shape(run_t) or re_.size <= tail:
+        raise measure.MeasureError(f"need more than {tail} reference edges with their errors")
+    if not np.all(np.isfinite(re_)):
+        raise measure.MeasureError("the run's errors must be finite")
+    me = model_at(run_t, model_t, model_err)
+    responses, settled = [], []
+    for e in (re_, me):
+        s = float(np.mean(e[-tail:]))
+        if not abs(e[0] - s) > 1e-15:
+            raise measure.MeasureError("the first error equals the settled one: no step to compare")
+        responses.append((e - s) / (e[0] - s))
+        settled.append(s)
+    return float(np.max(np.abs(responses[1] - responses[0])) * 100.0), settled[0], settled[1]
+
+
+def half_time(t, errors, settled):
+    """Time from the first edge until the error less `settled` first comes within half of its
+    first value, linear between edges."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(errors, dtype=float) - settled
+    if t.ndim != 1 or t.size < 2 or t.shape != x.shape or not np.all(np.isfinite(x)) \
+            or not np.all(np.isfinite(t)) or x[0] == 0:
+        raise measure.MeasureError("need two or more finite edges and errors, the first off settled")
+    y = x / x[0]
+    k = np.nonzero(y <= 0.5)[0]
+    if k.size == 0:
+        raise measure.MeasureError("the error does not come within half of its first value")
+    k = int(k[0])
+    return float(t[k - 1] + (y[k - 1] - 0.5) / (y[k - 1] - y[k]) * (t[k] - t[k - 1]) - t[0])
 
 
 # ---------------------------------------------------------------- ten-cycle runs
@@ -634,10 +702,14 @@ def closed_loop(env, folder, osc, params, runs):
         vi0 = start_vi(osc, vi_fit, f_fit, F_OUT)
         return (tank, vi0, f_fit) + first_edge_run(env, vdd, osc, tank, vi0, folder)
 
-    # three ngspice runs at once at most: the settling run, then ten_plus and ten_minus. A designer
-    # who shares the machine may allow fewer (LOOP_JOBS); CI takes three.
+    # three ngspice runs at once at most: the two settling runs and the ten-cycle chain's start, then
+    # ten_plus and ten_minus in the slots that free first. The small step's run is short, so
+    # ten_minus waits little for it. A designer who shares the machine may allow fewer (LOOP_JOBS);
+    # CI takes three.
     with cf.ThreadPoolExecutor(max_workers=jobs()) as pool:
         settle_job = pool.submit(settling_run, env, vdd, osc, folder) if "settle" in runs else None
+        small_job = pool.submit(settling_run, env, vdd, osc, folder, "small", n_cycles=SMALL_CYCLES,
+                                step=SMALL_STEP, vi_start=vi_fit) if "small" in runs else None
         start_job = pool.submit(ten_start) if "ten" in runs else None
         if start_job:
             tank, vi0, f_fit, t_div1, f_start = start_job.result()
@@ -660,6 +732,8 @@ def closed_loop(env, folder, osc, params, runs):
             model_e = np.interp(ref, trace.t, trace.error_s)
             np.savetxt(folder / "agree.dat", np.column_stack([ref, e, model_e]),
                        header="ref edge (s), run div - ref (s), model div - ref (s)")
+        if small_job:
+            small_figures(folder, params, osc, vi_fit, small_job.result())
         if start_job:
             for j in ten_jobs:
                 j.result()
@@ -698,11 +772,44 @@ def closed_loop(env, folder, osc, params, runs):
         spice.figure("power_mw", power_mw(res["ten_plus"][2], vdd, t_div1))
 
 
+def small_figures(folder, params, osc, vi_start, result):
+    """The small step's run and the model from the same start, each less its own settled error."""
+    ref, div, e, _ = result
+    spice.figure("small_first_ps", float(e[0]) * 1e12)
+    spice.figure("small_mean_ps", float(np.mean(e[-20:])) * 1e12)
+    spice.figure("small_err_ps", float(np.max(np.abs(e[-20:]))) * 1e12)
+    spice.figure("small_slips", slips(e), "d")
+    spice.figure("small_drift_ps", tail_drift(e) * 1e12)
+    t_close, _, t_stop = settle_times(SMALL_CYCLES)
+    trace, start_gap = model_run(params, osc["band"], osc["trim"], div[div < t_close], t_close, t_stop,
+                                 vi_start=vi_start)
+    spice.figure("small_agree_start_ps", start_gap * 1e12)
+    pct, settled, model_settled = response_agreement_pct(ref, e, trace.t, trace.error_s)
+    model_e = model_at(ref, trace.t, trace.error_s)
+    spice.figure("small_model_mean_ps", model_settled * 1e12)
+    spice.figure("small_half_ns", half_time(ref, e, settled) * 1e9)
+    spice.figure("small_model_half_ns", half_time(ref, model_e, model_settled) * 1e9)
+    spice.figure("agree_small_pct", pct)
+    np.savetxt(folder / "agree_small.dat", np.column_stack([ref, e, model_e]),
+               header="ref edge (s), run div - ref (s), model div - ref (s)")
+
+
+RUNS = ("settle", "small", "ten")
+
+
+def run_names(text):
+    names = text.split(",")
+    if not names or any(n not in RUNS for n in names) or len(set(names)) != len(names):
+        raise SimError(f"--runs {text!r}: names from {', '.join(RUNS)}, each once")
+    return names
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="cusp-fabric loop bench")
-    ap.add_argument("--runs", default="settle,ten", help="which runs (designer's use): settle,ten")
+    ap.add_argument("--runs", default=",".join(RUNS),
+                    help="which runs (designer's use): settle, small and ten, with commas between")
     args = ap.parse_args(argv)
-    runs = args.runs.split(",")
+    runs = run_names(args.runs)
     wall = time.time()
     env = spice.Env()
     require(env, CELLS)

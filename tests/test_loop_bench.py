@@ -115,6 +115,93 @@ def test_agreement_garbled():
         lb.agreement_pct([], [], t, e, 1e-9)
 
 
+# ---- model against the small step's run, each less its own settled error
+
+def small_response(step, settled, decay, n=100):
+    k = np.arange(n)
+    return (k + 3) * T, settled + (step - settled) * decay ** k
+
+
+def test_response_agreement_removes_both_static_errors():
+    t, run = small_response(40e-12, -5e-12, 0.8)
+    _, model = small_response(40e-12, 8e-12, 0.8)
+    pct, settled, model_settled = lb.response_agreement_pct(t, run, t, model)
+    assert pct == pytest.approx(0.0, abs=1e-6)
+    assert settled == pytest.approx(-5e-12)
+    assert model_settled == pytest.approx(8e-12)
+    # the same pair read as the 1 ns case reads it: the 13 ps between the static errors alone
+    assert lb.agreement_pct(t, run, t, model, 40e-12) == pytest.approx(13e-12 / 40e-12 * 100, rel=1e-6)
+
+
+def test_response_agreement_known_answers():
+    t, run = small_response(40e-12, -5e-12, 0.8)
+    # a model that settles twice as fast (its response the run's squared)
+    _, fast = small_response(40e-12, 8e-12, 0.64)
+    k = np.arange(100)
+    assert lb.response_agreement_pct(t, run, t, fast)[0] == pytest.approx(
+        np.max(0.8 ** k - 0.64 ** k) * 100)
+    assert lb.response_agreement_pct(t, run, t, fast)[0] > 20
+    # 4 ps off on one edge is 12.5 % of the model's own step, 40 - 8 ps
+    _, model = small_response(40e-12, 8e-12, 0.8)
+    model[7] += 4e-12
+    assert lb.response_agreement_pct(t, run, t, model)[0] == pytest.approx(12.5)
+
+
+def test_response_agreement_both_orders_and_sign():
+    t, run = small_response(40e-12, -5e-12, 0.8)
+    _, fast = small_response(40e-12, 8e-12, 0.64)
+    a = lb.response_agreement_pct(t, run, t, fast)[0]
+    assert lb.response_agreement_pct(t, fast, t, run)[0] == pytest.approx(a)
+    # a negative step with the static errors' signs swapped reads the same
+    _, run_neg = small_response(-40e-12, 5e-12, 0.8)
+    _, fast_neg = small_response(-40e-12, -8e-12, 0.64)
+    assert lb.response_agreement_pct(t, run_neg, t, fast_neg)[0] == pytest.approx(a)
+    # a model that rings the other way misses by 2 x 0.8 at the second edge
+    _, ringing = small_response(40e-12, 8e-12, -0.8)
+    assert lb.response_agreement_pct(t, run, t, ringing)[0] == pytest.approx(160.0)
+
+
+def test_response_agreement_garbled():
+    t, run = small_response(40e-12, -5e-12, 0.8)
+    with pytest.raises(MeasureError):
+        lb.response_agreement_pct(t[:20], run[:20], t, run)          # no more edges than the tail
+    with pytest.raises(MeasureError):
+        lb.response_agreement_pct(t, run[:-1], t, run)               # ragged run
+    with pytest.raises(MeasureError):
+        lb.response_agreement_pct(t, np.where(t > 9 * T, np.nan, run), t, run)
+    with pytest.raises(MeasureError):
+        lb.response_agreement_pct(t, run, t[:50], run[:50])          # model stops early
+    with pytest.raises(MeasureError):
+        lb.response_agreement_pct(t, np.full_like(run, 3e-12), t, run)   # no step in the run
+    with pytest.raises(MeasureError):
+        lb.response_agreement_pct(t, run, t, np.full_like(run, 3e-12))   # none in the model
+
+
+def test_half_time():
+    t, e = small_response(40e-12, -5e-12, 0.5 ** (1 / 5))
+    assert lb.half_time(t, e, -5e-12) == pytest.approx(5 * T)
+    _, fast = small_response(40e-12, -5e-12, 0.5 ** (1 / 2))
+    assert lb.half_time(t, fast, -5e-12) == pytest.approx(2 * T)
+    # between edges: linear, and the same for a negative step
+    _, neg = small_response(-40e-12, 5e-12, 0.5 ** (1 / 5))
+    assert lb.half_time(t, neg, 5e-12) == pytest.approx(5 * T)
+    ramp = np.array([40, 30, 25, 10, 0]) * 1e-12
+    assert lb.half_time(t[:5], ramp, 0.0) == pytest.approx(7 / 3 * T)
+    assert lb.half_time(t[:5], np.array([-40, -30, -15, -10, 0]) * 1e-12, 0.0) == pytest.approx(5 / 3 * T)
+
+
+def test_half_time_garbled():
+    t, e = small_response(40e-12, 0.0, 0.99, n=20)
+    with pytest.raises(MeasureError):
+        lb.half_time(t, e, 0.0)                      # never halves
+    with pytest.raises(MeasureError):
+        lb.half_time(t, e, 40e-12)                   # first edge at the settled error
+    with pytest.raises(MeasureError):
+        lb.half_time(t, np.append(e[:-1], np.nan), 0.0)
+    with pytest.raises(MeasureError):
+        lb.half_time(t[:1], e[:1], 0.0)
+
+
 # ---- the model started on the settling run's edges
 
 def open_edges(params, band, first_error):
@@ -387,6 +474,52 @@ def test_settle_deck_refuses_missing_cell(tmp_path, missing):
     osc = dict(OSC, vpre_v=0.9, c_vi_f=1.5e-12, c_vp_f=0.9e-12)
     with pytest.raises(spice.SimError, match=missing):
         lb.settle_deck(netlist_without(tmp_path, missing), 1.8, osc)
+
+
+def diode_env(tmp_path):
+    """Every cell as its ports and an ib diode, so the bias outputs that a deck ends have a load."""
+    text = "".join(f".subckt {c} {cells.PORTS[c]}\nXM1 ib ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=1\n"
+                   f".ends {c}\n" for c in cells.PORTS)
+    (tmp_path / "cells.spice").write_text(text)
+    (tmp_path / "header.spice").write_text("* models\n")
+    return spice.Env({"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                      "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                      "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.8"})
+
+
+def ic_phase(deck):
+    line = next(ln for ln in deck.splitlines() if ln.startswith(".ic v(ph)="))
+    return float(line.split()[1].split("=")[1])
+
+
+def test_small_deck_starts_in_lock(tmp_path):
+    env = diode_env(tmp_path)
+    osc = dict(FALLING, vpre_v=0.9, c_vi_f=1.5e-12, c_vp_f=0.9e-12)
+    vi = lb.vi_for(osc, lb.F_OUT)
+    deck = lb.settle_deck(env, 1.8, osc, n_cycles=lb.SMALL_CYCLES, step=lb.SMALL_STEP, name="small",
+                          vi_start=vi)
+    assert "Vle loop_en_s 0 1.8" in deck
+    assert f"v(vi)={vi:.6f}" in deck
+    assert "wrdata small.dat" in deck
+    # the divided edge 40 ps after the first compared ref edge, at vi's own frequency
+    _, t_first, t_stop = lb.settle_times(lb.SMALL_CYCLES)
+    cycles = lb.F_OUT / lb.N_DIV * (t_first + lb.SMALL_STEP) + ic_phase(deck)
+    assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    assert f".tran 5p {t_stop:.6e}" in deck
+    # the 1 ns run: loop_en rises with clr's fall, vi held at vpre until then, from vpre's frequency
+    deck = lb.settle_deck(env, 1.8, osc)
+    assert "Vle loop_en_s 0 PWL(" in deck and "v(vi)=" not in deck
+    cycles = lb.osc_f(osc, 0.9, 0.9) / lb.N_DIV * (lb.settle_times()[1] + lb.PHASE_STEP) + ic_phase(deck)
+    assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    assert "wrdata settle.dat" in deck
+
+
+def test_run_names():
+    assert lb.run_names("settle,small,ten") == ["settle", "small", "ten"]
+    assert lb.run_names("small") == ["small"]
+    for text in ("", "settle,,ten", "smal", "small,small", "settle;ten"):
+        with pytest.raises(spice.SimError):
+            lb.run_names(text)
 
 
 @pytest.mark.parametrize("missing", ["prescaler", "retime", "outbuf"])
