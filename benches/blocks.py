@@ -16,6 +16,7 @@ for path in (ROOT / "benches", ROOT / "model"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
+from cusp import gain as lock_gain  # noqa: E402
 from cusp import jitter  # noqa: E402
 from cusp import measure as waves  # noqa: E402
 from cusp.cells import require, window  # noqa: E402
@@ -585,6 +586,122 @@ def measure_pfd(env, folder):
                 power_w=power)
 
 
+# ---------------------------------------------------------------- PFD and pumps at the lock point
+
+GAIN_STEP  = "2p"
+GAIN_MAX   = "50p"
+GAIN_PINS  = 0.5e-9    # s, each pin's edge within this of its scheduled time
+
+
+def gain_deck(env, name):
+    """The PFD into both pumps with vp and vi held at vdd/2, one cycle at each offset of
+    lock_gain.OFFSETS; the pumps are enabled in the operating point, so their matching amplifier
+    starts settled."""
+    vdd = env.vdd
+    ref, div, bounds = lock_gain.schedule()
+    half = 0.5 / F_REF
+    wire = wire_values(["ref"])["ref"]
+    sources = [("ref", lock_gain.logic_pwl(ref, half, vdd, EDGE)),
+               ("div", lock_gain.logic_pwl(div, half, vdd, EDGE)),
+               ("divb", lock_gain.logic_pwl(div, half, vdd, EDGE, complement=True)),
+               ("clr", lock_gain.logic_pwl([lock_gain.T_CLEAR], 1e-6, vdd, EDGE, complement=True))]
+    drive = "\n".join(f"Vs_{net} s_{net} 0 {text}\nXd_{net} s_{net} {net} vdd 0 bdrv"
+                       for net, text in sources)
+    return f"""{header(env, "PFD and pumps against offset", extra=["spice/pfd_pumps.spice"])}
+{bench_driver()}
+{bias_lines(env, {"ib_pp", "ib_pi", "ib_pfd"})}
+* bench sources are inverted: each reaches its net through one kit inverter
+{drive}
+Xfp vdd vdd vdd 0 ref div divb clr dns ib_pp ib_pi ib_pfd vdd 0 vdd 0 vdd vp vi pfd_pumps
+Vvp vp 0 {vdd / 2}
+Vvi vi 0 {vdd / 2}
+Cw_ref ref 0 {wire}
+Cw_div div 0 {wire}
+Cw_divb divb 0 {wire}
+{wire_loads(["dns"])}
+* the reference watch's flop on dns, clock held: its D is the load
+{hd_cell(HD_FLOP)}
+{logic_input("dns", "0", "watch_dn")}
+* trtol 1: at the default the steps across the pins' edges were 50 ps long; with it the gains lie
+* within 1 % of a run held to 5 ps steps (tt), at a quarter of its CPU time
+.options method=trap trtol=1
+.tran {GAIN_STEP} {bounds[-1] + 0.1e-9:.6e} 0 {GAIN_MAX}
+.control
+run
+wrdata {name}.dat v(ref) v(div) i(vvp) i(vvi)
+.endc
+.end
+"""
+
+
+def static_deck(env):
+    """Each pump's up and down current at vdd/2, switches held (DC), trim code 5."""
+    vdd = env.vdd
+    bits = [(TRIM_NOM >> b) & 1 for b in range(4)]
+    trim = " ".join("vdd" if b else "0" for b in bits)
+    return f"""{header(env, "pump currents at vdd/2")}
+{bias_lines(env, {"ib_pp", "ib_pi"})}
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Xpp vdd 0 up upb dn dnb ib_pp {trim} vdd vp vbn vbnc vbp vbpc pump_p
+Xpi vdd 0 up upb dn dnb ib_pi vdd vi vbn vbnc vbp vbpc pump_i
+Vvp vp 0 {vdd / 2}
+Vvi vi 0 {vdd / 2}
+.option reltol=1e-4
+.control
+op
+let up_p = i(vvp)
+let up_i = i(vvi)
+print up_p up_i
+{pump_state(vdd, 0, 1)}
+op
+let dn_p = -i(vvp)
+let dn_i = -i(vvi)
+print dn_p dn_i
+.endc
+.end
+"""
+
+
+def static_currents(out):
+    """Each pump's mean of its up and down current (A) from the static deck's output; both must
+    be positive."""
+    got = {k: meas(out, k) for k in ("up_p", "up_i", "dn_p", "dn_i")}
+    bad = [k for k, v in got.items() if not v > 0]
+    if bad:
+        raise SimError("a pump current flows the wrong way or not at all: "
+                       + ", ".join(f"{k} {got[k]:.3g} A" for k in bad))
+    return 0.5 * (got["up_p"] + got["dn_p"]), 0.5 * (got["up_i"] + got["dn_i"])
+
+
+def measure_gain(env, folder):
+    """Each pump's net charge a cycle against the offset at the PFD's pins, its slope at pump_i's
+    zero against its static current at the same port voltage (lock_gain.lock_gains), and the spread
+    of the repeated offset's charge (history_p_c, history_i_c)."""
+    folder = Path(folder)
+    name = "blocks_gain"
+    static_p, static_i = static_currents(run(static_deck(env), "blocks_static", folder, hsa=False))
+    run(gain_deck(env, name), name, folder)
+    w = read_wrdata(folder / f"{name}.dat", ["ref", "div", "ip", "ii"])
+    ref, div, bounds = lock_gain.schedule()
+    lead = len(lock_gain.LEAD)
+    commanded = np.asarray(lock_gain.OFFSETS)[lead:]
+    try:
+        pins = lock_gain.pin_offsets(w["time"], w["ref"], w["div"], env.vdd / 2, ref, div, GAIN_PINS)[lead:]
+        q_p = lock_gain.cycle_charges(w["time"], w["ip"], bounds)[lead:]
+        q_i = lock_gain.cycle_charges(w["time"], w["ii"], bounds)[lead:]
+        got = lock_gain.lock_gains(commanded, pins, q_p, q_i, static_p, static_i)
+        got["history_p_c"] = lock_gain.history(commanded, q_p)
+        got["history_i_c"] = lock_gain.history(commanded, q_i)
+    except waves.MeasureError as exc:
+        raise SimError(f"{name}: {exc}") from exc
+    got.update(commanded=commanded.tolist(), offsets=pins.tolist(), q_p=q_p.tolist(), q_i=q_i.tolist())
+    (folder / f"{name}.json").write_text(json.dumps(got, indent=1) + "\n")
+    return got
+
+
 # ---------------------------------------------------------------- filter and control ports, .ac
 
 AC_BAND   = (1e5, 2e7)   # Hz, R_P and C_P: unity gain near 2 MHz, pole near 10 MHz
@@ -882,6 +999,7 @@ def measure(env, folder):
         jobs = {"vimon": pool.submit(measure_vimon, env, folder),
                 "pumps": pool.submit(measure_pumps, env, folder),
                 "pfd": pool.submit(measure_pfd, env, folder),
+                "gain": pool.submit(measure_gain, env, folder),
                 "lpf": pool.submit(measure_lpf, env, folder),
                 "ports": pool.submit(measure_ports, env, folder, 0, offsets)}
         got = {k: j.result() for k, j in jobs.items()}
@@ -904,7 +1022,9 @@ def measure(env, folder):
         "vco": {"vi_v": osc["grid"], "f_hz": osc["rows"], "kp_hz_per_v": osc["kp"]},
         "pump_p": tables["pump_p"],
         "pump_i": tables["pump_i"],
-        "pfd": {"reset_s": got["pfd"]["reset_s"], "skew_s": got["pfd"]["skew_s"]},
+        "pfd": {"reset_s": got["pfd"]["reset_s"], "skew_s": got["pfd"]["skew_s"],
+                "gain_p": got["gain"]["gain_p"], "gain_i": got["gain"]["gain_i"],
+                "span_p_s": got["gain"]["span_p_s"], "span_i_s": got["gain"]["span_i_s"]},
         "lpf": {"r_p_ohm": lpf["r_p"], "c_p_f": lpf["c_p"] + c_vp[0], "c_i_f": lpf["c_i"] + c_vi[0]},
         "div": {"delay_s": div["delay_s"], "width_s": div["width_s"]},
         "lkw": {"early_s": div["early_s"], "late_s": div["late_s"]},
@@ -917,19 +1037,19 @@ def measure(env, folder):
         "c_port_v": [vpre + dv for dv in offsets],
         "lpf_alone": lpf, "band": band, "band_points": points,
         "near_bands": osc["near"], "kp_measured": osc["kp_measured"], "vsb_v": osc["vsb"],
-        "pfd": got["pfd"], "vimon": trips, "divider": div,
+        "pfd": got["pfd"], "gain": got["gain"], "vimon": trips, "divider": div,
     }
     return params, extras
 
 
 # ---------------------------------------------------------------- model rows
 
-def loop_rows(params, band, trim, from_params):
+def loop_rows(params, band, trim, from_params, static=False):
     """Unity gain, phase margin and closed-loop -3 dB at the window's low end, middle and high end."""
     lo, hi = params.window
     rows = {}
     for tag, vi in (("lo", lo), ("mid", 0.5 * (lo + hi)), ("hi", hi)):
-        loop = from_params(params, band, vi, trim)
+        loop = from_params(params, band, vi, trim, static=static)
         rows[tag] = dict(bw=loop.unity_gain_hz(), pm=loop.phase_margin_deg(),
                          f3db=loop.closed_loop_3db_hz(), vi=vi)
     return rows
@@ -970,6 +1090,10 @@ def main():
     for k in ("lo", "mid", "hi"):
         figure(f"pm_{k}_deg", rows[k]["pm"])
     figure("f3db_mhz", rows[worst]["f3db"] / 1e6)
+    # the same loop with each pump's static current, beside the rows
+    static = loop_rows(params, band, trim, from_params, static=True)
+    figure("bw_static_mhz", farthest_from([static[k]["bw"] for k in ("lo", "mid", "hi")], BW_TARGET) / 1e6)
+    figure("pm_static_deg", least([static[k]["pm"] for k in ("lo", "mid", "hi")]))
     figure("band", band, "d")
     figure("trim", trim, "d")
     figure("cal_fail", int(cold["cal_fail"]), "d")
@@ -1091,9 +1215,28 @@ def noise_run(env, params_dict, params, band, trim, from_params):
     figure("jitter_ps", est["total_s"] * 1e12)
 
 
+def print_gain(got):
+    """The lock-point gain's figures (blocks and pump benches)."""
+    figure("gain_p", got["gain_p"])
+    figure("gain_i", got["gain_i"])
+    figure("slope_p_ua", got["slope_p_a"] * 1e6)
+    figure("slope_i_ua", got["slope_i_a"] * 1e6)
+    figure("static_p_ua", got["static_p_a"] * 1e6)
+    figure("static_i_ua", got["static_i_a"] * 1e6)
+    figure("gain_lock_offset_ps", got["zero_s"] * 1e12)
+    figure("gain_charge_p_fc", got["charge_p_c"] * 1e15)
+    figure("gain_span_p_ps", got["span_p_s"] * 1e12)
+    figure("gain_span_i_ps", got["span_i_s"] * 1e12)
+    figure("gain_misfit_p_pct", got["misfit_p"] * 100)
+    figure("gain_misfit_i_pct", got["misfit_i"] * 100)
+    figure("gain_history_p_fc", got["history_p_c"] * 1e15)
+    figure("gain_history_i_fc", got["history_i_c"] * 1e15)
+
+
 def print_blocks(p, extras):
     figure("reset_ps", p["pfd"]["reset_s"] * 1e12)
     figure("skew_ps", p["pfd"]["skew_s"] * 1e12)
+    print_gain(extras["gain"])
     figure("r_p_kohm", p["lpf"]["r_p_ohm"] / 1e3)
     figure("c_p_pf", p["lpf"]["c_p_f"] * 1e12)
     figure("lpf_fit_pct", extras["lpf_alone"]["misfit"] * 100)

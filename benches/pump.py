@@ -558,6 +558,7 @@ def main():
         aligned_job = pool.submit(lock_run, env, 0.0, "pump_lock")
         probe_job = pool.submit(lock_run, env, PROBE, "pump_probe")
         dc_job = pool.submit(measure_match_window, env, env.dir)
+        gain_job = pool.submit(blocks.measure_gain, env, env.dir)
         aligned, probe, dc = aligned_job.result(), probe_job.result(), dc_job.result()
         offset, slope = secant_offset(0.0, aligned["q_i"], PROBE, probe["q_i"])
 
@@ -565,6 +566,7 @@ def main():
         lock_job = pool.submit(lock_run, env, offset, "pump_check")
         k_job = pool.submit(simulate_k, env, aligned["vi"], 1)
         lock, (kp, ki) = lock_job.result(), k_job.result()
+        gain = gain_job.result()
     bound, locked = lock_bound(lock["q_i"], dc["ii_a"], RESOLUTION)
     if not locked:
         raise SimError(f"pump_i's charge {lock['q_i'] * 1e15:.4g} fC at {offset * 1e12:.3f} ps is not "
@@ -615,6 +617,7 @@ def main():
     figure("window_lo_v", dc["lo_v"])
     figure("window_hi_v", dc["hi_v"])
     figure("settle_mv", settle * 1e3)
+    blocks.print_gain(gain)
     print(f"pump bench CPU {cpu_seconds():.1f} s", file=sys.stderr)
 
 

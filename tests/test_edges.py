@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cusp_model.edges import Loop
+from cusp_model.edges import Loop, excess_s
 from cusp_model.loop import from_params
 from cusp_model.params import ParamsError, load_params, parse_params
 
@@ -148,6 +148,53 @@ def test_swapped_polarity_runs_away(step):
     model.run_until(4e-6)
     assert model.vi <= 0.16 or model.vi >= 1.64
     assert not np.all(np.abs(model.trace.error_s[-20:]) < 25e-12)
+
+
+# ---- lock-point gain
+
+def gained(gain_p=2.2, gain_i=1.6, span_p_s=100e-12, span_i_s=150e-12, skew_s=0.0):
+    return dataclasses.replace(linear_params(skew_s), gain_p=gain_p, gain_i=gain_i,
+                               span_p_s=span_p_s, span_i_s=span_i_s)
+
+
+def test_excess_known_answer_and_sign():
+    # slope gain near lock, the static one far off: 1.2 x 100 ps x tanh(0.1) at 10 ps
+    assert excess_s(2.2, 100e-12, 10e-12) == pytest.approx(11.96e-12, rel=1e-3)
+    assert excess_s(2.2, 100e-12, -10e-12) == pytest.approx(-11.96e-12, rel=1e-3)
+    assert excess_s(2.2, 100e-12, 1e-9) == pytest.approx(120e-12, rel=1e-3)
+    assert excess_s(1.0, 100e-12, 1e-9) == 0.0
+
+
+@pytest.mark.parametrize("step", [20e-12, -20e-12, 1e-9])
+def test_first_pulse_carries_each_pumps_gain(step):
+    # pump_i's net width is the step plus its own excess, so vi moves by I_I (d + x_i) / C_I; with
+    # pump_p's gain alone raised, vi moves as with static currents
+    params = gained()
+    model = started(params, step)
+    model.run_until(2 * T_REF + 3e-9)
+    width = step + excess_s(1.6, 150e-12, step)
+    assert model.vi - VI_LOCK == pytest.approx(-48.2e-6 * width / params.c_i, rel=0.01)
+    model = started(gained(gain_i=1.0), step)
+    model.run_until(2 * T_REF + 3e-9)
+    assert model.vi - VI_LOCK == pytest.approx(-48.2e-6 * step / params.c_i, rel=0.01)
+
+
+def test_small_step_follows_the_gained_loop():
+    # a 10 ps step stays where the slope is the lock point's, so the response is the small-signal
+    # loop's with each current times its gain (within 0.082 of the step in the first cycles, the
+    # sampled loop at 4 MHz against the averaged one), and 0.41 away from the static loop's
+    params = gained(span_p_s=300e-12, span_i_s=300e-12)
+    step = 10e-12
+    model = started(params, step)
+    model.run_until(2.5e-6)
+    trace = model.trace
+    after = trace.t > 1.9 * T_REF
+    t, error = trace.t[after] - 2 * T_REF, trace.error_s[after] / step
+    expected = from_params(params, 3, VI_LOCK).phase_step_error(t + 0.5 * T_REF)
+    static = from_params(params, 3, VI_LOCK, static=True).phase_step_error(t + 0.5 * T_REF)
+    assert np.max(np.abs(error - expected)) < 0.1
+    assert np.max(np.abs(error - expected)[20:]) < 0.01
+    assert np.max(np.abs(error - static)) > 0.3
 
 
 @pytest.mark.parametrize("skew_s", [5e-12, -5e-12])

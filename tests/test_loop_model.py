@@ -103,3 +103,22 @@ def test_old_polarity_has_no_loop():
 def test_signed_gain_fails(name, value):
     with pytest.raises(LoopError):
         LoopParams(**{name: value})
+
+
+def test_from_params_takes_the_lock_point_gains():
+    # each pump's current is its static one times its own gain; static=True keeps the static loop
+    tree = json.loads(CASE.read_text())
+    tree["pfd"].update(gain_p=2.2, gain_i=1.6)
+    params = parse_params(tree)
+    vi = params.vi_for(3, 2.4e9)
+    loop = from_params(params, 3, vi)
+    assert loop.i_p == pytest.approx(2.2 * 288.9e-6)
+    assert loop.i_i == pytest.approx(1.6 * 48.2e-6)
+    static = from_params(params, 3, vi, static=True)
+    assert (static.i_p, static.i_i) == pytest.approx((288.9e-6, 48.2e-6))
+    # the gains of the loop push the unity gain well past 2.5 MHz
+    assert loop.unity_gain_hz() / static.unity_gain_hz() > 1.7
+    swapped = from_params(parse_params({**tree, "pfd": {**tree["pfd"], "gain_p": 1.6,
+                                                        "gain_i": 2.2}}), 3, vi)
+    assert swapped.i_p == pytest.approx(1.6 * 288.9e-6)
+    assert swapped.i_i == pytest.approx(2.2 * 48.2e-6)

@@ -183,3 +183,25 @@ def test_unreadable_file_fails(tmp_path):
 def test_valid_file_still_parses(tree):
     p = parse_params(tree)
     assert np.all(np.diff(p.f_grid, axis=1) < 0)
+
+
+@pytest.mark.parametrize("path, value", [
+    ("pfd.gain_p", None),
+    ("pfd.gain_i", None),
+    ("pfd.span_p_s", None),
+    ("pfd.span_i_s", None),
+    ("pfd.gain_p", 0.0),
+    ("pfd.gain_i", -1.6),
+    ("pfd.gain_i", float("nan")),
+    ("pfd.span_p_s", 0.0),
+    ("pfd.span_i_s", "150 ps"),
+])
+def test_garbled_gain_fails(tree, path, value):
+    with pytest.raises(ParamsError):
+        parse_params(garbled(tree, path, value))
+
+
+def test_gains_read_back(tree):
+    tree["pfd"].update(gain_p=2.2, gain_i=1.6, span_p_s=100e-12, span_i_s=150e-12)
+    p = parse_params(tree)
+    assert (p.gain_p, p.gain_i, p.span_p_s, p.span_i_s) == (2.2, 1.6, 100e-12, 150e-12)

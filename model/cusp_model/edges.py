@@ -59,14 +59,24 @@ def free_run(duration, phase, target, vp, vi, vcm, tau, vi_grid, f_row, k_p):
     return s, target, vcm + x0 * math.exp(-s / tau), DIVIDED
 
 
+# ---- PFD pulses near lock
+# The difference of the pulses' widths that each pump sees is the edges' own difference d plus
+# (gain - 1) span tanh(d / span): its slope against d is the pump's gain at the lock point, and the
+# static current's one offset far off.
+
+def excess_s(gain, span, d):
+    return (gain - 1.0) * span * math.tanh(d / span)
+
+
 # ---- pump pulse: currents at the present voltages
 # Frequency falls with vp and vi, so the PFD's up drives each pump's dn (sink) current and its dn
-# the pump's up (source) current. up and dn here are the PFD's outputs.
+# the pump's up (source) current. up and dn here are the PFD's outputs as each pump's switches take
+# them (_p, _i).
 
 @njit(cache=True)
-def pump_currents(vp, vi, up, dn, gain, p_v, p_up, p_dn, i_v, i_up, i_dn):
-    i_p = gain * (dn * np.interp(vp, p_v, p_up) - up * np.interp(vp, p_v, p_dn))
-    i_i = dn * np.interp(vi, i_v, i_up) - up * np.interp(vi, i_v, i_dn)
+def pump_currents(vp, vi, up_p, dn_p, up_i, dn_i, gain, p_v, p_up, p_dn, i_v, i_up, i_dn):
+    i_p = gain * (dn_p * np.interp(vp, p_v, p_up) - up_p * np.interp(vp, p_v, p_dn))
+    i_i = dn_i * np.interp(vi, i_v, i_up) - up_i * np.interp(vi, i_v, i_dn)
     return i_p, i_i
 
 
@@ -85,14 +95,14 @@ def pump_step(h, vp, vi, i_p, i_i, vcm, r_p, tau, c_i, vi_grid, f_row, k_p):
 
 
 @njit(cache=True)
-def pump_run(duration, phase, target, vp, vi, up, dn, gain, vcm, r_p, c_p, c_i, vdd,
+def pump_run(duration, phase, target, vp, vi, up_p, dn_p, up_i, dn_i, gain, vcm, r_p, c_p, c_i, vdd,
              p_v, p_up, p_dn, i_v, i_up, i_dn, vi_grid, f_row, k_p, flag_lo, flag_hi):
     # returns elapsed, phase, vp, vi, stop reason, and the offset of a vi flag crossing (or -1)
     tau = r_p * c_p
     s = 0.0
     flag_at = -1.0
     while s < duration:
-        i_p, i_i = pump_currents(vp, vi, up, dn, gain, p_v, p_up, p_dn, i_v, i_up, i_dn)
+        i_p, i_i = pump_currents(vp, vi, up_p, dn_p, up_i, dn_i, gain, p_v, p_up, p_dn, i_v, i_up, i_dn)
         rate = max(abs(i_p - (vp - vcm) / r_p) / c_p, abs(i_i) / c_i)
         h = duration - s
         if rate * h > DV_STEP:
@@ -162,13 +172,16 @@ class Loop:
         self.div_rst = 0
         self.pdn = 0
 
-        # PFD latches, and the times their pump switches turn on and off
+        # PFD latches, the times their edges arrive with the skew, and the times their pump
+        # switches turn on and off (off: pump_p's, pump_i's)
         self.up = False
         self.dn = False
+        self.up_at = math.inf
+        self.dn_at = math.inf
         self.up_on_at = math.inf
         self.dn_on_at = math.inf
-        self.up_off_at = math.inf
-        self.dn_off_at = math.inf
+        self.up_off_at = [math.inf, math.inf]
+        self.dn_off_at = [math.inf, math.inf]
         self.reset_at = math.inf
 
         # reference edge k at ref_origin + k / f_ref, ref_index the next k; no origin while stopped
@@ -209,17 +222,19 @@ class Loop:
             self.vi = self.params.vpre
             self.update_flags(self.t)
 
-    # A switch whose delayed turn-on comes at or after its turn-off never turns on.
-    def clear_pfd(self, time):
+    # A switch whose delayed turn-on comes at or after its turn-off never turns on. The excess
+    # widths (one a pump) keep the earlier edge's switches on that long after the reset, up's when
+    # positive.
+    def clear_pfd(self, time, excess=(0.0, 0.0)):
         mismatch = self.params.mismatch_s
         if self.dn:
             self.dn_outputs.append((time + PFD_OUT_S, 0))
-            self.dn_off_at = time + max(0.0, mismatch)
+            self.dn_off_at = [time + max(0.0, mismatch) + max(0.0, -x) for x in excess]
         if self.up:
-            self.up_off_at = time + max(0.0, -mismatch)
-        if self.up_on_at >= self.up_off_at:
+            self.up_off_at = [time + max(0.0, -mismatch) + max(0.0, x) for x in excess]
+        if self.up_on_at >= max(self.up_off_at):
             self.up_on_at = math.inf
-        if self.dn_on_at >= self.dn_off_at:
+        if self.dn_on_at >= max(self.dn_off_at):
             self.dn_on_at = math.inf
         self.up = self.dn = False
         self.reset_at = math.inf
@@ -286,8 +301,8 @@ class Loop:
         candidates = [
             (self.up_on_at if self.up_on_at > self.t else math.inf, 0, self.pump_turn_on),
             (self.dn_on_at if self.dn_on_at > self.t else math.inf, 0, self.pump_turn_on),
-            (self.up_off_at if self.up_off_at > self.t else math.inf, 0, self.pump_turn_on),
-            (self.dn_off_at if self.dn_off_at > self.t else math.inf, 0, self.pump_turn_on),
+            (min((x for x in self.up_off_at + self.dn_off_at if x > self.t), default=math.inf), 0,
+             self.pump_turn_on),
             (self.reset_at, 1, self.pfd_reset),
             (self.div_arrivals[0] if self.div_arrivals else math.inf, 2, self.divided_edge),
             (self.next_reference_s, 3, self.reference_edge),
@@ -329,8 +344,9 @@ class Loop:
         if self.pfd_clr or self.up:
             return
         self.up = True
-        self.up_on_at = time + max(0.0, -p.skew_s) + max(0.0, -p.mismatch_s)
-        self.up_off_at = math.inf
+        self.up_at = time + max(0.0, -p.skew_s)
+        self.up_on_at = self.up_at + max(0.0, -p.mismatch_s)
+        self.up_off_at = [math.inf, math.inf]
         if self.dn:
             self.reset_at = time + p.reset_s
 
@@ -343,14 +359,18 @@ class Loop:
         if self.pfd_clr or self.dn:
             return
         self.dn = True
-        self.dn_on_at = time + max(0.0, p.skew_s) + max(0.0, p.mismatch_s)
-        self.dn_off_at = math.inf
+        self.dn_at = time + max(0.0, p.skew_s)
+        self.dn_on_at = self.dn_at + max(0.0, p.mismatch_s)
+        self.dn_off_at = [math.inf, math.inf]
         self.dn_outputs.append((time + PFD_OUT_S, 1))
         if self.up:
             self.reset_at = time + p.reset_s
 
+    # d > 0 when the divided edge is late, so up's pulse is the longer
     def pfd_reset(self, time):
-        self.clear_pfd(time)
+        p = self.params
+        d = self.dn_at - self.up_at
+        self.clear_pfd(time, (excess_s(p.gain_p, p.span_p_s, d), excess_s(p.gain_i, p.span_i_s, d)))
 
     # ---- outputs
     def divided_fall(self, time):
@@ -389,15 +409,16 @@ class Loop:
                 return True
 
             divider_target = math.inf if self.div_rst else float(p.n)
-            up = self.up_on_at <= self.t < self.up_off_at
-            dn = self.dn_on_at <= self.t < self.dn_off_at
-            pumping = (up or dn) and self.cp_en and self.loop_en
+            up = [self.up_on_at <= self.t < off for off in self.up_off_at]
+            dn = [self.dn_on_at <= self.t < off for off in self.dn_off_at]
+            pumping = (any(up) or any(dn)) and self.cp_en and self.loop_en
             f_row = p.f_grid[self.band]
             k_p = float(p.k_p[self.band])
 
             if pumping:
                 elapsed, phase, vp, vi, stop, flag_at = pump_run(
-                    duration, self.phase, divider_target, self.vp, self.vi, float(up), float(dn),
+                    duration, self.phase, divider_target, self.vp, self.vi,
+                    float(up[0]), float(dn[0]), float(up[1]), float(dn[1]),
                     float(p.trim_gain[self.trim]), p.vcm, p.r_p, p.c_p, p.c_i, p.vdd,
                     p.pump_p.v, p.pump_p.i_up, p.pump_p.i_dn,
                     p.pump_i.v, p.pump_i.i_up, p.pump_i.i_dn,

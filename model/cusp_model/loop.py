@@ -131,12 +131,16 @@ def step_error(h, steps, delay, proportional, tau, integral, k_x, k_y):
 # ---- operating point from the parameter file
 # t_loop is the divider's delay from the oscillator's phase to the divided edge. The PFD's reset
 # pulse is left out: both pumps carry it together, so the net charge still starts at the earlier edge.
+# Each pump's current is its static one times its gain at the lock point (the slope of its net
+# charge against offset there), unless `static` asks for the static currents alone.
 # The PFD's up (divided edge late) drives the pumps' dn current, which raises f only when f falls
 # with the control: the gain each path feeds back is -K. A file whose f rises with vp or vi makes
 # this loop run away, and has no bandwidth or margin.
-def from_params(params, band, vi, trim=TRIM_NOMINAL):
+def from_params(params, band, vi, trim=TRIM_NOMINAL, static=False):
     i_p = 0.5 * (params.i_up("pump_p", params.vcm, trim) + params.i_dn("pump_p", params.vcm, trim))
     i_i = 0.5 * (params.i_up("pump_i", vi) + params.i_dn("pump_i", vi))
+    if not static:
+        i_p, i_i = i_p * params.gain_p, i_i * params.gain_i
     k_p = -float(params.k_p[band])
     k_i = -float(params.k_i(band, vi))
     if not (k_p > 0 and k_i >= 0):

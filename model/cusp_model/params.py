@@ -110,6 +110,10 @@ class Params:
     pump_i: PumpTable
     reset_s: float
     skew_s: float
+    gain_p: float              # each pump's slope of net charge against offset at the lock point,
+    gain_i: float              # over its static current
+    span_p_s: float            # s, offset over which the slope falls back to the static current
+    span_i_s: float
     r_p: float
     c_p: float
     c_i: float
@@ -250,6 +254,10 @@ def parse_params(tree):
         pump_i=_pump(tree, "pump_i"),
         reset_s=_number(tree, "pfd.reset_s", nonnegative=True),
         skew_s=_number(tree, "pfd.skew_s"),
+        gain_p=_number(tree, "pfd.gain_p", positive=True),
+        gain_i=_number(tree, "pfd.gain_i", positive=True),
+        span_p_s=_number(tree, "pfd.span_p_s", positive=True),
+        span_i_s=_number(tree, "pfd.span_i_s", positive=True),
         r_p=_number(tree, "lpf.r_p_ohm", positive=True),
         c_p=_number(tree, "lpf.c_p_f", positive=True),
         c_i=_number(tree, "lpf.c_i_f", positive=True),

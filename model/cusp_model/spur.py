@@ -191,13 +191,15 @@ def relation_check(params, band, trim=TRIM_NOMINAL, mismatch_s=MISMATCH_S, diffe
     matched = matched_pumps(params)
     floor = model_spur_dbc(matched, band, trim)
 
+    # The relation's pulses carry each pump's static current, so its f_c is the static-current
+    # loop's; the model's lock gain acts only on the width difference, zero in lock here.
     paired = dataclasses.replace(matched, mismatch_s=mismatch_s)
-    loop = from_params(paired, band, vi, trim)
+    loop = from_params(paired, band, vi, trim, static=True)
     paired_relation = relation_dbc(loop, mismatch_s, params.reset_s, 0.0)["paired"]
     paired_model = model_spur_dbc(paired, band, trim)
 
     unequal = unequal_pump_p(params, difference)
-    loop = from_params(unequal, band, vi, trim)
+    loop = from_params(unequal, band, vi, trim, static=True)
     charge = difference * loop.i_p * params.reset_s
     net_relation = relation_dbc(loop, 0.0, params.reset_s, charge)["net"]
     net_model = model_spur_dbc(unequal, band, trim)
