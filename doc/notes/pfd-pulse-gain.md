@@ -1,15 +1,19 @@
 # pfd: pulse gain at the lock point (issue 25)
 
-- Failed: near lock each pump's net charge a cycle changes about twice as fast with the ref-to-div
-  offset as its static current predicts. At tt (extracted PFD and pumps, 9f02a78) pump_p's slope is
-  576 uA and pump_i's 75 uA between 0 and +12 ps, against 273 to 285 uA and 47 to 48 uA between 0.3
-  and 1 ns of offset. The fix is not landed. The drawing and the schematic are unchanged.
+- Fix (landed in xschem/pfd.sch and layout/pfd.tcl): a tapered output stage and a longer reset. bu_m
+  and bu_mb are inverted once more (bu_d, bu_db, 5/10 um with a 1/2 um cross pair), and these drive
+  16/32 um drivers in two columns each, so the switch gates get 31 ps edges while the NAND and NOR see
+  the load they had. The reset mirror MRS is 8 um (was 36), so the pulses at the switch gates last
+  261 ps at tt (was 115 ps).
+- Result (extracted PFD and pumps, build/runs/gain/L2): at tt pump_p's slope at lock is 298 uA and
+  pump_i's 51 uA, 1.14 times their 0.3 to 1 ns slopes (261 and 44.8 uA). At ss the ratios are 1.21
+  and 1.20, at ff 1.12 and 1.14 (section 5). Issue 25 read 2.2 to 2.7 and 1.6 to 2.1
+  times the DC currents before. This is short
+  of the 10 % aimed at (section 6). The up/dn skew is 0.39 to 0.62 ps and signoff/pfd.toml passes.
 - Cause: the PFD's pulses at the switch gates. The state latch is linear (ui and di differ by the
-  offset within 0.6 ps up to +30 ps), but the output pair widens the difference of the two pulses and gives
-  them slow edges. The pumps themselves are not the cause. Driven by ideal pulses they give their
+  offset within 0.6 ps up to +30 ps), but the output pair widened the difference of the two pulses and
+  gave them slow edges. The pumps themselves are not the cause. Driven by ideal pulses they give their
   static current at the lock point.
-- Fix, not done: faster edges at the switch gates together with a longer pulse. The best variant
-  tried (drivers doubled, MRS 10 um) still reads 1.19 times the static current.
 
 ## 1. Where the width gain arises
 
@@ -79,12 +83,68 @@ The power is the PFD supply's mean over one cycle.
 - Only a long pulse together with fast edges came near: MRS 10 um and doubled drivers give 1.19 and
   1.21 times the static currents at tt. ss and ff were not run.
 
-## 4. Left open
+## 4. Tapered output stage
 
-- The output pair needs a taper that gives edges near 25 ps at the switch gates without loading the
-  trimmer's gates, and a reset long enough that the width gain stays within a few percent. The
-  ideal-pulse runs give the target.
-- A 220 ps on-time is 1.6 times today's at ss. The pumps' jitter share grows with its square root
-  (0.364 to about 0.46 ps), and the spur's paired-pulse term and the static phase error's mismatch
-  term grow as well. None of these was run.
-- The reset at the crossings (ff, 125 C, 1.71 V and ss, -40 C) was not measured for any variant.
+An inverter pair was added between bu_m, bu_mb and the drivers, with up's driver on bu_d (the inverse of
+bu_m) and upb's on bu_db, so up and upb keep their sense. The new stage loads bu_m about as the old 4/8
+um drivers did, so the NAND and NOR keep their timing, and the wider drivers sit behind it. The first
+five rows below are patched copies of the extracted PFD (build/runs/taper.py, the new nets with 5 fF of
+wire to each rail), the last two the drawn and extracted block. All are at tt, with the width gain
+between 0 and +12 ps of offset and the slopes there (the f4 and L rows: at pump_i's zero, from -12, 0
+and +12 ps). The edge is the differential one, -0.6 to +0.6 of vdd.
+
+| variant (build/runs/gain/) | stage, drivers (um) | MRS (um) | up, dn at 0 ps (ps) | width gain | edge (ps) | pump_p (uA) | pump_i (uA) | PFD power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| t25m36 | 4/8, 10/20 | 36 | 128.0, 128.4 | 1.68 | 35.8 | 686 | 126 | 0.818 |
+| t25m16 | 4/8, 10/20 | 16 | 180.1, 180.3 | 1.15 | 35.8 | 360 | 64.6 | 0.833 |
+| t25m10 | 4/8, 10/20 | 10 | 220.9, 221.0 | 1.07 | 35.8 | 314 | 55.4 | 0.836 |
+| f4m10 | 5/10, 16/32 | 10 | 220.7, 220.8 | 1.06 | 28.4 | 309 | 53.1 | 0.890 |
+| f4m8 | 5/10, 16/32 | 8 | 244.4, 244.5 | 1.05 | 28.4 | 300 | 51.3 | 0.891 |
+| L1, drawn | 5/10, 16/32 | 10 | 231.6, 231.7 | 1.06 | 31.4 | 308 | 52.9 | 0.924 |
+| L2, drawn (landed) | 5/10, 16/32 | 8 | 260.9, 260.9 | 1.04 | 31.4 | 298 | 50.9 | 0.925 |
+
+- The taper gives full swing and 28 to 31 ps edges, but with today's reset the pulses are still
+  short and the width gain is 1.68. It is the reset's length that brings the width gain down, and the
+  taper that keeps the edges fast at that length.
+- The remaining width gain was traced through the buffer at +-12 ps on f4m10 (build/runs/probe).
+  ui and uib follow the offset within 1 %. bu_i and bu_ib add 0.8 ps in 24 ps, and the drivers another
+  0.5 ps. The stages between them (trimmer, NAND and NOR, bu_m and the new stage) add nothing.
+- The first stage's cross pair cut to 0.42/0.84 um on L2's netlist (build/runs/gain/L2x4, patched)
+  leaves the width gain at 1.05 and the slopes at 299 and 51.3 uA between -12 and +12 ps, so the
+  pair is not what widens the difference there.
+- The drawing adds wire, so the drawn pulses are 10 to 16 ps longer than the patched ones and the
+  edges 3 ps slower.
+- The 0.3 to 1 ns slopes of L1 and L2 at tt are 262 and 261 uA (pump_p) and 44.9 and 44.8 uA
+  (pump_i), below the 273 to 285 and 47 to 48 uA of section 3's runs and below the DC currents. In
+  the +1 ns runs each cycle's charge still falls by 3 % from the third cycle to the sixth. The ideal
+  pulses of section 2 at R = 250 ps give 279 and 45.5 uA, so against this static slope pump_p's
+  ideal-pulse gain is already 1.07.
+
+## 5. Corners
+
+The landed block (L2) was run at the three corners in the same deck. The slope at lock is taken at
+pump_i's zero from -12, 0 and +12 ps, the static slope between +0.3 and +1 ns. The reset, skew and
+power are the pfd_skew bench's, from `signoff run signoff/pfd.toml` (build/signoff/pfd/spec/pfd_skew),
+which ends SIGNOFF PASS.
+
+| corner | lock (ps) | pump_p at lock, static (uA) | ratio | pump_i at lock, static (uA) | ratio | width gain | edge (ps) | reset (ps) | skew (ps) | PFD power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -3.1 | 298, 261 | 1.14 | 50.9, 44.8 | 1.14 | 1.04 | 31.4 | 261.1 | 0.49 | 0.925 |
+| ss | -0.8 | 254, 210 | 1.21 | 43.5, 36.2 | 1.20 | 1.06 | 39.4 | 271.0 | 0.62 | 0.862 |
+| ff | +1.6 | 358, 319 | 1.12 | 62.0, 54.4 | 1.14 | 1.04 | 24.8 | 253.5 | 0.39 | 1.008 |
+
+Before the fix the same bench read a reset of 115.7, 139.3 and 123.2 ps, a skew of 1.06, 1.21 and
+0.80 ps and a power of 0.698, 0.650 and 0.786 mW at tt, ss and ff (build/runs/skew_*_base.log).
+
+## 6. Left open
+
+- The goal of 10 % is not reached at any corner. Of L2's 14 % at tt, about 5 % is the width gain of
+  bu_i, bu_ib and the drivers, and about 7 % is what the pumps give with ideal pulses (section 2,
+  R = 250 ps, against this static slope). A still longer reset or a
+  first buffer with less memory of the pulse width were not tried.
+- The on-time is 2.3 times the former at tt and 1.9 times at ss (271 against 139 ps). The pumps'
+  jitter share grows with its square root (0.364 to about 0.51 ps at ss, estimated), and the spur's
+  paired-pulse term and the static phase error's mismatch term grow as well. None of these was run.
+- The PFD's power rises from 0.698 to 0.925 mW at tt, mostly in the drivers, and its area is
+  82.4 by 53.4 um (4396 um2).
+- The reset at the crossings (ff, 125 C, 1.71 V and ss, -40 C) was not measured.
