@@ -142,6 +142,10 @@ Before the fix the same bench read a reset of 115.7, 139.3 and 123.2 ps, a skew 
   bu_i, bu_ib and the drivers, and about 7 % is what the pumps give with ideal pulses (section 2,
   R = 250 ps, against this static slope). A still longer reset or a
   first buffer with less memory of the pulse width were not tried.
+- At ss, ideal pulses (R = 250 ps, 40 ps edges, build/runs/ideal/ss_R250_*) give 227 and 37.0 uA
+  at the zero against 214 and 35.4 uA between 0.3 and 1 ns (1.06 and 1.04). L2 gives 254 and
+  43.5 uA there, so at ss the PFD still adds 12 % to pump_p's slope and 18 % to pump_i's, more than
+  its width gain of 1.06 explains. This was not traced further.
 - The on-time is 2.3 times the former at tt and 1.9 times at ss (271 against 139 ps). The pumps'
   jitter share grows with its square root (0.364 to about 0.51 ps at ss, estimated), and the spur's
   paired-pulse term and the static phase error's mismatch term grow as well. None of these was run.
