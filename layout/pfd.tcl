@@ -10,8 +10,7 @@ load pfd
 # ============================================================================
 # Width in um of every device, all L = 0.15 and nf = 1. The dn half's twins take the
 # up half's width (MSUN1 -> MSDN1, MAUN4 -> MADN4, MRNZ -> MDNZ, MBUIN -> MBDIN, MWUN1 -> MWDN1
-# ...). A device listed in several columns is split evenly among them. Such widths carry a
-# decimal point, because Tcl divides two integers to an integer.
+# ...). A device listed in several columns is split evenly among them.
 set size {
     MRIN    0.84   MRIP    1.68   MRNZ    3      MRNZB   3      MRPZ    1.68   MRPZB   1.68
     MAUN2   0.84   MAUN3   0.84   MAUN4   1.0    MAUN5   0.84   MAUN6   0.84
@@ -27,14 +26,12 @@ set size {
     MBUN3   2.52   MBUN4   2.52   MBUP3   15     MBUP4   15
     MBUMN   4.5    MBUMP   9      MBUMBN  4.5    MBUMBP  9
     MBUMX1N 2.25   MBUMX1P 4.5    MBUMX2N 2.25   MBUMX2P 4.5
-    MBUDN   5      MBUDP   10     MBUDBN  5      MBUDBP  10
-    MBUDX1N 1      MBUDX1P 2      MBUDX2N 1      MBUDX2P 2
-    MBUOBN  16.0   MBUOBP  32.0   MBUOON  16.0   MBUOOP  32.0
+    MBUOBN  4.0    MBUOBP  8.0    MBUOON  4.0    MBUOOP  8.0
     MBUX1N  1.5    MBUX1P  3.0    MBUX2N  1.5    MBUX2P  3.0
     MWUN1   0.42   MWUP1   0.84   MWUN2   0.84   MWUP2   1.68
     MRN1    1.26   MRN2    1.26   MRP1    5.04   MRP2    5.04   MRP3    5.04   MRP4    5.04
     MI1N    6      MI1P    6      MI2N    3.78   MI2P    7.56   MCLN    0.42   MCLP    18
-    MRS     8.0    MRB     0.65
+    MRS     36     MRB     0.65
     MDDN    3      MDIN    0.84   MDIP    1.68
 }
 set li_strip  2.6     ;# up to this width, source and drain strips are li with one contact
@@ -91,14 +88,8 @@ set buffer {
     MBUMBN  MBDMBN  bu_mb  bu_no  vss    MBUMBP  MBDMBP  bu_mb  bu_no  vdd
     MBUMX1N MBDMX1N bu_m   bu_mb  vss    MBUMX1P MBDMX1P bu_m   bu_mb  vdd
     MBUMX2N MBDMX2N bu_mb  bu_m   vss    MBUMX2P MBDMX2P bu_mb  bu_m   vdd
-    MBUDN   MBDDN   bu_d   bu_m   vss    MBUDP   MBDDP   bu_d   bu_m   vdd
-    MBUDBN  MBDDBN  bu_db  bu_mb  vss    MBUDBP  MBDDBP  bu_db  bu_mb  vdd
-    MBUDX1N MBDDX1N bu_d   bu_db  vss    MBUDX1P MBDDX1P bu_d   bu_db  vdd
-    MBUDX2N MBDDX2N bu_db  bu_d   vss    MBUDX2P MBDDX2P bu_db  bu_d   vdd
-    MBUOBN  MBDOBN  upb    bu_db  vss    MBUOBP  MBDOBP  upb    bu_db  vdd
-    MBUOBN  MBDOBN  upb    bu_db  vss    MBUOBP  MBDOBP  upb    bu_db  vdd
-    MBUOON  MBDOON  up     bu_d   vss    MBUOOP  MBDOOP  up     bu_d   vdd
-    MBUOON  MBDOON  up     bu_d   vss    MBUOOP  MBDOOP  up     bu_d   vdd
+    MBUOBN  MBDOBN  upb    bu_m   vss    MBUOBP  MBDOBP  upb    bu_m   vdd
+    MBUOON  MBDOON  up     bu_mb  vss    MBUOOP  MBDOOP  up     bu_mb  vdd
     MBUX1N  MBDX1N  upb    up     vss    MBUX1P  MBDX1P  upb    up     vdd
     MBUX2N  MBDX2N  up     upb    vss    MBUX2P  MBDX2P  up     upb    vdd
     MWUN1   MWDN1   wu_x   up     vss    MWUP1   MWDP1   wu_x   up     vdd
@@ -130,8 +121,7 @@ set twin {
     ref div  xr_ab xd_ab  rp dp  rn dm  armu armd  armub armdb  au_x2 ad_x2  ui di  uib dib
     su_x3 sd_x3  su_x4 sd_x4  su_x5 sd_x5  su_y1 sd_y1
     bu_i bd_i  bu_ib bd_ib  bu_t0 bd_t0  bu_t1 bd_t1  bu_c0 bd_c0  bu_c1 bd_c1  bu_na bd_na
-    bu_s1 bd_s1  bu_no bd_no  bu_s2 bd_s2  bu_m bd_m  bu_mb bd_mb  bu_d bd_d  bu_db bd_db
-    wu_x wd_x  wu_o dns
+    bu_s1 bd_s1  bu_no bd_no  bu_s2 bd_s2  bu_m bd_m  bu_mb bd_mb  wu_x wd_x  wu_o dns
     up dn  upb dnb
 }
 
@@ -154,8 +144,6 @@ set tracks(B) {
     bu_mb bu_na bu_t0
     bu_c1
     bu_s2 bu_i
-    bu_d
-    bu_db
     rs
     ib
 }

@@ -1,19 +1,22 @@
-# pfd: pulse gain at the lock point (issue 25)
+# pfd: pulse gain at the lock point
 
-- Fix (landed in xschem/pfd.sch and layout/pfd.tcl): a tapered output stage and a longer reset. bu_m
-  and bu_mb are inverted once more (bu_d, bu_db, 5/10 um with a 1/2 um cross pair), and these drive
-  16/32 um drivers in two columns each, so the switch gates get 31 ps edges while the NAND and NOR see
-  the load they had. The reset mirror MRS is 8 um (was 36), so the pulses at the switch gates last
-  261 ps at tt (was 115 ps).
-- Result (extracted PFD and pumps, build/runs/gain/L2): at tt pump_p's slope at lock is 298 uA and
-  pump_i's 51 uA, 1.14 times their 0.3 to 1 ns slopes (261 and 44.8 uA). At ss the ratios are 1.21
-  and 1.20, at ff 1.12 and 1.14 (section 5). Issue 25 read 2.2 to 2.7 and 1.6 to 2.1
-  times the DC currents before. This is short
-  of the 10 % aimed at (section 6). The up/dn skew is 0.39 to 0.62 ps and signoff/pfd.toml passes.
+- Failed: near lock each pump's net charge a cycle changed 2.2 to 2.7 times (pump_p) and 1.6 to 2.1
+  times (pump_i) as fast with the ref-to-div offset as its static current predicts, so the loop ran at
+  3.3 to 4.1 MHz with 50 to 59 degrees of margin. The blocks bench's rows passed because the model took
+  each pump's gain from its DC tables, and the 1 ns phase step of the model's check spends nearly all
+  its time at offsets where the gain is the static one.
+- Shown now: the pump and blocks benches measure each pump's slope at the lock point
+  (benches/cusp/gain.py), the model takes it, and the bandwidth and phase-margin rows fail with the
+  drawn PFD as it stands. The loop bench compares the model with a 40 ps step from lock as well.
 - Cause: the PFD's pulses at the switch gates. The state latch is linear (ui and di differ by the
-  offset within 0.6 ps up to +30 ps), but the output pair widened the difference of the two pulses and
-  gave them slow edges. The pumps themselves are not the cause. Driven by ideal pulses they give their
-  static current at the lock point.
+  offset within 0.6 ps up to +30 ps), but the output pair widens the difference of two short pulses
+  and gives them slow edges. Driven by ideal pulses with fast edges the pumps give their static
+  current at the lock point.
+- Fix, not landed: a tapered output stage with an 8 um reset mirror (d71824f, sections 4 and 5)
+  brought the gains to 1.08 and 1.12 at ss (blocks bench) and the bandwidth to 2.12 MHz, but the
+  261 to 271 ps on-time doubled the static phase error (section 7), so the PFD was put back as it
+  was. The on-time must stay near today's 115 to 140 ps, so the short pulses themselves must pass the
+  output pair whole.
 
 ## 1. Where the width gain arises
 
@@ -136,7 +139,7 @@ which ends SIGNOFF PASS.
 Before the fix the same bench read a reset of 115.7, 139.3 and 123.2 ps, a skew of 1.06, 1.21 and
 0.80 ps and a power of 0.698, 0.650 and 0.786 mW at tt, ss and ff (build/runs/skew_*_base.log).
 
-## 6. Left open
+## 6. Left open after the tapered stage
 
 - The goal of 10 % is not reached at any corner. Of L2's 14 % at tt, about 5 % is the width gain of
   bu_i, bu_ib and the drivers, and about 7 % is what the pumps give with ideal pulses (section 2,
@@ -152,3 +155,19 @@ Before the fix the same bench read a reset of 115.7, 139.3 and 123.2 ps, a skew 
 - The PFD's power rises from 0.698 to 0.925 mW at tt, mostly in the drivers, and its area is
   82.4 by 53.4 um (4396 um2).
 - The reset at the crossings (ff, 125 C, 1.71 V and ss, -40 C) was not measured.
+
+## 7. Static phase error with the tapered stage (reverted)
+
+The spe bench was run on the landed block (main after the merge of d71824f, extracted PFD and pumps,
+10 mismatch samples a corner, `signoff sim signoff/cusp_fabric.toml spe --corner tt,ss,ff`,
+build/runs/spe_all). The worst sample grew from 19.1 / 15.3 / 9.5 ps (CI run of 1074a5d) to 39.1 /
+60.1 / 33.2 ps at tt / ss / ff, against 25 ps, with every sample at ss above 20 ps. Sample 3 at ss read
++17.5, -42.4 and -60.1 ps at the window's low end, middle and high end. The error grows with the
+on-time (2.3 times at tt, 2.05 times the worst error), as the pumps' up and down mismatch acts for the
+whole reset pulse. The blocks bench at ss on the same block gave 2.122 MHz, 62.43 degrees and 0.844 ps
+of jitter (build/runs/blocks_ss), and the reset at the crossings was 221 ps (ff, 125 C, 1.71 V) and
+421 ps (ss, -40 C). The PFD's schematic, layout and plot were restored to 58afedc.
+
+Left for the next attempt: a short pulse (115 to 140 ps) that reaches its pumps whole, with the width
+gain of the trimmer and the buffers removed rather than outgrown; for instance the tapered stage
+without the trimmer at today's reset, which was not tried.
