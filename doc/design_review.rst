@@ -10,8 +10,8 @@ cusp-fabric: design review
 ===========
 
 Three readings of the plan (R1 to R13), a second reading of the revised plan (S1 to S3), a review of
-the first loop in ngspice (V1 to V14) a review of the calibrated loop (W1 to W7) and a review of the reference watch and holdover (X1
-to X8) found the cases
+the first loop in ngspice (V1 to V14) a review of the calibrated loop (W1 to W7) a review of the reference watch and holdover (X1
+to X8) and a later reading of the loop's gain at lock (Y1) found the cases
 below. Severity is *high* where the case breaks
 lock, a binding row or the check itself, *medium* where it costs margin on a row or hides a fault, and
 *low* where it concerns the record. The state names the run that shows it; rows met before the last
@@ -395,3 +395,9 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
      - ``vco`` start-up row; ``logic`` cold-lock and gap cases on the flipped parameter set;
        ``holdover`` with negative K_I.
      - met: start-up 78.7 / 108.9 / 57.0 ns at the window's high end; logic cold lock 9.03 us and the gap cases on the flipped parameter set; holdover with K_I below zero, CI run of 1f38cfc
+   * - Y1
+     - Near lock each pump's charge grows 1.6 to 2.7 times its static current per ps: 3.3 to 4.1 MHz.
+     - high
+     - Open: a tapered stage met it but doubled the static phase error, so it was reverted.
+     - ``blocks`` rows with lock-point gains; ``loop`` 40 ps step.
+     - open: STATE
