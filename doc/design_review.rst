@@ -396,8 +396,8 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
        ``holdover`` with negative K_I.
      - met: start-up 78.7 / 108.9 / 57.0 ns at the window's high end; logic cold lock 9.03 us and the gap cases on the flipped parameter set; holdover with K_I below zero, CI run of 1f38cfc
    * - Y1
-     - Near lock each pump's charge grows 1.6 to 2.7 times its static current per ps: 3.3 to 4.1 MHz.
+     - Near lock each pump's charge grows 1.6 to 2.6 times as fast as its static current: 4.0 to 4.7 MHz.
      - high
      - Open: a tapered stage met it but doubled the static phase error, so it was reverted.
      - ``blocks`` rows with lock-point gains; ``loop`` 40 ps step.
-     - open: STATE
+     - open: 3.967 / 4.102 / 4.721 MHz, 54.87 / 50.29 / 53.22° (blocks); 40 ps step 11.51 / 19.75 / 7.864 % (loop), CI run of 6e36541

@@ -32,12 +32,14 @@ other blocks are simulated from their schematics with estimated wire loads.
 
 ## Results
 
-Figures of commit 1074a5d. Every row comes from its CI run (`bash .ci/run` on a clean clone with a
-copy of the shared folder beside it, an empty HOME and CI=true, started 2026-12-22 15:46). It ended
-with exit 0 and SIGNOFF PASS for `signoff/cusp_fabric.toml` (44 of 44 rows, 4 of 4 faults caught),
-`signoff/pfd.toml`, `signoff/pump_p.toml` and `signoff/pump_i.toml`, with `signoff/pending` empty in
-that commit. The run missed the CI budget (section CI time), which was added to `signoff/pending`
-after it.
+Figures of commit 6e36541. Every row comes from its CI run (`bash .ci/run` on a clean clone with a
+copy of the shared folder beside it, an empty HOME and CI=true, started 2026-12-23 05:04). It ended
+with exit 0, **SIGNOFF OPEN** for `signoff/cusp_fabric.toml` (43 of 45 rows met, 3 of 4 faults
+caught) and SIGNOFF PASS for `signoff/pfd.toml`, `signoff/pump_p.toml` and `signoff/pump_i.toml`.
+What is open stands in `signoff/pending`: the bandwidth and phase-margin rows, which now take each
+pump's gain at the lock point and are missed at every corner (review Y1), the pump_p_fixed_units
+fault, whose row fails without it, the static phase error's reading at the lock vi with retime's
+div and divb, not built, and the CI budget (section CI time).
 The rows that the PFD and pumps bear on are **extracted** (those three blocks from their layouts,
 the rest from their schematics with estimated wire loads); the oscillator's and divider's rows are
 **schematic**; the loop-dynamics rows are **model** (the edge-by-edge model fitted at that corner by
@@ -52,14 +54,14 @@ high) and ff (1.89 V, −40 °C, R/C low). The margin is the distance to the lim
 | least band overlap (%) | ≥ 30 | 54.43 | 47.39 | 58.19 | schematic, vco | 17.4 points |
 | reference spur at the lock offset (dBc) | ≤ −40 (stretch −45) | -69.45 | -75.85 | -58.47 | extracted PFD and pumps, pump | 18.5 dB, stretch met |
 | static phase error, 10 mismatch samples (ps) | ≤ 25 | 5.4 to 19.1 | 2.4 to 15.3 | 3.6 to 9.5 | extracted PFD and pumps, spe | 5.88 ps |
-| loop bandwidth, worst of three vi (MHz) | 1.5 to 2.5 | 2.033 | 1.94 | 1.929 | model fitted to the blocks, blocks | 0.429 MHz |
-| phase margin, least of three vi (°) | ≥ 55 | 63.21 | 63.5 | 61.98 | model, blocks | 6.98° |
-| cold lock, band search included (µs) | ≤ 20 | 9.13 | 9.57 | 9.13 | model with the RTL in Icarus, blocks | 10.4 µs |
-| jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 at ss (stretch 1.2) | (0.7316) | 0.8106 | (0.6305) | model estimate, blocks | 0.689 ps, stretch met |
+| loop bandwidth, worst of three vi, each pump's gain at the lock point (MHz) | 1.5 to 2.5 | **3.967** | **4.102** | **4.721** | model fitted to the blocks, blocks | missed, pending (review Y1) |
+| phase margin, least of three vi, the same gains (°) | ≥ 55 | **54.87** | **50.29** | **53.22** | model, blocks | missed, pending (review Y1) |
+| cold lock, band search included (µs) | ≤ 20 | 9.13 | 9.44 | 9.13 | model with the RTL in Icarus, blocks | 10.56 µs |
+| jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 at ss (stretch 1.2) | (0.5318) | 0.6147 | (0.4318) | model estimate, blocks | 0.885 ps, stretch met |
 | settling run: largest error, last 20 cycles (ps) | ≤ 25 | 4.837 | 8.167 | 1.603 | extracted PFD and pumps, schematic filter and bias, fitted oscillator and dividers, loop | 16.8 ps |
 | ten-cycle runs: cycles per divided period − 24 | 0 | 0 | 0 | 0 | all transistors, PFD and pumps extracted, loop | – |
 | ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 104.3 | 97.2 | 78.06 | all transistors, PFD and pumps extracted, loop | 68.1 points |
-| model against the settling run (% of the step) | ≤ 20 | 9.998 | 18.69 | 6.855 | model against transistors, loop | 1.31 points |
+| model against the settling run, 1 ns step (% of the step) | ≤ 20 | 2.822 | 9.806 | 2.518 | model against transistors, loop | 10.2 points |
 | power, every analog block in lock (mW) | ≤ 36 at tt | 19.98 | (19.39) | (21.57) | PFD and pumps extracted, the rest schematic, loop | 16 mW |
 | logic: cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 17, 0, 0 | – | – | RTL in Icarus around the model, logic | – |
 | logic flow: violations after routing | 0 | 0 | – | – | OpenROAD, flow | – |
@@ -81,10 +83,11 @@ The project's own rows, kept from the reviews (the same runs), are listed below.
 | ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.39954 | 2.3993 | 2.4004 | loop | 4.1 MHz |
 | ten-cycle runs: first cycle's step (ps, R13) | 18 to 22 | 19.99 | 19.99 | 19.99 | loop | 1.99 ps |
 | ten-cycle runs: pump_i's net charge, positive when it corrects the step (fC, X6) | ≥ 1 | 8.38 | 6.392 | 9.054 | loop | 5.39 fC |
+| model against the settling run, 40 ps step from lock, each error less its settled value (%, Y1) | ≤ 20 | 11.51 | 19.75 | 7.864 | model against transistors, loop | 0.25 points |
 | holdover: drift over 10 µs, PFD held clear (ppm, W1, W4, X1) | ≤ 100 | 0.2946 | 0.6625 | 0.04817 | holdover (drawn PFD and pumps) | 99.3 ppm |
 | filter: proportional pole 1/(2π R_P C_P), C_P with the vp port (MHz, W7) | ≥ 6 | 9.226 | 7.669 | 11.09 | lpf (drawn pumps) | 1.67 MHz |
 | spur relation: model against the paired-pulse term (dB, R8) | ≤ 1 | 0.009319 | – | – | blocks | 0.99 dB |
-| spur relation: model against the net-charge term (dB, R8) | ≤ 2 | 0.03875 | – | – | blocks | 1.96 dB |
+| spur relation: model against the net-charge term (dB, R8) | ≤ 2 | 0.03878 | – | – | blocks | 1.96 dB |
 
 The drawn blocks' rows, each on its block alone in its own configuration (extracted), are listed
 below.
@@ -103,10 +106,17 @@ offset where pump_i leaves no net charge (5.702 / 5.318 /
 -6.388 ps); pump_p's net charge there is 3.623 /
 1.764 / 15.21 fC a cycle (pump bench); K_P -85.35 /
 -88.05 / -82.84 MHz/V (pump bench, read 11 to 16 % under the vco bench's since the tail is
-filtered, so the spur reads up to 1.6 dB low, `doc/notes/pump-k-tail-filter.md`); the jitter's largest shares
-at ss are the oscillator 0.5509 ps, the pumps 0.3645
-ps, the edges 0.3357 ps and the bias into vp and vi 0.3121
-ps (datasheet, section 4.1). The logic takes 1386 cells, 14342.5 µm² of
+filtered, so the spur reads up to 1.6 dB low, `doc/notes/pump-k-tail-filter.md`). Near lock each
+pump's net charge a cycle grows faster with the offset than its static current: pump_p's slope is
+614 / 547.7 / 921.6 µA against 289 / 237.5 / 351.3 µA (2.125 / 2.306 / 2.624 times) and pump_i's
+77.84 / 78.84 / 119.3 µA against 48.16 / 39.58 / 58.53 µA (1.616 / 1.992 / 2.038 times), at
+pump_i's zero 8.628 / 6.613 / −2.875 ps with vp and vi held at vdd/2 (pump bench, PFD and pumps
+extracted). The model takes these gains, so the bandwidth and phase-margin rows are missed; with the
+static currents it gives 2.033 / 1.94 / 1.929 MHz and 63.21 / 63.5 / 61.98° (blocks bench,
+bw_static_mhz and pm_static_deg). The short pulses of the PFD's output pair cause it
+(`doc/notes/pfd-pulse-gain.md`, review Y1). The jitter's largest shares at ss, through the model's
+4.1 MHz loop, are the edges 0.4515 ps, the oscillator 0.2815 ps, the pumps 0.2165 ps and the bias
+into vp and vi 0.2068 ps (datasheet, section 4.1). The logic takes 1386 cells, 14342.5 µm² of
 cells on a 31412.2 µm² die (flow bench).
 
 The crossings (slow and cold, fast and hot at 1.71 V, passives high and low against typical
@@ -130,8 +140,9 @@ folder.
 `make loop` makes the two runs of the specification after measuring every block at the corner: the
 settling run (transistor PFD, pumps, filter and bias; oscillator and dividers behavioural, fitted in
 the same run) and the ten-cycle runs with every analog block as transistors, started in lock, at +20
-and −20 ps, with the model's agreement with the settling run. Other targets, each with CORNER:
-`make vco`, `make divider`, `make pump` (skew, charge per cycle, spur, and static phase error from the
+and −20 ps, with the model's agreement with the settling run on its 1 ns step and on a second
+settling run with a 40 ps step from lock. Other targets, each with CORNER:
+`make vco`, `make divider`, `make pump` (skew, charge per cycle, spur, each pump's gain at the lock point, and static phase error from the
 spe bench), `make spe`, `make vimon`, `make holdover`, `make lpf` (filter values and the proportional pole), `make blocks` (the block fits, the loop rows
 from the model, the cold start and the jitter estimate), `make model` (fit and comparison); `make logic`
 and `make flow` (the logic through the kit's OpenROAD flow, `doc/logic.md` section 7), both with no
@@ -155,54 +166,55 @@ netlist to the schematic again before any bench uses it. The layout plots are ma
 CPU total and the CPU time of a fixed reference deck (`.ci/reference.sp`, a ring of kit inverters run
 alone after the build and never changed), so runs on machines of different speed compare. It runs at
 most four bench runs at once (`signoff run -j 4`; `doc/notes/ci-cpu-budget.md`). The CI run of
-1074a5d (clean clone, copy of the shared folder beside it, empty HOME, CI=true, 8 cores) took 3258 s
-of wall time, inside 60 minutes, and **249.9 core-minutes, over the budget of 240**, with the
-reference deck at 7.2 CPU s. The pump bench at ff took 769 s, 42.7 % of its 30-minute time-out and
-over the project's 40 %; every other bench run stayed under 37 % (the pump_p_fixed_units fault's
-blocks run at ff 36.1 %, the loop bench at most 22.5 %, the flow 18.0 % of its 40 minutes). The pump
-bench's search for the in-lock offset (section 4.2 of the datasheet) added a second and a third lock
-run, which took it from 15.5 to 49.0 core-minutes; this stands in `signoff/pending` as
-ci-cpu-budget. The faults' phase of that run shared the machine with a release run for about 12
-minutes, which raised its times.
+6e36541 (clean clone, copy of the shared folder beside it, empty HOME, CI=true, 8 cores) took 3488 s
+of wall time, inside 60 minutes, and **274.6 core-minutes, over the budget of 240**, with the
+reference deck at 8.2 CPU s (7.2 in the run of 1074a5d). The pump bench took 750 s at tt and 771 s
+at ff, 41.7 % and 42.8 % of its 30-minute time-out, over the project's 40 %; every other bench run
+stayed under 38 % (the pump_p_fixed_units fault's blocks run at ff 37.2 %, the loop bench at most
+23.1 %, the flow 18.3 % of its 40 minutes). The pump bench's search for the in-lock offset
+(section 4.2 of the datasheet) runs three lock transients with the oscillator, and the lock-point
+gain adds one run of the PFD and pumps to the pump, blocks and loop benches (about 38 CPU s each);
+the loop bench's 40 ps step adds a settling run of 100 cycles (about 160 CPU s a corner). This stands
+in `signoff/pending` as ci-cpu-budget.
 
-Each bench's longest run in that CI run is listed below against its time-out (the faults' reruns,
-which shared the machine with the release run, apart: the pump_p_fixed_units fault's blocks run at
-ff took 650 s, 36.1 %).
+Each bench's longest run in the CI run of 6e36541 is listed below against its time-out (the faults'
+reruns apart: the pump_p_fixed_units fault's blocks run at ff took 670 s, 37.2 %).
 
 | bench | runs | longest run (s) | time-out (s) | largest share |
 |---|---|---|---|---|
-| blocks | 3 | 325 | 1800 | 18.0 % |
-| divider | 3 | 117 | 1800 | 6.5 % |
-| flow | 1 | 432 | 2400 | 18.0 % |
-| holdover | 3 | 114 | 1800 | 6.4 % |
-| logic | 1 | 33 | 1800 | 1.8 % |
-| loop | 3 | 812 | 3600 | 22.5 % |
-| lpf | 3 | 4 | 1800 | 0.2 % |
-| pfd_skew | 3 | 29 | 600 | 4.8 % |
-| pump | 3 | 769 | 1800 | 42.7 % |
+| blocks | 3 | 354 | 1800 | 19.7 % |
+| divider | 3 | 99 | 1800 | 5.5 % |
+| flow | 1 | 440 | 2400 | 18.3 % |
+| holdover | 3 | 99 | 1800 | 5.5 % |
+| logic | 1 | 39 | 1800 | 2.2 % |
+| loop | 3 | 830 | 3600 | 23.1 % |
+| lpf | 3 | 3 | 1800 | 0.2 % |
+| pfd_skew | 3 | 27 | 600 | 4.5 % |
+| pump | 3 | 771 | 1800 | 42.8 % |
 | pump_i_match | 3 | 9 | 1800 | 0.5 % |
-| pump_p_match | 3 | 37 | 1800 | 2.1 % |
-| spe | 30 | 92 | 1800 | 5.1 % |
-| vco | 3 | 188 | 1800 | 10.4 % |
-| vimon | 3 | 33 | 1800 | 1.8 % |
+| pump_p_match | 3 | 38 | 1800 | 2.1 % |
+| spe | 30 | 105 | 1800 | 5.8 % |
+| vco | 3 | 234 | 1800 | 13.0 % |
+| vimon | 3 | 25 | 1800 | 1.4 % |
 
 The shares of the budget, from the CPU time that each bench prints (all corners and samples, in
-core-minutes), are listed below beside those of the CI run of 9f4ee09.
+core-minutes), are listed below beside those of the CI runs of 9f4ee09 and 1074a5d. In the run of
+6e36541 the holdover and flow benches' CPU was not read.
 
-| part | 9f4ee09 | 1074a5d | budget |
-|---|---|---|---|
-| build (netlists, layouts, extraction), tests, reference deck, logic | about 2 | about 3 | 2 |
-| vco | 12.3 | 14.1 | 25 |
-| pump | 15.5 | 49.0 | 25 |
-| spe (10 samples at each corner) | 36.8 | 37.7 | 35 |
-| divider | 8.2 | 8.9 | 15 |
-| vimon, lpf, flow | 1.3 | 11.8 | 15 |
-| holdover | not printed | 5.1 | – |
-| blocks (with the jitter estimate) | 16.4 | 21.0 | 25 |
-| loop | 68.0 | 71.7 | 75 |
-| faults (each at its bench's corners) | 12.7 and the logic fault | 24.4 | 23 |
-| drawn blocks' configurations (drc, lvs, pex, lef, their rows) | about 4 | about 4 | – |
-| whole CI | 182.6 | 249.9 | 240 |
+| part | 9f4ee09 | 1074a5d | 6e36541 | budget |
+|---|---|---|---|---|
+| build (netlists, layouts, extraction), tests, reference deck, logic | about 2 | about 3 | not read | 2 |
+| vco | 12.3 | 14.1 | 17.7 | 25 |
+| pump | 15.5 | 49.0 | 58.2 | 25 |
+| spe (10 samples at each corner) | 36.8 | 37.7 | 40.1 | 35 |
+| divider | 8.2 | 8.9 | 7.9 | 15 |
+| vimon, lpf, flow | 1.3 | 11.8 | 1.3 and the flow | 15 |
+| holdover | not printed | 5.1 | not read | – |
+| blocks (with the jitter estimate) | 16.4 | 21.0 | 23.5 | 25 |
+| loop | 68.0 | 71.7 | 78.5 | 75 |
+| faults (each at its bench's corners) | 12.7 and the logic fault | 24.4 | 26.2 | 23 |
+| drawn blocks' configurations (drc, lvs, pex, lef, their rows) | about 4 | about 4 | not read | – |
+| whole CI | 182.6 | 249.9 | 274.6 | 240 |
 
 ## Sign-off
 
@@ -218,6 +230,8 @@ The release run, `signoff run --release signoff/cusp_fabric.toml`, was run once 
 **SIGNOFF PASS cusp_fabric** (44 of 44 rows, 4 of 4 faults caught, exit 0), with every figure equal
 to the CI run's. The project's own row ci-cpu-budget, added to `signoff/pending` after it, is outside
 signoff's checks: CI's CPU time missed the project's budget (section CI time).
+Commit 6e36541 is not signed off: its CI run ends SIGNOFF OPEN for `signoff/cusp_fabric.toml`
+(section Results), so no release run was made on it.
 
 ## Layout of the repository
 

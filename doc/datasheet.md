@@ -125,7 +125,7 @@ error lies outside the lock window is seen only as a cycle slip.
 
 ## 4. Performance
 
-The rows of the specification are listed below for commit 1074a5d, from its CI run of 2026-12-22
+The rows of the specification are listed below for commit 6e36541, from its CI run of 2026-12-23
 named in the README's Results section. The PFD and both pumps are simulated from their extracted
 layouts in every bench that loads them; the other blocks from their schematics.
 
@@ -136,18 +136,32 @@ layouts in every bench that loads them; the other blocks from their schematics.
 | least overlap of adjacent bands | ≥ 30 % | 54.43 | 47.39 | 58.19 | schematic | vco |
 | reference spur at 100 MHz, at the lock offset (stretch −45 dBc) | ≤ −40 dBc | -69.45 | -75.85 | -58.47 | extracted PFD and pumps | pump |
 | static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 5.4 to 19.1 | 2.4 to 15.3 | 3.6 to 9.5 | extracted PFD and pumps | spe |
-| loop bandwidth, unity gain, worst of three vi | 1.5 to 2.5 MHz | 2.033 | 1.94 | 1.929 | model | blocks |
-| phase margin, least of three vi | ≥ 55° | 63.21 | 63.5 | 61.98 | model | blocks |
-| cold lock, band search included | ≤ 20 µs | 9.13 | 9.57 | 9.13 | model and RTL | blocks |
-| random jitter, 10 kHz to 50 MHz (stretch 1.2 ps) | ≤ 1.5 ps at ss | 0.7316 | 0.8106 | 0.6305 | model estimate | blocks |
+| loop bandwidth, unity gain, worst of three vi, each pump's gain at the lock point | 1.5 to 2.5 MHz | 3.967 (missed) | 4.102 (missed) | 4.721 (missed) | model | blocks |
+| phase margin, least of three vi, the same gains | ≥ 55° | 54.87 (missed) | 50.29 (missed) | 53.22 (missed) | model | blocks |
+| cold lock, band search included | ≤ 20 µs | 9.13 | 9.44 | 9.13 | model and RTL | blocks |
+| random jitter, 10 kHz to 50 MHz (stretch 1.2 ps) | ≤ 1.5 ps at ss | 0.5318 | 0.6147 | 0.4318 | model estimate | blocks |
 | power, every analog block in lock | ≤ 36 mW at tt | 19.98 | 19.39 | 21.57 | extracted PFD and pumps, the rest schematic | loop |
 | settling run, largest error over the last 20 cycles | ≤ 25 ps | 4.837 | 8.167 | 1.603 | extracted PFD and pumps, schematic filter and bias; fitted oscillator and dividers | loop |
 | ten-cycle runs, departure from 24 cycles | 0 | 0 | 0 | 0 | extracted PFD and pumps, the rest schematic | loop |
 | ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 104.3 | 97.2 | 78.06 | extracted PFD and pumps, the rest schematic | loop |
-| model against the settling run | ≤ 20 % of the step | 9.998 | 18.69 | 6.855 | model against transistors | loop |
+| model against the settling run, 1 ns step | ≤ 20 % of the step | 2.822 | 9.806 | 2.518 | model against transistors | loop |
 | logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 17, 0, 0 | – | – | RTL in Icarus | logic |
 | logic flow, violations after routing | 0 | 0 | – | – | OpenROAD | flow |
 | logic flow, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 | ≥ 0 ns | – | 0.1724, 0.3236 | 1.0058, 0.1136 | OpenROAD and OpenSTA, routed and extracted | flow |
+
+The bandwidth and phase-margin rows are missed. Near lock each pump's net charge a cycle grows
+faster with the ref-to-div offset than its static current, because the PFD's short pulses do not
+pass its output pair whole (section 6 and review Y1), and the model takes each pump's current times
+that gain. The gains are listed below (pump bench, same run, PFD and pumps extracted, vp and vi
+held at vdd/2, the slope taken at pump_i's zero).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pump_p's slope at the lock point, its static current (µA) | 614, 289 | 547.7, 237.5 | 921.6, 351.3 |
+| pump_i's slope at the lock point, its static current (µA) | 77.84, 48.16 | 78.84, 39.58 | 119.3, 58.53 |
+| gain of pump_p, of pump_i | 2.125, 1.616 | 2.306, 1.992 | 2.624, 2.038 |
+| pump_i's zero, div after ref (ps) | 8.628 | 6.613 | -2.875 |
+| bandwidth and phase margin with the static currents (MHz, °, blocks) | 2.033, 63.21 | 1.94, 63.5 | 1.929, 61.98 |
 
 The project's own rows, kept from the design reviews, are listed below from the same run.
 
@@ -168,10 +182,11 @@ The project's own rows, kept from the design reviews, are listed below from the 
 | ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.39954 | 2.3993 | 2.4004 | schematic oscillator | loop |
 | ten-cycle runs, first cycle's step | 18 to 22 ps | 19.99 | 19.99 | 19.99 | extracted PFD and pumps | loop |
 | ten-cycle runs, pump_i's net charge, positive when it corrects the step | ≥ 1 fC | 8.38 | 6.392 | 9.054 | extracted PFD and pumps | loop |
+| model against the settling run, 40 ps step from lock, each error less its settled value | ≤ 20 % | 11.51 | 19.75 | 7.864 | model against transistors | loop |
 | holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.2946 | 0.6625 | 0.04817 | extracted PFD and pumps, tank at its DC point | holdover |
 | filter's proportional pole, C_P with the oscillator's vp port | ≥ 6 MHz | 9.226 | 7.669 | 11.09 | schematic filter, extracted pumps | lpf |
 | spur relation, model against the paired-pulse term | ≤ 1 dB | 0.009319 | – | – | model | blocks |
-| spur relation, model against the net-charge term | ≤ 2 dB | 0.03875 | – | – | model | blocks |
+| spur relation, model against the net-charge term | ≤ 2 dB | 0.03878 | – | – | model | blocks |
 
 The oscillator's vi and vp ports draw no DC current at any window point or corner (spe bench, same
 run): only the varactors' gates sit on them.
@@ -195,26 +210,29 @@ add in power.
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| pump_p into vp | 0.210 | 0.286 | 0.178 |
-| pump_i into vi | 0.185 | 0.226 | 0.183 |
-| pumps together | 0.280 | 0.364 | 0.256 |
-| pumps, flicker held over the on-time | 0.213 | 0.302 | 0.177 |
-| R_P | 0.081 | 0.103 | 0.063 |
-| bias cell into vp and vi | 0.248 | 0.312 | 0.202 |
-| oscillator, all its devices | 0.564 | 0.551 | 0.492 |
-| of which the bias cell (vsb and ib) | 0.549 | 0.535 | 0.471 |
-| of which the tail and its filter | 0.099 | 0.097 | 0.119 |
-| edges: reference, PFD, prescaler, retime | 0.266 | 0.336 | 0.213 |
-| of which the retime | 0.245 | 0.307 | 0.192 |
-| total (jitter_ps) | 0.732 | 0.811 | 0.630 |
+| pump_p into vp | 0.144 | 0.188 | 0.109 |
+| pump_i into vi | 0.105 | 0.107 | 0.083 |
+| pumps together | 0.178 | 0.217 | 0.137 |
+| pumps, flicker held over the on-time | 0.143 | 0.189 | 0.106 |
+| R_P | 0.058 | 0.071 | 0.041 |
+| bias cell into vp and vi | 0.171 | 0.207 | 0.124 |
+| oscillator, all its devices | 0.325 | 0.282 | 0.250 |
+| of which the bias cell (vsb and ib) | 0.313 | 0.268 | 0.236 |
+| of which the tail and its filter | 0.066 | 0.063 | 0.067 |
+| edges: reference, PFD, prescaler, retime | 0.337 | 0.452 | 0.296 |
+| of which the retime | 0.308 | 0.409 | 0.263 |
+| total (jitter_ps) | 0.532 | 0.615 | 0.432 |
 
-The oscillator's tail is fed through a 3 MΩ gate filter with a fast-settle switch (section 6), so
+The shares come through the loop as the model now reads it, with each pump's gain at the lock point
+(4.0 to 4.7 MHz of bandwidth, section 4), so the oscillator's share is lower and the edges' higher
+than a 2 MHz loop would give: the same sources through the static-current loop of the CI run of
+1074a5d gave 0.732 / 0.811 / 0.630 ps in all, with the oscillator at 0.564 / 0.551 / 0.492 ps and
+the pumps at 0.280 / 0.364 / 0.256 ps. The oscillator's tail is fed through a 3 MΩ gate filter with a fast-settle switch (section 6), so
 the bias cell's noise no longer reaches the tail; before it the oscillator gave 1.49 ps at ss and
 the total was 1.62 ps (`doc/notes/vco-tail-noise.md`). What remains of the oscillator's share comes
-mostly from the bias cell's vsb path through the varactors. The pumps' share at ss is over the
-0.3 ps the plan gives them: the matching amplifier copies the noise of pump_p's replica branch onto
-its 60 units, and at the 100 ps floor of the reset the share would still be about 0.33 ps
-(`doc/notes/pfd-reset-bias.md`). The output phase noise by source at ss is plotted below
+mostly from the bias cell's vsb path through the varactors. Through the 2 MHz loop the pumps' share at ss was over the 0.3 ps
+the plan gives them: the matching amplifier copies the noise of pump_p's replica branch onto its 60
+units (`doc/notes/pfd-reset-bias.md`). The output phase noise by source at ss is plotted below
 (`doc/plots/phase_noise.py` from the same run's noise.json).
 
 ![phase noise](plots/phase_noise.png)
@@ -251,7 +269,7 @@ against the spectrum of the fitted model at tt, as the project rows listed below
 | check | limit | model (dBc) | relation (dBc) | difference (dB) |
 |---|---|---|---|---|
 | paired pulses, 20 ps delay mismatch on both pumps | ≤ 1 dB | -87.68 | -87.69 | 0.009319 |
-| net charge, pump_p's up and dn 5 % apart | ≤ 2 dB | -76.06 | -76.02 | 0.03875 |
+| net charge, pump_p's up and dn 5 % apart | ≤ 2 dB | -76.06 | -76.02 | 0.03878 |
 
 ## 5. Crossings
 
@@ -320,7 +338,12 @@ reset, 105.4 ps, comes at ff, 125 °C (section 5). On the schematic alone, with 
 the reset nets is part of the design and only the extracted figures hold. The reset never fires
 without the ib_pfd current, so clr must hold the PFD clear while the bias is down. The shorter reset
 widened the static phase error's spread at tt, from 9.6 to 19.1 ps at worst
-(`doc/notes/spe-after-pfd-reset.md`).
+(`doc/notes/spe-after-pfd-reset.md`). The same short reset leaves the pulses at the switch gates
+115 to 139 ps long with 70 ps differential edges at tt, so the output pair takes more off the shorter
+pulse and neither pulse steers its pump's whole current: the pumps' gain at the lock point is 1.6 to
+2.6 times their static current (section 4). A tapered output stage with an 8 µm reset mirror (261 ps
+pulses) brought it to 1.08 and 1.12 at ss but doubled the static phase error (39.1 / 60.1 / 33.2 ps
+at tt / ss / ff), so it was not kept (`doc/notes/pfd-pulse-gain.md`).
 
 **pfd_pumps** (`spice/pfd_pumps.spice`): the one subcircuit that joins the PFD to both pumps, used by
 `cusp_pll` and by every bench deck that joins them. Frequency falls with vp and vi, so the PFD's up and

@@ -358,3 +358,12 @@
 - Not mended this session. The row ci-cpu-budget is back in signoff/pending. A mend must cut the
   lock runs themselves (the 400 ns before the loop closes is in each of them), since holding the
   aligned and late offsets in one transient would save CPU but lengthen the wall time.
+
+## The CI run of 6e36541
+
+The run took 3488 s and 274.6 core-minutes (reference deck 8.2 CPU s, against 7.2 in the run of
+1074a5d). The pump bench took 58.2 core-minutes, 750 s at tt and 771 s at ff (41.7 and 42.8 % of its
+time-out), and the loop bench 78.5. Besides the lock-offset search, the lock-point gain's run of the
+PFD and pumps (about 38 CPU s) now sits in the pump, blocks and loop benches at every corner, and the
+loop bench runs a second settling run, a 40 ps step from lock over 100 cycles (about 160 CPU s a
+corner). Not mended.
