@@ -47,7 +47,8 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
      - The row is the open-loop unity-gain frequency; the -3 dB point is printed beside it.
      - ``blocks`` bench: ``bw_mhz`` and ``f3db_mhz``; ``tests/test_loop_model.py`` on an analytic
        type-II loop.
-     - met: ``bw_mhz`` within 1.5 to 2.5 MHz at tt, ss, ff, ``f3db_mhz`` beside it (blocks bench)
+     - open: ``bw_mhz`` 3.967 / 4.102 / 4.721 MHz with the pumps' lock-point gains (Y1), ``f3db_mhz``
+       beside it (blocks bench, CI run of 6e36541)
    * - R4
      - Integral pump mismatch near a window end: 35 to 43 ps static phase error at ss.
      - high
@@ -177,7 +178,8 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
      - medium
      - Varactor kept; bandwidth and phase margin taken at the window's ends and middle.
      - ``blocks`` bench: ``bw_mhz`` and ``pm_deg`` as the worst of three vi.
-     - met: ``bw_mhz`` and ``pm_deg`` as the worst of three vi (blocks bench)
+     - open: ``bw_mhz`` and ``pm_deg`` as the worst of three vi are missed with the pumps'
+       lock-point gains (Y1; blocks bench, CI run of 6e36541)
    * - V6
      - The PFD's reset pulse is 180 to 184 ps at ss, over the 100 to 150 ps planned.
      - medium

@@ -80,6 +80,9 @@ DECKS = {
     "holdover": lambda env: holdover.hold_deck(env, 4, 0.9, ["v(vi)"], holdover.Timeline()),
     "blocks pfd": lambda env: blocks.pfd_deck(env, "pfd"),
     "loop settle": lambda env: loop.settle_deck(env, 1.8, OSC),
+    "loop small step": lambda env: loop.settle_deck(env, 1.8, OSC, n_cycles=loop.SMALL_CYCLES,
+                                                    step=loop.SMALL_STEP, name="small", vi_start=0.9),
+    "blocks gain": lambda env: blocks.gain_deck(env, "gain"),
 }
 
 
