@@ -400,6 +400,6 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
    * - Y1
      - Near lock each pump's charge grows 1.6 to 2.6 times as fast as its static current: 4.0 to 4.7 MHz.
      - high
-     - Open: a tapered stage met it but doubled the static phase error, so it was reverted.
+     - Open after three attempts: a gain near 1 came only with longer on-times or misaligned complements, which raised the static phase error.
      - ``blocks`` rows with lock-point gains; ``loop`` 40 ps step.
      - open: 3.967 / 4.102 / 4.721 MHz, 54.87 / 50.29 / 53.22° (blocks); 40 ps step 11.51 / 19.75 / 7.864 % (loop), CI run of 6e36541

@@ -12,11 +12,12 @@
   offset within 0.6 ps up to +30 ps), but the output pair widens the difference of two short pulses
   and gives them slow edges. Driven by ideal pulses with fast edges the pumps give their static
   current at the lock point.
-- Fix, not landed: a tapered output stage with an 8 um reset mirror (d71824f, sections 4 and 5)
-  brought the gains to 1.08 and 1.12 at ss (blocks bench) and the bandwidth to 2.12 MHz, but the
-  261 to 271 ps on-time doubled the static phase error (section 7), so the PFD was put back as it
-  was. The on-time must stay near today's 115 to 140 ps, so the short pulses themselves must pass the
-  output pair whole.
+- Fix, not landed: three attempts (sections 4 to 8). The first, a tapered output stage with an 8 um
+  reset mirror (d71824f), brought the gains to 1.08 and 1.12 at ss but its 261 to 271 ps on-time
+  doubled the static phase error, so the PFD was put back as it was. The second and third, on
+  patched copies of that block's extraction at tt (section 8), found no chain that gives a gain near
+  1, an on-time near 140 ps and complements that cross together, all three at once. The rows stay
+  pending with the drawn PFD's figures.
 
 ## 1. Where the width gain arises
 
@@ -171,3 +172,75 @@ of jitter (build/runs/blocks_ss), and the reset at the crossings was 221 ps (ff,
 Left for the next attempt: a short pulse (115 to 140 ps) that reaches its pumps whole, with the width
 gain of the trimmer and the buffers removed rather than outgrown; for instance the tapered stage
 without the trimmer at today's reset, which was not tried.
+
+## 8. Attempts 2 and 3: patched copies of the tapered block at tt
+
+Every variant is a patched copy of the tapered block's extraction (d71824f, drawn; widths scaled in
+place, devices removed or added with no wire of their own), run at tt through the blocks bench's own
+gain deck and PFD deck (build/runs/gain, one folder a variant). The on-time is the pfd deck's reset
+at the switch gates. The width gain is that of up - upb's differential crossings between -15 and
++15 ps. The static phase error is the spe bench with the patched block in place of the drawn one
+(`signoff sim signoff/cusp_fabric.toml spe --corner tt --samples 10`, worktrees under /work/wt), with
+the patched netlist less its capacitors standing as the PFD's schematic, so that the run's check of
+the extraction against the schematic holds.
+The as-built PFD gives 2.125 and 1.616 in the same deck (build/runs/gain/base_tt), as in the CI run.
+
+Attempt 2 removed the trimmer (its NAND and NOR on bu_i and bu_ib alone, the delay inverters
+removed), with the reset mirror MRS at 8 to 72 um, and with the cross pairs of the buffer stages and
+of the outputs removed (nox).
+
+| variant | on-time (ps) | gain_p | gain_i | width gain | static phase error, tt (ps) |
+|---|---|---|---|---|---|
+| taper, MRS 8 (d71824f as drawn) | 261.1 | 1.035 | 1.045 | 1.01 | 39.1 (section 7) |
+| taper, MRS 36 | 126.7 | 2.580 | 2.775 | 1.85 | – |
+| taper, MRS 36, nox | 137.6 | 1.745 | 1.902 | 1.48 | 3.5 to 7.8 |
+| no trimmer, MRS 8 | 326.6 | 0.986 | 1.008 | – | – |
+| no trimmer, MRS 16 | 255.0 | 1.026 | 1.037 | – | – |
+| no trimmer, MRS 36 | 207.8 | 1.158 | 1.158 | 1.08 | – |
+| no trimmer, MRS 72 | 188.0 | 1.234 | 1.261 | – | – |
+| no trimmer, MRS 36, nox | 216.3 | 1.135 | 1.135 | 1.08 | 42.4 to 66.1 |
+| no trimmer, MRS 72, nox | 196.7 | 1.182 | 1.186 | 1.13 | – |
+
+- Without the trimmer the gain falls near 1, but the on-time is 190 to 330 ps. At 216 ps the static
+  phase error is 42 to 66 ps, with every sample at -42 to -66 ps at the window's low end; at 138 ps
+  (trimmer kept, nox) it is 3.5 to 7.8 ps. The error grows much faster than the on-time, so the
+  on-time must stay near 140 ps.
+- Traced along the chain (taper, MRS 36, nox, 0 ps): ui rises from 10 to 90 % in 233 ps through the
+  state latch's 2.52 um pull-up, while its fall takes 54 ps; bu_i rises in 124 ps and peaks at
+  1.70 V, so the first buffer pair does not settle within the pulse and adds 0.04 to 0.10 to the
+  width gain even at 185 to 200 ps. The latch itself follows the offset within 2 %.
+- The pumps add 0.1 to 0.4 beyond the width gain at the switch gates, with up's edges at 55 ps (10 to
+  90 %) at 138 ps, and more where up and upb cross apart (b3 below).
+
+Attempt 3 kept a pulse former and made the stages around it stronger, or took the pulse's end from
+the reset loop. Sizes are factors on the tapered block's widths.
+
+| variant | what changed | on-time (ps) | gain_p | gain_i | width gain | static phase error, tt (ps) |
+|---|---|---|---|---|---|---|
+| a2 | nox; latch pull-ups x2.5; bu_ib's inverter x0.5, bu_i's x1.5 | 169.4 | 1.267 | 1.273 | 1.12 | – |
+| a4 | a2 with the latch pull-ups x4 | 180.0 | 1.233 | 1.261 | 1.09 | – |
+| b3 | a2; NAND and NOR x2, bu_m x2, bu_d x2.5, drivers x1.5, each pfet a further x1.25 | 172.0 | 1.267 | 1.240 | 1.08 | 79.4 to 99.6 |
+| c2 | nox; bu_ib x0.5, bu_i x1.5; NAND, NOR, bu_m x1.5, bu_d x2, drivers x1.5, nfets and pfets alike | 157.6 | 1.350 | 1.261 | 1.25 | – |
+| c3 | nox; NAND, NOR, bu_m x2, bu_d x3, drivers x2 | 107.9 | 8.10 | 9.00 | 3.4 | – |
+| r2 | a2; the trimmer's delayed inputs replaced by rstb through two inverters (NAND) and rst (NOR) | 168.6 | 1.433 | 1.194 | 1.08 | – |
+| s1 | r2 with bu_mb taken from the NAND through an always-on transmission gate, the NOR removed | 170.6 | 1.741 | 1.622 | 1.47 | – |
+| s6 | s1 with rstb's two inverters twice as wide | 174.9 | 1.742 | 1.633 | 1.45 | – |
+
+- b3's up and upb crossed vdd/2 38 ps apart at the pulse's start and 73 ps apart at its end, and
+  its static phase error was 79 to 100 ps (-80 to -100 ps at the low end, -67 to -86 ps at the high
+  end). The wider pfets of the NOR path moved the complements apart. Where true and complement
+  cross together, which the cross pairs gave, matters more to the static phase error than the
+  width gain does.
+- Widening the stages after the trimmer loads bu_i, whose slower edges let the trimmer remove more:
+  c3's pulses are 108 ps and its gain is 8.
+- Ending the pulse on rstb itself gave an 80 ps runt at the NAND, whose 4.5 um stack did not pull
+  below 0.64 V into the splitter and bu_m. With rstb through two inverters (s1, r2 with the
+  splitter), the NAND's end followed bu_i's own fall by 27 to 32 ps at every offset, so the pulse
+  still ended on bu_i, and the two halves' ends lay 4.6 ps apart at +-30 ps.
+
+None of these was drawn, nor run at ss or ff. What the runs point to, not tried: the state latch's
+outputs buffered by small, equal first stages so that ui's slow rise is not the first buffer's
+input; a pulse that ends on one reset-loop edge common to both halves, early enough that bu_i's own
+fall never ends it, through a pulse former sized for its load; true and complement formed by one
+gate and brought to the switches through equal stages, with a cross pair only at the outputs; and
+edges of 25 ps or less at the switch gates, with the on-time held near 140 ps at every corner.
