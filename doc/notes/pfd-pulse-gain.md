@@ -238,9 +238,51 @@ the reset loop. Sizes are factors on the tapered block's widths.
   splitter), the NAND's end followed bu_i's own fall by 27 to 32 ps at every offset, so the pulse
   still ended on bu_i, and the two halves' ends lay 4.6 ps apart at +-30 ps.
 
-None of these was drawn, nor run at ss or ff. What the runs point to, not tried: the state latch's
-outputs buffered by small, equal first stages so that ui's slow rise is not the first buffer's
-input; a pulse that ends on one reset-loop edge common to both halves, early enough that bu_i's own
-fall never ends it, through a pulse former sized for its load; true and complement formed by one
-gate and brought to the switches through equal stages, with a cross pair only at the outputs; and
-edges of 25 ps or less at the switch gates, with the on-time held near 140 ps at every corner.
+The third attempt also replaced the whole buffer (bu_i to the drivers) by a new chain on the same
+latch (build/runs/gain/newchain.py, variants n1 to n28): su = INV(uib), whose rise is the latch's
+fast edge; a NAND of su and a reset-loop node common to both halves (rstb, or re = INV(r1), an
+inverter of its own that drives only the two NANDs), so that both halves' pulses end on one edge;
+up through three inverters from the NAND and upb through two, with a cross pair on the outputs; 3 fF
+of wire on each new net.
+
+| variant | NAND n, p (um); its reset input | drivers n, p (um) | on-time (ps) | gain_p | gain_i | width gain at the NAND | at up - upb |
+|---|---|---|---|---|---|---|---|
+| n1 | 4, 3; lower | 12, 30 | 166.0 | 2.201 | 1.666 | 1.11 | 1.57 |
+| n6 | 8, 10; lower | 12, 30 | 133.7 | 1.596 | 1.702 | 1.09 | 1.37 |
+| n8 | 8, 10; lower | 10, 25 | 136.4 | 1.500 | 1.586 | 1.11 | 1.29 |
+| n12 | 5, 6; lower | 12, 30 | 142.7 | 1.716 | 1.943 | 1.15 | 1.52 |
+| n9 | 5, 6; upper | 12, 30 | 83.9 | 7.724 | 8.402 | 1.51 | – |
+| n13 | 8, 10; re (4 / 10 um) lower | 10, 25 | 177.3 | 1.189 | 1.226 | 1.05 | 1.07 |
+| n16 | n13, su 3 / 7.5, m1 4 / 10, m2 8 / 20 | 10, 25 | 194.1 | 1.143 | 1.190 | 1.06 | 1.06 |
+| n18 | n13, MRS 72 um, k1 2.5 / 6.25 | 10, 25 | 138.4 | 1.590 | 1.441 | 1.06 | 1.24 |
+| n21 | n13, MRS 72 um, cross pair 3 / 7.5 | 10, 25 | 144.7 | 1.376 | 1.370 | 1.09 | 1.17 |
+| n26 | n21, a transmission gate (2 / 5 um) ahead of upb's two inverters | 10, 25 | 138.8 | 1.973 | 1.961 | 1.18 | 1.54 |
+
+- With the wider NANDs on rstb the on-time came to 120 to 143 ps, but the NAND's own output already
+  follows the offset 9 to 15 % too fast: rstb, now loaded by both NANDs besides the latch, falls from 90 to 10 % in 95 to 105 ps, and the
+  NAND's output, pulled up over that ramp against the half's own su, rises in 84 to 91 ps. Each stage after
+  it adds more, and the pumps more again.
+- With rstb on the NAND's upper nfet the pulse shrank to 84 to 96 ps and the gain rose to 7 to 8.
+- With re in place of rstb the NAND's output follows the offset within 5 to 6 % and the whole chain
+  within 6 to 8 %, and the pumps' gains are 1.14 to 1.23, but the loaded r1 lengthens the on-time to
+  177 to 194 ps (n13 to n16). Brought back to 138 to 145 ps (MRS 72 um, or re's threshold lowered),
+  the chain adds 17 to 24 % and the pumps' gains are 1.37 to 1.59: upb, two inverters from the NAND,
+  crosses 22 to 28 ps before up, three from it, and up's edges take 50 ps (10 to 90 %).
+- A transmission gate ahead of upb's inverters brings the two within 1 to 6 ps, but loads the NAND,
+  whose output then follows the offset 18 to 28 % too fast (n25 to n28).
+- The static phase error at tt (spe bench, 10 samples, as above) was 79.4 to 92.6 ps on n13 and 61.5
+  to 74.5 ps on n21, carried by the window's low end (+79 to +93 and +62 to +74 ps; the middle -18 to
+  -3 ps, the high end +4 to +23 ps). b3, whose upb crossed late, read -80 to -100 ps there. With the
+  drawn PFD's cross pairs, up and upb cross within about 1 ps; tens of ps between them move the low
+  end's error by 1 to 3 ps for each ps.
+- Dual pulse formers, a NAND on su and re for up and a NOR on uib and r1 for upb, each straight into
+  its driver (build/runs/gain/mchain.py, m1 to m4): the NOR trips early on r1's slow ramp and its pulse
+  is 20 to 70 ps shorter than the NAND's, and r1's extra load lengthens the on-time to 200 to 265 ps.
+
+None of these was drawn, nor run at ss or ff. What the runs point to, not tried: the chain of n21
+with its NAND sized for m1, the transmission gate and k1 together, every stage after it at an
+electrical fan-out near 2 so that each edge stays at 25 ps or less against a 140 ps pulse, up and upb
+crossing within a few ps at every corner, and the static phase error run on it at every corner. The other way out is in pump_i: at 216 ps the static
+phase error is carried by the window's low end (-42 to -66 ps in every sample), so a pump whose up
+and down charges stay matched through a longer pulse would let the no-trimmer stage (gain 1.03 at
+255 ps) stand.
