@@ -28,7 +28,7 @@ analog pins are listed below.
 | b0, b1, b2 | band code, a higher code gives a higher frequency | CMOS | in | 0 to vdd |
 | t0..t3 | proportional pump trim, I_P = 150 µA + 30 µA × code, nominal code 5 (300 µA) | CMOS | in | 0 to vdd |
 | loop_en | 1 closes the loop, 0 holds vi at vpre and vp at vcm | CMOS | in | 0 to vdd |
-| cp_en | 1 enables both pumps | CMOS | in | 0 to vdd |
+| cp_en | 1 enables both pumps. With cp_en = 0, pump_i still draws current from vi, so cp_en stays 1 whenever loop_en = 1 | CMOS | in | 0 to vdd |
 | pdn | 1 powers the bias down | CMOS | in | 0 to vdd |
 | pfd_clr | 1 holds the PFD idle, both state latches cleared | CMOS | in | 0 to vdd |
 | div_rst, div_rstb | divider reset, prescaler (high) and counters (low) | CMOS | in | 0 to vdd |
