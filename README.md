@@ -39,7 +39,8 @@ caught) and SIGNOFF PASS for `signoff/pfd.toml`, `signoff/pump_p.toml` and `sign
 What is open stands in `signoff/pending`: the bandwidth and phase-margin rows, which now take each
 pump's gain at the lock point and are missed at every corner (review Y1), the pump_p_fixed_units
 fault, whose row fails without it, the static phase error's reading at the lock vi with retime's
-div and divb, not built, and the CI budget (section CI time).
+div and divb, which fails 25 ps at ff and is not yet on the spe bench, and the CI budget (section CI
+time).
 The rows that the PFD and pumps bear on are **extracted** (those three blocks from their layouts,
 the rest from their schematics with estimated wire loads); the oscillator's and divider's rows are
 **schematic**; the loop-dynamics rows are **model** (the edge-by-edge model fitted at that corner by
@@ -53,7 +54,7 @@ high) and ff (1.89 V, −40 °C, R/C low). The margin is the distance to the lim
 | highest band's highest frequency (GHz) | ≥ 2.46 | 2.668 | 2.607 | 2.709 | schematic, vco | 0.147 GHz |
 | least band overlap (%) | ≥ 30 | 54.43 | 47.39 | 58.19 | schematic, vco | 17.4 points |
 | reference spur at the lock offset (dBc) | ≤ −40 (stretch −45) | -69.45 | -75.85 | -58.47 | extracted PFD and pumps, pump | 18.5 dB, stretch met |
-| static phase error, 10 mismatch samples (ps) | ≤ 25 | 5.4 to 19.1 | 2.4 to 15.3 | 3.6 to 9.5 | extracted PFD and pumps, spe | 5.88 ps |
+| static phase error, 10 mismatch samples (ps) | ≤ 25 | 5.4 to 19.1 | 2.4 to 15.3 | 3.6 to 9.5 | extracted PFD and pumps, spe | fails at ff at the lock vi with div from retime |
 | loop bandwidth, worst of three vi, each pump's gain at the lock point (MHz) | 1.5 to 2.5 | **3.967** | **4.102** | **4.721** | model fitted to the blocks, blocks | missed, pending (review Y1) |
 | phase margin, least of three vi, the same gains (°) | ≥ 55 | **54.87** | **50.29** | **53.22** | model, blocks | missed, pending (review Y1) |
 | cold lock, band search included (µs) | ≤ 20 | 9.13 | 9.44 | 9.13 | model with the RTL in Icarus, blocks | 10.56 µs |

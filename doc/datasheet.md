@@ -149,6 +149,9 @@ layouts in every bench that loads them; the other blocks from their schematics.
 | logic flow, violations after routing | 0 | 0 | – | – | OpenROAD | flow |
 | logic flow, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 | ≥ 0 ns | – | 0.1724, 0.3236 | 1.0058, 0.1136 | OpenROAD and OpenSTA, routed and extracted | flow |
 
+The static phase error's figures take div and divb from equal drivers at three vi; at ff, at the vi
+where the loop locks and with div and divb from retime, the error fails 25 ps.
+
 The bandwidth and phase-margin rows are missed. Near lock each pump's net charge a cycle grows
 faster with the ref-to-div offset than its static current, because the PFD's short pulses do not
 pass its output pair whole (section 6 and review Y1), and the model takes each pump's current times
@@ -341,7 +344,8 @@ widened the static phase error's spread at tt, from 9.6 to 19.1 ps at worst
 (`doc/notes/spe-after-pfd-reset.md`). The same short reset leaves the pulses at the switch gates
 115 to 139 ps long with 70 ps differential edges at tt, so the output pair takes more off the shorter
 pulse and neither pulse steers its pump's whole current: the pumps' gain at the lock point is 1.6 to
-2.6 times their static current (section 4). In the runs so far the static phase error held 25 ps only with on-times near 140 ps, and
+2.6 times their static current (section 4). In the runs so far the spe bench's static phase error stayed within 25 ps only with on-times near
+140 ps, and
 no output stage tried so far passes a pulse that short whole with its true and complement crossing
 together (three attempts, `doc/notes/pfd-pulse-gain.md`).
 
