@@ -344,10 +344,10 @@ widened the static phase error's spread at tt, from 9.6 to 19.1 ps at worst
 (`doc/notes/spe-after-pfd-reset.md`). The same short reset leaves the pulses at the switch gates
 115 to 139 ps long with 70 ps differential edges at tt, so the output pair takes more off the shorter
 pulse and neither pulse steers its pump's whole current: the pumps' gain at the lock point is 1.6 to
-2.6 times their static current (section 4). In the runs so far the spe bench's static phase error stayed within 25 ps only with on-times near
-140 ps, and
-no output stage tried so far passes a pulse that short whole with its true and complement crossing
-together (three attempts, `doc/notes/pfd-pulse-gain.md`).
+2.6 times their static current (section 4). In the runs so far the spe bench's static phase error
+stayed within 25 ps only with on-times near 140 ps, and no output stage tried so far passes a pulse
+that short whole with its true and complement crossing together (three attempts,
+`doc/notes/pfd-pulse-gain.md`).
 
 **pfd_pumps** (`spice/pfd_pumps.spice`): the one subcircuit that joins the PFD to both pumps, used by
 `cusp_pll` and by every bench deck that joins them. Frequency falls with vp and vi, so the PFD's up and
