@@ -32,10 +32,13 @@ other blocks are simulated from their schematics with estimated wire loads.
 
 ## Results
 
-Figures of commit 6e36541. Every row comes from its CI run (`bash .ci/run` on a clean clone with a
-copy of the shared folder beside it, an empty HOME and CI=true, started 2026-12-23 05:04). It ended
-with exit 0, **SIGNOFF OPEN** for `signoff/cusp_fabric.toml` (43 of 45 rows met, 3 of 4 faults
-caught) and SIGNOFF PASS for `signoff/pfd.toml`, `signoff/pump_p.toml` and `signoff/pump_i.toml`.
+Figures of commit 6e36541, which the CI run of 9927a26 gave again, every one (the commits between
+them change documents, plots, pending reasons and two wiring test cases). Every row comes from a CI
+run (`bash .ci/run` on a clean clone with a copy of the shared folder beside it, an empty HOME and
+CI=true; 6e36541's started 2026-12-23 05:04, 9927a26's 08:44). Each ended **SIGNOFF OPEN** for
+`signoff/cusp_fabric.toml` (43 of 45 rows met, 3 of 4 faults caught) and SIGNOFF PASS for
+`signoff/pfd.toml`, `signoff/pump_p.toml` and `signoff/pump_i.toml`; 6e36541's with exit 0, and
+9927a26's log runs to its last line, past every step that can fail it (its exit code was not kept).
 What is open stands in `signoff/pending`: the bandwidth and phase-margin rows, which now take each
 pump's gain at the lock point and are missed at every corner (review Y1), the pump_p_fixed_units
 fault, whose row fails without it, the static phase error's reading at the lock vi with retime's
@@ -167,55 +170,60 @@ netlist to the schematic again before any bench uses it. The layout plots are ma
 CPU total and the CPU time of a fixed reference deck (`.ci/reference.sp`, a ring of kit inverters run
 alone after the build and never changed), so runs on machines of different speed compare. It runs at
 most four bench runs at once (`signoff run -j 4`; `doc/notes/ci-cpu-budget.md`). The CI run of
-6e36541 (clean clone, copy of the shared folder beside it, empty HOME, CI=true, 8 cores) took 3488 s
-of wall time, inside 60 minutes, and **274.6 core-minutes, over the budget of 240**, with the
-reference deck at 8.2 CPU s (7.2 in the run of 1074a5d). The pump bench took 750 s at tt and 771 s
-at ff, 41.7 % and 42.8 % of its 30-minute time-out, over the project's 40 %; every other bench run
-stayed under 38 % (the pump_p_fixed_units fault's blocks run at ff 37.2 %, the loop bench at most
-23.1 %, the flow 18.3 % of its 40 minutes). The pump bench's search for the in-lock offset
+9927a26 (clean clone, copy of the shared folder beside it, empty HOME, CI=true, 8 cores) took 3777 s
+of wall time, inside 60 minutes, and **316.2 core-minutes, over the budget of 240**, with the
+reference deck at 6.2 CPU s (8.2 in the run of 6e36541, whose 3488 s and 274.6 core-minutes ran the
+same benches to the same figures). The pump bench took 810 s at tt, 707 s at ss and 981 s at ff,
+45.0 %, 39.3 % and 54.5 % of its 30-minute time-out, over the project's 40 % at tt and ff; every
+other bench run stayed under 33 % (the loop bench at most 32.3 %, the pump_p_fixed_units fault's
+blocks run at ff 31.2 %, the flow 23.9 % of its 40 minutes). The pump bench's search for the in-lock offset
 (section 4.2 of the datasheet) runs three lock transients with the oscillator, and the lock-point
 gain adds one run of the PFD and pumps to the pump, blocks and loop benches (about 38 CPU s each);
 the loop bench's 40 ps step adds a settling run of 100 cycles (about 160 CPU s a corner). This stands
 in `signoff/pending` as ci-cpu-budget.
 
-Each bench's longest run in the CI run of 6e36541 is listed below against its time-out (the faults'
-reruns apart: the pump_p_fixed_units fault's blocks run at ff took 670 s, 37.2 %).
+Each bench's longest run in the CI run of 9927a26 is listed below against its time-out (the faults'
+reruns apart: the pump_p_fixed_units fault's blocks run at ff took 562 s, 31.2 %).
 
 | bench | runs | longest run (s) | time-out (s) | largest share |
 |---|---|---|---|---|
-| blocks | 3 | 354 | 1800 | 19.7 % |
-| divider | 3 | 99 | 1800 | 5.5 % |
-| flow | 1 | 440 | 2400 | 18.3 % |
-| holdover | 3 | 99 | 1800 | 5.5 % |
-| logic | 1 | 39 | 1800 | 2.2 % |
-| loop | 3 | 830 | 3600 | 23.1 % |
+| blocks | 3 | 372 | 1800 | 20.7 % |
+| divider | 3 | 123 | 1800 | 6.9 % |
+| flow | 1 | 575 | 2400 | 23.9 % |
+| holdover | 3 | 118 | 1800 | 6.5 % |
+| logic | 1 | 47 | 1800 | 2.6 % |
+| loop | 3 | 1163 | 3600 | 32.3 % |
 | lpf | 3 | 3 | 1800 | 0.2 % |
-| pfd_skew | 3 | 27 | 600 | 4.5 % |
-| pump | 3 | 771 | 1800 | 42.8 % |
-| pump_i_match | 3 | 9 | 1800 | 0.5 % |
-| pump_p_match | 3 | 38 | 1800 | 2.1 % |
-| spe | 30 | 105 | 1800 | 5.8 % |
-| vco | 3 | 234 | 1800 | 13.0 % |
-| vimon | 3 | 25 | 1800 | 1.4 % |
+| pfd_skew | 3 | 23 | 600 | 3.8 % |
+| pump | 3 | 981 | 1800 | 54.5 % |
+| pump_i_match | 3 | 8 | 1800 | 0.4 % |
+| pump_p_match | 3 | 34 | 1800 | 1.9 % |
+| spe | 30 | 106 | 1800 | 5.9 % |
+| vco | 3 | 175 | 1800 | 9.7 % |
+| vimon | 3 | 30 | 1800 | 1.7 % |
 
 The shares of the budget, from the CPU time that each bench prints (all corners and samples, in
-core-minutes), are listed below beside those of the CI runs of 9f4ee09 and 1074a5d. In the run of
-6e36541 the holdover and flow benches' CPU was not read.
+core-minutes), are listed below beside those of the CI runs of 9f4ee09, 1074a5d and 6e36541. In the
+runs of 6e36541 and 9927a26 the holdover and flow benches' CPU was not read.
 
-| part | 9f4ee09 | 1074a5d | 6e36541 | budget |
-|---|---|---|---|---|
-| build (netlists, layouts, extraction), tests, reference deck, logic | about 2 | about 3 | not read | 2 |
-| vco | 12.3 | 14.1 | 17.7 | 25 |
-| pump | 15.5 | 49.0 | 58.2 | 25 |
-| spe (10 samples at each corner) | 36.8 | 37.7 | 40.1 | 35 |
-| divider | 8.2 | 8.9 | 7.9 | 15 |
-| vimon, lpf, flow | 1.3 | 11.8 | 1.3 and the flow | 15 |
-| holdover | not printed | 5.1 | not read | – |
-| blocks (with the jitter estimate) | 16.4 | 21.0 | 23.5 | 25 |
-| loop | 68.0 | 71.7 | 78.5 | 75 |
-| faults (each at its bench's corners) | 12.7 and the logic fault | 24.4 | 26.2 | 23 |
-| drawn blocks' configurations (drc, lvs, pex, lef, their rows) | about 4 | about 4 | not read | – |
-| whole CI | 182.6 | 249.9 | 274.6 | 240 |
+| part | 9f4ee09 | 1074a5d | 6e36541 | 9927a26 | budget |
+|---|---|---|---|---|---|
+| build (netlists, layouts, extraction), tests, reference deck, logic | about 2 | about 3 | not read | not read | 2 |
+| vco | 12.3 | 14.1 | 17.7 | 13.7 | 25 |
+| pump | 15.5 | 49.0 | 58.2 | 65.6 | 25 |
+| spe (10 samples at each corner) | 36.8 | 37.7 | 40.1 | 44.7 | 35 |
+| divider | 8.2 | 8.9 | 7.9 | 10.6 | 15 |
+| vimon, lpf, flow | 1.3 | 11.8 | 1.3 and the flow | 1.5 and the flow | 15 |
+| holdover | not printed | 5.1 | not read | not read | – |
+| blocks (with the jitter estimate) | 16.4 | 21.0 | 23.5 | 22.9 | 25 |
+| loop | 68.0 | 71.7 | 78.5 | 109.7 | 75 |
+| faults (each at its bench's corners) | 12.7 and the logic fault | 24.4 | 26.2 | 23.5 | 23 |
+| drawn blocks' configurations (drc, lvs, pex, lef, their rows) | about 4 | about 4 | not read | not read | – |
+| whole CI | 182.6 | 249.9 | 274.6 | 316.2 | 240 |
+
+The runs of 6e36541 and 9927a26 simulated the same decks to the same figures; the loop bench's CPU
+differs by 40 % between them and the reference deck, run alone, by 24 % the other way, so the
+machine's speed under a full load was not the same in the two runs.
 
 ## Sign-off
 
@@ -231,7 +239,7 @@ The release run, `signoff run --release signoff/cusp_fabric.toml`, was run once 
 **SIGNOFF PASS cusp_fabric** (44 of 44 rows, 4 of 4 faults caught, exit 0), with every figure equal
 to the CI run's. The project's own row ci-cpu-budget, added to `signoff/pending` after it, is outside
 signoff's checks: CI's CPU time missed the project's budget (section CI time).
-Commit 6e36541 is not signed off: its CI run ends SIGNOFF OPEN for `signoff/cusp_fabric.toml`
+Commit 9927a26 is not signed off: its CI run ends SIGNOFF OPEN for `signoff/cusp_fabric.toml`
 (section Results), so no release run was made on it.
 
 ## Layout of the repository

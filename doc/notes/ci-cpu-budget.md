@@ -367,3 +367,12 @@ time-out), and the loop bench 78.5. Besides the lock-offset search, the lock-poi
 PFD and pumps (about 38 CPU s) now sits in the pump, blocks and loop benches at every corner, and the
 loop bench runs a second settling run, a 40 ps step from lock over 100 cycles (about 160 CPU s a
 corner). Not mended.
+
+## The CI run of 9927a26
+
+The same decks as 6e36541's run, to the same figures, took 3777 s and 316.2 core-minutes, with the
+reference deck at 6.2 CPU s. The loop bench took 109.7 core-minutes (78.5 before), the pump bench
+65.6 and 810 / 707 / 981 s at tt / ss / ff (45.0, 39.3 and 54.5 % of its time-out). Nothing else
+ran on the machine during the run. The reference deck, run alone, says the machine was faster; under
+four bench runs at once it was slower, so a share of a time-out near 40 % is not safe from one run
+to the next. Not mended.
