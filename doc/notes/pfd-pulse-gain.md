@@ -275,11 +275,16 @@ of wire on each new net.
   -3 ps, the high end +4 to +23 ps). b3, whose upb crossed late, read -80 to -100 ps there. With the
   drawn PFD's cross pairs, up and upb cross within about 1 ps; tens of ps between them move the low
   end's error by 1 to 3 ps for each ps.
+- At the other corners, in the same deck: n13 at ff 1.043 / 1.122 (194.7 ps), and at ss its pump_i
+  zero lies near -15 ps, at the edge of the deck's fit, with slopes from -30 to 0 ps of 318 and 54 uA
+  against 237.5 and 39.6 (1.34 and 1.36); n21 at ff 1.121 / 1.241 (151.5 ps), and at ss ngspice
+  stopped on a value out of range. The as-built block gives 2.306 / 1.992 and 2.624 / 2.038 there, as
+  in CI (build/runs/gain/{n13,n21,base}_{ss,ff}).
 - Dual pulse formers, a NAND on su and re for up and a NOR on uib and r1 for upb, each straight into
   its driver (build/runs/gain/mchain.py, m1 to m4): the NOR trips early on r1's slow ramp and its pulse
   is 20 to 70 ps shorter than the NAND's, and r1's extra load lengthens the on-time to 200 to 265 ps.
 
-None of these was drawn, nor run at ss or ff. What the runs point to, not tried: the chain of n21
+None of these was drawn, and only n13 and n21 were run at ss and ff. What the runs point to, not tried: the chain of n21
 with its NAND sized for m1, the transmission gate and k1 together, every stage after it at an
 electrical fan-out near 2 so that each edge stays at 25 ps or less against a 140 ps pulse, up and upb
 crossing within a few ps at every corner, and the static phase error run on it at every corner. The other way out is in pump_i: at 216 ps the static
