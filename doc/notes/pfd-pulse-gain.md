@@ -15,9 +15,9 @@
 - Fix, not landed: three attempts (sections 4 to 8). The first, a tapered output stage with an 8 um
   reset mirror (d71824f), brought the gains to 1.08 and 1.12 at ss but its 261 to 271 ps on-time
   doubled the static phase error, so the PFD was put back as it was. The second and third, on
-  patched copies of that block's extraction at tt (section 8), found no chain that gives a gain near
-  1, an on-time near 140 ps and complements that cross together, all three at once. The rows stay
-  pending with the drawn PFD's figures.
+  patched copies of that block's extraction (section 8; at tt, two variants also at ss and ff),
+  found no chain that gives a gain near 1, an on-time near 140 ps and complements that cross
+  together, all three at once. The rows stay pending with the drawn PFD's figures.
 
 ## 1. Where the width gain arises
 
