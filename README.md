@@ -176,8 +176,8 @@ reference deck at 6.2 CPU s (8.2 in the run of 6e36541, whose 3488 s and 274.6 c
 same benches to the same figures). The pump bench took 810 s at tt, 707 s at ss and 981 s at ff,
 45.0 %, 39.3 % and 54.5 % of its 30-minute time-out, over the project's 40 % at tt and ff; every
 other bench run stayed under 33 % (the loop bench at most 32.3 %, the pump_p_fixed_units fault's
-blocks run at ff 31.2 %, the flow 23.9 % of its 40 minutes). The pump bench's search for the in-lock offset
-(section 4.2 of the datasheet) runs three lock transients with the oscillator, and the lock-point
+blocks run at ff 31.2 %, the flow 23.9 % of its 40 minutes). The pump bench's search for the
+in-lock offset (section 4.2 of the datasheet) runs three lock transients with the oscillator, and the lock-point
 gain adds one run of the PFD and pumps to the pump, blocks and loop benches (about 38 CPU s each);
 the loop bench's 40 ps step adds a settling run of 100 cycles (about 160 CPU s a corner). This stands
 in `signoff/pending` as ci-cpu-budget.

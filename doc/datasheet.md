@@ -126,8 +126,9 @@ error lies outside the lock window is seen only as a cycle slip.
 ## 4. Performance
 
 The rows of the specification are listed below for commit 6e36541, from its CI run of 2026-12-23
-named in the README's Results section; the CI run of 9927a26 gave every figure again. The PFD and both pumps are simulated from their extracted
-layouts in every bench that loads them; the other blocks from their schematics.
+named in the README's Results section; the CI run of 9927a26 gave every figure again. The PFD and
+both pumps are simulated from their extracted layouts in every bench that loads them; the other
+blocks from their schematics.
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
