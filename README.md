@@ -145,12 +145,13 @@ folder.
 settling run (transistor PFD, pumps, filter and bias; oscillator and dividers behavioural, fitted in
 the same run) and the ten-cycle runs with every analog block as transistors, started in lock, at +20
 and −20 ps, with the model's agreement with the settling run on its 1 ns step and on a second
-settling run with a 40 ps step from lock. Other targets, each with CORNER:
-`make vco`, `make divider`, `make pump` (skew, charge per cycle, spur, each pump's gain at the lock point, and static phase error from the
-spe bench), `make spe`, `make vimon`, `make holdover`, `make lpf` (filter values and the proportional pole), `make blocks` (the block fits, the loop rows
-from the model, the cold start and the jitter estimate), `make model` (fit and comparison); `make logic`
-and `make flow` (the logic through the kit's OpenROAD flow, `doc/logic.md` section 7), both with no
-corner; `make crossings` (outside CI).
+settling run with a 40 ps step from lock. Other targets, each with CORNER: `make vco`, `make
+divider`, `make pump` (skew, charge per cycle, spur, each pump's gain at the lock point, and static
+phase error from the spe bench), `make spe`, `make vimon`, `make holdover`, `make lpf` (filter
+values and the proportional pole), `make blocks` (the block fits, the loop rows from the model, the
+cold start and the jitter estimate), `make model` (fit and comparison); `make logic` and `make flow`
+(the logic through the kit's OpenROAD flow, `doc/logic.md` section 7), both with no corner; `make
+crossings` (outside CI).
 
 Set-up and the whole check, as CI runs it: `bash .ci/run`. It installs the Debian and Python packages
 it uses, builds the netlists, the drawn blocks (`make layout`: each `layout/CELL.tcl` run by Magic,

@@ -231,12 +231,13 @@ The shares come through the loop as the model now reads it, with each pump's gai
 (4.0 to 4.7 MHz of bandwidth, section 4), so the oscillator's share is lower and the edges' higher
 than a 2 MHz loop would give: the same sources through the static-current loop of the CI run of
 1074a5d gave 0.732 / 0.811 / 0.630 ps in all, with the oscillator at 0.564 / 0.551 / 0.492 ps and
-the pumps at 0.280 / 0.364 / 0.256 ps. The oscillator's tail is fed through a 3 MΩ gate filter with a fast-settle switch (section 6), so
-the bias cell's noise no longer reaches the tail; before it the oscillator gave 1.49 ps at ss and
-the total was 1.62 ps (`doc/notes/vco-tail-noise.md`). What remains of the oscillator's share comes
-mostly from the bias cell's vsb path through the varactors. Through the 2 MHz loop the pumps' share at ss was over the 0.3 ps
-the plan gives them: the matching amplifier copies the noise of pump_p's replica branch onto its 60
-units (`doc/notes/pfd-reset-bias.md`). The output phase noise by source at ss is plotted below
+the pumps at 0.280 / 0.364 / 0.256 ps. The oscillator's tail is fed through a 3 MΩ gate filter with
+a fast-settle switch (section 6), so the bias cell's noise no longer reaches the tail; before it the
+oscillator gave 1.49 ps at ss and the total was 1.62 ps (`doc/notes/vco-tail-noise.md`). What
+remains of the oscillator's share comes mostly from the bias cell's vsb path through the varactors.
+Through the 2 MHz loop the pumps' share at ss was over the 0.3 ps the plan gives them: the matching
+amplifier copies the noise of pump_p's replica branch onto its 60 units
+(`doc/notes/pfd-reset-bias.md`). The output phase noise by source at ss is plotted below
 (`doc/plots/phase_noise.py` from the same run's noise.json).
 
 ![phase noise](plots/phase_noise.png)
