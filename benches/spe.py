@@ -1,58 +1,97 @@
 # ----------------------------------------------------------------------------
-# spe.py   Static phase error across the flagged vi window
+# spe.py   Static phase error with div and divb from retime
 # ----------------------------------------------------------------------------
 # Run: make netlist && signoff sim signoff/cusp_fabric.toml spe --corner tt --samples 3
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import pump  # noqa: E402
+import vco  # noqa: E402
 from cusp import cells, measure, spice  # noqa: E402
 from cusp.spice import SimError, figure  # noqa: E402
 
-# After each close or step vp moves to where R_P carries pump_p's net charge, and the matching
-# amplifier follows it within about 70 ns; both offsets are read over the 30 ns after that.
-SETTLE    = 10                     # cycles at zero offset after each close
-MEAS_ZERO = 3                      # of them, the last ones measured
-STEP      = 10e-12                 # div minus ref after the settle, s
-PER_STEP  = 10                     # cycles at the step
-MEAS_STEP = 3                      # of them, the last ones measured
-SPAN      = 2e-9                   # averaging span before each cycle bound
-DRIFT_MAX = 0.05                   # V, vi off its preset while measured
-TAGS      = ("lo", "mid", "hi")
-TMAX      = "1n"                   # largest step: the SPAN before each cycle bound needs points (5n moved a sample by 1.6 ps)
+TAGS      = ("lo", "mid", "hi", "lock")
+JOBS      = 2            # ngspice processes at once
+
+# ---- oscillator: the band and vi where the loop locks
+F_OSC     = 2.4e9
+N_DIV     = 24
+FIRST     = (3, 4)       # bands measured first at vpre; the search goes outwards from them
+BANDS     = 8
+K_START   = -130e6       # Hz/V, first secant step in vi only; the band's own points set the rest
+F_TOL     = 1e6          # Hz, about 8 mV of vi
+VI_STEPS  = 4
+VI_MARGIN = 0.1          # V, the search stays this close to the flagged window
+
+# ---- divider chain and reference
+R_OSC     = 100.0        # ohm a side, oscillator output to the prescaler and output buffer
+T_ON      = 20e-9        # operating point to the oscillator's sine
+T_RELEASE = 2e-9         # sine on to the dividers' reset release, at least
+# The first divided period after the release is not one of lock: retime's latches leave the
+# operating point undecided, div may rest high and swallow the first edge, and the clock converters
+# settle. Edges are taken from the second period on.
+LATENCY   = 6e-9         # release to the first divided edge, at most (3.2 ns at ff)
+OFFSETS   = (-10e-12, 5e-12, 20e-12)   # div minus ref at the PFD's pins, the measured cycles
+T_CLEAR   = 4e-9         # PFD's clear released before the first compared edges
+T_QUIET   = 3e-9         # cycle bounds before each divided edge
+REF_HIGH  = 5e-9
+PAIR      = 1e-9         # ref and div edges of one cycle lie this close
+REACH     = 20e-12       # zero charge found at most this far outside the measured offsets
+RECENTRE  = 30e-12       # span of the second set of offsets, about the first set's zero
 
 
 # ---------------------------------------------------------------- measurements
 
 def zero_offset(offsets, charges):
-    """Offset at which the straight line through (offset, net charge) crosses zero; the net charge
-    may be given as the step of vi it makes. Returns (offset, slope).
+    """Offset at which pump_i's net charge a cycle is zero, from charges at three offsets or more:
+    the parabola through them (least squares beyond three), whose root on its falling side lies
+    nearest the offsets' middle. Returns (offset, slope there).
 
     The charge must fall as the offset grows: a later divided edge gives the PFD a longer up pulse,
-    and up drives the pumps' dn switches. A slope that is not negative, fewer than two distinct
-    offsets, or values that are not finite raise."""
+    and up drives the pumps' dn switches. Near lock it falls faster the later div comes (the PFD's
+    short pulses, doc/notes/pfd-pulse-gain.md), so a straight line through two offsets 30 ps apart
+    puts the zero up to 5 ps off. Fewer than three distinct offsets, values that are not finite,
+    a charge that does not fall across the offsets, or no root raise."""
     x = np.asarray(offsets, dtype=float)
     y = np.asarray(charges, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or np.unique(x).size < 2:
-        raise measure.MeasureError("need charges at two distinct offsets or more")
+    if x.ndim != 1 or x.shape != y.shape or np.unique(x).size < 3:
+        raise measure.MeasureError("need charges at three distinct offsets or more")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise measure.MeasureError("offsets or charges hold a value that is not finite")
-    slope, icept = np.polyfit(x, y, 1)
-    if not slope < 0:
-        raise measure.MeasureError(f"net charge does not fall with the offset (slope {slope:.3g}): "
-                                   "the pumps take up and dn unswapped")
-    return float(-icept / slope), float(slope)
+    order = np.argsort(x)
+    if not y[order][-1] < y[order][0]:
+        raise measure.MeasureError("net charge does not fall with the offset: the pumps take up and dn unswapped")
+    # in ps, so that the fit is well scaled
+    fit = np.polyfit(x * 1e12, y, 2)
+    slope_of = np.polyder(fit)
+    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-9 and np.polyval(slope_of, r.real) < 0]
+    if not roots:
+        raise measure.MeasureError(f"no falling zero of the charge near offsets {x * 1e12} ps")
+    middle = float(np.mean(x)) * 1e12
+    zero = min(roots, key=lambda r: abs(r - middle))
+    return float(zero * 1e-12), float(np.polyval(slope_of, zero) * 1e12)
 
 
-def schedule():
-    """Div offsets of one segment's cycles after the close, and the measured cycles with their offsets."""
-    offs = [0.0] * SETTLE + [STEP] * PER_STEP
-    meas = [(k, 0.0) for k in range(SETTLE - MEAS_ZERO, SETTLE)]
-    meas += [(k, STEP) for k in range(SETTLE + PER_STEP - MEAS_STEP, SETTLE + PER_STEP)]
-    return offs, meas
+def near_zero(zero, offsets, reach=REACH):
+    """The zero, refused when it lies more than `reach` outside the measured offsets (the reference
+    was placed wrongly, and a straight line that far out is no measurement)."""
+    x = np.asarray(offsets, dtype=float)
+    if not (np.isfinite(zero) and x.min() - reach <= zero <= x.max() + reach):
+        raise measure.MeasureError(f"zero charge at {zero * 1e12:.1f} ps, more than {reach * 1e12:.0f} ps "
+                                   f"outside the measured {x.min() * 1e12:.1f} to {x.max() * 1e12:.1f} ps")
+    return float(zero)
+
+
+def recentred(zero, span=RECENTRE):
+    """Offsets about the zero that the first ones put outside their reach, spread as OFFSETS."""
+    if not np.isfinite(zero):
+        raise measure.MeasureError("no zero to centre on")
+    return tuple(zero + span * (np.asarray(OFFSETS) - np.mean(OFFSETS)) / np.ptp(OFFSETS))
 
 
 def capacitance(current, voltage, f):
@@ -78,16 +117,85 @@ def port_currents(out, count):
 
 
 def worst_spe(results):
-    """Worst |static phase error| of the three window points (s, magnitude)."""
-    vals = [results[k][0] for k in TAGS]
-    return abs(measure.worst_abs(vals))
+    """Worst |static phase error| of the window's ends, its middle and the lock vi (s, magnitude)."""
+    return abs(measure.worst_abs([results[k][0] for k in TAGS]))
+
+
+def nearest_band(f_of_bands, target, first=FIRST, count=BANDS):
+    """Band whose frequency at vpre lies nearest target; f_of_bands measures a list of bands. f is
+    monotonic in the band code, so bands are measured outwards from `first` until two of them bracket
+    target or the codes run out. Returns the band and every measured frequency by band."""
+    f = dict(zip(first, f_of_bands(list(first))))
+    while True:
+        codes = sorted(f)
+        vals = np.array([f[c] for c in codes])
+        steps = np.diff(vals)
+        if not (np.all(steps > 0) or np.all(steps < 0)):
+            raise measure.MeasureError(f"band frequencies at vpre not monotonic: {f}")
+        if vals.min() <= target <= vals.max():
+            break
+        rising = steps[0] > 0
+        code = codes[-1] + 1 if (target > vals.max()) == rising else codes[0] - 1
+        if not 0 <= code < count:
+            break
+        f[code] = f_of_bands([code])[0]
+    return min(f, key=lambda b: abs(f[b] - target)), f
+
+
+def lock_vi(f_at, vi0, f0, target, window, k_start=K_START, steps=VI_STEPS, tol=F_TOL):
+    """vi at which f_at(vi) = target, by secant steps from the measured (vi0, f0). Returns vi and
+    every measured (vi, f). A search that leaves the window or does not settle raises."""
+    points = [(float(vi0), float(f0))]
+    if abs(f0 - target) <= tol:
+        return float(vi0), points
+    vi = vi0 + (target - f0) / k_start
+    for _ in range(steps):
+        if not window[0] <= vi <= window[1]:
+            raise measure.MeasureError(f"{target / 1e9:.4f} GHz needs vi {vi:.3f} V, outside "
+                                       f"{window[0]:.3f} to {window[1]:.3f} V")
+        f = f_at(vi)
+        points.append((float(vi), float(f)))
+        if abs(f - target) <= tol:
+            return float(vi), points
+        (v1, f1), (v2, f2) = points[-2], points[-1]
+        if f2 == f1:
+            raise measure.MeasureError(f"f does not move with vi between {v1:.3f} and {v2:.3f} V")
+        vi = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+    raise measure.MeasureError(f"vi search did not come within {tol / 1e6:.1f} MHz in {steps} steps: {points}")
+
+
+def first_edges(t, v, level, after, count=2):
+    """The first `count` rising crossings of v after `after`; fewer raise."""
+    e = measure.crossings(t, v, level, "rise", after=after)
+    if e.size < count:
+        raise measure.MeasureError(f"{e.size} rising edges after {after:.4g} s, fewer than {count}")
+    return e[:count]
+
+
+def source_delay(centres, pin_edges, window=PAIR):
+    """Median delay from each source edge's centre to the pin's edge after it (s)."""
+    c = np.asarray(centres, dtype=float)
+    p = np.asarray(pin_edges, dtype=float)
+    k = np.searchsorted(p, c)
+    if c.size == 0 or np.any(k >= p.size) or np.any(p[np.minimum(k, p.size - 1)] - c > window):
+        raise measure.MeasureError("a source edge has no pin edge within the window after it")
+    return float(np.median(p[k] - c))
+
+
+def ref_centres(div_edges, offsets, delay):
+    """Centres of ref's source edges that put ref `offsets` ahead of the divided edges at the pins."""
+    d = np.asarray(div_edges, dtype=float)
+    o = np.asarray(offsets, dtype=float)
+    if d.shape != o.shape:
+        raise measure.MeasureError("one offset for each divided edge")
+    return d - o - delay
 
 
 # ---------------------------------------------------------------- decks
 
 def port_deck(env, vis):
     """The oscillator's vp and vi ports at rest, vp at vcm, vi at each of `vis`: the DC current into
-    each port (operating point) and its admittance at f_ref (AC about the same point)."""
+    each port (operating point) and its admittance at f_ref (AC about the same point); and vpre."""
     cells.require(env, ["bias", "vco"])
     lines = [f"* spe: oscillator control ports at {env.corner}", env.includes(["spice/coil.spice"]),
              # gmin 1e-14: ngspice's default 1e-12 S across every junction would outweigh the ports'
@@ -98,7 +206,7 @@ def port_deck(env, vis):
     lines += ["vvp vp vcm dc 0 ac 0", f"vvi vi 0 dc {vis[0]} ac 0",
               f"xvco vdd 0 vi vp {pump.band_nets()} vsb ib_vco outp outn lp ln vco", "xcoil lp ln coil",
               "cw_lp lp 0 10f", "cw_ln ln 0 10f",
-              ".control"]
+              ".control", "op", "let vpre_v = v(vpre)", "print vpre_v"]
     for k, v in enumerate(vis):
         f = pump.F_REF
         lines += [f"alter vvi dc = {v}",
@@ -112,98 +220,228 @@ def port_deck(env, vis):
     return "\n".join(lines)
 
 
-def spe_deck(env, tl, c_vi, c_vp, i_vi, i_vp, probes, tmax):
-    """Both pumps and the filter with the oscillator's measured port capacitances and DC currents,
-    vi preset by a bench source to each window point in turn (the window's points are the test's
-    conditions)."""
-    cells.require(env, ["pfd", "pump_p", "pump_i", "lpf", "bias"])
-    vis = tl.levels
-    if not (len(c_vi) == len(i_vi) == len(i_vp) == len(vis)):
-        raise SimError("need a vi capacitance and both port currents at every window point")
-    lines = [f"* spe at {env.corner}", env.includes([pump.WIRING]),
-             # reltol 1e-4: the default stalled at simultaneous ref and div edges in pump_i's follower
-             ".option method=trap reltol=1e-4 abstol=1e-14"]
-    lines += pump.core_lines(env, tl)
-    lines += pump.bias_lines(["ib_vco", "ib_pre", "ib_ob", "ib_mon"], vpre="vpre_b")
-    lines += [f"vs_vpre vpre 0 {pump.pwl(tl.vpre, vis[0])}",
-              # oscillator control ports, from this run's AC at each window point
-              f"cvco_vp vp 0 {c_vp:.5e}"]
-    # Each window point's capacitance is switched onto vi when its preset starts. A capacitor whose
-    # value follows v(vi) stalled ngspice's first time step in one ff sample.
-    starts = [0.0] + [t for t, _ in tl.vpre] + [tl.tstop + 1e-9]
-    for k, c in enumerate(c_vi):
-        ctl = pump.pwl([(starts[k], 1.0), (starts[k + 1], 0.0)], 1.0 if k == 0 else 0.0)
-        lines += [f"vs_port{k} s_port{k} 0 {ctl}",
-                  f"sw_port{k} vi vi_port{k} s_port{k} 0 port_switch",
-                  f"cvco_vi{k} vi_port{k} 0 {c:.5e}"]
-    # each port's DC current at the window point, from its preset on
-    for port, amps in (("vi", i_vi), ("vp", i_vp)):
-        steps = [(starts[k], a) for k, a in enumerate(amps) if k > 0]
-        lines.append(f"ivco_{port} {port} 0 {pump.pwl(steps, amps[0])}")
-    lines += [".model port_switch sw vt=0.5 vh=0 ron=100 roff=1e12",
-              ".control",
-              f"tran 2p {tl.tstop:.6e} 0 {tmax}",
-              "wrdata spe.txt " + " ".join(probes),
+def release_time():
+    """Dividers' reset release: a quarter oscillator period after a rising zero of the sine."""
+    return (np.ceil((T_ON + T_RELEASE) * F_OSC) + 0.25) / F_OSC
+
+
+def chain_lines(env, osc):
+    """The oscillator's sine at its own output levels (common mode, amplitude a side) into the
+    prescaler and output buffer, the counters and retime as in cusp_pll, their wire loads and the
+    logic's flops on div_out and lkw."""
+    vdd = env.vdd
+    cm, amp = osc
+    t_rel = release_time()
+    w = 2 * np.pi * F_OSC
+    return [
+        "* ---- oscillator's sine, then the divider chain as in cusp_pll",
+        f"vs_osc osc_on 0 pwl(0 0 {T_ON:.6e} 0 {T_ON + 1e-9:.6e} 1)",
+        f"bsp sp 0 v = {cm:.6f} + {amp:.6f}*v(osc_on)*sin({w:.9e}*time)",
+        f"bsn sn 0 v = {cm:.6f} - {amp:.6f}*v(osc_on)*sin({w:.9e}*time)",
+        f"rsp sp outp {R_OSC}", f"rsn sn outn {R_OSC}",
+        f"vs_rst s_rst 0 {pump.pwl([(t_rel - pump.EDGE / 2, 0.0)], vdd)}",
+        f"vs_rstb s_rstb 0 {pump.pwl([(t_rel - pump.EDGE / 2, vdd)], 0.0)}",
+        "rrst s_rst div_rst 100", "rrstb s_rstb div_rstb 100",
+        "xpre vdd 0 outp outn mc div_rst ib_pre pp pn prescaler",
+        "xcnt vdd 0 pp pn div_rstb mc pulse counters",
+        "xrt vdd 0 pulse pp pn ref div divb div_out lkw retime",
+        "xob vdd 0 outp outn ib_ob clk_out outbuf",
+        "cspine clk_out 0 100f",
+        "cw_op outp 0 5f", "cw_on outn 0 5f", "cw_pp pp 0 5f", "cw_pn pn 0 5f", "cw_mc mc 0 3f",
+        "cw_pu pulse 0 3f", "cw_dv div 0 5f", "cw_dvb divb 0 5f", "cw_ref ref 0 10f", "cw_dns dns 0 10f",
+        blocks.hd_cell(blocks.HD_FLOP),
+        blocks.logic_clock("div_out", "cnt"),
+        blocks.logic_input("lkw", "ref", "sync_lkw"),
+        blocks.logic_input("dns", "div_out", "watch_dn")]
+
+
+def ref_lines(vdd, ref):
+    """ref from a bench driver, rising edges centred on `ref` (source side)."""
+    events = [(t - pump.EDGE / 2, vdd) for t in ref] + [(t - pump.EDGE / 2 + REF_HIGH, 0.0) for t in ref]
+    return [pump.DRIVERS, pump.logic(vdd, "pdn", [], 0.0), pump.logic(vdd, "ref", events, 0.0)]
+
+
+def timing_deck(env, osc, ref, t_stop, out):
+    """The divider chain into the PFD alone, held clear: the divided edges and ref at its pins."""
+    cells.require(env, ["pfd", "bias", "prescaler", "counters", "retime", "outbuf"])
+    vdd = env.vdd
+    lines = [f"* spe timing at {env.corner}", env.includes(), ".option method=trap reltol=1e-4",
+             f"vsup vdd 0 {vdd}"]
+    lines += ref_lines(vdd, ref)
+    lines += [pump.logic(vdd, "clr", [], vdd), "xpfd vdd 0 ref div divb clr ib_pfd up upb dn dnb dns pfd"]
+    lines += pump.bias_lines(["ib_pp", "ib_pi", "ib_vco", "ib_mon"])
+    lines += chain_lines(env, osc)
+    lines += [".control", f"tran 2p {t_stop:.6e} 0 1n", f"wrdata {out} v(div) v(divb) v(ref)", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def chain_deck(env, osc, vi, ports, ref, t_clear, t_stop, probes, out):
+    """The PFD into both pumps and the filter, vi held, vp on the filter with the oscillator's vp port;
+    div and divb from retime after the prescaler and counters (chain_lines). ports: (i_vi, c_vp,
+    i_vp); ref: centres of ref's rising source edges; t_clear: the PFD's clear released (None: held)."""
+    cells.require(env, ["pfd", "pump_p", "pump_i", "lpf", "bias", "prescaler", "counters", "retime", "outbuf"])
+    vdd = env.vdd
+    i_vi, c_vp, i_vp = ports
+    clr_events = [] if t_clear is None else [(t_clear, 0.0)]
+    lines = [f"* spe at {env.corner}, vi {vi:.4f} V", env.includes([pump.WIRING]),
+             # reltol 2e-4: the default stalled at simultaneous ref and div edges in pump_i's follower,
+             # and 1e-3 moved the offsets read at the pins by 5 ps; 2e-4 moved the zero by 0.25 ps
+             # against 1e-4 and takes 16 % less CPU (ff, vi 0.916 V)
+             ".option method=trap reltol=2e-4 abstol=1e-14",
+             f"vsup vdd 0 {vdd}", f"vsp vddp 0 {vdd}", f"vsi vddi 0 {vdd}"]
+    lines += ref_lines(vdd, ref)
+    lines += [pump.logic(vdd, "cp_en", [], vdd),
+              pump.logic(vdd, "loop_en", [], vdd),
+              pump.logic(vdd, "clr", clr_events, vdd),
+              f"{pump.WIRED} vdd vddp vddi 0 ref div divb clr dns ib_pp ib_pi ib_pfd {pump.trim_nets(vdd)} cp_en vpo vio pfd_pumps",
+              "vprp vpo vp 0", "vpri vio vi 0",
+              "xlpf vdd 0 vp vi vcm vpre loop_en lpf"]
+    lines += pump.bias_lines(["ib_vco", "ib_mon"])
+    lines += ["* ---- vi held, vp on the filter with the oscillator's port",
+              f"vhold vi 0 {vi:.6f}",
+              f"ivco_vi vi 0 {i_vi:.6g}",
+              f"cvco_vp vp 0 {c_vp:.5e}",
+              f"ivco_vp vp 0 {i_vp:.6g}",
+              "cw_vp vp 0 10f", "cw_vi vi 0 10f"]
+    lines += chain_lines(env, osc)
+    lines += [".control",
+              f"tran 2p {t_stop:.6e} 0 1n",
+              f"wrdata {out} " + " ".join(probes),
               ".endc", ".end"]
     return "\n".join(lines)
 
 
 # ---------------------------------------------------------------- runs
 
-def port_loads(env, vis):
-    """Capacitance and DC current of the vi and vp ports at each window point."""
-    out = spice.run(port_deck(env, vis), "spe_ports", env.dir)
+def port_loads(env, vis, name="spe_ports"):
+    """vpre, and the capacitance and DC current of the vi and vp ports at each of `vis`."""
+    out = spice.run(port_deck(env, vis), name, env.dir)
+    vpre = spice.meas(out, "vpre_v")
+    if not (np.isfinite(vpre) and 0 < vpre < env.vdd):
+        raise SimError(f"vpre {vpre!r} V is not inside the supply")
     i_vi, i_vp = port_currents(out, len(vis))
     c_vi, c_vp = [], []
     for k in range(len(vis)):
-        for name, dest in (("vi", c_vi), ("vp", c_vp)):
-            row = np.loadtxt(env.dir / f"port_{name}_{k}.txt", ndmin=2)
+        for port, dest in (("vi", c_vi), ("vp", c_vp)):
+            row = np.loadtxt(env.dir / f"port_{port}_{k}.txt", ndmin=2)
             if row.shape[0] != 1 or row.shape[1] < 5:
-                raise SimError(f"garbled AC output of port {name}")
+                raise SimError(f"garbled AC output of port {port}")
             # wrdata of complex vectors: frequency, then real and imaginary parts of each
             dest.append(capacitance(complex(row[0, 1], row[0, 2]), complex(row[0, 3], row[0, 4]), pump.F_REF))
-    return c_vi, c_vp, i_vi, i_vp
+    return vpre, c_vi, c_vp, i_vi, i_vp
+
+
+def oscillator(env, vpre, window):
+    """The band nearest 2.4 GHz at vpre, the vi where it runs at 2.4 GHz (vp at vcm), and the
+    oscillator's output common mode and amplitude a side there."""
+    folder = env.dir / "osc"
+    centre = {}
+
+    def at_vpre(bands):
+        with ThreadPoolExecutor(JOBS) as pool:
+            runs = list(pool.map(lambda b: vco.measure_point(env, folder, f"spe_band{b}", b, vpre, 0.0), bands))
+        centre.update(zip(bands, runs))
+        return [r["f"] for r in runs]
+
+    band, _ = nearest_band(at_vpre, F_OSC)
+    runs = [centre[band]]
+
+    def at_vi(vi):
+        runs.append(vco.measure_point(env, folder, f"spe_vi{len(runs)}", band, vi, 0.0,
+                                      start=centre[band]["state"]))
+        return runs[-1]["f"]
+
+    vi, _ = lock_vi(at_vi, vpre, centre[band]["f"], F_OSC, (window[0] - VI_MARGIN, window[1] + VI_MARGIN))
+    last = runs[-1]
+    return band, vi, (last["out_cm"], last["out_amp"]), last["f"]
+
+
+def timing(env, osc):
+    """The second divided edge after the release at the PFD's pins and the one a divided period
+    after it, ref's delay from its source and div's rise after divb's fall (s)."""
+    t_rel = release_time()
+    start = t_rel + LATENCY
+    nominal = np.array([start + 0.5 * pump.T_REF])
+    spice.run(timing_deck(env, osc, nominal, start + pump.T_REF, "timing.txt"), "spe_timing", env.dir)
+    d = spice.read_wrdata(env.dir / "timing.txt", ["div", "divb", "ref"])
+    t = d["time"]
+    level = env.vdd / 2
+    div = first_edges(t, d["div"], level, start, count=1)
+    divb = measure.crossings(t, d["divb"], level, "fall", after=start)
+    skew = float(np.mean(measure.phase_errors(div, divb, PAIR)))
+    delay = source_delay(nominal, first_edges(t, d["ref"], level, start, count=1))
+    return div[0] + N_DIV / F_OSC * np.arange(len(OFFSETS)), delay, skew
+
+
+def point(env, osc, vi, ports, div, delay, tag):
+    """pump_i's net charge into the held vi in a cycle at each of OFFSETS, and the zero of its
+    parabola; a zero beyond their reach is measured again with offsets about it. Returns the zero,
+    the slope there and the offsets read at the pins."""
+    offsets = OFFSETS
+    bounds = np.append(div, div[-1] + pump.T_REF) - T_QUIET
+    for attempt in range(2):
+        name = f"{tag}{attempt}"
+        deck = chain_deck(env, osc, vi, ports, ref_centres(div, offsets, delay), div[0] - T_CLEAR,
+                          bounds[-1] + 0.5e-9, ["v(div)", "v(ref)", "i(vhold)"], f"point_{name}.txt")
+        spice.run(deck, f"spe_{name}", env.dir)
+        d = spice.read_wrdata(env.dir / f"point_{name}.txt", ["div", "ref", "i"])
+        t = d["time"]
+        level = env.vdd / 2
+        count = len(offsets)
+        pins = measure.phase_errors(first_edges(t, d["ref"], level, bounds[0], count),
+                                    first_edges(t, d["div"], level, bounds[0], count), PAIR)
+        # vhold takes whatever the circuit drives into vi: pump_i, the filter's switch, the port
+        charge = pump.charge_per_cycle(t, d["i"], bounds)
+        try:
+            zero, slope = zero_offset(pins, charge)
+            return near_zero(zero, pins), slope, pins
+        except measure.MeasureError:
+            if attempt:
+                raise
+            # where to look again: the straight line's zero, which places the offsets only
+            slope, icept = np.polyfit(pins, charge, 1)
+            offsets = recentred(-icept / slope)
 
 
 def main():
     env = spice.Env()
-    vis = (cells.window(env.vdd)[0], env.vdd / 2, cells.window(env.vdd)[1])
-    c_vi, c_vp, i_vi, i_vp = port_loads(env, vis)
+    window = cells.window(env.vdd)
+    vis = [window[0], env.vdd / 2, window[1]]
+    vpre, _, c_vp, i_vi, i_vp = port_loads(env, vis)
+    band, vi_lock, osc, f_lock = oscillator(env, vpre, window)
+    _, _, c_lock, i_vi_lock, i_vp_lock = port_loads(env, [vi_lock], "spe_ports_lock")
+    vis.append(vi_lock)
+    c_vp.append(c_lock[0])
+    i_vi.append(i_vi_lock[0])
+    i_vp.append(i_vp_lock[0])
 
-    offs, meas = schedule()
-    tl = pump.Timeline([(v, offs) for v in vis], env.vdd)
-    probes = ["v(vi)", "v(vp)", f"v({pump.NODE['vr']})"]
-    spice.run(spe_deck(env, tl, c_vi, c_vp[1], i_vi, i_vp, probes, TMAX), "spe", env.dir)
-    d = spice.read_wrdata(env.dir / "spe.txt", ["vi", "vp", "vr"])
-    t = d["time"]
-    settle = pump.drift(t, d["vr"], tl.closes[0], pump.T_WATCH)
+    div, delay, skew = timing(env, osc)
+    def one(k):
+        try:
+            return point(env, osc, vis[k], (i_vi[k], c_vp[1], i_vp[k]), div, delay, TAGS[k])
+        except measure.MeasureError as exc:
+            raise SimError(f"{TAGS[k]} (vi {vis[k]:.3f} V): {exc}") from exc
 
-    res = {}
-    for k, tag in enumerate(TAGS):
-        bounds = tl.bounds(k)
-        # the step of vi across each cycle, read in the quiet part
-        dv = pump.cycle_steps(t, d["vi"], bounds, SPAN)
-        idx = [i for i, _ in meas]
-        x = [o for _, o in meas]
-        m = (t >= bounds[idx[0]]) & (t <= bounds[-1])
-        vi_meas = float(np.mean(d["vi"][m]))
-        if abs(vi_meas - vis[k]) > DRIFT_MAX:
-            raise SimError(f"vi at {vi_meas:.3f} V, not held at {vis[k]:.3f} V ({tag})")
-        res[tag] = zero_offset(x, dv[idx]) + (vi_meas,)
+    with ThreadPoolExecutor(JOBS) as pool:
+        res = dict(zip(TAGS, pool.map(one, range(len(TAGS)))))
 
     figure("spe_ps", worst_spe(res) * 1e12)
-    for tag in TAGS:
-        figure(f"spe_{tag}_ps", res[tag][0] * 1e12)
-        figure(f"vi_{tag}_v", res[tag][2])
-    figure("slope_uv_per_ps", res["mid"][1] * 1e6 * 1e-12)
     for k, tag in enumerate(TAGS):
-        figure(f"c_vi_{tag}_pf", c_vi[k] * 1e12)
+        figure(f"spe_{tag}_ps", res[tag][0] * 1e12)
+        figure(f"vi_{tag}_v", vis[k])
+        # net charge a cycle against the offset, C/s: the pump's gain there
+        figure(f"slope_{tag}_ua", -res[tag][1] * 1e6)
+    figure("band", band, "d")
+    figure("f_lock_ghz", f_lock / 1e9)
+    figure("osc_cm_v", osc[0])
+    figure("osc_amp_v", osc[1])
+    figure("div_edge_ns", (div[0] - release_time()) * 1e9)
+    figure("div_rise_after_divb_ps", -skew * 1e12)
     figure("c_vp_pf", c_vp[1] * 1e12)
     for k, tag in enumerate(TAGS):
         # + 0.0: a port on gates alone reads -0 otherwise
         figure(f"i_vi_{tag}_na", i_vi[k] * 1e9 + 0.0)
         figure(f"i_vp_{tag}_na", i_vp[k] * 1e9 + 0.0)
-    figure("settle_mv", settle * 1e3)
     print(f"spe bench CPU {pump.cpu_seconds():.1f} s", file=sys.stderr)
 
 

@@ -305,9 +305,9 @@ BUILDERS = {
              ["pfd", "pump_p", "pump_i", "lpf", "bias", "vco", "prescaler", "outbuf"]),
     "oscillator": (lambda env: p.vco_k_deck(env, 0.1, 0.9, 40e-9), ["bias", "vco", "prescaler", "outbuf"]),
     "ports": (lambda env: spe.port_deck(env, (0.5, 0.9, 1.3)), ["bias", "vco"]),
-    "spe": (lambda env: spe.spe_deck(env, TIMELINE, [2e-12, 1e-12, 0.5e-12], 0.6e-12, [1e-9, 2e-9, 3e-9],
-                                     [0.0, 0.0, 0.0], ["v(vi)"], "100p"),
-            ["pfd", "pump_p", "pump_i", "lpf", "bias"]),
+    "spe": (lambda env: spe.chain_deck(env, (1.45, 0.5), 0.9, (1e-9, 0.6e-12, 0.0), [13e-9], 9e-9, 20e-9,
+                                       ["v(vi)"], "x.txt"),
+            ["pfd", "pump_p", "pump_i", "lpf", "bias", "prescaler", "counters", "retime", "outbuf"]),
 }
 
 

@@ -4,7 +4,6 @@
 import numpy as np
 import pytest
 
-import pump
 import spe
 from cusp import spice
 from cusp.measure import MeasureError
@@ -29,11 +28,26 @@ def test_zero_offset_known_answer_and_sign():
     assert z == pytest.approx(-12e-12, abs=1e-15)
 
 
-def test_zero_offset_two_points_and_order():
-    z1, _ = spe.zero_offset([-20e-12, 20e-12], charges([-20e-12, 20e-12], 3e-12))
-    z2, _ = spe.zero_offset([20e-12, -20e-12], charges([20e-12, -20e-12], 3e-12))
-    assert z1 == pytest.approx(3e-12, abs=1e-15)
-    assert z2 == pytest.approx(z1, abs=1e-15)
+def test_zero_offset_any_order_and_three_points_needed():
+    x = [20e-12, -10e-12, 5e-12]
+    z1, _ = spe.zero_offset(x, charges(x, 3e-12))
+    z2, _ = spe.zero_offset(x[::-1], charges(x[::-1], 3e-12))
+    assert z1 == pytest.approx(3e-12, abs=1e-15) and z2 == pytest.approx(z1, abs=1e-15)
+    with pytest.raises(MeasureError):
+        spe.zero_offset([-20e-12, 20e-12], charges([-20e-12, 20e-12], 3e-12))
+
+
+def test_zero_offset_follows_a_charge_that_falls_faster_late():
+    # near lock the charge falls faster the later div comes: a parabola through three offsets
+    # finds the zero where a straight line through the outer two misses it by more than 1 ps
+    z, a, b = 12e-12, 100e-6, 1e6       # A, and A/s more for each second of offset (2 uA/ps)
+    q = lambda x: -a * (np.asarray(x) - z) - b * (np.asarray(x) - z) ** 2   # noqa: E731
+    x = [-10e-12, 5e-12, 20e-12]
+    zero, slope = spe.zero_offset(x, q(x))
+    assert zero == pytest.approx(z, abs=1e-15)
+    assert slope == pytest.approx(-a, rel=1e-6)
+    line = np.polyfit(x[::2], q(x[::2]), 1)
+    assert abs(-line[1] / line[0] - z) > 1e-12
 
 
 def test_zero_offset_rising_charge_raises():
@@ -54,28 +68,23 @@ def test_zero_offset_garbled_raises():
         spe.zero_offset([0.0, 1e-12], [np.nan, 1e-15])
 
 
-def test_schedule_measures_both_offsets_after_settling():
-    offs, meas = spe.schedule()
-    assert len(offs) == spe.SETTLE + spe.PER_STEP
-    assert all(o == 0.0 for o in offs[:spe.SETTLE])
-    assert all(o == spe.STEP for o in offs[spe.SETTLE:])
-    zero = [k for k, o in meas if o == 0.0]
-    step = [k for k, o in meas if o == spe.STEP]
-    assert len(zero) == spe.MEAS_ZERO and len(step) == spe.MEAS_STEP
-    assert min(zero) >= spe.SETTLE - spe.MEAS_ZERO and max(zero) == spe.SETTLE - 1
-    assert max(step) == len(offs) - 1
-    assert all(offs[k] == o for k, o in meas)
-    assert spe.STEP > 0
+def test_near_zero_refuses_a_zero_far_outside_the_offsets():
+    x = [-25e-12, -10e-12, 5e-12]
+    assert spe.near_zero(-40e-12, x) == pytest.approx(-40e-12)
+    assert spe.near_zero(20e-12, x) == pytest.approx(20e-12)
+    with pytest.raises(MeasureError):
+        spe.near_zero(-50e-12, x)
+    with pytest.raises(MeasureError):
+        spe.near_zero(30e-12, x)
+    with pytest.raises(MeasureError):
+        spe.near_zero(np.nan, x)
 
 
-def test_zero_offset_from_the_schedule():
-    # a 25 uA pump on 5 pF, zero charge at -4 ps: the measured cycles' vi steps give it back
-    _, meas = spe.schedule()
-    x = [o for _, o in meas]
-    dv = charges(x, -4e-12) / 5e-12
-    z, slope = spe.zero_offset(x, dv)
-    assert z == pytest.approx(-4e-12, abs=1e-15)
-    assert slope == pytest.approx(-I_I / 5e-12, rel=1e-9)
+def test_recentred_offsets_straddle_the_zero():
+    assert spe.recentred(27e-12) == pytest.approx((12e-12, 27e-12, 42e-12))
+    assert spe.recentred(-40e-12, 20e-12) == pytest.approx((-50e-12, -40e-12, -30e-12))
+    with pytest.raises(MeasureError):
+        spe.recentred(np.nan)
 
 
 def test_capacitance_known_answer():
@@ -97,27 +106,12 @@ def test_capacitance_bad_input_raises():
 
 
 def test_worst_spe_both_orders():
-    a = {"lo": (-9e-12, 0, 0), "mid": (2e-12, 0, 0), "hi": (5e-12, 0, 0)}
-    b = {"lo": (5e-12, 0, 0), "mid": (2e-12, 0, 0), "hi": (-9e-12, 0, 0)}
+    a = {"lo": (-9e-12, 0, 0), "mid": (2e-12, 0, 0), "hi": (5e-12, 0, 0), "lock": (-3e-12, 0, 0)}
+    b = {"lo": (5e-12, 0, 0), "mid": (2e-12, 0, 0), "hi": (-3e-12, 0, 0), "lock": (-9e-12, 0, 0)}
     assert spe.worst_spe(a) == pytest.approx(9e-12)
     assert spe.worst_spe(b) == pytest.approx(9e-12)
     with pytest.raises(KeyError):
-        spe.worst_spe({"lo": (1e-12, 0, 0), "mid": (1e-12, 0, 0)})
-
-
-def test_spe_deck_switches_each_window_point_capacitance(tmp_path):
-    tl = pump.Timeline([(0.5, [0.0] * 3), (0.9, [0.0] * 3), (1.3, [0.0] * 3)], 1.8)
-    deck = spe.spe_deck(env_with(tmp_path, ["pfd", "pump_p", "pump_i", "lpf", "bias"]), tl,
-                        [2e-12, 1e-12, 0.5e-12], 0.6e-12, [1e-9, 2e-9, 3e-9], [0.0, 0.0, 0.0], ["v(vi)"], "1n")
-    for k, c in enumerate(("2.00000e-12", "1.00000e-12", "5.00000e-13")):
-        assert f"cvco_vi{k} vi_port{k} 0 {c}" in deck
-        assert f"sw_port{k} vi vi_port{k} s_port{k} 0 port_switch" in deck
-    # the second point's capacitance goes on when its preset starts and off when the third's does
-    on, off = tl.vpre[0][0], tl.vpre[1][0]
-    line = next(x for x in deck.splitlines() if x.startswith("vs_port1 "))
-    assert f"{on:.6e} 0 {on + pump.EDGE:.6e} 1" in line
-    assert f"{off:.6e} 1 {off + pump.EDGE:.6e} 0" in line
-    assert "cvco_vp vp 0 6.00000e-13" in deck
+        spe.worst_spe({"lo": (1e-12, 0, 0), "mid": (1e-12, 0, 0), "hi": (1e-12, 0, 0)})
 
 
 # ---- the oscillator ports' DC currents
@@ -135,29 +129,6 @@ def test_port_currents_known_answer():
 def test_port_currents_missing_or_garbled_raise(out):
     with pytest.raises(SimError):
         spe.port_currents(out, 1)
-
-
-def test_spe_deck_draws_each_point_current_from_its_preset_on(tmp_path):
-    tl = pump.Timeline([(0.5, [0.0] * 3), (0.9, [0.0] * 3), (1.3, [0.0] * 3)], 1.8)
-    deck = spe.spe_deck(env_with(tmp_path, ["pfd", "pump_p", "pump_i", "lpf", "bias"]), tl,
-                        [2e-12, 1e-12, 0.5e-12], 0.6e-12, [1e-9, 2e-9, 8.9e-9], [0.0, 0.0, 3e-12],
-                        ["v(vi)"], "1n")
-    lines = deck.splitlines()
-    t1, t2 = tl.vpre[0][0], tl.vpre[1][0]
-    # a current source from the port to ground draws its value out of the port
-    vi = next(x for x in lines if x.startswith("ivco_vi "))
-    assert vi.startswith("ivco_vi vi 0 pwl(0.000000e+00 1e-09 ")
-    assert f"{t1:.6e} 1e-09 {t1 + pump.EDGE:.6e} 2e-09" in vi
-    assert f"{t2:.6e} 2e-09 {t2 + pump.EDGE:.6e} 8.9e-09" in vi
-    vp = next(x for x in lines if x.startswith("ivco_vp "))
-    assert vp == f"ivco_vp vp 0 pwl(0.000000e+00 0 {t2:.6e} 0 {t2 + pump.EDGE:.6e} 3e-12)"
-
-
-def test_spe_deck_refuses_a_missing_current(tmp_path):
-    tl = pump.Timeline([(0.5, [0.0] * 3), (0.9, [0.0] * 3), (1.3, [0.0] * 3)], 1.8)
-    env = env_with(tmp_path, ["pfd", "pump_p", "pump_i", "lpf", "bias"])
-    with pytest.raises(SimError):
-        spe.spe_deck(env, tl, [2e-12, 1e-12, 0.5e-12], 0.6e-12, [1e-9, 2e-9], [0.0] * 3, ["v(vi)"], "1n")
 
 
 STUBS = """* stand-ins for the kit device and the cells, for a test of the bench's own lines
@@ -194,8 +165,136 @@ def test_port_loads_known_answer_through_ngspice(tmp_path):
     env = spice.Env({"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
                      "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
                      "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.8"})
-    c_vi, c_vp, i_vi, i_vp = spe.port_loads(env, (0.5, 0.9, 1.3))
+    vpre, c_vi, c_vp, i_vi, i_vp = spe.port_loads(env, (0.5, 0.9, 1.3))
+    assert vpre == pytest.approx(0.9, rel=1e-6)
     assert i_vi == pytest.approx([0.5e-9, 0.9e-9, 1.3e-9], rel=1e-3)
     assert i_vp == pytest.approx([0.45e-9] * 3, rel=1e-3)
     assert c_vi == pytest.approx([1.5e-12] * 3, rel=1e-3)
     assert c_vp == pytest.approx([0.6e-12] * 3, rel=1e-3)
+
+
+# ---- the oscillator's band and lock vi
+
+def falling_bands(b):
+    return 2.8e9 - 0.1e9 * b
+
+
+def test_nearest_band_known_answer_and_search_outwards():
+    seen = []
+
+    def f(bands):
+        seen.extend(bands)
+        return [falling_bands(b) for b in bands]
+
+    band, measured = spe.nearest_band(f, 2.43e9)
+    assert band == 4 and sorted(seen) == [3, 4]
+    seen.clear()
+    band, measured = spe.nearest_band(f, 2.07e9)
+    assert band == 7 and sorted(seen) == [3, 4, 5, 6, 7]
+    assert measured[7] == pytest.approx(2.1e9)
+
+
+def test_nearest_band_both_directions_of_frequency():
+    rising = lambda bands: [2.0e9 + 0.1e9 * b for b in bands]   # noqa: E731
+    falling = lambda bands: [falling_bands(b) for b in bands]   # noqa: E731
+    band, _ = spe.nearest_band(rising, 2.12e9)
+    assert band == 1
+    band, _ = spe.nearest_band(falling, 2.68e9)
+    assert band == 1
+    band, _ = spe.nearest_band(falling, 3.5e9)                 # beyond every band: the end one
+    assert band == 0
+
+
+def test_nearest_band_refuses_frequencies_out_of_order():
+    with pytest.raises(MeasureError):
+        spe.nearest_band(lambda bands: [[2.0, 2.5, 2.2, 2.1, 2.3, 2.6, 2.7, 2.8][b] * 1e9 for b in bands], 1.9e9)
+
+
+def test_lock_vi_known_answers():
+    # f falls 130 MHz/V: one step lands; a curved f needs more, and lands within F_TOL
+    vi, pts = spe.lock_vi(lambda v: 2.5e9 - 130e6 * v, 0.9, 2.5e9 - 117e6, 2.4e9, (0.3, 1.6))
+    assert vi == pytest.approx(0.1e9 / 130e6, abs=1e-6) and len(pts) == 2
+    curve = lambda v: 2.55e9 - 100e6 * v - 60e6 * v * v   # noqa: E731
+    vi, pts = spe.lock_vi(curve, 0.9, curve(0.9), 2.4e9, (0.3, 1.6))
+    assert abs(curve(vi) - 2.4e9) <= spe.F_TOL and len(pts) <= spe.VI_STEPS + 1
+    # a rising f takes the secant's own sign after the first step
+    rising = lambda v: 2.3e9 + 150e6 * v                    # noqa: E731
+    vi, _ = spe.lock_vi(rising, 0.5, rising(0.5), 2.4e9, (0.0, 1.8))
+    assert rising(vi) == pytest.approx(2.4e9, abs=spe.F_TOL)
+
+
+def test_lock_vi_refuses_leaving_the_window_or_a_flat_band():
+    with pytest.raises(MeasureError, match="outside"):
+        spe.lock_vi(lambda v: 2.5e9 - 130e6 * v, 0.9, 2.383e9, 2.2e9, (0.3, 1.6))
+    with pytest.raises(MeasureError):
+        spe.lock_vi(lambda v: 2.3e9, 0.9, 2.3e9, 2.4e9, (0.0, 1.8))
+
+
+# ---- reference placement
+
+def test_first_edges_and_a_missing_edge():
+    t = np.linspace(0, 40e-9, 40001)
+    v = 1.8 * ((t % 10e-9) > 5e-9)
+    e = spe.first_edges(t, v, 0.9, 1e-9)
+    assert e == pytest.approx([5e-9, 15e-9], abs=2e-12)
+    with pytest.raises(MeasureError):
+        spe.first_edges(t, v, 0.9, 30e-9)
+
+
+def test_source_delay_and_ref_centres_known_answers():
+    centres = np.array([10e-9, 20e-9])
+    assert spe.source_delay(centres, centres + 85e-12) == pytest.approx(85e-12)
+    with pytest.raises(MeasureError):
+        spe.source_delay(centres, centres[:1] + 85e-12)
+    # ref placed so that div - ref at the pins is each offset: a later divided edge is positive
+    div = np.array([13.2e-9, 23.2e-9])
+    c = spe.ref_centres(div, (-25e-12, 5e-12), 85e-12)
+    assert div - (c + 85e-12) == pytest.approx([-25e-12, 5e-12], abs=1e-18)
+    with pytest.raises(MeasureError):
+        spe.ref_centres(div, (-25e-12,), 85e-12)
+
+
+CHAIN = ["pfd", "pump_p", "pump_i", "lpf", "bias", "prescaler", "counters", "retime", "outbuf"]
+
+
+def test_chain_deck_holds_vi_and_feeds_the_pfd_from_retime(tmp_path):
+    deck = spe.chain_deck(env_with(tmp_path, CHAIN), (1.48, 0.53), 0.916, (2e-9, 0.9e-12, 3e-12),
+                          [13e-9, 23e-9], 9e-9, 40e-9, ["v(vi)"], "x.txt")
+    lines = deck.splitlines()
+    assert "vhold vi 0 0.916000" in lines
+    assert "ivco_vi vi 0 2e-09" in lines and "ivco_vp vp 0 3e-12" in lines
+    assert "cvco_vp vp 0 9.00000e-13" in lines
+    assert "xrt vdd 0 pulse pp pn ref div divb div_out lkw retime" in lines
+    assert "xpre vdd 0 outp outn mc div_rst ib_pre pp pn prescaler" in lines
+    assert any(x.startswith("bsp sp 0 v = 1.480000 + 0.530000*v(osc_on)*sin(") for x in lines)
+    assert any(x.startswith("bsn sn 0 v = 1.480000 - 0.530000*v(osc_on)*sin(") for x in lines)
+    assert f"rsp sp outp {spe.R_OSC}" in lines
+    # no bench driver on div or divb
+    assert not any(x.startswith(("vs_div", "xd_div")) for x in lines)
+    # the clear released once, at t_clear (its source is the inverse of the net)
+    clr = next(x for x in lines if x.startswith("vs_clr "))
+    assert clr == "vs_clr s_clr 0 pwl(0.000000e+00 0 9.000000e-09 0 9.040000e-09 1.8)"
+    held = spe.chain_deck(env_with(tmp_path, CHAIN), (1.48, 0.53), 0.916, (0.0, 0.9e-12, 0.0),
+                          [13e-9], None, 20e-9, ["v(vi)"], "x.txt")
+    assert next(x for x in held.splitlines() if x.startswith("vs_clr ")) == "vs_clr s_clr 0 pwl(0.000000e+00 0)"
+
+
+def test_release_falls_on_a_quarter_period():
+    t = spe.release_time()
+    assert t >= spe.T_ON + spe.T_RELEASE
+    assert (t * spe.F_OSC) % 1 == pytest.approx(0.25, abs=1e-6)
+
+
+def test_timing_deck_runs_the_chain_into_the_pfd_alone(tmp_path):
+    needed = ["pfd", "bias", "prescaler", "counters", "retime", "outbuf"]
+    deck = spe.timing_deck(env_with(tmp_path, needed), (1.48, 0.53), [30e-9, 40e-9], 50e-9, "t.txt")
+    lines = deck.splitlines()
+    assert "xpfd vdd 0 ref div divb clr ib_pfd up upb dn dnb dns pfd" in lines
+    assert "xrt vdd 0 pulse pp pn ref div divb div_out lkw retime" in lines
+    assert not any("pump_p" in x or "pump_i" in x for x in lines)
+    assert "vs_clr s_clr 0 pwl(0.000000e+00 0)" in lines
+    for gone in needed:
+        folder = tmp_path / gone
+        folder.mkdir()
+        with pytest.raises(SimError, match=gone):
+            spe.timing_deck(env_with(folder, [c for c in needed if c != gone]), (1.48, 0.53), [30e-9], 50e-9, "t.txt")

@@ -75,8 +75,8 @@ OSC = {"band": 3, "trim": 5, "vi_v": np.array([0.477, 0.9, 1.323]),
 TIMELINE = pump.Timeline([(0.5, [0.0] * 3), (0.9, [0.0] * 3), (1.3, [0.0] * 3)], 1.8)
 DECKS = {
     "pump lock": lambda env: pump.lock_deck(env, TIMELINE, ["v(vp)"], "20p"),
-    "spe": lambda env: spe.spe_deck(env, TIMELINE, [2e-12, 1e-12, 0.5e-12], 0.6e-12, [0.0] * 3, [0.0] * 3,
-                                    ["v(vi)"], "1n"),
+    "spe": lambda env: spe.chain_deck(env, (1.45, 0.5), 0.9, (0.0, 0.6e-12, 0.0), [13e-9], 9e-9, 20e-9,
+                                      ["v(vi)"], "x.txt"),
     "holdover": lambda env: holdover.hold_deck(env, 4, 0.9, ["v(vi)"], holdover.Timeline()),
     "blocks pfd": lambda env: blocks.pfd_deck(env, "pfd"),
     "loop settle": lambda env: loop.settle_deck(env, 1.8, OSC),

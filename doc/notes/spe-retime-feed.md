@@ -1,0 +1,38 @@
+# spe: div and divb from retime, at the lock vi
+
+- Failed (issue 26): the spe bench drove div and divb from two equal drivers switched together and
+  read the window's two ends and its middle. In cusp_pll they come from retime's DCVSL output pair,
+  where divb falls 90 ps (ff), 106 ps (tt) and 130 ps (ss) before div rises through vdd/2, and the PFD
+  takes the divided edge later than from the drivers. On the nominal ff corner at vi 0.916 V (scratch
+  decks, PFD and pumps extracted, pump_i's zero from two cycles at -25 and +5 ps) the zero lay at
+  -5.94 ps from retime and +5.81 ps from equal drivers, and at -6.97 ps from retime after six cycles
+  of settling. The issue gave -17.0 and -6.45 ps: the shift agrees within 1.2 ps, the levels differ
+  by 11 ps, which was not traced.
+- Bench now (`benches/spe.py`), in every mismatch sample:
+  - the band nearest 2.4 GHz at vpre, searched outwards from bands 3 and 4, and the vi where it runs
+    at 2.4 GHz with vp at vcm (the vco bench's settled points, secant steps to 1 MHz), with the
+    oscillator's output common mode and swing there;
+  - a run of the prescaler, counters and retime into the PFD alone, held clear, for the second divided
+    edge after the reset release and ref's delay from its source;
+  - four runs, at the window's ends, its middle and the lock vi, each from its own operating point
+    with vi held and vp on the filter: the chain on the oscillator's sine through 100 ohm as in
+    cusp_pll, the PFD's clear released 4 ns before the second divided edge, three cycles at -10, +5
+    and +20 ps read at the PFD's pins, and the zero of the parabola through pump_i's net charges;
+    a zero more than 20 ps outside them is measured again about it.
+- Found on the way:
+  - Retime's latches leave the operating point undecided (`retime-first-edge.md`). In 2 of 10 ff
+    samples div rested high in one run and the first divided edge was lost. A `.nodeset` on div and
+    both latches did not hold (the operating point put s high with m low), so the bench takes its
+    edges from the second divided period on, which is also past the clock converters' settling
+    (the first period was 33 ps long at nominal ff, the next 3.7 ps).
+  - A straight line through two offsets 30 ps apart moved the zero by up to 5 ps with the pair
+    (pairs -25/+5 and -10/+20 on ff samples 1, 6, 7 and 8), because near lock the charge falls
+    faster the later div comes (`pfd-pulse-gain.md`). Hence three offsets and a parabola.
+  - reltol 1e-3 moved the offsets at the pins by 5 ps; 2e-4 moved the zero by 0.25 ps against 1e-4
+    (nominal ff, 0.916 V) for 16 % less CPU, 3e-4 by 0.74 ps.
+  - The samples pick their own band: at ff all 10 chose band 2 (band 3 ran 37 to 60 MHz above
+    2.4 GHz at vpre in them) and locked at 0.91 to 1.04 V, so the nominal loop's 0.916 V in band 3
+    is not a sample's lock point.
+- Hand runs of the bench on this commit's files (`signoff sim ... spe --samples 2`, tt, ss, ff):
+  worst 14.0 / 11.67 (tt), 17.63 / 19.38 (ss, at the lock vi), 3.15 / 4.29 ps (ff), 400 to 523 CPU s
+  a sample against about 90 before. The CI run's figures are in the README.
