@@ -79,7 +79,7 @@ def zero_offset(offsets, charges):
 
 def near_zero(zero, offsets, reach=REACH):
     """The zero, refused when it lies more than `reach` outside the measured offsets (the reference
-    was placed wrongly, and a straight line that far out is no measurement)."""
+    was placed wrongly, and a fit that far out is no measurement)."""
     x = np.asarray(offsets, dtype=float)
     if not (np.isfinite(zero) and x.min() - reach <= zero <= x.max() + reach):
         raise measure.MeasureError(f"zero charge at {zero * 1e12:.1f} ps, more than {reach * 1e12:.0f} ps "
@@ -357,31 +357,36 @@ def oscillator(env, vpre, window):
 
 
 def timing(env, osc):
-    """The second divided edge after the release at the PFD's pins and the one a divided period
-    after it, ref's delay from its source and div's rise after divb's fall (s)."""
+    """The divided edges from the second after the release at the PFD's pins, one for each of
+    OFFSETS, ref's delay from its source and div's rise after divb's fall (s). The periods are
+    measured, not assumed: the clock converters still settle by 5 to 15 ps a period there."""
     t_rel = release_time()
     start = t_rel + LATENCY
+    count = len(OFFSETS)
     nominal = np.array([start + 0.5 * pump.T_REF])
-    spice.run(timing_deck(env, osc, nominal, start + pump.T_REF, "timing.txt"), "spe_timing", env.dir)
+    spice.run(timing_deck(env, osc, nominal, start + count * pump.T_REF, "timing.txt"), "spe_timing", env.dir)
     d = spice.read_wrdata(env.dir / "timing.txt", ["div", "divb", "ref"])
     t = d["time"]
     level = env.vdd / 2
-    div = first_edges(t, d["div"], level, start, count=1)
+    div = first_edges(t, d["div"], level, start, count)
+    if np.any(np.abs(np.diff(div) - pump.T_REF) > PAIR):
+        raise SimError(f"divided edges {np.diff(div) * 1e9} ns apart, not a period")
     divb = measure.crossings(t, d["divb"], level, "fall", after=start)
     skew = float(np.mean(measure.phase_errors(div, divb, PAIR)))
     delay = source_delay(nominal, first_edges(t, d["ref"], level, start, count=1))
-    return div[0] + N_DIV / F_OSC * np.arange(len(OFFSETS)), delay, skew
+    return div, delay, skew
 
 
 def point(env, osc, vi, ports, div, delay, tag):
     """pump_i's net charge into the held vi in a cycle at each of OFFSETS, and the zero of its
     parabola; a zero beyond their reach is measured again with offsets about it. Returns the zero,
     the slope there and the offsets read at the pins."""
-    offsets = OFFSETS
+    offsets = np.asarray(OFFSETS)
+    placed = offsets
     bounds = np.append(div, div[-1] + pump.T_REF) - T_QUIET
     for attempt in range(2):
         name = f"{tag}{attempt}"
-        deck = chain_deck(env, osc, vi, ports, ref_centres(div, offsets, delay), div[0] - T_CLEAR,
+        deck = chain_deck(env, osc, vi, ports, ref_centres(div, placed, delay), div[0] - T_CLEAR,
                           bounds[-1] + 0.5e-9, ["v(div)", "v(ref)", "i(vhold)"], f"point_{name}.txt")
         spice.run(deck, f"spe_{name}", env.dir)
         d = spice.read_wrdata(env.dir / f"point_{name}.txt", ["div", "ref", "i"])
@@ -398,9 +403,16 @@ def point(env, osc, vi, ports, div, delay, tag):
         except measure.MeasureError:
             if attempt:
                 raise
-            # where to look again: the straight line's zero, which places the offsets only
-            slope, icept = np.polyfit(pins, charge, 1)
-            offsets = recentred(-icept / slope)
+            # where to look again: the parabola's zero, else the straight line's, which place the
+            # offsets only; each cycle's divided edge lands as far from its estimate as in the
+            # first run (the same deck to its operating point), so the placement takes that off
+            try:
+                again = zero_offset(pins, charge)[0]
+            except measure.MeasureError:
+                slope, icept = np.polyfit(pins, charge, 1)
+                again = -icept / slope
+            offsets = np.asarray(recentred(again))
+            placed = offsets - (pins - placed)
 
 
 def main():

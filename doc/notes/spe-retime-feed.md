@@ -36,3 +36,17 @@
 - Hand runs of the bench on this commit's files (`signoff sim ... spe --samples 2`, tt, ss, ff):
   worst 14.0 / 11.67 (tt), 17.63 / 19.38 (ss, at the lock vi), 3.15 / 4.29 ps (ff), 400 to 523 CPU s
   a sample against about 90 before. The CI run's figures are in the README.
+- Mend at retime's output pair, attempt 1 (not landed; branch retime-pair of the project's local
+  repository): div and divb each from a matched inverter (n 1.12 / p 2.24 um), fed from one stage on
+  sb (1.26 / 2.52) through an inverter (0.84 / 2.52) against a transmission gate (1.68 / 3.36), with
+  a weak cross pair (0.42 / 0.84) between the two branches and a dummy load on s equal to sb's. In
+  scratch decks (prescaler, counters and retime into the extracted PFD) divb's fall and div's rise
+  at the PFD's pins then lie within 3.1 ps at tt, ss and ff (5.3 ps on the falling edge at ff; 90 to
+  127 ps before), the PFD answers div within 1.5 ps of the bench drivers (10 to 19 ps later before),
+  and the divider bench held every row at each corner, its lock window 25 to 45 ps earlier. On the
+  spe bench, ff sample 5 (this commit's bench, the pair spliced into that sample's cells) read 30.92
+  ps at its lock vi (1.041 V) against 19.76 with today's pair, and its other points 7 to 10 ps
+  higher. Today's skew in retime pulls the zero back from where the
+  PFD and pumps put it at high vi, so aligning the pair alone fails 25 ps. What moves pump_i's zero
+  with vi (1.1, 8.3, 19.8 and 3.6 ps at 0.50, 0.945, 1.041 and 1.389 V in that sample) is the part
+  to mend next.
