@@ -11,7 +11,8 @@ cusp-fabric: design review
 
 Three readings of the plan (R1 to R13), a second reading of the revised plan (S1 to S3), a review of
 the first loop in ngspice (V1 to V14) a review of the calibrated loop (W1 to W7) a review of the reference watch and holdover (X1
-to X8) and a later reading of the loop's gain at lock (Y1) found the cases
+to X8) and later readings of the loop's gain at lock (Y1) and of its static phase error at the lock point
+(Y2) found the cases
 below. Severity is *high* where the case breaks
 lock, a binding row or the check itself, *medium* where it costs margin on a row or hides a fault, and
 *low* where it concerns the record. The state names the run that shows it; rows met before the last
@@ -403,3 +404,9 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
      - Open after three attempts: a gain near 1 came only with longer on-times or misaligned complements, which raised the static phase error.
      - ``blocks`` rows with lock-point gains; ``loop`` 40 ps step.
      - open: 3.967 / 4.102 / 4.721 MHz, 54.87 / 50.29 / 53.22° (blocks); 40 ps step 11.51 / 19.75 / 7.864 % (loop), CI run of 6e36541
+   * - Y2
+     - Equal drivers at three vi hid retime's 90 to 130 ps divb lead and each sample's lock vi.
+     - high
+     - The bench reads retime's pair at the lock vi; an aligned pair raised zeros 7 to 11 ps.
+     - ``spe``
+     - open: 28.21 ps at ss sample 8's lock vi (CI run of 294daf9)

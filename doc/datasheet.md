@@ -136,7 +136,7 @@ blocks from their schematics.
 | oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.668 | 2.607 | 2.709 | schematic | vco |
 | least overlap of adjacent bands | ≥ 30 % | 54.43 | 47.39 | 58.19 | schematic | vco |
 | reference spur at 100 MHz, at the lock offset (stretch −45 dBc) | ≤ −40 dBc | -69.45 | -75.85 | -58.47 | extracted PFD and pumps | pump |
-| static phase error, 10 mismatch samples, worst of three vi | ≤ 25 ps | 5.4 to 19.1 | 2.4 to 15.3 | 3.6 to 9.5 | extracted PFD and pumps | spe |
+| static phase error, 10 mismatch samples, window's ends and middle and the lock vi | ≤ 25 ps | 9.585 to 20.45 | 12.97 to 28.21 (missed) | 3.827 to 19.63 | extracted PFD and pumps, schematic dividers | spe |
 | loop bandwidth, unity gain, worst of three vi, each pump's gain at the lock point | 1.5 to 2.5 MHz | 3.967 (missed) | 4.102 (missed) | 4.721 (missed) | model | blocks |
 | phase margin, least of three vi, the same gains | ≥ 55° | 54.87 (missed) | 50.29 (missed) | 53.22 (missed) | model | blocks |
 | cold lock, band search included | ≤ 20 µs | 9.13 | 9.44 | 9.13 | model and RTL | blocks |
@@ -150,8 +150,13 @@ blocks from their schematics.
 | logic flow, violations after routing | 0 | 0 | – | – | OpenROAD | flow |
 | logic flow, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 | ≥ 0 ns | – | 0.1724, 0.3236 | 1.0058, 0.1136 | OpenROAD and OpenSTA, routed and extracted | flow |
 
-The static phase error's figures take div and divb from equal drivers at three vi; at ff, at the vi
-where the loop locks and with div and divb from retime, the error fails 25 ps.
+The static phase error's row is from the spe bench in the CI run of 294daf9, which had not ended
+when this was written (the spe bench is the only one changed since). Each sample is read at the
+window's two ends, its middle and its own lock vi (the band nearest 2.4 GHz at vpre, vp at vcm), with
+vi held, vp on the filter and div and divb from retime after the prescaler and counters on the
+oscillator's sine. The worst point is the lock vi in 15 of
+the 30 samples, and ss sample 8 reads 28.21 ps there (21.7 ps at vdd/2), so the row is missed at ss
+(review Y2, `doc/notes/spe-retime-feed.md`).
 
 The bandwidth and phase-margin rows are missed. Near lock each pump's net charge a cycle grows
 faster with the ref-to-div offset than its static current, because the PFD's short pulses do not
@@ -415,7 +420,12 @@ early. 24 cycles in every divided period from 2.1 to 3.0 GHz (divider bench, CI 
 **retime** (DCVSL flop clocked by the prescaler): lkw samples a pulse one prescaler cycle wide around
 the divided edge with ref delayed, so the lock window is −0.48 to +0.59 ns at tt (divider bench). At
 ss the first divided edge after reset comes one prescaler cycle early, because the AC-coupled clock
-converters start at their trip point (`doc/notes/retime-first-edge.md`).
+converters start at their trip point (`doc/notes/retime-first-edge.md`). div can rise only after
+divb has fallen through the cross-coupled pfets, so at the PFD's pins divb falls about 90 / 105 / 125 to 139 ps
+ahead of div's rise at ff / tt / ss (spe bench, CI run of 294daf9), and the PFD takes the divided
+edge 10 to 19 ps later than from two equal drivers (scratch decks, schematic dividers). That lag holds the static phase error down at the high lock vi
+(section 4), and a pair aligned to 3 ps raised every sample's error by 7 to 11 ps
+(`doc/notes/spe-retime-feed.md`).
 
 **bias** (constant-gm, start-up and power-down): ib_pp and ib_pi = (vdd/2)/R of res_high_po, so
 I_P R_P holds over temperature; vcm buffer; vsb = vcm − V_th of a varactor unit (nfet_01v8 5/0.5, body on its source) as a source follower, 0.27 V at tt; ib_mon

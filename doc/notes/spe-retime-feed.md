@@ -35,7 +35,12 @@
     is not a sample's lock point.
 - Hand runs of the bench on this commit's files (`signoff sim ... spe --samples 2`, tt, ss, ff):
   worst 14.0 / 11.67 (tt), 17.63 / 19.38 (ss, at the lock vi), 3.15 / 4.29 ps (ff), 400 to 523 CPU s
-  a sample against about 90 before. The CI run's figures are in the README.
+  a sample against about 90 before.
+- CI run of 294daf9 (its spe bench; the rest of the run had not ended when this was written): worst
+  9.585 to 20.45 ps at tt, 12.97 to 28.21 at ss and 3.827 to 19.63 at ff over 10 samples each; ss
+  sample 8 reads 28.21 ps at its lock vi (1.014 V) and 21.7 at vdd/2, so the row is missed at ss.
+  The worst point is the lock vi in 15 of the 30 samples. 509 to 906 CPU s a sample, 337.9
+  core-minutes in all.
 - Mend at retime's output pair, attempt 1 (not landed; branch retime-pair of the project's local
   repository): div and divb each from a matched inverter (n 1.12 / p 2.24 um), fed from one stage on
   sb (1.26 / 2.52) through an inverter (0.84 / 2.52) against a transmission gate (1.68 / 3.36), with
@@ -44,7 +49,7 @@
   at the PFD's pins then lie within 3.1 ps at tt, ss and ff (5.3 ps on the falling edge at ff; 90 to
   127 ps before), the PFD answers div within 1.5 ps of the bench drivers (10 to 19 ps later before),
   and the divider bench held every row at each corner, its lock window 25 to 45 ps earlier. On the
-  spe bench, ff sample 5 (this commit's bench, the pair spliced into that sample's cells) read 30.92
+  spe bench, ff sample 5 (342ae06's bench, the pair spliced into that sample's cells) read 30.92
   ps at its lock vi (1.041 V) against 19.76 with today's pair, and its other points 7 to 10 ps
   higher. Today's skew in retime pulls the zero back from where the
   PFD and pumps put it at high vi, so aligning the pair alone fails 25 ps. What moves pump_i's zero
