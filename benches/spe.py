@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import divider  # noqa: E402
 import pump  # noqa: E402
 import vco  # noqa: E402
 from cusp import cells, measure, spice  # noqa: E402
@@ -170,16 +171,6 @@ def first_edges(t, v, level, after, count=2):
     if e.size < count:
         raise measure.MeasureError(f"{e.size} rising edges after {after:.4g} s, fewer than {count}")
     return e[:count]
-
-
-def source_delay(centres, pin_edges, window=PAIR):
-    """Median delay from each source edge's centre to the pin's edge after it (s)."""
-    c = np.asarray(centres, dtype=float)
-    p = np.asarray(pin_edges, dtype=float)
-    k = np.searchsorted(p, c)
-    if c.size == 0 or np.any(k >= p.size) or np.any(p[np.minimum(k, p.size - 1)] - c > window):
-        raise measure.MeasureError("a source edge has no pin edge within the window after it")
-    return float(np.median(p[k] - c))
 
 
 def ref_centres(div_edges, offsets, delay):
@@ -373,7 +364,7 @@ def timing(env, osc):
         raise SimError(f"divided edges {np.diff(div) * 1e9} ns apart, not a period")
     divb = measure.crossings(t, d["divb"], level, "fall", after=start)
     skew = float(np.mean(measure.phase_errors(div, divb, PAIR)))
-    delay = source_delay(nominal, first_edges(t, d["ref"], level, start, count=1))
+    delay = divider.driver_delay(nominal, first_edges(t, d["ref"], level, start, count=1), PAIR)
     return div, delay, skew
 
 

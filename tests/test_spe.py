@@ -241,11 +241,7 @@ def test_first_edges_and_a_missing_edge():
         spe.first_edges(t, v, 0.9, 30e-9)
 
 
-def test_source_delay_and_ref_centres_known_answers():
-    centres = np.array([10e-9, 20e-9])
-    assert spe.source_delay(centres, centres + 85e-12) == pytest.approx(85e-12)
-    with pytest.raises(MeasureError):
-        spe.source_delay(centres, centres[:1] + 85e-12)
+def test_ref_centres_known_answer():
     # ref placed so that div - ref at the pins is each offset: a later divided edge is positive
     div = np.array([13.2e-9, 23.2e-9])
     c = spe.ref_centres(div, (-25e-12, 5e-12), 85e-12)
