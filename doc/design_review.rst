@@ -407,6 +407,6 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
    * - Y2
      - Equal drivers at three vi hid retime's 90 to 130 ps divb lead and each sample's lock vi.
      - high
-     - The bench reads retime's pair at the lock vi; an aligned pair raised zeros 7 to 11 ps.
+     - The bench reads retime's pair at the lock vi; the rise near 1 V came from pump_i's dn switch pfets, now with wells on vi and vx.
      - ``spe``
-     - open: 28.21 ps at ss sample 8's lock vi (CI run of 294daf9)
+     - met: 21.09 / 21.71 / 18.56 ps worst at tt / ss / ff (hand runs of the spe bench)

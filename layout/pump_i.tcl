@@ -184,13 +184,13 @@ set row2 {
     {XMPK   sky130_fd_pr__nfet_01v8     0.42 0.15 {vss vx}  {enb} vss 0}
 }
 
-# MSU and MSUD sit in their own well on sp, MC1 and MC2 in theirs on ct; each pair and load sits
-# over its partner in the row below.
+# MSU and MSUD sit in their own well on sp, MSDP on vi, MSDDP on vx, MC1 and MC2 on ct; each pair
+# and load sits over its partner in the row below.
 set row3 {
     {XMSU   sky130_fd_pr__pfet_01v8     4    0.15 {vi sp}  {upb} sp}
     {XMSUD  sky130_fd_pr__pfet_01v8     4    0.15 {sp vx}  {up}  sp 0}
-    {XMSDP  sky130_fd_pr__pfet_01v8     4    0.15 {vi sn}  {dnb} vdd}
-    {XMSDDP sky130_fd_pr__pfet_01v8     4    0.15 {sn vx}  {dn}  vdd 0}
+    {XMSDP  sky130_fd_pr__pfet_01v8     4    0.15 {vi sn}  {dnb} vi}
+    {XMSDDP sky130_fd_pr__pfet_01v8     4    0.15 {sn vx}  {dn}  vx}
     {XMPC   sky130_fd_pr__pfet_01v8     6    0.5  {s sp s sp s sp s sp s sp s} {gp gp gp gp gp gp gp gp gp gp} vdd}
     {XMC1   sky130_fd_pr__pfet_01v8_lvt 10   2    {c1 ct vx ct c1} {vi vx vx vi} ct}
     {XMB3   sky130_fd_pr__pfet_01v8_lvt 16   4    {vdd b1 vdd vx vdd vx vdd b1 vdd} {b1 b1 b1 b1 b1 b1 b1 b1} vdd}

@@ -283,7 +283,7 @@ lappend devices \
     [list mos MPC pfet_01v8 8 2 vbp {vdd vbnc} vdd] \
     [list mos MPCD pfet_01v8 1.6 2 vbpc {vdd vbpc} vdd] \
     [list mos MPRS pfet_01v8 4 0.15 vss {rp2 vr} rp2] \
-    [list mos MNRSP pfet_01v8 4 0.15 vss {rn2 vr} vdd] \
+    [list mos MNRSP pfet_01v8 4 0.15 vss {rn2 vr} vr] \
     [list mos ME3 pfet_01v8 0.84 0.15 en {vdd vbp} vdd] \
     [list mos MEIP pfet_01v8 0.84 0.15 en {vdd enb} vdd]
 for {set k 0} {$k < 4} {incr k} {

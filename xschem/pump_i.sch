@@ -195,13 +195,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=MSDP W=4 L=0.15 nf=1 mult=1 ad
 C {lab_pin.sym} 820 1570 0 0 {name=lt3_0 lab=sn}
 C {lab_pin.sym} 780 1600 0 0 {name=lt3_1 lab=dnb}
 C {lab_pin.sym} 820 1630 0 0 {name=lt3_2 lab=vi}
-C {lab_pin.sym} 820 1600 0 0 {name=lt3_3 lab=vdd}
-T {W=4 with MSD: carries the current at the window's high end; up/upb and dn/dnb load the PFD within 1 um of gate width of each other, as before} 840 1540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1600 0 0 {name=lt3_3 lab=vi}
+T {W=4 with MSD: carries the current at the window's high end; well on vi (MSDDP's on vx): on a vdd well its body effect left the pair weakest near 1 V, where the static phase error peaked at ss; up/upb and dn/dnb load the PFD within 1 um of gate width of each other, as before} 840 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MSDDP W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 0 {name=lt4_0 lab=sn}
 C {lab_pin.sym} 1180 1600 0 0 {name=lt4_1 lab=dn}
 C {lab_pin.sym} 1220 1630 0 0 {name=lt4_2 lab=vx}
-C {lab_pin.sym} 1220 1600 0 0 {name=lt4_3 lab=vdd}
+C {lab_pin.sym} 1220 1600 0 0 {name=lt4_3 lab=vx}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MPK W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 0 {name=l109 lab=vx}
 C {lab_pin.sym} 3180 0 0 0 {name=l110 lab=enb}

@@ -502,5 +502,5 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 4100 0 0 {name=MNRSP W=4 L=0.15 nf=1 mult=1 a
 C {lab_pin.sym} 420 4070 0 0 {name=lt2_0 lab=rn2}
 C {lab_pin.sym} 380 4100 0 0 {name=lt2_1 lab=vss}
 C {lab_pin.sym} 420 4130 0 0 {name=lt2_2 lab=vr}
-C {lab_pin.sym} 420 4100 0 0 {name=lt2_3 lab=vdd}
+C {lab_pin.sym} 420 4100 0 0 {name=lt2_3 lab=vr}
 T {as pump_i's MSDP} 440 4040 0 0 0.2 0.2 {}

@@ -41,11 +41,9 @@ CI=true; 6e36541's started 2026-12-23 05:04, 9927a26's 08:44). Each ended **SIGN
 9927a26's log runs to its last line, past every step that can fail it (its exit code was not kept).
 What is open stands in `signoff/pending`: the bandwidth and phase-margin rows, which now take each
 pump's gain at the lock point and are missed at every corner (review Y1), the pump_p_fixed_units
-fault, whose row fails without it, the static phase error, which now takes div and divb from
-retime and reads each sample's lock vi too and is missed at ss (review Y2), and the CI budget
-(section CI time). The static phase error's row alone comes from the spe bench in the CI run of
-294daf9 (started 15:02), which had not ended when this was written; the spe bench is the only bench
-that changed since 9927a26.
+fault, whose row fails without it, and the CI budget (section CI time). The static phase error's
+row comes from hand runs of the spe bench on this commit's pumps, whose dn switches' pmos halves
+now have their wells on vi and vx (review Y2, `doc/notes/pump-sink-switch-well.md`).
 The rows that the PFD and pumps bear on are **extracted** (those three blocks from their layouts,
 the rest from their schematics with estimated wire loads); the oscillator's and divider's rows are
 **schematic**; the loop-dynamics rows are **model** (the edge-by-edge model fitted at that corner by
@@ -59,7 +57,7 @@ high) and ff (1.89 V, −40 °C, R/C low). The margin is the distance to the lim
 | highest band's highest frequency (GHz) | ≥ 2.46 | 2.668 | 2.607 | 2.709 | schematic, vco | 0.147 GHz |
 | least band overlap (%) | ≥ 30 | 54.43 | 47.39 | 58.19 | schematic, vco | 17.4 points |
 | reference spur at the lock offset (dBc) | ≤ −40 (stretch −45) | -69.45 | -75.85 | -58.47 | extracted PFD and pumps, pump | 18.5 dB, stretch met |
-| static phase error, 10 mismatch samples, window's ends and middle and the lock vi, div and divb from retime (ps) | ≤ 25 | 9.585 to 20.45 | **12.97 to 28.21** | 3.827 to 19.63 | extracted PFD and pumps, schematic dividers, spe | missed at ss, pending (review Y2) |
+| static phase error, 10 mismatch samples, window's ends and middle and the lock vi, div and divb from retime (ps) | ≤ 25 | 6.657 to 21.09 | 6.439 to 21.71 | 1.362 to 18.56 | extracted PFD and pumps, schematic dividers, spe (hand runs, pumps of this commit) | 3.29 ps |
 | loop bandwidth, worst of three vi, each pump's gain at the lock point (MHz) | 1.5 to 2.5 | **3.967** | **4.102** | **4.721** | model fitted to the blocks, blocks | missed, pending (review Y1) |
 | phase margin, least of three vi, the same gains (°) | ≥ 55 | **54.87** | **50.29** | **53.22** | model, blocks | missed, pending (review Y1) |
 | cold lock, band search included (µs) | ≤ 20 | 9.13 | 9.44 | 9.13 | model with the RTL in Icarus, blocks | 10.56 µs |

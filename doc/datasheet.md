@@ -136,7 +136,7 @@ blocks from their schematics.
 | oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.668 | 2.607 | 2.709 | schematic | vco |
 | least overlap of adjacent bands | ≥ 30 % | 54.43 | 47.39 | 58.19 | schematic | vco |
 | reference spur at 100 MHz, at the lock offset (stretch −45 dBc) | ≤ −40 dBc | -69.45 | -75.85 | -58.47 | extracted PFD and pumps | pump |
-| static phase error, 10 mismatch samples, window's ends and middle and the lock vi | ≤ 25 ps | 9.585 to 20.45 | 12.97 to 28.21 (missed) | 3.827 to 19.63 | extracted PFD and pumps, schematic dividers | spe |
+| static phase error, 10 mismatch samples, window's ends and middle and the lock vi | ≤ 25 ps | 6.657 to 21.09 | 6.439 to 21.71 | 1.362 to 18.56 | extracted PFD and pumps, schematic dividers | spe |
 | loop bandwidth, unity gain, worst of three vi, each pump's gain at the lock point | 1.5 to 2.5 MHz | 3.967 (missed) | 4.102 (missed) | 4.721 (missed) | model | blocks |
 | phase margin, least of three vi, the same gains | ≥ 55° | 54.87 (missed) | 50.29 (missed) | 53.22 (missed) | model | blocks |
 | cold lock, band search included | ≤ 20 µs | 9.13 | 9.44 | 9.13 | model and RTL | blocks |
@@ -150,13 +150,14 @@ blocks from their schematics.
 | logic flow, violations after routing | 0 | 0 | – | – | OpenROAD | flow |
 | logic flow, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 | ≥ 0 ns | – | 0.1724, 0.3236 | 1.0058, 0.1136 | OpenROAD and OpenSTA, routed and extracted | flow |
 
-The static phase error's row is from the spe bench in the CI run of 294daf9, which had not ended
-when this was written (the spe bench is the only one changed since). Each sample is read at the
+The static phase error's row is from hand runs of the spe bench (`signoff sim ... spe --samples
+10` at each corner) on the pumps whose dn switches' pmos halves have their wells on vi and vx (section
+6). Each sample is read at the
 window's two ends, its middle and its own lock vi (the band nearest 2.4 GHz at vpre, vp at vcm), with
 vi held, vp on the filter and div and divb from retime after the prescaler and counters on the
-oscillator's sine. The worst point is the lock vi in 15 of
-the 30 samples, and ss sample 8 reads 28.21 ps there (21.7 ps at vdd/2), so the row is missed at ss
-(review Y2, `doc/notes/spe-retime-feed.md`).
+oscillator's sine. The worst sample is ss sample 8, 21.71 ps at vdd/2 and 20.99 ps at its lock vi
+(1.014 V), where it read 28.21 ps with the dn switches' wells on vdd (review Y2,
+`doc/notes/pump-sink-switch-well.md`).
 
 The bandwidth and phase-margin rows are missed. Near lock each pump's net charge a cycle grows
 faster with the ref-to-div offset than its static current, because the PFD's short pulses do not
@@ -371,7 +372,11 @@ hold the dummy node within a few mV of vi and a 1 % up/down mismatch moves the s
 1.8 to 3.3 ps (`doc/notes/pump_i-50u.md`). Drawn, pump_i's switch node carries 35 fF of wire, so its
 up switch's nmos halves are 3 µm wide and its dn switch's pmos halves 4 µm, and pump_p's replica
 copies them: with the narrower halves the node lagged vi by up to 227 mV at the window's low end at
-ss and moved the static phase error there by about −20 ps (`doc/notes/pump-drawn-switch-node.md`). The matching amplifier's loop is compensated by a 30 kΩ resistor in series
+ss and moved the static phase error there by about −20 ps (`doc/notes/pump-drawn-switch-node.md`). The dn
+switch's pmos halves have their wells on vi (MSDP) and vx (MSDDP), and pump_p's replica copy on vr:
+on vdd wells their body effect left the pair weakest near vi 1 V, where the static phase error
+peaked (19.54 ps at nominal ss at 1.0 V, against 12.69 ps with the wells moved; scratch decks,
+extracted PFD and pumps, `doc/notes/pump-sink-switch-well.md`). The matching amplifier's loop is compensated by a 30 kΩ resistor in series
 with 0.2 pF on the replica node and settles within 71 ns of an 80 mV step of vp at every corner
 (hand-run decks, schematic, `doc/notes/pump_p-matching-ring.md`). Each pump's dummy node, held at its output by a follower,
 carries 3.6 pF of MIM, so a long pulse leaves the output's charge where it belongs: pump_p delivers
@@ -423,8 +428,8 @@ ss the first divided edge after reset comes one prescaler cycle early, because t
 converters start at their trip point (`doc/notes/retime-first-edge.md`). div can rise only after
 divb has fallen through the cross-coupled pfets, so at the PFD's pins divb falls about 90 / 105 / 125 to 139 ps
 ahead of div's rise at ff / tt / ss (spe bench, CI run of 294daf9), and the PFD takes the divided
-edge 10 to 19 ps later than from two equal drivers (scratch decks, schematic dividers). That lag holds the static phase error down at the high lock vi
-(section 4), and a pair aligned to 3 ps raised every sample's error by 7 to 11 ps
+edge 10 to 19 ps later than from two equal drivers (scratch decks, schematic dividers). With the
+pumps of 294daf9, a pair aligned to 3 ps raised every sample's static phase error by 7 to 11 ps
 (`doc/notes/spe-retime-feed.md`).
 
 **bias** (constant-gm, start-up and power-down): ib_pp and ib_pi = (vdd/2)/R of res_high_po, so

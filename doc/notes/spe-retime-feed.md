@@ -55,3 +55,4 @@
   PFD and pumps put it at high vi, so aligning the pair alone fails 25 ps. What moves pump_i's zero
   with vi (1.1, 8.3, 19.8 and 3.6 ps at 0.50, 0.945, 1.041 and 1.389 V in that sample) is the part
   to mend next.
+- What moves it with vi was traced to pump_i's switches, not retime (`pump-sink-switch-well.md`).
