@@ -97,6 +97,30 @@ def test_lock_point_and_slope_known_answer():
     assert g.lock_point(x[::-1], q[::-1]) == pytest.approx((zero, slope))
 
 
+# pump_i's charges at the NEAR offsets read at the pins (ps, fC), pump bench at ss, CI run of bb0d396:
+# a kink between 5.66 and 14.52 ps puts the local quadratic's zero 0.13 ps below its bracket
+SS_PINS = np.array([-30.68, -25.37, -20.63, -14.62, -10.19, -5.66, 0.0, 5.66, 10.19, 14.52, 20.83,
+                    25.31, 30.53]) * 1e-12
+SS_Q    = np.array([2.789, 2.465, 2.097, 1.719, 1.356, 0.918, 0.483, 0.056, -0.409, -0.855, -1.268,
+                    -1.728, -2.164]) * 1e-15
+
+
+def test_lock_point_takes_a_zero_outside_its_bracket_within_the_fit_scatter():
+    zero, slope = g.lock_point(SS_PINS, SS_Q)
+    assert zero == pytest.approx(5.53e-12, abs=0.05e-12)
+    assert slope == pytest.approx(-89.9e-6, rel=0.02)
+    assert g.lock_point(SS_PINS[::-1], SS_Q[::-1]) == pytest.approx((zero, slope))
+
+
+def test_lock_point_refuses_a_zero_beyond_the_fit_scatter():
+    # the 10.19 ps point's sign flipped: the bracket moves to 10.19 to 14.52 ps, the fit's zero
+    # stays near 7 ps, 3 ps outside against a scatter under 1 ps
+    q = SS_Q.copy()
+    q[8] = 0.05e-15
+    with pytest.raises(MeasureError, match="outside its bracket"):
+        g.lock_point(SS_PINS, q)
+
+
 def test_lock_point_refuses_swapped_pump_and_no_zero():
     x = np.asarray(g.NEAR)
     q = charges(x, 12.7e-12, STATIC_I, 1.6, 150e-12)

@@ -121,9 +121,22 @@ def lock_point(offsets, charges_i):
         raise MeasureError("the local fit has no zero")
     root = roots[np.argmin(np.abs(roots))]
     zero = guess + root * 1e-12
-    if not x[k] <= zero <= x[k + 1]:
-        raise MeasureError(f"the local fit's zero {zero * 1e12:.3g} ps lies outside its bracket")
+    # the fit's zero may leave the bracket only by its own scatter, read as an offset
+    tol = fit_scatter(x, q, guess, (a, b, c)) / max(abs(2 * a * root + b), 1e-300) * 1e-12
+    if not x[k] - tol <= zero <= x[k + 1] + tol:
+        raise MeasureError(f"the local fit's zero {zero * 1e12:.3g} ps lies outside its bracket "
+                           f"{x[k] * 1e12:.3g} to {x[k + 1] * 1e12:.3g} ps by more than its "
+                           f"scatter ({tol * 1e12:.3g} ps)")
     return float(zero), slope_at(x, q, zero)
+
+
+def fit_scatter(offsets, charges, centre, coeffs, span=FIT_SPAN):
+    """Root-mean-square residual (C) of the local quadratic over its points, per degree of freedom."""
+    x = np.asarray(offsets, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    near = np.abs(x - centre) <= span
+    res = q[near] - np.polyval(coeffs, (x[near] - centre) * 1e12)
+    return float(np.sqrt(np.sum(res ** 2) / max(res.size - 3, 1)))
 
 
 def slope_at(offsets, charges, at):
