@@ -202,7 +202,9 @@ def hold_deck(env, band, v_start, probes, tl, out="hold.txt"):
         ".model select sw vt=0.5 vh=0 ron=100 roff=1e15",
         # Without a start for vpre_f the operating point at ff, mid window, left the first time step
         # too small at vs_set (CI run of 21c570c); the node starts at the level its switch holds.
-        f".nodeset v(vpre_f)={v_start:.6f}",
+        # With pump_i's dn pfets on a well at vi it failed there again (CI run of 4a7e377) until vi
+        # had the same start.
+        f".nodeset v(vpre_f)={v_start:.6f} v(vi)={v_start:.6f}",
         ".control",
         f"tran 2p {tl.tstop:.6e} 0 {T_MAX}",
         f"wrdata {out} " + " ".join(probes),

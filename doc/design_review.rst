@@ -403,10 +403,10 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
      - high
      - Open after three attempts: a gain near 1 came only with longer on-times or misaligned complements, which raised the static phase error.
      - ``blocks`` rows with lock-point gains; ``loop`` 40 ps step.
-     - open: 3.967 / 4.102 / 4.721 MHz, 54.87 / 50.29 / 53.22° (blocks); 40 ps step 11.51 / 19.75 / 7.864 % (loop), CI run of 6e36541
+     - open: 3.827 / 4.217 / 4.722 MHz, 55.68 / 49.16 / 53.38° (blocks); 40 ps step 12.55 / 19.12 / 8.185 % (loop), CI run of 4a7e377
    * - Y2
      - Equal drivers at three vi hid retime's 90 to 130 ps divb lead and each sample's lock vi.
      - high
      - The bench reads retime's pair at the lock vi; the rise near 1 V came from pump_i's dn switch pfets, now with wells on vi and vx.
      - ``spe``
-     - met: 21.09 / 21.71 / 18.56 ps worst at tt / ss / ff (hand runs of the spe bench)
+     - met: 21.09 / 21.71 / 18.56 ps worst at tt / ss / ff (spe, CI run of 4a7e377)

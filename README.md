@@ -32,18 +32,20 @@ other blocks are simulated from their schematics with estimated wire loads.
 
 ## Results
 
-Figures of commit 6e36541, which the CI run of 9927a26 gave again, every one (the commits between
-them change documents, plots, pending reasons and two wiring test cases). Every row comes from a CI
-run (`bash .ci/run` on a clean clone with a copy of the shared folder beside it, an empty HOME and
-CI=true; 6e36541's started 2026-12-23 05:04, 9927a26's 08:44). Each ended **SIGNOFF OPEN** for
-`signoff/cusp_fabric.toml` (43 of 45 rows met, 3 of 4 faults caught) and SIGNOFF PASS for
-`signoff/pfd.toml`, `signoff/pump_p.toml` and `signoff/pump_i.toml`; 6e36541's with exit 0, and
-9927a26's log runs to its last line, past every step that can fail it (its exit code was not kept).
-What is open stands in `signoff/pending`: the bandwidth and phase-margin rows, which now take each
-pump's gain at the lock point and are missed at every corner (review Y1), the pump_p_fixed_units
-fault, whose row fails without it, and the CI budget (section CI time). The static phase error's
-row comes from hand runs of the spe bench on this commit's pumps, whose dn switches' pmos halves
-now have their wells on vi and vx (review Y2, `doc/notes/pump-sink-switch-well.md`).
+Every table gives commit 4a7e377's CI run (`bash .ci/run` on a clean clone with a copy of the shared
+folder beside it, an empty HOME and CI=true, started 2026-12-23 23:55, exit 1), except the holdover
+row. That run's holdover bench stopped at ff on its first time step (mid-window point), so
+`signoff/cusp_fabric.toml` ended SIGNOFF FAIL on holdover_drift, with 42 of 45 rows met and the two
+Y1 rows failing as listed in `signoff/pending`; `signoff/pfd.toml`, `signoff/pump_p.toml` and
+`signoff/pump_i.toml` ended SIGNOFF PASS. The next commit starts vi as well as vpre_f at the preset
+level in the holdover deck; the holdover row comes from hand runs of the bench on it (`signoff sim
+signoff/cusp_fabric.toml holdover --corner C`). No CI run of that commit had been made when this
+was written.
+What is open stands in `signoff/pending`: the bandwidth and phase-margin rows, which take each
+pump's gain at the lock point and are missed (review Y1; the phase margin now holds at tt), the
+pump_p_fixed_units fault, whose row fails without it, and the CI budget (section CI time). The
+static phase error's row is met at every corner since pump_i's dn switches' pmos halves have their
+wells on vi and vx (review Y2, `doc/notes/pump-sink-switch-well.md`).
 The rows that the PFD and pumps bear on are **extracted** (those three blocks from their layouts,
 the rest from their schematics with estimated wire loads); the oscillator's and divider's rows are
 **schematic**; the loop-dynamics rows are **model** (the edge-by-edge model fitted at that corner by
@@ -56,16 +58,16 @@ high) and ff (1.89 V, −40 °C, R/C low). The margin is the distance to the lim
 | lowest band's lowest frequency (GHz) | ≤ 2.34 | 2.218 | 2.141 | 2.276 | schematic, vco | 0.064 GHz |
 | highest band's highest frequency (GHz) | ≥ 2.46 | 2.668 | 2.607 | 2.709 | schematic, vco | 0.147 GHz |
 | least band overlap (%) | ≥ 30 | 54.43 | 47.39 | 58.19 | schematic, vco | 17.4 points |
-| reference spur at the lock offset (dBc) | ≤ −40 (stretch −45) | -69.45 | -75.85 | -58.47 | extracted PFD and pumps, pump | 18.5 dB, stretch met |
-| static phase error, 10 mismatch samples, window's ends and middle and the lock vi, div and divb from retime (ps) | ≤ 25 | 6.657 to 21.09 | 6.439 to 21.71 | 1.362 to 18.56 | extracted PFD and pumps, schematic dividers, spe (hand runs, pumps of this commit) | 3.29 ps |
-| loop bandwidth, worst of three vi, each pump's gain at the lock point (MHz) | 1.5 to 2.5 | **3.967** | **4.102** | **4.721** | model fitted to the blocks, blocks | missed, pending (review Y1) |
-| phase margin, least of three vi, the same gains (°) | ≥ 55 | **54.87** | **50.29** | **53.22** | model, blocks | missed, pending (review Y1) |
+| reference spur at the lock offset (dBc) | ≤ −40 (stretch −45) | -68.95 | -73.36 | -58.5 | extracted PFD and pumps, pump | 18.5 dB, stretch met |
+| static phase error, 10 mismatch samples, window's ends and middle and the lock vi, div and divb from retime (ps) | ≤ 25 | 6.657 to 21.09 | 6.439 to 21.71 | 1.362 to 18.56 | extracted PFD and pumps, schematic dividers, spe (CI run of 4a7e377) | 3.29 ps |
+| loop bandwidth, worst of three vi, each pump's gain at the lock point (MHz) | 1.5 to 2.5 | **3.827** | **4.217** | **4.722** | model fitted to the blocks, blocks | missed, pending (review Y1) |
+| phase margin, least of three vi, the same gains (°) | ≥ 55 | 55.68 | **49.16** | **53.38** | model, blocks | missed, pending (review Y1) |
 | cold lock, band search included (µs) | ≤ 20 | 9.13 | 9.44 | 9.13 | model with the RTL in Icarus, blocks | 10.56 µs |
-| jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 at ss (stretch 1.2) | (0.5318) | 0.6147 | (0.4318) | model estimate, blocks | 0.885 ps, stretch met |
-| settling run: largest error, last 20 cycles (ps) | ≤ 25 | 4.837 | 8.167 | 1.603 | extracted PFD and pumps, schematic filter and bias, fitted oscillator and dividers, loop | 16.8 ps |
+| jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 at ss (stretch 1.2) | (0.5373) | 0.6131 | (0.4319) | model estimate, blocks | 0.887 ps, stretch met |
+| settling run: largest error, last 20 cycles (ps) | ≤ 25 | 5.017 | 6.499 | 1.657 | extracted PFD and pumps, schematic filter and bias, fitted oscillator and dividers, loop | 18.5 ps |
 | ten-cycle runs: cycles per divided period − 24 | 0 | 0 | 0 | 0 | all transistors, PFD and pumps extracted, loop | – |
-| ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 104.3 | 97.2 | 78.06 | all transistors, PFD and pumps extracted, loop | 68.1 points |
-| model against the settling run, 1 ns step (% of the step) | ≤ 20 | 2.822 | 9.806 | 2.518 | model against transistors, loop | 10.2 points |
+| ten-cycle runs: share of the 20 ps step removed (%) | ≥ 10 | 104.6 | 97.5 | 78.28 | all transistors, PFD and pumps extracted, loop | 68.3 points |
+| model against the settling run, 1 ns step (% of the step) | ≤ 20 | 2.745 | 9.772 | 2.469 | model against transistors, loop | 10.2 points |
 | power, every analog block in lock (mW) | ≤ 36 at tt | 19.98 | (19.39) | (21.57) | PFD and pumps extracted, the rest schematic, loop | 16 mW |
 | logic: cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 17, 0, 0 | – | – | RTL in Icarus around the model, logic | – |
 | logic flow: violations after routing | 0 | 0 | – | – | OpenROAD, flow | – |
@@ -80,27 +82,27 @@ The project's own rows, kept from the reviews (the same runs), are listed below.
 | divider: modulus-control loop (ns, R9) | ≤ 0.65 | 0.437 | 0.562 | 0.338 | divider | 0.088 ns |
 | lock window, early and late edge (ns, V11) | ≥ −1, ≤ 1 | -0.436, 0.627 | -0.725, 0.870 | -0.306, 0.463 | divider (drawn PFD on div) | 0.275 ns early, 0.130 ns late |
 | oscillator start-up from a supply ramp, band 0 at the window's high end (ns, V7, X8) | ≤ 200 | 86.05 | 118.8 | 63.36 | vco | 81.2 ns |
-| vimon: trip points inside the match window (mV, V14) | ≥ 0 | 153.6, 166.5 | 77.3, 128 | 204.1, 195.1 | vimon (drawn pumps) | 77.3 mV |
-| vimon: trip points against 0.265 and 0.735 vdd (mV) | ±3 | -0.4135, 0.7065 | -0.1479, 0.4659 | -0.378, 0.7445 | vimon | 2.26 mV |
+| vimon: trip points inside the match window (mV, V14) | ≥ 0 | 153, 167 | 76.65, 128.9 | 203.9, 195.2 | vimon (drawn pumps) | 76.7 mV |
+| vimon: trip points against 0.265 and 0.735 vdd (mV) | ±3 | -0.411, 0.7062 | -0.1483, 0.4645 | -0.3777, 0.7442 | vimon | 2.26 mV |
 | vimon: capacitance and DC current on vi (fF, nA, S2) | ≤ 20, ≤ 1 | 9.758, 0 | 10.28, 0 | 9.155, 0 | vimon | 9.7 fF, 1 nA |
 | settling run: cycle slips (V3) | 0 | 0 | 0 | 0 | loop | – |
 | ten-cycle runs: start frequency (GHz, V4) | 2.3952 to 2.4048 | 2.39954 | 2.3993 | 2.4004 | loop | 4.1 MHz |
 | ten-cycle runs: first cycle's step (ps, R13) | 18 to 22 | 19.99 | 19.99 | 19.99 | loop | 1.99 ps |
-| ten-cycle runs: pump_i's net charge, positive when it corrects the step (fC, X6) | ≥ 1 | 8.38 | 6.392 | 9.054 | loop | 5.39 fC |
-| model against the settling run, 40 ps step from lock, each error less its settled value (%, Y1) | ≤ 20 | 11.51 | 19.75 | 7.864 | model against transistors, loop | 0.25 points |
-| holdover: drift over 10 µs, PFD held clear (ppm, W1, W4, X1) | ≤ 100 | 0.2946 | 0.6625 | 0.04817 | holdover (drawn PFD and pumps) | 99.3 ppm |
-| filter: proportional pole 1/(2π R_P C_P), C_P with the vp port (MHz, W7) | ≥ 6 | 9.226 | 7.669 | 11.09 | lpf (drawn pumps) | 1.67 MHz |
-| spur relation: model against the paired-pulse term (dB, R8) | ≤ 1 | 0.009319 | – | – | blocks | 0.99 dB |
-| spur relation: model against the net-charge term (dB, R8) | ≤ 2 | 0.03878 | – | – | blocks | 1.96 dB |
+| ten-cycle runs: pump_i's net charge, positive when it corrects the step (fC, X6) | ≥ 1 | 8.482 | 6.446 | 9.253 | loop | 5.45 fC |
+| model against the settling run, 40 ps step from lock, each error less its settled value (%, Y1) | ≤ 20 | 12.55 | 19.12 | 8.185 | model against transistors, loop | 0.88 points |
+| holdover: drift over 10 µs, PFD held clear (ppm, W1, W4, X1) | ≤ 100 | 0.3022 | 3.25 | 0.04683 | holdover (drawn PFD and pumps; hand runs) | 96.8 ppm |
+| filter: proportional pole 1/(2π R_P C_P), C_P with the vp port (MHz, W7) | ≥ 6 | 9.228 | 7.672 | 11.09 | lpf (drawn pumps) | 1.67 MHz |
+| spur relation: model against the paired-pulse term (dB, R8) | ≤ 1 | 0.01234 | – | – | blocks | 0.99 dB |
+| spur relation: model against the net-charge term (dB, R8) | ≤ 2 | 0.0388 | – | – | blocks | 1.96 dB |
 
 The drawn blocks' rows, each on its block alone in its own configuration (extracted), are listed
 below.
 
 | row | limit | tt | ss | ff | configuration | margin |
 |---|---|---|---|---|---|---|
-| PFD: up/dn skew at the pump switches' gates (ps) | ≤ 5 | 1.058 | 1.206 | 0.803 | `signoff/pfd.toml` | 3.79 ps |
-| pump_p: worst up/down mismatch, 0.45 V to vdd − 0.45 V (%) | ≤ 2 | 0.284 | 0.209 | 0.347 | `signoff/pump_p.toml` | 1.65 points |
-| pump_i: worst up/down mismatch, 0.45 V to vdd − 0.45 V (%) | ≤ 2 | 0.720 | 0.669 | 0.898 | `signoff/pump_i.toml` | 1.10 points |
+| PFD: up/dn skew at the pump switches' gates (ps) | ≤ 5 | 1.286 | 1.505 | 0.9896 | `signoff/pfd.toml` | 3.50 ps |
+| pump_p: worst up/down mismatch, 0.45 V to vdd − 0.45 V (%) | ≤ 2 | 0.2935 | 0.2076 | 0.3567 | `signoff/pump_p.toml` | 1.64 points |
+| pump_i: worst up/down mismatch, 0.45 V to vdd − 0.45 V (%) | ≤ 2 | 0.7119 | 0.6506 | 0.899 | `signoff/pump_i.toml` | 1.10 points |
 
 Beside the rows: the PFD's reset, timed from the bias cell's ib_pfd, is 115.7 /
 139.3 / 122.4 ps at tt / ss / ff extracted (blocks bench; the
@@ -185,6 +187,11 @@ in `signoff/pending` as ci-cpu-budget. The spe bench now runs the 2.4 GHz divide
 extracted PFD and pumps in every sample: in the CI run of 294daf9 its samples took 509 to 906 CPU s each
 against about 90 before (`doc/notes/spe-retime-feed.md`), 337.9 core-minutes in all against 44.7 in
 the run of 9927a26.
+The CI run of 4a7e377 (same set-up, 8 cores, exit 1 on the holdover bench at ff, section Results)
+took 4709 s of wall time and **442.2 core-minutes**, with the reference deck at 6.3 CPU s; its
+longest bench run was the pump bench at ff, 672 s, 37.3 % of its time-out, and its spe samples took
+192 to 398 s each (221.5 core-minutes of the spe bench's own CPU count in all). The tables below
+still give the run of 9927a26.
 
 Each bench's longest run in the CI run of 9927a26 is listed below against its time-out (the faults'
 reruns apart: the pump_p_fixed_units fault's blocks run at ff took 562 s, 31.2 %).
@@ -243,8 +250,8 @@ The release run, `signoff run --release signoff/cusp_fabric.toml`, was run once 
 **SIGNOFF PASS cusp_fabric** (44 of 44 rows, 4 of 4 faults caught, exit 0), with every figure equal
 to the CI run's. The project's own row ci-cpu-budget, added to `signoff/pending` after it, is outside
 signoff's checks: CI's CPU time missed the project's budget (section CI time).
-Commit 9927a26 is not signed off: its CI run ends SIGNOFF OPEN for `signoff/cusp_fabric.toml`
-(section Results), so no release run was made on it.
+Commit 4a7e377 is not signed off: its CI run ends in an error on the holdover row at ff (section
+Results), and neither it nor the commit after it had a release run.
 
 ## Layout of the repository
 

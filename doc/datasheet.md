@@ -125,8 +125,9 @@ error lies outside the lock window is seen only as a cycle slip.
 
 ## 4. Performance
 
-The rows of the specification are listed below for commit 6e36541, from its CI run of 2026-12-23
-named in the README's Results section; the CI run of 9927a26 gave every figure again. The PFD and
+The rows of the specification are listed below from the CI run of 4a7e377 (2026-12-23, named in the
+README's Results section). Figures elsewhere in this datasheet that cite "the CI run of section 4"
+come from the CI run of 6e36541 (given again by that of 9927a26) unless they name another. The PFD and
 both pumps are simulated from their extracted layouts in every bench that loads them; the other
 blocks from their schematics.
 
@@ -135,24 +136,23 @@ blocks from their schematics.
 | oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.218 | 2.141 | 2.276 | schematic | vco |
 | oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.668 | 2.607 | 2.709 | schematic | vco |
 | least overlap of adjacent bands | ≥ 30 % | 54.43 | 47.39 | 58.19 | schematic | vco |
-| reference spur at 100 MHz, at the lock offset (stretch −45 dBc) | ≤ −40 dBc | -69.45 | -75.85 | -58.47 | extracted PFD and pumps | pump |
+| reference spur at 100 MHz, at the lock offset (stretch −45 dBc) | ≤ −40 dBc | -68.95 | -73.36 | -58.5 | extracted PFD and pumps | pump |
 | static phase error, 10 mismatch samples, window's ends and middle and the lock vi | ≤ 25 ps | 6.657 to 21.09 | 6.439 to 21.71 | 1.362 to 18.56 | extracted PFD and pumps, schematic dividers | spe |
-| loop bandwidth, unity gain, worst of three vi, each pump's gain at the lock point | 1.5 to 2.5 MHz | 3.967 (missed) | 4.102 (missed) | 4.721 (missed) | model | blocks |
-| phase margin, least of three vi, the same gains | ≥ 55° | 54.87 (missed) | 50.29 (missed) | 53.22 (missed) | model | blocks |
+| loop bandwidth, unity gain, worst of three vi, each pump's gain at the lock point | 1.5 to 2.5 MHz | 3.827 (missed) | 4.217 (missed) | 4.722 (missed) | model | blocks |
+| phase margin, least of three vi, the same gains | ≥ 55° | 55.68 | 49.16 (missed) | 53.38 (missed) | model | blocks |
 | cold lock, band search included | ≤ 20 µs | 9.13 | 9.44 | 9.13 | model and RTL | blocks |
-| random jitter, 10 kHz to 50 MHz (stretch 1.2 ps) | ≤ 1.5 ps at ss | 0.5318 | 0.6147 | 0.4318 | model estimate | blocks |
+| random jitter, 10 kHz to 50 MHz (stretch 1.2 ps) | ≤ 1.5 ps at ss | 0.5373 | 0.6131 | 0.4319 | model estimate | blocks |
 | power, every analog block in lock | ≤ 36 mW at tt | 19.98 | 19.39 | 21.57 | extracted PFD and pumps, the rest schematic | loop |
-| settling run, largest error over the last 20 cycles | ≤ 25 ps | 4.837 | 8.167 | 1.603 | extracted PFD and pumps, schematic filter and bias; fitted oscillator and dividers | loop |
+| settling run, largest error over the last 20 cycles | ≤ 25 ps | 5.017 | 6.499 | 1.657 | extracted PFD and pumps, schematic filter and bias; fitted oscillator and dividers | loop |
 | ten-cycle runs, departure from 24 cycles | 0 | 0 | 0 | 0 | extracted PFD and pumps, the rest schematic | loop |
-| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 104.3 | 97.2 | 78.06 | extracted PFD and pumps, the rest schematic | loop |
-| model against the settling run, 1 ns step | ≤ 20 % of the step | 2.822 | 9.806 | 2.518 | model against transistors | loop |
+| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 104.6 | 97.5 | 78.28 | extracted PFD and pumps, the rest schematic | loop |
+| model against the settling run, 1 ns step | ≤ 20 % of the step | 2.745 | 9.772 | 2.469 | model against transistors | loop |
 | logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 17, 0, 0 | – | – | RTL in Icarus | logic |
 | logic flow, violations after routing | 0 | 0 | – | – | OpenROAD | flow |
 | logic flow, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 | ≥ 0 ns | – | 0.1724, 0.3236 | 1.0058, 0.1136 | OpenROAD and OpenSTA, routed and extracted | flow |
 
-The static phase error's row is from hand runs of the spe bench (`signoff sim ... spe --samples
-10` at each corner) on the pumps whose dn switches' pmos halves have their wells on vi and vx (section
-6). Each sample is read at the
+The static phase error's row is from the spe bench in the CI run of 4a7e377, on the pumps whose dn
+switches' pmos halves have their wells on vi and vx (section 6). Each sample is read at the
 window's two ends, its middle and its own lock vi (the band nearest 2.4 GHz at vpre, vp at vcm), with
 vi held, vp on the filter and div and divb from retime after the prescaler and counters on the
 oscillator's sine. The worst sample is ss sample 8, 21.71 ps at vdd/2 and 20.99 ps at its lock vi
@@ -173,7 +173,8 @@ held at vdd/2, the slope taken at pump_i's zero).
 | pump_i's zero, div after ref (ps) | 8.628 | 6.613 | -2.875 |
 | bandwidth and phase margin with the static currents (MHz, °, blocks) | 2.033, 63.21 | 1.94, 63.5 | 1.929, 61.98 |
 
-The project's own rows, kept from the design reviews, are listed below from the same run.
+The project's own rows, kept from the design reviews, are listed below from the same run (the
+holdover row from hand runs of the bench on the next commit, README Results).
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
@@ -182,21 +183,21 @@ The project's own rows, kept from the design reviews, are listed below from the 
 | lock window, early edge | ≥ −1 ns | -0.436 | -0.725 | -0.306 | schematic, extracted PFD on div | divider |
 | lock window, late edge | ≤ 1 ns | 0.627 | 0.870 | 0.463 | schematic, extracted PFD on div | divider |
 | oscillator start-up from a supply ramp, band 0, vi at the window's high end | ≤ 200 ns | 86.05 | 118.8 | 63.36 | schematic | vco |
-| vi_lo trip above the match window's low end | ≥ 0 mV | 153.6 | 77.3 | 204.1 | schematic, extracted pumps | vimon |
-| vi_hi trip below the match window's high end | ≥ 0 mV | 166.5 | 128 | 195.1 | schematic, extracted pumps | vimon |
-| vi_lo trip against 0.265 vdd | ±3 mV | -0.4135 | -0.1479 | -0.378 | schematic | vimon |
-| vi_hi trip against 0.735 vdd | ±3 mV | 0.7065 | 0.4659 | 0.7445 | schematic | vimon |
+| vi_lo trip above the match window's low end | ≥ 0 mV | 153 | 76.65 | 203.9 | schematic, extracted pumps | vimon |
+| vi_hi trip below the match window's high end | ≥ 0 mV | 167 | 128.9 | 195.2 | schematic, extracted pumps | vimon |
+| vi_lo trip against 0.265 vdd | ±3 mV | -0.411 | -0.1483 | -0.3777 | schematic | vimon |
+| vi_hi trip against 0.735 vdd | ±3 mV | 0.7062 | 0.4645 | 0.7442 | schematic | vimon |
 | vimon's capacitance on vi | ≤ 20 fF | 9.758 | 10.28 | 9.155 | schematic | vimon |
 | vimon's DC current from vi | ≤ 1 nA | 0 | 0 | 0 | schematic | vimon |
 | settling run, cycle slips (PFD cleared by clr) | 0 | 0 | 0 | 0 | extracted PFD and pumps | loop |
 | ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.39954 | 2.3993 | 2.4004 | schematic oscillator | loop |
 | ten-cycle runs, first cycle's step | 18 to 22 ps | 19.99 | 19.99 | 19.99 | extracted PFD and pumps | loop |
-| ten-cycle runs, pump_i's net charge, positive when it corrects the step | ≥ 1 fC | 8.38 | 6.392 | 9.054 | extracted PFD and pumps | loop |
-| model against the settling run, 40 ps step from lock, each error less its settled value | ≤ 20 % | 11.51 | 19.75 | 7.864 | model against transistors | loop |
-| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.2946 | 0.6625 | 0.04817 | extracted PFD and pumps, tank at its DC point | holdover |
-| filter's proportional pole, C_P with the oscillator's vp port | ≥ 6 MHz | 9.226 | 7.669 | 11.09 | schematic filter, extracted pumps | lpf |
-| spur relation, model against the paired-pulse term | ≤ 1 dB | 0.009319 | – | – | model | blocks |
-| spur relation, model against the net-charge term | ≤ 2 dB | 0.03878 | – | – | model | blocks |
+| ten-cycle runs, pump_i's net charge, positive when it corrects the step | ≥ 1 fC | 8.482 | 6.446 | 9.253 | extracted PFD and pumps | loop |
+| model against the settling run, 40 ps step from lock, each error less its settled value | ≤ 20 % | 12.55 | 19.12 | 8.185 | model against transistors | loop |
+| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.3022 | 3.25 | 0.04683 | extracted PFD and pumps, tank at its DC point | holdover |
+| filter's proportional pole, C_P with the oscillator's vp port | ≥ 6 MHz | 9.228 | 7.672 | 11.09 | schematic filter, extracted pumps | lpf |
+| spur relation, model against the paired-pulse term | ≤ 1 dB | 0.01234 | – | – | model | blocks |
+| spur relation, model against the net-charge term | ≤ 2 dB | 0.0388 | – | – | model | blocks |
 
 The oscillator's vi and vp ports draw no DC current at any window point or corner (spe bench, same
 run): only the varactors' gates sit on them.

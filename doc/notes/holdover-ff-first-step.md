@@ -16,3 +16,9 @@
 - Result: the holdover bench (`signoff sim signoff/cusp_fabric.toml holdover --corner C -j 1`, three
   corners side by side after that CI run, schematic) ran every point: 0.231 / 655.7 / 0.128 ppm at
   tt / ss / ff, against 0.183 and 655.6 ppm at tt and ss in the CI run.
+- Failed again in the CI run of 4a7e377, after pump_i's dn pfets went on wells at vi and vx: the
+  mid-window point at ff, "initial timepoint: trouble with node vs_set#branch". By hand on that
+  run's deck (20 ns, `ngspice -b`): a nodeset on vi at the preset level ran, and so did a 1 ps
+  step; the bench takes the nodeset (it guides only the operating point). Hand runs of the bench
+  then ran every point: 0.3022 / 3.25 / 0.04683 ppm at tt / ss / ff (0.3151 / 3.25 at tt / ss in
+  the CI run without it).

@@ -55,3 +55,11 @@
   signoff/cusp_fabric.toml spe --samples 10`, tt, ss, ff): worst 6.657 to 21.09 ps at tt, 6.439 to
   21.71 at ss and 1.362 to 18.56 at ff. ss sample 8 reads 20.99 ps at its lock vi (1.014 V), against
   28.21 in the CI run of 294daf9, and 21.71 at vdd/2 (21.7 before); 409 to 612 CPU s a sample.
+- CI run of 4a7e377: the spe bench gave the hand runs' figures sample for sample. Elsewhere: the
+  phase margin went 54.87 / 50.29 / 53.22 -> 55.68 / 49.16 / 53.38 degrees and the bandwidth
+  3.967 / 4.102 / 4.721 -> 3.827 / 4.217 / 4.722 MHz at tt / ss / ff (both rows still missed,
+  review Y1); holdover drift at ss 0.6625 -> 3.25 ppm (the new wells on vi, 125 C; limit 100);
+  the PFD's skew on the drawn pumps 1.058 / 1.206 / 0.803 -> 1.286 / 1.505 / 0.9896 ps.
+- The same run stopped the pump bench's lock-point gain fit at ss (`benches/cusp/gain.py`: the
+  quadratic's zero 0.13 ps outside its bracket against about 0.9 ps of fit scatter) in the run of
+  bb0d396, and the holdover bench's first time step at ff (`holdover-ff-first-step.md`).
