@@ -48,8 +48,8 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
      - The row is the open-loop unity-gain frequency; the -3 dB point is printed beside it.
      - ``blocks`` bench: ``bw_mhz`` and ``f3db_mhz``; ``tests/test_loop_model.py`` on an analytic
        type-II loop.
-     - open: ``bw_mhz`` 3.967 / 4.102 / 4.721 MHz with the pumps' lock-point gains (Y1), ``f3db_mhz``
-       beside it (blocks bench, CI run of 6e36541)
+     - open: ``bw_mhz`` 3.827 / 4.217 / 4.722 MHz with the pumps' lock-point gains (Y1), ``f3db_mhz``
+       beside it (blocks bench, CI run of 4a7e377)
    * - R4
      - Integral pump mismatch near a window end: 35 to 43 ps static phase error at ss.
      - high
