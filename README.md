@@ -190,28 +190,29 @@ the run of 9927a26.
 The CI run of 4a7e377 (same set-up, 8 cores, exit 1 on the holdover bench at ff, section Results)
 took 4709 s of wall time and **442.2 core-minutes**, with the reference deck at 6.3 CPU s; its
 longest bench run was the pump bench at ff, 672 s, 37.3 % of its time-out, and its spe samples took
-192 to 398 s each (221.5 core-minutes of the spe bench's own CPU count in all). The tables below
-still give the run of 9927a26.
+192 to 398 s each (221.5 core-minutes of the spe bench's own CPU count in all). The first table
+below gives that run; the table of CPU shares still gives the earlier runs.
 
-Each bench's longest run in the CI run of 9927a26 is listed below against its time-out (the faults'
-reruns apart: the pump_p_fixed_units fault's blocks run at ff took 562 s, 31.2 %).
+Each bench's longest run in the CI run of 4a7e377 is listed below against its time-out, from the
+table that `.ci/run` prints (the holdover bench at ff is the run that stopped at its first time
+step; the faults' reruns are not in that table and were not read).
 
 | bench | runs | longest run (s) | time-out (s) | largest share |
 |---|---|---|---|---|
-| blocks | 3 | 372 | 1800 | 20.7 % |
-| divider | 3 | 123 | 1800 | 6.9 % |
-| flow | 1 | 575 | 2400 | 23.9 % |
-| holdover | 3 | 118 | 1800 | 6.5 % |
-| logic | 1 | 47 | 1800 | 2.6 % |
-| loop | 3 | 1163 | 3600 | 32.3 % |
-| lpf | 3 | 3 | 1800 | 0.2 % |
-| pfd_skew | 3 | 23 | 600 | 3.8 % |
-| pump | 3 | 981 | 1800 | 54.5 % |
-| pump_i_match | 3 | 8 | 1800 | 0.4 % |
+| blocks | 3 | 346 | 1800 | 19.2 % |
+| divider | 3 | 109 | 1800 | 6.1 % |
+| flow | 1 | 490 | 2400 | 20.4 % |
+| holdover | 3 | 90 | 1800 | 5.0 % |
+| logic | 1 | 38 | 1800 | 2.1 % |
+| loop | 3 | 908 | 3600 | 25.2 % |
+| lpf | 3 | 3 | 1800 | 0.1 % |
+| pfd_skew | 3 | 24 | 600 | 4.0 % |
+| pump | 3 | 672 | 1800 | 37.3 % |
+| pump_i_match | 3 | 10 | 1800 | 0.5 % |
 | pump_p_match | 3 | 34 | 1800 | 1.9 % |
-| spe | 30 | 106 | 1800 | 5.9 % |
+| spe | 30 | 398 | 1800 | 22.1 % |
 | vco | 3 | 175 | 1800 | 9.7 % |
-| vimon | 3 | 30 | 1800 | 1.7 % |
+| vimon | 3 | 28 | 1800 | 1.6 % |
 
 The shares of the budget, from the CPU time that each bench prints (all corners and samples, in
 core-minutes), are listed below beside those of the CI runs of 9f4ee09, 1074a5d and 6e36541. In the
