@@ -11,7 +11,7 @@ CONFIG   := signoff/cusp_fabric.toml
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(wildcard xschem/*.sch))
 PYTHON   ?= python3
 
-.PHONY: all netlist layout pex vco divider pump spe vimon holdover lpf blocks loop model logic flow crossings test signoff models clean
+.PHONY: all netlist layout pex vco divider pump spe spe_ends vimon holdover lpf blocks loop model logic flow crossings test signoff models clean
 all: netlist
 
 # ---- leaf netlists from the xschem schematics (a failed or empty netlist stops the build)
@@ -45,6 +45,16 @@ build/pex/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml layou
 	signoff extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || (cat build/layout/$*.extract.log; false)
 	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
+# ---- kit standard cells that drive the benches' reference, extracted from the kit's layout with their
+# junction areas and wiring
+KITCELLS := build/pex/kit/sky130_fd_sc_hd__clkbuf_16.spice
+pex: $(KITCELLS)
+build/pex/kit/%.spice: benches/kit_cell.tcl
+	@mkdir -p build/pex/kit
+	@rm -f $@
+	CELL=$* OUT=build/pex/kit magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/pex/kit/$*.log 2>&1 || true
+	@grep -q '^\.subckt $* ' $@ && grep -q ' ad=' $@ || (tail -20 build/pex/kit/$*.log; false)
+
 # ---- models for hand-run unit decks (benches/unit/*.sp include build/models_$(CORNER).spice):
 # the corner's device parameters with its resistor and capacitor corner (ss: high, ff: low, tt: nominal),
 # the same files that the sign-off run's corners select; the deck sets the supply and temperature.
@@ -73,7 +83,7 @@ build/models_%.spice: Makefile
 	  echo "* the deck sets its own supply and temperature: $* is vdd $(VDD_$*) V, $(TEMP_$*) C"; } > $@
 
 # ---- benches (names are the limits file's)
-vco divider spe vimon holdover lpf blocks loop: netlist layout pex
+vco divider spe spe_ends vimon holdover lpf blocks loop: netlist layout pex
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # skew, charge per cycle and spur from the pump bench; static phase error from the spe bench

@@ -106,12 +106,16 @@ def test_capacitance_bad_input_raises():
 
 
 def test_worst_spe_both_orders():
-    a = {"lo": (-9e-12, 0, 0), "mid": (2e-12, 0, 0), "hi": (5e-12, 0, 0), "lock": (-3e-12, 0, 0)}
-    b = {"lo": (5e-12, 0, 0), "mid": (2e-12, 0, 0), "hi": (-3e-12, 0, 0), "lock": (-9e-12, 0, 0)}
-    assert spe.worst_spe(a) == pytest.approx(9e-12)
-    assert spe.worst_spe(b) == pytest.approx(9e-12)
-    with pytest.raises(KeyError):
-        spe.worst_spe({"lo": (1e-12, 0, 0), "mid": (1e-12, 0, 0), "hi": (1e-12, 0, 0)})
+    labels = ["lo", "mid", "hi", "lock", "lock_up"]
+    a = {"lo": (-9e-12, 0, 0), "mid": (2e-12, 0, 0), "hi": (5e-12, 0, 0), "lock": (-3e-12, 0, 0),
+         "lock_up": (4e-12, 0, 0)}
+    b = {"lo": (5e-12, 0, 0), "mid": (2e-12, 0, 0), "hi": (-3e-12, 0, 0), "lock": (4e-12, 0, 0),
+         "lock_up": (-9e-12, 0, 0)}
+    assert spe.worst_spe(a, labels) == pytest.approx(9e-12)
+    assert spe.worst_spe(b, labels) == pytest.approx(9e-12)
+    assert spe.worst_spe(b, labels[::-1]) == pytest.approx(9e-12)
+    with pytest.raises(KeyError):                      # a neighbour's lock point missing
+        spe.worst_spe({k: (1e-12, 0, 0) for k in ("lo", "mid", "hi", "lock")}, labels)
 
 
 # ---- the oscillator ports' DC currents
@@ -210,6 +214,12 @@ def test_nearest_band_refuses_frequencies_out_of_order():
         spe.nearest_band(lambda bands: [[2.0, 2.5, 2.2, 2.1, 2.3, 2.6, 2.7, 2.8][b] * 1e9 for b in bands], 1.9e9)
 
 
+def test_neighbours_of_the_calibrations_band():
+    assert spe.neighbours(2) == {"lock": 2, "lock_dn": 1, "lock_up": 3}
+    assert spe.neighbours(0) == {"lock": 0, "lock_up": 1}
+    assert spe.neighbours(7) == {"lock": 7, "lock_dn": 6}
+
+
 def test_lock_vi_known_answers():
     # f falls 130 MHz/V: one step lands; a curved f needs more, and lands within F_TOL
     vi, pts = spe.lock_vi(lambda v: 2.5e9 - 130e6 * v, 0.9, 2.5e9 - 117e6, 2.4e9, (0.3, 1.6))
@@ -224,10 +234,11 @@ def test_lock_vi_known_answers():
 
 
 def test_lock_vi_refuses_leaving_the_window_or_a_flat_band():
-    with pytest.raises(MeasureError, match="outside"):
+    with pytest.raises(spe.OutsideWindow, match="outside"):
         spe.lock_vi(lambda v: 2.5e9 - 130e6 * v, 0.9, 2.383e9, 2.2e9, (0.3, 1.6))
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError) as flat:
         spe.lock_vi(lambda v: 2.3e9, 0.9, 2.3e9, 2.4e9, (0.0, 1.8))
+    assert not isinstance(flat.value, spe.OutsideWindow)      # a flat band is no window case
 
 
 # ---- reference placement
@@ -283,14 +294,89 @@ def test_release_falls_on_a_quarter_period():
 
 def test_timing_deck_runs_the_chain_into_the_pfd_alone(tmp_path):
     needed = ["pfd", "bias", "prescaler", "counters", "retime", "outbuf"]
-    deck = spe.timing_deck(env_with(tmp_path, needed), (1.48, 0.53), [30e-9, 40e-9], 50e-9, "t.txt")
+    deck = spe.timing_deck(env_with(tmp_path, needed), (1.48, 0.53), 50e-9, "t.txt")
     lines = deck.splitlines()
     assert "xpfd vdd 0 ref div divb clr ib_pfd up upb dn dnb dns pfd" in lines
     assert "xrt vdd 0 pulse pp pn ref div divb div_out lkw retime" in lines
     assert not any("pump_p" in x or "pump_i" in x for x in lines)
     assert "vs_clr s_clr 0 pwl(0.000000e+00 0)" in lines
+    # ref from the extracted kit buffer, at rest
+    assert f"xkref s_ref 0 0 vdd vdd ref {spe.REF_CELL}" in lines and "vs_ref s_ref 0 pwl(0.000000e+00 0)" in lines
+    assert any(x.startswith(".include") and x.endswith(spe.ref_include()) for x in lines)
     for gone in needed:
         folder = tmp_path / gone
         folder.mkdir()
         with pytest.raises(SimError, match=gone):
-            spe.timing_deck(env_with(folder, [c for c in needed if c != gone]), (1.48, 0.53), [30e-9], 50e-9, "t.txt")
+            spe.timing_deck(env_with(folder, [c for c in needed if c != gone]), (1.48, 0.53), 50e-9, "t.txt")
+
+
+# ---- ref's edge at the PFD's pin
+
+def test_ref_deck_drives_ref_from_the_kit_buffer_into_its_loads(tmp_path):
+    needed = ["pfd", "bias", "retime"]
+    deck = spe.ref_deck(env_with(tmp_path, needed), 30e-15, "r.txt")
+    lines = deck.splitlines()
+    assert f"xkref s_ref 0 0 vdd vdd ref {spe.REF_CELL}" in lines and "cref_load ref 0 3.00000e-14" in lines
+    assert "xpfd vdd 0 ref div divb clr ib_pfd up upb dn dnb dns pfd" in lines
+    assert any(x.startswith("xrt ") and " ref " in x for x in lines)
+    assert "cw_ref ref 0 10f" in lines and any(x.startswith("Xsync_lkw ref ") for x in lines)
+    for gone in needed:
+        folder = tmp_path / gone
+        folder.mkdir()
+        with pytest.raises(SimError, match=gone):
+            spe.ref_deck(env_with(folder, [c for c in needed if c != gone]), 0.0, "r.txt")
+
+
+def test_ref_source_edges_centred_on_their_times():
+    lines = spe.ref_lines(1.8, [10e-9], 0.0)
+    src = next(x for x in lines if x.startswith("vs_ref"))
+    pts = np.array(src[src.index("pwl(") + 4:-1].split(), dtype=float).reshape(-1, 2)
+    t, v = pts[:, 0], pts[:, 1]
+    assert np.interp(10e-9, t, v) == pytest.approx(0.9)        # the rising edge's middle
+    assert np.interp(10e-9 + spe.REF_HIGH, t, v) == pytest.approx(0.9)
+    assert t[2] - t[1] == pytest.approx(spe.REF_IN)
+
+def ramp(t0, t2080, vdd=1.8):
+    """A linear rising edge with the given 20 to 80 % time, starting at t0."""
+    t = np.linspace(0, 4e-9, 40001)
+    return t, vdd * np.clip((t - t0) / (t2080 / 0.6), 0, 1)
+
+
+def test_rise_time_known_answer_and_no_edge():
+    t, v = ramp(1e-9, 90e-12)
+    assert spe.rise_time(t, v, 1.8, 0.5e-9) == pytest.approx(90e-12, abs=0.5e-12)
+    with pytest.raises(MeasureError):
+        spe.rise_time(t, v, 1.8, 2e-9)                       # no edge after
+    with pytest.raises(MeasureError):
+        spe.rise_time(t, 0.5 * v, 1.8, 0.5e-9)               # stops short of 80 %
+
+
+def loaded(r0=55e-12, per_f=0.8e-12 / 1e-15):
+    """ref's 20 to 80 % time and delay against added load: 0.8 ps a fF from r0."""
+    seen = []
+
+    def rise_of(cap):
+        seen.append(cap)
+        return r0 + per_f * cap, 100e-12 + 0.5 * per_f * cap
+    return rise_of, seen
+
+
+def test_edge_load_known_answers():
+    rise_of, seen = loaded()
+    cap, rise, delay = spe.edge_load(rise_of, 200e-12)
+    assert cap == pytest.approx(145e-15 / 0.8, rel=0.03) and abs(rise - 200e-12) <= spe.REF_TOL
+    assert delay == pytest.approx(100e-12 + 0.5 * (rise - 55e-12), rel=1e-6)
+    assert seen[0] == 0.0
+    # a target the unloaded cell meets: no load added
+    rise_of, seen = loaded(r0=59e-12)
+    assert spe.edge_load(rise_of, 60e-12)[0] == 0.0 and seen == [0.0]
+
+
+def test_edge_load_refuses_a_target_faster_than_the_cell_or_a_load_that_does_not_slow_it():
+    rise_of, _ = loaded(r0=80e-12)
+    with pytest.raises(MeasureError, match="slower"):
+        spe.edge_load(rise_of, 60e-12)
+    with pytest.raises(MeasureError):
+        spe.edge_load(lambda cap: (55e-12 - 0.1e-12 * cap * 1e15, 1e-10), 100e-12)   # load speeds it: garbled
+    with pytest.raises(MeasureError):
+        spe.edge_load(lambda cap: (np.nan, 1e-10), 100e-12)
