@@ -48,7 +48,7 @@ BAND       = 2e6         # Hz, the loop's bandwidth: offsets up to it for a figu
 # anchor edge, "before NET" the last crossing before NET's crossing (CELL.NET in another cell). ref's
 # anchor is ref rising at its pin; div's is the retime slave's s rising, the divided edge.
 STAGES = {
-    "reference": [("pfd", n, "after") for n in ("xr_ab", "rn", "rp")],
+    "reference": [("pfd", n, "after") for n in ("ref_ab", "ref_i", "xr_ab", "rn", "rp")],
     "pfd": [("pfd", n, "after") for n in (
         "ui", "uib", "bu_i", "bu_ib", "bu_t0", "bu_t1", "bu_c0", "bu_c1", "bu_na", "bu_no",
         "bu_m", "bu_mb", "up", "upb",
@@ -58,6 +58,7 @@ STAGES = {
                ("retime", "cn_o1", "before cn_o2"), ("retime", "cn_o2", "before sb"),
                ("retime", "sb", "before s"), ("retime", "s", "anchor"),
                ("retime", "x_ab", "after"), ("retime", "divb", "after"), ("retime", "div", "after"),
+               ("pfd", "div_ab", "after"), ("pfd", "div_i", "after"),
                ("pfd", "xd_ab", "after"), ("pfd", "dm", "after"), ("pfd", "dp", "after")],
     # the retime's clock: FF2's slave latch (q2) and the output buffer after it (pp, pn)
     "prescaler": [("prescaler", "q2p", "before outp"), ("prescaler", "outp", "before retime.cp_o1")],

@@ -12,7 +12,7 @@ cusp-fabric: design review
 Three readings of the plan (R1 to R13), a second reading of the revised plan (S1 to S3), a review of
 the first loop in ngspice (V1 to V14) a review of the calibrated loop (W1 to W7) a review of the reference watch and holdover (X1
 to X8) and later readings of the loop's gain at lock (Y1) and of its static phase error at the lock point
-(Y2) found the cases
+(Y2), and of its edge against ref's (Y3) found the cases
 below. Severity is *high* where the case breaks
 lock, a binding row or the check itself, *medium* where it costs margin on a row or hides a fault, and
 *low* where it concerns the record. The state names the run that shows it; rows met before the last
@@ -410,3 +410,9 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
      - The bench reads retime's pair at the lock vi; the rise near 1 V came from pump_i's dn switch pfets, now with wells on vi and vx.
      - ``spe``
      - met: 21.09 / 21.71 / 18.56 ps worst at tt / ss / ff (spe, CI run of 4a7e377)
+   * - Y3
+     - A faster ref from a kit buffer moved the zero 0.4 ps a ps; no ref edge named.
+     - high
+     - PFD input buffers; ref 150 to 250 ps named; neighbour bands read.
+     - ``spe``, ``spe_ends``
+     - met: 7.27 / 13.66 / 10.66 ps (spe_ends, hand runs)

@@ -32,7 +32,8 @@ set size {
     MRN1    1.26   MRN2    1.26   MRP1    5.04   MRP2    5.04   MRP3    5.04   MRP4    5.04
     MI1N    6      MI1P    6      MI2N    3.78   MI2P    7.56   MCLN    0.42   MCLP    18
     MRS     36     MRB     0.65
-    MDDN    3      MDIN    0.84   MDIP    1.68
+    MDIN    5.04   MDIP    5.04
+    MRAN    5.04   MRAP    5.04   MRBN    0.84   MRBP    1.68
 }
 set li_strip  2.6     ;# up to this width, source and drain strips are li with one contact
 
@@ -67,9 +68,11 @@ set latch {
     MAUN6  MADN6  au_x2  armub  vss      MAUPA  MADPA  armu   armub  vdd
     MAUN5  MADN5  armu   rp     au_x2    -
     MAUN2  MADN2  armub  rn     vss      -
-    MRNZB  MDNZB  rn     ref    vss      MRPZ   MDPZ   rp     rn     vdd
+    MRNZB  MDNZB  rn     ref_i  vss      MRPZ   MDPZ   rp     rn     vdd
     MRNZ   MDNZ   rp     xr_ab  vss      MRPZB  MDPZB  rn     rp     vdd
-    MRIN   MDIVIN xr_ab  ref    vss      MRIP   MDIVIP xr_ab  ref    vdd
+    MRIN   MDIVIN xr_ab  ref_i  vss      MRIP   MDIVIP xr_ab  ref_i  vdd
+    MRBN   MDBN   ref_i  ref_ab vss      MRBP   MDBP   ref_i  ref_ab vdd
+    MRAN   MDAN   ref_ab ref    vss      MRAP   MDAP   ref_ab ref    vdd
 }
 set buffer {
     MBUIN   MBDIN   bu_i   uib    vss    MBUIP   MBDIP   bu_i   uib    vdd
@@ -107,7 +110,7 @@ set middle {
     A -1 3  MDIN dd_out divb  vss    MDIP dd_out divb  vdd
     A  1 0  MRN2 r1     dib   vss    MRP2 r1     dib   rx1
     A  1 1  MI2N rst    rstb  vss    MI2P rst    rstb  vdd
-    A  1 2  MDDN vss    divb  vss    MRP3 rx2    dib   rs
+    A  1 2  -                        MRP3 rx2    dib   rs
     A  1 3  -                        MI2P rst    rstb  vdd
     B -1 0  -                        MCLP rc1    clr   vdd
     B  1 0  -                        MCLP rc1    clr   vdd
@@ -118,7 +121,7 @@ set middle {
     B  1 3  -                        MRB  ib     ib    vdd
 }
 set twin {
-    ref div  xr_ab xd_ab  rp dp  rn dm  armu armd  armub armdb  au_x2 ad_x2  ui di  uib dib
+    ref div  ref_ab div_ab  ref_i div_i  xr_ab xd_ab  rp dp  rn dm  armu armd  armub armdb  au_x2 ad_x2  ui di  uib dib
     su_x3 sd_x3  su_x4 sd_x4  su_x5 sd_x5  su_y1 sd_y1
     bu_i bd_i  bu_ib bd_ib  bu_t0 bd_t0  bu_t1 bd_t1  bu_c0 bd_c0  bu_c1 bd_c1  bu_na bd_na
     bu_s1 bd_s1  bu_no bd_no  bu_s2 bd_s2  bu_m bd_m  bu_mb bd_mb  wu_x wd_x  wu_o dns
@@ -127,9 +130,9 @@ set twin {
 
 # Channel tracks, bottom to top; an up-half net brings its dn twin onto the same track.
 set tracks(A) {
-    xr_ab armu clr rc1 dd_out
-    ref au_x2 su_x3 r1
-    rp rst
+    xr_ab armu clr rc1 dd_out ref_ab
+    ref_i au_x2 su_x3 r1
+    rp rst ref
     rn su_x4 divb
     armub rx1
     su_x5 rstb
@@ -360,7 +363,7 @@ foreach s {-1 1} {
         dict lappend points B/$net [list $x via2]
     }
     set pin [expr {$s < 0 ? "ref" : "div"}]
-    set x [expr {$s * ($x0(A) + [slot $latch MRIN] * $pitch)}]
+    set x [expr {$s * ($x0(A) + [slot $latch MRAN] * $pitch)}]
     lappend risers [list A $pin $x $y_bottom pin]
     foreach {up dn dev} {up dn MBUOON upb dnb MBUOBN wu_o dns MWUN2} {
         if {$s < 0 && $up eq "wu_o"} continue

@@ -24,7 +24,7 @@ analog pins are listed below.
 | pin | description | type | direction | allowed voltage |
 |---|---|---|---|---|
 | vdd, vss | supply and ground | supply | – | 1.71 to 1.89 V |
-| ref | 100 MHz reference | CMOS | in | 0 to vdd |
+| ref | 100 MHz reference; the rows hold for a rising edge of 150 to 250 ps from 20 to 80 % at this pin (section 4) | CMOS | in | 0 to vdd |
 | b0, b1, b2 | band code, a higher code gives a higher frequency | CMOS | in | 0 to vdd |
 | t0..t3 | proportional pump trim, I_P = 150 µA + 30 µA × code, nominal code 5 (300 µA) | CMOS | in | 0 to vdd |
 | loop_en | 1 closes the loop, 0 holds vi at vpre and vp at vcm | CMOS | in | 0 to vdd |
@@ -327,8 +327,12 @@ the PFD and both pumps are also drawn (section 8). Figures come from the CI run 
 bench is named (extracted for the PFD and pumps, schematic for the rest), else from the unit deck
 named, run by hand at tt, ss and ff.
 
-**pfd** (DCVSL). ref and div enter through identical DCVSL input gates, with arm and state latches on
-each side, a reset by a NOR whose pull-up is fed by a current mirror, and two inverters. clr and the reset share one NOR into
+**pfd** (DCVSL). ref and div each pass a two-inverter input buffer (5.04 / 5.04 µm into 0.84 / 1.68
+µm) into identical DCVSL input gates, so the gates see an edge of the PFD's own and the static phase
+error depends less on ref's edge: 0.08 / 0.13 / −0.01 ps of the PFD's delay for each ps of ref's 20
+to 80 % time at tt / ss / ff, against 0.24 at ff and 0.36 at ss when ref drove the input gate itself
+(scratch decks, extracted PFD alone, `doc/notes/spe-ref-edge.md`); divb drives a copy of the first
+inverter. There are arm and state latches on each side, a reset by a NOR whose pull-up is fed by a current mirror, and two inverters. clr and the reset share one NOR into
 the single reset net, so clr clears both sides through the same devices. Each state pair drives a
 cross-coupled buffer pair, a pulse trimmer, a NAND and a NOR and two cross-coupled inverter stages onto
 up and upb (dn and dnb), so each complement crosses its true output within 4.1 ps at every pulse
