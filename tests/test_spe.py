@@ -380,3 +380,12 @@ def test_edge_load_refuses_a_target_faster_than_the_cell_or_a_load_that_does_not
         spe.edge_load(lambda cap: (55e-12 - 0.1e-12 * cap * 1e15, 1e-10), 100e-12)   # load speeds it: garbled
     with pytest.raises(MeasureError):
         spe.edge_load(lambda cap: (np.nan, 1e-10), 100e-12)
+
+
+def test_chain_deck_starts_vp_at_mid_supply(tmp_path):
+    needed = ["pfd", "pump_p", "pump_i", "lpf", "bias", "prescaler", "counters", "retime", "outbuf"]
+    deck = spe.chain_deck(env_with(tmp_path, needed), (1.45, 0.5), 0.9, (0.0, 0.6e-12, 0.0), [13e-9], 9e-9,
+                          20e-9, ["v(vi)"], "x.txt", ref_cap=20e-15)
+    lines = deck.splitlines()
+    assert ".nodeset v(vp)=0.9000" in lines
+    assert "cref_load ref 0 2.00000e-14" in lines

@@ -18,6 +18,9 @@
   sky130_fd_sc_hd__clkbuf_16, extracted with its junctions and loaded to 60 ps at the pin, read the
   nominal ff corner at 25.43 ps (the window's middle, -25.43 ps; build/runs/i34/b1_ff), so the row
   fails there with no mismatch at all.
+- The spe_ends bench on the PFD as drawn before the fix (scratch oldends.py on b1_ff's cells, no
+  mismatch, ff, ref at 150 / 250 ps): band 2 13.53 / 27.21, band 1 -0.31 / 15.94, band 3 3.27 /
+  18.43 ps, so the row fails at ff at the range's slow end, about 0.15 ps a ps of edge.
 - Band: at ff the bench's band search picks band 2 (2.405 GHz at vpre 0.948 V), with band 1 at
   2.364 and band 3 at 2.450 GHz; the issue's whole loop kept band 3. The calibration keeps the band
   whose count lies nearest 128, one count being 18.75 MHz, so a neighbour can win by a count. The
