@@ -405,9 +405,10 @@ def chain_deck(env, osc, vi, ports, ref, t_clear, t_stop, probes, out, ref_cap=0
               f"cvco_vp vp 0 {c_vp:.5e}",
               f"ivco_vp vp 0 {i_vp:.6g}",
               "cw_vp vp 0 10f", "cw_vi vi 0 10f",
-              # vp starts near its rest: from 0 V the first Newton step overflowed a kit resistor's
-              # body expression in pump_p at the window's low end in 6 of 10 tt samples (issue 34)
-              f".nodeset v(vp)={vdd / 2:.4f}"]
+              # vp and pump_p's replica node start near their rest: from 0 V the first Newton step
+              # overflowed the body expression of pump_p's resistor between vr and vrz (a kit
+              # res_xhigh_po) in 6 of 10 tt samples and 2 of 10 at ff (issue 34)
+              f".nodeset v(vp)={vdd / 2:.4f} v({pump.NODE['vr']})={vdd / 2:.4f} v({pump.WIRED}.xpp.vrz)={vdd / 2:.4f}"]
     lines += chain_lines(env, osc)
     lines += [".control",
               f"tran 2p {t_stop:.6e} 0 1n",

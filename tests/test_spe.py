@@ -387,5 +387,5 @@ def test_chain_deck_starts_vp_at_mid_supply(tmp_path):
     deck = spe.chain_deck(env_with(tmp_path, needed), (1.45, 0.5), 0.9, (0.0, 0.6e-12, 0.0), [13e-9], 9e-9,
                           20e-9, ["v(vi)"], "x.txt", ref_cap=20e-15)
     lines = deck.splitlines()
-    assert ".nodeset v(vp)=0.9000" in lines
+    assert ".nodeset v(vp)=0.9000 v(xfp.xpp.vr)=0.9000 v(xfp.xpp.vrz)=0.9000" in lines
     assert "cref_load ref 0 2.00000e-14" in lines
