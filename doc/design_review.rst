@@ -48,8 +48,8 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
      - The row is the open-loop unity-gain frequency; the -3 dB point is printed beside it.
      - ``blocks`` bench: ``bw_mhz`` and ``f3db_mhz``; ``tests/test_loop_model.py`` on an analytic
        type-II loop.
-     - open: ``bw_mhz`` 3.827 / 4.217 / 4.722 MHz with the pumps' lock-point gains (Y1), ``f3db_mhz``
-       beside it (blocks bench, CI run of 4a7e377)
+     - open: ``bw_mhz`` 3.446 / 3.885 / 4.602 MHz with the pumps' lock-point gains (Y1), ``f3db_mhz``
+       beside it (blocks bench, CI run of 816bbfa)
    * - R4
      - Integral pump mismatch near a window end: 35 to 43 ps static phase error at ss.
      - high
@@ -403,7 +403,7 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
      - high
      - Open after three attempts: a gain near 1 came only with longer on-times or misaligned complements, which raised the static phase error.
      - ``blocks`` rows with lock-point gains; ``loop`` 40 ps step.
-     - open: 3.827 / 4.217 / 4.722 MHz, 55.68 / 49.16 / 53.38° (blocks); 40 ps step 12.55 / 19.12 / 8.185 % (loop), CI run of 4a7e377
+     - open: 3.446 / 3.885 / 4.602 MHz, 58.01 / 51.45 / 54.1° (blocks); 40 ps step 11.33 / 20.2 / 9.54 % (loop), CI run of 816bbfa
    * - Y2
      - Equal drivers at three vi hid retime's 90 to 130 ps divb lead and each sample's lock vi.
      - high
@@ -411,8 +411,8 @@ CI run keep the run that closed them, and the README gives the last CI run's fig
      - ``spe``
      - met: 21.09 / 21.71 / 18.56 ps worst at tt / ss / ff (spe, CI run of 4a7e377)
    * - Y3
-     - A faster ref from a kit buffer moved the zero 0.4 ps a ps; no ref edge named.
+     - Kit-buffer ref edges moved the zero 0.4 ps a ps; none was named.
      - high
-     - PFD input buffers; ref 150 to 250 ps named; neighbour bands read.
+     - PFD input buffers; ref 150 to 250 ps named; neighbours read.
      - ``spe``, ``spe_ends``
-     - met: 7.27 / 13.66 / 10.66 ps (spe_ends, hand runs)
+     - met: 17.75 ps (spe), 14.17 ps (spe_ends), CI run of 816bbfa

@@ -125,7 +125,7 @@ error lies outside the lock window is seen only as a cycle slip.
 
 ## 4. Performance
 
-The rows of the specification are listed below from the CI run of 4a7e377 (2026-12-23, named in the
+The rows of the specification are listed below from the CI run of 816bbfa (2026-12-24, named in the
 README's Results section). Figures elsewhere in this datasheet that cite "the CI run of section 4"
 come from the CI run of 6e36541 (given again by that of 9927a26) unless they name another. The PFD and
 both pumps are simulated from their extracted layouts in every bench that loads them; the other
@@ -136,28 +136,33 @@ blocks from their schematics.
 | oscillator, lowest band's lowest frequency | ≤ 2.34 GHz | 2.218 | 2.141 | 2.276 | schematic | vco |
 | oscillator, highest band's highest frequency | ≥ 2.46 GHz | 2.668 | 2.607 | 2.709 | schematic | vco |
 | least overlap of adjacent bands | ≥ 30 % | 54.43 | 47.39 | 58.19 | schematic | vco |
-| reference spur at 100 MHz, at the lock offset (stretch −45 dBc) | ≤ −40 dBc | -68.95 | -73.36 | -58.5 | extracted PFD and pumps | pump |
-| static phase error, 10 mismatch samples, window's ends and middle and the lock vi | ≤ 25 ps | 6.657 to 21.09 | 6.439 to 21.71 | 1.362 to 18.56 | extracted PFD and pumps, schematic dividers | spe |
-| loop bandwidth, unity gain, worst of three vi, each pump's gain at the lock point | 1.5 to 2.5 MHz | 3.827 (missed) | 4.217 (missed) | 4.722 (missed) | model | blocks |
-| phase margin, least of three vi, the same gains | ≥ 55° | 55.68 | 49.16 (missed) | 53.38 (missed) | model | blocks |
-| cold lock, band search included | ≤ 20 µs | 9.13 | 9.44 | 9.13 | model and RTL | blocks |
-| random jitter, 10 kHz to 50 MHz (stretch 1.2 ps) | ≤ 1.5 ps at ss | 0.5373 | 0.6131 | 0.4319 | model estimate | blocks |
-| power, every analog block in lock | ≤ 36 mW at tt | 19.98 | 19.39 | 21.57 | extracted PFD and pumps, the rest schematic | loop |
-| settling run, largest error over the last 20 cycles | ≤ 25 ps | 5.017 | 6.499 | 1.657 | extracted PFD and pumps, schematic filter and bias; fitted oscillator and dividers | loop |
+| reference spur at 100 MHz, at the lock offset (stretch −45 dBc) | ≤ −40 dBc | -69.81 | -74.22 | -58.05 | extracted PFD and pumps | pump |
+| static phase error, 10 mismatch samples, window's ends and middle and the lock vi of the calibration's band and its neighbours, ref at 150 ps | ≤ 25 ps | 4.493 to 14.09 | 4.761 to 17.75 | 3.933 to 15.4 (samples 5 and 6 by hand) | extracted PFD and pumps, schematic dividers | spe |
+| loop bandwidth, unity gain, worst of three vi, each pump's gain at the lock point | 1.5 to 2.5 MHz | 3.446 (missed) | 3.885 (missed) | 4.602 (missed) | model | blocks |
+| phase margin, least of three vi, the same gains | ≥ 55° | 58.01 | 51.45 (missed) | 54.1 (missed) | model | blocks |
+| cold lock, band search included | ≤ 20 µs | 9.13 | 9.48 | 9.13 | model and RTL | blocks |
+| random jitter, 10 kHz to 50 MHz (stretch 1.2 ps) | ≤ 1.5 ps at ss | 0.5561 | 0.6138 | 0.4373 | model estimate | blocks |
+| power, every analog block in lock | ≤ 36 mW at tt | 20.01 | 19.42 | 21.61 | extracted PFD and pumps, the rest schematic | loop |
+| settling run, largest error over the last 20 cycles | ≤ 25 ps | 1.697 | 2.078 | 4.103 | extracted PFD and pumps, schematic filter and bias; fitted oscillator and dividers | loop |
 | ten-cycle runs, departure from 24 cycles | 0 | 0 | 0 | 0 | extracted PFD and pumps, the rest schematic | loop |
-| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 104.6 | 97.5 | 78.28 | extracted PFD and pumps, the rest schematic | loop |
-| model against the settling run, 1 ns step | ≤ 20 % of the step | 2.745 | 9.772 | 2.469 | model against transistors | loop |
+| ten-cycle runs, share of a 20 ps step removed | ≥ 10 % | 106.2 | 101.9 | 79.19 | extracted PFD and pumps, the rest schematic | loop |
+| model against the settling run, 1 ns step | ≤ 20 % of the step | 3.05 | 10.27 | 2.704 | model against transistors | loop |
 | logic cases, failed checks, unknown bits after reset | ≥ 6, 0, 0 | 17, 0, 0 | – | – | RTL in Icarus | logic |
 | logic flow, violations after routing | 0 | 0 | – | – | OpenROAD | flow |
 | logic flow, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 | ≥ 0 ns | – | 0.1724, 0.3236 | 1.0058, 0.1136 | OpenROAD and OpenSTA, routed and extracted | flow |
 
-The static phase error's row is from the spe bench in the CI run of 4a7e377, on the pumps whose dn
-switches' pmos halves have their wells on vi and vx (section 6). Each sample is read at the
-window's two ends, its middle and its own lock vi (the band nearest 2.4 GHz at vpre, vp at vcm), with
-vi held, vp on the filter and div and divb from retime after the prescaler and counters on the
-oscillator's sine. The worst sample is ss sample 8, 21.71 ps at vdd/2 and 20.99 ps at its lock vi
-(1.014 V), where it read 28.21 ps with the dn switches' wells on vdd (review Y2,
-`doc/notes/pump-sink-switch-well.md`).
+The static phase error's rows are from the spe and spe_ends benches in the CI run of 816bbfa. ref comes
+from the kit's sky130_fd_sc_hd__clkbuf_16, extracted with its junction areas, loaded so that its rising
+edge takes 150 ps from 20 to 80 % at the PFD's pin in every sample, and 150 and 250 ps in the
+spe_ends bench (no mismatch): the two ends of the range in the pin table. Each sample is read at the
+window's two ends and middle and at the lock vi of the band nearest 2.4 GHz at vpre and of each
+neighbour band that runs at 2.4 GHz inside the flagged window (vp at vcm), with vi held, vp on the
+filter and div and divb from retime after the prescaler and counters on the oscillator's sine. The
+PFD takes ref and div through an input buffer each (section 6), yet the zero still follows ref's
+edge, by about 0.13 ps a ps at ss, so the rows hold for the named range only
+(`doc/notes/spe-ref-edge.md`, review Y3). In that run ff samples 5 and 6 stopped on an ngspice
+overflow at band 1's lock point; the ff cell includes their reruns by hand on the next commit, which
+starts pump_p's replica nodes at mid-supply (15.4 and 6.636 ps).
 
 The bandwidth and phase-margin rows are missed. Near lock each pump's net charge a cycle grows
 faster with the ref-to-div offset than its static current, because the PFD's short pulses do not
@@ -167,21 +172,20 @@ held at vdd/2, the slope taken at pump_i's zero).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pump_p's slope at the lock point, its static current (µA) | 614, 289 | 547.7, 237.5 | 921.6, 351.3 |
-| pump_i's slope at the lock point, its static current (µA) | 77.84, 48.16 | 78.84, 39.58 | 119.3, 58.53 |
-| gain of pump_p, of pump_i | 2.125, 1.616 | 2.306, 1.992 | 2.624, 2.038 |
-| pump_i's zero, div after ref (ps) | 8.628 | 6.613 | -2.875 |
-| bandwidth and phase margin with the static currents (MHz, °, blocks) | 2.033, 63.21 | 1.94, 63.5 | 1.929, 61.98 |
+| pump_p's slope at the lock point, its static current (µA) | 522.4, 289 | 510.8, 237.5 | 896.7, 351.3 |
+| pump_i's slope at the lock point, its static current (µA) | 67.43, 48.16 | 81.49, 39.58 | 111.2, 58.53 |
+| gain of pump_p, of pump_i | 1.808, 1.4 | 2.151, 2.059 | 2.553, 1.899 |
+| pump_i's zero, div after ref (ps) | 7.317 | 5.728 | -1.309 |
+| bandwidth and phase margin with the static currents (MHz, °, blocks) | 2.031, 63.31 | 1.94, 63.53 | 1.927, 62.13 |
 
-The project's own rows, kept from the design reviews, are listed below from the same run (the
-holdover row from hand runs of the bench on the next commit, README Results).
+The project's own rows, kept from the design reviews, are listed below from the same run.
 
 | parameter | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
 | divider, departure from 24 cycles, 2.1 to 3.0 GHz | 0 | 0 | 0 | 0 | schematic | divider |
 | modulus-control loop | ≤ 0.65 ns | 0.437 | 0.562 | 0.338 | schematic | divider |
-| lock window, early edge | ≥ −1 ns | -0.436 | -0.725 | -0.306 | schematic, extracted PFD on div | divider |
-| lock window, late edge | ≤ 1 ns | 0.627 | 0.870 | 0.463 | schematic, extracted PFD on div | divider |
+| lock window, early edge | ≥ −1 ns | -0.402 | -0.681 | -0.274 | schematic, extracted PFD on div | divider |
+| lock window, late edge | ≤ 1 ns | 0.661 | 0.914 | 0.497 | schematic, extracted PFD on div | divider |
 | oscillator start-up from a supply ramp, band 0, vi at the window's high end | ≤ 200 ns | 86.05 | 118.8 | 63.36 | schematic | vco |
 | vi_lo trip above the match window's low end | ≥ 0 mV | 153 | 76.65 | 203.9 | schematic, extracted pumps | vimon |
 | vi_hi trip below the match window's high end | ≥ 0 mV | 167 | 128.9 | 195.2 | schematic, extracted pumps | vimon |
@@ -191,13 +195,14 @@ holdover row from hand runs of the bench on the next commit, README Results).
 | vimon's DC current from vi | ≤ 1 nA | 0 | 0 | 0 | schematic | vimon |
 | settling run, cycle slips (PFD cleared by clr) | 0 | 0 | 0 | 0 | extracted PFD and pumps | loop |
 | ten-cycle runs, start frequency | 2.3952 to 2.4048 GHz | 2.39954 | 2.3993 | 2.4004 | schematic oscillator | loop |
-| ten-cycle runs, first cycle's step | 18 to 22 ps | 19.99 | 19.99 | 19.99 | extracted PFD and pumps | loop |
-| ten-cycle runs, pump_i's net charge, positive when it corrects the step | ≥ 1 fC | 8.482 | 6.446 | 9.253 | extracted PFD and pumps | loop |
-| model against the settling run, 40 ps step from lock, each error less its settled value | ≤ 20 % | 12.55 | 19.12 | 8.185 | model against transistors | loop |
-| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.3022 | 3.25 | 0.04683 | extracted PFD and pumps, tank at its DC point | holdover |
+| ten-cycle runs, first cycle's step | 18 to 22 ps | 20 | 20 | 20 | extracted PFD and pumps | loop |
+| ten-cycle runs, pump_i's net charge, positive when it corrects the step | ≥ 1 fC | 8.427 | 6.361 | 9.679 | extracted PFD and pumps | loop |
+| model against the settling run, 40 ps step from lock, each error less its settled value | ≤ 20 % | 11.33 | 20.2 | 9.54 | model against transistors | loop |
+| static phase error, no mismatch, the lock points with ref at 150 and 250 ps | ≤ 25 ps |  SPE_ENDS_ROW  |  extracted PFD and pumps, schematic dividers  |  spe_ends  |
+| holdover drift over 10 µs, PFD held clear | ≤ 100 ppm | 0.2952 | 3.249 | 0.04631 | extracted PFD and pumps, tank at its DC point | holdover |
 | filter's proportional pole, C_P with the oscillator's vp port | ≥ 6 MHz | 9.228 | 7.672 | 11.09 | schematic filter, extracted pumps | lpf |
-| spur relation, model against the paired-pulse term | ≤ 1 dB | 0.01234 | – | – | model | blocks |
-| spur relation, model against the net-charge term | ≤ 2 dB | 0.0388 | – | – | model | blocks |
+| spur relation, model against the paired-pulse term | ≤ 1 dB | 0.0135 |  –  |  –  | model | blocks |
+| spur relation, model against the net-charge term | ≤ 2 dB | 0.03868 |  –  |  –  | model | blocks |
 
 The oscillator's vi and vp ports draw no DC current at any window point or corner (spe bench, same
 run): only the varactors' gates sit on them.

@@ -75,3 +75,14 @@
   | tt (bands 3, 2, 4) | 4.98 / 7.27 | -6.10 / -2.06 | -0.90 / 3.74 | 7.27 |
   | ss (bands 4, 5; band 3 outside the window) | -13.66 / -0.29 | – | -0.96 / 9.50 | 13.66 |
   | ff (bands 2, 1, 3) | 7.79 / 3.31 | -6.42 / -10.66 | -3.12 / -7.55 | 10.66 |
+- Failed on the way (CI runs of 235129b and 816bbfa): the chain deck's operating point. From vp = 0
+  V ngspice's first Newton step overflowed the body expression of pump_p's res_xhigh_po between vr
+  and vrz ("out of range for ^"), which the bench counts as a failed run though gmin stepping then
+  found the point: 6 of 10 tt samples at the window's low end, then, with vp started at vdd/2, ff
+  samples 5 and 6 at band 1's lock point. Fix: .nodeset of vp, vr and vrz at vdd/2; the failing
+  decks reach the same operating point to the last digit, and ff samples 5 and 6, rerun by hand in
+  copies of their folders on 7207250, read 15.4 and 6.636 ps.
+- CI run of 816bbfa: spe 4.493 to 14.09 / 4.761 to 17.75 / 3.933 to 15.4 ps (ff with the two
+  reruns), spe_ends 7.307 / 14.17 / 10.39 ps; bandwidth 3.446 / 3.885 / 4.602 MHz and phase margin
+  58.01 / 51.45 / 54.1 degrees, both better than before (lower lock-point gains); the model against
+  the 40 ps step from lock 20.2 % at ss (19.12 before), over its 20 % and pending.
