@@ -40,8 +40,10 @@ ref and on div (review Y3, `doc/notes/spe-ref-edge.md`). In that run the spe ben
 there; the next commit (7207250) starts pump_p's replica nodes at mid-supply, and the two samples
 rerun by hand on it, in copies of their folders (same header, seed and cells), read 15.4 and 6.636
 ps, which the row's ff cell includes. The model against the 40 ps step misses its row at ss by 0.2
-points (pending). The run's faults and the drawn blocks' own configurations had not ended when this
-was written; the drawn blocks' table below still gives the run of 4a7e377.
+points (pending). The run ended with exit 1: `signoff/cusp_fabric.toml` SIGNOFF FAIL (42 of 46 rows;
+static_phase_error on the two stopped samples, loop_model_small_step at ss, since listed in
+`signoff/pending`, and the two Y1 rows, pending), `signoff/pfd.toml`, `signoff/pump_p.toml` and
+`signoff/pump_i.toml` SIGNOFF PASS. The drawn blocks' table below still gives the run of 4a7e377.
 What is open stands in `signoff/pending`: the bandwidth and phase-margin rows, which take each
 pump's gain at the lock point and are missed (review Y1; the phase margin holds at tt), the model
 against the 40 ps step at ss, the pump_p_fixed_units fault, whose row fails without it, and the CI
@@ -197,10 +199,13 @@ longest bench run was the pump bench at ff, 672 s, 37.3 % of its time-out, and i
 192 to 398 s each (221.5 core-minutes of the spe bench's own CPU count in all). The first table
 below gives that run; the table of CPU shares still gives the earlier runs.
 
-The CI run of 816bbfa had not ended when this was written. Its spe benches (ref's load search, up
+The CI run of 816bbfa took 7964 s of wall time and **763.5 core-minutes**, with the reference deck
+at 6.2 CPU s; for about 23 minutes of it two hand reruns of spe samples (one ngspice each) shared the
+machine. Four bench runs went over 40 % of their time-outs: the pump bench at ff (51.8 %) and tt
+(42.1 %), the loop bench at ff (40.6 %) and the stopped spe sample (41.5 %). Its spe benches (ref's load search, up
 to three lock points a sample, and the new spe_ends bench) took 446.8 core-minutes in the 31 runs
 that printed their CPU time, up to 1160 CPU s a sample; spe samples ran up to 711 s of wall time
-(39.5 % of the time-out), and ff sample 6, which stopped, 748 s (41.6 %, over the project's 40 %;
+(39.5 % of the time-out), and ff sample 6, which stopped, 748 s (41.5 %, over the project's 40 %;
 `signoff/pending`, ci-cpu-budget).
 
 Each bench's longest run in the CI run of 4a7e377 is listed below against its time-out, from the
