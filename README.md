@@ -197,7 +197,7 @@ The CI run of 4a7e377 (same set-up, 8 cores, exit 1 on the holdover bench at ff,
 took 4709 s of wall time and **442.2 core-minutes**, with the reference deck at 6.3 CPU s; its
 longest bench run was the pump bench at ff, 672 s, 37.3 % of its time-out, and its spe samples took
 192 to 398 s each (221.5 core-minutes of the spe bench's own CPU count in all). The first table
-below gives that run; the table of CPU shares still gives the earlier runs.
+below gives the run of 816bbfa; the table of CPU shares still gives the earlier runs.
 
 The CI run of 816bbfa took 7964 s of wall time and **763.5 core-minutes**, with the reference deck
 at 6.2 CPU s; for about 23 minutes of it two hand reruns of spe samples (one ngspice each) shared the
@@ -208,26 +208,28 @@ that printed their CPU time, up to 1160 CPU s a sample; spe samples ran up to 71
 (39.5 % of the time-out), and ff sample 6, which stopped, 748 s (41.5 %, over the project's 40 %;
 `signoff/pending`, ci-cpu-budget).
 
-Each bench's longest run in the CI run of 4a7e377 is listed below against its time-out, from the
-table that `.ci/run` prints (the holdover bench at ff is the run that stopped at its first time
-step; the faults' reruns are not in that table and were not read).
+Each bench's longest run in the CI run of 816bbfa is listed below against its time-out, from the
+table that `.ci/run` prints (the spe bench's longest is ff sample 6, which stopped; the faults'
+reruns are not in this table: the pump_p_fixed_units fault's blocks run at ff took 677 s, 37.6 %).
+Four runs are over the project's 40 % (pending, ci-cpu-budget).
 
 | bench | runs | longest run (s) | time-out (s) | largest share |
 |---|---|---|---|---|
-| blocks | 3 | 346 | 1800 | 19.2 % |
-| divider | 3 | 109 | 1800 | 6.1 % |
-| flow | 1 | 490 | 2400 | 20.4 % |
-| holdover | 3 | 90 | 1800 | 5.0 % |
-| logic | 1 | 38 | 1800 | 2.1 % |
-| loop | 3 | 908 | 3600 | 25.2 % |
-| lpf | 3 | 3 | 1800 | 0.1 % |
-| pfd_skew | 3 | 24 | 600 | 4.0 % |
-| pump | 3 | 672 | 1800 | 37.3 % |
-| pump_i_match | 3 | 10 | 1800 | 0.5 % |
-| pump_p_match | 3 | 34 | 1800 | 1.9 % |
-| spe | 30 | 398 | 1800 | 22.1 % |
-| vco | 3 | 175 | 1800 | 9.7 % |
-| vimon | 3 | 28 | 1800 | 1.6 % |
+| blocks | 3 | 499 | 1800 | 27.7 % |
+| divider | 3 | 126 | 1800 | 7.0 % |
+| flow | 1 | 701 | 2400 | 29.2 % |
+| holdover | 3 | 130 | 1800 | 7.2 % |
+| logic | 1 | 81 | 1800 | 4.5 % |
+| loop | 3 | 1462 | 3600 | 40.6 % |
+| lpf | 3 | 4 | 1800 | 0.2 % |
+| pfd_skew | 3 | 33 | 600 | 5.4 % |
+| pump | 3 | 932 | 1800 | 51.8 % |
+| pump_i_match | 3 | 9 | 1800 | 0.5 % |
+| pump_p_match | 3 | 31 | 1800 | 1.7 % |
+| spe | 30 | 748 | 1800 | 41.5 % |
+| spe_ends | 3 | 602 | 1800 | 33.4 % |
+| vco | 3 | 187 | 1800 | 10.4 % |
+| vimon | 3 | 31 | 1800 | 1.7 % |
 
 The shares of the budget, from the CPU time that each bench prints (all corners and samples, in
 core-minutes), are listed below beside those of the CI runs of 9f4ee09, 1074a5d and 6e36541. In the
