@@ -14,7 +14,7 @@ import blocks  # noqa: E402
 import divider  # noqa: E402
 import pump  # noqa: E402
 import vco  # noqa: E402
-from cusp import cells, measure, spice  # noqa: E402
+from cusp import cells, gain, measure, spice  # noqa: E402
 from cusp.spice import SimError, figure  # noqa: E402
 
 TAGS      = ("lo", "mid", "hi")   # the flagged window's ends and middle; the lock points follow
@@ -281,13 +281,10 @@ def require_ref():
 
 def ref_lines(vdd, ref, cap):
     """ref from the kit clock buffer, REF_IN-long input edges centred on `ref`, `cap` added on ref."""
-    pts = [(0.0, 0.0)]
-    for t in sorted(ref):
-        pts += [(t - REF_IN / 2, 0.0), (t + REF_IN / 2, vdd),
-                (t + REF_HIGH - REF_IN / 2, vdd), (t + REF_HIGH + REF_IN / 2, 0.0)]
-    src = " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
+    # the buffer does not invert, so its source is logic_pwl's complement form (rises at `ref`)
+    src = gain.logic_pwl(ref, REF_HIGH, vdd, REF_IN, complement=True)
     return [pump.DRIVERS, pump.logic(vdd, "pdn", [], 0.0),
-            f"vs_ref s_ref 0 pwl({src})",
+            f"vs_ref s_ref 0 {src}",
             f"xkref s_ref 0 0 vdd vdd ref {REF_CELL}",
             f"cref_load ref 0 {cap:.5e}"]
 
